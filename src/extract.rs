@@ -1,0 +1,160 @@
+// Magic R and C extraction
+
+use crate::profile::Profile;
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+// signoff raises smaller resistors to this value before it simulates, so the netlist is written with it already
+pub const LEAST_OHMS: f64 = 0.05;
+
+pub fn netlist_path(root: &Path, full_name: &str) -> PathBuf {
+    root.join("build/extracted").join(format!("{full_name}.spice"))
+}
+
+pub fn run(root: &Path, profile: &Profile) -> Result<()> {
+    let magic_rc = profile.magic_rc()?;
+    let kit_netlist = crate::files::read(
+        &profile.kit_root()?.join("libs.ref").join(&profile.library).join("spice").join(format!("{}.spice", profile.library)),
+    )?;
+    profile.cells.par_iter().try_for_each(|cell| extract(root, profile, cell, &magic_rc, &kit_netlist))?;
+    println!("extract: {} cells written to build/extracted", profile.cells.len());
+    Ok(())
+}
+
+fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netlist: &str) -> Result<()> {
+    let full_name = profile.full_name(cell);
+    let layout = profile.layout(cell)?;
+    let folder = root.join("build/extracted/work").join(&full_name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)?;
+    }
+    std::fs::create_dir_all(&folder)?;
+
+    // run Magic
+    let script = root.join("templates/magic/extract_rc.tcl");
+    let output = Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile"])
+        .arg(magic_rc)
+        .arg(&script)
+        .current_dir(&folder)
+        .env("VALLEY_LAYOUT", &layout)
+        .env("VALLEY_CELL", &full_name)
+        .stdin(std::process::Stdio::null())
+        .output()
+        .context("cannot start magic")?;
+    let log = folder.join("magic.log");
+    std::fs::write(&log, [output.stdout.as_slice(), output.stderr.as_slice()].concat())?;
+    if !output.status.success() {
+        bail!("magic failed on {cell} ({}); see {}", output.status, log.display());
+    }
+    let written = folder.join(format!("{full_name}.spice"));
+    let text = crate::files::read(&written).with_context(|| format!("magic wrote no netlist of {cell}; see {}", log.display()))?;
+
+    // check and finish the netlist
+    let expected = ports(kit_netlist, &full_name).with_context(|| format!("the kit's netlist has no subcircuit {full_name}"))?;
+    let (finished, raised) = finish(&text, &full_name, &expected)?;
+    let version = magic_version(&log)?;
+    let header = format!(
+        "* {full_name}: R and C extracted by valley-temp extract with templates/magic/extract_rc.tcl ({version})\n\
+         * {raised} resistors under {LEAST_OHMS} ohm raised to {LEAST_OHMS} ohm\n"
+    );
+    crate::files::write(&netlist_path(root, &full_name), &(header + &finished))?;
+    Ok(())
+}
+
+fn magic_version(log: &Path) -> Result<String> {
+    let text = crate::files::read(log)?;
+    text.lines()
+        .find_map(|line| line.strip_prefix("Magic ").and_then(|rest| rest.split(" - ").next()).map(|version| format!("Magic {version}")))
+        .with_context(|| format!("{} names no Magic version", log.display()))
+}
+
+// the ports of a subcircuit, in order
+pub fn ports(netlist: &str, name: &str) -> Option<Vec<String>> {
+    let start = format!(".subckt {name} ");
+    let mut lines = netlist.lines().skip_while(|line| !line.to_lowercase().starts_with(&start.to_lowercase()));
+    let mut words: Vec<String> = lines.next()?.split_whitespace().skip(2).map(str::to_string).collect();
+    for line in lines {
+        match line.strip_prefix('+') {
+            Some(rest) => words.extend(rest.split_whitespace().map(str::to_string)),
+            None => break,
+        }
+    }
+    Some(words)
+}
+
+// the netlist with its ports checked and small resistors raised; also how many were raised
+pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<(String, usize)> {
+    let found = ports(text, name).with_context(|| format!("the extracted netlist has no subcircuit {name}"))?;
+    if found != expected {
+        bail!("the extracted {name} has ports {found:?}, and the kit's netlist {expected:?}");
+    }
+    if !text.lines().any(|line| line.trim() == ".ends") {
+        bail!("the extracted {name} has no .ends");
+    }
+    if !text.lines().any(|line| line.starts_with(['X', 'x', 'M', 'm'])) {
+        bail!("the extracted {name} holds no transistor");
+    }
+    let mut raised = 0;
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if line.starts_with(['R', 'r']) && words.len() >= 4 {
+            let ohms: f64 = words[3].parse().with_context(|| format!("cannot read the resistor {line:?}"))?;
+            if ohms < LEAST_OHMS {
+                raised += 1;
+                let mut changed = words.clone();
+                let least = LEAST_OHMS.to_string();
+                changed[3] = &least;
+                lines.push(changed.join(" "));
+                continue;
+            }
+        }
+        if line.contains('#') && !line.starts_with('*') {
+            bail!("the extracted {name} has a node name with '#', which signoff would rename: {line:?}");
+        }
+        lines.push(line.to_string());
+    }
+    Ok((lines.join("\n") + "\n", raised))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NETLIST: &str = "* test\n.subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+                           R0 Y Y.n0 0.0213\nR1 A A.n0 12.5\n.ends\n";
+
+    fn expected() -> Vec<String> {
+        ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec()
+    }
+
+    #[test]
+    fn small_resistors_are_raised_to_the_floor() {
+        let (text, raised) = finish(NETLIST, "inv", &expected()).unwrap();
+        assert_eq!(raised, 1);
+        assert!(text.contains("R0 Y Y.n0 0.05\n"));
+        assert!(text.contains("R1 A A.n0 12.5\n"));
+    }
+
+    #[test]
+    fn other_port_order_fails() {
+        let mut other = expected();
+        other.swap(0, 5);
+        assert!(finish(NETLIST, "inv", &other).unwrap_err().to_string().contains("ports"));
+    }
+
+    #[test]
+    fn a_netlist_without_the_cell_fails() {
+        assert!(finish(NETLIST, "nand", &expected()).is_err());
+        assert!(finish(&NETLIST.replace(".ends\n", ""), "inv", &expected()).is_err());
+    }
+
+    #[test]
+    fn ports_follow_continuation_lines() {
+        let text = ".subckt mux A0 A1\n+ S VGND\n+ X\nX0 a b c d e\n.ends\n";
+        assert_eq!(ports(text, "mux").unwrap(), ["A0", "A1", "S", "VGND", "X"]);
+    }
+}

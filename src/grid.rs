@@ -1,0 +1,121 @@
+// Table grids and the points they need
+
+use crate::plan::{Levels, Plan};
+use crate::simulate::{self, Point};
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Grids {
+    pub round: u32,
+    pub entries: BTreeMap<String, Grid>,
+}
+
+pub fn key(cell: &str, arc: &str, vdd: f64) -> String {
+    format!("{cell}/{arc}/{vdd:.2}")
+}
+
+impl Grids {
+    // the kit's index of each arc, at every supply
+    pub fn initial(plan: &Plan) -> Grids {
+        let mut entries = BTreeMap::new();
+        for cell in &plan.cells {
+            for arc in &cell.arcs {
+                for vdd in &plan.profile.supplies {
+                    entries.insert(key(&cell.name, &arc.id, *vdd), Grid { slews: arc.slews.clone(), loads: arc.loads.clone() });
+                }
+            }
+        }
+        Grids { round: 0, entries }
+    }
+
+    pub fn path(root: &Path) -> std::path::PathBuf {
+        root.join("build/tables/grids.json")
+    }
+
+    // the refined grids where the tables stage wrote them for this plan, else the kit's
+    pub fn load(root: &Path, plan: &Plan) -> Result<Grids> {
+        let path = Grids::path(root);
+        let initial = Grids::initial(plan);
+        if !path.exists() {
+            return Ok(initial);
+        }
+        let found: Grids = crate::files::read_json(&path)?;
+        let same_arcs = found.entries.keys().eq(initial.entries.keys());
+        Ok(if same_arcs { found } else { initial })
+    }
+
+    pub fn get(&self, cell: &str, arc: &str, vdd: f64) -> Result<&Grid> {
+        self.entries.get(&key(cell, arc, vdd)).with_context(|| format!("no grid for {}", key(cell, arc, vdd)))
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Place {
+    Grid(usize, usize),
+    Centre(usize, usize),
+}
+
+// one transient: which cell, arc, side state and corner it serves, and where in the table
+#[derive(Clone, Debug)]
+pub struct Request {
+    pub cell: usize,
+    pub arc: usize,
+    pub state: Levels,
+    pub rise: bool,
+    pub fall: bool,
+    pub corner: usize,
+    pub place: Place,
+    pub point: Point,
+}
+
+pub fn requests(plan: &Plan, grids: &Grids) -> Result<Vec<Request>> {
+    let mut found = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
+        for (arc_index, arc) in cell.arcs.iter().enumerate() {
+            for (state, rise, fall) in arc.simulated() {
+                for (corner_index, corner) in plan.corners.iter().enumerate() {
+                    let grid = grids.get(&cell.name, &arc.id, corner.vdd)?;
+                    let mut places = Vec::new();
+                    for (i, slew) in grid.slews.iter().enumerate() {
+                        for (j, load) in grid.loads.iter().enumerate() {
+                            places.push((Place::Grid(i, j), *slew, *load));
+                        }
+                    }
+                    if plan.checked.contains(&corner.name) {
+                        for i in 0..grid.slews.len() - 1 {
+                            for j in 0..grid.loads.len() - 1 {
+                                let slew = (grid.slews[i] + grid.slews[i + 1]) / 2.0;
+                                let load = (grid.loads[j] + grid.loads[j + 1]) / 2.0;
+                                places.push((Place::Centre(i, j), slew, load));
+                            }
+                        }
+                    }
+                    for (place, slew, load) in places {
+                        let point = Point {
+                            related: arc.related.clone(),
+                            pin: arc.pin.clone(),
+                            positive: arc.positive(),
+                            levels: state.clone(),
+                            vdd: corner.vdd,
+                            temp: corner.temp,
+                            slew,
+                            load,
+                            window: simulate::window(arc, &state, corner.vdd, corner.temp, slew, load),
+                        };
+                        found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place, point });
+                    }
+                }
+            }
+        }
+    }
+    Ok(found)
+}

@@ -1,0 +1,14 @@
+// valley-temp
+
+pub mod extract;
+pub mod files;
+pub mod grid;
+pub mod liberty;
+pub mod library;
+pub mod pending;
+pub mod plan;
+pub mod profile;
+pub mod simulate;
+pub mod spice;
+pub mod table;
+pub mod tables;

@@ -1,0 +1,222 @@
+// Liberty writer
+
+use super::{Cell, Header};
+use crate::plan::Arc;
+use crate::profile::Corner;
+use crate::table::{Form, Table};
+use anyhow::{Context, Result, bail};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+pub struct CellOut<'a> {
+    pub structure: &'a Cell,
+    pub arcs: Vec<(&'a Arc, BTreeMap<Form, Table>)>,
+}
+
+fn quoted(text: &str) -> String {
+    format!("\"{text}\"")
+}
+
+fn number(value: f64) -> String {
+    let text = format!("{value:.10}");
+    if text == "-0.0000000000" { "0.0000000000".to_string() } else { text }
+}
+
+fn list(values: &[f64], scale: f64) -> String {
+    quoted(&values.iter().map(|value| number(value / scale)).collect::<Vec<_>>().join(", "))
+}
+
+// the supply of a voltage_map name: the library's nominal supply becomes the corner's, ground stays ground
+fn mapped(header: &Header, volts: f64, vdd: f64) -> Result<f64> {
+    if volts == 0.0 {
+        Ok(0.0)
+    } else if (volts - header.nom_voltage).abs() < 1e-9 {
+        Ok(vdd)
+    } else {
+        bail!("voltage_map holds {volts} V, which is neither ground nor the nominal {} V", header.nom_voltage)
+    }
+}
+
+pub fn library(name: &str, comment: &str, header: &Header, corner: &Corner, cells: &[CellOut]) -> Result<String> {
+    let time = super::read::time_scale(header)?;
+    let capacitance = super::read::cap_scale(header)?;
+    let thresholds = &header.thresholds;
+    let mut text = String::new();
+
+    // header, as read, with the corner's conditions
+    writeln!(text, "/* {comment} */")?;
+    writeln!(text, "library ({}) {{", quoted(name))?;
+    writeln!(text, "    technology ({});", quoted(&header.technology))?;
+    writeln!(text, "    delay_model : {};", quoted(&header.delay_model))?;
+    for (key, value) in [
+        ("time_unit", &header.time_unit),
+        ("voltage_unit", &header.voltage_unit),
+        ("current_unit", &header.current_unit),
+        ("pulling_resistance_unit", &header.pulling_resistance_unit),
+        ("leakage_power_unit", &header.leakage_power_unit),
+    ] {
+        writeln!(text, "    {key} : {};", quoted(value))?;
+    }
+    writeln!(text, "    capacitive_load_unit ({}, {});", number(header.capacitive_load_unit.0), quoted(&header.capacitive_load_unit.1))?;
+    for (key, value) in [
+        ("input_threshold_pct_fall", thresholds.input_fall),
+        ("input_threshold_pct_rise", thresholds.input_rise),
+        ("output_threshold_pct_fall", thresholds.output_fall),
+        ("output_threshold_pct_rise", thresholds.output_rise),
+        ("slew_lower_threshold_pct_fall", thresholds.slew_lower_fall),
+        ("slew_lower_threshold_pct_rise", thresholds.slew_lower_rise),
+        ("slew_upper_threshold_pct_fall", thresholds.slew_upper_fall),
+        ("slew_upper_threshold_pct_rise", thresholds.slew_upper_rise),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+        ("default_max_transition", header.default_max_transition),
+        ("nom_process", header.nom_process),
+        ("nom_temperature", corner.temp),
+        ("nom_voltage", corner.vdd),
+    ] {
+        writeln!(text, "    {key} : {};", number(value))?;
+    }
+    writeln!(text, "    operating_conditions ({}) {{", quoted(&corner.name))?;
+    writeln!(text, "        process : {};", number(header.nom_process))?;
+    writeln!(text, "        temperature : {};", number(corner.temp))?;
+    writeln!(text, "        voltage : {};", number(corner.vdd))?;
+    writeln!(text, "    }}")?;
+    writeln!(text, "    default_operating_conditions : {};", quoted(&corner.name))?;
+    for (rail, volts) in &header.voltage_map {
+        writeln!(text, "    voltage_map ({}, {});", quoted(rail), number(mapped(header, *volts, corner.vdd)?))?;
+    }
+
+    // templates
+    let waveform = &header.driver_waveform;
+    writeln!(text, "    lu_table_template ({}) {{", quoted(&waveform.template))?;
+    writeln!(text, "        variable_1 : {};", waveform.variable_1)?;
+    writeln!(text, "        variable_2 : {};", waveform.variable_2)?;
+    writeln!(text, "        index_1 ({});", placeholder(waveform.index_1.len()))?;
+    writeln!(text, "        index_2 ({});", placeholder(waveform.index_2.len()))?;
+    writeln!(text, "    }}")?;
+    let mut sizes = BTreeSet::new();
+    for cell in cells {
+        for (_, tables) in &cell.arcs {
+            for table in tables.values() {
+                sizes.insert((table.slews.len(), table.loads.len()));
+            }
+        }
+    }
+    for (slews, loads) in &sizes {
+        writeln!(text, "    lu_table_template ({}) {{", quoted(&template(*slews, *loads)))?;
+        writeln!(text, "        variable_1 : input_net_transition;")?;
+        writeln!(text, "        variable_2 : total_output_net_capacitance;")?;
+        writeln!(text, "        index_1 ({});", placeholder(*slews))?;
+        writeln!(text, "        index_2 ({});", placeholder(*loads))?;
+        writeln!(text, "    }}")?;
+    }
+    writeln!(text, "    normalized_driver_waveform ({}) {{", quoted(&waveform.template))?;
+    writeln!(text, "        driver_waveform_name : {};", quoted(&waveform.name))?;
+    writeln!(text, "        index_1 ({});", list(&waveform.index_1, 1.0))?;
+    writeln!(text, "        index_2 ({});", list(&waveform.index_2, 1.0))?;
+    write_values(&mut text, "        ", &waveform.values, 1.0)?;
+    writeln!(text, "    }}")?;
+
+    for cell in cells {
+        write_cell(&mut text, cell, time, capacitance)?;
+    }
+    writeln!(text, "}}")?;
+    Ok(text)
+}
+
+fn template(slews: usize, loads: usize) -> String {
+    format!("valley_delay_{slews}_{loads}")
+}
+
+fn placeholder(count: usize) -> String {
+    quoted(&(1..=count).map(|value| value.to_string()).collect::<Vec<_>>().join(", "))
+}
+
+fn write_values(text: &mut String, indent: &str, rows: &[Vec<f64>], scale: f64) -> Result<()> {
+    let lines: Vec<String> = rows.iter().map(|row| list(row, scale)).collect();
+    writeln!(text, "{indent}values ({});", lines.join(&format!(", \\\n{indent}    ")))?;
+    Ok(())
+}
+
+fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) -> Result<()> {
+    let structure = cell.structure;
+    writeln!(text, "    cell ({}) {{", quoted(&structure.name))?;
+    writeln!(text, "        area : {};", number(structure.area))?;
+    if let Some(footprint) = &structure.footprint {
+        writeln!(text, "        cell_footprint : {};", quoted(footprint))?;
+    }
+    for (key, value) in [("driver_waveform_fall", &structure.driver_waveform_fall), ("driver_waveform_rise", &structure.driver_waveform_rise)] {
+        if let Some(value) = value {
+            writeln!(text, "        {key} : {};", quoted(value))?;
+        }
+    }
+    for pin in &structure.pg_pins {
+        writeln!(text, "        pg_pin ({}) {{", quoted(&pin.name))?;
+        writeln!(text, "            pg_type : {};", quoted(&pin.pg_type))?;
+        writeln!(text, "            voltage_name : {};", quoted(&pin.voltage_name))?;
+        if let Some(bias) = &pin.related_bias_pin {
+            writeln!(text, "            related_bias_pin : {};", quoted(bias))?;
+        }
+        if let Some(connection) = &pin.physical_connection {
+            writeln!(text, "            physical_connection : {};", quoted(connection))?;
+        }
+        writeln!(text, "        }}")?;
+    }
+
+    // the last index values of the tables that each pin takes part in
+    let mut last_slew: BTreeMap<&str, f64> = BTreeMap::new();
+    let mut last_load: BTreeMap<&str, f64> = BTreeMap::new();
+    for (arc, tables) in &cell.arcs {
+        for table in tables.values() {
+            let slew = table.slews[table.slews.len() - 1];
+            let load = table.loads[table.loads.len() - 1];
+            for pin in [arc.related.as_str(), arc.pin.as_str()] {
+                let known = last_slew.entry(pin).or_insert(slew);
+                *known = known.max(slew);
+            }
+            let known = last_load.entry(arc.pin.as_str()).or_insert(load);
+            *known = known.max(load);
+        }
+    }
+
+    for pin in &structure.pins {
+        writeln!(text, "        pin ({}) {{", quoted(&pin.name))?;
+        writeln!(text, "            direction : {};", quoted(&pin.direction))?;
+        if let Some(function) = &pin.function {
+            writeln!(text, "            function : {};", quoted(function))?;
+        }
+        if let Some(three_state) = &pin.three_state {
+            writeln!(text, "            three_state : {};", quoted(three_state))?;
+        }
+        if let Some(power_down) = &pin.power_down_function {
+            writeln!(text, "            power_down_function : {};", quoted(power_down))?;
+        }
+        writeln!(text, "            related_power_pin : {};", quoted(&pin.related_power_pin))?;
+        writeln!(text, "            related_ground_pin : {};", quoted(&pin.related_ground_pin))?;
+        if let Some(load) = last_load.get(pin.name.as_str()) {
+            writeln!(text, "            max_capacitance : {};", number(load / capacitance))?;
+        }
+        if let Some(slew) = last_slew.get(pin.name.as_str()) {
+            writeln!(text, "            max_transition : {};", number(slew / time))?;
+        }
+        for (arc, tables) in cell.arcs.iter().filter(|(arc, _)| arc.pin == pin.name) {
+            writeln!(text, "            timing () {{")?;
+            writeln!(text, "                related_pin : {};", quoted(&arc.related))?;
+            writeln!(text, "                timing_type : {};", quoted(&arc.timing_type))?;
+            writeln!(text, "                timing_sense : {};", quoted(&arc.sense))?;
+            writeln!(text, "                when : {};", quoted(&arc.when))?;
+            writeln!(text, "                sdf_cond : {};", quoted(&arc.sdf_cond))?;
+            for form in Form::ALL {
+                let table = tables.get(&form).with_context(|| format!("{}: arc {} has no {}", structure.name, arc.id, form.liberty_name()))?;
+                writeln!(text, "                {} ({}) {{", form.liberty_name(), quoted(&template(table.slews.len(), table.loads.len())))?;
+                writeln!(text, "                    index_1 ({});", list(&table.slews, time))?;
+                writeln!(text, "                    index_2 ({});", list(&table.loads, capacitance))?;
+                write_values(text, "                    ", &table.values, time)?;
+                writeln!(text, "                }}")?;
+            }
+            writeln!(text, "            }}")?;
+        }
+        writeln!(text, "        }}")?;
+    }
+    writeln!(text, "    }}")?;
+    Ok(())
+}

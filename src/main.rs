@@ -1,0 +1,107 @@
+// valley-temp command line
+
+use anyhow::{Context, Result};
+use clap::{Parser, Subcommand};
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+use valley_temp::{extract, library, pending, plan, profile::Profile, simulate, tables};
+
+#[derive(Parser)]
+#[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
+struct Arguments {
+    // project root, where build/ and signoff/ lie
+    #[arg(long, default_value = ".")]
+    root: PathBuf,
+    // ngspice sessions run side by side (default: every core)
+    #[arg(short = 'j', long)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    stage: Stage,
+}
+
+#[derive(Subcommand)]
+enum Stage {
+    /// Extract each cell of the profile with Magic, R and C
+    Extract { profile: PathBuf },
+    /// Plan arcs, side states, grids and corners, probing the side states
+    Plan { profile: PathBuf },
+    /// Simulate every point that the plan and the grids ask for
+    Simulate,
+    /// Build tables, check centres, refine grids and take the kit median
+    Tables,
+    /// Write one direct library a corner
+    Liberty,
+    /// Print signoff/pending and fail where it lists an accuracy gate
+    Pending,
+    /// Run every stage in order
+    Run { profile: PathBuf },
+}
+
+fn main() {
+    let arguments = Arguments::parse();
+    if let Err(error) = start(&arguments) {
+        eprintln!("error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn start(arguments: &Arguments) -> Result<()> {
+    let mut pool = rayon::ThreadPoolBuilder::new();
+    if let Some(jobs) = arguments.jobs {
+        pool = pool.num_threads(jobs);
+    }
+    pool.build_global().context("cannot start the worker pool")?;
+    let root = arguments.root.canonicalize().with_context(|| format!("cannot find the root {}", arguments.root.display()))?;
+    let root = root.as_path();
+    match &arguments.stage {
+        Stage::Extract { profile } => extract::run(root, &Profile::read(profile)?),
+        Stage::Plan { profile } => plan::run(root, &Profile::read(profile)?).map(|_| ()),
+        Stage::Simulate => simulate::run(root, &plan::Plan::read(root)?),
+        Stage::Tables => tables::run(root, &plan::Plan::read(root)?).map(|_| ()),
+        Stage::Liberty => library::run(root, &plan::Plan::read(root)?).map(|_| ()),
+        Stage::Pending => pending::check(root),
+        Stage::Run { profile } => run(root, profile),
+    }
+}
+
+fn run(root: &Path, path: &Path) -> Result<()> {
+    let start = Instant::now();
+    let profile = Profile::read(path)?;
+    let stage = |name: &str| println!("== {name} ({:.0} s)", start.elapsed().as_secs_f64());
+    stage("extract");
+    extract::run(root, &profile)?;
+    stage("plan");
+    let plan = plan::run(root, &profile)?;
+    loop {
+        stage("simulate");
+        simulate::run(root, &plan)?;
+        stage("tables");
+        if let tables::Outcome::Complete = tables::run(root, &plan)? {
+            break;
+        }
+    }
+    stage("liberty");
+    library::run(root, &plan)?;
+
+    // time inside ngspice transients
+    let wall = start.elapsed().as_secs_f64();
+    let workers = rayon::current_num_threads();
+    let stats = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    let share = 100.0 * stats.transient_seconds / (wall * workers as f64);
+    println!("run: {} transients in {} sessions, {wall:.0} s on {workers} workers", stats.transients, stats.sessions);
+    println!("run: ngspice transients took {:.0} s of {:.0} worker seconds: {share:.1}%", stats.transient_seconds, wall * workers as f64);
+    valley_temp::files::write_json(
+        &root.join("build/run.json"),
+        &serde_json::json!({
+            "profile": profile.name,
+            "transients": stats.transients,
+            "sessions": stats.sessions,
+            "wall_seconds": wall,
+            "workers": workers,
+            "transient_seconds": stats.transient_seconds,
+            "session_seconds": stats.session_seconds,
+            "transient_share_percent": share,
+        }),
+    )?;
+    Ok(())
+}

@@ -1,0 +1,202 @@
+// Run profiles
+
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Profile {
+    pub name: String,
+    pub kit: String,
+    pub library: String,
+    pub process: String,
+    pub cells: Vec<String>,
+    pub supplies: Vec<f64>,
+    pub kit_corners: Vec<String>,
+    pub temperatures: Temperatures,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Temperatures {
+    pub fit: Vec<f64>,
+    pub held_out: Vec<f64>,
+    pub fine_step: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+impl Corner {
+    pub fn new(process: &str, vdd: f64, temp: f64) -> Corner {
+        Corner { name: corner_name(process, vdd, temp), process: process.to_string(), vdd, temp }
+    }
+}
+
+// the kit's pattern: tt_n40C_1v20
+pub fn corner_name(process: &str, vdd: f64, temp: f64) -> String {
+    let degrees = temp.round() as i64;
+    let temperature = if degrees < 0 { format!("n{:02}", -degrees) } else { format!("{degrees:03}") };
+    let centivolts = (vdd * 100.0).round() as i64;
+    format!("{process}_{temperature}C_{}v{:02}", centivolts / 100, centivolts % 100)
+}
+
+impl Profile {
+    pub fn read(path: &Path) -> Result<Profile> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the profile {}", path.display()))?;
+        let profile: Profile = toml::from_str(&text).with_context(|| format!("cannot read the profile {}", path.display()))?;
+        profile.check()?;
+        Ok(profile)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if self.cells.is_empty() || self.supplies.is_empty() || self.temperatures.fit.is_empty() {
+            bail!("profile {}: cells, supplies and fit temperatures must not be empty", self.name);
+        }
+        if !["tt", "ss", "ff", "sf", "fs"].contains(&self.process.as_str()) {
+            bail!("profile {}: process {} is not one of tt, ss, ff, sf, fs", self.name, self.process);
+        }
+        if self.supplies.iter().any(|vdd| !(*vdd > 0.0 && *vdd < 3.0)) {
+            bail!("profile {}: a supply lies outside 0 to 3 V: {:?}", self.name, self.supplies);
+        }
+        let mut temperatures = self.temperatures();
+        let count = temperatures.len();
+        temperatures.dedup();
+        if temperatures.len() != count {
+            bail!("profile {}: a temperature is both fitted and held out", self.name);
+        }
+        if !(self.temperatures.fine_step > 0.0) {
+            bail!("profile {}: fine_step must be above zero", self.name);
+        }
+        Ok(())
+    }
+
+    // every simulated temperature, coldest first
+    pub fn temperatures(&self) -> Vec<f64> {
+        let mut all: Vec<f64> = self.temperatures.fit.iter().chain(&self.temperatures.held_out).copied().collect();
+        all.sort_by(f64::total_cmp);
+        all
+    }
+
+    pub fn corners(&self) -> Vec<Corner> {
+        let mut corners = Vec::new();
+        for vdd in &self.supplies {
+            for temp in self.temperatures() {
+                corners.push(Corner::new(&self.process, *vdd, temp));
+            }
+        }
+        corners
+    }
+
+    // corners at which each grid cell's centre is simulated
+    pub fn checked_corners(&self) -> Vec<Corner> {
+        let coldest = self.temperatures()[0];
+        self.corners()
+            .into_iter()
+            .filter(|corner| corner.temp == coldest || self.temperatures.held_out.contains(&corner.temp))
+            .collect()
+    }
+
+    pub fn kit_root(&self) -> Result<PathBuf> {
+        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+        let kit = Path::new(&root).join(&self.kit);
+        if !kit.is_dir() {
+            bail!("kit {} is not installed under PDK_ROOT ({})", self.kit, root);
+        }
+        let library = kit.join("libs.ref").join(&self.library);
+        if !library.is_dir() {
+            bail!("kit {} has no cell library {}", self.kit, self.library);
+        }
+        Ok(kit)
+    }
+
+    pub fn full_name(&self, cell: &str) -> String {
+        format!("{}__{cell}", self.library)
+    }
+
+    pub fn shipped_liberty(&self, corner: &str) -> Result<PathBuf> {
+        let path = self.kit_root()?.join("libs.ref").join(&self.library).join("lib").join(format!("{}__{corner}.lib", self.library));
+        if !path.is_file() {
+            bail!("the kit ships no Liberty file for corner {corner}: {} is missing", path.display());
+        }
+        Ok(path)
+    }
+
+    pub fn layout(&self, cell: &str) -> Result<PathBuf> {
+        let path = self.kit_root()?.join("libs.ref").join(&self.library).join("mag").join(format!("{}.mag", self.full_name(cell)));
+        if !path.is_file() {
+            bail!("the kit has no layout of {cell}: {} is missing", path.display());
+        }
+        Ok(path)
+    }
+
+    pub fn model_library(&self) -> Result<PathBuf> {
+        let path = self.kit_root()?.join("libs.tech/combined/sky130.lib.spice");
+        if !path.is_file() {
+            bail!("the kit's device models are missing: {}", path.display());
+        }
+        Ok(path)
+    }
+
+    pub fn magic_rc(&self) -> Result<PathBuf> {
+        let path = self.kit_root()?.join("libs.tech/magic").join(format!("{}.magicrc", self.kit));
+        if !path.is_file() {
+            bail!("the kit's Magic start-up file is missing: {}", path.display());
+        }
+        Ok(path)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample() -> Profile {
+        toml::from_str(include_str!("../profiles/sample.toml")).unwrap()
+    }
+
+    #[test]
+    fn corner_names_follow_the_kit() {
+        assert_eq!(corner_name("tt", 1.8, 25.0), "tt_025C_1v80");
+        assert_eq!(corner_name("tt", 1.2, -40.0), "tt_n40C_1v20");
+        assert_eq!(corner_name("ss", 1.28, -40.0), "ss_n40C_1v28");
+        assert_eq!(corner_name("ff", 1.95, 100.0), "ff_100C_1v95");
+        assert_eq!(corner_name("tt", 1.0, 5.0), "tt_005C_1v00");
+    }
+
+    #[test]
+    fn sample_has_eight_corners_and_four_checked() {
+        let profile = sample();
+        profile.check().unwrap();
+        assert_eq!(profile.corners().len(), 8);
+        let checked: Vec<String> = profile.checked_corners().into_iter().map(|corner| corner.name).collect();
+        assert_eq!(checked, ["tt_n40C_1v80", "tt_045C_1v80", "tt_n40C_1v20", "tt_045C_1v20"]);
+    }
+
+    #[test]
+    fn a_wrong_kit_name_fails() {
+        let mut profile = sample();
+        profile.kit = "nokit".into();
+        let error = profile.kit_root().unwrap_err().to_string();
+        assert!(error.contains("nokit"), "{error}");
+    }
+
+    #[test]
+    fn an_unknown_key_fails() {
+        let text = include_str!("../profiles/sample.toml").replace("process = \"tt\"", "process = \"tt\"\nflavour = 1");
+        assert!(toml::from_str::<Profile>(&text).is_err());
+    }
+
+    #[test]
+    fn a_temperature_both_fitted_and_held_out_fails() {
+        let mut profile = sample();
+        profile.temperatures.held_out = vec![25.0];
+        assert!(profile.check().is_err());
+    }
+}

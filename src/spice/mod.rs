@@ -1,0 +1,155 @@
+// ngspice decks and sessions
+
+pub mod cache;
+pub mod result;
+pub mod session;
+
+use anyhow::{Context, Result, bail};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+use std::process::Command;
+use std::sync::OnceLock;
+
+// signoff's own transient options; abstol follows from its 2 fF load and 2 ns step
+pub const OPTIONS: &str = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
+
+pub fn abstol(vdd: f64) -> f64 {
+    2e-15 * vdd / 2e-9 / 1000.0
+}
+
+// the start-up lines signoff gives ngspice
+pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+
+// the files of a model section that hold only FET parameters and models
+const FET_FILES: [&str; 5] = ["parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice"];
+
+pub fn version() -> Result<String> {
+    static FOUND: OnceLock<Result<String, String>> = OnceLock::new();
+    FOUND
+        .get_or_init(|| {
+            let output = Command::new("ngspice").arg("-v").output().map_err(|error| format!("cannot start ngspice: {error}"))?;
+            let text = String::from_utf8_lossy(&output.stdout);
+            text.lines()
+                .find_map(|line| line.split_whitespace().find(|word| word.starts_with("ngspice-")).map(str::to_string))
+                .ok_or_else(|| format!("ngspice -v names no version: {text:?}"))
+        })
+        .clone()
+        .map_err(anyhow::Error::msg)
+}
+
+// the cards of a section of the kit's model library, with whole paths
+pub fn section(library: &Path, name: &str) -> Result<Vec<String>> {
+    let text = crate::files::read(library)?;
+    let folder = library.parent().context("the model library has no folder")?;
+    let start = format!(".lib {name}");
+    let mut lines = text.lines().skip_while(|line| line.trim_end() != start);
+    if lines.next().is_none() {
+        bail!("{} has no section {name}", library.display());
+    }
+    let mut cards = Vec::new();
+    for line in lines {
+        let line = line.trim();
+        if line.starts_with(".endl") {
+            return Ok(cards);
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.first().copied() {
+            Some(".include") if words.len() == 2 => {
+                cards.push(format!(".include \"{}\"", folder.join(words[1].trim_matches(|c| c == '"' || c == '\'')).display()))
+            }
+            Some(".lib") => bail!("{}: section {name} calls another section, which this reader does not follow", library.display()),
+            Some(word) if word.starts_with('.') => cards.push(line.to_string()),
+            _ => {}
+        }
+    }
+    bail!("{}: section {name} has no .endl", library.display())
+}
+
+// subcircuit names that a netlist instantiates
+pub fn devices(netlist: &str) -> BTreeSet<String> {
+    netlist
+        .lines()
+        .filter(|line| line.starts_with(['X', 'x']))
+        .filter_map(|line| line.split_whitespace().take_while(|word| !word.contains('=')).last().map(str::to_string))
+        .collect()
+}
+
+// The model section is loaded without its BJT, diode, resistor, capacitor and legacy files when every device of the
+// netlist is defined in the FET model file, because those files take nine tenths of the loading time. The cards that
+// are loaded are the kit's own, so the circuit is the one that signoff simulates with the whole section.
+pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<String>> {
+    let cards = section(library, corner)?;
+    let fets = library.parent().context("the model library has no folder")?.join("continuous/models_fet.spice");
+    let defined: BTreeSet<String> = crate::files::read(&fets)?
+        .lines()
+        .filter_map(|line| line.strip_prefix(".subckt ").and_then(|rest| rest.split_whitespace().next()).map(str::to_lowercase))
+        .collect();
+    let used = devices(netlist);
+    if used.is_empty() || used.iter().any(|device| !defined.contains(&device.to_lowercase())) {
+        return Ok(cards);
+    }
+    Ok(cards
+        .into_iter()
+        .filter(|card| !card.starts_with(".include") || FET_FILES.iter().any(|file| card.contains(&format!("/{file}"))))
+        .collect())
+}
+
+// replace each {name} of a template; a name left unreplaced, or one given and unused, is an error
+pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
+    let mut text = String::with_capacity(template.len() * 2);
+    let mut used = BTreeSet::new();
+    let mut rest = template;
+    while let Some(start) = rest.find('{') {
+        text += &rest[..start];
+        let Some(length) = rest[start..].find('}') else { bail!("a template has an unclosed brace: {:?}", &rest[start..]) };
+        let name = &rest[start + 1..start + length];
+        match values.get(name) {
+            Some(value) => {
+                text += value;
+                used.insert(name);
+            }
+            None => bail!("a template names {{{name}}}, which is not given"),
+        }
+        rest = &rest[start + length + 1..];
+    }
+    text += rest;
+    if let Some(unused) = values.keys().find(|name| !used.contains(*name)) {
+        bail!("a template does not use {{{unused}}}");
+    }
+    Ok(text)
+}
+
+pub fn template(root: &Path, name: &str) -> Result<String> {
+    crate::files::read(&root.join("templates/spice").join(name))
+}
+
+// node names in decks: lower case, as ngspice prints them
+pub fn node(port: &str) -> String {
+    port.to_lowercase()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn render_fills_every_name() {
+        let values: BTreeMap<&str, String> = [("cell", "inv".to_string()), ("vdd", "1.8".to_string())].into();
+        assert_eq!(render("x {cell} at {vdd} V", &values).unwrap(), "x inv at 1.8 V");
+    }
+
+    #[test]
+    fn render_fails_on_a_missing_or_unused_name() {
+        let values: BTreeMap<&str, String> = [("cell", "inv".to_string())].into();
+        assert!(render("x {cell} at {vdd} V", &values).is_err());
+        assert!(render("x", &values).is_err());
+        assert!(render("x {cell", &values).is_err());
+    }
+
+    #[test]
+    fn devices_are_the_instantiated_subcircuits() {
+        let netlist = "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 a b c d sky130_fd_pr__pfet_01v8_hvt ad=0.2 w=1\nR0 a b 10\n";
+        let found: Vec<String> = devices(netlist).into_iter().collect();
+        assert_eq!(found, ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]);
+    }
+}

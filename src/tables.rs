@@ -1,0 +1,540 @@
+// Tables, centre checks, grid refinement and the kit median
+
+use crate::grid::{self, Grid, Grids, Place};
+use crate::liberty;
+use crate::plan::Plan;
+use crate::simulate::{self, CellBench, Measured, Mode, Point};
+use crate::table::{Form, Table};
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+// half of the 5% or 2 ps bound
+pub const CENTRE_SHARE: f64 = 0.025;
+pub const CENTRE_FLOOR: f64 = 1e-12;
+pub const MOST_ROUNDS: u32 = 3;
+pub const MOST_VALUES: usize = 12;
+// a cell whose median error against the kit lies above this is left out of that corner
+pub const KIT_MEDIAN_PERCENT: f64 = 10.0;
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct LeftOut {
+    pub cell: String,
+    pub corner: String,
+    pub reason: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct KitMedian {
+    pub cell: String,
+    pub corner: String,
+    pub median_percent: f64,
+    pub entries: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CentreSummary {
+    pub corner: String,
+    pub tables: usize,
+    pub centres: usize,
+    pub misses: usize,
+    pub worst_share_of_limit: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Status {
+    pub round: u32,
+    pub complete: bool,
+    pub left_out: Vec<LeftOut>,
+    pub kit_medians: Vec<KitMedian>,
+    pub centres: Vec<CentreSummary>,
+}
+
+impl Status {
+    pub fn path(root: &Path) -> std::path::PathBuf {
+        root.join("build/tables/status.json")
+    }
+
+    pub fn read(root: &Path) -> Result<Status> {
+        crate::files::read_json(&Status::path(root)).context("run the tables stage first")
+    }
+}
+
+pub fn limit(value: f64) -> f64 {
+    (CENTRE_SHARE * value.abs()).max(CENTRE_FLOOR)
+}
+
+// one centre that the interpolated table misses
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Miss {
+    pub i: usize,
+    pub j: usize,
+    pub error: f64,
+    pub limit: f64,
+}
+
+// the centres whose simulated value lies further than the limit from the table's; a failed centre is a miss
+pub fn centre_misses(table: &Table, centres: &[(usize, usize, Option<f64>)]) -> Vec<Miss> {
+    let mut misses = Vec::new();
+    for (i, j, simulated) in centres {
+        let slew = (table.slews[*i] + table.slews[i + 1]) / 2.0;
+        let load = (table.loads[*j] + table.loads[j + 1]) / 2.0;
+        match simulated {
+            Some(value) => {
+                let error = (table.lookup(slew, load) - value).abs();
+                if error > limit(*value) {
+                    misses.push(Miss { i: *i, j: *j, error, limit: limit(*value) });
+                }
+            }
+            None => misses.push(Miss { i: *i, j: *j, error: f64::INFINITY, limit: CENTRE_FLOOR }),
+        }
+    }
+    misses
+}
+
+// the midpoint error that the bend of three neighbouring values predicts for interval at of an axis
+fn bend(index: &[f64], values: &[f64], at: usize) -> Option<f64> {
+    if index.len() < 3 {
+        return None;
+    }
+    let start = at.saturating_sub(1).min(index.len() - 3);
+    let (x, y) = (&index[start..start + 3], &values[start..start + 3]);
+    let first = (y[1] - y[0]) / (x[1] - x[0]);
+    let second = (y[2] - y[1]) / (x[2] - x[1]);
+    let curvature = 2.0 * (second - first) / (x[2] - x[0]);
+    let width = index[at + 1] - index[at];
+    Some((curvature * width * width / 8.0).abs())
+}
+
+// The index values to insert into the grid for the misses of a table, worst misses first: the midpoint of the missed
+// cell along each axis whose bend predicts at least half the error of the other (along both where that cannot be
+// told, and along the other where an axis is full). A round adds at most half the room left on an axis, and the
+// last round all of it, so that the first round does not spend the values that later misses need.
+pub fn refine(grid: &Grid, table: &Table, misses: &[Miss], last_round: bool) -> Grid {
+    let mut ordered = misses.to_vec();
+    ordered.sort_by(|a, b| (b.error / b.limit).total_cmp(&(a.error / a.limit)));
+    let allowed = |known: usize| {
+        let room = MOST_VALUES.saturating_sub(known);
+        known + if last_round { room } else { room.div_ceil(2) }
+    };
+    let (most_slews, most_loads) = (allowed(grid.slews.len()), allowed(grid.loads.len()));
+    let mut slews = grid.slews.clone();
+    let mut loads = grid.loads.clone();
+    for miss in ordered {
+        let column: Vec<f64> = table.values.iter().map(|row| row[miss.j]).collect();
+        let (mut along_slew, mut along_load) = match (bend(&table.slews, &column, miss.i), bend(&table.loads, &table.values[miss.i], miss.j)) {
+            (Some(slew), Some(load)) => (slew >= 0.5 * load, load >= 0.5 * slew),
+            _ => (true, true),
+        };
+        if along_slew && !along_load && slews.len() >= most_slews {
+            along_load = true;
+        }
+        if along_load && !along_slew && loads.len() >= most_loads {
+            along_slew = true;
+        }
+        if along_slew && slews.len() < most_slews {
+            insert(&mut slews, (table.slews[miss.i] + table.slews[miss.i + 1]) / 2.0);
+        }
+        if along_load && loads.len() < most_loads {
+            insert(&mut loads, (table.loads[miss.j] + table.loads[miss.j + 1]) / 2.0);
+        }
+    }
+    Grid { slews, loads }
+}
+
+fn insert(index: &mut Vec<f64>, value: f64) {
+    if !index.iter().any(|known| (known - value).abs() <= 1e-9 * value.abs()) {
+        index.push(value);
+        index.sort_by(f64::total_cmp);
+    }
+}
+
+// relative errors of own entries inside the kit's index, against the kit's table of the same arc and form
+pub fn kit_errors(own: &[(String, String, Form, Table)], kit: &[liberty::KitTable]) -> Vec<f64> {
+    let mut errors = Vec::new();
+    for (related, pin, form, table) in own {
+        let theirs: Vec<&Table> =
+            kit.iter().filter(|found| found.related_pin == *related && found.pin == *pin && found.form == *form).map(|found| &found.table).collect();
+        let Some(first) = theirs.first() else { continue };
+        let inside = |value: f64, index: &[f64]| 0.99 * index[0] <= value && value <= 1.01 * index[index.len() - 1];
+        for (i, slew) in table.slews.iter().enumerate() {
+            for (j, load) in table.loads.iter().enumerate() {
+                if inside(*slew, &first.slews) && inside(*load, &first.loads) {
+                    let wanted = theirs.iter().map(|found| found.lookup(*slew, *load)).fold(f64::NEG_INFINITY, f64::max);
+                    errors.push((table.values[i][j] - wanted).abs() / wanted.abs().max(1e-15));
+                }
+            }
+        }
+    }
+    errors
+}
+
+pub fn median(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no entry to take a median of");
+    }
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { (sorted[middle - 1] + sorted[middle]) / 2.0 })
+}
+
+pub fn kit_median_misses(median_percent: f64) -> bool {
+    median_percent > KIT_MEDIAN_PERCENT
+}
+
+// the four tables of each arc at one corner; None where a point failed
+type ArcTables = BTreeMap<Form, Option<Table>>;
+
+struct Assembled {
+    tables: BTreeMap<(usize, usize, usize), ArcTables>,
+    centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>>,
+}
+
+fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[Measured]) -> Result<Assembled> {
+    let mut values: BTreeMap<(usize, usize, usize, Form), BTreeMap<(usize, usize), Option<f64>>> = BTreeMap::new();
+    let mut centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
+    for (request, measured) in requests.iter().zip(results) {
+        for form in Form::ALL {
+            let serves = if form.rising() { request.rise } else { request.fall };
+            if !serves {
+                continue;
+            }
+            let key = (request.cell, request.arc, request.corner, form);
+            match request.place {
+                Place::Grid(i, j) => {
+                    values.entry(key).or_default().insert((i, j), measured.get(form));
+                }
+                Place::Centre(i, j) => centres.entry(key).or_default().push((i, j, measured.get(form))),
+            }
+        }
+    }
+    let mut tables: BTreeMap<(usize, usize, usize), ArcTables> = BTreeMap::new();
+    for ((cell, arc, corner, form), found) in values {
+        let plan_cell = &plan.cells[cell];
+        let grid = grids.get(&plan_cell.name, &plan_cell.arcs[arc].id, plan.corners[corner].vdd)?;
+        let mut rows = Vec::new();
+        let mut complete = true;
+        for i in 0..grid.slews.len() {
+            let mut row = Vec::new();
+            for j in 0..grid.loads.len() {
+                match found.get(&(i, j)).copied().flatten() {
+                    Some(value) => row.push(value),
+                    None => complete = false,
+                }
+            }
+            rows.push(row);
+        }
+        let table = if complete { Some(Table::new(grid.slews.clone(), grid.loads.clone(), rows)?) } else { None };
+        tables.entry((cell, arc, corner)).or_default().insert(form, table);
+    }
+    Ok(Assembled { tables, centres })
+}
+
+pub enum Outcome {
+    Refine(u32),
+    Complete,
+}
+
+pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
+    let grids = Grids::load(root, plan)?;
+    let requests = grid::requests(plan, &grids)?;
+    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+    let pairs: Vec<(usize, Point)> = requests.iter().map(|request| (request.cell, request.point.clone())).collect();
+    let results = simulate::measure(root, &benches, &pairs, Mode::CacheOnly, "tables")?;
+    let assembled = assemble(plan, &grids, &requests, &results)?;
+
+    // centre checks
+    let mut misses: BTreeMap<String, Vec<(Miss, usize, Form, usize)>> = BTreeMap::new();
+    let mut summaries: BTreeMap<String, CentreSummary> = BTreeMap::new();
+    for ((cell, arc, corner, form), centres) in &assembled.centres {
+        let corner_name = &plan.corners[*corner].name;
+        let summary = summaries.entry(corner_name.clone()).or_insert(CentreSummary {
+            corner: corner_name.clone(),
+            tables: 0,
+            centres: 0,
+            misses: 0,
+            worst_share_of_limit: 0.0,
+        });
+        summary.tables += 1;
+        summary.centres += centres.len();
+        let Some(Some(table)) = assembled.tables.get(&(*cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
+        for miss in centre_misses(table, centres) {
+            summary.misses += 1;
+            summary.worst_share_of_limit = summary.worst_share_of_limit.max(miss.error / miss.limit);
+            let key = grid::key(&plan.cells[*cell].name, &plan.cells[*cell].arcs[*arc].id, plan.corners[*corner].vdd);
+            misses.entry(key).or_default().push((miss, *corner, *form, *arc));
+        }
+        for (i, j, value) in centres {
+            if let Some(value) = value {
+                let slew = (table.slews[*i] + table.slews[i + 1]) / 2.0;
+                let load = (table.loads[*j] + table.loads[j + 1]) / 2.0;
+                let share = (table.lookup(slew, load) - value).abs() / limit(*value);
+                summary.worst_share_of_limit = summary.worst_share_of_limit.max(share);
+            }
+        }
+    }
+
+    // refine where a table misses, within the rounds and values allowed
+    if grids.round < MOST_ROUNDS && !misses.is_empty() {
+        let mut refined = grids.clone();
+        for (key, found) in &misses {
+            let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
+            for (miss, corner, form, arc) in found {
+                let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
+                let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
+                next = refine(&next, table, &[*miss], grids.round + 1 == MOST_ROUNDS);
+            }
+            refined.entries.insert(key.clone(), next);
+        }
+        if refined.entries != grids.entries {
+            refined.round += 1;
+            crate::files::write_json(&Grids::path(root), &refined)?;
+            let status = Status { round: refined.round, complete: false, left_out: vec![], kit_medians: vec![], centres: summaries.into_values().collect() };
+            crate::files::write_json(&Status::path(root), &status)?;
+            println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
+            return Ok(Outcome::Refine(refined.round));
+        }
+    }
+
+    // what is left out
+    let mut left_out = Vec::new();
+    for ((cell, arc, corner), forms) in &assembled.tables {
+        let failed: Vec<&str> = forms.iter().filter(|(_, table)| table.is_none()).map(|(form, _)| form.liberty_name()).collect();
+        if !failed.is_empty() {
+            left_out.push(LeftOut {
+                cell: plan.cells[*cell].name.clone(),
+                corner: plan.corners[*corner].name.clone(),
+                reason: format!("{}: a point of {} failed after {} window doublings", plan.cells[*cell].arcs[*arc].id, failed.join(", "), simulate::DOUBLINGS),
+            });
+        }
+    }
+    for (key, found) in &misses {
+        for (miss, corner, form, arc) in found {
+            let cell = plan.cells.iter().find(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
+            let what = if miss.error.is_finite() {
+                format!("a centre misses by {:.3} ps against {:.3} ps allowed", miss.error * 1e12, miss.limit * 1e12)
+            } else {
+                format!("a centre failed after {} window doublings", simulate::DOUBLINGS)
+            };
+            left_out.push(LeftOut {
+                cell: cell.name.clone(),
+                corner: plan.corners[*corner].name.clone(),
+                reason: format!("{} {}: {what} after {} refinement rounds", cell.arcs[*arc].id, form.liberty_name(), grids.round),
+            });
+        }
+    }
+
+    // kit median at each kit corner that the profile simulates
+    let mut kit_medians = Vec::new();
+    for kit_corner in &plan.profile.kit_corners {
+        let Some(corner) = plan.corners.iter().position(|corner| corner.name == *kit_corner) else {
+            bail!("kit corner {kit_corner} is not a corner of the profile, and other kit corners are not characterised yet");
+        };
+        let path = plan.profile.shipped_liberty(kit_corner)?;
+        let library = liberty::parse::parse(&crate::files::read(&path)?).with_context(|| format!("cannot read {}", path.display()))?;
+        let header = liberty::read::header(&library)?;
+        for (cell_index, cell) in plan.cells.iter().enumerate() {
+            let kit = liberty::read::kit_tables(&library, &header, &cell.full_name)?;
+            let mut own = Vec::new();
+            for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                for (form, table) in assembled.tables.get(&(cell_index, arc_index, corner)).into_iter().flatten() {
+                    if let Some(table) = table {
+                        own.push((arc.related.clone(), arc.pin.clone(), *form, table.clone()));
+                    }
+                }
+            }
+            let errors = kit_errors(&own, &kit);
+            let median_percent = 100.0 * median(&errors).with_context(|| format!("{}: no entry lies inside the kit's tables", cell.name))?;
+            if kit_median_misses(median_percent) {
+                left_out.push(LeftOut {
+                    cell: cell.name.clone(),
+                    corner: kit_corner.clone(),
+                    reason: format!("kit median {median_percent:.1}%, above {KIT_MEDIAN_PERCENT}%"),
+                });
+            }
+            kit_medians.push(KitMedian { cell: cell.name.clone(), corner: kit_corner.clone(), median_percent, entries: errors.len() });
+        }
+    }
+
+    // write the tables of every corner
+    let mut written = BTreeSet::new();
+    for (corner_index, corner) in plan.corners.iter().enumerate() {
+        for (cell_index, cell) in plan.cells.iter().enumerate() {
+            let mut text = String::from("arc,form,slew_index,load_index,slew_s,load_f,value_s\n");
+            for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                for (form, table) in assembled.tables.get(&(cell_index, arc_index, corner_index)).into_iter().flatten() {
+                    let Some(table) = table else { continue };
+                    for (i, row) in table.values.iter().enumerate() {
+                        for (j, value) in row.iter().enumerate() {
+                            text += &format!("{},{},{i},{j},{:e},{:e},{value:e}\n", arc.id, form.liberty_name(), table.slews[i], table.loads[j]);
+                        }
+                    }
+                }
+            }
+            crate::files::write(&root.join("build/tables").join(&corner.name).join(format!("{}.csv", cell.name)), &text)?;
+            written.insert(corner.name.clone());
+        }
+    }
+    left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
+    left_out.dedup();
+    let status = Status { round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect() };
+    crate::files::write_json(&Status::path(root), &status)?;
+    println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
+    for median in &status.kit_medians {
+        println!("  kit median {} at {}: {:.2}% over {} entries", median.cell, median.corner, median.median_percent, median.entries);
+    }
+    for part in &status.left_out {
+        println!("  left out: {} at {}: {}", part.cell, part.corner, part.reason);
+    }
+    Ok(Outcome::Complete)
+}
+
+// tables of one cell at one corner, read back: arc id -> form -> table
+pub fn read(root: &Path, corner: &str, cell: &str) -> Result<BTreeMap<String, BTreeMap<Form, Table>>> {
+    let path = root.join("build/tables").join(corner).join(format!("{cell}.csv"));
+    let text = crate::files::read(&path)?;
+    let mut lines = text.lines();
+    if lines.next() != Some("arc,form,slew_index,load_index,slew_s,load_f,value_s") {
+        bail!("{} has no header line", path.display());
+    }
+    let mut cells: BTreeMap<(String, Form), BTreeMap<(usize, usize), (f64, f64, f64)>> = BTreeMap::new();
+    for line in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("{}: cannot read {line:?}", path.display());
+        }
+        let form = Form::from_liberty(fields[1]).with_context(|| format!("{}: unknown table {}", path.display(), fields[1]))?;
+        let number = |text: &str| text.parse::<f64>().with_context(|| format!("{}: cannot read {line:?}", path.display()));
+        let index = |text: &str| text.parse::<usize>().with_context(|| format!("{}: cannot read {line:?}", path.display()));
+        cells.entry((fields[0].to_string(), form)).or_default().insert((index(fields[2])?, index(fields[3])?), (number(fields[4])?, number(fields[5])?, number(fields[6])?));
+    }
+    let mut found: BTreeMap<String, BTreeMap<Form, Table>> = BTreeMap::new();
+    for ((arc, form), entries) in cells {
+        let rows = entries.keys().map(|(i, _)| i + 1).max().context("an empty table")?;
+        let columns = entries.keys().map(|(_, j)| j + 1).max().context("an empty table")?;
+        let mut slews = vec![f64::NAN; rows];
+        let mut loads = vec![f64::NAN; columns];
+        let mut values = vec![vec![f64::NAN; columns]; rows];
+        for ((i, j), (slew, load, value)) in entries {
+            slews[i] = slew;
+            loads[j] = load;
+            values[i][j] = value;
+        }
+        let table = Table::new(slews, loads, values).with_context(|| format!("{}: table {arc} {}", path.display(), form.liberty_name()))?;
+        found.entry(arc).or_default().insert(form, table);
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn linear() -> Table {
+        // exact in bilinear lookup, so only the planted centre values move the result
+        let slews = vec![10e-12, 20e-12, 40e-12];
+        let loads = vec![1e-15, 2e-15, 4e-15];
+        let values = slews.iter().map(|s| loads.iter().map(|l| 100e-12 + 2.0 * s + 10e-3 * l).collect()).collect();
+        Table::new(slews, loads, values).unwrap()
+    }
+
+    #[test]
+    fn a_centre_just_past_the_limit_misses() {
+        let table = linear();
+        let exact = table.lookup(15e-12, 1.5e-15);
+        let past = exact / (1.0 - CENTRE_SHARE * 1.01);
+        let inside = exact / (1.0 - CENTRE_SHARE * 0.99);
+        assert_eq!(centre_misses(&table, &[(0, 0, Some(past))]).len(), 1);
+        assert!(centre_misses(&table, &[(0, 0, Some(inside))]).is_empty());
+    }
+
+    #[test]
+    fn near_zero_delay_the_floor_holds() {
+        let slews = vec![1e-9, 1.5e-9];
+        let loads = vec![0.5e-15, 1e-15];
+        let table = Table::new(slews, loads, vec![vec![-2e-12, 0.0], vec![-1e-12, 0.5e-12]]).unwrap();
+        let interpolated = table.lookup(1.25e-9, 0.75e-15);
+        assert!(centre_misses(&table, &[(0, 0, Some(interpolated + 0.99e-12))]).is_empty());
+        assert_eq!(centre_misses(&table, &[(0, 0, Some(interpolated + 1.01e-12))]).len(), 1);
+    }
+
+    #[test]
+    fn a_failed_centre_is_a_miss() {
+        assert_eq!(centre_misses(&linear(), &[(1, 1, None)]).len(), 1);
+    }
+
+    #[test]
+    fn refinement_inserts_along_the_bending_axis() {
+        let slews = vec![10e-12, 20e-12, 40e-12, 80e-12];
+        let loads = vec![1e-15, 2e-15, 4e-15, 8e-15];
+        let values: Vec<Vec<f64>> = slews.iter().map(|s| loads.iter().map(|l| 1e-10 + 1e9 * s * s + 1e-3 * l).collect()).collect();
+        let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
+        let grid = Grid { slews, loads };
+        let refined = refine(&grid, &table, &[Miss { i: 1, j: 1, error: 1e-11, limit: 1e-12 }], false);
+        assert_eq!(refined.slews.len(), 5);
+        assert!((refined.slews[2] - 30e-12).abs() < 1e-21);
+        assert_eq!(refined.loads, grid.loads);
+    }
+
+    #[test]
+    fn refinement_inserts_both_midpoints_where_the_bend_cannot_be_told() {
+        let table = Table::new(vec![10e-12, 20e-12], vec![1e-15, 2e-15], vec![vec![1e-11, 2e-11], vec![3e-11, 5e-11]]).unwrap();
+        let grid = Grid { slews: table.slews.clone(), loads: table.loads.clone() };
+        let refined = refine(&grid, &table, &[Miss { i: 0, j: 0, error: 1e-11, limit: 1e-12 }], false);
+        assert_eq!((refined.slews.len(), refined.loads.len()), (3, 3));
+    }
+
+    #[test]
+    fn refinement_spends_half_the_room_before_the_last_round() {
+        let slews: Vec<f64> = (0..8).map(|k| 1e-12 * (1 << k) as f64).collect();
+        let loads = vec![1e-15, 2e-15];
+        let values = slews.iter().map(|s| vec![*s, *s]).collect();
+        let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
+        let grid = Grid { slews, loads };
+        let misses: Vec<Miss> = (0..7).map(|i| Miss { i, j: 0, error: 1.0 + i as f64, limit: 0.1 }).collect();
+        let early = refine(&grid, &table, &misses, false);
+        assert_eq!(early.slews.len(), 10);
+        assert!(early.slews.contains(&96e-12) && early.slews.contains(&48e-12), "worst misses first: {:?}", early.slews);
+        assert_eq!(refine(&grid, &table, &misses, true).slews.len(), MOST_VALUES);
+        let full = Grid { slews: (0..MOST_VALUES).map(|k| 1e-12 * (k + 1) as f64).collect(), loads: grid.loads.clone() };
+        assert_eq!(refine(&full, &table, &misses, true).slews, full.slews);
+    }
+
+    #[test]
+    fn the_kit_median_just_over_and_under_ten_percent() {
+        assert!(kit_median_misses(10.001));
+        assert!(!kit_median_misses(10.0));
+        assert!(!kit_median_misses(9.999));
+    }
+
+    #[test]
+    fn kit_errors_use_the_kit_table_of_the_same_arc() {
+        let own = linear();
+        let scaled = Table::new(own.slews.clone(), own.loads.clone(), own.values.iter().map(|row| row.iter().map(|v| v / 1.1).collect()).collect()).unwrap();
+        let kit = vec![
+            liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table: scaled },
+            liberty::KitTable { pin: "Y".into(), related_pin: "B".into(), timing_type: "combinational".into(), form: Form::CellRise, table: linear() },
+        ];
+        let errors = kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own)], &kit);
+        assert_eq!(errors.len(), 9);
+        let found = 100.0 * median(&errors).unwrap();
+        assert!((found - 10.0).abs() < 1e-9, "{found}");
+    }
+
+    #[test]
+    fn entries_outside_the_kit_index_are_not_compared() {
+        let own = linear();
+        let narrow = Table::new(vec![10e-12, 20e-12], vec![1e-15, 2e-15], vec![vec![1e-10, 1e-10], vec![1e-10, 1e-10]]).unwrap();
+        let kit = vec![liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table: narrow }];
+        assert_eq!(kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own)], &kit).len(), 4);
+    }
+
+    #[test]
+    fn a_median_of_nothing_fails() {
+        assert!(median(&[]).is_err());
+        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(&[4.0, 1.0, 2.0, 3.0]).unwrap(), 2.5);
+    }
+}

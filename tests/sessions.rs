@@ -1,0 +1,194 @@
+// ngspice sessions on an extracted nand2_1
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use valley_temp::plan::{self, Plan};
+use valley_temp::profile::{Profile, Temperatures};
+use valley_temp::simulate::{self, CellBench, Mode, Point};
+use valley_temp::spice::{self, session};
+
+fn project() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+// a root of its own with the project's templates, one cell extracted and planned at one corner
+fn prepare(temperatures: &[f64]) -> (tempfile::TempDir, Plan) {
+    let folder = tempfile::tempdir().unwrap();
+    let root = folder.path();
+    copy_templates(root);
+    let profile = Profile {
+        name: "sessions".into(),
+        kit: "sky130A".into(),
+        library: "sky130_fd_sc_hd".into(),
+        process: "tt".into(),
+        cells: vec!["nand2_1".into()],
+        supplies: vec![1.8],
+        kit_corners: vec![],
+        temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
+    };
+    valley_temp::extract::run(root, &profile).unwrap();
+    let plan = plan::run(root, &profile).unwrap();
+    (folder, plan)
+}
+
+fn copy_templates(root: &Path) {
+    for folder in ["templates/spice", "templates/magic"] {
+        std::fs::create_dir_all(root.join(folder)).unwrap();
+        for entry in std::fs::read_dir(project().join(folder)).unwrap() {
+            let entry = entry.unwrap();
+            std::fs::copy(entry.path(), root.join(folder).join(entry.file_name())).unwrap();
+        }
+    }
+}
+
+fn point(temp: f64, b: bool) -> Point {
+    Point {
+        related: "A".into(),
+        pin: "Y".into(),
+        positive: false,
+        levels: BTreeMap::from([("B".to_string(), b)]),
+        vdd: 1.8,
+        temp,
+        slew: 53.1329e-12,
+        load: 5.89873e-15,
+        window: 1e-9,
+    }
+}
+
+fn figures(lines: &[spice::result::Line], job: usize) -> BTreeMap<String, Option<f64>> {
+    lines.iter().find(|line| line.job == job).unwrap().values.iter().cloned().collect()
+}
+
+#[test]
+fn an_in_session_temperature_matches_a_fresh_temp_deck() {
+    println!("in-session option temp against a fresh .temp deck");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+
+    // one session that first runs hot and then changes to cold
+    let hot = bench.block(&point(125.0, true)).unwrap();
+    let cold = bench.block(&point(-40.0, true)).unwrap();
+    let deck = bench.deck("in-session", &[hot, cold.clone()]);
+    let in_session = session::run(&root.join("build/runs/in-session"), &deck, 2, &|| {}).unwrap();
+
+    // a fresh deck whose temperature is set by .temp alone
+    let alone = cold.replace("option temp=-40 ", "option ");
+    assert_ne!(alone, cold, "the point block no longer sets option temp");
+    let fresh_deck = bench.deck("fresh", &[alone]).replace(".control", ".temp -40\n.control");
+    let fresh = session::run(&root.join("build/runs/fresh"), &fresh_deck, 1, &|| {}).unwrap();
+
+    let first = figures(&in_session.lines, 1);
+    let second = figures(&fresh.lines, 0);
+    for name in ["delay_first", "delay_second", "slew_first", "slew_second"] {
+        let (a, b) = (first[name].unwrap(), second[name].unwrap());
+        println!("  {name}: {a:e} s in session, {b:e} s fresh");
+        assert!((a - b).abs() <= 1e-3 * b.abs(), "{name}: {a} in session against {b} fresh");
+    }
+    let hot_delay = figures(&in_session.lines, 0)["delay_first"].unwrap();
+    assert!((hot_delay - first["delay_first"].unwrap()).abs() > 1e-3 * hot_delay, "125 C and -40 C gave the same delay");
+}
+
+#[test]
+fn the_fet_models_alone_give_the_whole_section_result() {
+    println!("FET model files against the whole tt section");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let block = bench.block(&point(25.0, true)).unwrap();
+    let trimmed = bench.deck("trimmed", &[block.clone()]);
+    assert!(!trimmed.contains("models_diodes"), "the trimmed deck loads the diode models");
+    let library = plan.profile.model_library().unwrap();
+    let whole_cards = spice::section(&library, "tt").unwrap();
+    let start = trimmed.find(".param MC_MM_SWITCH").unwrap();
+    let end = trimmed.find(".include \"").map(|at| trimmed[at..].find("models_fet.spice\"").unwrap() + at).unwrap();
+    let end = end + trimmed[end..].find('\n').unwrap();
+    let whole = format!("{}{}{}", &trimmed[..start], whole_cards.join("\n"), &trimmed[end..]);
+    assert!(whole.contains("models_diodes"), "the whole deck lacks the diode models");
+    let a = session::run(&root.join("build/runs/trimmed"), &trimmed, 1, &|| {}).unwrap();
+    let b = session::run(&root.join("build/runs/whole"), &whole, 1, &|| {}).unwrap();
+    for name in ["delay_first", "delay_second", "slew_first", "slew_second"] {
+        let (x, y) = (figures(&a.lines, 0)[name].unwrap(), figures(&b.lines, 0)[name].unwrap());
+        println!("  {name}: {x:e} s trimmed, {y:e} s whole");
+        assert!((x - y).abs() <= 1e-4 * y.abs(), "{name}: {x} trimmed against {y} whole");
+    }
+}
+
+#[test]
+fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
+    println!("cache hit and miss");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let requests = vec![(0, point(25.0, true))];
+    let first = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
+    assert!(first[0].complete());
+
+    // a second call starts no session
+    std::fs::remove_dir_all(root.join("build/runs")).unwrap();
+    let second = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
+    assert_eq!(first, second);
+    assert!(!root.join("build/runs").exists(), "a session was started for a cached point");
+
+    // one character more in the deck template is another key
+    let template = root.join("templates/spice/arc.sp");
+    let text = std::fs::read_to_string(&template).unwrap();
+    std::fs::write(&template, text.replacen("session", "session ", 1)).unwrap();
+    let changed = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let block = bench.block(&requests[0].1).unwrap();
+    assert_ne!(bench.key(&block).unwrap(), changed.key(&block).unwrap());
+    let missing = simulate::measure(root, std::slice::from_ref(&changed), &requests, Mode::CacheOnly, "cache");
+    assert!(missing.is_err(), "a changed deck was answered from the cache");
+}
+
+#[test]
+fn a_measurement_that_never_crosses_fails_after_three_doublings() {
+    println!("a point whose output never moves");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+
+    // with B low, Y stays high whatever A does
+    let requests = vec![(0, point(25.0, false))];
+    let found = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "stuck").unwrap();
+    assert_eq!(found[0].delay_rise, None);
+    assert_eq!(found[0].delay_fall, None);
+    assert_eq!(found[0].slew_rise, None);
+    assert_eq!(found[0].slew_fall, None);
+    assert!((found[0].window - 8e-9).abs() < 1e-18, "{}", found[0].window);
+    let mut sessions: Vec<String> = std::fs::read_dir(root.join("build/runs"))
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .filter(|name| name.starts_with("stuck"))
+        .collect();
+    sessions.sort();
+    assert_eq!(sessions, ["stuck-nand2_1-a0-p0", "stuck-nand2_1-a1-p0", "stuck-nand2_1-a2-p0", "stuck-nand2_1-a3-p0"]);
+}
+
+#[test]
+fn a_result_line_that_does_not_parse_fails_the_session() {
+    println!("a garbled result line");
+    let folder = tempfile::tempdir().unwrap();
+    let deck = "* garbled\nv1 a 0 1\nr1 a 0 1k\n.control\necho \"VALLEY loaded\"\necho \"RESULT job=0 delay_first=12ps\"\nquit\n.endc\n.end\n";
+    let error = session::run(folder.path(), deck, 1, &|| {}).unwrap_err().to_string();
+    assert!(error.contains("cannot parse"), "{error}");
+}
+
+#[test]
+fn a_job_without_a_result_fails_the_session() {
+    println!("a job that prints nothing");
+    let folder = tempfile::tempdir().unwrap();
+    let deck = "* silent\nv1 a 0 1\nr1 a 0 1k\n.control\necho \"VALLEY loaded\"\necho \"RESULT job=0 delay_first=1e-10\"\nquit\n.endc\n.end\n";
+    let error = session::run(folder.path(), deck, 2, &|| {}).unwrap_err().to_string();
+    assert!(error.contains("printed no result"), "{error}");
+}
+
+#[test]
+fn a_wrong_kit_name_fails() {
+    println!("the kit nokit");
+    let mut profile = Profile::read(&project().join("profiles/sample.toml")).unwrap();
+    profile.kit = "nokit".into();
+    let folder = tempfile::tempdir().unwrap();
+    let error = valley_temp::extract::run(folder.path(), &profile).unwrap_err().to_string();
+    assert!(error.contains("nokit"), "{error}");
+}

@@ -1,0 +1,17 @@
+# Developing valley-temp
+
+## Toolchain
+
+The Rust toolchain is installed with rustup, and its home is `/root/.rustup`. Where HOME is empty or has no `.rustup`, set `RUSTUP_HOME=/root/.rustup` and keep `/root/.cargo/bin` on `PATH`. `.ci/run` finds the toolchain home beside the cargo proxy when RUSTUP_HOME is unset, and keeps its cargo home in `build/cargo-home` when HOME has none, so it passes with an empty HOME.
+
+Never build with `-march=native`: gcc 12.2 miscompiles under it on some hosts.
+
+## CI
+
+`.ci/run` installs the system packages it needs, builds with `--locked`, runs the tests, runs the sample profile with one ngspice session a core, runs `signoff run signoff/sample.toml` whole and prints `signoff/pending`. It prints the time of each part and ends with `N passed, N failed`. It must end within 60 minutes on two cores.
+
+## Rules for changes
+
+- Every number comes from the project's own ngspice runs. A failed point gets no value, and its cell is left out of that corner and listed in `signoff/pending`.
+- A limit is the specification's and is never eased. Test inputs written here go in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+- Generated files are committed with their generator and say so in their first line.

@@ -1,0 +1,41 @@
+# valley-temp
+
+valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
+
+## Running the sample
+
+You need the kit in `$PDK_ROOT/sky130A`, and Magic, ngspice, OpenSTA (`sta`), Yosys, `signoff` and a Rust toolchain on `PATH` (see DEVELOPERS.md for the toolchain home). Build the program and run the sample profile:
+
+    cargo build --release --locked && ./target/release/valley-temp run profiles/sample.toml
+
+Run the tests:
+
+    cargo test --release --locked
+
+The run writes everything under `build/`, and its last lines give the number of transients and the share of time spent in ngspice transients. The direct libraries are in `build/lib/direct/CORNER/valley_direct__CORNER.lib`.
+
+## Stages
+
+`valley-temp run PROFILE` runs the stages below in order. Each stage reads the files of the one before it, so you can rerun a stage alone. `simulate` and `tables` alternate until the grids need no more refinement.
+
+| Stage | Command | Writes |
+|---|---|---|
+| Extract | `valley-temp extract PROFILE` | `build/extracted/CELL.spice` |
+| Plan | `valley-temp plan PROFILE` | `build/plan.json` (arcs, side states, grids, corners) |
+| Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
+| Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` |
+| Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
+
+`-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist and ngspice version.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command. CI runs `signoff run signoff/sample.toml` whole after the sample run. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+`signoff/pending` is the one list of what is not met yet. Rows under `sample:` are signoff items, such as a cell left out of a corner's library. Rows under `valley:` are the project's own: parts of the specification not built yet. `valley-temp pending` prints the list and fails if it holds an accuracy gate (signoff's `reference` or `arcs`, or the project's kit median, unseen points or timed paths), which must pass instead.
+
+## Libraries
+
+nom replaced no parser, and clap, nalgebra, rayon and nom are used as planned; serde, serde_json, toml, sha2 and anyhow are added for the files between stages, the cache keys and error reports.
+
+A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, or when a table still misses a centre check after refinement. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one.
