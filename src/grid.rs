@@ -25,7 +25,7 @@ pub fn key(cell: &str, arc: &str, vdd: f64) -> String {
 
 impl Grids {
     // the kit's index of each arc, at every supply
-    pub fn initial(plan: &Plan) -> Grids {
+    pub fn initial(plan: &Plan) -> Result<Grids> {
         let mut entries = BTreeMap::new();
         for cell in &plan.cells {
             for arc in &cell.arcs {
@@ -34,7 +34,7 @@ impl Grids {
                 }
             }
         }
-        Grids { round: 0, entries }
+        Ok(Grids { round: 0, entries })
     }
 
     pub fn path(root: &Path) -> std::path::PathBuf {
@@ -44,13 +44,19 @@ impl Grids {
     // the refined grids where the tables stage wrote them for this plan, else the kit's
     pub fn load(root: &Path, plan: &Plan) -> Result<Grids> {
         let path = Grids::path(root);
-        let initial = Grids::initial(plan);
+        let initial = Grids::initial(plan)?;
         if !path.exists() {
             return Ok(initial);
         }
+        // refinement only inserts values, so grids that lack one of the plan's are from another plan
         let found: Grids = crate::files::read_json(&path)?;
-        let same_arcs = found.entries.keys().eq(initial.entries.keys());
-        Ok(if same_arcs { found } else { initial })
+        let same_plan = found.entries.keys().eq(initial.entries.keys())
+            && initial.entries.iter().all(|(key, grid)| {
+                let refined = &found.entries[key];
+                let holds = |values: &[f64], inside: &[f64]| values.iter().all(|value| inside.iter().any(|known| (known - value).abs() <= 1e-12 * value.abs()));
+                holds(&grid.slews, &refined.slews) && holds(&grid.loads, &refined.loads)
+            });
+        Ok(if same_plan { found } else { initial })
     }
 
     pub fn get(&self, cell: &str, arc: &str, vdd: f64) -> Result<&Grid> {
@@ -100,17 +106,8 @@ pub fn requests(plan: &Plan, grids: &Grids) -> Result<Vec<Request>> {
                         }
                     }
                     for (place, slew, load) in places {
-                        let point = Point {
-                            related: arc.related.clone(),
-                            pin: arc.pin.clone(),
-                            positive: arc.positive(),
-                            levels: state.clone(),
-                            vdd: corner.vdd,
-                            temp: corner.temp,
-                            slew,
-                            load,
-                            window: simulate::window(arc, &state, corner.vdd, corner.temp, slew, load),
-                        };
+                        let window = simulate::window(arc, &state, corner.vdd, corner.temp, slew, load);
+                        let point = Point::of(arc, &state, corner, slew, load, window);
                         found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place, point });
                     }
                 }

@@ -20,6 +20,18 @@ pub struct Plan {
     pub corners: Vec<Corner>,
     pub checked: Vec<String>,
     pub cells: Vec<CellPlan>,
+    pub slew_reach: Vec<SlewReach>,
+}
+
+// the slowest output slew that any arc gives at its largest load, at one supply, which the slew index of that
+// supply would have to reach for no table to be read beyond its end
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct SlewReach {
+    pub vdd: f64,
+    pub slew: f64,
+    pub cell: String,
+    pub arc: String,
+    pub temp: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -68,6 +80,7 @@ pub struct ProbeWindow {
     pub slew: f64,
     pub load: f64,
     pub settle: Option<f64>,
+    pub output_slew: Option<f64>,
 }
 
 impl Arc {
@@ -137,7 +150,7 @@ pub fn sensitized(function_text: &str, inputs: &[String]) -> Result<Vec<Sensitiz
 }
 
 pub fn when_of(states: &[Levels], others: &[String]) -> Result<(String, String)> {
-    let when = function::sop(states, others);
+    let when = function::sop(states, others)?;
     let sdf = function::sdf_cond(&when)?;
     Ok((when, sdf))
 }
@@ -168,6 +181,11 @@ pub fn slowest(delays: &[Vec<Option<f64>>]) -> Result<usize> {
         }
     }
     Ok(best)
+}
+
+// whether free side states this far apart, in percent of the slowest, keep one table
+pub fn shares_a_table(widest_percent: f64) -> bool {
+    widest_percent <= 100.0 * SAME_STATE_SHARE
 }
 
 // the widest spread, in percent of the slowest, over probes and edges; None where a probe failed
@@ -204,13 +222,17 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
         let arcs = arcs_of(&structure)?;
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, arcs });
     }
-    let mut plan = Plan { profile: profile.clone(), header, corners, checked, cells };
+    let mut plan = Plan { profile: profile.clone(), header, corners, checked, cells, slew_reach: Vec::new() };
 
-    // probe the free side states
+    // probe the free side states, and find how far the slew indices must reach
     probe(root, &mut plan)?;
+    plan.slew_reach = slew_reach(root, &plan)?;
     crate::files::write_json(&root.join("build/plan.json"), &plan)?;
     let count: usize = plan.cells.iter().map(|cell| cell.arcs.len()).sum();
     println!("plan: {count} arcs over {} cells, {} corners", plan.cells.len(), plan.corners.len());
+    for reach in &plan.slew_reach {
+        println!("  output slews at {} V reach {:.3} ns ({} {} at {} C, largest load)", reach.vdd, reach.slew * 1e9, reach.cell, reach.arc, reach.temp);
+    }
     for cell in &plan.cells {
         for arc in cell.arcs.iter().filter(|arc| arc.probe.states > 1) {
             println!("  {} {}: {}", cell.name, arc.id, arc.probe.note);
@@ -256,23 +278,72 @@ fn arcs_of(structure: &Cell) -> Result<Vec<Arc>> {
     Ok(arcs)
 }
 
+// The slowest output slew at the largest load of each supply: first from the probes at the kit's last slew, then
+// again with that slew as the input, since a slower input slows the output further.
+pub fn slew_reach(root: &Path, plan: &Plan) -> Result<Vec<SlewReach>> {
+    let mut candidates: BTreeMap<String, Vec<(SlewReach, Option<f64>)>> = BTreeMap::new();
+    let label = |vdd: f64| format!("{vdd:.3}");
+    for cell in &plan.cells {
+        for arc in &cell.arcs {
+            let (last_slew, last_load) = (arc.slews[arc.slews.len() - 1], arc.loads[arc.loads.len() - 1]);
+            for probe in arc.probe.windows.iter().filter(|probe| probe.slew == last_slew && probe.load == last_load) {
+                let reach = SlewReach { vdd: probe.vdd, slew: f64::NAN, cell: cell.name.clone(), arc: arc.id.clone(), temp: probe.temp };
+                candidates.entry(label(probe.vdd)).or_default().push((reach, probe.output_slew));
+            }
+        }
+    }
+    let mut first = BTreeMap::new();
+    for vdd in &plan.profile.supplies {
+        let found = candidates.get(&label(*vdd)).cloned().with_context(|| format!("no probe at {vdd} V"))?;
+        first.insert(label(*vdd), slowest_slew(found).with_context(|| format!("no slew reach at {vdd} V"))?);
+    }
+
+    // probe each simulated state at that slew and the largest load
+    let mut requests = Vec::new();
+    let mut labels = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
+        for arc in &cell.arcs {
+            for (state, _, _) in arc.simulated() {
+                for corner in &plan.corners {
+                    let slew = first[&label(corner.vdd)].slew;
+                    requests.push((cell_index, Point::of(arc, &state, corner, slew, arc.loads[arc.loads.len() - 1], simulate::FIRST_WINDOW)));
+                    labels.push(SlewReach { vdd: corner.vdd, slew: f64::NAN, cell: cell.name.clone(), arc: arc.id.clone(), temp: corner.temp });
+                }
+            }
+        }
+    }
+    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+    let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "reach")?;
+    for (reach, measured) in labels.into_iter().zip(results) {
+        let slew = measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall));
+        candidates.entry(label(reach.vdd)).or_default().push((reach, slew));
+    }
+    let mut found = Vec::new();
+    for vdd in &plan.profile.supplies {
+        found.push(slowest_slew(candidates.remove(&label(*vdd)).context("no reach candidates")?)?);
+    }
+    Ok(found)
+}
+
+// the candidate with the slowest output slew; a failed probe leaves the reach unknown
+pub fn slowest_slew(candidates: Vec<(SlewReach, Option<f64>)>) -> Result<SlewReach> {
+    let mut slowest: Option<SlewReach> = None;
+    for (candidate, slew) in candidates {
+        let slew = slew.with_context(|| format!("{} {}: the probe at {} C, largest slew and load, failed", candidate.cell, candidate.arc, candidate.temp))?;
+        if slowest.as_ref().is_none_or(|known| slew > known.slew) {
+            slowest = Some(SlewReach { slew, ..candidate });
+        }
+    }
+    slowest.context("no probe at the largest slew and load")
+}
+
 // the four corner points of the grid
 pub fn probe_points(arc: &Arc, state: &Levels, corners: &[Corner]) -> Vec<Point> {
     let mut points = Vec::new();
     for corner in corners {
         for slew in [arc.slews[0], arc.slews[arc.slews.len() - 1]] {
             for load in [arc.loads[0], arc.loads[arc.loads.len() - 1]] {
-                points.push(Point {
-                    related: arc.related.clone(),
-                    pin: arc.pin.clone(),
-                    positive: arc.positive(),
-                    levels: state.clone(),
-                    vdd: corner.vdd,
-                    temp: corner.temp,
-                    slew,
-                    load,
-                    window: simulate::FIRST_WINDOW,
-                });
+                points.push(Point::of(arc, state, corner, slew, load, simulate::FIRST_WINDOW));
             }
         }
     }
@@ -317,13 +388,14 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
                         slew: point.slew,
                         load: point.load,
                         settle: measured.settle(),
+                        output_slew: measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall)),
                     });
                 }
             }
             let both: Vec<Vec<Option<f64>>> = rises.iter().zip(&falls).map(|(rise, fall)| rise.iter().chain(fall).copied().collect()).collect();
             let widest = if arc.states.len() > 1 { spread(&both) } else { Some(0.0) };
             let failed = windows.iter().filter(|window| window.settle.is_none()).count();
-            let keep = arc.states.len() == 1 || widest.is_some_and(|widest| widest <= 100.0 * SAME_STATE_SHARE);
+            let keep = arc.states.len() == 1 || widest.is_some_and(shares_a_table);
             let note = match widest {
                 _ if arc.states.len() == 1 => "one side state".to_string(),
                 Some(widest) if keep => format!("{} side states within {widest:.2}% of the slowest: one table, slowest state", arc.states.len()),
@@ -417,6 +489,37 @@ mod tests {
     fn unequal_probes_fail() {
         assert!(slowest(&[vec![Some(1.0)], vec![]]).is_err());
         assert!(slowest(&[]).is_err());
+    }
+
+    fn reach(cell: &str, slew: Option<f64>) -> (SlewReach, Option<f64>) {
+        (SlewReach { vdd: 1.2, slew: f64::NAN, cell: cell.into(), arc: "A_Y_neg".into(), temp: -40.0 }, slew)
+    }
+
+    #[test]
+    fn the_slew_reach_is_the_slowest_first_or_last() {
+        assert_eq!(slowest_slew(vec![reach("slow", Some(12e-9)), reach("fast", Some(2e-9))]).unwrap().cell, "slow");
+        assert_eq!(slowest_slew(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().cell, "slow");
+        assert_eq!(slowest_slew(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().slew, 12e-9);
+    }
+
+    #[test]
+    fn a_failed_or_missing_reach_probe_fails() {
+        assert!(slowest_slew(vec![reach("slow", Some(12e-9)), reach("failed", None)]).is_err());
+        assert!(slowest_slew(vec![]).is_err());
+    }
+
+    #[test]
+    fn side_states_just_past_one_percent_are_split() {
+        assert!(shares_a_table(1.0));
+        assert!(shares_a_table(0.99));
+        assert!(!shares_a_table(1.01));
+    }
+
+    #[test]
+    fn spread_is_against_the_slowest_first_or_last() {
+        let first = spread(&[vec![Some(100.0), Some(10.0)], vec![Some(98.0), Some(10.0)]]).unwrap();
+        let last = spread(&[vec![Some(98.0), Some(10.0)], vec![Some(100.0), Some(10.0)]]).unwrap();
+        assert!((first - 2.0).abs() < 1e-9 && (last - 2.0).abs() < 1e-9, "{first} {last}");
     }
 
     #[test]

@@ -32,6 +32,22 @@ pub struct Point {
     pub window: f64,
 }
 
+impl Point {
+    pub fn of(arc: &Arc, state: &Levels, corner: &crate::profile::Corner, slew: f64, load: f64, window: f64) -> Point {
+        Point {
+            related: arc.related.clone(),
+            pin: arc.pin.clone(),
+            positive: arc.positive(),
+            levels: state.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            slew,
+            load,
+            window,
+        }
+    }
+}
+
 // figures of one transient, by output edge; None where the measurement failed
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Measured {
@@ -252,9 +268,7 @@ impl CellBench {
                 bail!("{}: a result lacks {name}: {raw:?}", self.name);
             }
         }
-        let settled = |name: &str, high: bool| {
-            raw[name].is_some_and(|volts| (volts - if high { point.vdd } else { 0.0 }).abs() <= SETTLED_SHARE * point.vdd)
-        };
+        let settled = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
         let first_settled = settled("settle_first", point.positive);
         let second_settled = settled("settle_second", !point.positive);
         let first = (raw["delay_first"], raw["slew_first"].map(|slew| slew / self.derate));
@@ -267,6 +281,22 @@ impl CellBench {
         let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
         Ok(Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window })
     }
+}
+
+// whether an output sits within the settled share of the swing from its rail
+pub fn settled(volts: f64, high: bool, vdd: f64) -> bool {
+    (volts - if high { vdd } else { 0.0 }).abs() <= SETTLED_SHARE * vdd
+}
+
+// The sizes of the sessions that a batch of one cell is cut into, none above the most a session. Batches are cut
+// finer where there are few, so that every worker has two sessions to run.
+pub fn parts(count: usize, total: usize, workers: usize) -> Vec<usize> {
+    if count == 0 {
+        return Vec::new();
+    }
+    let size = (total / (2 * workers.max(1))).clamp(1, MOST_PER_SESSION);
+    let parts = count.div_ceil(size);
+    (0..parts).map(|part| count / parts + usize::from(part < count % parts)).collect()
 }
 
 // transients done and to go, and the time spent in them
@@ -346,10 +376,11 @@ pub fn measure(root: &Path, benches: &[CellBench], requests: &[(usize, Point)], 
         // run the sessions, largest first
         let mut sessions = Vec::new();
         for (cell, list) in to_run {
-            let parts = list.len().div_ceil(MOST_PER_SESSION);
-            let size = list.len().div_ceil(parts);
-            for (part, chunk) in list.chunks(size).enumerate() {
+            let mut rest = list.as_slice();
+            for (part, size) in parts(list.len(), count, rayon::current_num_threads()).into_iter().enumerate() {
+                let (chunk, after) = rest.split_at(size);
                 sessions.push((cell, format!("{stage}-{}-a{attempt}-p{part}", benches[cell].name), chunk.to_vec()));
+                rest = after;
             }
         }
         sessions.sort_by_key(|(_, _, chunk)| std::cmp::Reverse(chunk.len()));
@@ -425,6 +456,30 @@ fn round(value: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn an_output_just_past_one_percent_of_its_rail_is_not_settled() {
+        assert!(settled(1.8 - 0.0179, true, 1.8));
+        assert!(!settled(1.8 - 0.0181, true, 1.8));
+        assert!(settled(0.0119, false, 1.2));
+        assert!(!settled(0.0121, false, 1.2));
+        assert!(!settled(0.0, true, 1.8));
+    }
+
+    #[test]
+    fn a_batch_just_past_the_most_a_session_is_cut_in_two() {
+        let many = 100 * MOST_PER_SESSION;
+        assert_eq!(parts(MOST_PER_SESSION, many, 2), [MOST_PER_SESSION]);
+        assert_eq!(parts(MOST_PER_SESSION + 1, many, 2), [1001, 1000]);
+        assert_eq!(parts(1, many, 2), [1]);
+        assert!(parts(0, many, 2).is_empty());
+    }
+
+    #[test]
+    fn a_lone_batch_gives_every_worker_two_sessions() {
+        assert_eq!(parts(1000, 1000, 2), [250, 250, 250, 250]);
+        assert_eq!(parts(3, 3, 8), [1, 1, 1]);
+    }
 
     #[test]
     fn windows_round_up_to_three_digits() {

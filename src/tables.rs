@@ -109,16 +109,10 @@ fn bend(index: &[f64], values: &[f64], at: usize) -> Option<f64> {
 
 // The index values to insert into the grid for the misses of a table, worst misses first: the midpoint of the missed
 // cell along each axis whose bend predicts at least half the error of the other (along both where that cannot be
-// told, and along the other where an axis is full). A round adds at most half the room left on an axis, and the
-// last round all of it, so that the first round does not spend the values that later misses need.
-pub fn refine(grid: &Grid, table: &Table, misses: &[Miss], last_round: bool) -> Grid {
+// told, and along the other where an axis is full), up to the most values an axis.
+pub fn refine(grid: &Grid, table: &Table, misses: &[Miss]) -> Grid {
     let mut ordered = misses.to_vec();
     ordered.sort_by(|a, b| (b.error / b.limit).total_cmp(&(a.error / a.limit)));
-    let allowed = |known: usize| {
-        let room = MOST_VALUES.saturating_sub(known);
-        known + if last_round { room } else { room.div_ceil(2) }
-    };
-    let (most_slews, most_loads) = (allowed(grid.slews.len()), allowed(grid.loads.len()));
     let mut slews = grid.slews.clone();
     let mut loads = grid.loads.clone();
     for miss in ordered {
@@ -127,16 +121,16 @@ pub fn refine(grid: &Grid, table: &Table, misses: &[Miss], last_round: bool) -> 
             (Some(slew), Some(load)) => (slew >= 0.5 * load, load >= 0.5 * slew),
             _ => (true, true),
         };
-        if along_slew && !along_load && slews.len() >= most_slews {
+        if along_slew && !along_load && slews.len() >= MOST_VALUES {
             along_load = true;
         }
-        if along_load && !along_slew && loads.len() >= most_loads {
+        if along_load && !along_slew && loads.len() >= MOST_VALUES {
             along_slew = true;
         }
-        if along_slew && slews.len() < most_slews {
+        if along_slew && slews.len() < MOST_VALUES {
             insert(&mut slews, (table.slews[miss.i] + table.slews[miss.i + 1]) / 2.0);
         }
-        if along_load && loads.len() < most_loads {
+        if along_load && loads.len() < MOST_VALUES {
             insert(&mut loads, (table.loads[miss.j] + table.loads[miss.j + 1]) / 2.0);
         }
     }
@@ -178,6 +172,11 @@ pub fn median(values: &[f64]) -> Result<f64> {
     sorted.sort_by(f64::total_cmp);
     let middle = sorted.len() / 2;
     Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { (sorted[middle - 1] + sorted[middle]) / 2.0 })
+}
+
+// whether another round of refinement is allowed after this many
+pub fn may_refine(rounds_done: u32) -> bool {
+    rounds_done < MOST_ROUNDS
 }
 
 pub fn kit_median_misses(median_percent: f64) -> bool {
@@ -277,14 +276,16 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     }
 
     // refine where a table misses, within the rounds and values allowed
-    if grids.round < MOST_ROUNDS && !misses.is_empty() {
+    if may_refine(grids.round) && !misses.is_empty() {
         let mut refined = grids.clone();
         for (key, found) in &misses {
             let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
-            for (miss, corner, form, arc) in found {
+            let mut found = found.clone();
+            found.sort_by(|a, b| (b.0.error / b.0.limit).total_cmp(&(a.0.error / a.0.limit)));
+            for (miss, corner, form, arc) in &found {
                 let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
                 let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
-                next = refine(&next, table, &[*miss], grids.round + 1 == MOST_ROUNDS);
+                next = refine(&next, table, &[*miss]);
             }
             refined.entries.insert(key.clone(), next);
         }
@@ -472,7 +473,7 @@ mod tests {
         let values: Vec<Vec<f64>> = slews.iter().map(|s| loads.iter().map(|l| 1e-10 + 1e9 * s * s + 1e-3 * l).collect()).collect();
         let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
         let grid = Grid { slews, loads };
-        let refined = refine(&grid, &table, &[Miss { i: 1, j: 1, error: 1e-11, limit: 1e-12 }], false);
+        let refined = refine(&grid, &table, &[Miss { i: 1, j: 1, error: 1e-11, limit: 1e-12 }]);
         assert_eq!(refined.slews.len(), 5);
         assert!((refined.slews[2] - 30e-12).abs() < 1e-21);
         assert_eq!(refined.loads, grid.loads);
@@ -482,24 +483,42 @@ mod tests {
     fn refinement_inserts_both_midpoints_where_the_bend_cannot_be_told() {
         let table = Table::new(vec![10e-12, 20e-12], vec![1e-15, 2e-15], vec![vec![1e-11, 2e-11], vec![3e-11, 5e-11]]).unwrap();
         let grid = Grid { slews: table.slews.clone(), loads: table.loads.clone() };
-        let refined = refine(&grid, &table, &[Miss { i: 0, j: 0, error: 1e-11, limit: 1e-12 }], false);
+        let refined = refine(&grid, &table, &[Miss { i: 0, j: 0, error: 1e-11, limit: 1e-12 }]);
         assert_eq!((refined.slews.len(), refined.loads.len()), (3, 3));
     }
 
     #[test]
-    fn refinement_spends_half_the_room_before_the_last_round() {
-        let slews: Vec<f64> = (0..8).map(|k| 1e-12 * (1 << k) as f64).collect();
+    fn a_fourth_round_is_not_allowed() {
+        assert!(may_refine(0));
+        assert!(may_refine(MOST_ROUNDS - 1));
+        assert!(!may_refine(MOST_ROUNDS));
+    }
+
+    #[test]
+    fn the_worst_miss_comes_first_in_either_order() {
+        let slews: Vec<f64> = (0..11).map(|k| 1e-12 * (1 << k) as f64).collect();
         let loads = vec![1e-15, 2e-15];
-        let values = slews.iter().map(|s| vec![*s, *s]).collect();
-        let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
+        let table = Table::new(slews.clone(), loads.clone(), slews.iter().map(|s| vec![*s, *s]).collect()).unwrap();
         let grid = Grid { slews, loads };
-        let misses: Vec<Miss> = (0..7).map(|i| Miss { i, j: 0, error: 1.0 + i as f64, limit: 0.1 }).collect();
-        let early = refine(&grid, &table, &misses, false);
-        assert_eq!(early.slews.len(), 10);
-        assert!(early.slews.contains(&96e-12) && early.slews.contains(&48e-12), "worst misses first: {:?}", early.slews);
-        assert_eq!(refine(&grid, &table, &misses, true).slews.len(), MOST_VALUES);
-        let full = Grid { slews: (0..MOST_VALUES).map(|k| 1e-12 * (k + 1) as f64).collect(), loads: grid.loads.clone() };
-        assert_eq!(refine(&full, &table, &misses, true).slews, full.slews);
+        let worst = Miss { i: 2, j: 0, error: 5.0, limit: 1.0 };
+        let mild = Miss { i: 8, j: 0, error: 2.0, limit: 1.0 };
+        for misses in [[worst, mild], [mild, worst]] {
+            let refined = refine(&grid, &table, &misses);
+            assert_eq!(refined.slews.len(), 12);
+            assert!(refined.slews.iter().any(|s| (s - 6e-12).abs() < 1e-21), "{:?}", refined.slews);
+        }
+    }
+
+    #[test]
+    fn the_kit_value_is_the_greatest_twin_in_either_order() {
+        let own = linear();
+        let scaled = |factor: f64| Table::new(own.slews.clone(), own.loads.clone(), own.values.iter().map(|row| row.iter().map(|v| v * factor).collect()).collect()).unwrap();
+        let twin = |table: Table| liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table };
+        for kit in [vec![twin(scaled(0.5)), twin(scaled(0.8))], vec![twin(scaled(0.8)), twin(scaled(0.5))]] {
+            let errors = kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own.clone())], &kit);
+            let found = median(&errors).unwrap();
+            assert!((found - 0.25).abs() < 1e-9, "{found}");
+        }
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use nom::branch::alt;
 use nom::bytes::complete::take_while1;
 use nom::character::complete::{char, multispace0, one_of, satisfy};
@@ -124,8 +124,10 @@ fn operand(word: &str) -> Result<Expr> {
 }
 
 // minimal sum of products over names, by Quine-McCluskey with a greedy cover of the primes
-pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> String {
-    assert!(names.len() < 32, "a sum of products over {} names is too wide", names.len());
+pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> Result<String> {
+    if names.len() >= 32 {
+        bail!("a sum of products over {} names is too wide", names.len());
+    }
     let width = names.len();
     let full = (1u32 << width) - 1;
 
@@ -134,7 +136,7 @@ pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> String {
     for minterm in minterms {
         let mut bits = 0;
         for (position, name) in names.iter().enumerate() {
-            let level = minterm.get(name).unwrap_or_else(|| panic!("a minterm has no level for {name}"));
+            let level = minterm.get(name).with_context(|| format!("a minterm has no level for {name}"))?;
             if *level {
                 bits |= 1 << position;
             }
@@ -142,10 +144,10 @@ pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> String {
         ones.insert(bits);
     }
     if ones.is_empty() {
-        return "0".to_string();
+        return Ok("0".to_string());
     }
     if ones.len() as u64 == 1u64 << width {
-        return "1".to_string();
+        return Ok("1".to_string());
     }
 
     // find the prime implicants as (bits, care) pairs
@@ -190,7 +192,7 @@ pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> String {
                 (count, std::cmp::Reverse(prime.1.count_ones()))
             })
             .copied()
-            .expect("the primes cover every minterm");
+            .context("the primes do not cover every minterm")?;
         chosen.push(best);
         open.retain(|minterm| !covers(best, *minterm));
     }
@@ -213,7 +215,7 @@ pub fn sop(minterms: &[BTreeMap<String, bool>], names: &[String]) -> String {
             literals.join("&")
         })
         .collect();
-    terms.join(" | ")
+    Ok(terms.join(" | "))
 }
 
 // a sum of products in Liberty syntax, as an SDF condition
@@ -352,20 +354,26 @@ mod tests {
             .into_iter()
             .filter(|inputs| !inputs["A2_N"] & !(inputs["B1"] & inputs["B2"]))
             .collect();
-        assert_eq!(sop(&minterms, &names), "!A2_N&!B1 | !A2_N&!B2");
+        assert_eq!(sop(&minterms, &names).unwrap(), "!A2_N&!B1 | !A2_N&!B2");
         let mut reversed = minterms.clone();
         reversed.reverse();
-        assert_eq!(sop(&reversed, &names), "!A2_N&!B1 | !A2_N&!B2");
+        assert_eq!(sop(&reversed, &names).unwrap(), "!A2_N&!B1 | !A2_N&!B2");
+    }
+
+    #[test]
+    fn sop_of_a_minterm_without_a_level_fails() {
+        let error = sop(&[levels(&[("A", true)])], &strings(&["A", "B"])).unwrap_err().to_string();
+        assert!(error.contains("B"), "{error}");
     }
 
     #[test]
     fn sop_of_all_and_of_none() {
         let names = strings(&["A", "B"]);
-        assert_eq!(sop(&assignments(&["A", "B"]), &names), "1");
-        assert_eq!(sop(&[], &names), "0");
-        assert_eq!(sop(&[levels(&[("A", true), ("B", false)])], &names), "A&!B");
+        assert_eq!(sop(&assignments(&["A", "B"]), &names).unwrap(), "1");
+        assert_eq!(sop(&[], &names).unwrap(), "0");
+        assert_eq!(sop(&[levels(&[("A", true), ("B", false)])], &names).unwrap(), "A&!B");
         let single: Vec<_> = assignments(&["A", "B"]).into_iter().filter(|inputs| inputs["B"]).collect();
-        assert_eq!(sop(&single, &names), "B");
+        assert_eq!(sop(&single, &names).unwrap(), "B");
     }
 
     #[test]
@@ -374,7 +382,7 @@ mod tests {
         let function = parse("(!S0&!S1&A0) | (S0&!S1&A1) | (S1&A2)").unwrap();
         let minterms: Vec<_> =
             assignments(&names).into_iter().filter(|inputs| function.eval(inputs).unwrap()).collect();
-        let text = sop(&minterms, &strings(&names));
+        let text = sop(&minterms, &strings(&names)).unwrap();
         let rebuilt = parse(&text).unwrap();
         for inputs in assignments(&names) {
             assert_eq!(rebuilt.eval(&inputs).unwrap(), function.eval(&inputs).unwrap(), "{text} {inputs:?}");

@@ -220,3 +220,87 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
     writeln!(text, "    }}")?;
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Group, parse, read};
+    use crate::plan::Probe;
+
+    const SMALL: &str = include_str!("../../tests/cases/liberty/small.lib");
+
+    fn arc(related: &str, last_load: f64) -> (Arc, BTreeMap<Form, Table>) {
+        let slews = vec![10e-12, 100e-12];
+        let loads = vec![1e-15, last_load];
+        let arc = Arc {
+            id: format!("{related}_Y_neg"),
+            related: related.into(),
+            pin: "Y".into(),
+            timing_type: "combinational".into(),
+            sense: "negative_unate".into(),
+            when: if related == "A" { "B".into() } else { "A".into() },
+            sdf_cond: if related == "A" { "B == 1'b1".into() } else { "A == 1'b1".into() },
+            states: vec![],
+            rise_state: BTreeMap::new(),
+            fall_state: BTreeMap::new(),
+            slews: slews.clone(),
+            loads: loads.clone(),
+            probe: Probe::default(),
+        };
+        let values = vec![vec![20e-12, 30e-12], vec![40e-12, 50e-12]];
+        let tables = Form::ALL.into_iter().map(|form| (form, Table::new(slews.clone(), loads.clone(), values.clone()).unwrap())).collect();
+        (arc, tables)
+    }
+
+    fn written(order: [(&str, f64); 2]) -> (String, Group) {
+        let shipped = parse::parse(SMALL).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
+        let arcs: Vec<(Arc, BTreeMap<Form, Table>)> = order.iter().map(|(related, load)| arc(related, *load)).collect();
+        let out = CellOut { structure: &cell, arcs: arcs.iter().map(|(arc, tables)| (arc, tables.clone())).collect() };
+        let corner = Corner::new("tt", 1.2, 45.0);
+        let text = library("valley_direct__tt_045C_1v20", "written by a test", &header, &corner, &[out]).unwrap();
+        let group = parse::parse(&text).unwrap();
+        (text, group)
+    }
+
+    #[test]
+    fn the_header_is_copied_with_the_corner_conditions() {
+        let (text, group) = written([("A", 4e-15), ("B", 8e-15)]);
+        assert!(text.starts_with("/* written by a test */\n"));
+        let header = read::header(&group).unwrap();
+        let shipped = read::header(&parse::parse(SMALL).unwrap()).unwrap();
+        assert_eq!((header.time_unit.as_str(), &header.capacitive_load_unit), (shipped.time_unit.as_str(), &shipped.capacitive_load_unit));
+        assert_eq!(header.thresholds, shipped.thresholds);
+        assert_eq!(header.driver_waveform, shipped.driver_waveform);
+        assert_eq!((header.nom_voltage, header.nom_temperature), (1.2, 45.0));
+        assert_eq!(header.voltage_map, [("VGND".to_string(), 0.0), ("VPWR".to_string(), 1.2)]);
+    }
+
+    #[test]
+    fn max_capacitance_is_the_greatest_last_load_in_either_order() {
+        for order in [[("A", 4e-15), ("B", 8e-15)], [("A", 8e-15), ("B", 4e-15)]] {
+            let (_, group) = written(order);
+            let cell = group.all("cell").next().unwrap();
+            let output = cell.all("pin").find(|pin| pin.name() == Some("Y")).unwrap();
+            // 8 fF in units of 10 fF, and 100 ps in units of 100 ps
+            assert_eq!(output.simple("max_capacitance"), Some("0.8000000000"));
+            assert_eq!(output.simple("max_transition"), Some("1.0000000000"));
+            let timing: Vec<&Group> = output.all("timing").collect();
+            assert_eq!(timing.len(), 2);
+            assert!(timing.iter().all(|group| group.simple("when").is_some() && group.simple("sdf_cond").is_some()));
+        }
+    }
+
+    #[test]
+    fn a_voltage_map_entry_that_is_no_rail_fails() {
+        let shipped = parse::parse(&SMALL.replace("voltage_map(\"VGND\", 0.0);", "voltage_map(\"VGND\", 0.0);\n    voltage_map(\"VHALF\", 0.9);")).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let error = library_text(&header).unwrap_err().to_string();
+        assert!(error.contains("0.9"), "{error}");
+    }
+
+    fn library_text(header: &Header) -> Result<String> {
+        library("x", "x", header, &Corner::new("tt", 1.2, 45.0), &[])
+    }
+}

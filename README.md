@@ -34,8 +34,10 @@ The project needs `signoff`, the machine's sign-off command. CI runs `signoff ru
 
 `signoff/pending` is the one list of what is not met yet. Rows under `sample:` are signoff items, such as a cell left out of a corner's library. Rows under `valley:` are the project's own: parts of the specification not built yet. `valley-temp pending` prints the list and fails if it holds an accuracy gate (signoff's `reference` or `arcs`, or the project's kit median, unseen points or timed paths), which must pass instead.
 
-## Libraries
+## Crates
 
-nom replaced no parser, and clap, nalgebra, rayon and nom are used as planned; serde, serde_json, toml, sha2 and anyhow are added for the files between stages, the cache keys and error reports.
+The program is written with clap, nalgebra, rayon and nom, and none of them had to be replaced. nalgebra is declared for the fit stage and is not used by the stages built so far. serde, serde_json, toml, sha2 and anyhow carry the files between stages, the cache keys and the error reports.
 
-A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, or when a table still misses a centre check after refinement. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one.
+## Cells left out
+
+A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, or when a table still misses a centre check after refinement. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one. The user guide (`doc/guide.md`) describes each stage and its limits.

@@ -1,0 +1,79 @@
+# valley-temp user guide
+
+valley-temp is a characteriser for sky130_fd_sc_hd cells. It extracts each cell of a profile from the kit's layout with Magic, simulates every timing arc in ngspice over the profile's temperatures and supplies, and writes one Liberty library a corner. The libraries are read by OpenSTA and Yosys and judged by `signoff`. Every table value comes from the project's own ngspice runs. The kit's shipped Liberty file is read for its header, each cell's structure and its index grids, and its table values are read only to compute the kit median.
+
+## Running a profile
+
+Build the program and run the sample profile from the project's root:
+
+    cargo build --release --locked && ./target/release/valley-temp run profiles/sample.toml
+
+`run` chains the stages below and prints the transients done and to go. Each stage reads the files of the stage before it from `build/`, and every file is written under a temporary name and renamed, so a stopped stage leaves no half-written result. You can also run one stage at a time, for example `valley-temp tables` after a change to the refinement.
+
+| Stage | Reads | Writes |
+|---|---|---|
+| extract | the kit's `.mag` layouts | `build/extracted/CELL.spice` |
+| plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `build/plan.json` |
+| simulate | the plan, the grids, `templates/spice/` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
+| tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
+| liberty | the tables, `signoff/pending` | `build/lib/direct/CORNER/valley_direct__CORNER.lib` |
+
+`simulate` and `tables` alternate while the tables stage asks for refinement. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
+
+## Profiles
+
+A profile under `profiles/` names the kit, the cell library, the process, the cells, the supplies and the temperatures. The corners are every supply at every temperature, those of the fit and those kept out of it (`held_out`), named as the kit names its own (`tt_n40C_1v20`). The centres of every grid cell are checked at the coldest temperature of each supply and at every temperature kept out of the fit.
+
+| Profile | Cells | Supplies (V) | Temperatures (C) | Kit corners |
+|---|---|---|---|---|
+| `sample.toml` | a2bb2oi_1, clkinv_8, nand2_1, buf_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+
+A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage with the kit's name.
+
+## Extraction
+
+`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist, and raises every resistor under 0.05 ohm to 0.05 ohm. signoff makes the same change before it simulates, so with it done here signoff simulates the very netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+
+## Arcs and side states
+
+The planner takes each output's Liberty function and finds, for every input, the side states under which the output follows it and the sense under each. Each sensitizing group becomes an arc whose `when` is the minimal sum of products of its side states, with the same condition as `sdf_cond` in SDF form. A cell with one input carries `when : "1"`.
+
+Where a group leaves side states free, each state is probed at the four corner points of the grid at every supply and temperature. If every state lies within 1% of the slowest at every probe, for both edges, the arc keeps one table built from the slowest state of each edge. Otherwise it is split into one arc for each full side state. In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.9%).
+
+## Measurements
+
+Each transient drives the related input with a straight ramp whose time between the slew thresholds of the shipped header is the index slew, first rising and then falling, so one transient gives both edges of the output. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
+
+The window after each input edge is twice the settling time (delay plus three slews) that the probes predict for that point. Before the second edge and at the end the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most three times. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
+
+## Sessions
+
+A session is one `ngspice -b` process in its own folder under `build/runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs one transient a point. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 transients.
+
+The decks use signoff's own options (`noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, with `abstol` from a 2 fF load and a 2 ns step at the point's supply) and signoff's `.spiceinit` lines, with separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
+
+Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text and the ngspice version. A rerun reads the cache and starts no ngspice for a cached point.
+
+## Grids
+
+Each table starts from the kit's index for its arc. At each supply the plan also measures the slowest output slew that any arc gives at its largest load, first with the kit's last slew as input and then with that slew itself, and prints it as the slew reach. At 1.2 V it lies far past the kit's last slew, and the tables do not cover it yet (see `valley:grids:slew_reach` in `signoff/pending`).
+
+At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. A round adds at most half the room left on an axis, and there are at most three rounds and 12 values an axis. A table that still misses leaves its cell out of that corner.
+
+## Kit comparison
+
+At each kit corner that the profile simulates, the tables stage takes every cell's median error of delays and slews against the kit's tables of that corner, over the entries inside the kit's index range. A cell above 10% is left out of that corner's library. signoff's reference check then judges what is written.
+
+## Libraries
+
+One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`; `max_transition` and `max_capacitance` are the last index values of the pin's tables. The first line names the generator and the run.
+
+A cell that is left out of a corner is left out whole, so that OpenSTA never takes a faster arc for the worst one, and it must stand in `signoff/pending` as `sample:liberty:CELL/CORNER/present` with its reason. `valley-temp liberty` fails when a left-out cell has no row, when a kit-median row does not state the measured median, and when a row names a cell that is written.
+
+## The list of unmet figures
+
+`signoff/pending` holds a row for every figure not met yet and every part of the specification not built yet. `valley-temp pending` prints it and fails if it holds an accuracy gate, which must pass instead.
+
+## Running CI
+
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`.
