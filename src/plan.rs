@@ -40,6 +40,7 @@ pub struct CellPlan {
     pub full_name: String,
     pub structure: Cell,
     pub ports: Vec<String>,
+    // relative to the project's root
     pub netlist: PathBuf,
     pub arcs: Vec<Arc>,
 }
@@ -216,8 +217,8 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
     for name in &profile.cells {
         let full_name = profile.full_name(name);
         let structure = liberty::read::cell(&library, &header, &full_name)?;
-        let netlist = crate::extract::netlist_path(root, &full_name);
-        let text = crate::files::read(&netlist).with_context(|| format!("run the extract stage first for {name}"))?;
+        let netlist = crate::extract::netlist_path(Path::new(""), &full_name);
+        let text = crate::files::read(&root.join(&netlist)).with_context(|| format!("run the extract stage first for {name}"))?;
         let ports = crate::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
         let arcs = arcs_of(&structure)?;
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, arcs });

@@ -103,7 +103,8 @@ pub struct CellBench {
 impl CellBench {
     pub fn new(root: &Path, plan: &Plan, cell: &CellPlan) -> Result<CellBench> {
         let structure = &cell.structure;
-        let netlist_text = crate::files::read(&cell.netlist)?;
+        let netlist = root.join(&cell.netlist);
+        let netlist_text = crate::files::read(&netlist)?;
         let mut power = Vec::new();
         let mut ground = Vec::new();
         for pin in &structure.pg_pins {
@@ -146,7 +147,7 @@ impl CellBench {
             ("cell", cell.full_name.clone()),
             ("process", plan.profile.process.clone()),
             ("models", cards.join("\n")),
-            ("netlist", cell.netlist.display().to_string()),
+            ("netlist", netlist.display().to_string()),
             ("nodes", cell.ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")),
             ("sources", sources.join("\n")),
             ("options", spice::OPTIONS.to_string()),
@@ -156,7 +157,7 @@ impl CellBench {
         let head = spice::render(&spice::template(root, "arc.sp")?, &values)?;
         Ok(CellBench {
             name: cell.name.clone(),
-            netlist: cell.netlist.clone(),
+            netlist,
             netlist_text,
             inputs,
             power,

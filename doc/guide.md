@@ -76,4 +76,36 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 1c46319, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 695 s.
+
+| Part of CI | Time (s) |
+|---|---|
+| install packages, check tools | 1 |
+| cargo build --release --locked, from an empty cargo home | 144 |
+| cargo test --release | 42 |
+| valley-temp run profiles/sample.toml | 471 |
+| signoff run signoff/sample.toml | 37 |
+| total | 695 |
+
+## Sample results
+
+These figures come from the same run (library run name `sample-81c7180a4e43`).
+
+| Figure | Value |
+|---|---|
+| transients, in 40 sessions | 11,871 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 93.7% |
+| refinement rounds | 2 |
+| output slew reach at 1.80 V (nand2_1 A to Y, -40 C, largest load) | 2.08 ns |
+| output slew reach at 1.20 V (a2bb2oi_1 A1_N to Y, -40 C, largest load) | 12.0 ns |
+
+Kit median at tt_025C_1v80, over the entries inside the kit's index range:
+
+| Cell | Median error (%) | Entries | In the tt_025C_1v80 library |
+|---|---|---|---|
+| a2bb2oi_1 | 15.0 | 2052 | no |
+| clkinv_8 | 4.2 | 576 | yes |
+| nand2_1 | 18.6 | 1060 | no |
+| buf_1 | 13.7 | 224 | no |
+
+The share is the time from the end of model loading to the last result line of each session, added over the sessions and divided by the run's wall time times the number of workers.
