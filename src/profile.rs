@@ -69,7 +69,7 @@ impl Profile {
         let count = temperatures.len();
         temperatures.dedup();
         if temperatures.len() != count {
-            bail!("profile {}: a temperature is both fitted and held out", self.name);
+            bail!("profile {}: a temperature is listed both in fit and in held_out", self.name);
         }
         if !(self.temperatures.fine_step > 0.0) {
             bail!("profile {}: fine_step must be above zero", self.name);
