@@ -25,7 +25,7 @@ pub fn key(cell: &str, arc: &str, vdd: f64) -> String {
 
 impl Grids {
     // the kit's index of each arc, at every supply
-    pub fn initial(plan: &Plan) -> Result<Grids> {
+    pub fn initial(plan: &Plan) -> Grids {
         let mut entries = BTreeMap::new();
         for cell in &plan.cells {
             for arc in &cell.arcs {
@@ -34,7 +34,7 @@ impl Grids {
                 }
             }
         }
-        Ok(Grids { round: 0, entries })
+        Grids { round: 0, entries }
     }
 
     pub fn path(root: &Path) -> std::path::PathBuf {
@@ -44,7 +44,7 @@ impl Grids {
     // the refined grids where the tables stage wrote them for this plan, else the kit's
     pub fn load(root: &Path, plan: &Plan) -> Result<Grids> {
         let path = Grids::path(root);
-        let initial = Grids::initial(plan)?;
+        let initial = Grids::initial(plan);
         if !path.exists() {
             return Ok(initial);
         }
@@ -56,6 +56,9 @@ impl Grids {
                 let holds = |values: &[f64], inside: &[f64]| values.iter().all(|value| inside.iter().any(|known| (known - value).abs() <= 1e-12 * value.abs()));
                 holds(&grid.slews, &refined.slews) && holds(&grid.loads, &refined.loads)
             });
+        if !same_plan {
+            println!("grids: {} was written for another plan; starting again from the kit's index", path.display());
+        }
         Ok(if same_plan { found } else { initial })
     }
 

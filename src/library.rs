@@ -87,15 +87,20 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
         }
         let comment = format!("{}: written by valley-temp {} (liberty stage), run {run}, from ngspice tables", library_name(&corner.name), env!("CARGO_PKG_VERSION"));
         let text = write::library(&library_name(&corner.name), &comment, &plan.header, corner, &cells)?;
-        let file = path(root, &corner.name);
-        crate::files::write(&file, &text)?;
-        println!("liberty: {} with {} of {} cells", file.strip_prefix(root).unwrap_or(&file).display(), cells.len(), plan.cells.len());
-        written.push(file);
+        written.push((path(root, &corner.name), text, cells.len()));
     }
+
+    // write nothing where the list disagrees
     if !faults.is_empty() {
-        bail!("signoff/pending disagrees with what was written:\n  {}", faults.join("\n  "));
+        bail!("signoff/pending disagrees with what would be written:\n  {}", faults.join("\n  "));
     }
-    Ok(written)
+    let mut files = Vec::new();
+    for (file, text, count) in written {
+        crate::files::write(&file, &text)?;
+        println!("liberty: {} with {count} of {} cells", file.strip_prefix(root).unwrap_or(&file).display(), plan.cells.len());
+        files.push(file);
+    }
+    Ok(files)
 }
 
 #[cfg(test)]

@@ -269,9 +269,9 @@ impl CellBench {
                 bail!("{}: a result lacks {name}: {raw:?}", self.name);
             }
         }
-        let settled = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
-        let first_settled = settled("settle_first", point.positive);
-        let second_settled = settled("settle_second", !point.positive);
+        let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
+        let first_settled = at_rail("settle_first", point.positive);
+        let second_settled = at_rail("settle_second", !point.positive);
         let first = (raw["delay_first"], raw["slew_first"].map(|slew| slew / self.derate));
         let second = if first_settled && second_settled {
             (raw["delay_second"], raw["slew_second"].map(|slew| slew / self.derate))
