@@ -2,9 +2,11 @@ Design review
 =============
 
 Before any design work, three readers went through the plan, each looking for one kind of failure. The faults
-they found are listed below with the fix that the plan took. The last column names the test or run that covers each fault, once it is built. Tests named
-``module::test`` are unit tests in ``src/``; tests named ``sessions::test`` are in ``tests/sessions.rs`` and run
-ngspice. All of them run under ``cargo test --release``.
+they found are rows 1 to 11 below, each with the fix that the plan took. Rows 12 to 16 come from one more reader
+of the parts of the plan that changed after the first landing. The last column names the test or run that covers
+each fault, once it is built. Tests named ``module::test`` are unit tests in ``src/``; tests named
+``sessions::test`` are in ``tests/sessions.rs`` and run Magic and ngspice. All of them run under
+``cargo test --release``.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +91,50 @@ ngspice. All of them run under ``cargo test --release``.
      - ``sessions::an_in_session_temperature_matches_a_fresh_temp_deck``,
        ``sessions::the_fet_models_alone_give_the_whole_section_result``; signoff's arcs check on the direct
        libraries in CI. The 80% admission margin is part of the judge, not built yet.
+   * - 12
+     - nand2_1 misses the 10% kit median on every R and C variant, so it stays out of tt_025C_1v80, and without a
+       two-input NAND Yosys stops with "ABC failed with status 6".
+     - high
+     - nand2_1 stays out and is listed with its median, and no netlist variant is chosen per cell to pass. A
+       library that ABC cannot map is listed with the left-out cell that it needed, and the sample may carry
+       another two-input helper cell that the library holds.
+     - The listing part: ``library::tests::a_row_with_another_median_fails`` and signoff's liberty check in CI.
+       The mapping stage is not built yet (``valley:paths:yosys_mapping``).
+   * - 13
+     - A rule that fails on pending rows naming cells outside the plan would fail the sample run on the rows for
+       mux4_1, fa_2 and sdfrtp_4, which the plan itself requires.
+     - high
+     - Only rows under a configuration's name are checked against that profile's plan; ``valley:`` rows may name
+       any profile's cells.
+     - Not built yet: no pending row is checked against the plan so far, so the ``valley:`` rows cannot trip it.
+   * - 14
+     - Index grids taken per supply from the nearest shipped corner share one point of 49 across supplies for
+       a2bb2oi_1, so methods A and C cannot share K, and the study's reference point moves with supply.
+     - high
+     - Every supply uses the tt index, with the slew axis extended by the index's own ratio where low supply
+       needs it; other kit corners use their own index for the kit comparison only.
+     - The grids: every supply starts from the cell's one index (``grid::Grids::initial``), and
+       ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``. The study's crossover test and the fit's
+       shared-K test are not built yet.
+   * - 15
+     - At 1.00 V and -40 C a2bb2oi_1 gives a 5.48 ns output slew from a 5 ns input at the smallest load, so a
+       ``max_capacitance`` from the slew reach would lie below the first load index and below every input pin.
+     - medium
+     - The slew axis is extended until the slowest output slew at the fourth load lies within it; a limit below
+       the first load index is never written, and the cell is listed instead.
+     - ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``,
+       ``limits::tests::a_pin_past_the_limit_at_the_first_load_has_none_in_either_order``,
+       ``limits::tests::a_limit_just_past_and_just_before_a_load_index``, and the liberty stage's second ngspice
+       run of one written ``max_capacitance`` in CI.
+   * - 16
+     - Probing every grid point at both temperature ends of all six release supplies costs about 62,000
+       transients, and a convergence study that leaves trtol alone makes every transient dearer.
+     - medium
+     - Every grid point is probed at the highest and the lowest supply only, and the decision holds between;
+       trtol is part of the convergence study, whose bound is a tenth of the accuracy bound.
+     - The probing part: ``plan::tests::extreme_corners_are_the_four_ends`` and
+       ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study is not built
+       yet.
 
 Second review
 -------------
@@ -123,13 +169,15 @@ done about it.
    * - 3
      - Low-supply tables end below the slews that the same cells give. In the sample's probes, a2bb2oi_1 drives
        its largest load at 1.2 V and -40 C with a 12.0 ns output slew, eight times the kit's last slew index.
-     - Still open. The plan measures, at each supply, the slowest output slew that any arc gives at its largest
-       load (first with the kit's last slew as input, then with that slew) and prints it. Carrying the slew index
-       on to that slew was tried (one value at 13 ns, and the kit's ratio to 18 ns): with 12 values an axis, most
-       1.2 V tables then missed the 2.5% centre checks at -40 and 45 C, which would have left every cell out of
-       those libraries. The index stays the kit's and the case is listed as ``valley:grids:slew_reach``.
-     - The slew reach that ``valley-temp plan`` prints for each supply;
-       ``plan::tests::the_slew_reach_is_the_slowest_first_or_last``.
+     - Each cell's slew index gains values at the index's own ratio until, at the lowest supply and the coldest
+       temperature, the slowest output slew at the fourth load lies within the last slew, and ``max_capacitance``
+       keeps every output slew within the last slew index. In the sample every cell fits within the kit's 1.5 ns
+       at 1.20 V (a2bb2oi_1 gives 1.382 ns), so nothing is added. The earlier misses at 1.20 V came from the
+       12-value cap: with the reach taken at the largest load instead (slews to 18.4 ns, in a scratch run), every
+       1.20 V table passed its centre checks at -40 and 45 C with up to 16 slews. The same index at 1.80 V missed
+       449 and 348 centres there with 16 by 16 values, which stands as ``valley:grids:extended_index_high_supply``.
+     - ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``, the ``limits::tests``, and the liberty
+       stage's second ngspice run of one written ``max_capacitance`` in CI.
    * - 4
      - A dead band applied to each temperature step makes an arc's class depend on the sweep step.
      - Not built yet. The study's class row in ``signoff/pending`` carries the rule that the dead band applies to

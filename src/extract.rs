@@ -20,7 +20,46 @@ pub fn run(root: &Path, profile: &Profile) -> Result<()> {
     )?;
     profile.cells.par_iter().try_for_each(|cell| extract(root, profile, cell, &magic_rc, &kit_netlist))?;
     println!("extract: {} cells written to build/extracted", profile.cells.len());
-    Ok(())
+    access(root, profile)
+}
+
+// The card's default access resistance against the extracted network from the same device's terminal to its rail,
+// for the first pfet on the primary power and the first nfet on the primary ground of every cell, written to
+// build/extracted/access.csv. The test of nand2_1 holds the two within a factor of two.
+fn access(root: &Path, profile: &Profile) -> Result<()> {
+    let shipped = profile.shipped_liberty("tt_025C_1v80")?;
+    let library = crate::liberty::parse::parse_file(&shipped)?;
+    let header = crate::liberty::read::header(&library)?;
+    let models = crate::files::read(&profile.fet_models()?)?;
+    let mut text = String::from("cell,kind,instance,model,w_um,terminal,rail,card_ohm,layout_ohm,ratio\n");
+    for cell in &profile.cells {
+        let full_name = profile.full_name(cell);
+        let structure = crate::liberty::read::cell(&library, &header, &full_name)?;
+        let netlist = crate::files::read(&netlist_path(root, &full_name))?;
+        for found in rail_access(&netlist, &models, &structure).with_context(|| format!("access resistance of {cell}"))? {
+            let kind = if found.model.contains("pfet") { "pfet" } else { "nfet" };
+            let over = if found.agrees() { "" } else { ", beyond a factor of 2" };
+            println!(
+                "  {cell} {kind} {} ({} um) to {}: card {:.1} ohm, layout {:.1} ohm, ratio {:.2}{over}",
+                found.instance, found.width, found.rail, found.card_ohms, found.layout_ohms, found.ratio()
+            );
+            text += &format!(
+                "{cell},{kind},{},{},{},{},{},{:.3},{:.3},{:.4}\n",
+                found.instance, found.model, found.width, found.terminal, found.rail, found.card_ohms, found.layout_ohms, found.ratio()
+            );
+        }
+    }
+    crate::files::write(&root.join("build/extracted/access.csv"), &text)
+}
+
+// the first pfet on the cell's primary power and the first nfet on its primary ground
+pub fn rail_access(netlist: &str, models: &str, structure: &crate::liberty::Cell) -> Result<Vec<crate::access::Access>> {
+    let mut found = Vec::new();
+    for (kind, pg_type) in [("pfet", "primary_power"), ("nfet", "primary_ground")] {
+        let rail = structure.pg_pins.iter().find(|pin| pin.pg_type == pg_type).with_context(|| format!("{} has no {pg_type} pg_pin", structure.name))?;
+        found.push(crate::access::first_on_rail(netlist, models, kind, &rail.name)?);
+    }
+    Ok(found)
 }
 
 fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netlist: &str) -> Result<()> {
@@ -54,13 +93,15 @@ fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netl
 
     // check and finish the netlist
     let expected = ports(kit_netlist, &full_name).with_context(|| format!("the kit's netlist has no subcircuit {full_name}"))?;
-    let (finished, raised) = finish(&text, &full_name, &expected)?;
+    let finished = finish(&text, &full_name, &expected)?;
     let version = magic_version(&log)?;
     let header = format!(
         "* {full_name}: R and C extracted by valley-temp extract with templates/magic/extract_rc.tcl ({version})\n\
-         * {raised} resistors under {LEAST_OHMS} ohm raised to {LEAST_OHMS} ohm\n"
+         * every resistor and capacitor that Magic gives is kept; {} resistors under {LEAST_OHMS} ohm raised to {LEAST_OHMS} ohm\n\
+         * {} FET instances written with nrd=0 nrs=0: the resistors above hold their diffusion and contact access\n",
+        finished.raised, finished.fets
     );
-    crate::files::write(&netlist_path(root, &full_name), &(header + &finished))?;
+    crate::files::write(&netlist_path(root, &full_name), &(header + &finished.text))?;
     Ok(())
 }
 
@@ -85,8 +126,18 @@ pub fn ports(netlist: &str, name: &str) -> Option<Vec<String>> {
     Some(words)
 }
 
-// the netlist with its ports checked and small resistors raised; also how many were raised
-pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<(String, usize)> {
+#[derive(Debug)]
+pub struct Finished {
+    pub text: String,
+    pub raised: usize,
+    pub fets: usize,
+}
+
+// FET instance parameters that count the card's own access resistance, set to zero
+const NO_ACCESS: [&str; 2] = ["nrd", "nrs"];
+
+// the netlist with its ports checked, small resistors raised and the card's access resistance turned off
+pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
     let found = ports(text, name).with_context(|| format!("the extracted netlist has no subcircuit {name}"))?;
     if found != expected {
         bail!("the extracted {name} has ports {found:?}, and the kit's netlist {expected:?}");
@@ -97,10 +148,21 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<(String, us
     if !text.lines().any(|line| line.starts_with(['X', 'x', 'M', 'm'])) {
         bail!("the extracted {name} holds no transistor");
     }
+    if !text.lines().any(|line| line.starts_with(['R', 'r'])) {
+        bail!("the extracted {name} holds no resistor, so its access resistance would be lost with nrd=0 nrs=0");
+    }
     let mut raised = 0;
+    let mut fets = 0;
     let mut lines = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
+        if line.starts_with(['X', 'x']) && is_fet(&words) {
+            fets += 1;
+            let mut kept: Vec<&str> = words.into_iter().filter(|word| !NO_ACCESS.iter().any(|key| word.to_lowercase().starts_with(&format!("{key}=")))).collect();
+            kept.extend(["nrd=0", "nrs=0"]);
+            lines.push(kept.join(" "));
+            continue;
+        }
         if line.starts_with(['R', 'r']) && words.len() >= 4 {
             let ohms: f64 = words[3].parse().with_context(|| format!("cannot read the resistor {line:?}"))?;
             if ohms < LEAST_OHMS {
@@ -117,7 +179,13 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<(String, us
         }
         lines.push(line.to_string());
     }
-    Ok((lines.join("\n") + "\n", raised))
+    Ok(Finished { text: lines.join("\n") + "\n", raised, fets })
+}
+
+// an instance of one of the kit's FET subcircuits
+fn is_fet(words: &[&str]) -> bool {
+    let model = words.iter().position(|word| word.contains('=')).unwrap_or(words.len()).checked_sub(1).map(|at| words[at].to_lowercase());
+    model.is_some_and(|model| model.contains("__nfet_") || model.contains("__pfet_"))
 }
 
 #[cfg(test)]
@@ -133,10 +201,27 @@ mod tests {
 
     #[test]
     fn small_resistors_are_raised_to_the_floor() {
-        let (text, raised) = finish(NETLIST, "inv", &expected()).unwrap();
-        assert_eq!(raised, 1);
-        assert!(text.contains("R0 Y Y.n0 0.05\n"));
-        assert!(text.contains("R1 A A.n0 12.5\n"));
+        let finished = finish(NETLIST, "inv", &expected()).unwrap();
+        assert_eq!(finished.raised, 1);
+        assert!(finished.text.contains("R0 Y Y.n0 0.05\n"));
+        assert!(finished.text.contains("R1 A A.n0 12.5\n"));
+    }
+
+    #[test]
+    fn every_fet_is_written_without_the_card_access() {
+        let given = NETLIST.replace("l=0.15\n", "l=0.15 nrs=0.2\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nX2 a b c sky130_fd_pr__diode w=1\n");
+        let finished = finish(&given, "inv", &expected()).unwrap();
+        assert_eq!(finished.fets, 2);
+        assert!(finished.text.contains("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrd=0 nrs=0\n"), "{}", finished.text);
+        assert!(finished.text.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrd=0 nrs=0\n"));
+        assert!(finished.text.contains("X2 a b c sky130_fd_pr__diode w=1\n"));
+        assert!(!finished.text.contains("nrs=0.2"));
+    }
+
+    #[test]
+    fn a_netlist_without_a_resistor_fails() {
+        let bare = NETLIST.replace("R0 Y Y.n0 0.0213\nR1 A A.n0 12.5\n", "");
+        assert!(finish(&bare, "inv", &expected()).unwrap_err().to_string().contains("no resistor"));
     }
 
     #[test]

@@ -1,10 +1,12 @@
 // valley-temp
 
+pub mod access;
 pub mod extract;
 pub mod files;
 pub mod grid;
 pub mod liberty;
 pub mod library;
+pub mod limits;
 pub mod pending;
 pub mod plan;
 pub mod profile;

@@ -1,6 +1,9 @@
 // The liberty stage: one direct library a corner
 
 use crate::liberty::write::{self, CellOut};
+use crate::limits::{self, LoadLimit};
+use crate::profile::Corner;
+use crate::simulate::{self, CellBench, Mode, Point};
 use crate::pending;
 use crate::plan::Plan;
 use crate::tables::{self, Status};
@@ -66,9 +69,11 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
     let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
     let mut written = Vec::new();
     let mut faults = Vec::new();
+    let mut kept_cells = Vec::new();
     for corner in &plan.corners {
         let (kept, found) = decide(&plan.profile.name, &names, &corner.name, &status, &rows);
         faults.extend(found);
+        kept_cells.extend(plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept).map(|(cell, _)| (cell.name.clone(), corner.name.clone())));
         let mut all_tables = Vec::new();
         for (cell, _) in plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept) {
             all_tables.push((cell, tables::read(root, &corner.name, &cell.name)?));
@@ -83,7 +88,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
                 }
                 arcs.push((arc, forms.clone()));
             }
-            cells.push(CellOut { structure: &cell.structure, arcs });
+            let max_capacitance = status
+                .load_limits
+                .iter()
+                .filter(|limit| limit.cell == cell.name && limit.corner == corner.name)
+                .filter_map(|limit| limit.farads.map(|farads| (limit.pin.clone(), farads)))
+                .collect();
+            cells.push(CellOut { structure: &cell.structure, arcs, max_capacitance });
         }
         let comment = format!("{}: written by valley-temp {} (liberty stage), run {run}, from ngspice tables", library_name(&corner.name), env!("CARGO_PKG_VERSION"));
         let text = write::library(&library_name(&corner.name), &comment, &plan.header, corner, &cells)?;
@@ -94,6 +105,11 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
     if !faults.is_empty() {
         bail!("signoff/pending disagrees with what would be written:\n  {}", faults.join("\n  "));
     }
+    // one written max_capacitance against a second ngspice run
+    let limit = limit_to_check(&status.load_limits, &plan.corners, &|limit| kept_cells.contains(&(limit.cell.clone(), limit.corner.clone())))
+        .context("no written max_capacitance is set by the last slew index, so none can be compared with ngspice")?;
+    check_limit(root, plan, limit)?;
+
     let mut files = Vec::new();
     for (file, text, count) in written {
         crate::files::write(&file, &text)?;
@@ -101,6 +117,41 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
         files.push(file);
     }
     Ok(files)
+}
+
+// The written limit that a second run checks: the first that a slew sets at the lowest supply's coldest corner, else
+// the first that a slew sets at any corner, in the order of supplies and temperatures.
+pub fn limit_to_check<'a>(limits: &'a [LoadLimit], corners: &[Corner], written: &dyn Fn(&LoadLimit) -> bool) -> Option<&'a LoadLimit> {
+    let mut order: Vec<&Corner> = corners.iter().collect();
+    order.sort_by(|a, b| (a.vdd, a.temp).partial_cmp(&(b.vdd, b.temp)).unwrap_or(std::cmp::Ordering::Equal));
+    order.iter().find_map(|corner| {
+        limits.iter().find(|limit| limit.corner == corner.name && limit.farads.is_some() && limit.binding.is_some() && written(limit))
+    })
+}
+
+// simulate the binding row at the written load; its output slew must lie within 2% of the last slew index
+fn check_limit(root: &Path, plan: &Plan, limit: &LoadLimit) -> Result<()> {
+    let (Some(farads), Some(binding)) = (limit.farads, &limit.binding) else { bail!("the limit of {} {} has no binding row", limit.cell, limit.pin) };
+    let cell_index = plan.cells.iter().position(|cell| cell.name == limit.cell).with_context(|| format!("the plan has no cell {}", limit.cell))?;
+    let cell = &plan.cells[cell_index];
+    let arc = cell.arcs.iter().find(|arc| arc.id == binding.arc).with_context(|| format!("{} has no arc {}", cell.name, binding.arc))?;
+    let corner = plan.corners.iter().find(|corner| corner.name == limit.corner).with_context(|| format!("the plan has no corner {}", limit.corner))?;
+    let state = if binding.form.rising() { &arc.rise_state } else { &arc.fall_state };
+    let window = simulate::window(arc, state, corner.vdd, corner.temp, binding.slew, farads);
+    let point = Point::of(arc, state, corner, binding.slew, farads, window);
+    let bench = CellBench::new(root, plan, cell)?;
+    let measured = simulate::measure(root, std::slice::from_ref(&bench), &[(0, point)], Mode::Simulate, "limit")?;
+    let output_slew = measured[0].get(binding.form).with_context(|| format!("the second run of {} {} at {} failed", cell.name, binding.arc, corner.name))?;
+    let verdict = if limits::check_agrees(output_slew, limit.slew_limit) { "within" } else { "outside" };
+    println!(
+        "liberty: max_capacitance {:.3} fF of {} {} at {}: ngspice gives {} {:.4} ns from {:.4} ns, {verdict} {}% of the last slew index {:.4} ns",
+        farads * 1e15, cell.name, limit.pin, corner.name, binding.form.liberty_name(), output_slew * 1e9, binding.slew * 1e9,
+        100.0 * limits::CHECK_SHARE, limit.slew_limit * 1e9
+    );
+    if !limits::check_agrees(output_slew, limit.slew_limit) {
+        bail!("the written max_capacitance of {} {} at {} misses its second ngspice run", cell.name, limit.pin, corner.name);
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -119,6 +170,7 @@ mod tests {
             left_out: vec![LeftOut { cell: "nand".into(), corner: "tt".into(), reason: format!("kit median {median:.1}%, above 10%") }],
             kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49 }],
             centres: vec![],
+            load_limits: vec![],
         }
     }
 
@@ -154,5 +206,29 @@ mod tests {
         let (_, faults) = decide("sample", &cells(), "tt", &status(18.64), &rows);
         assert_eq!(faults.len(), 1);
         assert!(faults[0].contains("inv is written"), "{faults:?}");
+    }
+
+    fn limit(cell: &str, corner: &str, farads: Option<f64>, bound: bool) -> LoadLimit {
+        let binding = bound.then(|| limits::Binding { arc: "A_Y_neg".into(), form: crate::table::Form::RiseTransition, slew: 1.5e-9, first_load_slew: 0.2e-9 });
+        LoadLimit { cell: cell.into(), pin: "Y".into(), corner: corner.into(), slew_limit: 1.5e-9, farads, binding }
+    }
+
+    #[test]
+    fn the_checked_limit_is_set_by_a_slew_at_the_lowest_coldest_corner() {
+        let corners = [Corner::new("tt", 1.8, -40.0), Corner::new("tt", 1.2, 25.0), Corner::new("tt", 1.2, -40.0)];
+        let limits = [
+            limit("inv", "tt_n40C_1v80", Some(3e-15), true),
+            limit("inv", "tt_025C_1v20", Some(2e-15), true),
+            limit("inv", "tt_n40C_1v20", Some(9e-15), false),
+            limit("nand", "tt_n40C_1v20", Some(1e-15), true),
+        ];
+        let all = |_: &LoadLimit| true;
+        let found = limit_to_check(&limits, &corners, &all).unwrap();
+        assert_eq!((found.cell.as_str(), found.corner.as_str()), ("nand", "tt_n40C_1v20"));
+        let no_nand = |limit: &LoadLimit| limit.cell != "nand";
+        assert_eq!(limit_to_check(&limits, &corners, &no_nand).unwrap().corner, "tt_025C_1v20");
+        let none = |_: &LoadLimit| false;
+        assert!(limit_to_check(&limits, &corners, &none).is_none());
+        assert!(limit_to_check(&[limit("inv", "tt_n40C_1v20", None, true)], &corners, &all).is_none());
     }
 }

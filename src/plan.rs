@@ -12,6 +12,10 @@ pub type Levels = BTreeMap<String, bool>;
 
 // a free side state may lie this far from the slowest and still share its table
 pub const SAME_STATE_SHARE: f64 = 0.01;
+// values that the slew index may gain past the kit's last slew
+pub const MOST_EXTENSIONS: usize = 4;
+// the load of the index (counted from one) at which the output slew must fit the last slew, about a fan-out of four
+pub const REACH_LOAD: usize = 4;
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Plan {
@@ -20,18 +24,26 @@ pub struct Plan {
     pub corners: Vec<Corner>,
     pub checked: Vec<String>,
     pub cells: Vec<CellPlan>,
-    pub slew_reach: Vec<SlewReach>,
+    pub extensions: Vec<Extension>,
 }
 
-// the slowest output slew that any arc gives at its largest load, at one supply, which the slew index of that
-// supply would have to reach for no table to be read beyond its end
+// how the slew index of one cell was carried past the kit's last slew, at the lowest supply and coldest temperature
 #[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct SlewReach {
-    pub vdd: f64,
-    pub slew: f64,
+pub struct Extension {
     pub cell: String,
-    pub arc: String,
+    pub vdd: f64,
     pub temp: f64,
+    pub load: f64,
+    pub steps: Vec<Reach>,
+}
+
+// the slowest output slew, over every arc, edge and side state, with the last slew of the index as input
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Reach {
+    pub slew: f64,
+    pub output_slew: f64,
+    pub arc: String,
+    pub state: Levels,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -42,6 +54,9 @@ pub struct CellPlan {
     pub ports: Vec<String>,
     // relative to the project's root
     pub netlist: PathBuf,
+    // the kit's index, with the slews added past its end, shared by every arc and supply
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
     pub arcs: Vec<Arc>,
 }
 
@@ -62,17 +77,18 @@ pub struct Arc {
     pub probe: Probe,
 }
 
-// how the free side states compared at the grid's corner points
+// how the free side states compared, and the settling times that size the windows
 #[derive(Clone, Debug, Default, Serialize, Deserialize)]
 pub struct Probe {
     pub states: usize,
-    pub widest_spread_percent: Option<f64>,
+    pub points: usize,
+    pub widest_spread_percent: f64,
     pub split: bool,
     pub note: String,
     pub windows: Vec<ProbeWindow>,
 }
 
-// the settling time seen at one probe, which sizes the windows of the grid
+// the settling time seen at one of the grid's corner points
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ProbeWindow {
     pub state: Levels,
@@ -156,28 +172,29 @@ pub fn when_of(states: &[Levels], others: &[String]) -> Result<(String, String)>
     Ok((when, sdf))
 }
 
-// The slowest state is the one whose delays, each over the slowest delay at that probe, add up to most. A state that
-// failed at a probe counts as twice the slowest there, so that a failure is never read as a fast state.
-pub fn slowest(delays: &[Vec<Option<f64>>]) -> Result<usize> {
+// The slowest state is the one that is slowest at the most probes. A tie goes to the state whose delays, each over
+// the slowest delay at that probe, add up to most.
+pub fn slowest(delays: &[Vec<f64>]) -> Result<usize> {
     let probes = delays.first().map_or(0, Vec::len);
     if delays.is_empty() || probes == 0 || delays.iter().any(|row| row.len() != probes) {
         bail!("the side states were probed unequally: {delays:?}");
     }
+    let mut wins = vec![0usize; delays.len()];
     let mut scores = vec![0.0; delays.len()];
     for probe in 0..probes {
-        let known: Vec<f64> = delays.iter().filter_map(|row| row[probe]).collect();
-        let Some(top) = known.iter().copied().max_by(f64::total_cmp) else { continue };
+        let top = delays.iter().map(|row| row[probe]).fold(f64::NEG_INFINITY, f64::max);
         for (state, row) in delays.iter().enumerate() {
-            scores[state] += match row[probe] {
-                Some(delay) if top.abs() > 0.0 => delay / top.abs(),
-                Some(_) => 0.0,
-                None => 2.0,
-            };
+            if row[probe] == top {
+                wins[state] += 1;
+            }
+            if top.abs() > 0.0 {
+                scores[state] += row[probe] / top.abs();
+            }
         }
     }
     let mut best = 0;
-    for state in 1..scores.len() {
-        if scores[state] > scores[best] {
+    for state in 1..delays.len() {
+        if (wins[state], scores[state]) > (wins[best], scores[best]) {
             best = state;
         }
     }
@@ -189,20 +206,19 @@ pub fn shares_a_table(widest_percent: f64) -> bool {
     widest_percent <= 100.0 * SAME_STATE_SHARE
 }
 
-// the widest spread, in percent of the slowest, over probes and edges; None where a probe failed
-pub fn spread(delays: &[Vec<Option<f64>>]) -> Option<f64> {
-    let probes = delays.first()?.len();
+// the widest spread, in percent of the slowest, over probes and edges
+pub fn spread(delays: &[Vec<f64>]) -> f64 {
+    let probes = delays.first().map_or(0, Vec::len);
     let mut widest: f64 = 0.0;
     for probe in 0..probes {
-        let column: Option<Vec<f64>> = delays.iter().map(|row| row[probe]).collect();
-        let column = column?;
-        let top = column.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-        for delay in column {
+        let top = delays.iter().map(|row| row[probe]).fold(f64::NEG_INFINITY, f64::max);
+        for row in delays {
+            let delay = row[probe];
             let share = if top == delay { 0.0 } else if top.abs() > 0.0 { (top - delay) / top.abs() } else { f64::INFINITY };
             widest = widest.max(share);
         }
     }
-    Some(100.0 * widest)
+    100.0 * widest
 }
 
 pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
@@ -221,18 +237,24 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
         let text = crate::files::read(&root.join(&netlist)).with_context(|| format!("run the extract stage first for {name}"))?;
         let ports = crate::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
         let arcs = arcs_of(&structure)?;
-        cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, arcs });
+        let (slews, loads) = one_index(name, &arcs)?;
+        cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, slews, loads, arcs });
     }
-    let mut plan = Plan { profile: profile.clone(), header, corners, checked, cells, slew_reach: Vec::new() };
+    let mut plan = Plan { profile: profile.clone(), header, corners, checked, cells, extensions: Vec::new() };
 
-    // probe the free side states, and find how far the slew indices must reach
+    // carry the slew index past the kit's, then probe the free side states
+    plan.extensions = extend(root, &mut plan)?;
     probe(root, &mut plan)?;
-    plan.slew_reach = slew_reach(root, &plan)?;
     crate::files::write_json(&root.join("build/plan.json"), &plan)?;
     let count: usize = plan.cells.iter().map(|cell| cell.arcs.len()).sum();
     println!("plan: {count} arcs over {} cells, {} corners", plan.cells.len(), plan.corners.len());
-    for reach in &plan.slew_reach {
-        println!("  output slews at {} V reach {:.3} ns ({} {} at {} C, largest load)", reach.vdd, reach.slew * 1e9, reach.cell, reach.arc, reach.temp);
+    for extension in &plan.extensions {
+        let steps: Vec<String> = extension.steps.iter().map(|step| format!("{:.3} ns from {:.3} ns", step.output_slew * 1e9, step.slew * 1e9)).collect();
+        println!(
+            "  {} at {} V, {} C, {:.3} fF: output slew {}; last slew {:.3} ns",
+            extension.cell, extension.vdd, extension.temp, extension.load * 1e15, steps.join(", "),
+            plan.cell(&extension.cell)?.slews.last().copied().unwrap_or(f64::NAN) * 1e9
+        );
     }
     for cell in &plan.cells {
         for arc in cell.arcs.iter().filter(|arc| arc.probe.states > 1) {
@@ -240,6 +262,18 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
         }
     }
     Ok(plan)
+}
+
+// the kit's index that every arc of a cell shares
+fn one_index(cell: &str, arcs: &[Arc]) -> Result<(Vec<f64>, Vec<f64>)> {
+    let first = arcs.first().with_context(|| format!("{cell} has no arc"))?;
+    if let Some(other) = arcs.iter().find(|arc| arc.slews != first.slews || arc.loads != first.loads) {
+        bail!("{cell}: the kit indexes {} and {} differ, and the planner keeps one index a cell", first.id, other.id);
+    }
+    if first.loads.len() < REACH_LOAD || first.slews.len() < 2 {
+        bail!("{cell}: the kit's index of {} slews and {} loads is too short to extend", first.slews.len(), first.loads.len());
+    }
+    Ok((first.slews.clone(), first.loads.clone()))
 }
 
 // candidate arcs: one per sensitizing group, to be split or kept after probing
@@ -279,63 +313,108 @@ fn arcs_of(structure: &Cell) -> Result<Vec<Arc>> {
     Ok(arcs)
 }
 
-// The slowest output slew at the largest load of each supply: first from the probes at the kit's last slew, then
-// again with that slew as the input, since a slower input slows the output further.
-pub fn slew_reach(root: &Path, plan: &Plan) -> Result<Vec<SlewReach>> {
-    let mut candidates: BTreeMap<String, Vec<(SlewReach, Option<f64>)>> = BTreeMap::new();
-    let label = |vdd: f64| format!("{vdd:.3}");
-    for cell in &plan.cells {
-        for arc in &cell.arcs {
-            let (last_slew, last_load) = (arc.slews[arc.slews.len() - 1], arc.loads[arc.loads.len() - 1]);
-            for probe in arc.probe.windows.iter().filter(|probe| probe.slew == last_slew && probe.load == last_load) {
-                let reach = SlewReach { vdd: probe.vdd, slew: f64::NAN, cell: cell.name.clone(), arc: arc.id.clone(), temp: probe.temp };
-                candidates.entry(label(probe.vdd)).or_default().push((reach, probe.output_slew));
-            }
+// the slew to add past the end of an index, at the ratio of its last two values, while the output slew does not fit
+pub fn next_slew(slews: &[f64], output_slew: f64) -> Result<Option<f64>> {
+    let [.., previous, last] = slews else { bail!("an index of {} slews has no ratio to extend by", slews.len()) };
+    if output_slew <= *last {
+        return Ok(None);
+    }
+    Ok(Some(last * (last / previous)))
+}
+
+// the candidate with the slowest output slew; a failed measurement fails with its point named
+pub fn slowest_reach(candidates: Vec<(Reach, Option<f64>, String)>) -> Result<Reach> {
+    let mut slowest: Option<Reach> = None;
+    for (candidate, slew, point) in candidates {
+        let slew = slew.with_context(|| format!("the output slew failed at {point}"))?;
+        if slowest.as_ref().is_none_or(|known| slew > known.output_slew) {
+            slowest = Some(Reach { output_slew: slew, ..candidate });
         }
     }
-    let mut first = BTreeMap::new();
-    for vdd in &plan.profile.supplies {
-        let found = candidates.get(&label(*vdd)).cloned().with_context(|| format!("no probe at {vdd} V"))?;
-        first.insert(label(*vdd), slowest_slew(found).with_context(|| format!("no slew reach at {vdd} V"))?);
-    }
+    slowest.context("no arc was simulated for the slew reach")
+}
 
-    // probe each simulated state at that slew and the largest load
-    let mut requests = Vec::new();
-    let mut labels = Vec::new();
-    for (cell_index, cell) in plan.cells.iter().enumerate() {
-        for arc in &cell.arcs {
-            for (state, _, _) in arc.simulated() {
-                for corner in &plan.corners {
-                    let slew = first[&label(corner.vdd)].slew;
-                    requests.push((cell_index, Point::of(arc, &state, corner, slew, arc.loads[arc.loads.len() - 1], simulate::FIRST_WINDOW)));
-                    labels.push(SlewReach { vdd: corner.vdd, slew: f64::NAN, cell: cell.name.clone(), arc: arc.id.clone(), temp: corner.temp });
+// Extend each cell's slew index by its own ratio until, at the lowest supply and the coldest temperature, the slowest
+// output slew at the fourth load, with the last slew as input, lies within the last slew.
+fn extend(root: &Path, plan: &mut Plan) -> Result<Vec<Extension>> {
+    let vdd = plan.profile.supplies.iter().copied().fold(f64::INFINITY, f64::min);
+    let temp = plan.profile.temperatures()[0];
+    let corner = Corner::new(&plan.profile.process, vdd, temp);
+    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+    let mut extensions: Vec<Extension> = plan
+        .cells
+        .iter()
+        .map(|cell| Extension { cell: cell.name.clone(), vdd, temp, load: cell.loads[REACH_LOAD - 1], steps: Vec::new() })
+        .collect();
+    let mut open: Vec<usize> = (0..plan.cells.len()).collect();
+    for round in 0..=MOST_EXTENSIONS {
+        if open.is_empty() {
+            break;
+        }
+        let mut requests = Vec::new();
+        let mut labels = Vec::new();
+        for &index in &open {
+            let cell = &plan.cells[index];
+            let slew = cell.slews[cell.slews.len() - 1];
+            for arc in &cell.arcs {
+                for state in &arc.states {
+                    let point = Point::of(arc, state, &corner, slew, cell.loads[REACH_LOAD - 1], simulate::FIRST_WINDOW);
+                    labels.push((index, Reach { slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() }, describe(&cell.name, &point)));
+                    requests.push((index, point));
                 }
             }
         }
+        let results = simulate::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
+        let mut candidates: BTreeMap<usize, Vec<(Reach, Option<f64>, String)>> = BTreeMap::new();
+        for ((index, reach, point), measured) in labels.into_iter().zip(results) {
+            let slew = measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall));
+            candidates.entry(index).or_default().push((reach, slew, point));
+        }
+
+        // add a slew where the output does not fit
+        let mut still = Vec::new();
+        for index in open {
+            let reach = slowest_reach(candidates.remove(&index).context("a cell lost its reach probes")?)?;
+            let cell = &mut plan.cells[index];
+            let next = next_slew(&cell.slews, reach.output_slew)?;
+            extensions[index].steps.push(reach.clone());
+            let Some(next) = next else { continue };
+            if round == MOST_EXTENSIONS {
+                bail!(
+                    "{}: the output slew is {:.3} ns from a {:.3} ns input at {vdd} V and {temp} C after {MOST_EXTENSIONS} added slews",
+                    cell.name, reach.output_slew * 1e9, reach.slew * 1e9
+                );
+            }
+            cell.slews.push(next);
+            for arc in &mut cell.arcs {
+                arc.slews = cell.slews.clone();
+            }
+            still.push(index);
+        }
+        open = still;
     }
-    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
-    let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "reach")?;
-    for (reach, measured) in labels.into_iter().zip(results) {
-        let slew = measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall));
-        candidates.entry(label(reach.vdd)).or_default().push((reach, slew));
-    }
-    let mut found = Vec::new();
-    for vdd in &plan.profile.supplies {
-        found.push(slowest_slew(candidates.remove(&label(*vdd)).context("no reach candidates")?)?);
-    }
-    Ok(found)
+    Ok(extensions)
 }
 
-// the candidate with the slowest output slew; a failed probe leaves the reach unknown
-pub fn slowest_slew(candidates: Vec<(SlewReach, Option<f64>)>) -> Result<SlewReach> {
-    let mut slowest: Option<SlewReach> = None;
-    for (candidate, slew) in candidates {
-        let slew = slew.with_context(|| format!("{} {}: the probe at {} C, largest slew and load, failed", candidate.cell, candidate.arc, candidate.temp))?;
-        if slowest.as_ref().is_none_or(|known| slew > known.slew) {
-            slowest = Some(SlewReach { slew, ..candidate });
-        }
+// a point in words, for errors
+pub fn describe(cell: &str, point: &Point) -> String {
+    let state: Vec<String> = point.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
+    format!(
+        "{cell} {} to {} ({}) at {} V, {} C, slew {:.4} ns, load {:.4} fF",
+        point.related, point.pin, state.join(" "), point.vdd, point.temp, point.slew * 1e9, point.load * 1e15
+    )
+}
+
+// the rise and fall delays of a state's probes; a probe that failed fails the plan with its point named
+pub fn edge_delays<'a>(cell: &str, rows: impl Iterator<Item = &'a (Point, Measured)>) -> Result<(Vec<f64>, Vec<f64>)> {
+    let mut rise = Vec::new();
+    let mut fall = Vec::new();
+    for (point, measured) in rows {
+        let failed = || format!("a side-state probe failed after {} window doublings: {}", simulate::DOUBLINGS, describe(cell, point));
+        rise.push(measured.delay_rise.with_context(failed)?);
+        fall.push(measured.delay_fall.with_context(failed)?);
     }
-    slowest.context("no probe at the largest slew and load")
+    Ok((rise, fall))
 }
 
 // the four corner points of the grid
@@ -351,7 +430,19 @@ pub fn probe_points(arc: &Arc, state: &Levels, corners: &[Corner]) -> Vec<Point>
     points
 }
 
+// the corners at the coldest and the hottest temperature of the highest and the lowest supply
+pub fn extreme_corners(profile: &Profile) -> Vec<Corner> {
+    let temperatures = profile.temperatures();
+    let (coldest, hottest) = (temperatures[0], temperatures[temperatures.len() - 1]);
+    let lowest = profile.supplies.iter().copied().fold(f64::INFINITY, f64::min);
+    let highest = profile.supplies.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    profile.corners().into_iter().filter(|corner| [lowest, highest].contains(&corner.vdd) && [coldest, hottest].contains(&corner.temp)).collect()
+}
+
 fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
+    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+
+    // the grid's corner points of every state at every corner, for the windows
     let mut requests = Vec::new();
     for (cell_index, cell) in plan.cells.iter().enumerate() {
         for arc in &cell.arcs {
@@ -362,25 +453,16 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
             }
         }
     }
-    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "probe")?;
-    let mut found: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
+    let mut corner_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
     for ((cell_index, point), measured) in requests.into_iter().zip(results) {
-        found.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
+        corner_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
     }
-
-    // keep or split each arc
     for (cell_index, cell) in plan.cells.iter_mut().enumerate() {
-        let mut arcs = Vec::new();
-        for arc in std::mem::take(&mut cell.arcs) {
-            let key = |state: &Levels| (cell_index, format!("{}>{}", arc.related, arc.pin), state.clone());
-            let mut rises = Vec::new();
-            let mut falls = Vec::new();
+        for arc in &mut cell.arcs {
             let mut windows = Vec::new();
             for state in &arc.states {
-                let rows = found.get(&key(state)).with_context(|| format!("{}: no probe of {}", cell.name, arc.id))?;
-                rises.push(rows.iter().map(|(_, measured)| measured.delay_rise).collect::<Vec<_>>());
-                falls.push(rows.iter().map(|(_, measured)| measured.delay_fall).collect::<Vec<_>>());
+                let rows = corner_probes.get(&(cell_index, format!("{}>{}", arc.related, arc.pin), state.clone())).with_context(|| format!("{}: no probe of {}", cell.name, arc.id))?;
                 for (point, measured) in rows {
                     windows.push(ProbeWindow {
                         state: state.clone(),
@@ -393,17 +475,61 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
                     });
                 }
             }
-            let both: Vec<Vec<Option<f64>>> = rises.iter().zip(&falls).map(|(rise, fall)| rise.iter().chain(fall).copied().collect()).collect();
-            let widest = if arc.states.len() > 1 { spread(&both) } else { Some(0.0) };
-            let failed = windows.iter().filter(|window| window.settle.is_none()).count();
-            let keep = arc.states.len() == 1 || widest.is_some_and(shares_a_table);
-            let note = match widest {
-                _ if arc.states.len() == 1 => "one side state".to_string(),
-                Some(widest) if keep => format!("{} side states within {widest:.2}% of the slowest: one table, slowest state", arc.states.len()),
-                Some(widest) => format!("{} side states differ by up to {widest:.1}%: split into one arc a state", arc.states.len()),
-                None => format!("{} side states, {failed} probes failed: split into one arc a state", arc.states.len()),
+            arc.probe.windows = windows;
+        }
+    }
+
+    // every grid point of every free state at the extreme corners, with the windows that the grid will use
+    let extremes = extreme_corners(&plan.profile);
+    let mut requests = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
+        for arc in cell.arcs.iter().filter(|arc| arc.states.len() > 1) {
+            for state in &arc.states {
+                for corner in &extremes {
+                    for slew in &arc.slews {
+                        for load in &arc.loads {
+                            let window = simulate::window(arc, state, corner.vdd, corner.temp, *slew, *load);
+                            requests.push((cell_index, Point::of(arc, state, corner, *slew, *load, window)));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "states")?;
+    let mut grid_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
+    for ((cell_index, point), measured) in requests.into_iter().zip(results) {
+        grid_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
+    }
+
+    // keep or split each arc
+    for (cell_index, cell) in plan.cells.iter_mut().enumerate() {
+        let mut arcs = Vec::new();
+        for arc in std::mem::take(&mut cell.arcs) {
+            if arc.states.len() == 1 {
+                let probe = Probe { states: 1, note: "one side state".into(), ..arc.probe.clone() };
+                arcs.push(Arc { probe, ..arc });
+                continue;
+            }
+            let key = |state: &Levels| (cell_index, format!("{}>{}", arc.related, arc.pin), state.clone());
+            let mut rises = Vec::new();
+            let mut falls = Vec::new();
+            for state in &arc.states {
+                let rows = corner_probes.get(&key(state)).into_iter().flatten().chain(grid_probes.get(&key(state)).into_iter().flatten());
+                let (rise, fall) = edge_delays(&cell.name, rows)?;
+                rises.push(rise);
+                falls.push(fall);
+            }
+            let both: Vec<Vec<f64>> = rises.iter().zip(&falls).map(|(rise, fall)| rise.iter().chain(fall).copied().collect()).collect();
+            let widest = spread(&both);
+            let keep = shares_a_table(widest);
+            let points = rises[0].len();
+            let note = if keep {
+                format!("{} side states within {widest:.2}% of the slowest at {points} probes: one table, slowest state", arc.states.len())
+            } else {
+                format!("{} side states differ by up to {widest:.1}% at {points} probes: split into one arc a state", arc.states.len())
             };
-            let probe = Probe { states: arc.states.len(), widest_spread_percent: widest, split: !keep, note, windows };
+            let probe = Probe { states: arc.states.len(), points, widest_spread_percent: widest, split: !keep, note, windows: arc.probe.windows.clone() };
             if keep {
                 let rise_state = arc.states[slowest(&rises)?].clone();
                 let fall_state = arc.states[slowest(&falls)?].clone();
@@ -472,41 +598,93 @@ mod tests {
 
     #[test]
     fn the_slowest_state_is_found_first_or_last() {
-        let slow = vec![Some(120e-12), Some(80e-12), Some(300e-12), Some(-5e-12)];
-        let fast = vec![Some(100e-12), Some(79e-12), Some(290e-12), Some(-6e-12)];
+        let slow = vec![120e-12, 80e-12, 300e-12, -5e-12];
+        let fast = vec![100e-12, 79e-12, 290e-12, -6e-12];
         assert_eq!(slowest(&[slow.clone(), fast.clone()]).unwrap(), 0);
         assert_eq!(slowest(&[fast.clone(), slow.clone()]).unwrap(), 1);
         assert_eq!(slowest(&[fast.clone(), fast.clone(), slow]).unwrap(), 2);
     }
 
     #[test]
-    fn a_failed_probe_is_never_the_fast_state() {
-        let failed = vec![None, Some(80e-12)];
-        let known = vec![Some(100e-12), Some(80e-12)];
-        assert_eq!(slowest(&[known, failed]).unwrap(), 1);
+    fn the_state_slowest_at_most_probes_wins_over_one_far_probe() {
+        // the second state is far slower at one probe, the first slightly slower at three
+        let most = vec![101.0, 101.0, 101.0, 100.0];
+        let once = vec![100.0, 100.0, 100.0, 150.0];
+        assert_eq!(slowest(&[most.clone(), once.clone()]).unwrap(), 0);
+        assert_eq!(slowest(&[once, most]).unwrap(), 1);
+    }
+
+    #[test]
+    fn a_tie_in_probes_goes_to_the_larger_sum() {
+        let a = vec![100.0, 90.0];
+        let b = vec![95.0, 100.0];
+        assert_eq!(slowest(&[a.clone(), b.clone()]).unwrap(), 1);
+        assert_eq!(slowest(&[b, a]).unwrap(), 0);
     }
 
     #[test]
     fn unequal_probes_fail() {
-        assert!(slowest(&[vec![Some(1.0)], vec![]]).is_err());
+        assert!(slowest(&[vec![1.0], vec![]]).is_err());
         assert!(slowest(&[]).is_err());
     }
 
-    fn reach(cell: &str, slew: Option<f64>) -> (SlewReach, Option<f64>) {
-        (SlewReach { vdd: 1.2, slew: f64::NAN, cell: cell.into(), arc: "A_Y_neg".into(), temp: -40.0 }, slew)
+    fn probe_row(delay_rise: Option<f64>) -> (Point, Measured) {
+        let point = Point {
+            related: "B1".into(),
+            pin: "Y".into(),
+            positive: false,
+            levels: BTreeMap::from([("A1_N".to_string(), true)]),
+            vdd: 1.2,
+            temp: -40.0,
+            slew: 1.5e-9,
+            load: 69.59e-15,
+            window: 20e-9,
+        };
+        (point, Measured { delay_rise, delay_fall: Some(1e-10), slew_rise: Some(1e-10), slew_fall: Some(1e-10), window: 20e-9 })
+    }
+
+    #[test]
+    fn a_failed_side_state_probe_fails_with_its_point() {
+        let rows = [probe_row(Some(2e-10)), probe_row(None)];
+        let error = format!("{:#}", edge_delays("a2bb2oi_1", rows.iter()).unwrap_err());
+        assert!(error.contains("a2bb2oi_1 B1 to Y (A1_N=1) at 1.2 V, -40 C, slew 1.5000 ns, load 69.5900 fF"), "{error}");
+        let (rise, fall) = edge_delays("a2bb2oi_1", rows[..1].iter()).unwrap();
+        assert_eq!((rise, fall), (vec![2e-10], vec![1e-10]));
+    }
+
+    fn reach(arc: &str, slew: Option<f64>) -> (Reach, Option<f64>, String) {
+        (Reach { slew: 1.5e-9, output_slew: f64::NAN, arc: arc.into(), state: Levels::new() }, slew, format!("{arc} point"))
     }
 
     #[test]
     fn the_slew_reach_is_the_slowest_first_or_last() {
-        assert_eq!(slowest_slew(vec![reach("slow", Some(12e-9)), reach("fast", Some(2e-9))]).unwrap().cell, "slow");
-        assert_eq!(slowest_slew(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().cell, "slow");
-        assert_eq!(slowest_slew(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().slew, 12e-9);
+        assert_eq!(slowest_reach(vec![reach("slow", Some(12e-9)), reach("fast", Some(2e-9))]).unwrap().arc, "slow");
+        assert_eq!(slowest_reach(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().arc, "slow");
+        assert_eq!(slowest_reach(vec![reach("fast", Some(2e-9)), reach("slow", Some(12e-9))]).unwrap().output_slew, 12e-9);
     }
 
     #[test]
     fn a_failed_or_missing_reach_probe_fails() {
-        assert!(slowest_slew(vec![reach("slow", Some(12e-9)), reach("failed", None)]).is_err());
-        assert!(slowest_slew(vec![]).is_err());
+        let error = slowest_reach(vec![reach("slow", Some(12e-9)), reach("failed", None)]).unwrap_err().to_string();
+        assert!(error.contains("failed point"), "{error}");
+        assert!(slowest_reach(vec![]).is_err());
+    }
+
+    #[test]
+    fn the_extension_stops_exactly_when_the_slew_fits() {
+        let kit = [0.65e-9, 1.5e-9];
+        assert_eq!(next_slew(&kit, 1.5e-9).unwrap(), None);
+        assert_eq!(next_slew(&kit, 1.2e-9).unwrap(), None);
+        let next = next_slew(&kit, 1.5e-9 * (1.0 + 1e-9)).unwrap().unwrap();
+        assert!((next - 1.5e-9 * 1.5 / 0.65).abs() < 1e-21, "{next}");
+        assert!(next_slew(&[1.5e-9], 2e-9).is_err());
+    }
+
+    #[test]
+    fn extreme_corners_are_the_four_ends() {
+        let profile: Profile = toml::from_str(include_str!("../profiles/sample.toml")).unwrap();
+        let names: Vec<String> = extreme_corners(&profile).into_iter().map(|corner| corner.name).collect();
+        assert_eq!(names, ["tt_n40C_1v80", "tt_125C_1v80", "tt_n40C_1v20", "tt_125C_1v20"]);
     }
 
     #[test]
@@ -518,17 +696,26 @@ mod tests {
 
     #[test]
     fn spread_is_against_the_slowest_first_or_last() {
-        let first = spread(&[vec![Some(100.0), Some(10.0)], vec![Some(98.0), Some(10.0)]]).unwrap();
-        let last = spread(&[vec![Some(98.0), Some(10.0)], vec![Some(100.0), Some(10.0)]]).unwrap();
+        let first = spread(&[vec![100.0, 10.0], vec![98.0, 10.0]]);
+        let last = spread(&[vec![98.0, 10.0], vec![100.0, 10.0]]);
         assert!((first - 2.0).abs() < 1e-9 && (last - 2.0).abs() < 1e-9, "{first} {last}");
     }
 
     #[test]
     fn spread_is_against_the_slowest() {
-        let widest = spread(&[vec![Some(100.0), Some(10.0)], vec![Some(99.5), Some(10.0)]]).unwrap();
+        let widest = spread(&[vec![100.0, 10.0], vec![99.5, 10.0]]);
         assert!((widest - 0.5).abs() < 1e-9, "{widest}");
-        let widest = spread(&[vec![Some(100.0), Some(10.0)], vec![Some(100.0), Some(9.8)]]).unwrap();
+        let widest = spread(&[vec![100.0, 10.0], vec![100.0, 9.8]]);
         assert!((widest - 2.0).abs() < 1e-9, "{widest}");
-        assert_eq!(spread(&[vec![Some(1.0)], vec![None]]), None);
+    }
+
+    #[test]
+    fn a_spread_past_one_percent_only_inside_the_grid_splits() {
+        // the four corner probes agree within 0.5%; one interior probe differs by 1.5%
+        let slow = vec![100.0, 200.0, 300.0, 400.0, 150.0, 250.0];
+        let fast = vec![99.5, 199.5, 299.5, 399.5, 147.75, 249.0];
+        assert!(shares_a_table(spread(&[slow[..4].to_vec(), fast[..4].to_vec()])));
+        assert!(!shares_a_table(spread(&[slow.clone(), fast.clone()])));
+        assert!(!shares_a_table(spread(&[fast, slow])));
     }
 }

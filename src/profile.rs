@@ -144,6 +144,15 @@ impl Profile {
         Ok(path)
     }
 
+    // the FET subcircuits and model bins of the combined models
+    pub fn fet_models(&self) -> Result<PathBuf> {
+        let path = self.kit_root()?.join("libs.tech/combined/continuous/models_fet.spice");
+        if !path.is_file() {
+            bail!("the kit's FET models are missing: {}", path.display());
+        }
+        Ok(path)
+    }
+
     pub fn magic_rc(&self) -> Result<PathBuf> {
         let path = self.kit_root()?.join("libs.tech/magic").join(format!("{}.magicrc", self.kit));
         if !path.is_file() {

@@ -14,7 +14,7 @@ use std::path::Path;
 pub const CENTRE_SHARE: f64 = 0.025;
 pub const CENTRE_FLOOR: f64 = 1e-12;
 pub const MOST_ROUNDS: u32 = 3;
-pub const MOST_VALUES: usize = 12;
+pub const MOST_VALUES: usize = 16;
 // a cell whose median error against the kit lies above this is left out of that corner
 pub const KIT_MEDIAN_PERCENT: f64 = 10.0;
 
@@ -49,6 +49,7 @@ pub struct Status {
     pub left_out: Vec<LeftOut>,
     pub kit_medians: Vec<KitMedian>,
     pub centres: Vec<CentreSummary>,
+    pub load_limits: Vec<crate::limits::LoadLimit>,
 }
 
 impl Status {
@@ -292,7 +293,14 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         if refined.entries != grids.entries {
             refined.round += 1;
             crate::files::write_json(&Grids::path(root), &refined)?;
-            let status = Status { round: refined.round, complete: false, left_out: vec![], kit_medians: vec![], centres: summaries.into_values().collect() };
+            let status = Status {
+                round: refined.round,
+                complete: false,
+                left_out: vec![],
+                kit_medians: vec![],
+                centres: summaries.into_values().collect(),
+                load_limits: vec![],
+            };
             crate::files::write_json(&Status::path(root), &status)?;
             println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
             return Ok(Outcome::Refine(refined.round));
@@ -359,6 +367,42 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         }
     }
 
+    // load limits of every output pin whose tables are whole
+    let mut load_limits = Vec::new();
+    for (corner_index, corner) in plan.corners.iter().enumerate() {
+        for (cell_index, cell) in plan.cells.iter().enumerate() {
+            for pin in cell.structure.pins.iter().filter(|pin| pin.direction == "output") {
+                let mut found = Vec::new();
+                let mut whole = true;
+                for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin.name) {
+                    for form in [Form::RiseTransition, Form::FallTransition] {
+                        match assembled.tables.get(&(cell_index, arc_index, corner_index)).and_then(|tables| tables.get(&form)) {
+                            Some(Some(table)) => found.push((arc.id.as_str(), form, table)),
+                            _ => whole = false,
+                        }
+                    }
+                }
+                if !whole || found.is_empty() {
+                    continue;
+                }
+                let slew_limit = found.iter().map(|(_, _, table)| table.slews[table.slews.len() - 1]).fold(f64::INFINITY, f64::min);
+                let (farads, binding) = crate::limits::load_limit(&found, slew_limit)?;
+                if let (None, Some(binding)) = (farads, &binding) {
+                    let first = found.iter().map(|(_, _, table)| table.loads[0]).fold(f64::INFINITY, f64::min);
+                    left_out.push(LeftOut {
+                        cell: cell.name.clone(),
+                        corner: corner.name.clone(),
+                        reason: format!(
+                            "max_capacitance of {} lies below the first load index: {} {} gives {:.3} ns at {:.4} fF from a {:.3} ns input, past the last slew index {:.3} ns",
+                            pin.name, binding.arc, binding.form.liberty_name(), binding.first_load_slew * 1e9, first * 1e15, binding.slew * 1e9, slew_limit * 1e9
+                        ),
+                    });
+                }
+                load_limits.push(crate::limits::LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
+            }
+        }
+    }
+
     // write the tables of every corner
     let mut written = BTreeSet::new();
     for (corner_index, corner) in plan.corners.iter().enumerate() {
@@ -380,11 +424,16 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     }
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
     left_out.dedup();
-    let status = Status { round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect() };
+    let status = Status { round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits };
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
     for median in &status.kit_medians {
         println!("  kit median {} at {}: {:.2}% over {} entries", median.cell, median.corner, median.median_percent, median.entries);
+    }
+    for limit in &status.load_limits {
+        if let (Some(farads), Some(binding)) = (limit.farads, &limit.binding) {
+            println!("  max_capacitance {} {} at {}: {:.3} fF, set by {} {}", limit.cell, limit.pin, limit.corner, farads * 1e15, binding.arc, binding.form.liberty_name());
+        }
     }
     for part in &status.left_out {
         println!("  left out: {} at {}: {}", part.cell, part.corner, part.reason);
@@ -496,7 +545,7 @@ mod tests {
 
     #[test]
     fn the_worst_miss_comes_first_in_either_order() {
-        let slews: Vec<f64> = (0..11).map(|k| 1e-12 * (1 << k) as f64).collect();
+        let slews: Vec<f64> = (0..MOST_VALUES - 1).map(|k| 1e-12 * (1 << k) as f64).collect();
         let loads = vec![1e-15, 2e-15];
         let table = Table::new(slews.clone(), loads.clone(), slews.iter().map(|s| vec![*s, *s]).collect()).unwrap();
         let grid = Grid { slews, loads };
@@ -504,7 +553,7 @@ mod tests {
         let mild = Miss { i: 8, j: 0, error: 2.0, limit: 1.0 };
         for misses in [[worst, mild], [mild, worst]] {
             let refined = refine(&grid, &table, &misses);
-            assert_eq!(refined.slews.len(), 12);
+            assert_eq!(refined.slews.len(), MOST_VALUES);
             assert!(refined.slews.iter().any(|s| (s - 6e-12).abs() < 1e-21), "{:?}", refined.slews);
         }
     }

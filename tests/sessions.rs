@@ -1,4 +1,4 @@
-// ngspice sessions on an extracted nand2_1
+// Magic and ngspice on an extracted nand2_1
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -13,6 +13,12 @@ fn project() -> PathBuf {
 
 // a root of its own with the project's templates, one cell extracted and planned at one corner
 fn prepare(temperatures: &[f64]) -> (tempfile::TempDir, Plan) {
+    let (folder, profile) = extracted(temperatures);
+    let plan = plan::run(folder.path(), &profile).unwrap();
+    (folder, plan)
+}
+
+fn extracted(temperatures: &[f64]) -> (tempfile::TempDir, Profile) {
     let folder = tempfile::tempdir().unwrap();
     let root = folder.path();
     copy_templates(root);
@@ -27,8 +33,7 @@ fn prepare(temperatures: &[f64]) -> (tempfile::TempDir, Plan) {
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
     };
     valley_temp::extract::run(root, &profile).unwrap();
-    let plan = plan::run(root, &profile).unwrap();
-    (folder, plan)
+    (folder, profile)
 }
 
 fn copy_templates(root: &Path) {
@@ -57,6 +62,30 @@ fn point(temp: f64, b: bool) -> Point {
 
 fn figures(lines: &[spice::result::Line], job: usize) -> BTreeMap<String, Option<f64>> {
     lines.iter().find(|line| line.job == job).unwrap().values.iter().cloned().collect()
+}
+
+#[test]
+fn the_card_access_of_nand2_1_lies_within_a_factor_of_two_of_the_layout() {
+    println!("card access resistance against the extracted network of nand2_1");
+    let (folder, profile) = extracted(&[25.0]);
+    let full_name = profile.full_name("nand2_1");
+    let netlist = std::fs::read_to_string(valley_temp::extract::netlist_path(folder.path(), &full_name)).unwrap();
+    let models = std::fs::read_to_string(profile.fet_models().unwrap()).unwrap();
+    let library = valley_temp::liberty::parse::parse_file(&profile.shipped_liberty("tt_025C_1v80").unwrap()).unwrap();
+    let header = valley_temp::liberty::read::header(&library).unwrap();
+    let structure = valley_temp::liberty::read::cell(&library, &header, &full_name).unwrap();
+    let found = valley_temp::extract::rail_access(&netlist, &models, &structure).unwrap();
+    assert_eq!(found.len(), 2);
+    for access in &found {
+        println!("  {} {} to {}: card {:.1} ohm, layout {:.1} ohm", access.instance, access.model, access.rail, access.card_ohms, access.layout_ohms);
+        assert!(access.agrees(), "{access:?}");
+    }
+    assert!(found[0].model.contains("pfet") && found[1].model.contains("nfet"), "{found:?}");
+
+    // every FET is written without the card's own access
+    let fets: Vec<&str> = netlist.lines().filter(|line| line.starts_with('X') && line.contains("fet_")).collect();
+    assert_eq!(fets.len(), 4);
+    assert!(fets.iter().all(|line| line.ends_with(" nrd=0 nrs=0")), "{fets:?}");
 }
 
 #[test]

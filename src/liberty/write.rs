@@ -11,6 +11,8 @@ use std::fmt::Write;
 pub struct CellOut<'a> {
     pub structure: &'a Cell,
     pub arcs: Vec<(&'a Arc, BTreeMap<Form, Table>)>,
+    // max_capacitance of each output pin, in farads
+    pub max_capacitance: BTreeMap<String, f64>,
 }
 
 fn quoted(text: &str) -> String {
@@ -162,19 +164,18 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
         writeln!(text, "        }}")?;
     }
 
-    // the last index values of the tables that each pin takes part in
+    // the last slew index of the tables that each pin takes part in
     let mut last_slew: BTreeMap<&str, f64> = BTreeMap::new();
-    let mut last_load: BTreeMap<&str, f64> = BTreeMap::new();
     for (arc, tables) in &cell.arcs {
         for table in tables.values() {
             let slew = table.slews[table.slews.len() - 1];
-            let load = table.loads[table.loads.len() - 1];
             for pin in [arc.related.as_str(), arc.pin.as_str()] {
                 let known = last_slew.entry(pin).or_insert(slew);
                 *known = known.max(slew);
             }
-            let known = last_load.entry(arc.pin.as_str()).or_insert(load);
-            *known = known.max(load);
+        }
+        if !cell.max_capacitance.contains_key(&arc.pin) {
+            bail!("{}: output {} has arcs and no max_capacitance", structure.name, arc.pin);
         }
     }
 
@@ -192,7 +193,7 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
         }
         writeln!(text, "            related_power_pin : {};", quoted(&pin.related_power_pin))?;
         writeln!(text, "            related_ground_pin : {};", quoted(&pin.related_ground_pin))?;
-        if let Some(load) = last_load.get(pin.name.as_str()) {
+        if let Some(load) = cell.max_capacitance.get(&pin.name) {
             writeln!(text, "            max_capacitance : {};", number(load / capacitance))?;
         }
         if let Some(slew) = last_slew.get(pin.name.as_str()) {
@@ -229,9 +230,9 @@ mod tests {
 
     const SMALL: &str = include_str!("../../tests/cases/liberty/small.lib");
 
-    fn arc(related: &str, last_load: f64) -> (Arc, BTreeMap<Form, Table>) {
-        let slews = vec![10e-12, 100e-12];
-        let loads = vec![1e-15, last_load];
+    fn arc(related: &str, last_slew: f64) -> (Arc, BTreeMap<Form, Table>) {
+        let slews = vec![10e-12, last_slew];
+        let loads = vec![1e-15, 4e-15];
         let arc = Arc {
             id: format!("{related}_Y_neg"),
             related: related.into(),
@@ -252,21 +253,22 @@ mod tests {
         (arc, tables)
     }
 
-    fn written(order: [(&str, f64); 2]) -> (String, Group) {
+    fn written(order: [(&str, f64); 2], limit: Option<f64>) -> Result<(String, Group)> {
         let shipped = parse::parse(SMALL).unwrap();
         let header = read::header(&shipped).unwrap();
         let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
-        let arcs: Vec<(Arc, BTreeMap<Form, Table>)> = order.iter().map(|(related, load)| arc(related, *load)).collect();
-        let out = CellOut { structure: &cell, arcs: arcs.iter().map(|(arc, tables)| (arc, tables.clone())).collect() };
+        let arcs: Vec<(Arc, BTreeMap<Form, Table>)> = order.iter().map(|(related, slew)| arc(related, *slew)).collect();
+        let max_capacitance = limit.map(|farads| ("Y".to_string(), farads)).into_iter().collect();
+        let out = CellOut { structure: &cell, arcs: arcs.iter().map(|(arc, tables)| (arc, tables.clone())).collect(), max_capacitance };
         let corner = Corner::new("tt", 1.2, 45.0);
-        let text = library("valley_direct__tt_045C_1v20", "written by a test", &header, &corner, &[out]).unwrap();
+        let text = library("valley_direct__tt_045C_1v20", "written by a test", &header, &corner, &[out])?;
         let group = parse::parse(&text).unwrap();
-        (text, group)
+        Ok((text, group))
     }
 
     #[test]
     fn the_header_is_copied_with_the_corner_conditions() {
-        let (text, group) = written([("A", 4e-15), ("B", 8e-15)]);
+        let (text, group) = written([("A", 100e-12), ("B", 100e-12)], Some(3e-15)).unwrap();
         assert!(text.starts_with("/* written by a test */\n"));
         let header = read::header(&group).unwrap();
         let shipped = read::header(&parse::parse(SMALL).unwrap()).unwrap();
@@ -278,18 +280,24 @@ mod tests {
     }
 
     #[test]
-    fn max_capacitance_is_the_greatest_last_load_in_either_order() {
-        for order in [[("A", 4e-15), ("B", 8e-15)], [("A", 8e-15), ("B", 4e-15)]] {
-            let (_, group) = written(order);
+    fn max_transition_is_the_greatest_last_slew_in_either_order() {
+        for order in [[("A", 100e-12), ("B", 200e-12)], [("A", 200e-12), ("B", 100e-12)]] {
+            let (_, group) = written(order, Some(3e-15)).unwrap();
             let cell = group.all("cell").next().unwrap();
             let output = cell.all("pin").find(|pin| pin.name() == Some("Y")).unwrap();
-            // 8 fF in units of 10 fF, and 100 ps in units of 100 ps
-            assert_eq!(output.simple("max_capacitance"), Some("0.8000000000"));
-            assert_eq!(output.simple("max_transition"), Some("1.0000000000"));
+            // 3 fF in units of 10 fF, and 200 ps in units of 100 ps
+            assert_eq!(output.simple("max_capacitance"), Some("0.3000000000"));
+            assert_eq!(output.simple("max_transition"), Some("2.0000000000"));
             let timing: Vec<&Group> = output.all("timing").collect();
             assert_eq!(timing.len(), 2);
             assert!(timing.iter().all(|group| group.simple("when").is_some() && group.simple("sdf_cond").is_some()));
         }
+    }
+
+    #[test]
+    fn an_output_without_its_load_limit_fails() {
+        let error = written([("A", 100e-12), ("B", 100e-12)], None).unwrap_err().to_string();
+        assert!(error.contains("no max_capacitance"), "{error}");
     }
 
     #[test]

@@ -1,0 +1,417 @@
+// Access resistance: the card's default against the extracted network
+
+use anyhow::{Context, Result, anyhow, bail};
+use nalgebra::{DMatrix, DVector};
+use nom::branch::alt;
+use nom::bytes::complete::take_while1;
+use nom::character::complete::{char, multispace0};
+use nom::combinator::{all_consuming, map, map_res};
+use nom::multi::many0;
+use nom::number::complete::recognize_float;
+use nom::sequence::{delimited, pair, preceded};
+use nom::{IResult, Parser};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
+
+// The card and the extracted network may differ by this factor at most and still be the same access counted twice.
+pub const MOST_RATIO: f64 = 2.0;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Access {
+    pub instance: String,
+    pub model: String,
+    pub width: f64,
+    pub terminal: String,
+    pub rail: String,
+    pub card_ohms: f64,
+    pub layout_ohms: f64,
+}
+
+impl Access {
+    // the larger over the smaller
+    pub fn ratio(&self) -> f64 {
+        ratio(self.card_ohms, self.layout_ohms)
+    }
+
+    pub fn agrees(&self) -> bool {
+        agrees(self.card_ohms, self.layout_ohms)
+    }
+}
+
+pub fn ratio(card: f64, layout: f64) -> f64 {
+    if !(card > 0.0 && layout > 0.0) {
+        return f64::INFINITY;
+    }
+    card.max(layout) / card.min(layout)
+}
+
+pub fn agrees(card: f64, layout: f64) -> bool {
+    ratio(card, layout) <= MOST_RATIO
+}
+
+// arithmetic of the card's parameter expressions
+#[derive(Clone, Debug, PartialEq)]
+enum Expr {
+    Number(f64),
+    Name(String),
+    Negate(Box<Expr>),
+    Binary(char, Box<Expr>, Box<Expr>),
+}
+
+fn name(input: &str) -> IResult<&str, &str> {
+    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_').parse(input)
+}
+
+fn factor(input: &str) -> IResult<&str, Expr> {
+    delimited(
+        multispace0,
+        alt((
+            // a plain number, so that a name such as inf_w is never read as infinity
+            map_res(recognize_float, |text: &str| text.parse::<f64>().map(Expr::Number)),
+            map(preceded(char('-'), factor), |inner| Expr::Negate(Box::new(inner))),
+            preceded(char('+'), factor),
+            delimited(char('('), sum, preceded(multispace0, char(')'))),
+            map(name, |text: &str| Expr::Name(text.to_lowercase())),
+        )),
+        multispace0,
+    )
+    .parse(input)
+}
+
+fn product(input: &str) -> IResult<&str, Expr> {
+    let (rest, first) = factor(input)?;
+    let (rest, others) = many0(pair(alt((char('*'), char('/'))), factor)).parse(rest)?;
+    Ok((rest, others.into_iter().fold(first, |left, (op, right)| Expr::Binary(op, Box::new(left), Box::new(right)))))
+}
+
+fn sum(input: &str) -> IResult<&str, Expr> {
+    let (rest, first) = product(input)?;
+    let (rest, others) = many0(pair(alt((char('+'), char('-'))), product)).parse(rest)?;
+    Ok((rest, others.into_iter().fold(first, |left, (op, right)| Expr::Binary(op, Box::new(left), Box::new(right)))))
+}
+
+fn parse_expression(text: &str) -> Result<Expr> {
+    let inner = text.trim().trim_start_matches(['{', '\'']).trim_end_matches(['}', '\'']);
+    all_consuming(sum).parse(inner).map(|(_, expr)| expr).map_err(|_| anyhow!("cannot read the expression {text:?}"))
+}
+
+// parameters by name, each evaluated when first asked for
+struct Scope<'a> {
+    texts: &'a BTreeMap<String, String>,
+    values: BTreeMap<String, f64>,
+    open: BTreeSet<String>,
+}
+
+impl Scope<'_> {
+    fn value(&mut self, key: &str) -> Result<f64> {
+        if let Some(value) = self.values.get(key) {
+            return Ok(*value);
+        }
+        let text = self.texts.get(key).with_context(|| format!("the card defines no parameter {key}"))?;
+        if !self.open.insert(key.to_string()) {
+            bail!("the parameter {key} is defined through itself");
+        }
+        let expr = parse_expression(text).with_context(|| format!("parameter {key}"))?;
+        let value = self.eval(&expr)?;
+        self.open.remove(key);
+        self.values.insert(key.to_string(), value);
+        Ok(value)
+    }
+
+    fn eval(&mut self, expr: &Expr) -> Result<f64> {
+        let value = match expr {
+            Expr::Number(value) => *value,
+            Expr::Name(key) => self.value(key)?,
+            Expr::Negate(inner) => -self.eval(inner)?,
+            Expr::Binary(op, left, right) => {
+                let (a, b) = (self.eval(left)?, self.eval(right)?);
+                match op {
+                    '+' => a + b,
+                    '-' => a - b,
+                    '*' => a * b,
+                    _ => a / b,
+                }
+            }
+        };
+        if !value.is_finite() {
+            bail!("an expression of the card gives {value}");
+        }
+        Ok(value)
+    }
+}
+
+// name = value pairs of parameter lines, where a value is a number, {expression} or 'expression'
+fn assignments(text: &str) -> Result<Vec<(String, String)>> {
+    let mut found = Vec::new();
+    let mut rest = text.trim_start();
+    while !rest.is_empty() {
+        let (after, key) = name(rest).map_err(|_| anyhow!("cannot read a parameter at {:?}", &rest[..rest.len().min(40)]))?;
+        let after = after.trim_start();
+        let Some(after) = after.strip_prefix('=') else { bail!("the parameter {key} has no '='") };
+        let after = after.trim_start();
+        let length = match after.chars().next() {
+            Some('{') => after.find('}').map(|at| at + 1),
+            Some('\'') => after[1..].find('\'').map(|at| at + 2),
+            Some(_) => Some(after.find(char::is_whitespace).unwrap_or(after.len())),
+            None => None,
+        }
+        .with_context(|| format!("the parameter {key} has no value, or an unclosed one"))?;
+        found.push((key.to_lowercase(), after[..length].to_string()));
+        rest = after[length..].trim_start();
+    }
+    Ok(found)
+}
+
+// the statements of a SPICE text with continuation lines joined, comments dropped
+fn statements(text: &str) -> Vec<String> {
+    let mut joined: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let line = line.trim_end();
+        if line.trim_start().starts_with('*') || line.trim().is_empty() {
+            continue;
+        }
+        match (line.strip_prefix('+'), joined.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => joined.push(line.to_string()),
+        }
+    }
+    joined
+}
+
+// The card's access resistance on one side of a FET instance of the given width (um) and fingers: the sheet
+// resistance rsh of the device's model bins times the default squares nrs of its subcircuit.
+pub fn card_ohms(models: &str, device: &str, width: f64, fingers: f64) -> Result<f64> {
+    let lines = statements(models);
+    let start = lines
+        .iter()
+        .position(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(device)
+        })
+        .with_context(|| format!("the FET models define no subcircuit {device}"))?;
+
+    // the subcircuit's parameters and the model its device calls
+    let mut texts = BTreeMap::new();
+    let mut model = None;
+    for line in &lines[start + 1..] {
+        let lower = line.trim_start().to_lowercase();
+        if lower.starts_with(".ends") {
+            break;
+        }
+        if let Some(rest) = lower.strip_prefix(".param") {
+            texts.extend(assignments(rest).with_context(|| format!("in the parameters of {device}"))?);
+        } else if lower.starts_with('m') && model.is_none() {
+            model = lower.split_whitespace().nth(5).map(str::to_string);
+        }
+    }
+    let model = model.with_context(|| format!("the subcircuit {device} holds no device line"))?;
+
+    // the sheet resistance, which must be one expression in every bin of the model
+    let mut sheets = BTreeSet::new();
+    let prefix = format!(".model {model}.");
+    for line in lines.iter().filter(|line| line.to_lowercase().starts_with(&prefix)) {
+        let lower = line.to_lowercase();
+        let body = lower.split_whitespace().skip(3).collect::<Vec<_>>().join(" ");
+        for (key, value) in assignments(&body).with_context(|| format!("in a bin of {model}"))? {
+            if key == "rsh" {
+                sheets.insert(value);
+            }
+        }
+    }
+    let sheet = match sheets.len() {
+        0 => bail!("no bin of {model} gives rsh"),
+        1 => sheets.into_iter().next().context("no rsh")?,
+        _ => bail!("the bins of {model} give different rsh: {sheets:?}"),
+    };
+
+    // evaluate at the instance's width and fingers
+    texts.insert("w".into(), format!("{width}"));
+    texts.insert("nf".into(), format!("{fingers}"));
+    texts.insert("valley_rsh".into(), sheet);
+    let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
+    let squares = scope.value("nrs")?;
+    let ohms = scope.value("valley_rsh")?;
+    if !(squares > 0.0 && ohms > 0.0) {
+        bail!("{device} at w={width}: the card gives {squares} default squares at {ohms} ohm a square");
+    }
+    Ok(squares * ohms)
+}
+
+// resistors of a netlist, by lower-case node names
+fn resistors(netlist: &str) -> Result<Vec<(String, String, f64)>> {
+    let mut found = Vec::new();
+    for line in netlist.lines().filter(|line| line.starts_with(['R', 'r'])) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() < 4 {
+            bail!("cannot read the resistor {line:?}");
+        }
+        let ohms: f64 = words[3].parse().with_context(|| format!("cannot read the resistor {line:?}"))?;
+        if !(ohms > 0.0 && ohms.is_finite()) {
+            bail!("the resistor {line:?} is not above zero");
+        }
+        found.push((words[1].to_lowercase(), words[2].to_lowercase(), ohms));
+    }
+    Ok(found)
+}
+
+// nodes reached from a node through resistors
+fn reached(resistors: &[(String, String, f64)], from: &str) -> BTreeSet<String> {
+    let mut seen = BTreeSet::from([from.to_string()]);
+    let mut queue = VecDeque::from([from.to_string()]);
+    while let Some(node) = queue.pop_front() {
+        for (a, b, _) in resistors {
+            let other = if *a == node { b } else if *b == node { a } else { continue };
+            if seen.insert(other.clone()) {
+                queue.push_back(other.clone());
+            }
+        }
+    }
+    seen
+}
+
+// The resistance between two nodes of the netlist's resistor network, every series and parallel path reduced: one
+// ampere is driven into the first node with the second grounded, and the first node's voltage is solved for.
+pub fn network_ohms(netlist: &str, from: &str, to: &str) -> Result<f64> {
+    let all = resistors(netlist)?;
+    let (from, to) = (from.to_lowercase(), to.to_lowercase());
+    let nodes: Vec<String> = reached(&all, &to).into_iter().filter(|node| *node != to).collect();
+    let Some(row) = nodes.iter().position(|node| *node == from) else {
+        bail!("no resistor path joins {from} to {to}");
+    };
+    let index: BTreeMap<&str, usize> = nodes.iter().enumerate().map(|(at, node)| (node.as_str(), at)).collect();
+    let mut conductance = DMatrix::<f64>::zeros(nodes.len(), nodes.len());
+    for (a, b, ohms) in &all {
+        let g = 1.0 / ohms;
+        let (i, j) = (index.get(a.as_str()).copied(), index.get(b.as_str()).copied());
+        if let Some(i) = i {
+            conductance[(i, i)] += g;
+        }
+        if let Some(j) = j {
+            conductance[(j, j)] += g;
+        }
+        if let (Some(i), Some(j)) = (i, j) {
+            conductance[(i, j)] -= g;
+            conductance[(j, i)] -= g;
+        }
+    }
+    let mut current = DVector::<f64>::zeros(nodes.len());
+    current[row] = 1.0;
+    let volts = conductance.lu().solve(&current).context("the resistor network cannot be solved")?;
+    Ok(volts[row])
+}
+
+// The first FET instance of a kind (nfet, pfet) with one drain or source terminal joined to the rail through
+// resistors, with the card's and the layout's access resistance on that side.
+pub fn first_on_rail(netlist: &str, models: &str, kind: &str, rail: &str) -> Result<Access> {
+    let all = resistors(netlist)?;
+    let on_rail = reached(&all, &rail.to_lowercase());
+    for line in netlist.lines().filter(|line| line.starts_with(['X', 'x'])) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(model_at) = words.iter().position(|word| word.contains('=')).map(|at| at - 1) else { continue };
+        if model_at < 5 || !words[model_at].to_lowercase().contains(&format!("__{kind}_")) {
+            continue;
+        }
+        let terminals: Vec<&str> = [words[1], words[3]].into_iter().filter(|node| on_rail.contains(&node.to_lowercase())).collect();
+        let [terminal] = terminals.as_slice() else { continue };
+        let parameter = |key: &str| -> Result<Option<f64>> {
+            words[model_at + 1..]
+                .iter()
+                .filter_map(|word| word.split_once('='))
+                .find(|(name, _)| name.eq_ignore_ascii_case(key))
+                .map(|(_, value)| value.parse::<f64>().with_context(|| format!("cannot read {key} of {line:?}")))
+                .transpose()
+        };
+        let width = parameter("w")?.with_context(|| format!("{line:?} gives no w"))?;
+        let fingers = parameter("nf")?.unwrap_or(1.0);
+        return Ok(Access {
+            instance: words[0].to_string(),
+            model: words[model_at].to_string(),
+            width,
+            terminal: terminal.to_string(),
+            rail: rail.to_string(),
+            card_ohms: card_ohms(models, words[model_at], width, fingers)?,
+            layout_ohms: network_ohms(netlist, terminal, rail)?,
+        });
+    }
+    bail!("no {kind} instance has a terminal joined to {rail} through resistors")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CARD: &str = "* test card\n.subckt  testlib__pfet_01v8_hvt  d g s b  mult=1\n+ \n\
+                        .param  l = 1 w = 1 nf = 1 ad = 0 nrd = {0.14/w} nrs = {0.14/w} sa = 0\n\
+                        + swx_nrds = {361*nf/w+1489}\n\
+                        Mtestlib__pfet_01v8_hvt  d g s b ptest_model l = {l} w = {w} nrs = {nrs}\n\
+                        .model ptest_model.1 pmos\n+ level = 54 lmin = 1.5E-7\n+ rsh = {swx_nrds} rshg = 0.1\n\
+                        .model ptest_model.2 pmos\n+ level = 54 lmin = 1.8E-7\n+ rsh = {swx_nrds} rshg = 0.1\n.ends\n";
+
+    #[test]
+    fn the_card_gives_sheet_times_squares() {
+        // (361 / 1 + 1489) ohm a square times 0.14 squares, and at 0.42 um (361 / 0.42 + 1489) times 0.14 / 0.42
+        let ohms = card_ohms(CARD, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap();
+        assert!((ohms - 259.0).abs() < 1e-9, "{ohms}");
+        let narrow = card_ohms(CARD, "testlib__pfet_01v8_hvt", 0.42, 1.0).unwrap();
+        assert!((narrow - (361.0 / 0.42 + 1489.0) * 0.14 / 0.42).abs() < 1e-9, "{narrow}");
+    }
+
+    #[test]
+    fn bins_with_other_sheets_or_a_missing_device_fail() {
+        let other = CARD.replacen("rsh = {swx_nrds}", "rsh = {swx_nrds*2}", 1);
+        assert!(card_ohms(&other, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap_err().to_string().contains("different rsh"));
+        assert!(card_ohms(CARD, "testlib__nfet_01v8", 1.0, 1.0).is_err());
+        let garbled = CARD.replace("{361*nf/w+1489}", "{361*nf/w+}");
+        assert!(card_ohms(&garbled, "testlib__pfet_01v8_hvt", 1.0, 1.0).is_err());
+        let unknown = CARD.replace("{361*nf/w+1489}", "{361*nf/width+1489}");
+        assert!(card_ohms(&unknown, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap_err().to_string().contains("width"));
+    }
+
+    #[test]
+    fn expressions_keep_precedence() {
+        let texts: BTreeMap<String, String> =
+            [("a", "{2+3*4}"), ("b", "{(2+3)*4}"), ("c", "{-a/2-1}"), ("d", "'1e-6*b'"), ("e", "{e+1}")].map(|(k, v)| (k.to_string(), v.to_string())).into();
+        let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
+        assert_eq!(scope.value("a").unwrap(), 14.0);
+        assert_eq!(scope.value("b").unwrap(), 20.0);
+        assert_eq!(scope.value("c").unwrap(), -8.0);
+        assert!((scope.value("d").unwrap() - 2e-5).abs() < 1e-18);
+        assert!(scope.value("e").is_err());
+    }
+
+    const NETWORK: &str = "X0 VPWR.t1 A.t1 Y.t1 VPB.t0 testlib__pfet_01v8_hvt ad=0.26 w=1 l=0.15\n\
+                           X1 Y.t2 A.t0 mid VNB.t0 testlib__nfet_01v8 w=0.65 l=0.15\n\
+                           R8 VPWR.n0 VPWR.t1 200\nR9 VPWR.n0 VPWR.t1 200\nR10 VPWR VPWR.n0 50\nR11 Y Y.t1 10\n";
+
+    #[test]
+    fn series_and_parallel_paths_are_reduced() {
+        // 200 ohm twice in parallel, then 50 ohm in series
+        let ohms = network_ohms(NETWORK, "VPWR.t1", "VPWR").unwrap();
+        assert!((ohms - 150.0).abs() < 1e-9, "{ohms}");
+        assert!((network_ohms(NETWORK, "vpwr", "VPWR.t1").unwrap() - 150.0).abs() < 1e-9);
+        assert!(network_ohms(NETWORK, "VPWR.t1", "Y").unwrap_err().to_string().contains("no resistor path"));
+    }
+
+    #[test]
+    fn the_rail_terminal_of_the_first_pfet_is_found() {
+        let access = first_on_rail(NETWORK, CARD, "pfet", "VPWR").unwrap();
+        assert_eq!((access.instance.as_str(), access.terminal.as_str()), ("X0", "VPWR.t1"));
+        assert!((access.card_ohms - 259.0).abs() < 1e-9);
+        assert!((access.layout_ohms - 150.0).abs() < 1e-9);
+        assert!(access.agrees());
+        assert!(first_on_rail(NETWORK, CARD, "nfet", "VGND").is_err());
+        assert!(first_on_rail("R0 a b 12ohm\n", CARD, "pfet", "VPWR").is_err());
+    }
+
+    #[test]
+    fn a_ratio_just_past_two_fails_in_either_order() {
+        assert!(agrees(100.0, 199.9));
+        assert!(agrees(199.9, 100.0));
+        assert!(agrees(100.0, 200.0));
+        assert!(!agrees(100.0, 200.1));
+        assert!(!agrees(200.1, 100.0));
+        assert!(!agrees(0.0, 100.0));
+    }
+}

@@ -1,6 +1,6 @@
 # valley-temp
 
-valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
+valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C, with the card's own access resistance set to zero because the extracted network holds it), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
 
 ## Running the sample
 
@@ -40,4 +40,4 @@ The program is written with clap, nalgebra, rayon and nom, and none of them had 
 
 ## Cells left out
 
-A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, or when a table still misses a centre check after refinement. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one. The user guide (`doc/guide.md`) describes each stage and its limits.
+A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, when a table still misses a centre check after refinement, or when an output slew passes the last slew index already at the first load index, so that no `max_capacitance` can be written. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one. The user guide (`doc/guide.md`) describes each stage and its limits.

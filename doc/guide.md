@@ -32,13 +32,28 @@ A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage 
 
 ## Extraction
 
-`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist, and raises every resistor under 0.05 ohm to 0.05 ohm. signoff makes the same change before it simulates, so with it done here signoff simulates the very netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist, fails on a netlist without a resistor, and raises every resistor under 0.05 ohm to 0.05 ohm. signoff makes the same change before it simulates, so with it done here signoff simulates the very netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+
+Every FET instance is written with `nrd=0 nrs=0`. The card's FET subcircuits default to `nrs = nrd = 0.14/w` squares at the sheet resistance of their model bins, which stands in for the diffusion and contact access of a netlist without parasitics. Magic's network already holds that access, so the card's default would count it twice. The netlist's first lines say how many FETs were written so and how many resistors were raised.
+
+The stage also compares the two for the first pfet on the primary power and the first nfet on the primary ground of every cell, and writes the figures to `build/extracted/access.csv`. The card's value is its `rsh` times its default `nrs` at the instance's width; the layout's is the resistance of the extracted network from the device's terminal to the rail, with every series and parallel path reduced. The test `sessions::the_card_access_of_nand2_1_lies_within_a_factor_of_two_of_the_layout` holds nand2_1's pair within a factor of two. In the sample they are:
+
+| Cell | pfet card, layout (ohm) | nfet card, layout (ohm) |
+|---|---|---|
+| nand2_1 | 259.0, 256.8 | 125.0, 158.0 |
+| buf_1 | 344.9, 353.9 | 165.5, 238.9 |
+| clkinv_8 | 259.0, 353.5 | 218.5, 246.0 |
+| a2bb2oi_1 | 259.0, 636.6 | 125.0, 135.7 |
+
+a2bb2oi_1's B1 and B2 pfets share one VPWR contact, so its layout value holds a 610 ohm path that two devices use.
 
 ## Arcs and side states
 
 The planner takes each output's Liberty function and finds, for every input, the side states under which the output follows it and the sense under each. Each sensitizing group becomes an arc whose `when` is the minimal sum of products of its side states, with the same condition as `sdf_cond` in SDF form. A cell with one input carries `when : "1"`.
 
-Where a group leaves side states free, each state is probed at the four corner points of the grid at every supply and temperature. If every state lies within 1% of the slowest at every probe, for both edges, the arc keeps one table built from the slowest state of each edge. Otherwise it is split into one arc for each full side state. In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.9%).
+Where a group leaves side states free, each state is simulated at every grid point of the cell's index at the coldest and the hottest temperature of the highest and the lowest supply, and at the four corner points of the grid at every other corner. If every state lies within 1% of the slowest at every one of these probes, for both edges, the arc keeps one table, built for each edge from the state that is slowest at the most probes. Otherwise it is split into one arc for each full side state. The decision holds at the supplies between. A probe that fails after its window doublings stops the plan with the point named.
+
+In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.69% and 0.87% over 228 probes).
 
 ## Measurements
 
@@ -56,9 +71,9 @@ Every result is cached under the SHA-256 of its deck text (the session's circuit
 
 ## Grids
 
-Each table starts from the kit's index for its arc. At each supply the plan also measures the slowest output slew that any arc gives at its largest load, first with the kit's last slew as input and then with that slew itself, and prints it as the slew reach. At 1.2 V it lies far past the kit's last slew, and the tables do not cover it yet (see `valley:grids:slew_reach` in `signoff/pending`).
+Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. At the lowest supply and the coldest temperature, the plan simulates every arc, edge and side state at the last slew of the index and the fourth load (roughly a fan-out of four). While the slowest output slew there passes the last slew, the slew axis gains one more value at the index's own ratio (about 2.3), at most four times. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so its index is not extended.
 
-At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. A round adds at most half the room left on an axis, and there are at most three rounds and 12 values an axis. A table that still misses leaves its cell out of that corner.
+At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. There are at most three rounds and 16 values an axis. A table that still misses leaves its cell out of that corner.
 
 ## Kit comparison
 
@@ -66,7 +81,9 @@ At each kit corner that the profile simulates, the tables stage takes every cell
 
 ## Libraries
 
-One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`; `max_transition` and `max_capacitance` are the last index values of the pin's tables. The first line names the generator and the run.
+One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`, and `max_transition` is the last slew index of the pin's tables.
+
+`max_capacitance` of an output pin is the largest load at which every output slew of the pin (every arc, edge and side state, at every input slew of the index) stays within the last slew index, by the table's own linear interpolation along load. A cell loaded within that limit never drives the next input past its index. A pin that never reaches the last slew keeps the last load index. Where the slew passes the limit already at the first load index, no limit is written and the cell is left out of that corner. The liberty stage simulates one written limit again in ngspice (the first that a slew sets at the lowest supply's coldest corner) and fails unless the output slew there lies within 2% of the last slew index.
 
 A cell that is left out of a corner is left out whole, so that OpenSTA never takes a faster arc for the worst one, and it must stand in `signoff/pending` as `sample:liberty:CELL/CORNER/present` with its reason. `valley-temp liberty` fails when a left-out cell has no row, when a kit-median row does not state the measured median, and when a row names a cell that is written.
 
