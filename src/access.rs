@@ -1,4 +1,4 @@
-// Access resistance: the card's default against the extracted network
+// Access resistance of the card and of the layout
 
 use anyhow::{Context, Result, anyhow, bail};
 use nalgebra::{DMatrix, DVector};

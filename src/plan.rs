@@ -206,7 +206,8 @@ pub fn shares_a_table(widest_percent: f64) -> bool {
     widest_percent <= 100.0 * SAME_STATE_SHARE
 }
 
-// the widest spread, in percent of the slowest, over probes and edges
+// The widest spread, in percent of the slowest, over probes and edges. A spread from a slowest delay of exactly zero
+// is written as the largest finite value, because the plan is stored as JSON.
 pub fn spread(delays: &[Vec<f64>]) -> f64 {
     let probes = delays.first().map_or(0, Vec::len);
     let mut widest: f64 = 0.0;
@@ -218,7 +219,7 @@ pub fn spread(delays: &[Vec<f64>]) -> f64 {
             widest = widest.max(share);
         }
     }
-    100.0 * widest
+    (100.0 * widest).min(f64::MAX)
 }
 
 pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
@@ -707,6 +708,8 @@ mod tests {
         assert!((widest - 0.5).abs() < 1e-9, "{widest}");
         let widest = spread(&[vec![100.0, 10.0], vec![100.0, 9.8]]);
         assert!((widest - 2.0).abs() < 1e-9, "{widest}");
+        let zero = spread(&[vec![0.0], vec![-1e-12]]);
+        assert!(zero.is_finite() && !shares_a_table(zero), "{zero}");
     }
 
     #[test]

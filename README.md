@@ -20,10 +20,10 @@ The run writes everything under `build/`, and its last lines give the number of 
 
 | Stage | Command | Writes |
 |---|---|---|
-| Extract | `valley-temp extract PROFILE` | `build/extracted/CELL.spice` |
-| Plan | `valley-temp plan PROFILE` | `build/plan.json` (arcs, side states, grids, corners) |
+| Extract | `valley-temp extract PROFILE` | `build/extracted/CELL.spice`, `build/extracted/access.csv` (card against layout access resistance) |
+| Plan | `valley-temp plan PROFILE` | `build/plan.json` (arcs, side states, slew index, corners) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
-| Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` |
+| Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, what is left out) |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
 
 `-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist and ngspice version.

@@ -12,7 +12,7 @@ Build the program and run the sample profile from the project's root:
 
 | Stage | Reads | Writes |
 |---|---|---|
-| extract | the kit's `.mag` layouts | `build/extracted/CELL.spice` |
+| extract | the kit's `.mag` layouts, its FET models | `build/extracted/CELL.spice`, `build/extracted/access.csv` |
 | plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `build/plan.json` |
 | simulate | the plan, the grids, `templates/spice/` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
@@ -93,36 +93,38 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 1c46319, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 695 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit f9af197, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 561 s.
 
 | Part of CI | Time (s) |
 |---|---|
-| install packages, check tools | 1 |
-| cargo build --release --locked, from an empty cargo home | 144 |
-| cargo test --release | 42 |
-| valley-temp run profiles/sample.toml | 471 |
-| signoff run signoff/sample.toml | 37 |
-| total | 695 |
+| install packages, check tools | 0 |
+| cargo build --release --locked, from an empty cargo home | 119 |
+| cargo test --release | 40 |
+| valley-temp run profiles/sample.toml | 364 |
+| signoff run signoff/sample.toml | 38 |
+| total | 561 |
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-81c7180a4e43`).
+These figures come from the same run (library run name `sample-ff1b671e52c3`).
 
 | Figure | Value |
 |---|---|
-| transients, in 40 sessions | 11,871 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 93.7% |
+| transients, in 40 sessions | 12,466 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 88.5% |
 | refinement rounds | 2 |
-| output slew reach at 1.80 V (nand2_1 A to Y, -40 C, largest load) | 2.08 ns |
-| output slew reach at 1.20 V (a2bb2oi_1 A1_N to Y, -40 C, largest load) | 12.0 ns |
+| centre checks at the four checked corners | 11,904, none missed |
+| slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
+| `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.624 fF, output slew 1.4994 ns against 1.5 ns |
+| signoff's kit median at tt_025C_1v80 over the written cells | 8.88% |
 
 Kit median at tt_025C_1v80, over the entries inside the kit's index range:
 
 | Cell | Median error (%) | Entries | In the tt_025C_1v80 library |
 |---|---|---|---|
-| a2bb2oi_1 | 15.0 | 2052 | no |
-| clkinv_8 | 4.2 | 576 | yes |
-| nand2_1 | 18.6 | 1060 | no |
-| buf_1 | 13.7 | 224 | no |
+| a2bb2oi_1 | 9.63 | 2108 | yes |
+| clkinv_8 | 5.13 | 676 | yes |
+| nand2_1 | 13.58 | 1108 | no |
+| buf_1 | 8.28 | 252 | yes |
 
 The share is the time from the end of model loading to the last result line of each session, added over the sessions and divided by the run's wall time times the number of workers.
