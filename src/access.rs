@@ -182,7 +182,7 @@ fn statements(text: &str) -> Vec<String> {
 
 // The card's access resistance on one side of a FET instance of the given width (um) and fingers: the sheet
 // resistance rsh of the device's model bins times the default squares nrs of its subcircuit.
-pub fn card_ohms(models: &str, device: &str, width: f64, fingers: f64) -> Result<f64> {
+pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -> Result<f64> {
     let lines = statements(models);
     let start = lines
         .iter()
@@ -226,9 +226,11 @@ pub fn card_ohms(models: &str, device: &str, width: f64, fingers: f64) -> Result
         _ => bail!("the bins of {model} give different rsh: {sheets:?}"),
     };
 
-    // evaluate at the instance's width and fingers
+    // evaluate at the instance's width, and its fingers where it gives them, else the card's default
     texts.insert("w".into(), format!("{width}"));
-    texts.insert("nf".into(), format!("{fingers}"));
+    if let Some(fingers) = fingers {
+        texts.insert("nf".into(), format!("{fingers}"));
+    }
     texts.insert("valley_rsh".into(), sheet);
     let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
     let squares = scope.value("nrs")?;
@@ -302,6 +304,11 @@ pub fn network_ohms(netlist: &str, from: &str, to: &str) -> Result<f64> {
     Ok(volts[row])
 }
 
+// the place of the model name on an instance line: the word before the first parameter
+pub fn model_at(words: &[&str]) -> Option<usize> {
+    words.iter().position(|word| word.contains('=')).unwrap_or(words.len()).checked_sub(1)
+}
+
 // The first FET instance of a kind (nfet, pfet) with one drain or source terminal joined to the rail through
 // resistors, with the card's and the layout's access resistance on that side.
 pub fn first_on_rail(netlist: &str, models: &str, kind: &str, rail: &str) -> Result<Access> {
@@ -309,7 +316,7 @@ pub fn first_on_rail(netlist: &str, models: &str, kind: &str, rail: &str) -> Res
     let on_rail = reached(&all, &rail.to_lowercase());
     for line in netlist.lines().filter(|line| line.starts_with(['X', 'x'])) {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(model_at) = words.iter().position(|word| word.contains('=')).map(|at| at - 1) else { continue };
+        let Some(model_at) = model_at(&words) else { continue };
         if model_at < 5 || !words[model_at].to_lowercase().contains(&format!("__{kind}_")) {
             continue;
         }
@@ -324,7 +331,7 @@ pub fn first_on_rail(netlist: &str, models: &str, kind: &str, rail: &str) -> Res
                 .transpose()
         };
         let width = parameter("w")?.with_context(|| format!("{line:?} gives no w"))?;
-        let fingers = parameter("nf")?.unwrap_or(1.0);
+        let fingers = parameter("nf")?;
         return Ok(Access {
             instance: words[0].to_string(),
             model: words[model_at].to_string(),
@@ -352,21 +359,23 @@ mod tests {
     #[test]
     fn the_card_gives_sheet_times_squares() {
         // (361 / 1 + 1489) ohm a square times 0.14 squares, and at 0.42 um (361 / 0.42 + 1489) times 0.14 / 0.42
-        let ohms = card_ohms(CARD, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap();
+        let ohms = card_ohms(CARD, "testlib__pfet_01v8_hvt", 1.0, None).unwrap();
         assert!((ohms - 259.0).abs() < 1e-9, "{ohms}");
-        let narrow = card_ohms(CARD, "testlib__pfet_01v8_hvt", 0.42, 1.0).unwrap();
+        let narrow = card_ohms(CARD, "testlib__pfet_01v8_hvt", 0.42, Some(1.0)).unwrap();
         assert!((narrow - (361.0 / 0.42 + 1489.0) * 0.14 / 0.42).abs() < 1e-9, "{narrow}");
+        let two = card_ohms(CARD, "testlib__pfet_01v8_hvt", 1.0, Some(2.0)).unwrap();
+        assert!((two - (722.0 + 1489.0) * 0.14).abs() < 1e-9, "{two}");
     }
 
     #[test]
     fn bins_with_other_sheets_or_a_missing_device_fail() {
         let other = CARD.replacen("rsh = {swx_nrds}", "rsh = {swx_nrds*2}", 1);
-        assert!(card_ohms(&other, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap_err().to_string().contains("different rsh"));
-        assert!(card_ohms(CARD, "testlib__nfet_01v8", 1.0, 1.0).is_err());
+        assert!(card_ohms(&other, "testlib__pfet_01v8_hvt", 1.0, None).unwrap_err().to_string().contains("different rsh"));
+        assert!(card_ohms(CARD, "testlib__nfet_01v8", 1.0, None).is_err());
         let garbled = CARD.replace("{361*nf/w+1489}", "{361*nf/w+}");
-        assert!(card_ohms(&garbled, "testlib__pfet_01v8_hvt", 1.0, 1.0).is_err());
+        assert!(card_ohms(&garbled, "testlib__pfet_01v8_hvt", 1.0, None).is_err());
         let unknown = CARD.replace("{361*nf/w+1489}", "{361*nf/width+1489}");
-        assert!(card_ohms(&unknown, "testlib__pfet_01v8_hvt", 1.0, 1.0).unwrap_err().to_string().contains("width"));
+        assert!(card_ohms(&unknown, "testlib__pfet_01v8_hvt", 1.0, None).unwrap_err().to_string().contains("width"));
     }
 
     #[test]

@@ -156,6 +156,9 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
     let mut lines = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
+        if line.contains('#') && !line.starts_with('*') {
+            bail!("the extracted {name} has a node name with '#', which signoff would rename: {line:?}");
+        }
         if line.starts_with(['X', 'x']) && is_fet(&words) {
             fets += 1;
             let mut kept: Vec<&str> = words.into_iter().filter(|word| !NO_ACCESS.iter().any(|key| word.to_lowercase().starts_with(&format!("{key}=")))).collect();
@@ -174,9 +177,6 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
                 continue;
             }
         }
-        if line.contains('#') && !line.starts_with('*') {
-            bail!("the extracted {name} has a node name with '#', which signoff would rename: {line:?}");
-        }
         lines.push(line.to_string());
     }
     Ok(Finished { text: lines.join("\n") + "\n", raised, fets })
@@ -184,7 +184,7 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
 
 // an instance of one of the kit's FET subcircuits
 fn is_fet(words: &[&str]) -> bool {
-    let model = words.iter().position(|word| word.contains('=')).unwrap_or(words.len()).checked_sub(1).map(|at| words[at].to_lowercase());
+    let model = crate::access::model_at(words).map(|at| words[at].to_lowercase());
     model.is_some_and(|model| model.contains("__nfet_") || model.contains("__pfet_"))
 }
 
@@ -216,6 +216,12 @@ mod tests {
         assert!(finished.text.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrd=0 nrs=0\n"));
         assert!(finished.text.contains("X2 a b c sky130_fd_pr__diode w=1\n"));
         assert!(!finished.text.contains("nrs=0.2"));
+    }
+
+    #[test]
+    fn a_hash_in_a_node_name_fails_on_a_fet_line_too() {
+        let hashed = NETLIST.replace("X0 Y A VGND", "X0 Y A#1 VGND");
+        assert!(finish(&hashed, "inv", &expected()).unwrap_err().to_string().contains("'#'"));
     }
 
     #[test]
