@@ -86,9 +86,12 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
      - Admission without margin: the plan's option line and signoff's differ, so an arc admitted near the bound
        can fail signoff.
      - medium
-     - Decks copy signoff's option line and sources; an in-session temperature change is tested against a fresh
-       ``.temp`` deck; method arcs are admitted within 80% of the bound.
-     - ``sessions::an_in_session_temperature_matches_a_fresh_temp_deck``,
+     - Decks carry the project's own settings from its convergence study, so that a deck's figures move by at
+       most a tenth of the bound under any tighter setting; an in-session temperature change is tested against a
+       fresh ``.temp`` deck; method arcs are admitted within 80% of the bound.
+     - ``reports/convergence.md``, the run stage's convergence check,
+       ``sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound``,
+       ``sessions::an_in_session_temperature_matches_a_fresh_temp_deck``,
        ``sessions::the_fet_models_alone_give_the_whole_section_result``; signoff's arcs check on the direct
        libraries in CI. The 80% admission margin is part of the judge, not built yet.
    * - 12
@@ -133,8 +136,9 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
      - Every grid point is probed at the highest and the lowest supply only, and the decision holds between;
        trtol is part of the convergence study, whose bound is a tenth of the accuracy bound.
      - The probing part: ``plan::tests::extreme_corners_are_the_four_ends`` and
-       ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study is not built
-       yet.
+       ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study:
+       ``reports/convergence.md`` (trtol 0.5 with reltol 5e-4 and the largest step at a 100th of the transient,
+       76 ms a transient on eight workers) and the run stage's check.
 
 Second review
 -------------
@@ -183,3 +187,12 @@ done about it.
      - Not built yet. The study's class row in ``signoff/pending`` carries the rule that the dead band applies to
        the total change since the last extreme.
      - Not built yet.
+   * - 5
+     - An edge that follows the opposite edge within a window starts from a state that has not settled. At
+       a2bb2oi_1's B1 and B2 output rise at 1.20 V the node between the pull-up devices was still moving, and the
+       tables lay about 5% below ngspice runs that start from the operating point; the same effect made the free
+       side states of B2 look 6.5% apart in signoff's arcs report.
+     - Every point is two transients, each from the operating point of its side state. The B1 and B2 output rise
+       moved up by 1.4% at the median (up to 10% at the smallest slew and load); the side states of B2 now lie
+       within 0.5% of each other in signoff's arcs report.
+     - ``sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point``.

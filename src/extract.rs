@@ -6,8 +6,6 @@ use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-// signoff raises smaller resistors to this value before it simulates, so the netlist is written with it already
-pub const LEAST_OHMS: f64 = 0.05;
 
 pub fn netlist_path(root: &Path, full_name: &str) -> PathBuf {
     root.join("build/extracted").join(format!("{full_name}.spice"))
@@ -97,9 +95,9 @@ fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netl
     let version = magic_version(&log)?;
     let header = format!(
         "* {full_name}: R and C extracted by valley-temp extract with templates/magic/extract_rc.tcl ({version})\n\
-         * every resistor and capacitor that Magic gives is kept; {} resistors under {LEAST_OHMS} ohm raised to {LEAST_OHMS} ohm\n\
+         * every resistor and capacitor that Magic gives is kept as it is\n\
          * {} FET instances written with nrd=0 nrs=0: the resistors above hold their diffusion and contact access\n",
-        finished.raised, finished.fets
+        finished.fets
     );
     crate::files::write(&netlist_path(root, &full_name), &(header + &finished.text))?;
     Ok(())
@@ -129,14 +127,13 @@ pub fn ports(netlist: &str, name: &str) -> Option<Vec<String>> {
 #[derive(Debug)]
 pub struct Finished {
     pub text: String,
-    pub raised: usize,
     pub fets: usize,
 }
 
 // FET instance parameters that count the card's own access resistance, set to zero
 const NO_ACCESS: [&str; 2] = ["nrd", "nrs"];
 
-// the netlist with its ports checked, small resistors raised and the card's access resistance turned off
+// the netlist with its ports checked and the card's access resistance turned off
 pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
     let found = ports(text, name).with_context(|| format!("the extracted netlist has no subcircuit {name}"))?;
     if found != expected {
@@ -151,13 +148,12 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
     if !text.lines().any(|line| line.starts_with(['R', 'r'])) {
         bail!("the extracted {name} holds no resistor, so its access resistance would be lost with nrd=0 nrs=0");
     }
-    let mut raised = 0;
     let mut fets = 0;
     let mut lines = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         if line.contains('#') && !line.starts_with('*') {
-            bail!("the extracted {name} has a node name with '#', which signoff would rename: {line:?}");
+            bail!("the extracted {name} has a node name with '#', which the stage keeps out so that no reader that takes '#' as special meets one: {line:?}");
         }
         if line.starts_with(['X', 'x']) && is_fet(&words) {
             fets += 1;
@@ -166,20 +162,9 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
             lines.push(kept.join(" "));
             continue;
         }
-        if line.starts_with(['R', 'r']) && words.len() >= 4 {
-            let ohms: f64 = words[3].parse().with_context(|| format!("cannot read the resistor {line:?}"))?;
-            if ohms < LEAST_OHMS {
-                raised += 1;
-                let mut changed = words.clone();
-                let least = LEAST_OHMS.to_string();
-                changed[3] = &least;
-                lines.push(changed.join(" "));
-                continue;
-            }
-        }
         lines.push(line.to_string());
     }
-    Ok(Finished { text: lines.join("\n") + "\n", raised, fets })
+    Ok(Finished { text: lines.join("\n") + "\n", fets })
 }
 
 // an instance of one of the kit's FET subcircuits
@@ -200,10 +185,9 @@ mod tests {
     }
 
     #[test]
-    fn small_resistors_are_raised_to_the_floor() {
+    fn small_resistors_are_kept_as_they_are() {
         let finished = finish(NETLIST, "inv", &expected()).unwrap();
-        assert_eq!(finished.raised, 1);
-        assert!(finished.text.contains("R0 Y Y.n0 0.05\n"));
+        assert!(finished.text.contains("R0 Y Y.n0 0.0213\n"));
         assert!(finished.text.contains("R1 A A.n0 12.5\n"));
     }
 

@@ -1,6 +1,7 @@
 // File helpers
 
 use anyhow::{Context, Result};
+use sha2::{Digest, Sha256};
 use std::path::Path;
 
 // write under a temporary name and rename, so a stopped stage leaves no half-written file
@@ -12,6 +13,15 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
     let temporary = path.with_file_name(format!(".{name}.{}.part", std::process::id()));
     std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
     std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
+}
+
+// twelve hex digits of the SHA-256 of some texts, in order
+pub fn digest(texts: &[&str]) -> String {
+    let mut hasher = Sha256::new();
+    for text in texts {
+        hasher.update(text.as_bytes());
+    }
+    hasher.finalize().iter().take(6).map(|byte| format!("{byte:02x}")).collect()
 }
 
 pub fn read(path: &Path) -> Result<String> {

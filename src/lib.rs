@@ -1,6 +1,7 @@
 // valley-temp
 
 pub mod access;
+pub mod convergence;
 pub mod extract;
 pub mod files;
 pub mod grid;

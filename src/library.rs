@@ -9,7 +9,6 @@ use crate::plan::Plan;
 use crate::tables::{self, Status};
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
-use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 
 pub fn library_name(corner: &str) -> String {
@@ -22,13 +21,11 @@ pub fn path(root: &Path, corner: &str) -> PathBuf {
 
 // the run that made a file: the profile and a digest of the plan and the tables' status
 pub fn run_name(root: &Path, plan: &Plan) -> Result<String> {
-    let mut hasher = Sha256::new();
-    for file in ["build/plan.json", "build/tables/status.json"] {
-        hasher.update(crate::files::read(&root.join(file))?.as_bytes());
-    }
-    let digest: String = hasher.finalize().iter().take(6).map(|byte| format!("{byte:02x}")).collect();
-    Ok(format!("{}-{digest}", plan.profile.name))
+    let texts = ["build/plan.json", "build/tables/status.json"].map(|file| crate::files::read(&root.join(file)));
+    let [plan_text, status_text] = texts;
+    Ok(format!("{}-{}", plan.profile.name, crate::files::digest(&[&plan_text?, &status_text?])))
 }
+
 
 pub fn present_key(profile: &str, full_name: &str, corner: &str) -> String {
     format!("{profile}:liberty:{full_name}/{corner}/present")

@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{extract, library, pending, plan, profile::Profile, simulate, tables};
+use valley_temp::{convergence, extract, library, pending, plan, profile::Profile, simulate, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -25,6 +25,12 @@ enum Stage {
     Extract { profile: PathBuf },
     /// Plan arcs, side states, grids and corners, probing the side states
     Plan { profile: PathBuf },
+    /// Check that tightening each transient tolerance moves no figure past a tenth of the bound
+    Convergence {
+        /// study every candidate setting and write reports/convergence.md
+        #[arg(long)]
+        report: bool,
+    },
     /// Simulate every point that the plan and the grids ask for
     Simulate,
     /// Build tables, check centres, refine grids and take the kit median
@@ -56,6 +62,8 @@ fn start(arguments: &Arguments) -> Result<()> {
     match &arguments.stage {
         Stage::Extract { profile } => extract::run(root, &Profile::read(profile)?),
         Stage::Plan { profile } => plan::run(root, &Profile::read(profile)?).map(|_| ()),
+        Stage::Convergence { report: false } => convergence::run(root, &plan::Plan::read(root)?).map(|_| ()),
+        Stage::Convergence { report: true } => convergence::report(root, &plan::Plan::read(root)?),
         Stage::Simulate => simulate::run(root, &plan::Plan::read(root)?),
         Stage::Tables => tables::run(root, &plan::Plan::read(root)?).map(|_| ()),
         Stage::Liberty => library::run(root, &plan::Plan::read(root)?).map(|_| ()),
@@ -72,6 +80,8 @@ fn run(root: &Path, path: &Path) -> Result<()> {
     extract::run(root, &profile)?;
     stage("plan");
     let plan = plan::run(root, &profile)?;
+    stage("convergence");
+    convergence::run(root, &plan)?;
     loop {
         stage("simulate");
         simulate::run(root, &plan)?;

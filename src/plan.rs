@@ -222,7 +222,8 @@ pub fn spread(delays: &[Vec<f64>]) -> f64 {
     (100.0 * widest).min(f64::MAX)
 }
 
-pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
+// the cells, arcs and index of a profile, before any probe
+pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
     let shipped = profile.shipped_liberty("tt_025C_1v80")?;
     let library = liberty::parse::parse(&crate::files::read(&shipped)?).with_context(|| format!("cannot read {}", shipped.display()))?;
     let header = liberty::read::header(&library)?;
@@ -241,7 +242,11 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
         let (slews, loads) = one_index(name, &arcs)?;
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, slews, loads, arcs });
     }
-    let mut plan = Plan { profile: profile.clone(), header, corners, checked, cells, extensions: Vec::new() };
+    Ok(Plan { profile: profile.clone(), header, corners, checked, cells, extensions: Vec::new() })
+}
+
+pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
+    let mut plan = outline(root, profile)?;
 
     // carry the slew index past the kit's, then probe the free side states
     plan.extensions = extend(root, &mut plan)?;

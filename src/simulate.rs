@@ -98,10 +98,16 @@ pub struct CellBench {
     point_template: String,
     thresholds: crate::liberty::Thresholds,
     derate: f64,
+    pub settings: spice::Settings,
 }
 
 impl CellBench {
     pub fn new(root: &Path, plan: &Plan, cell: &CellPlan) -> Result<CellBench> {
+        CellBench::with_settings(root, plan, cell, spice::SETTINGS)
+    }
+
+    // a bench whose decks use other transient settings, for the convergence study
+    pub fn with_settings(root: &Path, plan: &Plan, cell: &CellPlan, settings: spice::Settings) -> Result<CellBench> {
         let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
@@ -150,7 +156,7 @@ impl CellBench {
             ("netlist", netlist.display().to_string()),
             ("nodes", cell.ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")),
             ("sources", sources.join("\n")),
-            ("options", spice::OPTIONS.to_string()),
+            ("options", settings.options()),
             ("points", "{points}".to_string()),
         ]
         .into();
@@ -165,6 +171,7 @@ impl CellBench {
             point_template: spice::template(root, "arc_point.sp")?,
             thresholds: plan.header.thresholds.clone(),
             derate: plan.header.slew_derate_from_library,
+            settings,
         })
     }
 
@@ -179,32 +186,36 @@ impl CellBench {
         slew * self.derate / ((upper - lower) / 100.0)
     }
 
-    // the control lines of one point; {job} is left for the session to fill
+    // The control lines of one point; {job} is left for the session to fill. Each edge is a transient of its own
+    // from the operating point of its side state, so no edge follows another.
     pub fn block(&self, point: &Point) -> Result<String> {
         let t = &self.thresholds;
         let vdd = point.vdd;
-        let rise_ramp = self.ramp(point.slew, true);
-        let fall_ramp = self.ramp(point.slew, false);
-        let first_start = FIRST_EDGE_AT;
-        let second_start = first_start + rise_ramp + point.window;
-        let stop = second_start + fall_ramp + point.window;
-        let max_step = stop / 40.0;
+        let start = FIRST_EDGE_AT;
+        let ramp = self.ramp(point.slew, true).max(self.ramp(point.slew, false));
+        let stop = start + ramp + point.window;
+        let max_step = stop / self.settings.steps;
 
-        // sources
-        let mut levels = Vec::new();
-        for port in &self.power {
-            levels.push(format!("alter v{} dc={vdd}", spice::node(port)));
-        }
-        for input in &self.inputs {
-            let shape = if *input == point.related {
-                format!("0 0 {first_start:e} 0 {:e} {vdd} {second_start:e} {vdd} {:e} 0 {:e} 0", first_start + rise_ramp, second_start + fall_ramp, stop + max_step)
-            } else {
-                let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
-                let volts = if level { vdd } else { 0.0 };
-                format!("0 {volts} {:e} {volts}", stop + max_step)
-            };
-            levels.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
-        }
+        // sources: the related input rises in the first transient and falls in the second
+        let levels = |rising: bool| -> Result<String> {
+            let mut lines = Vec::new();
+            for port in &self.power {
+                lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
+            }
+            for input in &self.inputs {
+                let shape = if *input == point.related {
+                    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+                    let edge = self.ramp(point.slew, rising);
+                    format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
+                } else {
+                    let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
+                    let volts = if level { vdd } else { 0.0 };
+                    format!("0 {volts} {:e} {volts}", stop + max_step)
+                };
+                lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
+            }
+            Ok(lines.join("\n"))
+        };
         let loads = format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load);
 
         // thresholds of the two output edges
@@ -227,8 +238,8 @@ impl CellBench {
             ("job", "{job}".to_string()),
             ("title", title),
             ("temp", point.temp.to_string()),
-            ("abstol", format!("{:e}", spice::abstol(vdd))),
-            ("levels", levels.join("\n")),
+            ("levels_first", levels(true)?),
+            ("levels_second", levels(false)?),
             ("loads", loads),
             ("step", format!("{:e}", max_step / 10.0)),
             ("stop", format!("{stop:e}")),
@@ -236,18 +247,18 @@ impl CellBench {
             ("max_step", format!("{max_step:e}")),
             ("related", spice::node(&point.related)),
             ("pin", spice::node(&point.pin)),
-            ("input_rise", format!("{}", vdd * t.input_rise / 100.0)),
-            ("input_fall", format!("{}", vdd * t.input_fall / 100.0)),
+            ("input_first", format!("{}", vdd * t.input_rise / 100.0)),
+            ("first_input", "rise".to_string()),
+            ("input_second", format!("{}", vdd * t.input_fall / 100.0)),
+            ("second_input", "fall".to_string()),
             ("first", first.to_string()),
             ("output_first", format!("{output_first}")),
             ("first_from", format!("{first_from}")),
             ("first_to", format!("{first_to}")),
-            ("first_start", format!("{first_start:e}")),
             ("second", second.to_string()),
             ("output_second", format!("{output_second}")),
             ("second_from", format!("{second_from}")),
             ("second_to", format!("{second_to}")),
-            ("second_start", format!("{second_start:e}")),
         ]
         .into();
         spice::render(&self.point_template, &values)
@@ -262,26 +273,27 @@ impl CellBench {
         self.head.replace("{session}", session).replace("{points}", &points.join("\n"))
     }
 
-    // figures by output edge; the second edge counts only when the first had settled
+    // figures by output edge; an edge counts only where the output reached its rail by the end of its transient
     pub fn figures(&self, point: &Point, raw: &Figures) -> Result<Measured> {
-        for name in RAW {
-            if !raw.contains_key(name) {
-                bail!("{}: a result lacks {name}: {raw:?}", self.name);
-            }
-        }
-        let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
-        let first_settled = at_rail("settle_first", point.positive);
-        let second_settled = at_rail("settle_second", !point.positive);
-        let first = (raw["delay_first"], raw["slew_first"].map(|slew| slew / self.derate));
-        let second = if first_settled && second_settled {
-            (raw["delay_second"], raw["slew_second"].map(|slew| slew / self.derate))
-        } else {
-            (None, None)
-        };
-        let first = if first_settled { first } else { (None, None) };
-        let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
-        Ok(Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window })
+        edges(point, raw, self.derate).with_context(|| format!("{}: a result of {}", self.name, point.related))
     }
+}
+
+// the figures of one result by output edge: the first transient gives the edge that the rising input makes
+pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
+    for name in RAW {
+        if !raw.contains_key(name) {
+            bail!("a result lacks {name}: {raw:?}");
+        }
+    }
+    let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
+    let edge = |settle: &str, high: bool, delay: &str, slew: &str| {
+        if at_rail(settle, high) { (raw[delay], raw[slew].map(|slew| slew / derate)) } else { (None, None) }
+    };
+    let first = edge("settle_first", point.positive, "delay_first", "slew_first");
+    let second = edge("settle_second", !point.positive, "delay_second", "slew_second");
+    let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
+    Ok(Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window })
 }
 
 // whether an output sits within the settled share of the swing from its rail
@@ -344,7 +356,12 @@ impl Progress {
 
 // figures of every request, from the cache or from new sessions, doubling the window of a failed measurement
 pub fn measure(root: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
-    let cache = Cache::new(&root.join("build/cache"))?;
+    measure_in(root, &root.join("build/cache"), benches, requests, mode, stage)
+}
+
+// the same, with a cache folder of its own
+pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
+    let cache = Cache::new(cache)?;
     let mut results: Vec<Option<Measured>> = vec![None; requests.len()];
     let mut waiting: Vec<usize> = (0..requests.len()).collect();
     for attempt in 0..=DOUBLINGS {
@@ -465,6 +482,47 @@ mod tests {
         assert!(settled(0.0119, false, 1.2));
         assert!(!settled(0.0121, false, 1.2));
         assert!(!settled(0.0, true, 1.8));
+    }
+
+    fn raw(settle_first: f64, settle_second: f64) -> Figures {
+        [
+            ("delay_first", Some(1e-10)),
+            ("slew_first", Some(2e-10)),
+            ("settle_first", Some(settle_first)),
+            ("delay_second", Some(3e-10)),
+            ("slew_second", Some(4e-10)),
+            ("settle_second", Some(settle_second)),
+        ]
+        .map(|(name, value)| (name.to_string(), value))
+        .into()
+    }
+
+    fn inverting() -> Point {
+        Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9 }
+    }
+
+    #[test]
+    fn each_edge_counts_when_its_own_transient_settled() {
+        // an inverting arc: the rising input makes the output fall, at 0 V
+        let both = edges(&inverting(), &raw(0.0, 1.8), 2.0).unwrap();
+        assert_eq!((both.delay_fall, both.slew_fall, both.delay_rise, both.slew_rise), (Some(1e-10), Some(1e-10), Some(3e-10), Some(2e-10)));
+        let first_only = edges(&inverting(), &raw(0.0, 1.7), 2.0).unwrap();
+        assert_eq!((first_only.delay_fall, first_only.delay_rise, first_only.slew_rise), (Some(1e-10), None, None));
+        let second_only = edges(&inverting(), &raw(0.1, 1.8), 2.0).unwrap();
+        assert_eq!((second_only.delay_fall, second_only.slew_fall, second_only.delay_rise), (None, None, Some(3e-10)));
+
+        // a following arc: the rising input makes the output rise
+        let following = Point { positive: true, ..inverting() };
+        let both = edges(&following, &raw(1.8, 0.0), 1.0).unwrap();
+        assert_eq!((both.delay_rise, both.slew_rise, both.delay_fall, both.slew_fall), (Some(1e-10), Some(2e-10), Some(3e-10), Some(4e-10)));
+        assert!(!edges(&following, &raw(0.0, 1.8), 1.0).unwrap().complete());
+    }
+
+    #[test]
+    fn a_result_without_a_figure_fails() {
+        let mut lacking = raw(0.0, 1.8);
+        lacking.remove("settle_second");
+        assert!(edges(&inverting(), &lacking, 1.0).is_err());
     }
 
     #[test]

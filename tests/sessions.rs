@@ -19,6 +19,10 @@ fn prepare(temperatures: &[f64]) -> (tempfile::TempDir, Plan) {
 }
 
 fn extracted(temperatures: &[f64]) -> (tempfile::TempDir, Profile) {
+    extracted_cell("nand2_1", 1.8, temperatures)
+}
+
+fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::TempDir, Profile) {
     let folder = tempfile::tempdir().unwrap();
     let root = folder.path();
     copy_templates(root);
@@ -27,8 +31,8 @@ fn extracted(temperatures: &[f64]) -> (tempfile::TempDir, Profile) {
         kit: "sky130A".into(),
         library: "sky130_fd_sc_hd".into(),
         process: "tt".into(),
-        cells: vec!["nand2_1".into()],
-        supplies: vec![1.8],
+        cells: vec![cell.into()],
+        supplies: vec![vdd],
         kit_corners: vec![],
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
     };
@@ -102,7 +106,7 @@ fn an_in_session_temperature_matches_a_fresh_temp_deck() {
     let in_session = session::run(&root.join("build/runs/in-session"), &deck, 2, &|| {}).unwrap();
 
     // a fresh deck whose temperature is set by .temp alone
-    let alone = cold.replace("option temp=-40 ", "option ");
+    let alone = cold.replace("option temp=-40\n", "");
     assert_ne!(alone, cold, "the point block no longer sets option temp");
     let fresh_deck = bench.deck("fresh", &[alone]).replace(".control", ".temp -40\n.control");
     let fresh = session::run(&root.join("build/runs/fresh"), &fresh_deck, 1, &|| {}).unwrap();
@@ -116,6 +120,75 @@ fn an_in_session_temperature_matches_a_fresh_temp_deck() {
     }
     let hot_delay = figures(&in_session.lines, 0)["delay_first"].unwrap();
     assert!((hot_delay - first["delay_first"].unwrap()).abs() > 1e-3 * hot_delay, "125 C and -40 C gave the same delay");
+}
+
+// the B1 to Y output rise of a2bb2oi_1 at 1.20 V and 125 C, A1_N=1 A2_N=0 B2=1
+fn b1_point(window: f64) -> Point {
+    Point {
+        related: "B1".into(),
+        pin: "Y".into(),
+        positive: false,
+        levels: BTreeMap::from([("A1_N".to_string(), true), ("A2_N".to_string(), false), ("B2".to_string(), true)]),
+        vdd: 1.2,
+        temp: 125.0,
+        slew: 53.13e-12,
+        load: 1.138e-15,
+        window,
+    }
+}
+
+#[test]
+fn the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point() {
+    println!("a2bb2oi_1 B1 to Y rise at 1.20 V, 125 C: the tables' deck against a deck of its own");
+    let (folder, profile) = extracted_cell("a2bb2oi_1", 1.2, &[125.0]);
+    let root = folder.path();
+    let plan = plan::outline(root, &profile).unwrap();
+    let cell = &plan.cells[0];
+    let bench = CellBench::new(root, &plan, cell).unwrap();
+    let point = b1_point(2e-9);
+    let table = simulate::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "tables").unwrap();
+    let table_delay = table[0].delay_rise.unwrap();
+
+    // B1 falls from the operating point of the side state, in a deck written here
+    let vdd = point.vdd;
+    let ramp = bench.ramp(point.slew, false);
+    let cards = spice::model_cards(&plan.profile.model_library().unwrap(), "tt", &bench.netlist_text).unwrap();
+    let nodes: Vec<String> = cell.ports.iter().map(|port| spice::node(port)).collect();
+    let own = |b1: &str| {
+        format!(
+            "* B1 to Y of a2bb2oi_1\n{}\n.include \"{}\"\nxdut {} {}\nvvpwr vpwr 0 {vdd}\nvvpb vpb 0 {vdd}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n\
+             va1_n a1_n 0 {vdd}\nva2_n a2_n 0 0\nvb2 b2 0 {vdd}\nvb1 b1 0 pwl({b1})\ncload y 0 1.138f\n.option {}\n.temp 125\n.control\n\
+             echo \"VALLEY loaded\"\ntran 5e-13 4e-9 0 5e-12\nmeas tran delay trig v(b1) val={} fall=1 targ v(y) val={} rise=1\n\
+             echo \"RESULT job=0 delay=$&delay\"\nquit\n.endc\n.end\n",
+            cards.join("\n"), bench.netlist.display(), nodes.join(" "), cell.full_name, spice::SETTINGS.options(), vdd / 2.0, vdd / 2.0
+        )
+    };
+    let settled = own(&format!("0 {vdd} 50p {vdd} {:e} 0", 50e-12 + ramp));
+    let found = session::run(&root.join("build/runs/settled"), &settled, 1, &|| {}).unwrap();
+    let settled_delay = figures(&found.lines, 0)["delay"].unwrap();
+
+    // the same edge 1 ns after B1 rose, as a two-edge transient gives it
+    let rise = bench.ramp(point.slew, true);
+    let followed = own(&format!("0 0 50p 0 {:e} {vdd} {:e} {vdd} {:e} 0", 50e-12 + rise, 1.05e-9 + rise, 1.05e-9 + rise + ramp));
+    let found = session::run(&root.join("build/runs/followed"), &followed, 1, &|| {}).unwrap();
+    let followed_delay = figures(&found.lines, 0)["delay"].unwrap();
+    println!("  tables {:.3} ps, from the operating point {:.3} ps, 1 ns after the opposite edge {:.3} ps", table_delay * 1e12, settled_delay * 1e12, followed_delay * 1e12);
+    // within a tenth of the accuracy bound, as the convergence study holds the decks' time step
+    assert!((table_delay - settled_delay).abs() <= 5e-3 * settled_delay, "the tables' edge does not start from the operating point");
+    assert!((followed_delay - settled_delay).abs() > 1e-2 * settled_delay, "at this point a followed edge cannot be told from a settled one");
+}
+
+#[test]
+fn halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound() {
+    println!("convergence of the decks' settings at one point of nand2_1");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let points = valley_temp::convergence::points(&plan).unwrap();
+    let outcome = valley_temp::convergence::study(root, &plan, &points[..1], spice::SETTINGS, "one", false).unwrap();
+    for (knob, found) in &outcome.knobs {
+        println!("  {knob} halved: {} {:?} {:.4} ps to {:.4} ps, {:.2} of the limit", found.label, found.form, found.base * 1e12, found.moved * 1e12, found.ratio());
+    }
+    assert!(outcome.holds());
 }
 
 #[test]

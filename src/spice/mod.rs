@@ -10,15 +10,39 @@ use std::path::Path;
 use std::process::Command;
 use std::sync::OnceLock;
 
-// signoff's own transient options; abstol follows from its 2 fF load and 2 ns step
-pub const OPTIONS: &str = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15";
-
-pub fn abstol(vdd: f64) -> f64 {
-    2e-15 * vdd / 2e-9 / 1000.0
+// Transient settings of every deck. The convergence study (valley-temp convergence, reports/convergence.md) holds
+// these where halving reltol, abstol, vntol, chgtol, trtol or the largest step moves no delay or slew by more than a
+// tenth of the accuracy bound.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Settings {
+    pub method: &'static str,
+    pub reltol: f64,
+    // amperes
+    pub abstol: f64,
+    // volts
+    pub vntol: f64,
+    // coulombs
+    pub chgtol: f64,
+    pub trtol: f64,
+    // the largest time step is the transient's length over this
+    pub steps: f64,
 }
 
-// the start-up lines signoff gives ngspice
-pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+pub const SETTINGS: Settings = Settings { method: "gear", reltol: 5e-4, abstol: 1e-12, vntol: 1e-6, chgtol: 1e-16, trtol: 0.5, steps: 100.0 };
+
+impl Settings {
+    // the .option line; noinit keeps each transient's initial solution out of the log
+    pub fn options(&self) -> String {
+        format!(
+            "noinit klu method={} reltol={:e} abstol={:e} vntol={:e} chgtol={:e} trtol={}",
+            self.method, self.reltol, self.abstol, self.vntol, self.chgtol, self.trtol
+        )
+    }
+}
+
+// start-up lines: one thread a run (the project's rule), ten printed digits, and the two lines of the kit's own
+// ngspice spinit (BSIM nf against W, and no model check on loading)
+pub const SPICEINIT: &str = "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
 // the files of a model section that hold only FET parameters and models
 const FET_FILES: [&str; 5] = ["parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice"];
@@ -76,7 +100,7 @@ pub fn devices(netlist: &str) -> BTreeSet<String> {
 
 // The model section is loaded without its BJT, diode, resistor, capacitor and legacy files when every device of the
 // netlist is defined in the FET model file, because those files take nine tenths of the loading time. The cards that
-// are loaded are the kit's own, so the circuit is the one that signoff simulates with the whole section.
+// are loaded are the kit's own, so the circuit is the one that the whole section gives.
 pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<String>> {
     let cards = section(library, corner)?;
     let fets = library.parent().context("the model library has no folder")?.join("continuous/models_fet.spice");

@@ -1,6 +1,6 @@
 # valley-temp
 
-valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C, with the card's own access resistance set to zero because the extracted network holds it), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
+valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C, with the card's own access resistance set to zero because the extracted network holds it), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, each edge from the operating point of its side state and under simulator settings chosen by the project's own convergence study, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
 
 ## Running the sample
 
@@ -22,6 +22,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 |---|---|---|
 | Extract | `valley-temp extract PROFILE` | `build/extracted/CELL.spice`, `build/extracted/access.csv` (card against layout access resistance) |
 | Plan | `valley-temp plan PROFILE` | `build/plan.json` (arcs, side states, slew index, corners) |
+| Convergence | `valley-temp convergence` | nothing; fails when halving a simulator tolerance moves a figure by more than a tenth of the accuracy bound (`--report` studies every candidate setting and writes `reports/convergence.md`) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, what is left out) |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |

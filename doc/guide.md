@@ -32,9 +32,9 @@ A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage 
 
 ## Extraction
 
-`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist, fails on a netlist without a resistor, and raises every resistor under 0.05 ohm to 0.05 ohm. signoff makes the same change before it simulates, so with it done here signoff simulates the very netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist and fails on a netlist without a resistor. Every resistor and capacitor is kept at the value Magic gives; the smallest in the sample is clkinv_8's 0.0213 ohm on VPWR, which ngspice takes as it is.
 
-Every FET instance is written with `nrd=0 nrs=0`. The card's FET subcircuits default to `nrs = nrd = 0.14/w` squares at the sheet resistance of their model bins, which stands in for the diffusion and contact access of a netlist without parasitics. Magic's network already holds that access, so the card's default would count it twice. The netlist's first lines say how many FETs were written so and how many resistors were raised.
+Every FET instance is written with `nrd=0 nrs=0`. The card's FET subcircuits default to `nrs = nrd = 0.14/w` squares at the sheet resistance of their model bins, which stands in for the diffusion and contact access of a netlist without parasitics. Magic's network already holds that access, so the card's default would count it twice. The netlist's first lines say how many FETs were written so.
 
 The stage also compares the two for the first pfet on the primary power and the first nfet on the primary ground of every cell, and writes the figures to `build/extracted/access.csv`. The card's value is its `rsh` times its default `nrs` at the instance's width; the layout's is the resistance of the extracted network from the device's terminal to the rail, with every series and parallel path reduced. The test `sessions::the_card_access_of_nand2_1_lies_within_a_factor_of_two_of_the_layout` holds nand2_1's pair within a factor of two. In the sample they are:
 
@@ -57,15 +57,25 @@ In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by 
 
 ## Measurements
 
-Each transient drives the related input with a straight ramp whose time between the slew thresholds of the shipped header is the index slew, first rising and then falling, so one transient gives both edges of the output. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
+Each point is two transients, one for each edge of the related input, and each starts from the operating point of its side state: in the first the input rises from 0, in the second it falls from the supply. No edge follows another, so a node between stacked devices holds its DC value when the edge comes. The input is a straight ramp whose time between the slew thresholds of the shipped header is the index slew. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
 
-The window after each input edge is twice the settling time (delay plus three slews) that the probes predict for that point. Before the second edge and at the end the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most three times. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
+The window after the input edge is twice the settling time (delay plus three slews) that the probes predict for that point. At the end of each transient the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most three times. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
+
+An edge that follows the opposite one by a window is not the same edge. At a2bb2oi_1's B1 to Y output rise (A1_N=1, A2_N=0, B2=1) at 1.20 V and 125 C, 53.13 ps slew and 1.138 fF, the node between the B1 and B2 pull-up devices has not settled 1 ns after B1 rose, and the rise comes 6% early: 258.4 ps against 275.2 ps from the operating point. The test `sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point` holds the tables' value at that point within 0.5% of a deck written in the test whose edge starts from the operating point, and checks that the followed edge differs by more than 1% there.
+
+## Simulator settings
+
+Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.5`, and the largest time step of a transient is its length over 100 (`spice::SETTINGS`). The start-up file holds `set num_threads=1` (one thread a run), `set numdgt=10` (ten printed digits, so that printing never rounds a figure that two runs compare) and the two lines of the kit's own ngspice `spinit`, `set ngbehavior=hsa` and `set ng_nomodcheck`.
+
+The settings come from the convergence study, `valley-temp convergence --report`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The decks use the cheapest gear setting that holds with a margin; the report gives every candidate's worst move and its cost a transient.
+
+The run stage runs `valley-temp convergence` after the plan: it studies the decks' own settings at the same points and fails when any move passes the limit. The test `sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound` does the same at one nand2_1 point.
 
 ## Sessions
 
-A session is one `ngspice -b` process in its own folder under `build/runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs one transient a point. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 transients.
+A session is one `ngspice -b` process in its own folder under `build/runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points.
 
-The decks use signoff's own options (`noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, with `abstol` from a 2 fF load and a 2 ns step at the point's supply) and signoff's `.spiceinit` lines, with separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
+The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
 
 Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text and the ngspice version. A rerun reads the cache and starts no ngspice for a cached point.
 
