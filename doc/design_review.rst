@@ -138,7 +138,7 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
      - The probing part: ``plan::tests::extreme_corners_are_the_four_ends`` and
        ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study:
        ``reports/convergence.md`` (trtol 0.5 with reltol 5e-4 and the largest step at a 100th of the transient,
-       76 ms a transient on eight workers) and the run stage's check.
+       36.1 ms a transient on six workers in run convergence-cedc31c2a238) and the run stage's check.
 
 Second review
 -------------
@@ -192,7 +192,9 @@ done about it.
        a2bb2oi_1's B1 and B2 output rise at 1.20 V the node between the pull-up devices was still moving, and the
        tables lay about 5% below ngspice runs that start from the operating point; the same effect made the free
        side states of B2 look 6.5% apart in signoff's arcs report.
-     - Every point is two transients, each from the operating point of its side state. The B1 and B2 output rise
-       moved up by 1.4% at the median (up to 10% at the smallest slew and load); the side states of B2 now lie
-       within 0.5% of each other in signoff's arcs report.
+     - Every point is two transients, each from the operating point of its side state. Against two-edge decks
+       under the same settings, a2bb2oi_1's B1 and B2 output rise moved up by 1.4% and 1.5% at the median (up to
+       8% and 10% at the smallest slew and load, 1.20 V, 45 C) and its A1_N output fall by 0.9%; no table of
+       buf_1, clkinv_8 or nand2_1 moved by more than 0.6%. The side states of B2 now lie within 0.5% of each
+       other in signoff's arcs report.
      - ``sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point``.

@@ -172,7 +172,8 @@ fn measure(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, 
     let before = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
     let results = simulate::measure_in(root, &cache, &benches, &requests, Mode::Simulate, stage)?;
     let after = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
-    Ok((results, after.transients - before.transients, after.transient_seconds - before.transient_seconds))
+    let transients = (after.points - before.points) * simulate::TRANSIENTS_A_POINT;
+    Ok((results, transients, after.transient_seconds - before.transient_seconds))
 }
 
 // the study of one setting: its own run and one run with each knob tightened
@@ -221,7 +222,7 @@ pub fn report(root: &Path, plan: &Plan) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# Convergence study of the transient settings\n")?;
     writeln!(text, "Written by `valley-temp convergence --report` (src/convergence.rs), run {run}, ngspice {}, profile {}.", crate::spice::version()?, plan.profile.name)?;
-    writeln!(text, "{} points: every arc's slowest states at the smallest slew and load at the highest supply and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1 mid-grid at the lowest supply and the hottest temperature. Each knob is tightened twofold alone; a move past the larger of 0.5% and 0.2 ps misses. The cost a transient is the time inside the base run's transients (from a fresh cache, on the run's workers side by side) over their count; a point is two transients, one an edge. {} workers ran side by side.\n", points.len(), rayon::current_num_threads())?;
+    writeln!(text, "{} points: every arc's slowest states at the smallest slew and load at the highest supply and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1 mid-grid at the lowest supply and the hottest temperature. Each knob is tightened twofold alone; a move past the larger of 0.5% and 0.2 ps misses. The cost a transient is the time inside the base run's transients (from a fresh cache, on the run's workers side by side) over their count, two a point, one an edge. {} workers ran side by side.\n", points.len(), rayon::current_num_threads())?;
     writeln!(text, "| # | options | steps | {} | holds | ms a transient |", KNOBS.map(|knob| knob.name).join(" | "))?;
     writeln!(text, "|---|---|---|{}---|---|", "---|".repeat(KNOBS.len()))?;
     let mut outcomes = Vec::new();

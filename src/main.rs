@@ -98,13 +98,14 @@ fn run(root: &Path, path: &Path) -> Result<()> {
     let workers = rayon::current_num_threads();
     let stats = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
     let share = 100.0 * stats.transient_seconds / (wall * workers as f64);
-    println!("run: {} transients in {} sessions, {wall:.0} s on {workers} workers", stats.transients, stats.sessions);
+    println!("run: {} points ({} transients) in {} sessions, {wall:.0} s on {workers} workers", stats.points, stats.points * simulate::TRANSIENTS_A_POINT, stats.sessions);
     println!("run: ngspice transients took {:.0} s of {:.0} worker seconds: {share:.1}%", stats.transient_seconds, wall * workers as f64);
     valley_temp::files::write_json(
         &root.join("build/run.json"),
         &serde_json::json!({
             "profile": profile.name,
-            "transients": stats.transients,
+            "points": stats.points,
+            "transients": stats.points * simulate::TRANSIENTS_A_POINT,
             "sessions": stats.sessions,
             "wall_seconds": wall,
             "workers": workers,

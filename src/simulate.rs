@@ -11,6 +11,8 @@ use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub const FIRST_WINDOW: f64 = 20e-9;
+// a point is one transient for each edge of the related input
+pub const TRANSIENTS_A_POINT: usize = 2;
 pub const DOUBLINGS: u32 = 3;
 pub const MOST_PER_SESSION: usize = 2000;
 pub const LEAST_WINDOW: f64 = 100e-12;
@@ -312,7 +314,7 @@ pub fn parts(count: usize, total: usize, workers: usize) -> Vec<usize> {
     (0..parts).map(|part| count / parts + usize::from(part < count % parts)).collect()
 }
 
-// transients done and to go, and the time spent in them
+// points done and to go, and the time spent in their transients
 pub struct Progress {
     total: AtomicUsize,
     done: AtomicUsize,
@@ -322,7 +324,7 @@ pub struct Progress {
 
 #[derive(Clone, Debug, Default)]
 pub struct Stats {
-    pub transients: usize,
+    pub points: usize,
     pub sessions: usize,
     pub transient_seconds: f64,
     pub session_seconds: f64,
@@ -330,7 +332,7 @@ pub struct Stats {
 
 pub static PROGRESS: Progress =
     Progress { total: AtomicUsize::new(0), done: AtomicUsize::new(0), shown: AtomicUsize::new(0), stats: Mutex::new(Stats {
-        transients: 0,
+        points: 0,
         sessions: 0,
         transient_seconds: 0.0,
         session_seconds: 0.0,
@@ -348,7 +350,7 @@ impl Progress {
         if done % step == 0 || done == total {
             let shown = self.shown.swap(done, Ordering::SeqCst);
             if shown != done {
-                println!("  transients {done} done, {} to go", total.saturating_sub(done));
+                println!("  points {done} done, {} to go", total.saturating_sub(done));
             }
         }
     }
@@ -413,7 +415,7 @@ pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[
                 cache.put(&chunk[line.job].0, &figures)?;
             }
             let mut stats = PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?;
-            stats.transients += chunk.len();
+            stats.points += chunk.len();
             stats.sessions += 1;
             stats.transient_seconds += outcome.transient_seconds;
             stats.session_seconds += outcome.wall_seconds;

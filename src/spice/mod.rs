@@ -40,9 +40,9 @@ impl Settings {
     }
 }
 
-// start-up lines: one thread a run (the project's rule), ten printed digits, and the two lines of the kit's own
-// ngspice spinit (BSIM nf against W, and no model check on loading)
-pub const SPICEINIT: &str = "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+// start-up lines: one thread a run (the project's rule), and the two lines of the kit's own ngspice spinit (BSIM nf
+// against W, and no model check on loading)
+pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
 // the files of a model section that hold only FET parameters and models
 const FET_FILES: [&str; 5] = ["parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice"];

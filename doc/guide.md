@@ -53,7 +53,7 @@ The planner takes each output's Liberty function and finds, for every input, the
 
 Where a group leaves side states free, each state is simulated at every grid point of the cell's index at the coldest and the hottest temperature of the highest and the lowest supply, and at the four corner points of the grid at every other corner. If every state lies within 1% of the slowest at every one of these probes, for both edges, the arc keeps one table, built for each edge from the state that is slowest at the most probes. Otherwise it is split into one arc for each full side state. The decision holds at the supplies between. A probe that fails after its window doublings stops the plan with the point named.
 
-In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.69% and 0.87% over 228 probes).
+In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.67% and 0.85% over 228 probes).
 
 ## Measurements
 
@@ -65,9 +65,9 @@ An edge that follows the opposite one by a window is not the same edge. At a2bb2
 
 ## Simulator settings
 
-Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.5`, and the largest time step of a transient is its length over 100 (`spice::SETTINGS`). The start-up file holds `set num_threads=1` (one thread a run), `set numdgt=10` (ten printed digits, so that printing never rounds a figure that two runs compare) and the two lines of the kit's own ngspice `spinit`, `set ngbehavior=hsa` and `set ng_nomodcheck`.
+Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.5`, and the largest time step of a transient is its length over 100 (`spice::SETTINGS`). The start-up file holds `set num_threads=1` (one thread a run) and the two lines of the kit's own ngspice `spinit`, `set ngbehavior=hsa` and `set ng_nomodcheck`. The result lines carry six significant digits, a resolution of 1e-5 of each figure.
 
-The settings come from the convergence study, `valley-temp convergence --report`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The decks use the cheapest gear setting that holds with a margin; the report gives every candidate's worst move and its cost a transient.
+The settings come from the convergence study, `valley-temp convergence --report`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The report gives every candidate's worst move and its cost a transient. In run convergence-cedc31c2a238 (six workers) the decks' setting, candidate 5, holds at 0.68 of the limit (trtol or reltol halved, an a2bb2oi_1 fall slew at 1.20 V and 125 C) for 36.1 ms a transient. Candidate 3 (reltol 1e-3) costs about the same and holds at 0.96, candidate 4 (trapezoidal) holds at 0.82 for 33.1 ms, and candidate 6 costs 46% more.
 
 The run stage runs `valley-temp convergence` after the plan: it studies the decks' own settings at the same points and fails when any move passes the limit. The test `sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound` does the same at one nand2_1 point.
 
@@ -103,38 +103,43 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit f9af197, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 561 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8c2c505, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 771 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 119 |
-| cargo test --release | 40 |
-| valley-temp run profiles/sample.toml | 364 |
+| cargo build --release --locked, from an empty cargo home | 127 |
+| cargo test --release | 43 |
+| valley-temp run profiles/sample.toml | 563 |
 | signoff run signoff/sample.toml | 38 |
-| total | 561 |
+| total | 771 |
+
+Within the sample run the plan took 101 s, the convergence check 11 s and the three simulate and tables rounds 449 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-ff1b671e52c3`).
+These figures come from the same run (library run name `sample-19542d3e6096`).
 
 | Figure | Value |
 |---|---|
-| transients, in 40 sessions | 12,466 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 88.5% |
+| points, two transients each, in 81 sessions | 12,876 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 91.6% |
 | refinement rounds | 2 |
-| centre checks at the four checked corners | 11,904, none missed |
+| centre checks at the four checked corners | 12,088, none missed |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
-| `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.624 fF, output slew 1.4994 ns against 1.5 ns |
-| signoff's kit median at tt_025C_1v80 over the written cells | 8.88% |
+| `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.623 fF, output slew 1.4999 ns against 1.5 ns |
+| signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1) | 5.62% |
+| signoff's arcs check | 688 of 688 pass |
 
 Kit median at tt_025C_1v80, over the entries inside the kit's index range:
 
 | Cell | Median error (%) | Entries | In the tt_025C_1v80 library |
 |---|---|---|---|
-| a2bb2oi_1 | 9.63 | 2108 | yes |
-| clkinv_8 | 5.13 | 676 | yes |
-| nand2_1 | 13.58 | 1108 | no |
-| buf_1 | 8.28 | 252 | yes |
+| a2bb2oi_1 | 10.28 | 2064 | no |
+| clkinv_8 | 5.21 | 676 | yes |
+| nand2_1 | 13.51 | 1152 | no |
+| buf_1 | 8.39 | 252 | yes |
+
+a2bb2oi_1 was at 9.63% in run sample-ff1b671e52c3, whose second edge followed the first in one transient under the earlier settings. A scratch run of those two-edge decks under the new settings gave 9.64%, so the settings did not move it; starting every edge from its operating point did. That run's decks are not kept in the project.
 
 The share is the time from the end of model loading to the last result line of each session, added over the sessions and divided by the run's wall time times the number of workers.
