@@ -1,7 +1,7 @@
 // Convergence study of the transient settings
 
-use crate::plan::{Levels, Plan};
-use crate::simulate::{self, CellBench, Measured, Mode, Point};
+use crate::bench::{self, CellBench, Measured, Mode, Point};
+use crate::planned::{Levels, Plan};
 use crate::spice::Settings;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
@@ -91,7 +91,7 @@ pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
             for (kind, corner, i, j) in places {
                 for state in &states {
                     let (slew, load) = (arc.slews[i], arc.loads[j]);
-                    let window = simulate::window(arc, state, corner.vdd, corner.temp, slew, load);
+                    let window = bench::window(arc, state, corner.vdd, corner.temp, slew, load);
                     let levels: Vec<String> = state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
                     found.push(StudyPoint {
                         label: format!("{kind} {} {} {} {}", cell.name, arc.id, levels.join(" "), corner.name),
@@ -169,10 +169,10 @@ fn measure(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, 
     if fresh && cache.exists() {
         std::fs::remove_dir_all(&cache).with_context(|| format!("cannot clear {}", cache.display()))?;
     }
-    let before = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
-    let results = simulate::measure_in(root, &cache, &benches, &requests, Mode::Simulate, stage)?;
-    let after = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
-    let transients = (after.points - before.points) * simulate::TRANSIENTS_A_POINT;
+    let before = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    let results = bench::measure_in(root, &cache, &benches, &requests, Mode::Simulate, stage)?;
+    let after = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    let transients = (after.points - before.points) * bench::TRANSIENTS_A_POINT;
     Ok((results, transients, after.transient_seconds - before.transient_seconds))
 }
 

@@ -1,7 +1,7 @@
 // Table grids and the points they need
 
-use crate::plan::{Levels, Plan};
-use crate::simulate::{self, Point};
+use crate::bench::{self, Point};
+use crate::planned::{Levels, Plan};
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -109,7 +109,7 @@ pub fn requests(plan: &Plan, grids: &Grids) -> Result<Vec<Request>> {
                         }
                     }
                     for (place, slew, load) in places {
-                        let window = simulate::window(arc, &state, corner.vdd, corner.temp, slew, load);
+                        let window = bench::window(arc, &state, corner.vdd, corner.temp, slew, load);
                         let point = Point::of(arc, &state, corner, slew, load, window);
                         found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place, point });
                     }

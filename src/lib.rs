@@ -1,6 +1,7 @@
 // valley-temp
 
 pub mod access;
+pub mod bench;
 pub mod convergence;
 pub mod extract;
 pub mod files;
@@ -10,6 +11,7 @@ pub mod library;
 pub mod limits;
 pub mod pending;
 pub mod plan;
+pub mod planned;
 pub mod profile;
 pub mod simulate;
 pub mod spice;

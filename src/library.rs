@@ -1,11 +1,11 @@
 // The liberty stage: one direct library a corner
 
+use crate::bench::{self, CellBench, Mode, Point};
 use crate::liberty::write::{self, CellOut};
 use crate::limits::{self, LoadLimit};
 use crate::profile::Corner;
-use crate::simulate::{self, CellBench, Mode, Point};
 use crate::pending;
-use crate::plan::Plan;
+use crate::planned::{Arc, Plan};
 use crate::tables::{self, Status};
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
@@ -26,6 +26,17 @@ pub fn run_name(root: &Path, plan: &Plan) -> Result<String> {
     Ok(format!("{}-{}", plan.profile.name, crate::files::digest(&[&plan_text?, &status_text?])))
 }
 
+fn timing(arc: &Arc) -> write::Timing<'_> {
+    write::Timing {
+        id: &arc.id,
+        related: &arc.related,
+        pin: &arc.pin,
+        timing_type: &arc.timing_type,
+        sense: &arc.sense,
+        when: &arc.when,
+        sdf_cond: &arc.sdf_cond,
+    }
+}
 
 pub fn present_key(profile: &str, full_name: &str, corner: &str) -> String {
     format!("{profile}:liberty:{full_name}/{corner}/present")
@@ -83,7 +94,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
                 if Form::ALL.iter().any(|form| !forms.contains_key(form)) {
                     bail!("{}: arc {} lacks a table at {}, and the cell is not left out", cell.name, arc.id, corner.name);
                 }
-                arcs.push((arc, forms.clone()));
+                arcs.push((timing(arc), forms.clone()));
             }
             let max_capacitance = status
                 .load_limits
@@ -134,10 +145,10 @@ fn check_limit(root: &Path, plan: &Plan, limit: &LoadLimit) -> Result<()> {
     let arc = cell.arcs.iter().find(|arc| arc.id == binding.arc).with_context(|| format!("{} has no arc {}", cell.name, binding.arc))?;
     let corner = plan.corners.iter().find(|corner| corner.name == limit.corner).with_context(|| format!("the plan has no corner {}", limit.corner))?;
     let state = if binding.form.rising() { &arc.rise_state } else { &arc.fall_state };
-    let window = simulate::window(arc, state, corner.vdd, corner.temp, binding.slew, farads);
+    let window = bench::window(arc, state, corner.vdd, corner.temp, binding.slew, farads);
     let point = Point::of(arc, state, corner, binding.slew, farads, window);
     let bench = CellBench::new(root, plan, cell)?;
-    let measured = simulate::measure(root, std::slice::from_ref(&bench), &[(0, point)], Mode::Simulate, "limit")?;
+    let measured = bench::measure(root, std::slice::from_ref(&bench), &[(0, point)], Mode::Simulate, "limit")?;
     let output_slew = measured[0].get(binding.form).with_context(|| format!("the second run of {} {} at {} failed", cell.name, binding.arc, corner.name))?;
     let verdict = if limits::check_agrees(output_slew, limit.slew_limit) { "within" } else { "outside" };
     println!(

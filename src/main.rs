@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{convergence, extract, library, pending, plan, profile::Profile, simulate, tables};
+use valley_temp::{bench, convergence, extract, library, pending, plan, planned::Plan, profile::Profile, simulate, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -62,11 +62,11 @@ fn start(arguments: &Arguments) -> Result<()> {
     match &arguments.stage {
         Stage::Extract { profile } => extract::run(root, &Profile::read(profile)?),
         Stage::Plan { profile } => plan::run(root, &Profile::read(profile)?).map(|_| ()),
-        Stage::Convergence { report: false } => convergence::run(root, &plan::Plan::read(root)?).map(|_| ()),
-        Stage::Convergence { report: true } => convergence::report(root, &plan::Plan::read(root)?),
-        Stage::Simulate => simulate::run(root, &plan::Plan::read(root)?),
-        Stage::Tables => tables::run(root, &plan::Plan::read(root)?).map(|_| ()),
-        Stage::Liberty => library::run(root, &plan::Plan::read(root)?).map(|_| ()),
+        Stage::Convergence { report: false } => convergence::run(root, &Plan::read(root)?).map(|_| ()),
+        Stage::Convergence { report: true } => convergence::report(root, &Plan::read(root)?),
+        Stage::Simulate => simulate::run(root, &Plan::read(root)?),
+        Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
+        Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Pending => pending::check(root),
         Stage::Run { profile } => run(root, profile),
     }
@@ -96,16 +96,16 @@ fn run(root: &Path, path: &Path) -> Result<()> {
     // time inside ngspice transients
     let wall = start.elapsed().as_secs_f64();
     let workers = rayon::current_num_threads();
-    let stats = simulate::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    let stats = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
     let share = 100.0 * stats.transient_seconds / (wall * workers as f64);
-    println!("run: {} points ({} transients) in {} sessions, {wall:.0} s on {workers} workers", stats.points, stats.points * simulate::TRANSIENTS_A_POINT, stats.sessions);
+    println!("run: {} points ({} transients) in {} sessions, {wall:.0} s on {workers} workers", stats.points, stats.points * bench::TRANSIENTS_A_POINT, stats.sessions);
     println!("run: ngspice transients took {:.0} s of {:.0} worker seconds: {share:.1}%", stats.transient_seconds, wall * workers as f64);
     valley_temp::files::write_json(
         &root.join("build/run.json"),
         &serde_json::json!({
             "profile": profile.name,
             "points": stats.points,
-            "transients": stats.points * simulate::TRANSIENTS_A_POINT,
+            "transients": stats.points * bench::TRANSIENTS_A_POINT,
             "sessions": stats.sessions,
             "wall_seconds": wall,
             "workers": workers,

@@ -1,14 +1,12 @@
 // Arc planner
 
-use crate::liberty::{self, Cell, Header, function};
+use crate::bench::{self, CellBench, Measured, Mode, Point};
+use crate::liberty::{self, Cell, function};
 use crate::profile::{Corner, Profile};
-use crate::simulate::{self, CellBench, Measured, Mode, Point};
+use crate::planned::{Arc, CellPlan, Extension, Levels, Plan, Probe, ProbeWindow, Reach};
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
-
-pub type Levels = BTreeMap<String, bool>;
+use std::path::Path;
 
 // a free side state may lie this far from the slowest and still share its table
 pub const SAME_STATE_SHARE: f64 = 0.01;
@@ -16,114 +14,6 @@ pub const SAME_STATE_SHARE: f64 = 0.01;
 pub const MOST_EXTENSIONS: usize = 4;
 // the load of the index (counted from one) at which the output slew must fit the last slew, about a fan-out of four
 pub const REACH_LOAD: usize = 4;
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Plan {
-    pub profile: Profile,
-    pub header: Header,
-    pub corners: Vec<Corner>,
-    pub checked: Vec<String>,
-    pub cells: Vec<CellPlan>,
-    pub extensions: Vec<Extension>,
-}
-
-// how the slew index of one cell was carried past the kit's last slew, at the lowest supply and coldest temperature
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Extension {
-    pub cell: String,
-    pub vdd: f64,
-    pub temp: f64,
-    pub load: f64,
-    pub steps: Vec<Reach>,
-}
-
-// the slowest output slew, over every arc, edge and side state, with the last slew of the index as input
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Reach {
-    pub slew: f64,
-    pub output_slew: f64,
-    pub arc: String,
-    pub state: Levels,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CellPlan {
-    pub name: String,
-    pub full_name: String,
-    pub structure: Cell,
-    pub ports: Vec<String>,
-    // relative to the project's root
-    pub netlist: PathBuf,
-    // the kit's index, with the slews added past its end, shared by every arc and supply
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-    pub arcs: Vec<Arc>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Arc {
-    pub id: String,
-    pub related: String,
-    pub pin: String,
-    pub timing_type: String,
-    pub sense: String,
-    pub when: String,
-    pub sdf_cond: String,
-    pub states: Vec<Levels>,
-    pub rise_state: Levels,
-    pub fall_state: Levels,
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-    pub probe: Probe,
-}
-
-// how the free side states compared, and the settling times that size the windows
-#[derive(Clone, Debug, Default, Serialize, Deserialize)]
-pub struct Probe {
-    pub states: usize,
-    pub points: usize,
-    pub widest_spread_percent: f64,
-    pub split: bool,
-    pub note: String,
-    pub windows: Vec<ProbeWindow>,
-}
-
-// the settling time seen at one of the grid's corner points
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct ProbeWindow {
-    pub state: Levels,
-    pub vdd: f64,
-    pub temp: f64,
-    pub slew: f64,
-    pub load: f64,
-    pub settle: Option<f64>,
-    pub output_slew: Option<f64>,
-}
-
-impl Arc {
-    pub fn positive(&self) -> bool {
-        self.sense == "positive_unate"
-    }
-
-    // the side states simulated on the grid, each with the output edges it serves
-    pub fn simulated(&self) -> Vec<(Levels, bool, bool)> {
-        if self.rise_state == self.fall_state {
-            vec![(self.rise_state.clone(), true, true)]
-        } else {
-            vec![(self.rise_state.clone(), true, false), (self.fall_state.clone(), false, true)]
-        }
-    }
-}
-
-impl Plan {
-    pub fn read(root: &Path) -> Result<Plan> {
-        crate::files::read_json(&root.join("build/plan.json")).context("run the plan stage first")
-    }
-
-    pub fn cell(&self, name: &str) -> Result<&CellPlan> {
-        self.cells.iter().find(|cell| cell.name == name).with_context(|| format!("the plan has no cell {name}"))
-    }
-}
 
 // one sensitizing group: the related pin, the sense, and the full side states
 #[derive(Clone, Debug, PartialEq)]
@@ -364,13 +254,13 @@ fn extend(root: &Path, plan: &mut Plan) -> Result<Vec<Extension>> {
             let slew = cell.slews[cell.slews.len() - 1];
             for arc in &cell.arcs {
                 for state in &arc.states {
-                    let point = Point::of(arc, state, &corner, slew, cell.loads[REACH_LOAD - 1], simulate::FIRST_WINDOW);
+                    let point = Point::of(arc, state, &corner, slew, cell.loads[REACH_LOAD - 1], bench::FIRST_WINDOW);
                     labels.push((index, Reach { slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() }, describe(&cell.name, &point)));
                     requests.push((index, point));
                 }
             }
         }
-        let results = simulate::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
+        let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
         let mut candidates: BTreeMap<usize, Vec<(Reach, Option<f64>, String)>> = BTreeMap::new();
         for ((index, reach, point), measured) in labels.into_iter().zip(results) {
             let slew = measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall));
@@ -416,7 +306,7 @@ pub fn edge_delays<'a>(cell: &str, rows: impl Iterator<Item = &'a (Point, Measur
     let mut rise = Vec::new();
     let mut fall = Vec::new();
     for (point, measured) in rows {
-        let failed = || format!("a side-state probe failed after {} window doublings: {}", simulate::DOUBLINGS, describe(cell, point));
+        let failed = || format!("a side-state probe failed after {} window doublings: {}", bench::DOUBLINGS, describe(cell, point));
         rise.push(measured.delay_rise.with_context(failed)?);
         fall.push(measured.delay_fall.with_context(failed)?);
     }
@@ -429,7 +319,7 @@ pub fn probe_points(arc: &Arc, state: &Levels, corners: &[Corner]) -> Vec<Point>
     for corner in corners {
         for slew in [arc.slews[0], arc.slews[arc.slews.len() - 1]] {
             for load in [arc.loads[0], arc.loads[arc.loads.len() - 1]] {
-                points.push(Point::of(arc, state, corner, slew, load, simulate::FIRST_WINDOW));
+                points.push(Point::of(arc, state, corner, slew, load, bench::FIRST_WINDOW));
             }
         }
     }
@@ -459,7 +349,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
             }
         }
     }
-    let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "probe")?;
+    let results = bench::measure(root, &benches, &requests, Mode::Simulate, "probe")?;
     let mut corner_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
     for ((cell_index, point), measured) in requests.into_iter().zip(results) {
         corner_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
@@ -494,7 +384,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
                 for corner in &extremes {
                     for slew in &arc.slews {
                         for load in &arc.loads {
-                            let window = simulate::window(arc, state, corner.vdd, corner.temp, *slew, *load);
+                            let window = bench::window(arc, state, corner.vdd, corner.temp, *slew, *load);
                             requests.push((cell_index, Point::of(arc, state, corner, *slew, *load, window)));
                         }
                     }
@@ -502,7 +392,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
             }
         }
     }
-    let results = simulate::measure(root, &benches, &requests, Mode::Simulate, "states")?;
+    let results = bench::measure(root, &benches, &requests, Mode::Simulate, "states")?;
     let mut grid_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
     for ((cell_index, point), measured) in requests.into_iter().zip(results) {
         grid_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));

@@ -1,9 +1,9 @@
 // Tables, centre checks, grid refinement and the kit median
 
+use crate::bench::{self, CellBench, Measured, Mode, Point};
 use crate::grid::{self, Grid, Grids, Place};
 use crate::liberty;
-use crate::plan::Plan;
-use crate::simulate::{self, CellBench, Measured, Mode, Point};
+use crate::planned::Plan;
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -242,7 +242,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     let requests = grid::requests(plan, &grids)?;
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let pairs: Vec<(usize, Point)> = requests.iter().map(|request| (request.cell, request.point.clone())).collect();
-    let results = simulate::measure(root, &benches, &pairs, Mode::CacheOnly, "tables")?;
+    let results = bench::measure(root, &benches, &pairs, Mode::CacheOnly, "tables")?;
     let assembled = assemble(plan, &grids, &requests, &results)?;
 
     // centre checks
@@ -315,7 +315,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             left_out.push(LeftOut {
                 cell: plan.cells[*cell].name.clone(),
                 corner: plan.corners[*corner].name.clone(),
-                reason: format!("{}: a point of {} failed after {} window doublings", plan.cells[*cell].arcs[*arc].id, failed.join(", "), simulate::DOUBLINGS),
+                reason: format!("{}: a point of {} failed after {} window doublings", plan.cells[*cell].arcs[*arc].id, failed.join(", "), bench::DOUBLINGS),
             });
         }
     }
@@ -325,7 +325,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             let what = if miss.error.is_finite() {
                 format!("a centre misses by {:.3} ps against {:.3} ps allowed", miss.error * 1e12, miss.limit * 1e12)
             } else {
-                format!("a centre failed after {} window doublings", simulate::DOUBLINGS)
+                format!("a centre failed after {} window doublings", bench::DOUBLINGS)
             };
             left_out.push(LeftOut {
                 cell: cell.name.clone(),

@@ -2,9 +2,10 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use valley_temp::plan::{self, Plan};
+use valley_temp::bench::{self, CellBench, Mode, Point};
+use valley_temp::plan;
+use valley_temp::planned::Plan;
 use valley_temp::profile::{Profile, Temperatures};
-use valley_temp::simulate::{self, CellBench, Mode, Point};
 use valley_temp::spice::{self, session};
 
 fn project() -> PathBuf {
@@ -146,7 +147,7 @@ fn the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point() {
     let cell = &plan.cells[0];
     let bench = CellBench::new(root, &plan, cell).unwrap();
     let point = b1_point(2e-9);
-    let table = simulate::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "tables").unwrap();
+    let table = bench::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "tables").unwrap();
     let table_delay = table[0].delay_rise.unwrap();
 
     // B1 falls from the operating point of the side state, in a deck written here
@@ -223,12 +224,12 @@ fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
     let root = folder.path();
     let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
     let requests = vec![(0, point(25.0, true))];
-    let first = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
+    let first = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
     assert!(first[0].complete());
 
     // a second call starts no session
     std::fs::remove_dir_all(root.join("build/runs")).unwrap();
-    let second = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
+    let second = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
     assert_eq!(first, second);
     assert!(!root.join("build/runs").exists(), "a session was started for a cached point");
 
@@ -239,7 +240,7 @@ fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
     let changed = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
     let block = bench.block(&requests[0].1).unwrap();
     assert_ne!(bench.key(&block).unwrap(), changed.key(&block).unwrap());
-    let missing = simulate::measure(root, std::slice::from_ref(&changed), &requests, Mode::CacheOnly, "cache");
+    let missing = bench::measure(root, std::slice::from_ref(&changed), &requests, Mode::CacheOnly, "cache");
     assert!(missing.is_err(), "a changed deck was answered from the cache");
 }
 
@@ -252,7 +253,7 @@ fn a_measurement_that_never_crosses_fails_after_three_doublings() {
 
     // with B low, Y stays high whatever A does
     let requests = vec![(0, point(25.0, false))];
-    let found = simulate::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "stuck").unwrap();
+    let found = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "stuck").unwrap();
     assert_eq!(found[0].delay_rise, None);
     assert_eq!(found[0].delay_fall, None);
     assert_eq!(found[0].slew_rise, None);

@@ -1,16 +1,27 @@
 // Liberty writer
 
 use super::{Cell, Header};
-use crate::plan::Arc;
 use crate::profile::Corner;
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
+// the names of one timing group
+#[derive(Clone, Copy, Debug)]
+pub struct Timing<'a> {
+    pub id: &'a str,
+    pub related: &'a str,
+    pub pin: &'a str,
+    pub timing_type: &'a str,
+    pub sense: &'a str,
+    pub when: &'a str,
+    pub sdf_cond: &'a str,
+}
+
 pub struct CellOut<'a> {
     pub structure: &'a Cell,
-    pub arcs: Vec<(&'a Arc, BTreeMap<Form, Table>)>,
+    pub arcs: Vec<(Timing<'a>, BTreeMap<Form, Table>)>,
     // max_capacitance of each output pin, in farads
     pub max_capacitance: BTreeMap<String, f64>,
 }
@@ -169,12 +180,12 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
     for (arc, tables) in &cell.arcs {
         for table in tables.values() {
             let slew = table.slews[table.slews.len() - 1];
-            for pin in [arc.related.as_str(), arc.pin.as_str()] {
+            for pin in [arc.related, arc.pin] {
                 let known = last_slew.entry(pin).or_insert(slew);
                 *known = known.max(slew);
             }
         }
-        if !cell.max_capacitance.contains_key(&arc.pin) {
+        if !cell.max_capacitance.contains_key(arc.pin) {
             bail!("{}: output {} has arcs and no max_capacitance", structure.name, arc.pin);
         }
     }
@@ -201,11 +212,11 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
         }
         for (arc, tables) in cell.arcs.iter().filter(|(arc, _)| arc.pin == pin.name) {
             writeln!(text, "            timing () {{")?;
-            writeln!(text, "                related_pin : {};", quoted(&arc.related))?;
-            writeln!(text, "                timing_type : {};", quoted(&arc.timing_type))?;
-            writeln!(text, "                timing_sense : {};", quoted(&arc.sense))?;
-            writeln!(text, "                when : {};", quoted(&arc.when))?;
-            writeln!(text, "                sdf_cond : {};", quoted(&arc.sdf_cond))?;
+            writeln!(text, "                related_pin : {};", quoted(arc.related))?;
+            writeln!(text, "                timing_type : {};", quoted(arc.timing_type))?;
+            writeln!(text, "                timing_sense : {};", quoted(arc.sense))?;
+            writeln!(text, "                when : {};", quoted(arc.when))?;
+            writeln!(text, "                sdf_cond : {};", quoted(arc.sdf_cond))?;
             for form in Form::ALL {
                 let table = tables.get(&form).with_context(|| format!("{}: arc {} has no {}", structure.name, arc.id, form.liberty_name()))?;
                 writeln!(text, "                {} ({}) {{", form.liberty_name(), quoted(&template(table.slews.len(), table.loads.len())))?;
@@ -226,40 +237,32 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
 mod tests {
     use super::*;
     use crate::liberty::{Group, parse, read};
-    use crate::plan::Probe;
 
     const SMALL: &str = include_str!("../../tests/cases/liberty/small.lib");
 
-    fn arc(related: &str, last_slew: f64) -> (Arc, BTreeMap<Form, Table>) {
-        let slews = vec![10e-12, last_slew];
-        let loads = vec![1e-15, 4e-15];
-        let arc = Arc {
-            id: format!("{related}_Y_neg"),
-            related: related.into(),
-            pin: "Y".into(),
-            timing_type: "combinational".into(),
-            sense: "negative_unate".into(),
-            when: if related == "A" { "B".into() } else { "A".into() },
-            sdf_cond: if related == "A" { "B == 1'b1".into() } else { "A == 1'b1".into() },
-            states: vec![],
-            rise_state: BTreeMap::new(),
-            fall_state: BTreeMap::new(),
-            slews: slews.clone(),
-            loads: loads.clone(),
-            probe: Probe::default(),
-        };
-        let values = vec![vec![20e-12, 30e-12], vec![40e-12, 50e-12]];
-        let tables = Form::ALL.into_iter().map(|form| (form, Table::new(slews.clone(), loads.clone(), values.clone()).unwrap())).collect();
-        (arc, tables)
+    fn timing(related: &'static str) -> Timing<'static> {
+        let (when, sdf_cond) = if related == "A" { ("B", "B == 1'b1") } else { ("A", "A == 1'b1") };
+        Timing { id: related, related, pin: "Y", timing_type: "combinational", sense: "negative_unate", when, sdf_cond }
     }
 
-    fn written(order: [(&str, f64); 2], limit: Option<f64>) -> Result<(String, Group)> {
+    // four tables whose last slew is the given one for each form
+    fn tables(last_slews: [f64; 4]) -> BTreeMap<Form, Table> {
+        let loads = vec![1e-15, 4e-15];
+        let values = vec![vec![20e-12, 30e-12], vec![40e-12, 50e-12]];
+        Form::ALL.into_iter().zip(last_slews).map(|(form, last)| (form, Table::new(vec![10e-12, last], loads.clone(), values.clone()).unwrap())).collect()
+    }
+
+    fn written(order: [(&'static str, f64); 2], limit: Option<f64>) -> Result<(String, Group)> {
+        written_with(order.map(|(related, slew)| (related, [slew; 4])), limit)
+    }
+
+    fn written_with(order: [(&'static str, [f64; 4]); 2], limit: Option<f64>) -> Result<(String, Group)> {
         let shipped = parse::parse(SMALL).unwrap();
         let header = read::header(&shipped).unwrap();
         let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
-        let arcs: Vec<(Arc, BTreeMap<Form, Table>)> = order.iter().map(|(related, slew)| arc(related, *slew)).collect();
+        let arcs = order.iter().map(|(related, slews)| (timing(related), tables(*slews))).collect();
         let max_capacitance = limit.map(|farads| ("Y".to_string(), farads)).into_iter().collect();
-        let out = CellOut { structure: &cell, arcs: arcs.iter().map(|(arc, tables)| (arc, tables.clone())).collect(), max_capacitance };
+        let out = CellOut { structure: &cell, arcs, max_capacitance };
         let corner = Corner::new("tt", 1.2, 45.0);
         let text = library("valley_direct__tt_045C_1v20", "written by a test", &header, &corner, &[out])?;
         let group = parse::parse(&text).unwrap();
@@ -291,6 +294,21 @@ mod tests {
             let timing: Vec<&Group> = output.all("timing").collect();
             assert_eq!(timing.len(), 2);
             assert!(timing.iter().all(|group| group.simple("when").is_some() && group.simple("sdf_cond").is_some()));
+        }
+    }
+
+    #[test]
+    fn max_transition_takes_the_greatest_table_of_each_pin_in_either_order() {
+        let slow_rise = [100e-12, 100e-12, 100e-12, 300e-12];
+        let slow_fall = [100e-12, 300e-12, 100e-12, 100e-12];
+        for (first, second) in [(slow_rise, [200e-12; 4]), ([200e-12; 4], slow_fall)] {
+            let (_, group) = written_with([("A", first), ("B", second)], Some(3e-15)).unwrap();
+            let cell = group.all("cell").next().unwrap();
+            let max_transition = |name: &str| cell.all("pin").find(|pin| pin.name() == Some(name)).unwrap().simple("max_transition").map(str::to_string);
+            let expected = |slews: [f64; 4]| if slews.iter().any(|slew| *slew > 250e-12) { "3.0000000000" } else { "2.0000000000" };
+            assert_eq!(max_transition("A").as_deref(), Some(expected(first)));
+            assert_eq!(max_transition("B").as_deref(), Some(expected(second)));
+            assert_eq!(max_transition("Y").as_deref(), Some("3.0000000000"));
         }
     }
 

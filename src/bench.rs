@@ -1,0 +1,551 @@
+// Arc bench: decks, sessions and measurements of one point
+
+use crate::planned::{Arc, CellPlan, Levels, Plan, ProbeWindow};
+use crate::spice::{self, cache::Cache, cache::Figures};
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+pub const FIRST_WINDOW: f64 = 20e-9;
+// a point is one transient for each edge of the related input
+pub const TRANSIENTS_A_POINT: usize = 2;
+pub const DOUBLINGS: u32 = 3;
+pub const MOST_PER_SESSION: usize = 2000;
+pub const LEAST_WINDOW: f64 = 100e-12;
+// the output must lie this near its rail before the next input edge, and at the end
+pub const SETTLED_SHARE: f64 = 0.01;
+const FIRST_EDGE_AT: f64 = 50e-12;
+const RAW: [&str; 6] = ["delay_first", "slew_first", "settle_first", "delay_second", "slew_second", "settle_second"];
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    pub related: String,
+    pub pin: String,
+    pub positive: bool,
+    pub levels: Levels,
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew: f64,
+    pub load: f64,
+    pub window: f64,
+}
+
+impl Point {
+    pub fn of(arc: &Arc, state: &Levels, corner: &crate::profile::Corner, slew: f64, load: f64, window: f64) -> Point {
+        Point {
+            related: arc.related.clone(),
+            pin: arc.pin.clone(),
+            positive: arc.positive(),
+            levels: state.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            slew,
+            load,
+            window,
+        }
+    }
+}
+
+// figures of one transient, by output edge; None where the measurement failed
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Measured {
+    pub delay_rise: Option<f64>,
+    pub delay_fall: Option<f64>,
+    pub slew_rise: Option<f64>,
+    pub slew_fall: Option<f64>,
+    pub window: f64,
+}
+
+impl Measured {
+    pub fn complete(&self) -> bool {
+        self.delay_rise.is_some() && self.delay_fall.is_some() && self.slew_rise.is_some() && self.slew_fall.is_some()
+    }
+
+    // time from the input edge until the output sits near its rail, for both edges
+    pub fn settle(&self) -> Option<f64> {
+        let rise = self.delay_rise?.max(0.0) + 3.0 * self.slew_rise?;
+        let fall = self.delay_fall?.max(0.0) + 3.0 * self.slew_fall?;
+        Some(rise.max(fall))
+    }
+
+    pub fn get(&self, form: crate::table::Form) -> Option<f64> {
+        use crate::table::Form::*;
+        match form {
+            CellRise => self.delay_rise,
+            CellFall => self.delay_fall,
+            RiseTransition => self.slew_rise,
+            FallTransition => self.slew_fall,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Mode {
+    Simulate,
+    CacheOnly,
+}
+
+// what every deck of one cell shares
+pub struct CellBench {
+    pub name: String,
+    pub netlist: PathBuf,
+    pub netlist_text: String,
+    inputs: Vec<String>,
+    power: Vec<String>,
+    head: String,
+    point_template: String,
+    thresholds: crate::liberty::Thresholds,
+    derate: f64,
+    pub settings: spice::Settings,
+}
+
+impl CellBench {
+    pub fn new(root: &Path, plan: &Plan, cell: &CellPlan) -> Result<CellBench> {
+        CellBench::with_settings(root, plan, cell, spice::SETTINGS)
+    }
+
+    // a bench whose decks use other transient settings, for the convergence study
+    pub fn with_settings(root: &Path, plan: &Plan, cell: &CellPlan, settings: spice::Settings) -> Result<CellBench> {
+        let structure = &cell.structure;
+        let netlist = root.join(&cell.netlist);
+        let netlist_text = crate::files::read(&netlist)?;
+        let mut power = Vec::new();
+        let mut ground = Vec::new();
+        for pin in &structure.pg_pins {
+            match pin.pg_type.as_str() {
+                "primary_power" | "backup_power" | "nwell" => power.push(pin.name.clone()),
+                "primary_ground" | "backup_ground" | "pwell" => ground.push(pin.name.clone()),
+                other => bail!("{}: pg_pin {} has pg_type {other}, which the bench cannot drive", cell.name, pin.name),
+            }
+        }
+        let inputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.clone()).collect();
+        let outputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.clone()).collect();
+        for port in &cell.ports {
+            if ![&inputs, &outputs, &power, &ground].iter().any(|list| list.contains(port)) {
+                bail!("{}: the netlist port {port} is no pin of the Liberty cell", cell.name);
+            }
+        }
+        for pin in inputs.iter().chain(&outputs).chain(&power).chain(&ground) {
+            if !cell.ports.contains(pin) {
+                bail!("{}: the Liberty pin {pin} is not a port of {}", cell.name, cell.netlist.display());
+            }
+        }
+
+        // circuit lines
+        let mut sources = Vec::new();
+        for port in &power {
+            sources.push(format!("v{0} {0} 0 {1}", spice::node(port), plan.profile.supplies[0]));
+        }
+        for port in &ground {
+            sources.push(format!("v{0} {0} 0 0", spice::node(port)));
+        }
+        for port in &inputs {
+            sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(port)));
+        }
+        for port in &outputs {
+            sources.push(format!("cload_{0} {0} 0 1f", spice::node(port)));
+        }
+        let cards = spice::model_cards(&plan.profile.model_library()?, &plan.profile.process, &netlist_text)?;
+        let values: BTreeMap<&str, String> = [
+            ("session", "{session}".to_string()),
+            ("cell", cell.full_name.clone()),
+            ("process", plan.profile.process.clone()),
+            ("models", cards.join("\n")),
+            ("netlist", netlist.display().to_string()),
+            ("nodes", cell.ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")),
+            ("sources", sources.join("\n")),
+            ("options", settings.options()),
+            ("points", "{points}".to_string()),
+        ]
+        .into();
+        let head = spice::render(&spice::template(root, "arc.sp")?, &values)?;
+        Ok(CellBench {
+            name: cell.name.clone(),
+            netlist,
+            netlist_text,
+            inputs,
+            power,
+            head,
+            point_template: spice::template(root, "arc_point.sp")?,
+            thresholds: plan.header.thresholds.clone(),
+            derate: plan.header.slew_derate_from_library,
+            settings,
+        })
+    }
+
+    // input edge from 0 to 100% of the swing, for a slew between the slew thresholds
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+        let thresholds = &self.thresholds;
+        let (lower, upper) = if rising {
+            (thresholds.slew_lower_rise, thresholds.slew_upper_rise)
+        } else {
+            (thresholds.slew_lower_fall, thresholds.slew_upper_fall)
+        };
+        slew * self.derate / ((upper - lower) / 100.0)
+    }
+
+    // The control lines of one point; {job} is left for the session to fill. Each edge is a transient of its own
+    // from the operating point of its side state, so no edge follows another.
+    pub fn block(&self, point: &Point) -> Result<String> {
+        let t = &self.thresholds;
+        let vdd = point.vdd;
+        let start = FIRST_EDGE_AT;
+        let ramp = self.ramp(point.slew, true).max(self.ramp(point.slew, false));
+        let stop = start + ramp + point.window;
+        let max_step = stop / self.settings.steps;
+
+        // sources: the related input rises in the first transient and falls in the second
+        let levels = |rising: bool| -> Result<String> {
+            let mut lines = Vec::new();
+            for port in &self.power {
+                lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
+            }
+            for input in &self.inputs {
+                let shape = if *input == point.related {
+                    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+                    let edge = self.ramp(point.slew, rising);
+                    format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
+                } else {
+                    let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
+                    let volts = if level { vdd } else { 0.0 };
+                    format!("0 {volts} {:e} {volts}", stop + max_step)
+                };
+                lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
+            }
+            Ok(lines.join("\n"))
+        };
+        let loads = format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load);
+
+        // thresholds of the two output edges
+        let edge = |rising: bool| {
+            if rising {
+                ("rise", vdd * t.output_rise / 100.0, vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0)
+            } else {
+                ("fall", vdd * t.output_fall / 100.0, vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0)
+            }
+        };
+        let (first, output_first, first_from, first_to) = edge(point.positive);
+        let (second, output_second, second_from, second_to) = edge(!point.positive);
+        let state: Vec<String> = point.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
+        let title = format!(
+            "{} to {}, {}, {vdd} V, {} C, slew {:e} s, load {:e} F, window {:e} s",
+            point.related, point.pin, if state.is_empty() { "no side input".to_string() } else { state.join(" ") },
+            point.temp, point.slew, point.load, point.window
+        );
+        let values: BTreeMap<&str, String> = [
+            ("job", "{job}".to_string()),
+            ("title", title),
+            ("temp", point.temp.to_string()),
+            ("levels_first", levels(true)?),
+            ("levels_second", levels(false)?),
+            ("loads", loads),
+            ("step", format!("{:e}", max_step / 10.0)),
+            ("stop", format!("{stop:e}")),
+            ("end", format!("{:e}", stop + max_step)),
+            ("max_step", format!("{max_step:e}")),
+            ("related", spice::node(&point.related)),
+            ("pin", spice::node(&point.pin)),
+            ("input_first", format!("{}", vdd * t.input_rise / 100.0)),
+            ("first_input", "rise".to_string()),
+            ("input_second", format!("{}", vdd * t.input_fall / 100.0)),
+            ("second_input", "fall".to_string()),
+            ("first", first.to_string()),
+            ("output_first", format!("{output_first}")),
+            ("first_from", format!("{first_from}")),
+            ("first_to", format!("{first_to}")),
+            ("second", second.to_string()),
+            ("output_second", format!("{output_second}")),
+            ("second_from", format!("{second_from}")),
+            ("second_to", format!("{second_to}")),
+        ]
+        .into();
+        spice::render(&self.point_template, &values)
+    }
+
+    pub fn key(&self, block: &str) -> Result<String> {
+        Ok(spice::cache::key(&format!("{}\n{block}", self.head), &self.netlist_text, &spice::version()?))
+    }
+
+    pub fn deck(&self, session: &str, blocks: &[String]) -> String {
+        let points: Vec<String> = blocks.iter().enumerate().map(|(job, block)| block.replace("{job}", &job.to_string())).collect();
+        self.head.replace("{session}", session).replace("{points}", &points.join("\n"))
+    }
+
+    // figures by output edge; an edge counts only where the output reached its rail by the end of its transient
+    pub fn figures(&self, point: &Point, raw: &Figures) -> Result<Measured> {
+        edges(point, raw, self.derate).with_context(|| format!("{}: a result of {}", self.name, point.related))
+    }
+}
+
+// the figures of one result by output edge: the first transient gives the edge that the rising input makes
+pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
+    for name in RAW {
+        if !raw.contains_key(name) {
+            bail!("a result lacks {name}: {raw:?}");
+        }
+    }
+    let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
+    let edge = |settle: &str, high: bool, delay: &str, slew: &str| {
+        if at_rail(settle, high) { (raw[delay], raw[slew].map(|slew| slew / derate)) } else { (None, None) }
+    };
+    let first = edge("settle_first", point.positive, "delay_first", "slew_first");
+    let second = edge("settle_second", !point.positive, "delay_second", "slew_second");
+    let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
+    Ok(Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window })
+}
+
+// whether an output sits within the settled share of the swing from its rail
+pub fn settled(volts: f64, high: bool, vdd: f64) -> bool {
+    (volts - if high { vdd } else { 0.0 }).abs() <= SETTLED_SHARE * vdd
+}
+
+// The sizes of the sessions that a batch of one cell is cut into, none above the most a session. Batches are cut
+// finer where there are few, so that every worker has two sessions to run.
+pub fn parts(count: usize, total: usize, workers: usize) -> Vec<usize> {
+    if count == 0 {
+        return Vec::new();
+    }
+    let size = (total / (2 * workers.max(1))).clamp(1, MOST_PER_SESSION);
+    let parts = count.div_ceil(size);
+    (0..parts).map(|part| count / parts + usize::from(part < count % parts)).collect()
+}
+
+// points done and to go, and the time spent in their transients
+pub struct Progress {
+    total: AtomicUsize,
+    done: AtomicUsize,
+    shown: AtomicUsize,
+    pub stats: Mutex<Stats>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Stats {
+    pub points: usize,
+    pub sessions: usize,
+    pub transient_seconds: f64,
+    pub session_seconds: f64,
+}
+
+pub static PROGRESS: Progress =
+    Progress { total: AtomicUsize::new(0), done: AtomicUsize::new(0), shown: AtomicUsize::new(0), stats: Mutex::new(Stats {
+        points: 0,
+        sessions: 0,
+        transient_seconds: 0.0,
+        session_seconds: 0.0,
+    }) };
+
+impl Progress {
+    fn add(&self, count: usize) {
+        self.total.fetch_add(count, Ordering::SeqCst);
+    }
+
+    fn tick(&self) {
+        let done = self.done.fetch_add(1, Ordering::SeqCst) + 1;
+        let total = self.total.load(Ordering::SeqCst).max(1);
+        let step = (total / 20).max(1);
+        if done % step == 0 || done == total {
+            let shown = self.shown.swap(done, Ordering::SeqCst);
+            if shown != done {
+                println!("  points {done} done, {} to go", total.saturating_sub(done));
+            }
+        }
+    }
+}
+
+// figures of every request, from the cache or from new sessions, doubling the window of a failed measurement
+pub fn measure(root: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
+    measure_in(root, &root.join("build/cache"), benches, requests, mode, stage)
+}
+
+// the same, with a cache folder of its own
+pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
+    let cache = Cache::new(cache)?;
+    let mut results: Vec<Option<Measured>> = vec![None; requests.len()];
+    let mut waiting: Vec<usize> = (0..requests.len()).collect();
+    for attempt in 0..=DOUBLINGS {
+        let scale = f64::from(1u32 << attempt);
+        let points: Vec<(usize, Point)> = waiting
+            .iter()
+            .map(|index| {
+                let point = &requests[*index].1;
+                (*index, Point { window: point.window * scale, ..point.clone() })
+            })
+            .collect();
+
+        // find what must run
+        let mut blocks = BTreeMap::new();
+        let mut to_run: BTreeMap<usize, Vec<(String, String)>> = BTreeMap::new();
+        for (index, point) in &points {
+            let cell = requests[*index].0;
+            let block = benches[cell].block(point)?;
+            let key = benches[cell].key(&block)?;
+            if cache.get(&key)?.is_none() && !to_run.get(&cell).is_some_and(|list| list.iter().any(|(known, _)| *known == key)) {
+                to_run.entry(cell).or_default().push((key.clone(), block));
+            }
+            blocks.insert(*index, key);
+        }
+        let count: usize = to_run.values().map(Vec::len).sum();
+        if count > 0 && mode == Mode::CacheOnly {
+            bail!("{count} points of the {stage} stage have no cached result; run the simulate stage first");
+        }
+
+        // run the sessions, largest first
+        let mut sessions = Vec::new();
+        for (cell, list) in to_run {
+            let mut rest = list.as_slice();
+            for (part, size) in parts(list.len(), count, rayon::current_num_threads()).into_iter().enumerate() {
+                let (chunk, after) = rest.split_at(size);
+                sessions.push((cell, format!("{stage}-{}-a{attempt}-p{part}", benches[cell].name), chunk.to_vec()));
+                rest = after;
+            }
+        }
+        sessions.sort_by_key(|(_, _, chunk)| std::cmp::Reverse(chunk.len()));
+        PROGRESS.add(count);
+        sessions.par_iter().try_for_each(|(cell, name, chunk)| -> Result<()> {
+            let bench = &benches[*cell];
+            let texts: Vec<String> = chunk.iter().map(|(_, block)| block.clone()).collect();
+            let deck = bench.deck(name, &texts);
+            let outcome = spice::session::run(&root.join("build/runs").join(name), &deck, chunk.len(), &|| PROGRESS.tick())?;
+            for line in &outcome.lines {
+                let figures: Figures = line.values.iter().cloned().collect();
+                cache.put(&chunk[line.job].0, &figures)?;
+            }
+            let mut stats = PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?;
+            stats.points += chunk.len();
+            stats.sessions += 1;
+            stats.transient_seconds += outcome.transient_seconds;
+            stats.session_seconds += outcome.wall_seconds;
+            Ok(())
+        })?;
+
+        // read back, and keep the failures for a longer window
+        let mut failing = Vec::new();
+        for (index, point) in &points {
+            let raw = cache.get(&blocks[index])?.with_context(|| format!("a {stage} result went missing from the cache"))?;
+            let measured = benches[requests[*index].0].figures(point, &raw)?;
+            if measured.complete() || attempt == DOUBLINGS {
+                results[*index] = Some(measured);
+            } else {
+                failing.push(*index);
+            }
+        }
+        waiting = failing;
+        if waiting.is_empty() {
+            break;
+        }
+    }
+    results.into_iter().map(|found| found.context("a point was left without a result")).collect()
+}
+
+// the window from the probes at the grid's corners: twice the settling time, interpolated
+pub fn window(arc: &Arc, state: &Levels, vdd: f64, temp: f64, slew: f64, load: f64) -> f64 {
+    let probes: Vec<&ProbeWindow> =
+        arc.probe.windows.iter().filter(|probe| probe.state == *state && probe.vdd == vdd && probe.temp == temp).collect();
+    let corners: Option<Vec<(f64, f64, f64)>> = probes.iter().map(|probe| probe.settle.map(|settle| (probe.slew, probe.load, settle))).collect();
+    let longest = FIRST_WINDOW * f64::from(1u32 << DOUBLINGS);
+    let Some(corners) = corners.filter(|corners| corners.len() == 4) else { return longest };
+    let slews = [arc.slews[0], arc.slews[arc.slews.len() - 1]];
+    let loads = [arc.loads[0], arc.loads[arc.loads.len() - 1]];
+    let mut values = vec![vec![0.0; 2]; 2];
+    for (i, slew_end) in slews.iter().enumerate() {
+        for (j, load_end) in loads.iter().enumerate() {
+            match corners.iter().find(|(s, l, _)| s == slew_end && l == load_end) {
+                Some((_, _, settle)) => values[i][j] = *settle,
+                None => return longest,
+            }
+        }
+    }
+    let table = crate::table::Table { slews: slews.to_vec(), loads: loads.to_vec(), values };
+    let settle = table.lookup(slew, load).max(0.0);
+    round(2.0 * settle).max(LEAST_WINDOW)
+}
+
+// three significant digits, so that a window is one of few values
+fn round(value: f64) -> f64 {
+    if !(value > 0.0) {
+        return LEAST_WINDOW;
+    }
+    let scale = 10f64.powf(value.abs().log10().floor() - 2.0);
+    (value / scale).ceil() * scale
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_output_just_past_one_percent_of_its_rail_is_not_settled() {
+        assert!(settled(1.8 - 0.0179, true, 1.8));
+        assert!(!settled(1.8 - 0.0181, true, 1.8));
+        assert!(settled(0.0119, false, 1.2));
+        assert!(!settled(0.0121, false, 1.2));
+        assert!(!settled(0.0, true, 1.8));
+    }
+
+    fn raw(settle_first: f64, settle_second: f64) -> Figures {
+        [
+            ("delay_first", Some(1e-10)),
+            ("slew_first", Some(2e-10)),
+            ("settle_first", Some(settle_first)),
+            ("delay_second", Some(3e-10)),
+            ("slew_second", Some(4e-10)),
+            ("settle_second", Some(settle_second)),
+        ]
+        .map(|(name, value)| (name.to_string(), value))
+        .into()
+    }
+
+    fn inverting() -> Point {
+        Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9 }
+    }
+
+    #[test]
+    fn each_edge_counts_when_its_own_transient_settled() {
+        // an inverting arc: the rising input makes the output fall, at 0 V
+        let both = edges(&inverting(), &raw(0.0, 1.8), 2.0).unwrap();
+        assert_eq!((both.delay_fall, both.slew_fall, both.delay_rise, both.slew_rise), (Some(1e-10), Some(1e-10), Some(3e-10), Some(2e-10)));
+        let first_only = edges(&inverting(), &raw(0.0, 1.7), 2.0).unwrap();
+        assert_eq!((first_only.delay_fall, first_only.delay_rise, first_only.slew_rise), (Some(1e-10), None, None));
+        let second_only = edges(&inverting(), &raw(0.1, 1.8), 2.0).unwrap();
+        assert_eq!((second_only.delay_fall, second_only.slew_fall, second_only.delay_rise), (None, None, Some(3e-10)));
+
+        // a following arc: the rising input makes the output rise
+        let following = Point { positive: true, ..inverting() };
+        let both = edges(&following, &raw(1.8, 0.0), 1.0).unwrap();
+        assert_eq!((both.delay_rise, both.slew_rise, both.delay_fall, both.slew_fall), (Some(1e-10), Some(2e-10), Some(3e-10), Some(4e-10)));
+        assert!(!edges(&following, &raw(0.0, 1.8), 1.0).unwrap().complete());
+    }
+
+    #[test]
+    fn a_result_without_a_figure_fails() {
+        let mut lacking = raw(0.0, 1.8);
+        lacking.remove("settle_second");
+        assert!(edges(&inverting(), &lacking, 1.0).is_err());
+    }
+
+    #[test]
+    fn a_batch_just_past_the_most_a_session_is_cut_in_two() {
+        let many = 100 * MOST_PER_SESSION;
+        assert_eq!(parts(MOST_PER_SESSION, many, 2), [MOST_PER_SESSION]);
+        assert_eq!(parts(MOST_PER_SESSION + 1, many, 2), [1001, 1000]);
+        assert_eq!(parts(1, many, 2), [1]);
+        assert!(parts(0, many, 2).is_empty());
+    }
+
+    #[test]
+    fn a_lone_batch_gives_every_worker_two_sessions() {
+        assert_eq!(parts(1000, 1000, 2), [250, 250, 250, 250]);
+        assert_eq!(parts(3, 3, 8), [1, 1, 1]);
+    }
+
+    #[test]
+    fn windows_round_up_to_three_digits() {
+        assert!((round(1.2345e-10) - 1.24e-10).abs() < 1e-22);
+        assert!((round(9.991e-9) - 1e-8).abs() < 1e-20);
+        assert_eq!(round(0.0), LEAST_WINDOW);
+    }
+}

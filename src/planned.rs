@@ -1,0 +1,118 @@
+// Planned cells, arcs and side states
+
+use crate::liberty::{Cell, Header};
+use crate::profile::{Corner, Profile};
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub type Levels = BTreeMap<String, bool>;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Plan {
+    pub profile: Profile,
+    pub header: Header,
+    pub corners: Vec<Corner>,
+    pub checked: Vec<String>,
+    pub cells: Vec<CellPlan>,
+    pub extensions: Vec<Extension>,
+}
+
+// how the slew index of one cell was carried past the kit's last slew, at the lowest supply and coldest temperature
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Extension {
+    pub cell: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub load: f64,
+    pub steps: Vec<Reach>,
+}
+
+// the slowest output slew, over every arc, edge and side state, with the last slew of the index as input
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Reach {
+    pub slew: f64,
+    pub output_slew: f64,
+    pub arc: String,
+    pub state: Levels,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellPlan {
+    pub name: String,
+    pub full_name: String,
+    pub structure: Cell,
+    pub ports: Vec<String>,
+    // relative to the project's root
+    pub netlist: PathBuf,
+    // the kit's index, with the slews added past its end, shared by every arc and supply
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Arc {
+    pub id: String,
+    pub related: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub sense: String,
+    pub when: String,
+    pub sdf_cond: String,
+    pub states: Vec<Levels>,
+    pub rise_state: Levels,
+    pub fall_state: Levels,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub probe: Probe,
+}
+
+// how the free side states compared, and the settling times that size the windows
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
+pub struct Probe {
+    pub states: usize,
+    pub points: usize,
+    pub widest_spread_percent: f64,
+    pub split: bool,
+    pub note: String,
+    pub windows: Vec<ProbeWindow>,
+}
+
+// the settling time seen at one of the grid's corner points
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ProbeWindow {
+    pub state: Levels,
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew: f64,
+    pub load: f64,
+    pub settle: Option<f64>,
+    pub output_slew: Option<f64>,
+}
+
+impl Arc {
+    pub fn positive(&self) -> bool {
+        self.sense == "positive_unate"
+    }
+
+    // the side states simulated on the grid, each with the output edges it serves
+    pub fn simulated(&self) -> Vec<(Levels, bool, bool)> {
+        if self.rise_state == self.fall_state {
+            vec![(self.rise_state.clone(), true, true)]
+        } else {
+            vec![(self.rise_state.clone(), true, false), (self.fall_state.clone(), false, true)]
+        }
+    }
+}
+
+impl Plan {
+    pub fn read(root: &Path) -> Result<Plan> {
+        crate::files::read_json(&root.join("build/plan.json")).context("run the plan stage first")
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&CellPlan> {
+        self.cells.iter().find(|cell| cell.name == name).with_context(|| format!("the plan has no cell {name}"))
+    }
+}
