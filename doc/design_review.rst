@@ -109,7 +109,8 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
      - high
      - Only rows under a configuration's name are checked against that profile's plan; ``valley:`` rows may name
        any profile's cells.
-     - Not built yet: no pending row is checked against the plan so far, so the ``valley:`` rows cannot trip it.
+     - ``library::tests::a_liberty_row_outside_the_plan_fails``: the liberty stage fails on a ``sample:liberty:``
+       row whose cell or corner is not in the sample plan, and passes ``valley:`` and other configurations' rows.
    * - 14
      - Index grids taken per supply from the nearest shipped corner share one point of 49 across supplies for
        a2bb2oi_1, so methods A and C cannot share K, and the study's reference point moves with supply.

@@ -94,6 +94,8 @@ pub struct CellBench {
     pub name: String,
     pub netlist: PathBuf,
     pub netlist_text: String,
+    // digest of the loaded model files
+    models: String,
     inputs: Vec<String>,
     power: Vec<String>,
     head: String,
@@ -167,6 +169,7 @@ impl CellBench {
             name: cell.name.clone(),
             netlist,
             netlist_text,
+            models: spice::models_digest(&cards)?,
             inputs,
             power,
             head,
@@ -267,7 +270,8 @@ impl CellBench {
     }
 
     pub fn key(&self, block: &str) -> Result<String> {
-        Ok(spice::cache::key(&format!("{}\n{block}", self.head), &self.netlist_text, &spice::version()?))
+        let deck = format!("{}\n{block}", self.head);
+        Ok(spice::cache::key(&[&deck, &self.netlist_text, &self.models, spice::SPICEINIT, &spice::version()?]))
     }
 
     pub fn deck(&self, session: &str, blocks: &[String]) -> String {
@@ -464,13 +468,16 @@ pub fn window(arc: &Arc, state: &Levels, vdd: f64, temp: f64, slew: f64, load: f
     round(2.0 * settle).max(LEAST_WINDOW)
 }
 
-// three significant digits, so that a window is one of few values
+// Three significant digits, rounded up, so that a window is one of few values. A value that already has three
+// digits is kept, since its quotient by the scale can lie a rounding error above the whole number.
 fn round(value: f64) -> f64 {
     if !(value > 0.0) {
         return LEAST_WINDOW;
     }
     let scale = 10f64.powf(value.abs().log10().floor() - 2.0);
-    (value / scale).ceil() * scale
+    let steps = value / scale;
+    let whole = if (steps - steps.round()).abs() <= 1e-9 * steps { steps.round() } else { steps.ceil() };
+    whole * scale
 }
 
 #[cfg(test)]
@@ -542,10 +549,74 @@ mod tests {
         assert_eq!(parts(3, 3, 8), [1, 1, 1]);
     }
 
+    // an arc whose four corner probes settle at different times, with probes of another state and corner beside them
+    fn probed(settles: [Option<f64>; 4]) -> Arc {
+        let state: Levels = [("B".to_string(), true)].into();
+        let other: Levels = [("B".to_string(), false)].into();
+        let (slews, loads) = (vec![10e-12, 40e-12, 1.5e-9], vec![1e-15, 5e-15, 20e-15]);
+        let ends = [(10e-12, 1e-15), (10e-12, 20e-15), (1.5e-9, 1e-15), (1.5e-9, 20e-15)];
+        let mut windows = Vec::new();
+        for ((slew, load), settle) in ends.into_iter().zip(settles) {
+            windows.push(ProbeWindow { state: state.clone(), vdd: 1.8, temp: 25.0, slew, load, settle, output_slew: None });
+            windows.push(ProbeWindow { state: other.clone(), vdd: 1.8, temp: 25.0, slew, load, settle: Some(1e-12), output_slew: None });
+            windows.push(ProbeWindow { state: state.clone(), vdd: 1.8, temp: 125.0, slew, load, settle: Some(1e-12), output_slew: None });
+        }
+        Arc {
+            id: "A_Y_neg".into(),
+            related: "A".into(),
+            pin: "Y".into(),
+            timing_type: "combinational".into(),
+            sense: "negative_unate".into(),
+            when: "B".into(),
+            sdf_cond: "B == 1'b1".into(),
+            states: vec![state.clone(), other],
+            rise_state: state.clone(),
+            fall_state: state,
+            slews,
+            loads,
+            probe: crate::planned::Probe { windows, ..Default::default() },
+        }
+    }
+
+    #[test]
+    fn the_window_is_twice_the_settling_time_between_the_corners() {
+        let arc = probed([Some(100e-12), Some(400e-12), Some(700e-12), Some(1600e-12)]);
+        let state = arc.rise_state.clone();
+        let window = |slew: f64, load: f64| window(&arc, &state, 1.8, 25.0, slew, load);
+        assert!((window(10e-12, 1e-15) - 200e-12).abs() < 1e-21);
+        assert!((window(1.5e-9, 20e-15) - 3.2e-9).abs() < 1e-18, "{:e}", window(1.5e-9, 20e-15));
+
+        // a quarter along slew and three quarters along load: 325 ps and 1375 ps, then 587.5 ps, twice and rounded up
+        let found = window(10e-12 + 0.25 * 1.49e-9, 1e-15 + 0.75 * 19e-15);
+        assert!((found - 1.18e-9).abs() < 1e-18, "{found:e}");
+
+        // tiny settling times keep the least window
+        let quick = probed([Some(10e-12); 4]);
+        assert_eq!(super::window(&quick, &quick.rise_state, 1.8, 25.0, 20e-12, 2e-15), LEAST_WINDOW);
+    }
+
+    #[test]
+    fn a_failed_or_missing_corner_probe_gives_the_longest_window() {
+        let longest = FIRST_WINDOW * f64::from(1u32 << DOUBLINGS);
+        for failed in 0..4 {
+            let mut settles = [Some(100e-12), Some(400e-12), Some(700e-12), Some(1600e-12)];
+            settles[failed] = None;
+            let arc = probed(settles);
+            assert_eq!(window(&arc, &arc.rise_state, 1.8, 25.0, 20e-12, 2e-15), longest);
+        }
+        let mut arc = probed([Some(100e-12); 4]);
+        let state = arc.rise_state.clone();
+        arc.probe.windows.retain(|probe| !(probe.state == state && probe.temp == 25.0 && probe.slew == 1.5e-9 && probe.load == 20e-15));
+        assert_eq!(window(&arc, &state, 1.8, 25.0, 20e-12, 2e-15), longest);
+        assert_eq!(window(&arc, &state, 1.2, 25.0, 20e-12, 2e-15), longest);
+    }
+
     #[test]
     fn windows_round_up_to_three_digits() {
         assert!((round(1.2345e-10) - 1.24e-10).abs() < 1e-22);
         assert!((round(9.991e-9) - 1e-8).abs() < 1e-20);
+        assert!((round(3.2e-9) - 3.2e-9).abs() < 1e-20, "{:e}", round(3.2e-9));
+        assert!((round(3.2000001e-9) - 3.21e-9).abs() < 1e-20);
         assert_eq!(round(0.0), LEAST_WINDOW);
     }
 }

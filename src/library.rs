@@ -42,21 +42,24 @@ pub fn present_key(profile: &str, full_name: &str, corner: &str) -> String {
     format!("{profile}:liberty:{full_name}/{corner}/present")
 }
 
-// which cells a corner's library holds, and where signoff/pending disagrees: a left-out cell needs its row, which
-// states the measured kit median where that is the reason, and a written cell must have none
+// Which cells a corner's library holds, and where signoff/pending disagrees: a left-out cell needs its row, which
+// states the measured figure of each reason (kit median, centre miss, slew at the first load), and a written cell
+// must have none.
 pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &Status, rows: &[pending::Row]) -> (Vec<bool>, Vec<String>) {
     let mut written = Vec::new();
     let mut faults = Vec::new();
     for (name, full_name) in cells {
         let key = present_key(profile, full_name, corner);
         let row = rows.iter().find(|row| row.key == key);
-        let reasons: Vec<&str> = status.left_out.iter().filter(|part| part.cell == *name && part.corner == corner).map(|part| part.reason.as_str()).collect();
-        let median = status.kit_medians.iter().find(|median| median.cell == *name && median.corner == corner && tables::kit_median_misses(median.median_percent));
+        let parts: Vec<&tables::LeftOut> = status.left_out.iter().filter(|part| part.cell == *name && part.corner == corner).collect();
+        let reasons: Vec<&str> = parts.iter().map(|part| part.reason.as_str()).collect();
         match (reasons.is_empty(), row) {
             (false, None) => faults.push(format!("{name} is left out at {corner} ({}), and signoff/pending has no row {key}", reasons.join("; "))),
             (false, Some(row)) => {
-                if let Some(median) = median.filter(|median| !row.reason.contains(&format!("{:.1}%", median.median_percent))) {
-                    faults.push(format!("the row {key} does not state the measured kit median {:.1}%", median.median_percent));
+                for part in &parts {
+                    if let Some(figure) = part.figure.as_ref().filter(|figure| !row.reason.contains(figure.as_str())) {
+                        faults.push(format!("the row {key} does not state the measured {figure} ({})", part.reason));
+                    }
                 }
             }
             (true, Some(_)) => faults.push(format!("{name} is written at {corner}, so the row {key} must go")),
@@ -67,8 +70,18 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
     (written, faults)
 }
 
+// rows under the profile's liberty check that name no cell and corner of the plan
+pub fn stray_rows(profile: &str, cells: &[(String, String)], corners: &[String], rows: &[pending::Row]) -> Vec<String> {
+    let prefix = format!("{profile}:liberty:");
+    rows.iter()
+        .filter(|row| row.key.starts_with(&prefix))
+        .filter(|row| !cells.iter().any(|(_, full_name)| corners.iter().any(|corner| row.key == present_key(profile, full_name, corner))))
+        .map(|row| format!("the row {} names no cell and corner of the {profile} plan", row.key))
+        .collect()
+}
+
 pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
-    let status = Status::read(root)?;
+    let status = Status::read_fresh(root, plan)?;
     if !status.complete {
         bail!("the tables stage asked for refinement round {}; run simulate and tables again", status.round);
     }
@@ -76,7 +89,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
     let run = run_name(root, plan)?;
     let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
     let mut written = Vec::new();
-    let mut faults = Vec::new();
+    let corners: Vec<String> = plan.corners.iter().map(|corner| corner.name.clone()).collect();
+    let mut faults = stray_rows(&plan.profile.name, &names, &corners, &rows);
     let mut kept_cells = Vec::new();
     for corner in &plan.corners {
         let (kept, found) = decide(&plan.profile.name, &names, &corner.name, &status, &rows);
@@ -173,10 +187,16 @@ mod tests {
 
     fn status(median: f64) -> Status {
         Status {
+            sources: tables::Sources { plan: String::new(), netlists: Default::default() },
             round: 0,
             complete: true,
-            left_out: vec![LeftOut { cell: "nand".into(), corner: "tt".into(), reason: format!("kit median {median:.1}%, above 10%") }],
-            kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49 }],
+            left_out: vec![LeftOut {
+                cell: "nand".into(),
+                corner: "tt".into(),
+                reason: format!("kit median {median:.1}%, above 10%"),
+                figure: Some(format!("{median:.1}%")),
+            }],
+            kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49, not_compared: vec![] }],
             centres: vec![],
             load_limits: vec![],
         }
@@ -214,6 +234,39 @@ mod tests {
         let (_, faults) = decide("sample", &cells(), "tt", &status(18.64), &rows);
         assert_eq!(faults.len(), 1);
         assert!(faults[0].contains("inv is written"), "{faults:?}");
+    }
+
+    #[test]
+    fn a_centre_miss_row_must_state_the_measured_miss() {
+        let mut found = status(18.64);
+        found.left_out.push(LeftOut {
+            cell: "nand".into(),
+            corner: "tt".into(),
+            reason: "A_Y_neg cell_fall: a centre misses by 12.345 ps against 9.900 ps allowed after 2 refinement rounds".into(),
+            figure: Some("12.3 ps".into()),
+        });
+        let stating = [row("sample:liberty:lib__nand/tt/present", "kit median 18.6% over 49 entries, and a centre misses by 12.3 ps")];
+        assert!(decide("sample", &cells(), "tt", &found, &stating).1.is_empty());
+        let stale = [row("sample:liberty:lib__nand/tt/present", "kit median 18.6% over 49 entries, and a centre misses by 11.9 ps")];
+        let (_, faults) = decide("sample", &cells(), "tt", &found, &stale);
+        assert_eq!(faults.len(), 1);
+        assert!(faults[0].contains("12.3 ps"), "{faults:?}");
+    }
+
+    #[test]
+    fn a_liberty_row_outside_the_plan_fails() {
+        let corners = ["tt".to_string(), "ss".to_string()];
+        let rows = [
+            row("sample:liberty:lib__nand/tt/present", "kit median 18.6% over 49 entries"),
+            row("sample:liberty:lib__nand/ff/present", "left out for a reason"),
+            row("sample:liberty:lib__mux4/tt/present", "left out for a reason"),
+            row("sample:liberty:lib__nand/tt/max_capacitance", "left out for a reason"),
+            row("valley:cells:mux4_1", "not characterised yet here"),
+            row("other:liberty:lib__mux4/tt/present", "left out for a reason"),
+        ];
+        let faults = stray_rows("sample", &cells(), &corners, &rows);
+        assert_eq!(faults.len(), 3, "{faults:?}");
+        assert!(faults[0].contains("lib__nand/ff") && faults[1].contains("lib__mux4/tt") && faults[2].contains("max_capacitance"), "{faults:?}");
     }
 
     fn limit(cell: &str, corner: &str, farads: Option<f64>, bound: bool) -> LoadLimit {

@@ -67,6 +67,14 @@ pub fn load_limit(tables: &[(&str, Form, &Table)], slew_limit: f64) -> Result<(O
     }
 }
 
+// the last slew index that an output's slews are held to: the least over its tables, whose grids may differ
+pub fn slew_limit(tables: &[(&str, Form, &Table)]) -> Result<f64> {
+    let Some(least) = tables.iter().map(|(_, _, table)| table.slews[table.slews.len() - 1]).min_by(f64::total_cmp) else {
+        bail!("no transition table to take the slew limit from");
+    };
+    Ok(least)
+}
+
 // whether a second run's output slew at the written limit lies close enough to the last slew
 pub fn check_agrees(output_slew: f64, slew_limit: f64) -> bool {
     (output_slew - slew_limit).abs() <= CHECK_SHARE * slew_limit
@@ -93,6 +101,16 @@ mod tests {
         let (farads, binding) = load_limit(&[("A_Y", Form::RiseTransition, &table)], 1e-9).unwrap();
         assert!((farads.unwrap() - 2.25e-15).abs() < 1e-24, "{farads:?}");
         assert_eq!(binding.unwrap().slew, 1e-9);
+    }
+
+    #[test]
+    fn the_slew_limit_is_the_least_last_slew_in_either_order() {
+        let short = slews(1.0);
+        let long = Table::new(vec![1e-10, 1e-9, 2e-9], short.loads.clone(), vec![short.values[0].clone(), short.values[1].clone(), short.values[1].clone()]).unwrap();
+        for order in [[("A_Y", Form::RiseTransition, &short), ("B_Y", Form::FallTransition, &long)], [("B_Y", Form::FallTransition, &long), ("A_Y", Form::RiseTransition, &short)]] {
+            assert_eq!(slew_limit(&order).unwrap(), 1e-9);
+        }
+        assert!(slew_limit(&[]).is_err());
     }
 
     #[test]

@@ -9,8 +9,12 @@ pub struct Row {
     pub reason: String,
 }
 
-// Accuracy gates never stand on the list: signoff's reference and arcs checks, and the project's own gates.
-pub const GATES: [&str; 5] = ["reference", "arcs", "kit_median", "unseen", "timed_paths"];
+// Accuracy gates never stand on the list: signoff's reference and arcs checks, under any configuration, and the
+// project's own kit median, unseen points and timed paths, as CHECK or CHECK:ITEM under the names that the list uses.
+// A part not built yet is keyed by the part (valley:paths:chain, valley:judge:stage), never by its gate.
+pub const GATE_CHECKS: [&str; 5] = ["reference", "arcs", "kit_median", "unseen", "timed_paths"];
+pub const GATE_ITEMS: [(&str, &str); 6] =
+    [("paths", "timed"), ("paths", "timed_paths"), ("judge", "bound"), ("judge", "unseen"), ("tables", "kit_median"), ("liberty", "kit_median")];
 
 pub fn path(root: &Path) -> std::path::PathBuf {
     root.join("signoff/pending")
@@ -46,7 +50,19 @@ pub fn read(root: &Path) -> Result<Vec<Row>> {
 }
 
 pub fn is_gate(row: &Row) -> bool {
-    row.key.split(':').nth(1).is_some_and(|check| GATES.contains(&check))
+    let mut fields = row.key.split(':').skip(1);
+    let check = fields.next().unwrap_or("");
+    let item = fields.next().unwrap_or("").split('/').next().unwrap_or("");
+    GATE_CHECKS.contains(&check) || GATE_ITEMS.contains(&(check, item))
+}
+
+// fail where the rows hold an accuracy gate
+pub fn no_gates(rows: &[Row]) -> Result<()> {
+    let gates: Vec<&str> = rows.iter().filter(|row| is_gate(row)).map(|row| row.key.as_str()).collect();
+    if !gates.is_empty() {
+        bail!("signoff/pending lists accuracy gates, which must pass instead: {}", gates.join(", "));
+    }
+    Ok(())
 }
 
 // print the list, and fail where it holds an accuracy gate
@@ -56,11 +72,7 @@ pub fn check(root: &Path) -> Result<()> {
     for row in &rows {
         println!("  {}  {}", row.key, row.reason);
     }
-    let gates: Vec<&str> = rows.iter().filter(|row| is_gate(row)).map(|row| row.key.as_str()).collect();
-    if !gates.is_empty() {
-        bail!("signoff/pending lists accuracy gates, which must pass instead: {}", gates.join(", "));
-    }
-    Ok(())
+    no_gates(&rows)
 }
 
 #[cfg(test)]
@@ -85,8 +97,43 @@ mod tests {
     #[test]
     fn gates_are_found() {
         let rows = parse("sample:reference:tt/extracted median too high here\nvalley:kit_median:a over ten percent\n\
-                          sample:liberty:a/tt/present left out for now\nvalley:study:sign not built yet\n").unwrap();
+                          sample:liberty:a/tt/present left out for now\nvalley:study:sign not built yet\n\
+                          valley:paths:timed no timed path yet\nvalley:paths:chain not built yet\n").unwrap();
         let gates: Vec<bool> = rows.iter().map(is_gate).collect();
-        assert_eq!(gates, [true, true, false, false]);
+        assert_eq!(gates, [true, true, false, false, true, false]);
+    }
+
+    const LIST: &str = include_str!("../signoff/pending");
+
+    // the project's own list, in a root of its own
+    fn checked(extra: &str) -> Result<()> {
+        let folder = tempfile::tempdir().unwrap();
+        std::fs::create_dir_all(folder.path().join("signoff")).unwrap();
+        std::fs::write(folder.path().join("signoff/pending"), format!("{LIST}{extra}")).unwrap();
+        check(folder.path())
+    }
+
+    #[test]
+    fn the_list_passes_and_fails_with_one_gate_row_added() {
+        checked("").unwrap();
+        for row in [
+            "valley:paths:timed the chain's delay is 6% off ngspice",
+            "valley:judge:bound method B misses at 45 C",
+            "valley:judge:unseen method B misses at 45 C",
+            "valley:tables:kit_median a cell lies above ten percent",
+            "sample:reference:tt_025C_1v80 kit median above the bound",
+            "sample:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80 one arc misses ngspice",
+            "sample-method-b:arcs:sky130_fd_sc_hd__nand2_1/tt_045C_1v80 one arc misses ngspice",
+        ] {
+            let error = checked(&format!("{row}\n")).unwrap_err().to_string();
+            let key = row.split_whitespace().next().unwrap();
+            assert!(error.contains(key), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_missing_list_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        assert!(check(folder.path()).is_err());
     }
 }

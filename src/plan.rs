@@ -69,6 +69,9 @@ pub fn slowest(delays: &[Vec<f64>]) -> Result<usize> {
     if delays.is_empty() || probes == 0 || delays.iter().any(|row| row.len() != probes) {
         bail!("the side states were probed unequally: {delays:?}");
     }
+    if delays.iter().flatten().any(|delay| !delay.is_finite()) {
+        bail!("a side-state probe has no finite delay: {delays:?}");
+    }
     let mut wins = vec![0usize; delays.len()];
     let mut scores = vec![0.0; delays.len()];
     for probe in 0..probes {
@@ -130,7 +133,8 @@ pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
         let ports = crate::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
         let arcs = arcs_of(&structure)?;
         let (slews, loads) = one_index(name, &arcs)?;
-        cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, slews, loads, arcs });
+        let netlist_sha256 = crate::files::sha256(&text);
+        cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, netlist_sha256, slews, loads, arcs });
     }
     Ok(Plan { profile: profile.clone(), header, corners, checked, cells, extensions: Vec::new() })
 }
@@ -522,6 +526,14 @@ mod tests {
     fn unequal_probes_fail() {
         assert!(slowest(&[vec![1.0], vec![]]).is_err());
         assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn a_probe_without_a_finite_delay_ranks_no_state_in_either_order() {
+        for bad in [f64::NAN, f64::INFINITY] {
+            assert!(slowest(&[vec![1.0, bad], vec![2.0, 3.0]]).is_err());
+            assert!(slowest(&[vec![2.0, 3.0], vec![1.0, bad]]).is_err());
+        }
     }
 
     fn probe_row(delay_rise: Option<f64>) -> (Point, Measured) {

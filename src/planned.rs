@@ -2,7 +2,7 @@
 
 use crate::liberty::{Cell, Header};
 use crate::profile::{Corner, Profile};
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -46,6 +46,8 @@ pub struct CellPlan {
     pub ports: Vec<String>,
     // relative to the project's root
     pub netlist: PathBuf,
+    // SHA-256 of the netlist that the plan probed
+    pub netlist_sha256: String,
     // the kit's index, with the slews added past its end, shared by every arc and supply
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
@@ -108,8 +110,16 @@ impl Arc {
 }
 
 impl Plan {
+    // the plan, where every netlist is still the one that it probed
     pub fn read(root: &Path) -> Result<Plan> {
-        crate::files::read_json(&root.join("build/plan.json")).context("run the plan stage first")
+        let plan: Plan = crate::files::read_json(&root.join("build/plan.json")).context("run the plan stage first")?;
+        for cell in &plan.cells {
+            let text = crate::files::read(&root.join(&cell.netlist))?;
+            if crate::files::sha256(&text) != cell.netlist_sha256 {
+                bail!("{} changed after the plan was made; run the plan stage again", cell.netlist.display());
+            }
+        }
+        Ok(plan)
     }
 
     pub fn cell(&self, name: &str) -> Result<&CellPlan> {

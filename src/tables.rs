@@ -8,7 +8,7 @@ use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 // half of the 5% or 2 ps bound
 pub const CENTRE_SHARE: f64 = 0.025;
@@ -23,6 +23,8 @@ pub struct LeftOut {
     pub cell: String,
     pub corner: String,
     pub reason: String,
+    // the measured figure that the cell's row in signoff/pending must state
+    pub figure: Option<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -31,6 +33,8 @@ pub struct KitMedian {
     pub corner: String,
     pub median_percent: f64,
     pub entries: usize,
+    // own tables that the kit has no table for
+    pub not_compared: Vec<String>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -44,6 +48,7 @@ pub struct CentreSummary {
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Status {
+    pub sources: Sources,
     pub round: u32,
     pub complete: bool,
     pub left_out: Vec<LeftOut>,
@@ -59,6 +64,51 @@ impl Status {
 
     pub fn read(root: &Path) -> Result<Status> {
         crate::files::read_json(&Status::path(root)).context("run the tables stage first")
+    }
+
+    // the status, where its tables were built from the plan and netlists there are now
+    pub fn read_fresh(root: &Path, plan: &Plan) -> Result<Status> {
+        let status = Status::read(root)?;
+        let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
+        status.sources.agrees(&Sources::of(root, &netlists)?)?;
+        Ok(status)
+    }
+}
+
+// SHA-256 of the plan and of every netlist, as the tables stage read them; paths relative to the root
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Sources {
+    pub plan: String,
+    pub netlists: BTreeMap<String, String>,
+}
+
+impl Sources {
+    pub fn of(root: &Path, netlists: &[PathBuf]) -> Result<Sources> {
+        let hash = |path: &Path| crate::files::read(&root.join(path)).map(|text| crate::files::sha256(&text));
+        let mut found = BTreeMap::new();
+        for netlist in netlists {
+            found.insert(netlist.display().to_string(), hash(netlist)?);
+        }
+        Ok(Sources { plan: hash(Path::new("build/plan.json"))?, netlists: found })
+    }
+
+    // tables are stale when the plan or a netlist changed since the tables stage ran
+    pub fn agrees(&self, now: &Sources) -> Result<()> {
+        let again = "run simulate and tables again";
+        if self.plan != now.plan {
+            bail!("the tables were built from another build/plan.json; {again}");
+        }
+        for (path, hash) in &now.netlists {
+            match self.netlists.get(path) {
+                Some(known) if known == hash => {}
+                Some(_) => bail!("{path} changed after the tables were built; {again}"),
+                None => bail!("the tables were built without {path}; {again}"),
+            }
+        }
+        if let Some(path) = self.netlists.keys().find(|path| !now.netlists.contains_key(*path)) {
+            bail!("the tables were built with {path}, which the plan no longer holds; {again}");
+        }
+        Ok(())
     }
 }
 
@@ -145,24 +195,62 @@ fn insert(index: &mut Vec<f64>, value: f64) {
     }
 }
 
-// relative errors of own entries inside the kit's index, against the kit's table of the same arc and form
-pub fn kit_errors(own: &[(String, String, Form, Table)], kit: &[liberty::KitTable]) -> Vec<f64> {
-    let mut errors = Vec::new();
-    for (related, pin, form, table) in own {
-        let theirs: Vec<&Table> =
-            kit.iter().filter(|found| found.related_pin == *related && found.pin == *pin && found.form == *form).map(|found| &found.table).collect();
-        let Some(first) = theirs.first() else { continue };
+// one own table for the kit comparison; None where a point of it failed
+#[derive(Clone, Debug)]
+pub struct OwnTable {
+    pub arc: String,
+    pub related: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub form: Form,
+    pub table: Option<Table>,
+}
+
+impl OwnTable {
+    fn matches(&self, kit: &liberty::KitTable) -> bool {
+        kit.related_pin == self.related && kit.pin == self.pin && kit.timing_type == self.timing_type && kit.form == self.form
+    }
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct KitComparison {
+    // relative errors of own entries inside the kit's index
+    pub errors: Vec<f64>,
+    // own tables that the kit has no table for, as ARC FORM
+    pub not_compared: Vec<String>,
+}
+
+// Own entries against the kit's table of the same related pin, output, timing type and form (the slowest of the
+// kit's twins). A kit table of a related pin and output that we characterise, which none of ours matches, fails.
+pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComparison> {
+    for theirs in kit {
+        let ours_of_pair = own.iter().any(|table| table.related == theirs.related_pin && table.pin == theirs.pin);
+        if ours_of_pair && !own.iter().any(|table| table.matches(theirs)) {
+            bail!(
+                "the kit has a {} table of {} to {} ({}), and none of ours matches it",
+                theirs.form.liberty_name(), theirs.related_pin, theirs.pin, theirs.timing_type
+            );
+        }
+    }
+    let mut found = KitComparison::default();
+    for ours in own {
+        let theirs: Vec<&Table> = kit.iter().filter(|table| ours.matches(table)).map(|table| &table.table).collect();
+        let Some(first) = theirs.first() else {
+            found.not_compared.push(format!("{} {}", ours.arc, ours.form.liberty_name()));
+            continue;
+        };
+        let Some(table) = &ours.table else { continue };
         let inside = |value: f64, index: &[f64]| 0.99 * index[0] <= value && value <= 1.01 * index[index.len() - 1];
         for (i, slew) in table.slews.iter().enumerate() {
             for (j, load) in table.loads.iter().enumerate() {
                 if inside(*slew, &first.slews) && inside(*load, &first.loads) {
                     let wanted = theirs.iter().map(|found| found.lookup(*slew, *load)).fold(f64::NEG_INFINITY, f64::max);
-                    errors.push((table.values[i][j] - wanted).abs() / wanted.abs().max(1e-15));
+                    found.errors.push((table.values[i][j] - wanted).abs() / wanted.abs().max(1e-15));
                 }
             }
         }
     }
-    errors
+    Ok(found)
 }
 
 pub fn median(values: &[f64]) -> Result<f64> {
@@ -238,6 +326,8 @@ pub enum Outcome {
 }
 
 pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
+    let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
+    let sources = Sources::of(root, &netlists)?;
     let grids = Grids::load(root, plan)?;
     let requests = grid::requests(plan, &grids)?;
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
@@ -294,6 +384,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             refined.round += 1;
             crate::files::write_json(&Grids::path(root), &refined)?;
             let status = Status {
+                sources: sources.clone(),
                 round: refined.round,
                 complete: false,
                 left_out: vec![],
@@ -316,21 +407,23 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 cell: plan.cells[*cell].name.clone(),
                 corner: plan.corners[*corner].name.clone(),
                 reason: format!("{}: a point of {} failed after {} window doublings", plan.cells[*cell].arcs[*arc].id, failed.join(", "), bench::DOUBLINGS),
+                figure: None,
             });
         }
     }
     for (key, found) in &misses {
         for (miss, corner, form, arc) in found {
             let cell = plan.cells.iter().find(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
-            let what = if miss.error.is_finite() {
-                format!("a centre misses by {:.3} ps against {:.3} ps allowed", miss.error * 1e12, miss.limit * 1e12)
+            let (what, figure) = if miss.error.is_finite() {
+                (format!("a centre misses by {:.3} ps against {:.3} ps allowed", miss.error * 1e12, miss.limit * 1e12), Some(format!("{:.1} ps", miss.error * 1e12)))
             } else {
-                format!("a centre failed after {} window doublings", bench::DOUBLINGS)
+                (format!("a centre failed after {} window doublings", bench::DOUBLINGS), None)
             };
             left_out.push(LeftOut {
                 cell: cell.name.clone(),
                 corner: plan.corners[*corner].name.clone(),
                 reason: format!("{} {}: {what} after {} refinement rounds", cell.arcs[*arc].id, form.liberty_name(), grids.round),
+                figure,
             });
         }
     }
@@ -349,21 +442,33 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             let mut own = Vec::new();
             for (arc_index, arc) in cell.arcs.iter().enumerate() {
                 for (form, table) in assembled.tables.get(&(cell_index, arc_index, corner)).into_iter().flatten() {
-                    if let Some(table) = table {
-                        own.push((arc.related.clone(), arc.pin.clone(), *form, table.clone()));
-                    }
+                    own.push(OwnTable {
+                        arc: arc.id.clone(),
+                        related: arc.related.clone(),
+                        pin: arc.pin.clone(),
+                        timing_type: arc.timing_type.clone(),
+                        form: *form,
+                        table: table.clone(),
+                    });
                 }
             }
-            let errors = kit_errors(&own, &kit);
-            let median_percent = 100.0 * median(&errors).with_context(|| format!("{}: no entry lies inside the kit's tables", cell.name))?;
+            let comparison = kit_errors(&own, &kit).with_context(|| format!("{} at {kit_corner}", cell.name))?;
+            let median_percent = 100.0 * median(&comparison.errors).with_context(|| format!("{}: no entry lies inside the kit's tables", cell.name))?;
             if kit_median_misses(median_percent) {
                 left_out.push(LeftOut {
                     cell: cell.name.clone(),
                     corner: kit_corner.clone(),
                     reason: format!("kit median {median_percent:.1}%, above {KIT_MEDIAN_PERCENT}%"),
+                    figure: Some(format!("{median_percent:.1}%")),
                 });
             }
-            kit_medians.push(KitMedian { cell: cell.name.clone(), corner: kit_corner.clone(), median_percent, entries: errors.len() });
+            kit_medians.push(KitMedian {
+                cell: cell.name.clone(),
+                corner: kit_corner.clone(),
+                median_percent,
+                entries: comparison.errors.len(),
+                not_compared: comparison.not_compared,
+            });
         }
     }
 
@@ -385,7 +490,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 if !whole || found.is_empty() {
                     continue;
                 }
-                let slew_limit = found.iter().map(|(_, _, table)| table.slews[table.slews.len() - 1]).fold(f64::INFINITY, f64::min);
+                let slew_limit = crate::limits::slew_limit(&found)?;
                 let (farads, binding) = crate::limits::load_limit(&found, slew_limit)?;
                 if let (None, Some(binding)) = (farads, &binding) {
                     let first = found.iter().map(|(_, _, table)| table.loads[0]).fold(f64::INFINITY, f64::min);
@@ -396,6 +501,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                             "max_capacitance of {} lies below the first load index: {} {} gives {:.3} ns at {:.4} fF from a {:.3} ns input, past the last slew index {:.3} ns",
                             pin.name, binding.arc, binding.form.liberty_name(), binding.first_load_slew * 1e9, first * 1e15, binding.slew * 1e9, slew_limit * 1e9
                         ),
+                        figure: Some(format!("{:.3} ns", binding.first_load_slew * 1e9)),
                     });
                 }
                 load_limits.push(crate::limits::LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
@@ -424,11 +530,14 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     }
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
     left_out.dedup();
-    let status = Status { round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits };
+    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits };
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
     for median in &status.kit_medians {
         println!("  kit median {} at {}: {:.2}% over {} entries", median.cell, median.corner, median.median_percent, median.entries);
+        if !median.not_compared.is_empty() {
+            println!("    not compared, the kit has no such table: {}", median.not_compared.join(", "));
+        }
     }
     for limit in &status.load_limits {
         if let (Some(farads), Some(binding)) = (limit.farads, &limit.binding) {
@@ -536,6 +645,38 @@ mod tests {
         assert_eq!((refined.slews.len(), refined.loads.len()), (3, 3));
     }
 
+    // a surface that bends along slew only, missed at the given intervals of the first load column
+    fn bent_along_slew(count: usize, missed: &[usize]) -> (Grid, Table, Vec<Miss>) {
+        let slews: Vec<f64> = (0..count).map(|k| 1e-12 * (1 << k) as f64).collect();
+        let loads = vec![1e-15, 2e-15, 4e-15];
+        let values = slews.iter().map(|s| loads.iter().map(|l| 1e-11 + 1e9 * s * s + 1e-3 * l).collect()).collect();
+        let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
+        let misses = missed.iter().map(|i| Miss { i: *i, j: 0, error: (2 + i) as f64, limit: 1.0 }).collect();
+        (Grid { slews, loads }, table, misses)
+    }
+
+    #[test]
+    fn one_round_adds_a_value_for_every_missed_interval() {
+        let (grid, table, misses) = bent_along_slew(7, &[0, 1, 2, 3, 4, 5]);
+        let refined = refine(&grid, &table, &misses);
+        assert_eq!((refined.slews.len(), refined.loads.len()), (13, 3));
+    }
+
+    #[test]
+    fn one_round_stops_at_the_most_values_with_the_worst_misses() {
+        let (grid, table, misses) = bent_along_slew(12, &[0, 2, 4, 6, 8, 10]);
+        let refined = refine(&grid, &table, &misses);
+        assert_eq!(refined.slews.len(), MOST_VALUES);
+        let midpoint = |i: usize| (grid.slews[i] + grid.slews[i + 1]) / 2.0;
+        let has = |value: f64| refined.slews.iter().any(|s| (s - value).abs() < 1e-9 * value);
+        assert!([4, 6, 8, 10].iter().all(|i| has(midpoint(*i))), "{:?}", refined.slews);
+        assert!(!has(midpoint(0)) && !has(midpoint(2)));
+
+        // one value short of the most takes exactly one
+        let (grid, table, misses) = bent_along_slew(MOST_VALUES - 1, &[3, 5]);
+        assert_eq!(refine(&grid, &table, &misses).slews.len(), MOST_VALUES);
+    }
+
     #[test]
     fn a_fourth_round_is_not_allowed() {
         assert!(may_refine(0));
@@ -558,16 +699,91 @@ mod tests {
         }
     }
 
+    fn scaled(table: &Table, factor: f64) -> Table {
+        Table::new(table.slews.clone(), table.loads.clone(), table.values.iter().map(|row| row.iter().map(|v| v * factor).collect()).collect()).unwrap()
+    }
+
+    fn own(related: &str, form: Form, table: Option<Table>) -> OwnTable {
+        OwnTable { arc: format!("{related}_Y_neg"), related: related.into(), pin: "Y".into(), timing_type: "combinational".into(), form, table }
+    }
+
+    fn kit_table(related: &str, form: Form, table: Table) -> liberty::KitTable {
+        liberty::KitTable { pin: "Y".into(), related_pin: related.into(), timing_type: "combinational".into(), form, table }
+    }
+
     #[test]
     fn the_kit_value_is_the_greatest_twin_in_either_order() {
-        let own = linear();
-        let scaled = |factor: f64| Table::new(own.slews.clone(), own.loads.clone(), own.values.iter().map(|row| row.iter().map(|v| v * factor).collect()).collect()).unwrap();
-        let twin = |table: Table| liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table };
-        for kit in [vec![twin(scaled(0.5)), twin(scaled(0.8))], vec![twin(scaled(0.8)), twin(scaled(0.5))]] {
-            let errors = kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own.clone())], &kit);
-            let found = median(&errors).unwrap();
-            assert!((found - 0.25).abs() < 1e-9, "{found}");
+        let twin = |factor: f64| kit_table("A", Form::CellRise, scaled(&linear(), factor));
+        for kit in [vec![twin(0.5), twin(0.8)], vec![twin(0.8), twin(0.5)]] {
+            let found = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap();
+            let median = median(&found.errors).unwrap();
+            assert!((median - 0.25).abs() < 1e-9, "{median}");
         }
+    }
+
+    #[test]
+    fn an_arc_without_a_kit_table_is_named_and_not_compared() {
+        // A to Y lies 2% off the kit; B to Y lies 50% off and the kit has no table of it
+        let kit = vec![kit_table("A", Form::CellRise, scaled(&linear(), 1.0 / 1.02))];
+        let ours = [
+            own("A", Form::CellRise, Some(linear())),
+            own("B", Form::CellRise, Some(scaled(&linear(), 1.5))),
+            own("B", Form::CellFall, Some(scaled(&linear(), 1.5))),
+        ];
+        let found = kit_errors(&ours, &kit).unwrap();
+        assert_eq!(found.errors.len(), 9);
+        assert!((100.0 * median(&found.errors).unwrap() - 2.0).abs() < 1e-9);
+        assert_eq!(found.not_compared, ["B_Y_neg cell_rise", "B_Y_neg cell_fall"]);
+    }
+
+    #[test]
+    fn a_kit_table_that_none_of_ours_matches_fails() {
+        let kit = vec![kit_table("A", Form::CellRise, linear()), kit_table("A", Form::CellFall, linear())];
+        let error = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap_err().to_string();
+        assert!(error.contains("cell_fall table of A to Y"), "{error}");
+
+        // another timing type is no match
+        let other = liberty::KitTable { timing_type: "combinational_rise".into(), ..kit_table("A", Form::CellRise, linear()) };
+        assert!(kit_errors(&[own("A", Form::CellRise, Some(linear()))], &[other]).is_err());
+
+        // a failed table of ours still matches, and gives no entry
+        let found = kit_errors(&[own("A", Form::CellRise, Some(linear())), own("A", Form::CellFall, None)], &kit).unwrap();
+        assert_eq!((found.errors.len(), found.not_compared.len()), (9, 0));
+    }
+
+    fn sources(root: &Path) -> Sources {
+        Sources::of(root, &[PathBuf::from("build/extracted/nand2_1.spice")]).unwrap()
+    }
+
+    #[test]
+    fn tables_of_a_changed_netlist_or_plan_are_refused() {
+        let folder = tempfile::tempdir().unwrap();
+        let root = folder.path();
+        let netlist = root.join("build/extracted/nand2_1.spice");
+        crate::files::write(&root.join("build/plan.json"), "{}\n").unwrap();
+        crate::files::write(&netlist, "C0 Y VGND 0.25f\n").unwrap();
+        let built = sources(root);
+        built.agrees(&sources(root)).unwrap();
+
+        // a capacitor tripled
+        crate::files::write(&netlist, "C0 Y VGND 0.75f\n").unwrap();
+        let error = built.agrees(&sources(root)).unwrap_err().to_string();
+        assert!(error.contains("nand2_1.spice changed"), "{error}");
+        crate::files::write(&netlist, "C0 Y VGND 0.25f\n").unwrap();
+        built.agrees(&sources(root)).unwrap();
+
+        // the plan written again
+        crate::files::write(&root.join("build/plan.json"), "{ }\n").unwrap();
+        assert!(built.agrees(&sources(root)).unwrap_err().to_string().contains("plan.json"));
+
+        // a netlist more or less
+        let fewer = Sources { netlists: BTreeMap::new(), ..built.clone() };
+        assert!(fewer.agrees(&built).is_err());
+        assert!(built.agrees(&fewer).is_err());
+
+        // a netlist that is gone
+        std::fs::remove_file(&netlist).unwrap();
+        assert!(Sources::of(root, &[PathBuf::from("build/extracted/nand2_1.spice")]).is_err());
     }
 
     #[test]
@@ -579,24 +795,18 @@ mod tests {
 
     #[test]
     fn kit_errors_use_the_kit_table_of_the_same_arc() {
-        let own = linear();
-        let scaled = Table::new(own.slews.clone(), own.loads.clone(), own.values.iter().map(|row| row.iter().map(|v| v / 1.1).collect()).collect()).unwrap();
-        let kit = vec![
-            liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table: scaled },
-            liberty::KitTable { pin: "Y".into(), related_pin: "B".into(), timing_type: "combinational".into(), form: Form::CellRise, table: linear() },
-        ];
-        let errors = kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own)], &kit);
-        assert_eq!(errors.len(), 9);
-        let found = 100.0 * median(&errors).unwrap();
-        assert!((found - 10.0).abs() < 1e-9, "{found}");
+        let kit = vec![kit_table("A", Form::CellRise, scaled(&linear(), 1.0 / 1.1)), kit_table("B", Form::CellRise, linear())];
+        let found = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap();
+        assert_eq!(found.errors.len(), 9);
+        let median = 100.0 * median(&found.errors).unwrap();
+        assert!((median - 10.0).abs() < 1e-9, "{median}");
     }
 
     #[test]
     fn entries_outside_the_kit_index_are_not_compared() {
-        let own = linear();
         let narrow = Table::new(vec![10e-12, 20e-12], vec![1e-15, 2e-15], vec![vec![1e-10, 1e-10], vec![1e-10, 1e-10]]).unwrap();
-        let kit = vec![liberty::KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form: Form::CellRise, table: narrow }];
-        assert_eq!(kit_errors(&[("A".into(), "Y".into(), Form::CellRise, own)], &kit).len(), 4);
+        let kit = vec![kit_table("A", Form::CellRise, narrow)];
+        assert_eq!(kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap().errors.len(), 4);
     }
 
     #[test]

@@ -295,3 +295,54 @@ fn a_wrong_kit_name_fails() {
     let error = valley_temp::extract::run(folder.path(), &profile).unwrap_err().to_string();
     assert!(error.contains("nokit"), "{error}");
 }
+
+// multiply the first count capacitors of a netlist by three
+fn triple_capacitors(path: &Path, count: usize) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut tripled = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match (words.first(), words.last().and_then(|value| value.strip_suffix('f')).and_then(|value| value.parse::<f64>().ok())) {
+                (Some(name), Some(femtofarads)) if name.starts_with('C') && words.len() == 4 && tripled < count => {
+                    tripled += 1;
+                    format!("{} {} {} {}f", words[0], words[1], words[2], 3.0 * femtofarads)
+                }
+                _ => line.to_string(),
+            }
+        })
+        .collect();
+    assert_eq!(tripled, count, "{} has fewer than {count} capacitors", path.display());
+    std::fs::write(path, lines.join("\n") + "\n").unwrap();
+}
+
+#[test]
+fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
+    println!("tables of nand2_1 at 1.20 V, -40 C, then 21 capacitors tripled");
+    let (folder, profile) = extracted_cell("nand2_1", 1.2, &[-40.0]);
+    let root = folder.path();
+    std::fs::create_dir_all(root.join("signoff")).unwrap();
+    std::fs::write(root.join("signoff/pending"), "# nothing is listed\n").unwrap();
+    let plan = plan::run(root, &profile).unwrap();
+    loop {
+        valley_temp::simulate::run(root, &plan).unwrap();
+        if let valley_temp::tables::Outcome::Complete = valley_temp::tables::run(root, &plan).unwrap() {
+            break;
+        }
+    }
+    let written = valley_temp::library::run(root, &plan).unwrap();
+    assert_eq!(written.len(), 1);
+
+    // the plan no longer holds for the changed netlist
+    let netlist = root.join(&plan.cells[0].netlist);
+    triple_capacitors(&netlist, 21);
+    let error = format!("{:#}", Plan::read(root).unwrap_err());
+    assert!(error.contains("changed after the plan"), "{error}");
+
+    // planned again, the old tables are refused
+    let replanned = plan::run(root, &profile).unwrap();
+    let error = format!("{:#}", valley_temp::library::run(root, &replanned).unwrap_err());
+    println!("  liberty: {error}");
+    assert!(error.contains("run simulate and tables again"), "{error}");
+}

@@ -1,4 +1,4 @@
-// Result cache keyed by deck, netlist and simulator
+// Result cache keyed by deck, netlist, models and simulator
 
 use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
@@ -12,9 +12,10 @@ pub struct Cache {
     folder: PathBuf,
 }
 
-pub fn key(deck: &str, netlist: &str, version: &str) -> String {
+// each part is hashed with its length, so that no two lists of parts share a key
+pub fn key(parts: &[&str]) -> String {
     let mut hasher = Sha256::new();
-    for part in [deck, netlist, version] {
+    for part in parts {
         hasher.update((part.len() as u64).to_le_bytes());
         hasher.update(part.as_bytes());
     }
@@ -78,18 +79,19 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let cache = Cache::new(folder.path()).unwrap();
         let figures: Figures = [("delay_rise".to_string(), Some(1.25e-10)), ("slew_rise".to_string(), None)].into();
-        let key = key("deck", "netlist", "ngspice-45");
+        let key = key(&["deck", "netlist", "ngspice-45"]);
         cache.put(&key, &figures).unwrap();
         assert_eq!(cache.get(&key).unwrap(), Some(figures));
     }
 
     #[test]
     fn one_character_changes_the_key() {
-        let base = key("tran 1p 2n", "netlist", "ngspice-45");
-        assert_ne!(base, key("tran 1p 3n", "netlist", "ngspice-45"));
-        assert_ne!(base, key("tran 1p 2n", "netlist ", "ngspice-45"));
-        assert_ne!(base, key("tran 1p 2n", "netlist", "ngspice-44"));
-        assert_ne!(key("ab", "c", "v"), key("a", "bc", "v"));
+        let base = key(&["tran 1p 2n", "netlist", "ngspice-45"]);
+        assert_ne!(base, key(&["tran 1p 3n", "netlist", "ngspice-45"]));
+        assert_ne!(base, key(&["tran 1p 2n", "netlist ", "ngspice-45"]));
+        assert_ne!(base, key(&["tran 1p 2n", "netlist", "ngspice-44"]));
+        assert_ne!(key(&["ab", "c", "v"]), key(&["a", "bc", "v"]));
+        assert_ne!(base, key(&["tran 1p 2n", "netlist", "ngspice-45", ""]));
     }
 
     #[test]

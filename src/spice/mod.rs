@@ -118,6 +118,20 @@ pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<St
         .collect())
 }
 
+// The text of the cards and of every file that they include, as one SHA-256, so that a kit changed in place gives
+// new cache keys. The kit's model files include no further file.
+pub fn models_digest(cards: &[String]) -> Result<String> {
+    let mut text = cards.join("\n");
+    for card in cards {
+        if let Some(path) = card.strip_prefix(".include ") {
+            let path = Path::new(path.trim().trim_matches('"'));
+            text += &format!("\n* {}\n", path.display());
+            text += &crate::files::read(path).with_context(|| format!("a model card includes {}, which cannot be read", path.display()))?;
+        }
+    }
+    Ok(crate::files::sha256(&text))
+}
+
 // replace each {name} of a template; a name left unreplaced, or one given and unused, is an error
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut text = String::with_capacity(template.len() * 2);
@@ -168,6 +182,36 @@ mod tests {
         assert!(render("x {cell} at {vdd} V", &values).is_err());
         assert!(render("x", &values).is_err());
         assert!(render("x {cell", &values).is_err());
+    }
+
+    // a model library of one section that includes one file
+    fn models(fet_text: &str) -> (tempfile::TempDir, Vec<String>) {
+        let folder = tempfile::tempdir().unwrap();
+        std::fs::write(folder.path().join("fet.spice"), fet_text).unwrap();
+        std::fs::write(folder.path().join("models.lib.spice"), ".lib tt\n.param corner_factor=1\n.include \"fet.spice\"\n.endl\n").unwrap();
+        let cards = section(&folder.path().join("models.lib.spice"), "tt").unwrap();
+        (folder, cards)
+    }
+
+    #[test]
+    fn one_changed_model_line_changes_the_digest_and_the_key() {
+        let (folder, cards) = models(".model nfet nmos level=54\n+ vth0=0.45\n");
+        let before = models_digest(&cards).unwrap();
+        assert_eq!(before, models_digest(&cards).unwrap());
+        std::fs::write(folder.path().join("fet.spice"), ".model nfet nmos level=54\n+ vth0=0.46\n").unwrap();
+        let after = models_digest(&cards).unwrap();
+        assert_ne!(before, after);
+        let key = |models: &str| cache::key(&["deck", "netlist", models, SPICEINIT, "ngspice-45"]);
+        assert_ne!(key(&before), key(&after));
+        assert_ne!(key(&before), cache::key(&["deck", "netlist", &before, "set num_threads=1\n", "ngspice-45"]));
+    }
+
+    #[test]
+    fn a_missing_model_file_fails() {
+        let (folder, cards) = models("* empty\n");
+        std::fs::remove_file(folder.path().join("fet.spice")).unwrap();
+        let error = format!("{:#}", models_digest(&cards).unwrap_err());
+        assert!(error.contains("fet.spice"), "{error}");
     }
 
     #[test]

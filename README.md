@@ -27,13 +27,13 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, what is left out) |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
 
-`-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist and ngspice version.
+`-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist, model files, start-up lines and ngspice version. Every stage after the plan refuses a plan whose netlists changed since it was made, and the liberty stage refuses tables built from another plan or netlist.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. CI runs `signoff run signoff/sample.toml` whole after the sample run. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
-`signoff/pending` is the one list of what is not met yet. Rows under `sample:` are signoff items, such as a cell left out of a corner's library. Rows under `valley:` are the project's own: parts of the specification not built yet. `valley-temp pending` prints the list and fails if it holds an accuracy gate (signoff's `reference` or `arcs`, or the project's kit median, unseen points or timed paths), which must pass instead.
+`signoff/pending` is the one list of what is not met yet. Rows under `sample:` are signoff items, such as a cell left out of a corner's library. Rows under `valley:` are the project's own: parts of the specification not built yet. `valley-temp pending` prints the list and fails if it holds an accuracy gate, which must pass instead: signoff's `reference` or `arcs` under any configuration, or the project's kit median, unseen points or timed paths (`kit_median`, `unseen`, `timed_paths`, `paths:timed`, `judge:bound`). A part not built yet is listed by the part, for example `valley:paths:chain` and `valley:judge:stage`.
 
 ## Crates
 

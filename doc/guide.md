@@ -18,7 +18,7 @@ Build the program and run the sample profile from the project's root:
 | tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
 | liberty | the tables, `signoff/pending` | `build/lib/direct/CORNER/valley_direct__CORNER.lib` |
 
-`simulate` and `tables` alternate while the tables stage asks for refinement. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
+`simulate` and `tables` alternate while the tables stage asks for refinement. The plan records the SHA-256 of every netlist it probed, and every later stage refuses a plan whose netlists have changed since. The tables stage records the SHA-256 of `build/plan.json` and of every netlist in `status.json`, and the liberty stage refuses tables built from another plan or netlist. After a new extraction or plan you must run `simulate` and `tables` again. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
 
 ## Profiles
 
@@ -77,17 +77,19 @@ A session is one `ngspice -b` process in its own folder under `build/runs/`. It 
 
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
 
-Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text and the ngspice version. A rerun reads the cache and starts no ngspice for a cached point.
+Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck includes, the start-up lines and the ngspice version, so a kit updated in place gives new keys. A rerun reads the cache and starts no ngspice for a cached point.
 
 ## Grids
 
 Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. At the lowest supply and the coldest temperature, the plan simulates every arc, edge and side state at the last slew of the index and the fourth load (roughly a fan-out of four). While the slowest output slew there passes the last slew, the slew axis gains one more value at the index's own ratio (about 2.3), at most four times. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so its index is not extended.
 
-At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. There are at most three rounds and 16 values an axis. A table that still misses leaves its cell out of that corner.
+At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. A round inserts a midpoint for every grid cell that misses, worst first, so a 7-value axis that misses in all six intervals has 13 values after one round. There are at most three rounds and 16 values an axis; where a round has more misses than room, the worst ones get the values. A table that still misses leaves its cell out of that corner.
 
 ## Kit comparison
 
-At each kit corner that the profile simulates, the tables stage takes every cell's median error of delays and slews against the kit's tables of that corner, over the entries inside the kit's index range. A cell above 10% is left out of that corner's library. signoff's reference check then judges what is written.
+At each kit corner that the profile simulates, the tables stage takes every cell's median error of delays and slews against the kit's tables of that corner, over the entries inside the kit's index range. A table is compared with the kit's tables of the same related pin, output, timing type and form, and where the kit has several (one for each `when`) with the slowest of them. A cell above 10% is left out of that corner's library. signoff's reference check then judges what is written.
+
+An own table that the kit has no table for is not compared, and the stage names it in its output and in `status.json` (`not_compared`). A kit table of a related pin and output that we characterise, which none of our tables matches, stops the stage.
 
 ## Libraries
 
@@ -95,11 +97,11 @@ One library is written for each corner. The header is the shipped header as read
 
 `max_capacitance` of an output pin is the largest load at which every output slew of the pin (every arc, edge and side state, at every input slew of the index) stays within the last slew index, by the table's own linear interpolation along load. A cell loaded within that limit never drives the next input past its index. A pin that never reaches the last slew keeps the last load index. Where the slew passes the limit already at the first load index, no limit is written and the cell is left out of that corner. The liberty stage simulates one written limit again in ngspice (the first that a slew sets at the lowest supply's coldest corner) and fails unless the output slew there lies within 2% of the last slew index.
 
-A cell that is left out of a corner is left out whole, so that OpenSTA never takes a faster arc for the worst one, and it must stand in `signoff/pending` as `sample:liberty:CELL/CORNER/present` with its reason. `valley-temp liberty` fails when a left-out cell has no row, when a kit-median row does not state the measured median, and when a row names a cell that is written.
+A cell that is left out of a corner is left out whole, so that OpenSTA never takes a faster arc for the worst one, and it must stand in `signoff/pending` as `sample:liberty:CELL/CORNER/present` with its reason. `valley-temp liberty` fails when a left-out cell has no row, when a row does not state the measured figure of each reason (the kit median as `10.3%`, a centre miss as `12.3 ps`, the output slew at the first load as `1.612 ns`), when a row names a cell that is written, and when a `sample:liberty:` row names a cell or corner outside the sample plan. Rows under `valley:` may name cells of any profile.
 
 ## The list of unmet figures
 
-`signoff/pending` holds a row for every figure not met yet and every part of the specification not built yet. `valley-temp pending` prints it and fails if it holds an accuracy gate, which must pass instead.
+`signoff/pending` holds a row for every figure not met yet and every part of the specification not built yet. `valley-temp pending` prints it and fails if it holds an accuracy gate, which must pass instead. The gates are signoff's `reference` and `arcs` checks under any configuration, and the project's kit median, unseen points and timed paths, recognised as the checks `kit_median`, `unseen` and `timed_paths` and as `paths:timed`, `judge:bound`, `judge:unseen`, `tables:kit_median` and `liberty:kit_median`. A part not built yet is keyed by the part, such as `valley:paths:chain` for the timed chain and `valley:judge:stage` for the judge.
 
 ## Running CI
 
