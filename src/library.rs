@@ -57,7 +57,7 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
             (false, None) => faults.push(format!("{name} is left out at {corner} ({}), and signoff/pending has no row {key}", reasons.join("; "))),
             (false, Some(row)) => {
                 for part in &parts {
-                    if let Some(figure) = part.figure.as_ref().filter(|figure| !row.reason.contains(figure.as_str())) {
+                    if let Some(figure) = part.figure.as_ref().filter(|figure| !states(&row.reason, figure)) {
                         faults.push(format!("the row {key} does not state the measured {figure} ({})", part.reason));
                     }
                 }
@@ -68,6 +68,11 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
         written.push(reasons.is_empty());
     }
     (written, faults)
+}
+
+// whether a reason gives the figure as a number of its own, so that 112.3 ps does not pass for 12.3 ps
+fn states(reason: &str, figure: &str) -> bool {
+    reason.match_indices(figure).any(|(at, _)| !reason[..at].ends_with(|c: char| c.is_ascii_digit() || c == '.' || c == '-'))
 }
 
 // rows under the profile's liberty check that name no cell and corner of the plan
@@ -247,10 +252,12 @@ mod tests {
         });
         let stating = [row("sample:liberty:lib__nand/tt/present", "kit median 18.6% over 49 entries, and a centre misses by 12.3 ps")];
         assert!(decide("sample", &cells(), "tt", &found, &stating).1.is_empty());
-        let stale = [row("sample:liberty:lib__nand/tt/present", "kit median 18.6% over 49 entries, and a centre misses by 11.9 ps")];
-        let (_, faults) = decide("sample", &cells(), "tt", &found, &stale);
-        assert_eq!(faults.len(), 1);
-        assert!(faults[0].contains("12.3 ps"), "{faults:?}");
+        for reason in ["a centre misses by 11.9 ps", "a centre misses by 112.3 ps", "a centre misses by -12.3 ps"] {
+            let stale = [row("sample:liberty:lib__nand/tt/present", &format!("kit median 18.6% over 49 entries, and {reason}"))];
+            let (_, faults) = decide("sample", &cells(), "tt", &found, &stale);
+            assert_eq!(faults.len(), 1);
+            assert!(faults[0].contains("12.3 ps"), "{faults:?}");
+        }
     }
 
     #[test]

@@ -105,27 +105,27 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8c2c505, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 771 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 25fc799, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 744 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
 | cargo build --release --locked, from an empty cargo home | 127 |
-| cargo test --release | 43 |
-| valley-temp run profiles/sample.toml | 563 |
-| signoff run signoff/sample.toml | 38 |
-| total | 771 |
+| cargo test --release | 50 |
+| valley-temp run profiles/sample.toml | 534 |
+| signoff run signoff/sample.toml | 32 |
+| total | 744 |
 
-Within the sample run the plan took 101 s, the convergence check 11 s and the three simulate and tables rounds 449 s.
+Within the sample run the plan took 116 s, the convergence check 11 s and the three simulate and tables rounds 402 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-19542d3e6096`).
+These figures come from the same run (library run name `sample-e1a246f21452`).
 
 | Figure | Value |
 |---|---|
 | points, two transients each, in 81 sessions | 12,876 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 91.6% |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 89.6% |
 | refinement rounds | 2 |
 | centre checks at the four checked corners | 12,088, none missed |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
