@@ -17,11 +17,7 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
 
 // twelve hex digits of the SHA-256 of some texts, in order
 pub fn digest(texts: &[&str]) -> String {
-    let mut hasher = Sha256::new();
-    for text in texts {
-        hasher.update(text.as_bytes());
-    }
-    hasher.finalize().iter().take(6).map(|byte| format!("{byte:02x}")).collect()
+    sha256(&texts.concat())[..12].to_string()
 }
 
 // the whole SHA-256 of a text, in hex
