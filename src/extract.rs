@@ -164,7 +164,33 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
         }
         lines.push(line.to_string());
     }
-    Ok(Finished { text: lines.join("\n") + "\n", fets })
+    Ok(Finished { text: in_order(&lines).join("\n") + "\n", fets })
+}
+
+// Magic writes the coupling capacitors between ports in an order that changes from run to run, numbered as written.
+// Each run of capacitor lines is sorted by its nodes and value and given its names back in order, so that one layout
+// always gives the same netlist text, cache keys and run name.
+fn in_order(lines: &[String]) -> Vec<String> {
+    let is_capacitor = |line: &String| line.starts_with(['C', 'c']) && line.split_whitespace().count() >= 4;
+    let mut ordered = Vec::new();
+    let mut rest = lines;
+    while !rest.is_empty() {
+        let count = rest.iter().take_while(|line| is_capacitor(line)).count();
+        if count == 0 {
+            ordered.push(rest[0].clone());
+            rest = &rest[1..];
+            continue;
+        }
+        let (run, after) = rest.split_at(count);
+        let split = |line: &String| line.split_once(char::is_whitespace).map(|(name, body)| (name.to_string(), body.trim_start().to_string())).unwrap_or_default();
+        let mut names: Vec<String> = run.iter().map(|line| split(line).0).collect();
+        names.sort_by_key(|name| (name.len(), name.clone()));
+        let mut bodies: Vec<String> = run.iter().map(|line| split(line).1).collect();
+        bodies.sort();
+        ordered.extend(names.into_iter().zip(bodies).map(|(name, body)| format!("{name} {body}")));
+        rest = after;
+    }
+    ordered
 }
 
 // an instance of one of the kit's FET subcircuits
@@ -182,6 +208,15 @@ mod tests {
 
     fn expected() -> Vec<String> {
         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec()
+    }
+
+    #[test]
+    fn capacitors_written_in_another_order_give_the_same_netlist() {
+        let one = NETLIST.replace("R0 Y", "C0 A Y 0.085f\nC1 VPWR Y 0.21f\nC2 VPWR A 0.048f\nR0 Y");
+        let other = NETLIST.replace("R0 Y", "C0 VPWR A 0.048f\nC1 A Y 0.085f\nC2 VPWR Y 0.21f\nR0 Y");
+        let (one, other) = (finish(&one, "inv", &expected()).unwrap(), finish(&other, "inv", &expected()).unwrap());
+        assert_eq!(one.text, other.text);
+        assert!(one.text.contains("C0 A Y 0.085f\nC1 VPWR A 0.048f\nC2 VPWR Y 0.21f\nR0 Y"), "{}", one.text);
     }
 
     #[test]

@@ -32,7 +32,7 @@ A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage 
 
 ## Extraction
 
-`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist and fails on a netlist without a resistor. Every resistor and capacitor is kept at the value Magic gives; the smallest in the sample is clkinv_8's 0.0213 ohm on VPWR, which ngspice takes as it is.
+`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist and fails on a netlist without a resistor. Every resistor and capacitor is kept at the value Magic gives; the smallest in the sample is clkinv_8's 0.0213 ohm on VPWR, which ngspice takes as it is. Magic writes the coupling capacitors between ports in an order that changes from run to run, so the stage sorts each run of capacitor lines by nodes and value and gives the names back in order. One layout then always gives the same netlist text, and so the same cache keys and run name.
 
 Every FET instance is written with `nrd=0 nrs=0`. The card's FET subcircuits default to `nrs = nrd = 0.14/w` squares at the sheet resistance of their model bins, which stands in for the diffusion and contact access of a netlist without parasitics. Magic's network already holds that access, so the card's default would count it twice. The netlist's first lines say how many FETs were written so.
 
