@@ -105,27 +105,27 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 25fc799, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 744 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 36d1341, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 784 s. Clean runs of the two commits before it (25fc799 and 1ecc5bf), on the same two cores, took 744 s and 843 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 127 |
-| cargo test --release | 50 |
-| valley-temp run profiles/sample.toml | 534 |
-| signoff run signoff/sample.toml | 32 |
-| total | 744 |
+| cargo build --release --locked, from an empty cargo home | 126 |
+| cargo test --release | 53 |
+| valley-temp run profiles/sample.toml | 567 |
+| signoff run signoff/sample.toml | 38 |
+| total | 784 |
 
-Within the sample run the plan took 116 s, the convergence check 11 s and the three simulate and tables rounds 402 s.
+Within the sample run the plan took 137 s, the convergence check 17 s and the three simulate and tables rounds 410 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-e1a246f21452`).
+These figures come from the same run (library run name `sample-bfaeec2b2342`, which a 6-worker run of the same code also gave).
 
 | Figure | Value |
 |---|---|
 | points, two transients each, in 81 sessions | 12,876 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 89.6% |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 90.6% |
 | refinement rounds | 2 |
 | centre checks at the four checked corners | 12,088, none missed |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
