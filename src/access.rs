@@ -184,29 +184,7 @@ fn statements(text: &str) -> Vec<String> {
 // resistance rsh of the device's model bins times the default squares nrs of its subcircuit.
 pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -> Result<f64> {
     let lines = statements(models);
-    let start = lines
-        .iter()
-        .position(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(device)
-        })
-        .with_context(|| format!("the FET models define no subcircuit {device}"))?;
-
-    // the subcircuit's parameters and the model its device calls
-    let mut texts = BTreeMap::new();
-    let mut model = None;
-    for line in &lines[start + 1..] {
-        let lower = line.trim_start().to_lowercase();
-        if lower.starts_with(".ends") {
-            break;
-        }
-        if let Some(rest) = lower.strip_prefix(".param") {
-            texts.extend(assignments(rest).with_context(|| format!("in the parameters of {device}"))?);
-        } else if lower.starts_with('m') && model.is_none() {
-            model = lower.split_whitespace().nth(5).map(str::to_string);
-        }
-    }
-    let model = model.with_context(|| format!("the subcircuit {device} holds no device line"))?;
+    let (mut texts, model) = subcircuit(&lines, device)?;
 
     // the sheet resistance, which must be one expression in every bin of the model
     let mut sheets = BTreeSet::new();
@@ -239,6 +217,77 @@ pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -
         bail!("{device} at w={width}: the card gives {squares} default squares at {ohms} ohm a square");
     }
     Ok(squares * ohms)
+}
+
+// the parameters of one of the card's FET subcircuits and the model that its device calls
+fn subcircuit(lines: &[String], device: &str) -> Result<(BTreeMap<String, String>, String)> {
+    let start = lines
+        .iter()
+        .position(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(device)
+        })
+        .with_context(|| format!("the FET models define no subcircuit {device}"))?;
+    let mut texts = BTreeMap::new();
+    let mut model = None;
+    for line in &lines[start + 1..] {
+        let lower = line.trim_start().to_lowercase();
+        if lower.starts_with(".ends") {
+            break;
+        }
+        if let Some(rest) = lower.strip_prefix(".param") {
+            texts.extend(assignments(rest).with_context(|| format!("in the parameters of {device}"))?);
+        } else if lower.starts_with('m') && model.is_none() {
+            model = lower.split_whitespace().nth(5).map(str::to_string);
+        }
+    }
+    let model = model.with_context(|| format!("the subcircuit {device} holds no device line"))?;
+    Ok((texts, model))
+}
+
+// the value that one of the card's FET subcircuits gives a parameter when the instance leaves it out
+pub fn card_default(models: &str, device: &str, key: &str) -> Result<f64> {
+    let (texts, _) = subcircuit(&statements(models), device)?;
+    let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
+    scope.value(&key.to_lowercase()).with_context(|| format!("the default {key} of {device}"))
+}
+
+// the length and width range of one model bin, in metres
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bin {
+    pub lmin: f64,
+    pub lmax: f64,
+    pub wmin: f64,
+    pub wmax: f64,
+}
+
+impl Bin {
+    // whether a device of this length and width (a finger's, in metres) falls in the bin, ends included
+    pub fn holds(&self, length: f64, width: f64) -> bool {
+        let within = |value: f64, low: f64, high: f64| low * (1.0 - 1e-9) <= value && value <= high * (1.0 + 1e-9);
+        within(length, self.lmin, self.lmax) && within(width, self.wmin, self.wmax)
+    }
+}
+
+// the bins of the model that one of the card's FET subcircuits calls
+pub fn bins(models: &str, device: &str) -> Result<Vec<Bin>> {
+    let lines = statements(models);
+    let (_, model) = subcircuit(&lines, device)?;
+    let prefix = format!(".model {model}.");
+    let mut found = Vec::new();
+    for line in lines.iter().filter(|line| line.to_lowercase().starts_with(&prefix)) {
+        let body = line.to_lowercase().split_whitespace().skip(3).collect::<Vec<_>>().join(" ");
+        let values: BTreeMap<String, String> = assignments(&body).with_context(|| format!("in a bin of {model}"))?.into_iter().collect();
+        let value = |key: &str| -> Result<f64> {
+            let text = values.get(key).with_context(|| format!("a bin of {model} gives no {key}"))?;
+            text.parse::<f64>().with_context(|| format!("cannot read {key} = {text} in a bin of {model}"))
+        };
+        found.push(Bin { lmin: value("lmin")?, lmax: value("lmax")?, wmin: value("wmin")?, wmax: value("wmax")? });
+    }
+    if found.is_empty() {
+        bail!("the card defines no bin of {model}, the model of {device}");
+    }
+    Ok(found)
 }
 
 // resistors of a netlist, by lower-case node names
@@ -376,6 +425,38 @@ mod tests {
         assert!(card_ohms(&garbled, "testlib__pfet_01v8_hvt", 1.0, None).is_err());
         let unknown = CARD.replace("{361*nf/w+1489}", "{361*nf/width+1489}");
         assert!(card_ohms(&unknown, "testlib__pfet_01v8_hvt", 1.0, None).unwrap_err().to_string().contains("width"));
+    }
+
+    // the test card with a length and width range in each of its two bins
+    fn binned() -> String {
+        CARD.replace("lmin = 1.5E-7\n", "lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7 wmax = 1E-6\n")
+            .replace("lmin = 1.8E-7\n", "lmin = 1.8E-7 lmax = 2.5E-7 wmin = 4.2E-7 wmax = 1E-6\n")
+    }
+
+    #[test]
+    fn a_device_just_past_a_bin_end_is_not_in_it() {
+        let found = bins(&binned(), "testlib__pfet_01v8_hvt").unwrap();
+        assert_eq!(found.len(), 2);
+        assert!(found[0].holds(0.15e-6, 0.42e-6) && found[0].holds(0.18e-6, 1e-6));
+        assert!(!found[0].holds(0.15e-6, 1.001e-6));
+        assert!(!found[0].holds(0.1499e-6, 0.5e-6));
+        assert!(!found[1].holds(0.2501e-6, 0.5e-6));
+        assert!(!found.iter().any(|bin| bin.holds(0.15, 0.42)));
+    }
+
+    #[test]
+    fn a_default_comes_from_the_subcircuit_parameters() {
+        assert_eq!(card_default(CARD, "testlib__pfet_01v8_hvt", "ad").unwrap(), 0.0);
+        assert!((card_default(CARD, "testlib__pfet_01v8_hvt", "NRS").unwrap() - 0.14).abs() < 1e-12);
+        assert!(card_default(CARD, "testlib__pfet_01v8_hvt", "pd").unwrap_err().to_string().contains("pd"));
+    }
+
+    #[test]
+    fn a_bin_without_a_range_or_with_a_garbled_one_fails() {
+        assert!(bins(CARD, "testlib__pfet_01v8_hvt").unwrap_err().to_string().contains("gives no lmax"));
+        let garbled = binned().replacen("lmax = 1.8E-7", "lmax = 1.8E-7x", 1);
+        assert!(format!("{:#}", bins(&garbled, "testlib__pfet_01v8_hvt").unwrap_err()).contains("lmax"));
+        assert!(bins(&binned(), "testlib__nfet_01v8").is_err());
     }
 
     #[test]

@@ -11,12 +11,14 @@ pub fn netlist_path(root: &Path, full_name: &str) -> PathBuf {
     root.join("build/extracted").join(format!("{full_name}.spice"))
 }
 
+// the kit's own netlist of every cell of the library
+pub fn kit_netlist_path(profile: &Profile) -> Result<PathBuf> {
+    Ok(profile.kit_root()?.join("libs.ref").join(&profile.library).join("spice").join(format!("{}.spice", profile.library)))
+}
+
 pub fn run(root: &Path, profile: &Profile) -> Result<()> {
-    let magic_rc = profile.magic_rc()?;
-    let kit_netlist = crate::files::read(
-        &profile.kit_root()?.join("libs.ref").join(&profile.library).join("spice").join(format!("{}.spice", profile.library)),
-    )?;
-    profile.cells.par_iter().try_for_each(|cell| extract(root, profile, cell, &magic_rc, &kit_netlist))?;
+    let kit_netlist = crate::files::read(&kit_netlist_path(profile)?)?;
+    profile.cells.par_iter().try_for_each(|cell| extract(root, profile, cell, &kit_netlist))?;
     println!("extract: {} cells written to build/extracted", profile.cells.len());
     access(root, profile)
 }
@@ -60,22 +62,39 @@ pub fn rail_access(netlist: &str, models: &str, structure: &crate::liberty::Cell
     Ok(found)
 }
 
-fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netlist: &str) -> Result<()> {
+fn extract(root: &Path, profile: &Profile, cell: &str, kit_netlist: &str) -> Result<()> {
+    let full_name = profile.full_name(cell);
+    let (text, version) = magic(root, profile, cell, "extract_rc.tcl", &root.join("build/extracted/work").join(&full_name))?;
+
+    // check and finish the netlist
+    let expected = ports(kit_netlist, &full_name).with_context(|| format!("the kit's netlist has no subcircuit {full_name}"))?;
+    let finished = finish(&text, &full_name, &expected)?;
+    let header = format!(
+        "* {full_name}: R and C extracted by valley-temp extract with templates/magic/extract_rc.tcl ({version})\n\
+         * every resistor and capacitor that Magic gives is kept as it is\n\
+         * {} FET instances written with nrd=0 nrs=0: the resistors above hold their diffusion and contact access\n",
+        finished.fets
+    );
+    crate::files::write(&netlist_path(root, &full_name), &(header + &finished.text))?;
+    Ok(())
+}
+
+// Run one of the project's Magic scripts on a cell's layout in an emptied work folder, and give back the netlist that
+// it wrote and Magic's version.
+pub fn magic(root: &Path, profile: &Profile, cell: &str, script: &str, folder: &Path) -> Result<(String, String)> {
     let full_name = profile.full_name(cell);
     let layout = profile.layout(cell)?;
-    let folder = root.join("build/extracted/work").join(&full_name);
     if folder.exists() {
-        std::fs::remove_dir_all(&folder)?;
+        std::fs::remove_dir_all(folder)?;
     }
-    std::fs::create_dir_all(&folder)?;
+    std::fs::create_dir_all(folder)?;
 
     // run Magic
-    let script = root.join("templates/magic/extract_rc.tcl");
     let output = Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile"])
-        .arg(magic_rc)
-        .arg(&script)
-        .current_dir(&folder)
+        .arg(profile.magic_rc()?)
+        .arg(root.join("templates/magic").join(script))
+        .current_dir(folder)
         .env("VALLEY_LAYOUT", &layout)
         .env("VALLEY_CELL", &full_name)
         .stdin(std::process::Stdio::null())
@@ -88,19 +107,7 @@ fn extract(root: &Path, profile: &Profile, cell: &str, magic_rc: &Path, kit_netl
     }
     let written = folder.join(format!("{full_name}.spice"));
     let text = crate::files::read(&written).with_context(|| format!("magic wrote no netlist of {cell}; see {}", log.display()))?;
-
-    // check and finish the netlist
-    let expected = ports(kit_netlist, &full_name).with_context(|| format!("the kit's netlist has no subcircuit {full_name}"))?;
-    let finished = finish(&text, &full_name, &expected)?;
-    let version = magic_version(&log)?;
-    let header = format!(
-        "* {full_name}: R and C extracted by valley-temp extract with templates/magic/extract_rc.tcl ({version})\n\
-         * every resistor and capacitor that Magic gives is kept as it is\n\
-         * {} FET instances written with nrd=0 nrs=0: the resistors above hold their diffusion and contact access\n",
-        finished.fets
-    );
-    crate::files::write(&netlist_path(root, &full_name), &(header + &finished.text))?;
-    Ok(())
+    Ok((text, magic_version(&log)?))
 }
 
 fn magic_version(log: &Path) -> Result<String> {
@@ -170,7 +177,7 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
 // Magic writes the coupling capacitors between ports in an order that changes from run to run, numbered as written.
 // Each run of capacitor lines is sorted by its nodes and value and given its names back in order, so that one layout
 // always gives the same netlist text, cache keys and run name.
-fn in_order(lines: &[String]) -> Vec<String> {
+pub fn in_order(lines: &[String]) -> Vec<String> {
     let is_capacitor = |line: &String| line.starts_with(['C', 'c']) && line.split_whitespace().count() >= 4;
     let mut ordered = Vec::new();
     let mut rest = lines;
@@ -194,7 +201,7 @@ fn in_order(lines: &[String]) -> Vec<String> {
 }
 
 // an instance of one of the kit's FET subcircuits
-fn is_fet(words: &[&str]) -> bool {
+pub fn is_fet(words: &[&str]) -> bool {
     let model = crate::access::model_at(words).map(|at| words[at].to_lowercase());
     model.is_some_and(|model| model.contains("__nfet_") || model.contains("__pfet_"))
 }

@@ -6,6 +6,7 @@ pub mod convergence;
 pub mod extract;
 pub mod files;
 pub mod grid;
+pub mod kitgap;
 pub mod liberty;
 pub mod library;
 pub mod limits;

@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{bench, convergence, extract, library, pending, plan, planned::Plan, profile::Profile, simulate, tables};
+use valley_temp::{bench, convergence, extract, kitgap, library, pending, plan, planned::Plan, profile::Profile, simulate, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -39,6 +39,8 @@ enum Stage {
     Liberty,
     /// Print signoff/pending and fail where it lists an accuracy gate
     Pending,
+    /// Compare the kit's plain, a C-only and the RC netlist of every cell with the kit's tables at tt_025C_1v80
+    KitGap,
     /// Run every stage in order
     Run { profile: PathBuf },
 }
@@ -68,6 +70,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Pending => pending::check(root),
+        Stage::KitGap => kitgap::run(root, &Plan::read(root)?),
         Stage::Run { profile } => run(root, profile),
     }
 }

@@ -216,8 +216,28 @@ impl OwnTable {
 pub struct KitComparison {
     // relative errors of own entries inside the kit's index
     pub errors: Vec<f64>,
+    // the same entries, with the kit's value at each
+    pub entries: Vec<KitEntry>,
     // own tables that the kit has no table for, as ARC FORM
     pub not_compared: Vec<String>,
+}
+
+// one own entry inside the kit's index, and the kit's value there
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitEntry {
+    // the place of the own table in the list compared
+    pub table: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub own: f64,
+    pub kit: f64,
+}
+
+impl KitEntry {
+    // (own - kit) / kit, so that a positive error is slower than the kit
+    pub fn signed(&self) -> f64 {
+        (self.own - self.kit) / self.kit.abs().max(1e-15)
+    }
 }
 
 // Own entries against the kit's table of the same related pin, output, timing type and form (the slowest of the
@@ -233,7 +253,7 @@ pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComp
         }
     }
     let mut found = KitComparison::default();
-    for ours in own {
+    for (place, ours) in own.iter().enumerate() {
         let theirs: Vec<&Table> = kit.iter().filter(|table| ours.matches(table)).map(|table| &table.table).collect();
         let Some(first) = theirs.first() else {
             found.not_compared.push(format!("{} {}", ours.arc, ours.form.liberty_name()));
@@ -245,7 +265,9 @@ pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComp
             for (j, load) in table.loads.iter().enumerate() {
                 if inside(*slew, &first.slews) && inside(*load, &first.loads) {
                     let wanted = theirs.iter().map(|found| found.lookup(*slew, *load)).fold(f64::NEG_INFINITY, f64::max);
-                    found.errors.push((table.values[i][j] - wanted).abs() / wanted.abs().max(1e-15));
+                    let entry = KitEntry { table: place, slew: *slew, load: *load, own: table.values[i][j], kit: wanted };
+                    found.errors.push(entry.signed().abs());
+                    found.entries.push(entry);
                 }
             }
         }

@@ -1,0 +1,1001 @@
+// Kit gap of the netlist variants
+
+use crate::access::{self, Bin};
+use crate::bench::{self, CellBench, Mode, Point};
+use crate::liberty::{self, KitTable};
+use crate::planned::{Arc, CellPlan, Extension, Levels, Plan};
+use crate::profile::Corner;
+use crate::table::{Form, Table};
+use crate::tables::{self, KitComparison, OwnTable};
+use anyhow::{Context, Result, bail};
+use nom::Parser;
+use nom::number::complete::recognize_float;
+use rayon::prelude::*;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+// the kit corner whose shipped tables the variants are compared with
+pub const KIT_CORNER: &str = "tt_025C_1v80";
+// the plain netlist's widths, added up by model and length, must equal the layout's within this share
+pub const WIDTH_SHARE: f64 = 1e-3;
+// SPICE scale suffixes
+const SUFFIXES: [(&str, f64); 11] =
+    [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Variant {
+    Plain,
+    C,
+    Rc,
+}
+
+impl Variant {
+    pub const ALL: [Variant; 3] = [Variant::Plain, Variant::C, Variant::Rc];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Variant::Plain => "plain",
+            Variant::C => "c",
+            Variant::Rc => "rc",
+        }
+    }
+
+    fn netlist(self) -> &'static str {
+        match self {
+            Variant::Plain => "the kit's own subcircuit from its SPICE library, as it is",
+            Variant::C => "Magic with capacitance only (`templates/magic/extract_c.tcl`)",
+            Variant::Rc => "the extracted netlist that the flow characterises",
+        }
+    }
+
+    fn access(self) -> &'static str {
+        match self {
+            Variant::Plain | Variant::C => "the card's default nrd and nrs",
+            Variant::Rc => "nrd=0 nrs=0, the layout's resistors",
+        }
+    }
+}
+
+// where a variant's netlist of a cell is written, relative to the root
+pub fn netlist_path(variant: Variant, full_name: &str) -> PathBuf {
+    Path::new("build/kit-gap").join(variant.name()).join(format!("{full_name}.spice"))
+}
+
+// the kit's own subcircuit of one cell, from the library's netlist, as it is
+pub fn kit_subcircuit(library: &str, full_name: &str) -> Result<String> {
+    let opens = |line: &str, name: Option<&str>| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.first().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && name.is_none_or(|name| words.get(1).is_some_and(|word| *word == name))
+    };
+    let mut lines = library.lines().skip_while(|line| !opens(line, Some(full_name)));
+    let first = lines.next().with_context(|| format!("the kit's netlist has no subcircuit of {full_name}"))?;
+    let mut text = vec![first];
+    for line in lines {
+        if opens(line, None) {
+            break;
+        }
+        text.push(line);
+        if line.trim().to_lowercase().starts_with(".ends") {
+            return Ok(text.join("\n") + "\n");
+        }
+    }
+    bail!("the kit's subcircuit of {full_name} has no .ends")
+}
+
+// A variant netlist holds the extracted netlist's ports, at least one FET, no resistor and no instance but the
+// card's FETs, and leaves nrd and nrs to the card.
+fn check_variant(text: &str, full_name: &str, ports: &[String], variant: Variant) -> Result<()> {
+    let found = crate::extract::ports(text, full_name).with_context(|| format!("the {} netlist has no subcircuit {full_name}", variant.name()))?;
+    if found != ports {
+        bail!("the {} netlist of {full_name} has ports {found:?}, and the extracted netlist {ports:?}", variant.name());
+    }
+    let mut fets = 0;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match line.chars().next().map(|first| first.to_ascii_uppercase()) {
+            Some('X') if crate::extract::is_fet(&words) => fets += 1,
+            Some('X') => bail!("the {} netlist of {full_name} instantiates a subcircuit that is no FET of the card: {line:?}", variant.name()),
+            Some('R') => bail!("the {} netlist of {full_name} holds a resistor: {line:?}", variant.name()),
+            _ => {}
+        }
+        if line.starts_with(['X', 'x']) && words.iter().any(|word| ["nrd=", "nrs="].iter().any(|key| word.to_lowercase().starts_with(key))) {
+            bail!("the {} netlist of {full_name} sets the access resistance that the card should give: {line:?}", variant.name());
+        }
+    }
+    if fets == 0 {
+        bail!("the {} netlist of {full_name} holds no transistor", variant.name());
+    }
+    if !text.lines().any(|line| line.trim().eq_ignore_ascii_case(".ends")) {
+        bail!("the {} netlist of {full_name} has no .ends", variant.name());
+    }
+    Ok(())
+}
+
+// the C extraction with its checks, each run of capacitor lines in one order
+pub fn finish_c(text: &str, full_name: &str, ports: &[String]) -> Result<String> {
+    check_variant(text, full_name, ports, Variant::C)?;
+    let lines: Vec<String> = text.lines().map(str::to_string).collect();
+    Ok(crate::extract::in_order(&lines).join("\n") + "\n")
+}
+
+// a SPICE number with its scale suffix, such as 420000u, 1e+06u or 0.15
+pub fn spice_number(text: &str) -> Result<f64> {
+    let parsed: nom::IResult<&str, &str> = recognize_float.parse(text);
+    let (rest, digits) = parsed.map_err(|_| anyhow::anyhow!("cannot read the number {text:?}"))?;
+    let value: f64 = digits.parse().with_context(|| format!("cannot read the number {text:?}"))?;
+    let scale = if rest.is_empty() {
+        1.0
+    } else {
+        SUFFIXES.iter().find(|(suffix, _)| rest.eq_ignore_ascii_case(suffix)).map(|(_, scale)| *scale).with_context(|| format!("cannot read the number {text:?}"))?
+    };
+    Ok(value * scale)
+}
+
+// one FET instance, its length and width in metres
+#[derive(Clone, Debug, PartialEq)]
+pub struct Fet {
+    pub name: String,
+    pub model: String,
+    pub length: f64,
+    pub width: f64,
+    pub fingers: f64,
+    // whether it gives its diffusion areas and perimeters
+    pub areas: bool,
+}
+
+// the FETs of a netlist, with their dimensions taken at the model library's scale
+pub fn fets(netlist: &str, scale: f64) -> Result<Vec<Fet>> {
+    let mut found = Vec::new();
+    for line in netlist.lines().filter(|line| line.starts_with(['X', 'x'])) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !crate::extract::is_fet(&words) {
+            continue;
+        }
+        let at = access::model_at(&words).context("a FET line has no model")?;
+        let mut parameters = BTreeMap::new();
+        for word in &words[at + 1..] {
+            let (key, value) = word.split_once('=').with_context(|| format!("cannot read {word:?} of {line:?}"))?;
+            parameters.insert(key.to_lowercase(), spice_number(value).with_context(|| format!("in {line:?}"))?);
+        }
+        let size = |key: &str| parameters.get(key).copied().with_context(|| format!("{line:?} gives no {key}"));
+        found.push(Fet {
+            name: words[0].to_string(),
+            model: words[at].to_lowercase(),
+            length: size("l")? * scale,
+            width: size("w")? * scale,
+            fingers: parameters.get("nf").copied().unwrap_or(1.0),
+            areas: ["ad", "as", "pd", "ps"].iter().all(|key| parameters.contains_key(*key)),
+        });
+    }
+    Ok(found)
+}
+
+// The scale that the loaded model files set on instance dimensions, which must be one value; 1 where none is set.
+// Each text is a card or the text of a file that a card includes.
+pub fn model_scale(texts: &[&str]) -> Result<f64> {
+    let mut scales = BTreeSet::new();
+    for text in texts {
+        for line in text.lines() {
+            let lower = line.trim().to_lowercase();
+            if !lower.starts_with(".option") {
+                continue;
+            }
+            let joined = lower.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
+            for word in joined.split_whitespace().filter_map(|word| word.strip_prefix("scale=")) {
+                let value = spice_number(word).with_context(|| format!("in the model line {line:?}"))?;
+                scales.insert(value.to_bits());
+            }
+        }
+    }
+    match scales.len() {
+        0 => Ok(1.0),
+        1 => Ok(f64::from_bits(*scales.first().context("no scale")?)),
+        _ => bail!("the model files set {} different scales", scales.len()),
+    }
+}
+
+// what the units check of the plain netlists found
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Units {
+    pub scale: f64,
+    pub fets: usize,
+    pub without_areas: usize,
+    pub narrowest: f64,
+    pub widest: f64,
+    pub shortest: f64,
+    pub longest: f64,
+    // whether the card's default ad, as, pd and ps are zero for every model of the plain netlists
+    pub area_defaults_zero: bool,
+}
+
+// Every FET of the plain netlist must fall in a bin of its model at the library's scale, and its widths, added up
+// by model and length, must equal those of the extracted netlist.
+pub fn check_units(cell: &str, plain: &[Fet], layout: &[Fet], bins: &BTreeMap<String, Vec<Bin>>) -> Result<()> {
+    if plain.is_empty() {
+        bail!("{cell}: the plain netlist holds no FET");
+    }
+    for fet in plain {
+        let found = bins.get(&fet.model).with_context(|| format!("{cell}: the model library has no bins of {}", fet.model))?;
+        if !found.iter().any(|bin| bin.holds(fet.length, fet.width / fet.fingers)) {
+            bail!(
+                "{cell}: the plain {} ({}) at L {:e} m and W {:e} m falls in no bin of its model; the netlist's units do not fit the model library",
+                fet.name, fet.model, fet.length, fet.width
+            );
+        }
+    }
+    let totals = |fets: &[Fet]| -> BTreeMap<(String, i64), f64> {
+        let mut sums = BTreeMap::new();
+        for fet in fets {
+            *sums.entry((fet.model.clone(), (fet.length * 1e12).round() as i64)).or_insert(0.0) += fet.width;
+        }
+        sums
+    };
+    let (ours, theirs) = (totals(plain), totals(layout));
+    if ours.keys().ne(theirs.keys()) {
+        bail!("{cell}: the plain netlist has FETs of {:?} by model and length in pm, and the extracted netlist {:?}", ours.keys().collect::<Vec<_>>(), theirs.keys().collect::<Vec<_>>());
+    }
+    for ((model, length), width) in &ours {
+        let other = theirs[&(model.clone(), *length)];
+        if (width - other).abs() > WIDTH_SHARE * other.abs() {
+            bail!("{cell}: the plain {model} at L {length} pm add up to W {width:e} m, and the extracted ones to {other:e} m");
+        }
+    }
+    Ok(())
+}
+
+// The plan's slew index of a cell without the values that the plan added past the kit's last slew: one for each
+// step of the cell's extension whose output slew passed the last slew.
+pub fn kit_slews(cell: &str, slews: &[f64], extensions: &[Extension]) -> Result<Vec<f64>> {
+    let added = extensions.iter().filter(|extension| extension.cell == cell).flat_map(|extension| &extension.steps).filter(|step| step.output_slew > step.slew).count();
+    if added >= slews.len() {
+        bail!("{cell}: the plan added {added} of its {} slews", slews.len());
+    }
+    Ok(slews[..slews.len() - added].to_vec())
+}
+
+// the kit's tables of a cell's arcs must lie on the index that the variants are simulated at
+fn check_index(cell: &str, kit: &[KitTable], slews: &[f64], loads: &[f64]) -> Result<()> {
+    let same = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-9 * y.abs());
+    for table in kit {
+        if !same(&table.table.slews, slews) || !same(&table.table.loads, loads) {
+            bail!(
+                "{cell}: the kit's {} table of {} to {} lies on {} slews and {} loads, not on the plan's index of the kit",
+                table.form.liberty_name(), table.related_pin, table.pin, table.table.slews.len(), table.table.loads.len()
+            );
+        }
+    }
+    Ok(())
+}
+
+// medians over one set of entries, in percent
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figure {
+    pub entries: usize,
+    pub percent: f64,
+}
+
+impl Figure {
+    pub fn of(values: &[f64]) -> Result<Figure> {
+        Ok(Figure { entries: values.len(), percent: 100.0 * tables::median(values)? })
+    }
+}
+
+// one set of own tables against the kit
+#[derive(Clone, Debug)]
+pub struct Gap {
+    pub absolute: Figure,
+    pub signed: Figure,
+    pub by_form: Vec<(Form, Figure)>,
+    pub comparison: KitComparison,
+}
+
+// Own tables against the kit's, as the tables stage matches them: the absolute median, the signed median over
+// every entry and the signed median of each table form. An own table that the kit has no table for fails.
+pub fn compare(cell: &str, own: &[OwnTable], kit: &[KitTable]) -> Result<Gap> {
+    let comparison = tables::kit_errors(own, kit).with_context(|| format!("{cell} at {KIT_CORNER}"))?;
+    if !comparison.not_compared.is_empty() {
+        bail!("{cell}: the kit has no table at {KIT_CORNER} of {}", comparison.not_compared.join(", "));
+    }
+    let absolute = Figure::of(&comparison.errors).with_context(|| format!("{cell}: no entry lies inside the kit's tables"))?;
+    let signed_all: Vec<f64> = comparison.entries.iter().map(tables::KitEntry::signed).collect();
+    let signed = Figure::of(&signed_all)?;
+    let mut by_form = Vec::new();
+    for form in Form::ALL {
+        let values: Vec<f64> = comparison.entries.iter().filter(|entry| own[entry.table].form == form).map(tables::KitEntry::signed).collect();
+        if !values.is_empty() {
+            by_form.push((form, Figure::of(&values)?));
+        }
+    }
+    Ok(Gap { absolute, signed, by_form, comparison })
+}
+
+// The median step from one variant to the next at each entry, over the kit's value, so that the steps from the
+// plain netlist add up to the rc netlist's signed error entry by entry.
+pub fn step(from: &KitComparison, to: &KitComparison) -> Result<Figure> {
+    if from.entries.len() != to.entries.len() {
+        bail!("the variants compare {} and {} entries", from.entries.len(), to.entries.len());
+    }
+    let mut values = Vec::new();
+    for (a, b) in from.entries.iter().zip(&to.entries) {
+        if a.table != b.table || a.slew != b.slew || a.load != b.load || a.kit != b.kit {
+            bail!("the variants' entries are not the same points: {a:?} and {b:?}");
+        }
+        values.push((b.own - a.own) / a.kit.abs().max(1e-15));
+    }
+    Figure::of(&values)
+}
+
+// the side states as text, for the report
+pub fn state_text(state: &Levels) -> String {
+    if state.is_empty() {
+        return "none".to_string();
+    }
+    state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
+}
+
+// measured values of one variant, cell, arc and side state, by form and grid place
+type Key = (Variant, usize, usize, Levels);
+type Values = BTreeMap<Key, BTreeMap<Form, BTreeMap<(usize, usize), (Point, Option<f64>)>>>;
+
+// the table of one form from one side state; a point without a value fails with the point named
+fn table_of(values: &Values, key: &Key, form: Form, cell: &str, slews: &[f64], loads: &[f64]) -> Result<Table> {
+    let found = values.get(key).and_then(|forms| forms.get(&form)).with_context(|| format!("{cell}: no {} point of {} was simulated", key.0.name(), state_text(&key.3)))?;
+    let mut rows = Vec::new();
+    for i in 0..slews.len() {
+        let mut row = Vec::new();
+        for j in 0..loads.len() {
+            let (point, value) = found.get(&(i, j)).with_context(|| format!("{cell}: a {} point is missing", key.0.name()))?;
+            let value = value.with_context(|| {
+                format!(
+                    "the {} netlist gave no {} after {} window doublings at {}",
+                    key.0.name(), form.liberty_name(), bench::DOUBLINGS, crate::plan::describe(cell, point)
+                )
+            })?;
+            row.push(value);
+        }
+        rows.push(row);
+    }
+    Table::new(slews.to_vec(), loads.to_vec(), rows)
+}
+
+// an own table of one arc, for the kit comparison
+fn own_table(arc: &Arc, form: Form, table: Table) -> OwnTable {
+    OwnTable { arc: arc.id.clone(), related: arc.related.clone(), pin: arc.pin.clone(), timing_type: arc.timing_type.clone(), form, table: Some(table) }
+}
+
+// the state whose values a table of the plan takes for one form
+fn table_state(arc: &Arc, form: Form) -> &Levels {
+    if form.rising() { &arc.rise_state } else { &arc.fall_state }
+}
+
+// the arcs that keep one table for several free side states
+fn kept(arc: &Arc) -> bool {
+    arc.states.len() > 1 && !arc.probe.split
+}
+
+// one row of the side-state table
+#[derive(Clone, Debug)]
+pub struct StateRow {
+    pub cell: String,
+    pub arc: String,
+    pub state: Levels,
+    pub edges: String,
+    pub cell_median: Figure,
+    pub arc_median: Figure,
+    pub arc_signed: Figure,
+    pub against_table: Figure,
+}
+
+// one row of the variant table
+#[derive(Clone, Debug)]
+pub struct VariantRow {
+    pub cell: String,
+    pub variant: Variant,
+    pub gap: Gap,
+}
+
+// the steps between variants of one cell
+#[derive(Clone, Debug)]
+pub struct StepRow {
+    pub cell: String,
+    pub plain: Figure,
+    pub capacitance: Figure,
+    pub resistance: Figure,
+    pub rc: Figure,
+}
+
+pub fn run(root: &Path, plan: &Plan) -> Result<()> {
+    let corner: Corner = plan.corners.iter().find(|corner| corner.name == KIT_CORNER).cloned().with_context(|| format!("the plan has no corner {KIT_CORNER}, the kit corner of the kit gap"))?;
+
+    // read the kit's tables and index
+    println!("kit-gap: reading the kit's tables at {KIT_CORNER}");
+    let shipped = plan.profile.shipped_liberty(KIT_CORNER)?;
+    let library = liberty::parse::parse_file(&shipped)?;
+    let header = liberty::read::header(&library)?;
+    let mut kits = Vec::new();
+    let mut indexes = Vec::new();
+    for cell in &plan.cells {
+        let kit = liberty::read::kit_tables(&library, &header, &cell.full_name).with_context(|| format!("{}: the kit's tables at {KIT_CORNER}", cell.name))?;
+        let kit: Vec<KitTable> = kit.into_iter().filter(|table| cell.arcs.iter().any(|arc| arc.related == table.related_pin && arc.pin == table.pin)).collect();
+        let slews = kit_slews(&cell.name, &cell.slews, &plan.extensions)?;
+        check_index(&cell.name, &kit, &slews, &cell.loads)?;
+        indexes.push((slews, cell.loads.clone()));
+        kits.push(kit);
+    }
+
+    // write, check and simulate the variants
+    println!("kit-gap: writing the plain, c and rc netlists of {} cells under build/kit-gap", plan.cells.len());
+    let units = write_netlists(root, plan)?;
+    let values = simulate(root, plan, &corner, &indexes)?;
+
+    // compare every variant with the kit
+    let mut variant_rows = Vec::new();
+    let mut step_rows = Vec::new();
+    let mut state_rows = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
+        let (slews, loads) = &indexes[cell_index];
+        let kit = &kits[cell_index];
+        let mut gaps = BTreeMap::new();
+        for variant in Variant::ALL {
+            let mut own = Vec::new();
+            for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                for form in Form::ALL {
+                    let key = (variant, cell_index, arc_index, table_state(arc, form).clone());
+                    own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, slews, loads)?));
+                }
+            }
+            let gap = compare(&cell.name, &own, kit)?;
+            println!(
+                "  {} {}: kit median {:.2}% over {} entries, signed {:+.2}%",
+                cell.name, variant.name(), gap.absolute.percent, gap.absolute.entries, gap.signed.percent
+            );
+            gaps.insert(variant, (own, gap));
+        }
+        step_rows.push(StepRow {
+            cell: cell.name.clone(),
+            plain: gaps[&Variant::Plain].1.signed.clone(),
+            capacitance: step(&gaps[&Variant::Plain].1.comparison, &gaps[&Variant::C].1.comparison)?,
+            resistance: step(&gaps[&Variant::C].1.comparison, &gaps[&Variant::Rc].1.comparison)?,
+            rc: gaps[&Variant::Rc].1.signed.clone(),
+        });
+        state_rows.extend(side_states(cell_index, cell, &values, &gaps[&Variant::Rc].0, kit, (slews, loads))?);
+        for variant in Variant::ALL {
+            let (_, gap) = gaps.remove(&variant).context("a variant went missing")?;
+            variant_rows.push(VariantRow { cell: cell.name.clone(), variant, gap });
+        }
+    }
+
+    // write the figures and the report
+    let csv = figures_csv(&variant_rows, &step_rows, &state_rows);
+    crate::files::write(&root.join("build/kit-gap/gap.csv"), &csv)?;
+    let plan_text = crate::files::read(&root.join("build/plan.json"))?;
+    let run = format!("kit-gap-{}", crate::files::digest(&[&plan_text, &csv]));
+    let report = report(&run, plan, &indexes, &units, &variant_rows, &step_rows, &state_rows)?;
+    crate::files::write(&root.join("reports/kit-gap.md"), &report)?;
+    println!("kit-gap: wrote reports/kit-gap.md and build/kit-gap/gap.csv, run {run}");
+    Ok(())
+}
+
+// The three netlists of every cell under build/kit-gap, each checked, and the units of the plain ones checked
+// against the model files that their decks load.
+fn write_netlists(root: &Path, plan: &Plan) -> Result<Units> {
+    let profile = &plan.profile;
+    let kit_library = crate::files::read(&crate::extract::kit_netlist_path(profile)?)?;
+    let mut units = Units { narrowest: f64::INFINITY, shortest: f64::INFINITY, area_defaults_zero: true, ..Units::default() };
+    for cell in &plan.cells {
+        let text = format!(
+            "* {}: the kit's own subcircuit from {}.spice, as it is, written by valley-temp kit-gap\n{}",
+            cell.full_name, profile.library, kit_subcircuit(&kit_library, &cell.full_name)?
+        );
+        check_variant(&text, &cell.full_name, &cell.ports, Variant::Plain)?;
+        crate::files::write(&root.join(netlist_path(Variant::Plain, &cell.full_name)), &text)?;
+
+        // read the model files of the plain decks
+        let cards = crate::spice::model_cards(&profile.model_library()?, &profile.process, &text)?;
+        let mut texts = cards.clone();
+        for card in &cards {
+            if let Some(path) = card.strip_prefix(".include ") {
+                texts.push(crate::files::read(Path::new(path.trim().trim_matches('"')))?);
+            }
+        }
+        let joined: Vec<&str> = texts.iter().map(String::as_str).collect();
+        let models = joined.join("\n");
+
+        // check the plain netlist's units
+        let scale = model_scale(&joined)?;
+        let plain = fets(&text, scale)?;
+        let layout = fets(&crate::files::read(&root.join(&cell.netlist))?, scale)?;
+        let mut bins = BTreeMap::new();
+        for model in plain.iter().map(|fet| fet.model.clone()).collect::<BTreeSet<_>>() {
+            bins.insert(model.clone(), access::bins(&models, &model)?);
+            for key in ["ad", "as", "pd", "ps"] {
+                units.area_defaults_zero &= access::card_default(&models, &model, key)? == 0.0;
+            }
+        }
+        check_units(&cell.name, &plain, &layout, &bins)?;
+        units.scale = scale;
+        units.fets += plain.len();
+        units.without_areas += plain.iter().filter(|fet| !fet.areas).count();
+        for fet in &plain {
+            units.narrowest = units.narrowest.min(fet.width);
+            units.widest = units.widest.max(fet.width);
+            units.shortest = units.shortest.min(fet.length);
+            units.longest = units.longest.max(fet.length);
+        }
+
+        // copy the extracted netlist
+        let rc = crate::files::read(&root.join(&cell.netlist))?;
+        crate::files::write(&root.join(netlist_path(Variant::Rc, &cell.full_name)), &rc)?;
+    }
+
+    // extract capacitance only
+    plan.cells.par_iter().try_for_each(|cell| -> Result<()> {
+        let (text, version) = crate::extract::magic(root, profile, &cell.name, "extract_c.tcl", &root.join("build/kit-gap/work").join(&cell.full_name))?;
+        let finished = finish_c(&text, &cell.full_name, &cell.ports)?;
+        let header = format!(
+            "* {}: C extracted by valley-temp kit-gap with templates/magic/extract_c.tcl ({version}), no resistor\n\
+             * every FET keeps the card's default nrd and nrs\n",
+            cell.full_name
+        );
+        crate::files::write(&root.join(netlist_path(Variant::C, &cell.full_name)), &(header + &finished))
+    })?;
+    Ok(units)
+}
+
+// Every variant at the kit's own index points of each cell, in the states that the plan's tables take, and on the rc
+// netlist also in every free side state of an arc that keeps one table.
+fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec<f64>)]) -> Result<Values> {
+    let mut values: Values = BTreeMap::new();
+    for variant in Variant::ALL {
+        let mut benches = Vec::new();
+        for cell in &plan.cells {
+            let netlist = netlist_path(variant, &cell.full_name);
+            let netlist_sha256 = crate::files::sha256(&crate::files::read(&root.join(&netlist))?);
+            benches.push(CellBench::new(root, plan, &CellPlan { netlist, netlist_sha256, ..cell.clone() })?);
+        }
+        let mut requests = Vec::new();
+        let mut labels = Vec::new();
+        for (cell_index, cell) in plan.cells.iter().enumerate() {
+            let (slews, loads) = &indexes[cell_index];
+            for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                let mut states: Vec<Levels> = arc.simulated().into_iter().map(|(state, _, _)| state).collect();
+                if variant == Variant::Rc && kept(arc) {
+                    let free: Vec<Levels> = arc.states.iter().filter(|state| !states.contains(state)).cloned().collect();
+                    states.extend(free);
+                }
+                for state in states {
+                    for (i, slew) in slews.iter().enumerate() {
+                        for (j, load) in loads.iter().enumerate() {
+                            let window = bench::window(arc, &state, corner.vdd, corner.temp, *slew, *load);
+                            requests.push((cell_index, Point::of(arc, &state, corner, *slew, *load, window)));
+                            labels.push(((variant, cell_index, arc_index, state.clone()), i, j));
+                        }
+                    }
+                }
+            }
+        }
+        println!("kit-gap: {} netlists, {} points at {KIT_CORNER}", variant.name(), requests.len());
+        let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("kitgap-{}", variant.name()))?;
+        for ((key, i, j), ((_, point), measured)) in labels.into_iter().zip(requests.into_iter().zip(results)) {
+            let forms = values.entry(key).or_default();
+            for form in Form::ALL {
+                forms.entry(form).or_default().insert((i, j), (point.clone(), measured.get(form)));
+            }
+        }
+    }
+    Ok(values)
+}
+
+// each full side state of the cell's arcs that keep one table, on the rc netlist
+fn side_states(
+    cell_index: usize,
+    cell: &CellPlan,
+    values: &Values,
+    rc_own: &[OwnTable],
+    kit: &[KitTable],
+    (slews, loads): (&[f64], &[f64]),
+) -> Result<Vec<StateRow>> {
+    let mut rows = Vec::new();
+    for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| kept(arc)) {
+        for state in &arc.states {
+            let key = (Variant::Rc, cell_index, arc_index, state.clone());
+            let mut arc_own = Vec::new();
+            let mut against = Vec::new();
+            for form in Form::ALL {
+                let table = table_of(values, &key, form, &cell.name, slews, loads)?;
+                let used = table_of(values, &(Variant::Rc, cell_index, arc_index, table_state(arc, form).clone()), form, &cell.name, slews, loads)?;
+                for (row, used_row) in table.values.iter().zip(&used.values) {
+                    against.extend(row.iter().zip(used_row).map(|(value, reference)| (value - reference) / reference.abs().max(1e-15)));
+                }
+                arc_own.push(own_table(arc, form, table));
+            }
+            let arc_kit: Vec<KitTable> = kit.iter().filter(|table| table.related_pin == arc.related && table.pin == arc.pin).cloned().collect();
+            let arc_gap = compare(&cell.name, &arc_own, &arc_kit)?;
+            let mut cell_own: Vec<OwnTable> = rc_own.iter().filter(|table| table.arc != arc.id).cloned().collect();
+            cell_own.extend(arc_own);
+            let cell_gap = compare(&cell.name, &cell_own, kit)?;
+            let edges: Vec<&str> = [("rise", &arc.rise_state), ("fall", &arc.fall_state)].iter().filter(|(_, used)| *used == state).map(|(edge, _)| *edge).collect();
+            rows.push(StateRow {
+                cell: cell.name.clone(),
+                arc: arc.id.clone(),
+                state: state.clone(),
+                edges: edges.join(" and "),
+                cell_median: cell_gap.absolute,
+                arc_median: arc_gap.absolute,
+                arc_signed: arc_gap.signed,
+                against_table: Figure::of(&against)?,
+            });
+        }
+    }
+    Ok(rows)
+}
+
+// every figure of the report, one a line
+fn figures_csv(variants: &[VariantRow], steps: &[StepRow], states: &[StateRow]) -> String {
+    let mut text = String::from("figure,cell,variant,arc,state,form,entries,median_percent\n");
+    let mut line = |figure: &str, cell: &str, variant: &str, arc: &str, state: &str, form: &str, found: &Figure| {
+        text += &format!("{figure},{cell},{variant},{arc},{state},{form},{},{:.4}\n", found.entries, found.percent);
+    };
+    for row in variants {
+        line("kit_median", &row.cell, row.variant.name(), "", "", "all", &row.gap.absolute);
+        line("signed", &row.cell, row.variant.name(), "", "", "all", &row.gap.signed);
+        for (form, found) in &row.gap.by_form {
+            line("signed", &row.cell, row.variant.name(), "", "", form.liberty_name(), found);
+        }
+    }
+    for row in steps {
+        line("step_plain_against_kit", &row.cell, "plain", "", "", "all", &row.plain);
+        line("step_capacitance", &row.cell, "c", "", "", "all", &row.capacitance);
+        line("step_layout_resistance", &row.cell, "rc", "", "", "all", &row.resistance);
+        line("step_rc_against_kit", &row.cell, "rc", "", "", "all", &row.rc);
+    }
+    for row in states {
+        let state = state_text(&row.state);
+        line("state_cell_kit_median", &row.cell, "rc", &row.arc, &state, "all", &row.cell_median);
+        line("state_arc_kit_median", &row.cell, "rc", &row.arc, &state, "all", &row.arc_median);
+        line("state_arc_signed", &row.cell, "rc", &row.arc, &state, "all", &row.arc_signed);
+        line("state_against_table_state", &row.cell, "rc", &row.arc, &state, "all", &row.against_table);
+    }
+    text
+}
+
+fn percent(found: &Figure) -> String {
+    format!("{:.2}", found.percent)
+}
+
+fn signed(found: &Figure) -> String {
+    format!("{:+.2}", found.percent)
+}
+
+// the report, in the user guide's style
+fn report(
+    run: &str,
+    plan: &Plan,
+    indexes: &[(Vec<f64>, Vec<f64>)],
+    units: &Units,
+    variants: &[VariantRow],
+    steps: &[StepRow],
+    states: &[StateRow],
+) -> Result<String> {
+    let mut text = format!(
+        "Generated by valley-temp kit-gap, run {run}, from the plan of profile {} with {}.\n\n",
+        plan.profile.name,
+        crate::spice::version()?
+    );
+    text += &format!("# Kit gap at {KIT_CORNER}\n\n");
+    let sizes: BTreeSet<String> = indexes.iter().map(|(slews, loads)| format!("{} slews by {} loads", slews.len(), loads.len())).collect();
+    text += &format!(
+        "This report takes every arc of the plan through three netlists of each cell and compares the tables with the kit's \
+         shipped tables at {KIT_CORNER}, at the kit's own index points only ({} a table), so the kit's values \
+         are read as shipped. The kit median is the median of |own - kit| / kit over those entries. The tables stage gates \
+         the same median at 10%, over every entry inside the kit's range with the kit interpolated between its points. A \
+         signed median is the median of (own - kit) / kit, so a positive figure is slower than the kit. Each table takes \
+         the side state that the plan gives it for its edge. The netlists are these:\n\n",
+        sizes.into_iter().collect::<Vec<_>>().join(" or ")
+    );
+    text += "| Variant | Netlist | Access resistance |\n|---|---|---|\n";
+    for variant in Variant::ALL {
+        text += &format!("| {} | {} | {} |\n", variant.name(), variant.netlist(), variant.access());
+    }
+
+    // describe the plain netlist's units
+    text += "\n## Units of the plain netlist\n\n";
+    text += &format!(
+        "The model files that the decks load set `.option scale={:e}`, so the kit's `w=420000u`, which SPICE reads as 0.42, \
+         is a width of 0.42 um. At that scale the {} FETs of the plain netlists run from {:.2} to {:.2} um wide. Each falls \
+         in a bin of its model, and their widths, added up by model and length, equal those of the extracted netlists \
+         within {}%. Their lengths are {}.",
+        units.scale, units.fets, units.narrowest * 1e6, units.widest * 1e6, 100.0 * WIDTH_SHARE,
+        if units.shortest == units.longest { format!("all {:.2} um", units.shortest * 1e6) } else { format!("{:.2} to {:.2} um", units.shortest * 1e6, units.longest * 1e6) }
+    );
+    let defaults = if units.area_defaults_zero { "zero" } else { "not zero for every model" };
+    text += &match units.without_areas {
+        0 => " Every one of them gives ad, as, pd and ps.\n".to_string(),
+        count if count == units.fets => {
+            format!(" None of them gives ad, as, pd or ps, and the card's default for each is {defaults}, so the plain netlists give the card no diffusion area or perimeter to take junction capacitance from.\n")
+        }
+        count => format!(" {count} of them give no ad, as, pd or ps, and the card's default for each is {defaults}.\n"),
+    };
+
+    // tabulate the kit median by variant
+    text += "\n## Kit median by variant\n\nThe median and the signed medians are in percent of the kit's value.\n\n";
+    text += "| Cell | Variant | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|\n";
+    for row in variants {
+        let form = |form: Form| row.gap.by_form.iter().find(|(found, _)| *found == form).map_or("none".to_string(), |(_, figure)| signed(figure));
+        text += &format!(
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+            row.cell, row.variant.name(), row.gap.absolute.entries, percent(&row.gap.absolute), signed(&row.gap.signed),
+            form(Form::CellRise), form(Form::CellFall), form(Form::RiseTransition), form(Form::FallTransition)
+        );
+    }
+
+    // tabulate the steps between variants
+    text += "\n## Steps between variants\n\nEach step is the median, over the same entries, of the change from one netlist to the next over the kit's value, \
+             in percent. Capacitance is the c netlist against the plain one. Layout resistance is the rc netlist against the c one, so it \
+             holds the layout's resistors in place of the card's default access. At each entry the plain error and the two steps add up \
+             to the rc error, while their medians need not.\n\n";
+    text += "| Cell | Plain against the kit | Capacitance | Layout resistance | RC against the kit |\n|---|---|---|---|---|\n";
+    for row in steps {
+        text += &format!("| {} | {} | {} | {} | {} |\n", row.cell, signed(&row.plain), signed(&row.capacitance), signed(&row.resistance), signed(&row.rc));
+    }
+
+    // tabulate the side states
+    text += "\n## Side states of the arcs that keep one table\n\n";
+    if states.is_empty() {
+        text += "No arc of the plan keeps one table for several free side states.\n";
+    } else {
+        text += "Each full side state of such an arc is simulated on the rc netlist in turn. The cell median is the cell's kit median \
+                 with that arc's tables taken from the state, the arc median and its signed median cover that arc's four tables alone, \
+                 and the last column is the signed median of the state against the state that the plan's table takes for each edge. \
+                 All are in percent.\n\n";
+        text += "| Cell | Arc | Side state | The table's state for | Cell median | Arc median | Arc signed | Against the table's state |\n|---|---|---|---|---|---|---|---|\n";
+        for row in states {
+            let edges = if row.edges.is_empty() { "none" } else { row.edges.as_str() };
+            let against = format!("{:+.3}", row.against_table.percent);
+            text += &format!(
+                "| {} | {} | {} | {edges} | {} | {} | {} | {against} |\n",
+                row.cell, row.arc, state_text(&row.state), percent(&row.cell_median), percent(&row.arc_median), signed(&row.arc_signed)
+            );
+        }
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_table(form: Form, table: Table) -> KitTable {
+        KitTable { pin: "Y".into(), related_pin: "A".into(), timing_type: "combinational".into(), form, table }
+    }
+
+    fn own(form: Form, table: Table) -> OwnTable {
+        OwnTable { arc: "A_Y_neg".into(), related: "A".into(), pin: "Y".into(), timing_type: "combinational".into(), form, table: Some(table) }
+    }
+
+    // a table whose entries all differ
+    fn base() -> Table {
+        let slews = vec![10e-12, 40e-12, 160e-12];
+        let loads = vec![1e-15, 3e-15, 9e-15];
+        let values = slews.iter().map(|s| loads.iter().map(|l| 20e-12 + 0.5 * s + 8e3 * l).collect()).collect();
+        Table::new(slews, loads, values).unwrap()
+    }
+
+    fn scaled(table: &Table, factor: f64) -> Table {
+        Table::new(table.slews.clone(), table.loads.clone(), table.values.iter().map(|row| row.iter().map(|v| v * factor).collect()).collect()).unwrap()
+    }
+
+    #[test]
+    fn the_signed_median_keeps_the_sign_of_a_known_offset() {
+        let kit: Vec<KitTable> = Form::ALL.iter().map(|form| kit_table(*form, base())).collect();
+        for (factor, expected) in [(1.08, 8.0), (0.92, -8.0)] {
+            let ours: Vec<OwnTable> = Form::ALL.iter().map(|form| own(*form, scaled(&base(), factor))).collect();
+            let gap = compare("nand2_1", &ours, &kit).unwrap();
+            assert_eq!(gap.absolute.entries, 36);
+            assert!((gap.absolute.percent - 8.0).abs() < 1e-9, "{}", gap.absolute.percent);
+            assert!((gap.signed.percent - expected).abs() < 1e-9, "{}", gap.signed.percent);
+            assert_eq!(gap.by_form.len(), 4);
+            assert!(gap.by_form.iter().all(|(_, figure)| figure.entries == 9 && (figure.percent - expected).abs() < 1e-9));
+        }
+    }
+
+    #[test]
+    fn each_form_keeps_its_own_sign() {
+        let kit: Vec<KitTable> = Form::ALL.iter().map(|form| kit_table(*form, base())).collect();
+        let ours = vec![
+            own(Form::CellRise, scaled(&base(), 1.2)),
+            own(Form::CellFall, scaled(&base(), 0.9)),
+            own(Form::RiseTransition, scaled(&base(), 1.05)),
+            own(Form::FallTransition, scaled(&base(), 0.97)),
+        ];
+        let gap = compare("nand2_1", &ours, &kit).unwrap();
+        let found: Vec<f64> = gap.by_form.iter().map(|(_, figure)| figure.percent).collect();
+        for (value, expected) in found.iter().zip([20.0, -10.0, 5.0, -3.0]) {
+            assert!((value - expected).abs() < 1e-9, "{found:?}");
+        }
+    }
+
+    #[test]
+    fn a_cell_whose_kit_table_is_missing_fails() {
+        let kit = vec![kit_table(Form::CellRise, base())];
+        let ours = vec![own(Form::CellRise, base()), own(Form::CellFall, base())];
+        let error = compare("nand2_1", &ours, &kit).unwrap_err().to_string();
+        assert!(error.contains("nand2_1") && error.contains("A_Y_neg cell_fall"), "{error}");
+        let error = compare("nand2_1", &ours, &[]).unwrap_err().to_string();
+        assert!(error.contains("the kit has no table"), "{error}");
+    }
+
+    #[test]
+    fn steps_add_up_to_the_rc_error_at_each_entry() {
+        let kit = vec![kit_table(Form::CellRise, base())];
+        let plain = compare("nand2_1", &[own(Form::CellRise, scaled(&base(), 0.9))], &kit).unwrap();
+        let c = compare("nand2_1", &[own(Form::CellRise, scaled(&base(), 1.0))], &kit).unwrap();
+        let rc = compare("nand2_1", &[own(Form::CellRise, scaled(&base(), 1.15))], &kit).unwrap();
+        let capacitance = step(&plain.comparison, &c.comparison).unwrap();
+        let resistance = step(&c.comparison, &rc.comparison).unwrap();
+        assert!((capacitance.percent - 10.0).abs() < 1e-9 && (resistance.percent - 15.0).abs() < 1e-9);
+        assert!((plain.signed.percent + capacitance.percent + resistance.percent - rc.signed.percent).abs() < 1e-9);
+        assert!((step(&c.comparison, &plain.comparison).unwrap().percent + 10.0).abs() < 1e-9);
+
+        // entries of other points are refused
+        let mut moved = rc.comparison.clone();
+        moved.entries[0].load *= 2.0;
+        assert!(step(&c.comparison, &moved).is_err());
+        moved.entries.pop();
+        assert!(step(&c.comparison, &moved).is_err());
+    }
+
+    const LIBRARY: &str = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n\
+                           X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+                           X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n\n\
+                           .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n\
+                           X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
+
+    #[test]
+    fn the_plain_subcircuit_is_taken_as_it_is() {
+        let text = kit_subcircuit(LIBRARY, "sky130_fd_sc_hd__inv_1").unwrap();
+        assert!(text.starts_with(".subckt sky130_fd_sc_hd__inv_1 A") && text.ends_with("l=150000u\n.ends\n"), "{text}");
+        assert!(!text.contains("nand2"));
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from);
+        check_variant(&text, "sky130_fd_sc_hd__inv_1", &ports, Variant::Plain).unwrap();
+        assert!(check_variant(&text, "sky130_fd_sc_hd__inv_1", &ports[..5], Variant::Plain).is_err());
+    }
+
+    #[test]
+    fn a_plain_netlist_without_the_cell_fails_naming_it() {
+        let error = kit_subcircuit(LIBRARY, "sky130_fd_sc_hd__a2bb2oi_1").unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__a2bb2oi_1"), "{error}");
+        let error = kit_subcircuit(&LIBRARY.replacen(".ends\n", "", 1), "sky130_fd_sc_hd__inv_1").unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__inv_1") && error.contains(".ends"), "{error}");
+
+        // a name that only begins like the cell's is another cell
+        assert!(kit_subcircuit(LIBRARY, "sky130_fd_sc_hd__nand2").is_err());
+    }
+
+    #[test]
+    fn a_variant_with_a_resistor_a_stranger_or_its_own_access_fails() {
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from);
+        let text = kit_subcircuit(LIBRARY, "sky130_fd_sc_hd__inv_1").unwrap();
+        let check = |text: &str| check_variant(text, "sky130_fd_sc_hd__inv_1", &ports, Variant::C);
+        assert!(check(&text.replace(".ends", "R0 Y Y.n0 12.5\n.ends")).unwrap_err().to_string().contains("resistor"));
+        assert!(check(&text.replace(".ends", "X9 A Y sky130_fd_sc_hd__buf_1\n.ends")).unwrap_err().to_string().contains("no FET"));
+        assert!(check(&text.replace("l=150000u\nX1", "l=150000u nrd=0\nX1")).unwrap_err().to_string().contains("access"));
+        assert!(check(&text.replace(".ends\n", "")).unwrap_err().to_string().contains(".ends"));
+        let bare: String = text.lines().filter(|line| !line.starts_with('X')).map(|line| format!("{line}\n")).collect();
+        assert!(check(&bare).unwrap_err().to_string().contains("no transistor"));
+    }
+
+    #[test]
+    fn spice_numbers_take_their_suffix() {
+        for (text, value) in [("420000u", 0.42), ("1e+06u", 1.0), ("0.15", 0.15), ("1.5meg", 1.5e6), ("2MIL", 50.8e-6), ("10f", 1e-14), ("3", 3.0)] {
+            let found = spice_number(text).unwrap();
+            assert!((found - value).abs() <= 1e-12 * value.abs(), "{text}: {found}");
+        }
+        for garbled in ["", "u", "12x", "1.5 u", "0.42um", "w=1"] {
+            assert!(spice_number(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn the_scale_is_one_value_of_the_model_files() {
+        assert_eq!(model_scale(&[".param a=1", "* scale=5\n.option scale=1.0u\n.options parser scale=1.0u\n"]).unwrap(), 1e-6);
+        assert_eq!(model_scale(&[".option scale = 1e-6"]).unwrap(), 1e-6);
+        assert_eq!(model_scale(&[".param scale=2"]).unwrap(), 1.0);
+        assert!(model_scale(&[".option scale=1.0u", ".option scale=1.0n"]).is_err());
+        assert!(model_scale(&[".option scale=1.0q"]).is_err());
+    }
+
+    // bins of 0.15 to 0.18 um long and 0.42 to 1 um wide for both models
+    fn bins() -> BTreeMap<String, Vec<Bin>> {
+        let bin = Bin { lmin: 0.15e-6, lmax: 0.18e-6, wmin: 0.42e-6, wmax: 1e-6 };
+        ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"].map(|model| (model.to_string(), vec![bin])).into()
+    }
+
+    const LAYOUT: &str = "X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.17 ps=1.82 w=0.65 l=0.15 nrd=0 nrs=0\n\
+                          X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15 nrd=0 nrs=0\n";
+
+    #[test]
+    fn the_plain_units_fit_the_model_library_at_its_scale() {
+        let plain = fets(LIBRARY.split("\n\n").next().unwrap(), 1e-6).unwrap();
+        assert_eq!(plain.len(), 2);
+        assert!((plain[0].width - 0.65e-6).abs() < 1e-18 && (plain[1].length - 0.15e-6).abs() < 1e-18, "{plain:?}");
+        assert!(!plain[0].areas);
+        let layout = fets(LAYOUT, 1e-6).unwrap();
+        assert!(layout[1].areas);
+        check_units("inv_1", &plain, &layout, &bins()).unwrap();
+
+        // read without the library's scale, the kit's widths are metres wide and fall in no bin
+        let unscaled = fets(LIBRARY.split("\n\n").next().unwrap(), 1.0).unwrap();
+        let error = check_units("inv_1", &unscaled, &fets(LAYOUT, 1.0).unwrap(), &bins()).unwrap_err().to_string();
+        assert!(error.contains("no bin"), "{error}");
+    }
+
+    #[test]
+    fn widths_just_past_the_share_or_of_another_model_fail() {
+        let plain = fets(LIBRARY.split("\n\n").next().unwrap(), 1e-6).unwrap();
+        let inside = fets(&LAYOUT.replace("w=0.65", "w=0.65064"), 1e-6).unwrap();
+        check_units("inv_1", &plain, &inside, &bins()).unwrap();
+        let past = fets(&LAYOUT.replace("w=0.65", "w=0.65066"), 1e-6).unwrap();
+        assert!(check_units("inv_1", &plain, &past, &bins()).unwrap_err().to_string().contains("add up"));
+        let fewer = fets(LAYOUT.lines().next().unwrap(), 1e-6).unwrap();
+        assert!(check_units("inv_1", &plain, &fewer, &bins()).is_err());
+        assert!(check_units("inv_1", &fewer, &plain, &bins()).is_err());
+        let mut unknown = bins();
+        unknown.remove("sky130_fd_pr__pfet_01v8_hvt");
+        assert!(check_units("inv_1", &plain, &fets(LAYOUT, 1e-6).unwrap(), &unknown).unwrap_err().to_string().contains("no bins"));
+        assert!(check_units("inv_1", &[], &plain, &bins()).is_err());
+    }
+
+    fn extension(cell: &str, steps: &[(f64, f64)]) -> Extension {
+        let steps = steps
+            .iter()
+            .map(|(slew, output_slew)| crate::planned::Reach { slew: *slew, output_slew: *output_slew, arc: "A_Y_neg".into(), state: Levels::new() })
+            .collect();
+        Extension { cell: cell.into(), vdd: 1.2, temp: -40.0, load: 5e-15, steps }
+    }
+
+    #[test]
+    fn the_kit_slews_drop_each_value_that_the_extension_added() {
+        let slews = [0.01e-9, 0.65e-9, 1.5e-9, 3.46e-9];
+        let grown = [extension("nand2_1", &[(1.5e-9, 1.5e-9 * (1.0 + 1e-9)), (3.46e-9, 2.1e-9)]), extension("buf_1", &[(1.5e-9, 9e-9)])];
+        assert_eq!(kit_slews("nand2_1", &slews, &grown).unwrap(), slews[..3]);
+
+        // a slew that fits exactly added nothing
+        let fits = [extension("nand2_1", &[(1.5e-9, 1.5e-9)])];
+        assert_eq!(kit_slews("nand2_1", &slews[..3], &fits).unwrap(), slews[..3]);
+        assert_eq!(kit_slews("nand2_1", &slews[..3], &[]).unwrap(), slews[..3]);
+
+        // more added values than the index holds
+        assert!(kit_slews("buf_1", &slews[..1], &grown).is_err());
+    }
+
+    #[test]
+    fn a_kit_table_off_the_plan_index_fails() {
+        let table = base();
+        check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &table.slews, &table.loads).unwrap();
+        let mut longer = table.slews.clone();
+        longer.push(640e-12);
+        assert!(check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &longer, &table.loads).is_err());
+        let mut moved = table.loads.clone();
+        moved[1] *= 1.001;
+        let error = check_index("nand2_1", &[kit_table(Form::CellFall, table.clone())], &table.slews, &moved).unwrap_err().to_string();
+        assert!(error.contains("cell_fall table of A to Y"), "{error}");
+    }
+
+    #[test]
+    fn the_c_netlist_is_the_same_in_any_capacitor_order() {
+        let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from);
+        let text = kit_subcircuit(LIBRARY, "sky130_fd_sc_hd__inv_1").unwrap();
+        let one = text.replace(".ends", "C0 A Y 0.085f\nC1 VPWR Y 0.21f\nC2 Y VNB 0.1f\n.ends");
+        let other = text.replace(".ends", "C0 Y VNB 0.1f\nC1 A Y 0.085f\nC2 VPWR Y 0.21f\n.ends");
+        let (one, other) = (finish_c(&one, "sky130_fd_sc_hd__inv_1", &ports).unwrap(), finish_c(&other, "sky130_fd_sc_hd__inv_1", &ports).unwrap());
+        assert_eq!(one, other);
+        assert!(finish_c(&text.replace(".ends", "R0 Y Y.n0 12.5\n.ends"), "sky130_fd_sc_hd__inv_1", &ports).is_err());
+    }
+
+    #[test]
+    fn a_garbled_or_missing_size_fails() {
+        assert!(fets("X0 a b c d sky130_fd_pr__nfet_01v8 w=650000x l=150000u\n", 1e-6).is_err());
+        assert!(fets("X0 a b c d sky130_fd_pr__nfet_01v8 w=650000u\n", 1e-6).unwrap_err().to_string().contains("gives no l"));
+    }
+}
