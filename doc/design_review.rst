@@ -60,10 +60,15 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
      - The 10% kit median fails on RC netlists, and a missed median cannot be pending.
      - high
      - The tables stage computes each cell's kit median; a cell above 10% is left out of that corner's library
-       and listed with its median, and signoff's reference check judges what is written.
+       and listed with its median, and signoff's reference check judges what is written. ``valley-temp kit-gap``
+       measures the gap against extraction and side state as the measured reason.
      - ``tables::tests::the_kit_median_just_over_and_under_ten_percent``,
        ``tables::tests::kit_errors_use_the_kit_table_of_the_same_arc``,
-       ``tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI.
+       ``tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
+       reason: ``kitgap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
+       ``kitgap::tests::a_cell_whose_kit_table_is_missing_fails``,
+       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-2a43de4c1275 (user
+       guide, Kit gap).
    * - 8
      - Negative and near-zero delays: a 2.5% refinement threshold never converges near zero, ln(D) is NaN in
        the fit, and Vdd - Vt(T) can reach zero at low supply.

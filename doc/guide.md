@@ -91,6 +91,31 @@ At each kit corner that the profile simulates, the tables stage takes every cell
 
 An own table that the kit has no table for is not compared, and the stage names it in its output and in `status.json` (`not_compared`). A kit table of a related pin and output that we characterise, which none of our tables matches, stops the stage.
 
+## Kit gap
+
+`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
+
+| Variant | Netlist | Access resistance |
+|---|---|---|
+| plain | the kit's own subcircuit from its SPICE library, as it is | the card's default nrd and nrs |
+| c | Magic with capacitance only (`templates/magic/extract_c.tcl`, without `extract do resistance` and `extresist`) | the card's default, since no resistor is extracted |
+| rc | the extracted netlist that the flow characterises | nrd=0 nrs=0, the layout's resistors |
+
+For each cell and variant the report gives the median absolute error at the kit's points and the signed median of each table form, where a positive figure is slower than the kit. It gives the steps that the layout's capacitance and then its resistance add at each entry, and it simulates every full side state of an arc that keeps one table on the rc netlist. The libraries keep the rc netlists whatever the report finds, and no netlist, model or setting is chosen per cell to reach the kit.
+
+The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
+
+Run kit-gap-2a43de4c1275 (the sample's plan, 1,960 points on 2 workers in 87 s) gives these signed medians over every entry, in percent of the kit's value, with the rc netlist's median absolute error beside them:
+
+| Cell | Plain | Capacitance step | Resistance step | RC | RC median error |
+|---|---|---|---|---|---|
+| a2bb2oi_1 | -12.08 | +16.18 | +1.46 | +8.48 | 10.39 |
+| clkinv_8 | -18.09 | +8.19 | +11.19 | +0.17 | 5.62 |
+| nand2_1 | +2.03 | +7.11 | +2.33 | +15.33 | 15.33 |
+| buf_1 | -6.48 | +16.78 | -0.01 | +8.18 | 8.18 |
+
+The plain netlists run faster than the kit in three of the four cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses.
+
 ## Libraries
 
 One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`, and `max_transition` is the last slew index of the pin's tables.
