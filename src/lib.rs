@@ -2,6 +2,7 @@
 
 pub mod access;
 pub mod bench;
+pub mod capacitance;
 pub mod convergence;
 pub mod extract;
 pub mod files;

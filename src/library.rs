@@ -121,7 +121,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
                 .filter(|limit| limit.cell == cell.name && limit.corner == corner.name)
                 .filter_map(|limit| limit.farads.map(|farads| (limit.pin.clone(), farads)))
                 .collect();
-            cells.push(CellOut { structure: &cell.structure, arcs, max_capacitance });
+            let capacitance = status
+                .capacitances
+                .iter()
+                .filter(|found| found.cell == cell.name && found.corner == corner.name)
+                .map(|found| (found.pin.clone(), write::PinLoad { rise: found.rise, fall: found.fall }))
+                .collect();
+            cells.push(CellOut { structure: &cell.structure, arcs, max_capacitance, capacitance });
         }
         let comment = format!("{}: written by valley-temp {} (liberty stage), run {run}, from ngspice tables", library_name(&corner.name), env!("CARGO_PKG_VERSION"));
         let text = write::library(&library_name(&corner.name), &comment, &plan.header, corner, &cells)?;
@@ -204,6 +210,7 @@ mod tests {
             kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49, not_compared: vec![] }],
             centres: vec![],
             load_limits: vec![],
+            capacitances: vec![],
         }
     }
 

@@ -55,6 +55,7 @@ pub struct Status {
     pub kit_medians: Vec<KitMedian>,
     pub centres: Vec<CentreSummary>,
     pub load_limits: Vec<crate::limits::LoadLimit>,
+    pub capacitances: Vec<crate::capacitance::PinCapacitance>,
 }
 
 impl Status {
@@ -391,6 +392,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 kit_medians: vec![],
                 centres: summaries.into_values().collect(),
                 load_limits: vec![],
+                capacitances: vec![],
             };
             crate::files::write_json(&Status::path(root), &status)?;
             println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
@@ -530,7 +532,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     }
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
     left_out.dedup();
-    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits };
+    let capacitances = crate::capacitance::measure(root, plan)?;
+    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances };
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
     for median in &status.kit_medians {

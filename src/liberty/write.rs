@@ -24,6 +24,15 @@ pub struct CellOut<'a> {
     pub arcs: Vec<(Timing<'a>, BTreeMap<Form, Table>)>,
     // max_capacitance of each output pin, in farads
     pub max_capacitance: BTreeMap<String, f64>,
+    // rise and fall capacitance of each input pin and three-state output
+    pub capacitance: BTreeMap<String, PinLoad>,
+}
+
+// in farads
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PinLoad {
+    pub rise: f64,
+    pub fall: f64,
 }
 
 fn quoted(text: &str) -> String {
@@ -204,6 +213,17 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
         }
         writeln!(text, "            related_power_pin : {};", quoted(&pin.related_power_pin))?;
         writeln!(text, "            related_ground_pin : {};", quoted(&pin.related_ground_pin))?;
+
+        // pin capacitance, the mean of rise and fall
+        let input = pin.direction == "input";
+        if input || pin.three_state.is_some() {
+            let load = cell.capacitance.get(&pin.name).with_context(|| format!("{}: pin {} has no capacitance", structure.name, pin.name))?;
+            writeln!(text, "            capacitance : {};", number((load.rise + load.fall) / 2.0 / capacitance))?;
+            if input {
+                writeln!(text, "            rise_capacitance : {};", number(load.rise / capacitance))?;
+                writeln!(text, "            fall_capacitance : {};", number(load.fall / capacitance))?;
+            }
+        }
         if let Some(load) = cell.max_capacitance.get(&pin.name) {
             writeln!(text, "            max_capacitance : {};", number(load / capacitance))?;
         }
@@ -262,7 +282,7 @@ mod tests {
         let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
         let arcs = order.iter().map(|(related, slews)| (timing(related), tables(*slews))).collect();
         let max_capacitance = limit.map(|farads| ("Y".to_string(), farads)).into_iter().collect();
-        let out = CellOut { structure: &cell, arcs, max_capacitance };
+        let out = CellOut { structure: &cell, arcs, max_capacitance, capacitance: inputs() };
         let corner = Corner::new("tt", 1.2, 45.0);
         let text = library("valley_direct__tt_045C_1v20", "written by a test", &header, &corner, &[out])?;
         let group = parse::parse(&text).unwrap();
@@ -310,6 +330,66 @@ mod tests {
             assert_eq!(max_transition("B").as_deref(), Some(expected(second)));
             assert_eq!(max_transition("Y").as_deref(), Some("3.0000000000"));
         }
+    }
+
+    // A loads 1.5 fF rising and 2.5 fF falling; B loads 3 fF rising and 1 fF falling
+    fn inputs() -> BTreeMap<String, PinLoad> {
+        [("A".to_string(), PinLoad { rise: 1.5e-15, fall: 2.5e-15 }), ("B".to_string(), PinLoad { rise: 3e-15, fall: 1e-15 })].into()
+    }
+
+    fn small_nand2() -> (Header, Cell) {
+        let shipped = parse::parse(SMALL).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
+        (header, cell)
+    }
+
+    // the cell's pins as written
+    fn pins_of(header: &Header, cell: &Cell, capacitance: BTreeMap<String, PinLoad>) -> Result<Vec<Group>> {
+        let out = CellOut { structure: cell, arcs: Vec::new(), max_capacitance: BTreeMap::new(), capacitance };
+        let text = library("valley_direct__tt_045C_1v20", "written by a test", header, &Corner::new("tt", 1.2, 45.0), &[out])?;
+        let group = parse::parse(&text).unwrap();
+        Ok(group.all("cell").next().unwrap().all("pin").cloned().collect())
+    }
+
+    #[test]
+    fn input_capacitance_is_written_in_the_library_unit() {
+        let (header, cell) = small_nand2();
+        let pins = pins_of(&header, &cell, inputs()).unwrap();
+        let attributes = |name: &str| {
+            let pin = pins.iter().find(|pin| pin.name() == Some(name)).unwrap();
+            ["capacitance", "rise_capacitance", "fall_capacitance"].map(|key| pin.simple(key).map(str::to_string))
+        };
+        // in units of 10 fF
+        assert_eq!(attributes("A"), [Some("0.2000000000".into()), Some("0.1500000000".into()), Some("0.2500000000".into())]);
+        assert_eq!(attributes("B"), [Some("0.2000000000".into()), Some("0.3000000000".into()), Some("0.1000000000".into())]);
+        assert_eq!(attributes("Y"), [None, None, None]);
+    }
+
+    #[test]
+    fn an_input_without_its_capacitance_fails() {
+        let (header, cell) = small_nand2();
+        let mut lacking = inputs();
+        lacking.remove("B");
+        let error = pins_of(&header, &cell, lacking).unwrap_err().to_string();
+        assert!(error.contains("pin B has no capacitance"), "{error}");
+    }
+
+    #[test]
+    fn a_three_state_output_carries_its_capacitance() {
+        let (header, mut cell) = small_nand2();
+        let output = cell.pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
+        output.three_state = Some("B".into());
+        let error = pins_of(&header, &cell, inputs()).unwrap_err().to_string();
+        assert!(error.contains("pin Y has no capacitance"), "{error}");
+
+        let mut all = inputs();
+        all.insert("Y".into(), PinLoad { rise: 4e-15, fall: 2e-15 });
+        let pins = pins_of(&header, &cell, all).unwrap();
+        let output = pins.iter().find(|pin| pin.name() == Some("Y")).unwrap();
+        assert_eq!(output.simple("three_state"), Some("B"));
+        assert_eq!(output.simple("capacitance"), Some("0.3000000000"));
+        assert_eq!((output.simple("rise_capacitance"), output.simple("fall_capacitance")), (None, None));
     }
 
     #[test]
