@@ -1,4 +1,4 @@
-/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-bfaeec2b2342, from ngspice tables */
+/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-f7eb8b010e51, from ngspice tables */
 library ("valley_direct__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -95,6 +95,9 @@ library ("valley_direct__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            capacitance : 0.0242338056;
+            rise_capacitance : 0.0242458333;
+            fall_capacitance : 0.0242217778;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -211,6 +214,9 @@ library ("valley_direct__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            capacitance : 0.0021427722;
+            rise_capacitance : 0.0021433500;
+            fall_capacitance : 0.0021421944;
             max_transition : 1.5000000000;
         }
         pin ("X") {

@@ -24,7 +24,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Plan | `valley-temp plan PROFILE` | `build/plan.json` (arcs, side states, slew index, corners) |
 | Convergence | `valley-temp convergence` | nothing; fails when halving a simulator tolerance moves a figure by more than a tenth of the accuracy bound (`--report` studies every candidate setting and writes `reports/convergence.md`) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
-| Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, what is left out) |
+| Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, pin capacitances, what is left out) |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
 
 `-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist, model files, start-up lines and ngspice version. Every stage after the plan refuses a plan whose netlists changed since it was made, and the liberty stage refuses tables built from another plan or netlist.

@@ -63,6 +63,36 @@ The window after the input edge is twice the settling time (delay plus three sle
 
 An edge that follows the opposite one by a window is not the same edge. At a2bb2oi_1's B1 to Y output rise (A1_N=1, A2_N=0, B2=1) at 1.20 V and 125 C, 53.13 ps slew and 1.138 fF, the node between the B1 and B2 pull-up devices has not settled 1 ns after B1 rose, and the rise comes 6% early: 258.4 ps against 275.2 ps from the operating point. The test `sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point` holds the tables' value at that point within 0.5% of a deck written in the test whose edge starts from the operating point, and checks that the followed edge differs by more than 1% there.
 
+## Pin capacitance
+
+Every input pin carries a rise and a fall capacitance, and every three-state output carries a capacitance with its driver off. The tables stage measures them at every corner after its last refinement round, stores them in `status.json` (`capacitances`, with the state that gave each figure), and the liberty stage writes them in the library's `capacitive_load_unit`.
+
+| Pin | Deck template | Held | Ramped | Written |
+|---|---|---|---|---|
+| input | `templates/spice/pin_cap.sp` | every state of the other inputs | the input, by its own source | `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance` |
+| three-state output | `templates/spice/tristate_cap.sp` | every state of the inputs under which `three_state` is true (for ebufn_2, TE_B high and A either way) | the output, by a source in place of its load | `capacitance` (mean of rise and fall) |
+
+Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and one session holds every point of one cell and template at every corner.
+
+The window after the edge is 2 ns. At its end every output that is driven must lie within 1% of the swing from the rail that its function gives. An output whose `three_state` is true at the end is not driven and only holds its charge, so it has no rail to reach and is not checked. A point that has not settled runs again with its window doubled, at most three times, and then the tables stage fails with the cell, pin, state and corner named. No capacitance is written from such a point.
+
+The test `capacitance::a_fixed_capacitor_on_nand2_1_a_adds_its_own_value` measures nand2_1 at 1.80 V and 25 C as it is and with a fixed 5 fF capacitor from A to ground in the deck, and holds the difference within 1% of 5 fF on each edge. `capacitance::ebufn_2_z_with_te_b_high_takes_a_fixed_capacitor_at_its_own_value` does the same on ebufn_2's Z with TE_B high, building the cell from the shipped Liberty structure because the planner does not take ebufn_2 yet. In a run of both tests on commit 595d19f, the capacitor added 5.008 fF to the rise and 4.996 fF to the fall of nand2_1's A, and 5.010 fF and 4.997 fF to ebufn_2's Z.
+
+At tt_025C_1v80, run `sample-f7eb8b010e51` gives:
+
+| Cell | Pin | Rise (fF) | State of the rise | Fall (fF) | State of the fall |
+|---|---|---|---|---|---|
+| a2bb2oi_1 | A1_N | 2.590 | A2_N=0 B1=1 B2=0 | 2.599 | A2_N=0 B1=1 B2=1 |
+| a2bb2oi_1 | A2_N | 2.576 | A1_N=0 B1=1 B2=0 | 2.576 | A1_N=0 B1=1 B2=1 |
+| a2bb2oi_1 | B1 | 2.586 | A1_N=0 A2_N=1 B2=1 | 2.576 | A1_N=1 A2_N=0 B2=1 |
+| a2bb2oi_1 | B2 | 2.901 | A1_N=1 A2_N=1 B1=1 | 2.914 | A1_N=0 A2_N=1 B1=1 |
+| clkinv_8 | A | 24.246 | | 24.222 | |
+| nand2_1 | A | 2.716 | B=1 | 2.715 | B=1 |
+| nand2_1 | B | 2.669 | A=1 | 2.646 | A=1 |
+| buf_1 | A | 2.143 | | 2.142 | |
+
+The sample's capacitances are 304 points (608 transients) in four sessions, 21.0 s inside ngspice transients on two workers. a2bb2oi_1's session holds 256 of the points and took 18.9 s alone.
+
 ## Simulator settings
 
 Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.5`, and the largest time step of a transient is its length over 100 (`spice::SETTINGS`). The start-up file holds `set num_threads=1` (one thread a run) and the two lines of the kit's own ngspice `spinit`, `set ngbehavior=hsa` and `set ng_nomodcheck`. The result lines carry six significant digits, a resolution of 1e-5 of each figure.
@@ -93,7 +123,7 @@ An own table that the kit has no table for is not compared, and the stage names 
 
 ## Libraries
 
-One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`, and `max_transition` is the last slew index of the pin's tables.
+One library is written for each corner. The header is the shipped header as read (units, thresholds, slew derate, driver waveform, pg pin names) with the corner's voltage and temperature. Every pin carries `related_power_pin` and `related_ground_pin`, and `max_transition` is the last slew index of the pin's tables. Every input pin carries its capacitances, and so does every three-state output (see Pin capacitance). The writer fails on such a pin without one.
 
 `max_capacitance` of an output pin is the largest load at which every output slew of the pin (every arc, edge and side state, at every input slew of the index) stays within the last slew index, by the table's own linear interpolation along load. A cell loaded within that limit never drives the next input past its index. A pin that never reaches the last slew keeps the last load index. Where the slew passes the limit already at the first load index, no limit is written and the cell is left out of that corner. The liberty stage simulates one written limit again in ngspice (the first that a slew sets at the lowest supply's coldest corner) and fails unless the output slew there lies within 2% of the last slew index.
 
