@@ -15,6 +15,9 @@ pub struct Profile {
     pub supplies: Vec<f64>,
     pub kit_corners: Vec<String>,
     pub temperatures: Temperatures,
+    // a plan made before the key existed reads as naming no design
+    #[serde(default)]
+    pub designs: Designs,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -23,6 +26,14 @@ pub struct Temperatures {
     pub fit: Vec<f64>,
     pub held_out: Vec<f64>,
     pub fine_step: f64,
+}
+
+// designs that the paths stage maps, relative to the project's root
+#[derive(Clone, Debug, Default, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Designs {
+    #[serde(default)]
+    pub map: Option<PathBuf>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]

@@ -36,6 +36,7 @@ fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::Temp
         supplies: vec![vdd],
         kit_corners: vec![],
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
+        designs: Default::default(),
     };
     valley_temp::extract::run(root, &profile).unwrap();
     (folder, profile)
