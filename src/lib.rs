@@ -9,6 +9,7 @@ pub mod grid;
 pub mod liberty;
 pub mod library;
 pub mod limits;
+pub mod paths;
 pub mod pending;
 pub mod plan;
 pub mod planned;

@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{bench, convergence, extract, library, pending, plan, planned::Plan, profile::Profile, simulate, tables};
+use valley_temp::{bench, convergence, extract, library, paths, pending, plan, planned::Plan, profile::Profile, simulate, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -37,6 +37,8 @@ enum Stage {
     Tables,
     /// Write one direct library a corner
     Liberty,
+    /// Map the profile's design onto every direct library with Yosys
+    Paths,
     /// Print signoff/pending and fail where it lists an accuracy gate
     Pending,
     /// Run every stage in order
@@ -67,6 +69,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Simulate => simulate::run(root, &Plan::read(root)?),
         Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
+        Stage::Paths => paths::run(root, &Plan::read(root)?),
         Stage::Pending => pending::check(root),
         Stage::Run { profile } => run(root, profile),
     }
@@ -114,5 +117,8 @@ fn run(root: &Path, path: &Path) -> Result<()> {
             "transient_share_percent": share,
         }),
     )?;
-    Ok(())
+
+    // map after the figures are kept
+    stage("paths");
+    paths::run(root, &plan)
 }
