@@ -80,20 +80,22 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 // Map the design onto one corner's library, keep the script, log and netlist under build/paths/CORNER, and count
 // the cells of the netlist.
 pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) -> Result<BTreeMap<String, usize>> {
-    let liberty_path = library::path(root, corner);
-    let name = format!("{} ({})", library::library_name(corner), relative(root, &liberty_path));
-    let library = liberty::parse::parse_file(&liberty_path).with_context(|| format!("{name} cannot be read"))?;
-    let cells: BTreeSet<String> = liberty::read::cell_names(&library).into_iter().collect();
-
     // clear the last run's files
     let out = folder(root, corner);
     let netlist = out.join(format!("{top}.v"));
     let log = out.join("yosys.log");
-    for stale in [&netlist, &log] {
+    let script = out.join("map.ys");
+    for stale in [&netlist, &log, &script] {
         if stale.exists() {
             std::fs::remove_file(stale).with_context(|| format!("cannot remove {}", stale.display()))?;
         }
     }
+
+    // read the library
+    let liberty_path = library::path(root, corner);
+    let name = format!("{} ({})", library::library_name(corner), relative(root, &liberty_path));
+    let library = liberty::parse::parse_file(&liberty_path).with_context(|| format!("{name} cannot be read"))?;
+    let cells: BTreeSet<String> = liberty::read::cell_names(&library).into_iter().collect();
 
     // write the script
     let partial = hidden(&netlist);
@@ -104,7 +106,6 @@ pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) 
         ("netlist", relative(root, &partial)),
     ]
     .into();
-    let script = out.join("map.ys");
     crate::files::write(&script, &crate::spice::render(template, &values)?)?;
 
     // run Yosys

@@ -214,6 +214,16 @@ mod tests {
     }
 
     #[test]
+    fn the_design_key_is_optional_and_checked() {
+        let text = include_str!("../profiles/sample.toml");
+        assert_eq!(sample().designs.map.as_deref(), Some(Path::new("designs/sample_map.v")));
+        let without = text.replace("[designs]\nmap = \"designs/sample_map.v\"\n", "");
+        assert!(toml::from_str::<Profile>(&without).unwrap().designs.map.is_none());
+        let unknown = text.replace("map = ", "chain = \"designs/chain.v\"\nmap = ");
+        assert!(toml::from_str::<Profile>(&unknown).is_err());
+    }
+
+    #[test]
     fn a_temperature_both_fitted_and_held_out_fails() {
         let mut profile = sample();
         profile.temperatures.held_out = vec![25.0];
