@@ -5,7 +5,8 @@ Before any design work, three readers went through the plan, each looking for on
 they found are rows 1 to 11 below, each with the fix that the plan took. Rows 12 to 16 come from one more reader
 of the parts of the plan that changed after the first landing. The last column names the test or run that covers
 each fault, once it is built. Tests named ``module::test`` are unit tests in ``src/``; tests named
-``sessions::test`` are in ``tests/sessions.rs`` and run Magic and ngspice. All of them run under
+``sessions::test`` are in ``tests/sessions.rs`` and run Magic and ngspice, and tests named ``mapping::test``
+are in ``tests/mapping.rs`` and run Yosys. All of them run under
 ``cargo test --release``.
 
 .. list-table::
@@ -102,7 +103,10 @@ each fault, once it is built. Tests named ``module::test`` are unit tests in ``s
        library that ABC cannot map is listed with the left-out cell that it needed, and the sample may carry
        another two-input helper cell that the library holds.
      - The listing part: ``library::tests::a_row_with_another_median_fails`` and signoff's liberty check in CI.
-       The mapping stage is not built yet (``valley:paths:yosys_mapping``).
+       The mapping part: ``mapping::a_library_without_a_two_input_gate_fails_and_says_so`` and
+       ``mapping::a_library_without_a_buffer_fails_and_says_so``. "Status 6" is ABC's failed assertion when
+       a2bb2oi_1 is the only gate of several inputs. The sample's tt_025C_1v80 library holds clkinv_8 and buf_1
+       alone, which ABC refuses as a library of two functions, and ``valley:paths:yosys_mapping`` states it.
    * - 13
      - A rule that fails on pending rows naming cells outside the plan would fail the sample run on the rows for
        mux4_1, fa_2 and sdfrtp_4, which the plan itself requires.

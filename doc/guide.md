@@ -17,6 +17,7 @@ Build the program and run the sample profile from the project's root:
 | simulate | the plan, the grids, `templates/spice/` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
 | liberty | the tables, `signoff/pending` | `build/lib/direct/CORNER/valley_direct__CORNER.lib` |
+| paths | the profile's design, the direct libraries, `templates/yosys/map.ys` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` |
 
 `simulate` and `tables` alternate while the tables stage asks for refinement. The plan records the SHA-256 of every netlist it probed, and every later stage refuses a plan whose netlists have changed since. The tables stage records the SHA-256 of `build/plan.json` and of every netlist in `status.json`, and the liberty stage refuses tables built from another plan or netlist. After a new extraction or plan you must run `simulate` and `tables` again. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
 
@@ -27,6 +28,8 @@ A profile under `profiles/` names the kit, the cell library, the process, the ce
 | Profile | Cells | Supplies (V) | Temperatures (C) | Kit corners |
 |---|---|---|---|---|
 | `sample.toml` | a2bb2oi_1, clkinv_8, nand2_1, buf_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+
+A profile may also name, under `[designs]`, the behavioural design `map` that the paths stage maps onto every library. The sample names `designs/sample_map.v`. A plan made from a profile without the key reads as naming no design, and the paths stage then fails.
 
 A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage with the kit's name.
 
@@ -98,6 +101,46 @@ One library is written for each corner. The header is the shipped header as read
 `max_capacitance` of an output pin is the largest load at which every output slew of the pin (every arc, edge and side state, at every input slew of the index) stays within the last slew index, by the table's own linear interpolation along load. A cell loaded within that limit never drives the next input past its index. A pin that never reaches the last slew keeps the last load index. Where the slew passes the limit already at the first load index, no limit is written and the cell is left out of that corner. The liberty stage simulates one written limit again in ngspice (the first that a slew sets at the lowest supply's coldest corner) and fails unless the output slew there lies within 2% of the last slew index.
 
 A cell that is left out of a corner is left out whole, so that OpenSTA never takes a faster arc for the worst one, and it must stand in `signoff/pending` as `sample:liberty:CELL/CORNER/present` with its reason. `valley-temp liberty` fails when a left-out cell has no row, when a row does not state the measured figure of each reason (the kit median as `10.3%`, a centre miss as `12.3 ps`, the output slew at the first load as `1.612 ns`), when a row names a cell that is written, and when a `sample:liberty:` row names a cell or corner outside the sample plan. Rows under `valley:` may name cells of any profile.
+
+## Mapping
+
+The paths stage maps the profile's behavioural design onto every direct library that the liberty stage wrote. You run it alone with `valley-temp paths`, and `run` ends with it. For each corner it fills `templates/yosys/map.ys` and runs Yosys, which reads the design, synthesises it flat with the file's name as the top module, maps it with `abc -liberty` onto that corner's library, removes what is left unused, reports the cells and their area with `stat -liberty` and writes the netlist with `write_verilog -noattr -noexpr`. Without `-noexpr` a cell that Yosys left unmapped would be written as an expression rather than as an instance. The script, the log of Yosys and ABC and the netlist are kept:
+
+| File | Contents |
+|---|---|
+| `build/paths/CORNER/map.ys` | the filled script |
+| `build/paths/CORNER/yosys.log` | everything Yosys and ABC printed, in order |
+| `build/paths/CORNER/DESIGN.v` | the mapped netlist, named as the design |
+
+Yosys runs with `TMPDIR=/tmp` and `TERM=xterm` set on its command alone, because its ABC hangs on this machine where TERM is unset or `dumb` and TMPDIR is a long path.
+
+The stage tries every library and then fails with each library that did not map and the cause. A library does not map when
+
+| Cause | The message gives |
+|---|---|
+| the plan has a corner without a library | every missing library |
+| the project's Liberty reader cannot read the library | the reader's error |
+| Yosys exits with an error or prints an `ERROR` line, or ABC prints an error of its own | those lines, and what the library lacks of what ABC needs |
+| the netlist holds a cell that the library does not | each such cell, its instance and line |
+| the netlist holds a Yosys internal cell (a name starting with `$`) | each such cell, its instance and line |
+| the netlist holds no cell | the netlist |
+| a line of the netlist cannot be read, or an assignment holds logic | the line and its number |
+
+With Yosys 0.69 on this machine, ABC maps only onto a library that holds an inverter, a buffer and a two-input AND or OR gate (a NAND, NOR, AND or OR, also with one input inverted), among at least three distinct functions. Without them it refuses the library or stops. The test libraries in `tests/cases/liberty/` show each case (the tests `mapping::a_library_without_a_buffer_fails_and_says_so` and `mapping::a_library_without_a_two_input_gate_fails_and_says_so`), and scratch runs on the sample's tt_n40C_1v80 library with one cell removed, whose files are not kept in the project, gave the same:
+
+| Library cells | What Yosys and ABC do with `sample_map.v` |
+|---|---|
+| inverter, buffer, NAND | map it onto 5 inverters and 9 NANDs |
+| inverter, NAND | ABC refuses the library: `Library with only 2 cell classes cannot be used.` |
+| inverter, buffer | ABC refuses the library in the same words |
+| inverter, NAND, NOR | ABC stops on a segmentation fault (`ABC failed with status B`) |
+| inverter, buffer, a2bb2oi | ABC stops on a failed assertion of its mapper (`ABC failed with status 6`) |
+| the sample's a2bb2oi_1, clkinv_8, nand2_1 without buf_1 | segmentation fault |
+| the sample's a2bb2oi_1, clkinv_8, buf_1 without nand2_1 | failed assertion |
+
+A test library of a buffer, a NAND and a NOR, without an inverter, also stopped on a segmentation fault in a scratch run. When a library does not map, the stage's message names what it lacks, for example `The library lacks a buffer`.
+
+In run sample-08608a903244 seven of the eight sample libraries map `sample_map.v`, each onto 12 cells (1 a2bb2oi_1, 5 clkinv_8 and 6 nand2_1, area 112.608). The tt_025C_1v80 library holds only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median. ABC refuses it as a library of two functions, so the paths stage and `run` fail there, and the list of unmet figures states it.
 
 ## The list of unmet figures
 
