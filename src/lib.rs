@@ -11,6 +11,7 @@ pub mod kitgap;
 pub mod liberty;
 pub mod library;
 pub mod limits;
+pub mod paths;
 pub mod pending;
 pub mod plan;
 pub mod planned;

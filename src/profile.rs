@@ -15,6 +15,9 @@ pub struct Profile {
     pub supplies: Vec<f64>,
     pub kit_corners: Vec<String>,
     pub temperatures: Temperatures,
+    // a plan made before the key existed reads as naming no design
+    #[serde(default)]
+    pub designs: Designs,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -23,6 +26,14 @@ pub struct Temperatures {
     pub fit: Vec<f64>,
     pub held_out: Vec<f64>,
     pub fine_step: f64,
+}
+
+// designs that the paths stage maps, relative to the project's root
+#[derive(Clone, Debug, Default, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Designs {
+    #[serde(default)]
+    pub map: Option<PathBuf>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -200,6 +211,16 @@ mod tests {
     fn an_unknown_key_fails() {
         let text = include_str!("../profiles/sample.toml").replace("process = \"tt\"", "process = \"tt\"\nflavour = 1");
         assert!(toml::from_str::<Profile>(&text).is_err());
+    }
+
+    #[test]
+    fn the_design_key_is_optional_and_checked() {
+        let text = include_str!("../profiles/sample.toml");
+        assert_eq!(sample().designs.map.as_deref(), Some(Path::new("designs/sample_map.v")));
+        let without = text.replace("[designs]\nmap = \"designs/sample_map.v\"\n", "");
+        assert!(toml::from_str::<Profile>(&without).unwrap().designs.map.is_none());
+        let unknown = text.replace("map = ", "chain = \"designs/chain.v\"\nmap = ");
+        assert!(toml::from_str::<Profile>(&unknown).is_err());
     }
 
     #[test]
