@@ -44,13 +44,25 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - The CI chain named cells that the sample does not characterise, so OpenSTA made black boxes and CI failed.
      - high
      - Each profile names a chain of its own cells.
-     - Not built yet (paths, Yosys mapping, SDF and SPEF are listed in ``signoff/pending``).
+     - The Yosys part: the paths stage maps the profile's own design (``designs/sample_map.v``) onto every
+       direct library in CI and fails on a cell outside that library, a Yosys internal cell or an error;
+       ``mapping::a_library_with_an_inverter_a_buffer_and_a_nand_maps``,
+       ``mapping::a_library_without_a_buffer_fails_and_says_so``,
+       ``mapping::only_the_library_that_does_not_map_is_named`` and the unit tests in ``paths::tests``. The
+       chain, OpenSTA, SDF and SPEF are not built yet and are listed in ``signoff/pending``.
    * - 5
      - The disable bench's pull overpowered the driver, or measured the bench's own RC instead of the cell.
      - high
      - Disable delay runs to the driver's current falling to 10%; a pull switched on at the edge is the second
        check; Z must start within 1% of its rail.
-     - Not built yet (ebufn_2 is listed in ``signoff/pending``).
+     - ``sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load``,
+       ``sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first``,
+       ``sessions::an_enable_bench_whose_output_starts_off_its_rail_fails``,
+       ``sessions::the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low``,
+       ``bench::tests::an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails``,
+       ``bench::tests::a_disable_counts_once_the_current_stays_below_a_tenth``,
+       ``library::tests::a_pulled_disable_just_past_thirty_percent_misses``, and the liberty stage's second
+       deck in CI. The second deck's pull is 100 ohms: at 1 kohm its own time constant made it 40% late.
    * - 6
      - CI could not end in 60 minutes on two cores.
      - high

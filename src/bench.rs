@@ -2,6 +2,7 @@
 
 use crate::planned::{Arc, CellPlan, Levels, Plan, ProbeWindow};
 use crate::spice::{self, cache::Cache, cache::Figures};
+use crate::table::Form;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -20,6 +21,35 @@ pub const LEAST_WINDOW: f64 = 100e-12;
 pub const SETTLED_SHARE: f64 = 0.01;
 const FIRST_EDGE_AT: f64 = 50e-12;
 const RAW: [&str; 6] = ["delay_first", "slew_first", "settle_first", "delay_second", "slew_second", "settle_second"];
+const RAW_ENABLE: [&str; 4] = ["start", "delay", "slew", "settle"];
+const RAW_DISABLE: [&str; 3] = ["current", "delay", "rest"];
+// A disabled output is held this far from its rail, so that its driver carries a current before the edge, and the
+// disable delay ends when that current has fallen to the same share of its value.
+pub const DISABLE_SHARE: f64 = 0.1;
+// the least held current that a disable point accepts, in amperes
+const LEAST_HELD_CURRENT: f64 = 1e-9;
+// The second disable deck's pull, in ohms. Its own time constant with the output's capacitance (0.6 ps with 6 fF)
+// must stay far below the delays it checks: a 1 kohm pull came 40% late on ebufn_2's 1 to Z edge.
+pub const PULL_OHMS: f64 = 100.0;
+
+// what one point measures; for a three-state arc the side state sets the output edge (true for a rise)
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Kind {
+    #[default]
+    Combinational,
+    Enable { rising: bool },
+    Disable { rising: bool },
+}
+
+impl Kind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            Kind::Combinational => "combinational",
+            Kind::Enable { .. } => "three_state_enable",
+            Kind::Disable { .. } => "three_state_disable",
+        }
+    }
+}
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Point {
@@ -32,11 +62,20 @@ pub struct Point {
     pub slew: f64,
     pub load: f64,
     pub window: f64,
+    #[serde(default)]
+    pub kind: Kind,
 }
 
 impl Point {
     pub fn of(arc: &Arc, state: &Levels, corner: &crate::profile::Corner, slew: f64, load: f64, window: f64) -> Point {
+        let rising = *state == arc.rise_state;
+        let kind = match arc.timing_type.as_str() {
+            "three_state_enable" => Kind::Enable { rising },
+            "three_state_disable" => Kind::Disable { rising },
+            _ => Kind::Combinational,
+        };
         Point {
+            kind,
             related: arc.related.clone(),
             pin: arc.pin.clone(),
             positive: arc.positive(),
@@ -47,6 +86,49 @@ impl Point {
             load,
             window,
         }
+    }
+
+    // related pin, output and timing type, as Arc::key gives them
+    pub fn arc_key(&self) -> String {
+        format!("{}>{} {}", self.related, self.pin, self.kind.timing_type())
+    }
+
+    // the tables that the point serves
+    pub fn forms(&self) -> &'static [Form] {
+        match self.kind {
+            Kind::Combinational => &Form::ALL,
+            Kind::Enable { rising: true } => &[Form::CellRise, Form::RiseTransition],
+            Kind::Enable { rising: false } => &[Form::CellFall, Form::FallTransition],
+            Kind::Disable { rising: true } => &[Form::CellRise],
+            Kind::Disable { rising: false } => &[Form::CellFall],
+        }
+    }
+
+    pub fn complete(&self, measured: &Measured) -> bool {
+        self.forms().iter().all(|form| measured.get(*form).is_some())
+    }
+
+    // time from the input edge until the output sits near its rail, or the held current has fallen, for every edge
+    pub fn settle(&self, measured: &Measured) -> Option<f64> {
+        let mut longest: Option<f64> = None;
+        for form in self.forms().iter().filter(|form| form.is_delay()) {
+            let delay = measured.get(*form)?.max(0.0);
+            let slew = match self.kind {
+                Kind::Disable { .. } => 0.0,
+                _ => measured.get(if form.rising() { Form::RiseTransition } else { Form::FallTransition })?,
+            };
+            longest = Some(longest.unwrap_or(0.0).max(delay + 3.0 * slew));
+        }
+        longest
+    }
+
+    // the slowest output slew of the point; a disable point has none
+    pub fn output_slew(&self, measured: &Measured) -> Option<f64> {
+        let slews: Vec<Option<f64>> = self.forms().iter().filter(|form| !form.is_delay()).map(|form| measured.get(*form)).collect();
+        if slews.is_empty() {
+            return None;
+        }
+        slews.into_iter().try_fold(f64::NEG_INFINITY, |slowest, slew| slew.map(|slew| slowest.max(slew)))
     }
 }
 
@@ -61,24 +143,12 @@ pub struct Measured {
 }
 
 impl Measured {
-    pub fn complete(&self) -> bool {
-        self.delay_rise.is_some() && self.delay_fall.is_some() && self.slew_rise.is_some() && self.slew_fall.is_some()
-    }
-
-    // time from the input edge until the output sits near its rail, for both edges
-    pub fn settle(&self) -> Option<f64> {
-        let rise = self.delay_rise?.max(0.0) + 3.0 * self.slew_rise?;
-        let fall = self.delay_fall?.max(0.0) + 3.0 * self.slew_fall?;
-        Some(rise.max(fall))
-    }
-
-    pub fn get(&self, form: crate::table::Form) -> Option<f64> {
-        use crate::table::Form::*;
+    pub fn get(&self, form: Form) -> Option<f64> {
         match form {
-            CellRise => self.delay_rise,
-            CellFall => self.delay_fall,
-            RiseTransition => self.slew_rise,
-            FallTransition => self.slew_fall,
+            Form::CellRise => self.delay_rise,
+            Form::CellFall => self.delay_fall,
+            Form::RiseTransition => self.slew_rise,
+            Form::FallTransition => self.slew_fall,
         }
     }
 }
@@ -100,6 +170,9 @@ pub struct CellBench {
     power: Vec<String>,
     head: String,
     point_template: String,
+    enable_template: String,
+    disable_template: String,
+    pull_template: String,
     thresholds: crate::liberty::Thresholds,
     derate: f64,
     pub settings: spice::Settings,
@@ -151,6 +224,22 @@ impl CellBench {
         for port in &outputs {
             sources.push(format!("cload_{0} {0} 0 1f", spice::node(port)));
         }
+
+        // a three-state output's hold and pull, each behind a switch that is open unless a point closes it
+        let three_state: Vec<&String> = structure.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| &pin.name).collect();
+        for port in &three_state {
+            let node = spice::node(port);
+            sources.push(format!("v_hold_{node} hold_{node} 0 0"));
+            sources.push(format!("s_hold_{node} {node} hold_{node} hold_on_{node} 0 valley_switch"));
+            sources.push(format!("v_hold_on_{node} hold_on_{node} 0 pwl(0 0 1 0)"));
+            sources.push(format!("v_pull_{node} pull_{node} 0 0"));
+            sources.push(format!("r_pull_{node} pull_{node} pulled_{node} {PULL_OHMS}"));
+            sources.push(format!("s_pull_{node} {node} pulled_{node} pull_on_{node} 0 valley_switch"));
+            sources.push(format!("v_pull_on_{node} pull_on_{node} 0 pwl(0 0 1 0)"));
+        }
+        if !three_state.is_empty() {
+            sources.push(".model valley_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12".to_string());
+        }
         let cards = spice::model_cards(&plan.profile.model_library()?, &plan.profile.process, &netlist_text)?;
         let values: BTreeMap<&str, String> = [
             ("session", "{session}".to_string()),
@@ -174,6 +263,9 @@ impl CellBench {
             power,
             head,
             point_template: spice::template(root, "arc_point.sp")?,
+            enable_template: spice::template(root, "enable_point.sp")?,
+            disable_template: spice::template(root, "disable.sp")?,
+            pull_template: spice::template(root, "disable_pull.sp")?,
             thresholds: plan.header.thresholds.clone(),
             derate: plan.header.slew_derate_from_library,
             settings,
@@ -191,36 +283,119 @@ impl CellBench {
         slew * self.derate / ((upper - lower) / 100.0)
     }
 
-    // The control lines of one point; {job} is left for the session to fill. Each edge is a transient of its own
-    // from the operating point of its side state, so no edge follows another.
-    pub fn block(&self, point: &Point) -> Result<String> {
-        let t = &self.thresholds;
-        let vdd = point.vdd;
+    // start, stop and largest time step of a point's transients
+    fn span(&self, point: &Point) -> (f64, f64, f64) {
         let start = FIRST_EDGE_AT;
         let ramp = self.ramp(point.slew, true).max(self.ramp(point.slew, false));
         let stop = start + ramp + point.window;
-        let max_step = stop / self.settings.steps;
+        (start, stop, stop / self.settings.steps)
+    }
+
+    // supplies, the related input's edge and every side input at its level
+    fn levels(&self, point: &Point, rising: bool) -> Result<String> {
+        let vdd = point.vdd;
+        let (start, stop, max_step) = self.span(point);
+        let mut lines = Vec::new();
+        for port in &self.power {
+            lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
+        }
+        for input in &self.inputs {
+            let shape = if *input == point.related {
+                let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+                let edge = self.ramp(point.slew, rising);
+                format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
+            } else {
+                let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
+                let volts = if level { vdd } else { 0.0 };
+                format!("0 {volts} {:e} {volts}", stop + max_step)
+            };
+            lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
+        }
+        Ok(lines.join("\n"))
+    }
+
+    fn title(&self, point: &Point) -> String {
+        let state: Vec<String> = point.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
+        format!(
+            "{} to {}, {}, {} V, {} C, slew {:e} s, load {:e} F, window {:e} s",
+            point.related, point.pin, if state.is_empty() { "no side input".to_string() } else { state.join(" ") },
+            point.vdd, point.temp, point.slew, point.load, point.window
+        )
+    }
+
+    // the control lines of one point; {job} is left for the session to fill
+    pub fn block(&self, point: &Point) -> Result<String> {
+        match point.kind {
+            Kind::Combinational => self.combinational(point),
+            Kind::Enable { rising } => self.three_state(point, rising, &self.enable_template),
+            Kind::Disable { rising } => self.three_state(point, rising, &self.disable_template),
+        }
+    }
+
+    // the second disable deck: a pull connected at the edge moves the output off its held level
+    pub fn pull_block(&self, point: &Point) -> Result<String> {
+        let Kind::Disable { rising } = point.kind else { bail!("{}: the pull deck serves disable points only", self.name) };
+        self.three_state(point, rising, &self.pull_template)
+    }
+
+    // One transient of a three-state point. The related input makes the edge of the arc's sense, so a negative-unate
+    // enable falls. An enable point holds the output at the other rail until the edge. A disable point holds it a
+    // tenth of the swing inside the rail that it leaves, so that the driver carries a current there.
+    fn three_state(&self, point: &Point, rising: bool, template: &str) -> Result<String> {
+        let t = &self.thresholds;
+        let vdd = point.vdd;
+        let (start, stop, max_step) = self.span(point);
+        let input_rises = point.positive;
+        let input = if input_rises { vdd * t.input_rise / 100.0 } else { vdd * t.input_fall / 100.0 };
+        let (output, from, to) = if rising {
+            (vdd * t.output_rise / 100.0, vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0)
+        } else {
+            (vdd * t.output_fall / 100.0, vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0)
+        };
+        let held = if rising { DISABLE_SHARE * vdd } else { (1.0 - DISABLE_SHARE) * vdd };
+        let edge = if rising { "rise" } else { "fall" };
+        let all: BTreeMap<&str, String> = [
+            ("job", "{job}".to_string()),
+            ("title", format!("{} {}", point.kind.timing_type(), self.title(point))),
+            ("temp", point.temp.to_string()),
+            ("levels", self.levels(point, input_rises)?),
+            ("loads", format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load)),
+            ("pin", spice::node(&point.pin)),
+            ("related", spice::node(&point.related)),
+            ("input", format!("{input}")),
+            ("input_edge", if input_rises { "rise" } else { "fall" }.to_string()),
+            ("edge", edge.to_string()),
+            ("rail", format!("{}", if rising { 0.0 } else { vdd })),
+            ("output", format!("{output}")),
+            ("from", format!("{from}")),
+            ("to", format!("{to}")),
+            ("held", format!("{held}")),
+            ("toward", if rising { "+" } else { "-" }.to_string()),
+            ("share", format!("{DISABLE_SHARE}")),
+            ("ohms", format!("{PULL_OHMS}")),
+            ("start", format!("{start:e}")),
+            ("release", format!("{:e}", start + 1e-12)),
+            ("step", format!("{:e}", max_step / 10.0)),
+            ("stop", format!("{stop:e}")),
+            ("end", format!("{:e}", stop + max_step)),
+            ("max_step", format!("{max_step:e}")),
+        ]
+        .into();
+
+        // each template takes its own names
+        let names = template_names(template);
+        let values: BTreeMap<&str, String> = all.into_iter().filter(|(name, _)| names.contains(*name)).collect();
+        spice::render(template, &values)
+    }
+
+    // Each edge is a transient of its own from the operating point of its side state, so no edge follows another.
+    fn combinational(&self, point: &Point) -> Result<String> {
+        let t = &self.thresholds;
+        let vdd = point.vdd;
+        let (_, stop, max_step) = self.span(point);
 
         // sources: the related input rises in the first transient and falls in the second
-        let levels = |rising: bool| -> Result<String> {
-            let mut lines = Vec::new();
-            for port in &self.power {
-                lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
-            }
-            for input in &self.inputs {
-                let shape = if *input == point.related {
-                    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-                    let edge = self.ramp(point.slew, rising);
-                    format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
-                } else {
-                    let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
-                    let volts = if level { vdd } else { 0.0 };
-                    format!("0 {volts} {:e} {volts}", stop + max_step)
-                };
-                lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
-            }
-            Ok(lines.join("\n"))
-        };
+        let levels = |rising: bool| self.levels(point, rising);
         let loads = format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load);
 
         // thresholds of the two output edges
@@ -233,12 +408,7 @@ impl CellBench {
         };
         let (first, output_first, first_from, first_to) = edge(point.positive);
         let (second, output_second, second_from, second_to) = edge(!point.positive);
-        let state: Vec<String> = point.levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
-        let title = format!(
-            "{} to {}, {}, {vdd} V, {} C, slew {:e} s, load {:e} F, window {:e} s",
-            point.related, point.pin, if state.is_empty() { "no side input".to_string() } else { state.join(" ") },
-            point.temp, point.slew, point.load, point.window
-        );
+        let title = self.title(point);
         let values: BTreeMap<&str, String> = [
             ("job", "{job}".to_string()),
             ("title", title),
@@ -285,13 +455,54 @@ impl CellBench {
     }
 }
 
-// the figures of one result by output edge: the first transient gives the edge that the rising input makes
+// the figures of one result by output edge
 pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
-    for name in RAW {
-        if !raw.contains_key(name) {
+    let names: &[&str] = match point.kind {
+        Kind::Combinational => &RAW,
+        Kind::Enable { .. } => &RAW_ENABLE,
+        Kind::Disable { .. } => &RAW_DISABLE,
+    };
+    for name in names {
+        if !raw.contains_key(*name) {
             bail!("a result lacks {name}: {raw:?}");
         }
     }
+    match point.kind {
+        Kind::Combinational => Ok(combinational_edges(point, raw, derate)),
+        Kind::Enable { rising } => Ok(enable_edge(point, rising, raw, derate)),
+        Kind::Disable { rising } => Ok(disable_edge(point, rising, raw)),
+    }
+}
+
+// An enable edge counts where the output sat at the other rail when the edge came and reached its own by the end.
+pub fn enable_edge(point: &Point, rising: bool, raw: &Figures, derate: f64) -> Measured {
+    let started = raw["start"].is_some_and(|volts| settled(volts, !rising, point.vdd));
+    let ended = raw["settle"].is_some_and(|volts| settled(volts, rising, point.vdd));
+    let (delay, slew) = if started && ended { (raw["delay"], raw["slew"].map(|slew| slew / derate)) } else { (None, None) };
+    let mut measured = Measured { window: point.window, ..Measured::default() };
+    if rising {
+        (measured.delay_rise, measured.slew_rise) = (delay, slew);
+    } else {
+        (measured.delay_fall, measured.slew_fall) = (delay, slew);
+    }
+    measured
+}
+
+// A disable edge counts where the driver carried a current before the edge and stayed below the share of it by the end.
+pub fn disable_edge(point: &Point, rising: bool, raw: &Figures) -> Measured {
+    let off = raw["current"].zip(raw["rest"]).is_some_and(|(held, rest)| held >= LEAST_HELD_CURRENT && rest.abs() <= DISABLE_SHARE * held);
+    let delay = if off { raw["delay"] } else { None };
+    let mut measured = Measured { window: point.window, ..Measured::default() };
+    if rising {
+        measured.delay_rise = delay;
+    } else {
+        measured.delay_fall = delay;
+    }
+    measured
+}
+
+// the first transient gives the edge that the rising input makes
+fn combinational_edges(point: &Point, raw: &Figures, derate: f64) -> Measured {
     let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
     let edge = |settle: &str, high: bool, delay: &str, slew: &str| {
         if at_rail(settle, high) { (raw[delay], raw[slew].map(|slew| slew / derate)) } else { (None, None) }
@@ -299,7 +510,12 @@ pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
     let first = edge("settle_first", point.positive, "delay_first", "slew_first");
     let second = edge("settle_second", !point.positive, "delay_second", "slew_second");
     let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
-    Ok(Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window })
+    Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window }
+}
+
+// the {names} that a template holds
+fn template_names(template: &str) -> std::collections::BTreeSet<&str> {
+    template.split('{').skip(1).filter_map(|part| part.split_once('}').map(|(name, _)| name)).collect()
 }
 
 // whether an output sits within the settled share of the swing from its rail
@@ -431,7 +647,7 @@ pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[
         for (index, point) in &points {
             let raw = cache.get(&blocks[index])?.with_context(|| format!("a {stage} result went missing from the cache"))?;
             let measured = benches[requests[*index].0].figures(point, &raw)?;
-            if measured.complete() || attempt == DOUBLINGS {
+            if point.complete(&measured) || attempt == DOUBLINGS {
                 results[*index] = Some(measured);
             } else {
                 failing.push(*index);
@@ -443,6 +659,31 @@ pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[
         }
     }
     results.into_iter().map(|found| found.context("a point was left without a result")).collect()
+}
+
+// The second disable deck at one point: the delay until a pull connected at the edge has moved the output past its
+// held level. None where the deck held no current or the output never moved that far.
+pub fn pulled(root: &Path, bench: &CellBench, point: &Point) -> Result<Option<f64>> {
+    let cache = Cache::new(&root.join("build/cache"))?;
+    let block = bench.pull_block(point)?;
+    let key = bench.key(&block)?;
+    let raw = match cache.get(&key)? {
+        Some(raw) => raw,
+        None => {
+            let name = format!("pull-{}", bench.name);
+            let deck = bench.deck(&name, std::slice::from_ref(&block));
+            let outcome = spice::session::run(&root.join("build/runs").join(&name), &deck, 1, &|| {})?;
+            let figures: Figures = outcome.lines[0].values.iter().cloned().collect();
+            cache.put(&key, &figures)?;
+            figures
+        }
+    };
+    for name in ["current", "delay"] {
+        if !raw.contains_key(name) {
+            bail!("{}: the pull deck's result lacks {name}: {raw:?}", bench.name);
+        }
+    }
+    Ok(raw["current"].filter(|held| *held >= LEAST_HELD_CURRENT).and(raw["delay"]))
 }
 
 // the window from the probes at the grid's corners: twice the settling time, interpolated
@@ -507,7 +748,7 @@ mod tests {
     }
 
     fn inverting() -> Point {
-        Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9 }
+        Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9, kind: Kind::Combinational }
     }
 
     #[test]
@@ -524,7 +765,7 @@ mod tests {
         let following = Point { positive: true, ..inverting() };
         let both = edges(&following, &raw(1.8, 0.0), 1.0).unwrap();
         assert_eq!((both.delay_rise, both.slew_rise, both.delay_fall, both.slew_fall), (Some(1e-10), Some(2e-10), Some(3e-10), Some(4e-10)));
-        assert!(!edges(&following, &raw(0.0, 1.8), 1.0).unwrap().complete());
+        assert!(!following.complete(&edges(&following, &raw(0.0, 1.8), 1.0).unwrap()));
     }
 
     #[test]
@@ -618,5 +859,59 @@ mod tests {
         assert!((round(3.2e-9) - 3.2e-9).abs() < 1e-20, "{:e}", round(3.2e-9));
         assert!((round(3.2000001e-9) - 3.21e-9).abs() < 1e-20);
         assert_eq!(round(0.0), LEAST_WINDOW);
+    }
+
+    fn three_state(kind: Kind) -> Point {
+        Point { related: "TE_B".into(), pin: "Z".into(), positive: matches!(kind, Kind::Disable { .. }), kind, ..inverting() }
+    }
+
+    fn figures(pairs: &[(&str, Option<f64>)]) -> Figures {
+        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    #[test]
+    fn an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails() {
+        let rise = three_state(Kind::Enable { rising: true });
+        let raw = |start: f64, settle: f64| figures(&[("start", Some(start)), ("delay", Some(8e-11)), ("slew", Some(6e-11)), ("settle", Some(settle))]);
+        let good = edges(&rise, &raw(0.0179, 1.8), 0.5).unwrap();
+        assert_eq!((good.delay_rise, good.slew_rise, good.delay_fall, good.slew_fall), (Some(8e-11), Some(1.2e-10), None, None));
+        assert!(rise.complete(&good));
+        assert!(!rise.complete(&edges(&rise, &raw(0.0181, 1.8), 0.5).unwrap()));
+        assert!(!rise.complete(&edges(&rise, &raw(0.0, 1.78), 0.5).unwrap()));
+
+        // the fall starts at the supply and ends at ground, and fills only the fall tables
+        let fall = three_state(Kind::Enable { rising: false });
+        let found = edges(&fall, &raw(1.8 - 0.0179, 0.0), 0.5).unwrap();
+        assert_eq!((found.delay_fall, found.delay_rise), (Some(8e-11), None));
+        assert!(fall.complete(&found));
+        assert!(!fall.complete(&edges(&fall, &raw(1.8 - 0.0181, 0.0), 0.5).unwrap()));
+    }
+
+    #[test]
+    fn a_disable_counts_once_the_current_stays_below_a_tenth() {
+        let rise = three_state(Kind::Disable { rising: true });
+        let raw = |current: f64, rest: f64| figures(&[("current", Some(current)), ("delay", Some(5e-11)), ("rest", Some(rest))]);
+        let found = edges(&rise, &raw(3e-5, 0.99 * 3e-6), 1.0).unwrap();
+        assert_eq!((found.delay_rise, found.delay_fall, found.slew_rise), (Some(5e-11), None, None));
+        assert!(rise.complete(&found));
+        assert!(!rise.complete(&edges(&rise, &raw(3e-5, 1.01 * 3e-6), 1.0).unwrap()));
+        assert!(!rise.complete(&edges(&rise, &raw(0.99e-9, 0.0), 1.0).unwrap()));
+        let fall = three_state(Kind::Disable { rising: false });
+        assert_eq!(edges(&fall, &raw(3e-5, 0.0), 1.0).unwrap().delay_fall, Some(5e-11));
+        assert!(edges(&fall, &figures(&[("current", Some(3e-5)), ("delay", Some(5e-11))]), 1.0).is_err());
+    }
+
+    #[test]
+    fn three_state_points_serve_their_own_edge() {
+        assert_eq!(three_state(Kind::Enable { rising: true }).forms(), [Form::CellRise, Form::RiseTransition]);
+        assert_eq!(three_state(Kind::Disable { rising: false }).forms(), [Form::CellFall]);
+        let measured = Measured { delay_fall: Some(4e-11), window: 1e-9, ..Measured::default() };
+        let disable = three_state(Kind::Disable { rising: false });
+        assert_eq!(disable.settle(&measured), Some(4e-11));
+        assert_eq!(disable.output_slew(&measured), None);
+        let enable = three_state(Kind::Enable { rising: false });
+        let measured = Measured { delay_fall: Some(4e-11), slew_fall: Some(1e-11), window: 1e-9, ..Measured::default() };
+        assert!((enable.settle(&measured).unwrap() - 7e-11).abs() < 1e-22);
+        assert_eq!(enable.output_slew(&measured), Some(1e-11));
     }
 }

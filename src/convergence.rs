@@ -128,7 +128,7 @@ pub fn moves(points: &[StudyPoint], base: &[Measured], other: &[Measured]) -> Re
     }
     let mut found = Vec::new();
     for ((point, a), b) in points.iter().zip(base).zip(other) {
-        for form in Form::ALL {
+        for form in point.point.forms().iter().copied() {
             let (Some(x), Some(y)) = (a.get(form), b.get(form)) else {
                 bail!("{}: {form:?} failed in one of the runs", point.label);
             };
@@ -282,7 +282,7 @@ mod tests {
         let point = StudyPoint {
             label: "p".into(),
             cell: 0,
-            point: Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9 },
+            point: Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp: 25.0, slew: 1e-11, load: 1e-15, window: 1e-9, kind: Default::default() },
         };
         let full = Measured { delay_rise: Some(1e-11), delay_fall: Some(1e-11), slew_rise: Some(1e-11), slew_fall: Some(1e-11), window: 1e-9 };
         let lacking = Measured { slew_fall: None, ..full.clone() };

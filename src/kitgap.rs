@@ -370,7 +370,7 @@ fn table_state(arc: &Arc, form: Form) -> &Levels {
 
 // the arcs that keep one table for several free side states
 fn kept(arc: &Arc) -> bool {
-    arc.states.len() > 1 && !arc.probe.split
+    arc.states.len() > 1 && !arc.probe.split && !arc.three_state()
 }
 
 // one row of the side-state table
@@ -439,7 +439,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for variant in Variant::ALL {
             let mut own = Vec::new();
             for (arc_index, arc) in cell.arcs.iter().enumerate() {
-                for form in Form::ALL {
+                for form in arc.forms() {
+                    let form = *form;
                     let key = (variant, cell_index, arc_index, table_state(arc, form).clone());
                     own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, slews, loads)?));
                 }
@@ -578,7 +579,8 @@ fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec
         let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("kitgap-{}", variant.name()))?;
         for ((key, i, j), ((_, point), measured)) in labels.into_iter().zip(requests.into_iter().zip(results)) {
             let forms = values.entry(key).or_default();
-            for form in Form::ALL {
+            for form in point.forms() {
+                let form = *form;
                 forms.entry(form).or_default().insert((i, j), (point.clone(), measured.get(form)));
             }
         }

@@ -110,7 +110,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
             let mut arcs = Vec::new();
             for arc in &cell.arcs {
                 let forms = found.get(&arc.id).with_context(|| format!("{}: no tables of {} at {}", cell.name, arc.id, corner.name))?;
-                if Form::ALL.iter().any(|form| !forms.contains_key(form)) {
+                if arc.forms().iter().any(|form| !forms.contains_key(form)) {
                     bail!("{}: arc {} lacks a table at {}, and the cell is not left out", cell.name, arc.id, corner.name);
                 }
                 arcs.push((timing(arc), forms.clone()));
@@ -142,6 +142,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
     let limit = limit_to_check(&status.load_limits, &plan.corners, &|limit| kept_cells.contains(&(limit.cell.clone(), limit.corner.clone())))
         .context("no written max_capacitance is set by the last slew index, so none can be compared with ngspice")?;
     check_limit(root, plan, limit)?;
+    check_disable(root, plan, &kept_cells)?;
 
     let mut files = Vec::new();
     for (file, text, count) in written {
@@ -187,10 +188,63 @@ fn check_limit(root: &Path, plan: &Plan, limit: &LoadLimit) -> Result<()> {
     Ok(())
 }
 
+// the second disable deck may lie this far from the table, as a share of the table's value
+pub const DISABLE_CHECK_SHARE: f64 = 0.3;
+// the second deck's window, long enough for the pull to move the output at any sample corner
+const PULL_WINDOW: f64 = 2e-9;
+
+pub fn disable_agrees(pulled: f64, table: f64) -> bool {
+    (pulled - table).abs() <= DISABLE_CHECK_SHARE * table.abs()
+}
+
+// The first written disable table, at its smallest load and the middle slew of the kit's index, against the second
+// deck, for both edges. The corner is the first kit corner that holds the cell, else the first corner that does.
+fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<()> {
+    let found = plan.cells.iter().enumerate().find_map(|(index, cell)| cell.arcs.iter().find(|arc| arc.timing_type == "three_state_disable").map(|arc| (index, arc)));
+    let Some((cell_index, arc)) = found else { return Ok(()) };
+    let cell = &plan.cells[cell_index];
+    let written = |corner: &String| kept.contains(&(cell.name.clone(), corner.clone()));
+    let names: Vec<String> = plan.corners.iter().map(|corner| corner.name.clone()).collect();
+    let Some(corner_name) = plan.profile.kit_corners.iter().find(|corner| written(corner)).or_else(|| names.iter().find(|corner| written(corner))) else {
+        println!("liberty: {} is written at no corner, so no disable table is compared with the second deck", cell.name);
+        return Ok(());
+    };
+    let corner = plan.corners.iter().find(|corner| corner.name == *corner_name).with_context(|| format!("the plan has no corner {corner_name}"))?;
+    let tables = tables::read(root, &corner.name, &cell.name)?;
+    let forms = tables.get(&arc.id).with_context(|| format!("{}: no tables of {} at {}", cell.name, arc.id, corner.name))?;
+    let bench = CellBench::new(root, plan, cell)?;
+    let (slew, load) = (arc.slews[arc.slews.len() / 2], arc.loads[0]);
+    for (form, state) in [(Form::CellRise, &arc.rise_state), (Form::CellFall, &arc.fall_state)] {
+        let table = forms.get(&form).with_context(|| format!("{}: {} has no {} at {}", cell.name, arc.id, form.liberty_name(), corner.name))?;
+        let value = table.lookup(slew, load);
+        let point = Point::of(arc, state, corner, slew, load, PULL_WINDOW);
+        let pulled = bench::pulled(root, &bench, &point)?.with_context(|| format!("the second disable deck of {} {} failed at {}", cell.name, form.liberty_name(), corner.name))?;
+        let verdict = if disable_agrees(pulled, value) { "within" } else { "outside" };
+        println!(
+            "liberty: {} {} {} at {}, {:.4} ns and {:.4} fF: table {:.2} ps, pulled deck {:.2} ps, {verdict} {:.0}%",
+            cell.name, arc.id, form.liberty_name(), corner.name, slew * 1e9, load * 1e15, value * 1e12, pulled * 1e12, 100.0 * DISABLE_CHECK_SHARE
+        );
+        if !disable_agrees(pulled, value) {
+            bail!("the written {} {} of {} at {} misses its second deck", arc.id, form.liberty_name(), cell.name, corner.name);
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::tables::{KitMedian, LeftOut};
+
+    #[test]
+    fn a_pulled_disable_just_past_thirty_percent_misses() {
+        assert!(disable_agrees(129.9e-12, 100e-12));
+        assert!(!disable_agrees(130.1e-12, 100e-12));
+        assert!(disable_agrees(70.1e-12, 100e-12));
+        assert!(!disable_agrees(69.9e-12, 100e-12));
+        assert!(!disable_agrees(-30e-12, 100e-12));
+        assert!(disable_agrees(-12e-12, -10e-12));
+    }
 
     fn cells() -> Vec<(String, String)> {
         vec![("inv".into(), "lib__inv".into()), ("nand".into(), "lib__nand".into())]

@@ -2,6 +2,7 @@
 
 use crate::bench::{self, CellBench, Measured, Mode, Point};
 use crate::liberty::{self, Cell, function};
+use crate::table::Form;
 use crate::profile::{Corner, Profile};
 use crate::planned::{Arc, CellPlan, Extension, Levels, Plan, Probe, ProbeWindow, Reach};
 use anyhow::{Context, Result, bail};
@@ -52,6 +53,116 @@ pub fn sensitized(function_text: &str, inputs: &[String]) -> Result<Vec<Sensitiz
                 found.push(Sensitized { related: related.clone(), positive: sense == 1, others: others.clone(), states });
             }
         }
+    }
+    Ok(found)
+}
+
+// one arc of a three-state output, before probing
+#[derive(Clone, Debug, PartialEq)]
+pub struct ThreeStateArc {
+    pub related: String,
+    pub timing_type: String,
+    pub positive: bool,
+    pub others: Vec<String>,
+    pub states: Vec<Levels>,
+    pub rise_state: Levels,
+    pub fall_state: Levels,
+}
+
+// every level of the named inputs, in order
+fn every_state(names: &[String]) -> Vec<Levels> {
+    (0..(1u32 << names.len()))
+        .map(|code| names.iter().enumerate().map(|(bit, name)| (name.clone(), code >> (names.len() - 1 - bit) & 1 == 1)).collect())
+        .collect()
+}
+
+// The arcs of a three-state output. A data input drives the output where three_state is false (combinational, under
+// those side states). An input of three_state enables and disables it: the enable arc's rise is the side state whose
+// function is 1, and the disable arc's rise (0 to Z) the one whose function is 0, each by its own state. The sense
+// is that of the edge that enables, or disables.
+pub fn three_state_arcs(function_text: &str, three_state_text: &str, inputs: &[String]) -> Result<Vec<ThreeStateArc>> {
+    let function = function::parse(function_text)?;
+    let three_state = function::parse(three_state_text)?;
+    let data = function.names();
+    let control = three_state.names();
+    if let Some(stranger) = data.iter().chain(&control).find(|name| !inputs.contains(name)) {
+        bail!("{stranger} is not an input of the cell");
+    }
+    if let Some(both) = data.iter().find(|name| control.contains(*name)) {
+        bail!("{both} appears in both the function and three_state, which the planner does not take");
+    }
+    let used: Vec<String> = inputs.iter().filter(|input| data.contains(*input) || control.contains(*input)).cloned().collect();
+    let mut found = Vec::new();
+
+    // data inputs, where the output is driven
+    for related in used.iter().filter(|name| data.contains(*name)) {
+        let others: Vec<String> = used.iter().filter(|other| *other != related).cloned().collect();
+        let mut by_sense: [Vec<Levels>; 2] = [Vec::new(), Vec::new()];
+        for mut levels in every_state(&others) {
+            if three_state.eval(&levels)? {
+                continue;
+            }
+            levels.insert(related.clone(), false);
+            let low = function.eval(&levels)?;
+            levels.insert(related.clone(), true);
+            let high = function.eval(&levels)?;
+            levels.remove(related);
+            if low != high {
+                by_sense[usize::from(high)].push(levels);
+            }
+        }
+        for (sense, states) in by_sense.into_iter().enumerate().rev() {
+            if let Some(first) = states.first().cloned() {
+                let timing_type = "combinational".to_string();
+                found.push(ThreeStateArc { related: related.clone(), timing_type, positive: sense == 1, others: others.clone(), rise_state: first.clone(), fall_state: first, states });
+            }
+        }
+    }
+
+    // control inputs
+    for related in used.iter().filter(|name| control.contains(*name)) {
+        let others: Vec<String> = used.iter().filter(|other| *other != related).cloned().collect();
+        let mut high_states = Vec::new();
+        let mut low_states = Vec::new();
+        let mut off_when_high = None;
+        for mut levels in every_state(&others) {
+            levels.insert(related.clone(), false);
+            let off_low = three_state.eval(&levels)?;
+            levels.insert(related.clone(), true);
+            let off_high = three_state.eval(&levels)?;
+            levels.remove(related);
+            if off_low == off_high {
+                continue;
+            }
+            if off_when_high.is_some_and(|known| known != off_high) {
+                bail!("{related} disables the output on both of its edges, under different side states");
+            }
+            off_when_high = Some(off_high);
+            if function.eval(&levels)? { high_states.push(levels) } else { low_states.push(levels) }
+        }
+        let Some(off_when_high) = off_when_high else { continue };
+        let ([high], [low]) = (high_states.as_slice(), low_states.as_slice()) else {
+            bail!("{related} enables the output under {} states driving 1 and {} driving 0, and one of each is characterised", high_states.len(), low_states.len());
+        };
+        let states = vec![high.clone(), low.clone()];
+        found.push(ThreeStateArc {
+            related: related.clone(),
+            timing_type: "three_state_enable".into(),
+            positive: !off_when_high,
+            others: others.clone(),
+            states: states.clone(),
+            rise_state: high.clone(),
+            fall_state: low.clone(),
+        });
+        found.push(ThreeStateArc {
+            related: related.clone(),
+            timing_type: "three_state_disable".into(),
+            positive: off_when_high,
+            others: others.clone(),
+            states,
+            rise_state: low.clone(),
+            fall_state: high.clone(),
+        });
     }
     Ok(found)
 }
@@ -182,8 +293,36 @@ fn arcs_of(structure: &Cell) -> Result<Vec<Arc>> {
     let mut arcs = Vec::new();
     for pin in structure.pins.iter().filter(|pin| pin.direction == "output") {
         let Some(function_text) = &pin.function else { bail!("{}: output {} has no function", structure.name, pin.name) };
-        if pin.three_state.is_some() {
-            bail!("{}: the three-state output {} is not characterised yet", structure.name, pin.name);
+        if let Some(three_state) = &pin.three_state {
+            for found in three_state_arcs(function_text, three_state, &inputs).with_context(|| format!("{}: output {}", structure.name, pin.name))? {
+                let kit = pin
+                    .timing
+                    .iter()
+                    .find(|timing| timing.related_pin == found.related && timing.timing_type == found.timing_type)
+                    .with_context(|| format!("{}: the kit has no {} timing of {} to {} for its index", structure.name, found.timing_type, found.related, pin.name))?;
+                let (when, sdf_cond) = when_of(&found.states, &found.others)?;
+                let suffix = match found.timing_type.as_str() {
+                    "three_state_enable" => "enable".to_string(),
+                    "three_state_disable" => "disable".to_string(),
+                    _ => if found.positive { "pos".to_string() } else { "neg".to_string() },
+                };
+                arcs.push(Arc {
+                    id: format!("{}_{}_{suffix}", found.related, pin.name),
+                    related: found.related.clone(),
+                    pin: pin.name.clone(),
+                    timing_type: found.timing_type.clone(),
+                    sense: if found.positive { "positive_unate" } else { "negative_unate" }.into(),
+                    when,
+                    sdf_cond,
+                    rise_state: found.rise_state.clone(),
+                    fall_state: found.fall_state.clone(),
+                    states: found.states,
+                    slews: kit.slews.clone(),
+                    loads: kit.loads.clone(),
+                    probe: Probe::default(),
+                });
+            }
+            continue;
         }
         for group in sensitized(function_text, &inputs)? {
             let kit = pin
@@ -256,7 +395,7 @@ fn extend(root: &Path, plan: &mut Plan) -> Result<Vec<Extension>> {
         for &index in &open {
             let cell = &plan.cells[index];
             let slew = cell.slews[cell.slews.len() - 1];
-            for arc in &cell.arcs {
+            for arc in cell.arcs.iter().filter(|arc| arc.forms().len() == Form::ALL.len()) {
                 for state in &arc.states {
                     let point = Point::of(arc, state, &corner, slew, cell.loads[REACH_LOAD - 1], bench::FIRST_WINDOW);
                     labels.push((index, Reach { slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() }, describe(&cell.name, &point)));
@@ -266,8 +405,9 @@ fn extend(root: &Path, plan: &mut Plan) -> Result<Vec<Extension>> {
         }
         let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
         let mut candidates: BTreeMap<usize, Vec<(Reach, Option<f64>, String)>> = BTreeMap::new();
-        for ((index, reach, point), measured) in labels.into_iter().zip(results) {
-            let slew = measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall));
+        for (((index, reach, described), measured), (_, point)) in labels.into_iter().zip(results).zip(&requests) {
+            let slew = point.output_slew(&measured);
+            let point = described;
             candidates.entry(index).or_default().push((reach, slew, point));
         }
 
@@ -356,13 +496,13 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
     let results = bench::measure(root, &benches, &requests, Mode::Simulate, "probe")?;
     let mut corner_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
     for ((cell_index, point), measured) in requests.into_iter().zip(results) {
-        corner_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
+        corner_probes.entry((cell_index, point.arc_key(), point.levels.clone())).or_default().push((point, measured));
     }
     for (cell_index, cell) in plan.cells.iter_mut().enumerate() {
         for arc in &mut cell.arcs {
             let mut windows = Vec::new();
             for state in &arc.states {
-                let rows = corner_probes.get(&(cell_index, format!("{}>{}", arc.related, arc.pin), state.clone())).with_context(|| format!("{}: no probe of {}", cell.name, arc.id))?;
+                let rows = corner_probes.get(&(cell_index, arc.key(), state.clone())).with_context(|| format!("{}: no probe of {}", cell.name, arc.id))?;
                 for (point, measured) in rows {
                     windows.push(ProbeWindow {
                         state: state.clone(),
@@ -370,8 +510,8 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
                         temp: point.temp,
                         slew: point.slew,
                         load: point.load,
-                        settle: measured.settle(),
-                        output_slew: measured.slew_rise.zip(measured.slew_fall).map(|(rise, fall)| rise.max(fall)),
+                        settle: point.settle(measured),
+                        output_slew: point.output_slew(measured),
                     });
                 }
             }
@@ -383,7 +523,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
     let extremes = extreme_corners(&plan.profile);
     let mut requests = Vec::new();
     for (cell_index, cell) in plan.cells.iter().enumerate() {
-        for arc in cell.arcs.iter().filter(|arc| arc.states.len() > 1) {
+        for arc in cell.arcs.iter().filter(|arc| arc.states.len() > 1 && !arc.three_state()) {
             for state in &arc.states {
                 for corner in &extremes {
                     for slew in &arc.slews {
@@ -399,7 +539,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
     let results = bench::measure(root, &benches, &requests, Mode::Simulate, "states")?;
     let mut grid_probes: BTreeMap<(usize, String, Levels), Vec<(Point, Measured)>> = BTreeMap::new();
     for ((cell_index, point), measured) in requests.into_iter().zip(results) {
-        grid_probes.entry((cell_index, format!("{}>{}", point.related, point.pin), point.levels.clone())).or_default().push((point, measured));
+        grid_probes.entry((cell_index, point.arc_key(), point.levels.clone())).or_default().push((point, measured));
     }
 
     // keep or split each arc
@@ -411,7 +551,12 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
                 arcs.push(Arc { probe, ..arc });
                 continue;
             }
-            let key = |state: &Levels| (cell_index, format!("{}>{}", arc.related, arc.pin), state.clone());
+            if arc.three_state() {
+                let probe = Probe { states: arc.states.len(), note: "the side state sets the output edge".into(), ..arc.probe.clone() };
+                arcs.push(Arc { probe, ..arc });
+                continue;
+            }
+            let key = |state: &Levels| (cell_index, arc.key(), state.clone());
             let mut rises = Vec::new();
             let mut falls = Vec::new();
             for state in &arc.states {
@@ -547,6 +692,7 @@ mod tests {
             slew: 1.5e-9,
             load: 69.59e-15,
             window: 20e-9,
+            kind: Default::default(),
         };
         (point, Measured { delay_rise, delay_fall: Some(1e-10), slew_rise: Some(1e-10), slew_fall: Some(1e-10), window: 20e-9 })
     }
@@ -627,5 +773,38 @@ mod tests {
         assert!(shares_a_table(spread(&[slow[..4].to_vec(), fast[..4].to_vec()])));
         assert!(!shares_a_table(spread(&[slow.clone(), fast.clone()])));
         assert!(!shares_a_table(spread(&[fast, slow])));
+    }
+
+    fn state(pairs: &[(&str, bool)]) -> Levels {
+        pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
+    }
+
+    #[test]
+    fn ebufn_has_a_data_arc_an_enable_and_a_disable() {
+        let found = three_state_arcs("(A)", "(TE_B)", &names(&["A", "TE_B"])).unwrap();
+        let summary: Vec<(&str, &str, bool)> = found.iter().map(|arc| (arc.related.as_str(), arc.timing_type.as_str(), arc.positive)).collect();
+        assert_eq!(summary, [("A", "combinational", true), ("TE_B", "three_state_enable", false), ("TE_B", "three_state_disable", true)]);
+
+        // A drives the output only while TE_B is low
+        assert_eq!(found[0].states, [state(&[("TE_B", false)])]);
+        assert_eq!(when_of(&found[0].states, &found[0].others).unwrap(), ("!TE_B".to_string(), "TE_B == 1'b0".to_string()));
+
+        // Z to 1 comes from A high, and 0 to Z from A low
+        assert_eq!((&found[1].rise_state, &found[1].fall_state), (&state(&[("A", true)]), &state(&[("A", false)])));
+        assert_eq!((&found[2].rise_state, &found[2].fall_state), (&state(&[("A", false)]), &state(&[("A", true)])));
+    }
+
+    #[test]
+    fn an_enable_active_high_turns_both_senses_round() {
+        let found = three_state_arcs("(A)", "(!EN)", &names(&["A", "EN"])).unwrap();
+        assert!(found.iter().any(|arc| arc.timing_type == "three_state_enable" && arc.positive));
+        assert!(found.iter().any(|arc| arc.timing_type == "three_state_disable" && !arc.positive));
+        assert_eq!(found[0].states, [state(&[("EN", true)])]);
+    }
+
+    #[test]
+    fn a_three_state_naming_a_stranger_or_a_data_input_fails() {
+        assert!(three_state_arcs("(A)", "(OE)", &names(&["A", "TE_B"])).is_err());
+        assert!(three_state_arcs("(A&B)", "(B)", &names(&["A", "B"])).is_err());
     }
 }

@@ -99,6 +99,20 @@ impl Arc {
         self.sense == "positive_unate"
     }
 
+    // an enable or disable arc, whose side state sets the output edge instead of being free
+    pub fn three_state(&self) -> bool {
+        self.timing_type.starts_with("three_state")
+    }
+
+    pub fn forms(&self) -> &'static [crate::table::Form] {
+        crate::table::Form::of(&self.timing_type)
+    }
+
+    // related pin, output and timing type, which tell the arcs of one cell apart before a split
+    pub fn key(&self) -> String {
+        format!("{}>{} {}", self.related, self.pin, self.timing_type)
+    }
+
     // the side states simulated on the grid, each with the output edges it serves
     pub fn simulated(&self) -> Vec<(Levels, bool, bool)> {
         if self.rise_state == self.fall_state {

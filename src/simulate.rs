@@ -13,7 +13,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let pairs: Vec<(usize, Point)> = requests.iter().map(|request| (request.cell, request.point.clone())).collect();
     let results = bench::measure(root, &benches, &pairs, Mode::Simulate, &format!("grid{}", grids.round))?;
-    let failed = results.iter().filter(|measured| !measured.complete()).count();
+    let failed = pairs.iter().zip(&results).filter(|((_, point), measured)| !point.complete(measured)).count();
     println!("simulate: round {}, {} points, {failed} with a failed measurement", grids.round, results.len());
     Ok(())
 }

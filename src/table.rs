@@ -13,6 +13,12 @@ pub enum Form {
 
 impl Form {
     pub const ALL: [Form; 4] = [Form::CellRise, Form::CellFall, Form::RiseTransition, Form::FallTransition];
+    pub const DELAYS: [Form; 2] = [Form::CellRise, Form::CellFall];
+
+    // the tables of a timing type: a disable arc leaves its output undriven, so it has no output slew
+    pub fn of(timing_type: &str) -> &'static [Form] {
+        if timing_type == "three_state_disable" { &Form::DELAYS } else { &Form::ALL }
+    }
 
     pub fn liberty_name(self) -> &'static str {
         match self {

@@ -307,7 +307,7 @@ fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[M
     let mut values: BTreeMap<(usize, usize, usize, Form), BTreeMap<(usize, usize), Option<f64>>> = BTreeMap::new();
     let mut centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
     for (request, measured) in requests.iter().zip(results) {
-        for form in Form::ALL {
+        for form in request.point.forms().iter().copied() {
             let serves = if form.rising() { request.rise } else { request.fall };
             if !serves {
                 continue;
@@ -503,7 +503,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             for pin in cell.structure.pins.iter().filter(|pin| pin.direction == "output") {
                 let mut found = Vec::new();
                 let mut whole = true;
-                for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin.name) {
+                for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| arc.pin == pin.name && arc.forms().contains(&Form::RiseTransition)) {
                     for form in [Form::RiseTransition, Form::FallTransition] {
                         match assembled.tables.get(&(cell_index, arc_index, corner_index)).and_then(|tables| tables.get(&form)) {
                             Some(Some(table)) => found.push((arc.id.as_str(), form, table)),

@@ -63,6 +63,7 @@ fn point(temp: f64, b: bool) -> Point {
         slew: 53.1329e-12,
         load: 5.89873e-15,
         window: 1e-9,
+        kind: Default::default(),
     }
 }
 
@@ -136,6 +137,7 @@ fn b1_point(window: f64) -> Point {
         slew: 53.13e-12,
         load: 1.138e-15,
         window,
+        kind: Default::default(),
     }
 }
 
@@ -226,7 +228,7 @@ fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
     let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
     let requests = vec![(0, point(25.0, true))];
     let first = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
-    assert!(first[0].complete());
+    assert!(requests[0].1.complete(&first[0]));
 
     // a second call starts no session
     std::fs::remove_dir_all(root.join("build/runs")).unwrap();
@@ -346,4 +348,118 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
     let error = format!("{:#}", valley_temp::library::run(root, &replanned).unwrap_err());
     println!("  liberty: {error}");
     assert!(error.contains("run simulate and tables again"), "{error}");
+}
+
+// ebufn_2 extracted and planned at 1.8 V and 25 C
+fn ebufn() -> (tempfile::TempDir, Plan) {
+    let (folder, profile) = extracted_cell("ebufn_2", 1.8, &[25.0]);
+    let plan = plan::run(folder.path(), &profile).unwrap();
+    (folder, plan)
+}
+
+fn arc_of<'a>(plan: &'a Plan, timing_type: &str) -> &'a valley_temp::planned::Arc {
+    plan.cells[0].arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap()
+}
+
+#[test]
+fn the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load() {
+    println!("ebufn_2 disable at the smallest load and at ten times it");
+    let (folder, plan) = ebufn();
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let disable = arc_of(&plan, "three_state_disable");
+    let (slew, load) = (disable.slews[2], disable.loads[0]);
+    let mut requests = Vec::new();
+    for state in [&disable.rise_state, &disable.fall_state] {
+        for scale in [1.0, 10.0] {
+            requests.push((0, Point::of(disable, state, &plan.corners[0], slew, scale * load, 1e-9)));
+        }
+    }
+    let found = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "disable").unwrap();
+    for (pair, form) in found.chunks(2).zip([valley_temp::table::Form::CellRise, valley_temp::table::Form::CellFall]) {
+        let (small, large) = (pair[0].get(form).unwrap(), pair[1].get(form).unwrap());
+        println!("  {}: {:.2} ps at {:.3} fF, {:.2} ps at {:.3} fF", form.liberty_name(), small * 1e12, load * 1e15, large * 1e12, 10.0 * load * 1e15);
+        assert!((large - small).abs() <= 0.02 * small.abs(), "{form:?}: {small} against {large}");
+    }
+}
+
+#[test]
+fn the_second_disable_deck_of_ebufn_2_agrees_with_the_first() {
+    println!("ebufn_2 disable by the held current and by a pull connected at the edge");
+    let (folder, plan) = ebufn();
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let disable = arc_of(&plan, "three_state_disable");
+    let (slew, load) = (disable.slews[disable.slews.len() / 2], disable.loads[0]);
+    let mut first = Vec::new();
+    let mut second = Vec::new();
+    for (state, form) in [(&disable.rise_state, valley_temp::table::Form::CellRise), (&disable.fall_state, valley_temp::table::Form::CellFall)] {
+        let point = Point::of(disable, state, &plan.corners[0], slew, load, 2e-9);
+        let held = bench::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "disable").unwrap();
+        let held = held[0].get(form).unwrap();
+        let pulled = bench::pulled(root, &bench, &point).unwrap().unwrap();
+        println!("  {}: held current {:.2} ps, pull {:.2} ps", form.liberty_name(), held * 1e12, pulled * 1e12);
+        first.push(held);
+        second.push(pulled);
+    }
+    assert!(valley_temp::library::disable_agrees(second[0], first[0]), "{first:?} against {second:?}");
+    assert!(valley_temp::library::disable_agrees(second[1], first[1]), "{first:?} against {second:?}");
+
+    // the two edges differ by more than the check allows, so a swapped pair fails it
+    assert!(!valley_temp::library::disable_agrees(second[1], first[0]) || !valley_temp::library::disable_agrees(second[0], first[1]), "{first:?} against {second:?}");
+}
+
+#[test]
+fn the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low() {
+    println!("ebufn_2 enable edges against the sense");
+    let (folder, plan) = ebufn();
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let enable = arc_of(&plan, "three_state_enable");
+    assert_eq!(enable.sense, "negative_unate");
+    assert_eq!(enable.rise_state, BTreeMap::from([("A".to_string(), true)]));
+    let (slew, load) = (enable.slews[1], enable.loads[1]);
+    let rise = Point::of(enable, &enable.rise_state, &plan.corners[0], slew, load, 2e-9);
+    let fall = Point::of(enable, &enable.fall_state, &plan.corners[0], slew, load, 2e-9);
+
+    // a rise point whose side state drives the output low never rises
+    let swapped = Point { levels: enable.fall_state.clone(), ..rise.clone() };
+    let requests = vec![(0, rise.clone()), (0, fall.clone()), (0, swapped.clone())];
+    let found = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "enable").unwrap();
+    println!("  rise {:?}, fall {:?}, swapped {:?}", found[0].delay_rise, found[1].delay_fall, found[2].delay_rise);
+    assert!(rise.complete(&found[0]) && found[0].delay_fall.is_none());
+    assert!(fall.complete(&found[1]) && found[1].delay_rise.is_none());
+    assert!(!swapped.complete(&found[2]));
+}
+
+#[test]
+fn an_enable_bench_whose_output_starts_off_its_rail_fails() {
+    println!("ebufn_2 enable with the output held 5% off its rail before the edge");
+    let (folder, plan) = ebufn();
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let enable = arc_of(&plan, "three_state_enable");
+    let point = Point::of(enable, &enable.rise_state, &plan.corners[0], enable.slews[1], enable.loads[1], 2e-9);
+    let block = bench.block(&point).unwrap();
+    let moved = block.replace("alter v_hold_z dc=0\n", "alter v_hold_z dc=0.09\n");
+    assert_ne!(moved, block, "the enable block no longer holds z at 0");
+    let outcome = session::run(&root.join("build/runs/off-rail"), &bench.deck("off-rail", &[block, moved]), 2, &|| {}).unwrap();
+    let measured: Vec<bench::Measured> = (0..2).map(|job| bench.figures(&point, &figures(&outcome.lines, job).into_iter().collect()).unwrap()).collect();
+    println!("  on the rail {:?}, off it {:?}", measured[0].delay_rise, measured[1].delay_rise);
+    assert!(point.complete(&measured[0]));
+    assert!(!point.complete(&measured[1]));
+}
+
+#[test]
+fn a_netlist_of_ebufn_2_without_te_b_fails_clearly() {
+    println!("ebufn_2 with TE_B taken off its subcircuit line");
+    let (folder, profile) = extracted_cell("ebufn_2", 1.8, &[25.0]);
+    let path = valley_temp::extract::netlist_path(folder.path(), &profile.full_name("ebufn_2"));
+    let text = std::fs::read_to_string(&path).unwrap();
+    let cut = text.replace(".subckt sky130_fd_sc_hd__ebufn_2 A TE_B ", ".subckt sky130_fd_sc_hd__ebufn_2 A ");
+    assert_ne!(cut, text);
+    std::fs::write(&path, cut).unwrap();
+    let error = format!("{:#}", plan::run(folder.path(), &profile).unwrap_err());
+    println!("  {error}");
+    assert!(error.contains("TE_B"), "{error}");
 }

@@ -237,7 +237,7 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
             writeln!(text, "                timing_sense : {};", quoted(arc.sense))?;
             writeln!(text, "                when : {};", quoted(arc.when))?;
             writeln!(text, "                sdf_cond : {};", quoted(arc.sdf_cond))?;
-            for form in Form::ALL {
+            for form in Form::of(arc.timing_type).iter().copied() {
                 let table = tables.get(&form).with_context(|| format!("{}: arc {} has no {}", structure.name, arc.id, form.liberty_name()))?;
                 writeln!(text, "                {} ({}) {{", form.liberty_name(), quoted(&template(table.slews.len(), table.loads.len())))?;
                 writeln!(text, "                    index_1 ({});", list(&table.slews, time))?;

@@ -58,6 +58,16 @@ Where a group leaves side states free, each state is simulated at every grid poi
 
 In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.67% and 0.85% over 228 probes).
 
+A three-state output (a pin with `three_state`, such as ebufn_2's Z with `three_state : "(TE_B)"`) gets three kinds of arc. Its data inputs drive it only under the side states where `three_state` is false, so ebufn_2's A to Z arc carries `when : "!TE_B"`. Each input of `three_state` gets a `three_state_enable` and a `three_state_disable` arc, whose side state sets the output edge instead of being free. The sense is that of the edge that enables or disables the output.
+
+| Arc of ebufn_2 | timing_type | timing_sense | Rise table | Fall table |
+|---|---|---|---|---|
+| A to Z | `combinational` | positive_unate | A rises, TE_B low | A falls, TE_B low |
+| TE_B to Z | `three_state_enable` | negative_unate | Z to 1, A high | Z to 0, A low |
+| TE_B to Z | `three_state_disable` | positive_unate | 0 to Z, A low | 1 to Z, A high |
+
+A disable arc has `cell_rise` and `cell_fall` tables only, because its output is no longer driven and has no slew.
+
 ## Measurements
 
 Each point is two transients, one for each edge of the related input, and each starts from the operating point of its side state: in the first the input rises from 0, in the second it falls from the supply. No edge follows another, so a node between stacked devices holds its DC value when the edge comes. The input is a straight ramp whose time between the slew thresholds of the shipped header is the index slew. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
@@ -65,6 +75,21 @@ Each point is two transients, one for each edge of the related input, and each s
 The window after the input edge is twice the settling time (delay plus three slews) that the probes predict for that point. At the end of each transient the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most three times. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
 
 An edge that follows the opposite one by a window is not the same edge. At a2bb2oi_1's B1 to Y output rise (A1_N=1, A2_N=0, B2=1) at 1.20 V and 125 C, 53.13 ps slew and 1.138 fF, the node between the B1 and B2 pull-up devices has not settled 1 ns after B1 rose, and the rise comes 6% early: 258.4 ps against 275.2 ps from the operating point. The test `sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point` holds the tables' value at that point within 0.5% of a deck written in the test whose edge starts from the operating point, and checks that the followed edge differs by more than 1% there.
+
+## Three-state outputs
+
+Enable and disable points are one transient each, with the related input making the edge of the arc's sense. The session of a cell with a three-state output carries, on that output, a hold source and a pull, each behind a switch that is open unless a point closes it, so the other points of the session see only the load.
+
+| Point | Deck template | Before the edge | Measured |
+|---|---|---|---|
+| enable | `templates/spice/enable_point.sp` | the output is held at the other rail by the hold switch, which opens at the edge | delay and slew as for a combinational arc |
+| disable | `templates/spice/disable.sp` | the output is held by the hold source at 10% of the swing inside the rail that it leaves, for the whole transient, so its driver carries a current | from the input's threshold until that current first falls to a tenth of its value before the edge |
+
+An enable point whose output sits more than 1% of the swing from its rail when the edge comes, or has not reached its own rail by the end, has no value. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
+
+signoff does not simulate disable arcs, so the liberty stage compares one written disable table with a second deck, `templates/spice/disable_pull.sp`. That deck finds the driver's held current from an operating point, then connects a 100 ohm pull at the edge to a level from which the pull passes a tenth of that current with the output at the held level, and measures until the output crosses the held level. It runs at the first kit corner that holds the cell, else the first corner that does, at the smallest load and the middle slew of the kit's index, for both edges, and fails unless each lies within 30% of the table. The pull's own time constant with the output's capacitance (about 0.6 ps with 6 fF) must stay far below the delay. A 1 kohm pull came 40% late on ebufn_2's 1 to Z edge at tt_n40C_1v80 (58.5 ps against 41.6 ps), and in a scratch study at that corner the pull's lateness fell with its value (41%, 13% and 5% at 1 kohm, 300 ohms and 100 ohms). Its decks are not kept in the project. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first` runs the same comparison at 1.80 V and 25 C, and checks that the two edges differ by more than the check allows, so that a swapped pair fails it.
+
+The disable table of the 1 to Z edge steps along input slew at some corners. ebufn_2's pull-up gated by TE_B turns off while its inner node still holds charge, and whether the held current first falls past a tenth during the input ramp or later, on that node's discharge, changes between neighbouring slews. Where a table still misses a centre check after refinement, the cell is left out of that corner and listed.
 
 ## Pin capacitance
 
@@ -79,7 +104,7 @@ Each edge is a transient of its own from the operating point of its state, with 
 
 The window after the edge is 2 ns. At its end every output that is driven must lie within 1% of the swing from the rail that its function gives. An output whose `three_state` is true at the end is not driven and only holds its charge, so it has no rail to reach and is not checked. A point that has not settled runs again with its window doubled, at most three times, and then the tables stage fails with the cell, pin, state and corner named. No capacitance is written from such a point.
 
-The test `capacitance::a_fixed_capacitor_on_nand2_1_a_adds_its_own_value` measures nand2_1 at 1.80 V and 25 C as it is and with a fixed 5 fF capacitor from A to ground in the deck, and holds the difference within 1% of 5 fF on each edge. `capacitance::ebufn_2_z_with_te_b_high_takes_a_fixed_capacitor_at_its_own_value` does the same on ebufn_2's Z with TE_B high, building the cell from the shipped Liberty structure because the planner does not take ebufn_2 yet. In a run of both tests on commit 595d19f, the capacitor added 5.008 fF to the rise and 4.996 fF to the fall of nand2_1's A, and 5.010 fF and 4.997 fF to ebufn_2's Z.
+The test `capacitance::a_fixed_capacitor_on_nand2_1_a_adds_its_own_value` measures nand2_1 at 1.80 V and 25 C as it is and with a fixed 5 fF capacitor from A to ground in the deck, and holds the difference within 1% of 5 fF on each edge. `capacitance::ebufn_2_z_with_te_b_high_takes_a_fixed_capacitor_at_its_own_value` does the same on ebufn_2's Z with TE_B high, building the cell from the shipped Liberty structure. In a run of both tests on commit 595d19f, the capacitor added 5.008 fF to the rise and 4.996 fF to the fall of nand2_1's A, and 5.010 fF and 4.997 fF to ebufn_2's Z.
 
 At tt_025C_1v80, run `sample-f7eb8b010e51` gives:
 
