@@ -1,4 +1,4 @@
-/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-08608a903244, from ngspice tables */
+/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-5ec522db1d12, from ngspice tables */
 library ("valley_direct__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -40,6 +40,12 @@ library ("valley_direct__tt_025C_1v80") {
         variable_2 : normalized_voltage;
         index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
         index_2 ("1, 2, 3");
+    }
+    lu_table_template ("valley_delay_8_7") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
     lu_table_template ("valley_delay_9_7") {
         variable_1 : input_net_transition;
@@ -95,6 +101,9 @@ library ("valley_direct__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            capacitance : 0.0242338056;
+            rise_capacitance : 0.0242458333;
+            fall_capacitance : 0.0242217778;
             max_transition : 1.5000000000;
         }
         pin ("Y") {
@@ -211,6 +220,9 @@ library ("valley_direct__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            capacitance : 0.0021427722;
+            rise_capacitance : 0.0021433500;
+            fall_capacitance : 0.0021421944;
             max_transition : 1.5000000000;
         }
         pin ("X") {
@@ -278,6 +290,169 @@ library ("valley_direct__tt_025C_1v80") {
                         "0.0317205000, 0.0361350000, 0.0456089000, 0.0684026000, 0.1305370000, 0.3019730000, 0.7444510000", \
                         "0.0392151000, 0.0442109000, 0.0544319000, 0.0764374000, 0.1351650000, 0.3031000000, 0.7450900000", \
                         "0.0450030000, 0.0506375000, 0.0616333000, 0.0837327000, 0.1398940000, 0.3047190000, 0.7457020000");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__and2_1") {
+        area : 6.2560000000;
+        cell_footprint : "sky130_fd_sc_hd__and2";
+        driver_waveform_fall : "ramp";
+        driver_waveform_rise : "ramp";
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("A") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0017793083;
+            rise_capacitance : 0.0017803000;
+            fall_capacitance : 0.0017783167;
+            max_transition : 1.5000000000;
+        }
+        pin ("B") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            capacitance : 0.0016563417;
+            rise_capacitance : 0.0016631167;
+            fall_capacitance : 0.0016495667;
+            max_transition : 1.5000000000;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "(A&B)";
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.1369188960;
+            max_transition : 1.5000000000;
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                when : "B";
+                sdf_cond : "B == 1'b1";
+                cell_rise ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0780876000, 0.0854720000, 0.1030120000, 0.1455630000, 0.2540590000, 0.5364970000, 1.2734500000", \
+                        "0.0824718000, 0.0898454000, 0.1073890000, 0.1499580000, 0.2584640000, 0.5408760000, 1.2781300000", \
+                        "0.0928536000, 0.1001810000, 0.1176830000, 0.1602550000, 0.2688680000, 0.5513790000, 1.2886200000", \
+                        "0.1152940000, 0.1226660000, 0.1402370000, 0.1828960000, 0.2916280000, 0.5742860000, 1.3116600000", \
+                        "0.1474650000, 0.1552240000, 0.1733200000, 0.2165820000, 0.3257010000, 0.6083350000, 1.3458300000", \
+                        "0.1833240000, 0.1920950000, 0.2114310000, 0.2551900000, 0.3645660000, 0.6478080000, 1.3853700000", \
+                        "0.1987440000, 0.2089140000, 0.2302500000, 0.2753260000, 0.3842100000, 0.6677580000, 1.4057700000", \
+                        "0.2010720000, 0.2125250000, 0.2361230000, 0.2830080000, 0.3920880000, 0.6754800000, 1.4130900000");
+                }
+                cell_fall ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.1060750000, 0.1116540000, 0.1237260000, 0.1484260000, 0.2013460000, 0.3285000000, 0.6579800000", \
+                        "0.1110830000, 0.1166700000, 0.1286910000, 0.1534230000, 0.2063190000, 0.3335340000, 0.6629790000", \
+                        "0.1237820000, 0.1293250000, 0.1413650000, 0.1660850000, 0.2190130000, 0.3461830000, 0.6753600000", \
+                        "0.1555150000, 0.1610390000, 0.1730400000, 0.1978180000, 0.2507740000, 0.3780510000, 0.7073660000", \
+                        "0.2276960000, 0.2335590000, 0.2459200000, 0.2710630000, 0.3243520000, 0.4516990000, 0.7813180000", \
+                        "0.3523480000, 0.3598460000, 0.3751070000, 0.4042530000, 0.4609960000, 0.5896800000, 0.9190770000", \
+                        "0.4620960000, 0.4709050000, 0.4890510000, 0.5224090000, 0.5830920000, 0.7135930000, 1.0429300000", \
+                        "0.5552150000, 0.5650630000, 0.5852930000, 0.6223220000, 0.6871570000, 0.8196260000, 1.1493100000");
+                }
+                rise_transition ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0320106000, 0.0401081000, 0.0614214000, 0.1188600000, 0.2725060000, 0.6757390000, 1.7288300000", \
+                        "0.0320597000, 0.0401087000, 0.0614294000, 0.1188600000, 0.2726220000, 0.6761460000, 1.7295200000", \
+                        "0.0320579000, 0.0401311000, 0.0614402000, 0.1187920000, 0.2726050000, 0.6756990000, 1.7299200000", \
+                        "0.0328110000, 0.0407352000, 0.0618011000, 0.1189570000, 0.2725030000, 0.6761830000, 1.7301300000", \
+                        "0.0358151000, 0.0435361000, 0.0641311000, 0.1205760000, 0.2731020000, 0.6761880000, 1.7287600000", \
+                        "0.0437000000, 0.0504901000, 0.0691128000, 0.1227500000, 0.2745510000, 0.6770890000, 1.7306700000", \
+                        "0.0522492000, 0.0591270000, 0.0761528000, 0.1262870000, 0.2750610000, 0.6781960000, 1.7304900000", \
+                        "0.0598035000, 0.0667887000, 0.0833185000, 0.1306450000, 0.2757780000, 0.6783300000, 1.7314300000");
+                }
+                fall_transition ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0252119000, 0.0291422000, 0.0387767000, 0.0619657000, 0.1217510000, 0.2852740000, 0.7232590000", \
+                        "0.0252320000, 0.0291777000, 0.0387493000, 0.0619897000, 0.1218010000, 0.2853890000, 0.7231550000", \
+                        "0.0252327000, 0.0292056000, 0.0387760000, 0.0620148000, 0.1218000000, 0.2852720000, 0.7231560000", \
+                        "0.0252970000, 0.0292818000, 0.0388681000, 0.0619674000, 0.1217880000, 0.2852110000, 0.7231760000", \
+                        "0.0281096000, 0.0317676000, 0.0407582000, 0.0632011000, 0.1222040000, 0.2853910000, 0.7233500000", \
+                        "0.0388500000, 0.0428496000, 0.0521159000, 0.0732772000, 0.1289790000, 0.2876880000, 0.7233460000", \
+                        "0.0483897000, 0.0530045000, 0.0628898000, 0.0839414000, 0.1368070000, 0.2914570000, 0.7240960000", \
+                        "0.0559547000, 0.0611812000, 0.0719282000, 0.0933405000, 0.1445740000, 0.2946850000, 0.7249850000");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                when : "A";
+                sdf_cond : "A == 1'b1";
+                cell_rise ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0828861000, 0.0902382000, 0.1076980000, 0.1500050000, 0.2581380000, 0.5403540000, 1.2775800000", \
+                        "0.0874133000, 0.0947538000, 0.1122120000, 0.1545840000, 0.2627650000, 0.5449290000, 1.2821600000", \
+                        "0.0967231000, 0.1040530000, 0.1215150000, 0.1639080000, 0.2721970000, 0.5544150000, 1.2916500000", \
+                        "0.1163560000, 0.1237180000, 0.1412390000, 0.1838040000, 0.2922830000, 0.5746800000, 1.3117000000", \
+                        "0.1483320000, 0.1561410000, 0.1743070000, 0.2174090000, 0.3261900000, 0.6088250000, 1.3457200000", \
+                        "0.1872180000, 0.1960200000, 0.2156250000, 0.2597050000, 0.3687550000, 0.6516410000, 1.3891500000", \
+                        "0.2063320000, 0.2164030000, 0.2378470000, 0.2835650000, 0.3928860000, 0.6759700000, 1.4133300000", \
+                        "0.2120140000, 0.2232070000, 0.2467760000, 0.2943410000, 0.4040710000, 0.6872720000, 1.4241300000");
+                }
+                cell_fall ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.1180570000, 0.1236700000, 0.1357580000, 0.1605750000, 0.2136080000, 0.3410100000, 0.6704650000", \
+                        "0.1234690000, 0.1291070000, 0.1411820000, 0.1660110000, 0.2190650000, 0.3465320000, 0.6761910000", \
+                        "0.1368230000, 0.1424370000, 0.1545430000, 0.1793520000, 0.2324380000, 0.3598030000, 0.6892270000", \
+                        "0.1691440000, 0.1747260000, 0.1867990000, 0.2116580000, 0.2647900000, 0.3922200000, 0.7216450000", \
+                        "0.2440690000, 0.2497030000, 0.2618690000, 0.2868810000, 0.3401410000, 0.4676590000, 0.7975080000", \
+                        "0.3803320000, 0.3874960000, 0.4022390000, 0.4305150000, 0.4866210000, 0.6150700000, 0.9444680000", \
+                        "0.5006390000, 0.5091070000, 0.5264960000, 0.5586720000, 0.6183370000, 0.7484000000, 1.0780800000", \
+                        "0.6023580000, 0.6119230000, 0.6314800000, 0.6671190000, 0.7303280000, 0.8620720000, 1.1920800000");
+                }
+                rise_transition ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0320540000, 0.0401450000, 0.0614544000, 0.1188060000, 0.2725800000, 0.6757300000, 1.7302900000", \
+                        "0.0320528000, 0.0401294000, 0.0614428000, 0.1188880000, 0.2725120000, 0.6760750000, 1.7303300000", \
+                        "0.0320596000, 0.0401486000, 0.0614589000, 0.1188290000, 0.2726190000, 0.6760580000, 1.7303500000", \
+                        "0.0325708000, 0.0405579000, 0.0617205000, 0.1189740000, 0.2725870000, 0.6758830000, 1.7298100000", \
+                        "0.0353962000, 0.0431885000, 0.0638377000, 0.1200710000, 0.2728910000, 0.6762980000, 1.7290200000", \
+                        "0.0421289000, 0.0494094000, 0.0687802000, 0.1226560000, 0.2739110000, 0.6766910000, 1.7302000000", \
+                        "0.0497642000, 0.0569575000, 0.0750476000, 0.1262120000, 0.2747740000, 0.6772930000, 1.7293700000", \
+                        "0.0565582000, 0.0640291000, 0.0816993000, 0.1304460000, 0.2758170000, 0.6774550000, 1.7306400000");
+                }
+                fall_transition ("valley_delay_8_7") {
+                    index_1 ("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2 ("0.0005000000, 0.0013054700, 0.0034084900, 0.0088993300, 0.0232356000, 0.0606665000, 0.1583960000");
+                    values ("0.0261466000, 0.0300880000, 0.0396137000, 0.0626377000, 0.1222770000, 0.2856590000, 0.7232830000", \
+                        "0.0261171000, 0.0300843000, 0.0395938000, 0.0626015000, 0.1222250000, 0.2853700000, 0.7233370000", \
+                        "0.0261402000, 0.0300752000, 0.0396133000, 0.0626357000, 0.1222940000, 0.2856490000, 0.7232380000", \
+                        "0.0261639000, 0.0301045000, 0.0396152000, 0.0625938000, 0.1222050000, 0.2857140000, 0.7232500000", \
+                        "0.0273802000, 0.0311374000, 0.0403321000, 0.0631295000, 0.1224140000, 0.2856370000, 0.7234050000", \
+                        "0.0376052000, 0.0413415000, 0.0503814000, 0.0714591000, 0.1276700000, 0.2873380000, 0.7234100000", \
+                        "0.0470452000, 0.0513179000, 0.0606021000, 0.0810582000, 0.1347800000, 0.2902200000, 0.7243750000", \
+                        "0.0547492000, 0.0595788000, 0.0693773000, 0.0900104000, 0.1417090000, 0.2937200000, 0.7246770000");
                 }
             }
         }

@@ -26,6 +26,8 @@ const RAW_DISABLE: [&str; 3] = ["current", "delay", "rest"];
 // A disabled output is held this far from its rail, so that its driver carries a current before the edge, and the
 // disable delay ends when that current has fallen to the same share of its value.
 pub const DISABLE_SHARE: f64 = 0.1;
+// how long before the edge a recent enable point holds its output at the other rail, one cycle of a 200 MHz clock
+pub const RECENT_HOLD: f64 = 5e-9;
 // the least held current that a disable point accepts, in amperes
 const LEAST_HELD_CURRENT: f64 = 1e-9;
 // The second disable deck's pull, in ohms. Its own time constant with the output's capacitance (0.6 ps with 6 fF)
@@ -39,13 +41,16 @@ pub enum Kind {
     Combinational,
     Enable { rising: bool },
     Disable { rising: bool },
+    // an enable point whose output floated at the operating point and was pulled to the other rail a while before
+    // the edge, so that the node behind the enabling device holds more charge
+    Recent { rising: bool },
 }
 
 impl Kind {
     pub fn timing_type(self) -> &'static str {
         match self {
             Kind::Combinational => "combinational",
-            Kind::Enable { .. } => "three_state_enable",
+            Kind::Enable { .. } | Kind::Recent { .. } => "three_state_enable",
             Kind::Disable { .. } => "three_state_disable",
         }
     }
@@ -97,8 +102,8 @@ impl Point {
     pub fn forms(&self) -> &'static [Form] {
         match self.kind {
             Kind::Combinational => &Form::ALL,
-            Kind::Enable { rising: true } => &[Form::CellRise, Form::RiseTransition],
-            Kind::Enable { rising: false } => &[Form::CellFall, Form::FallTransition],
+            Kind::Enable { rising: true } | Kind::Recent { rising: true } => &[Form::CellRise, Form::RiseTransition],
+            Kind::Enable { rising: false } | Kind::Recent { rising: false } => &[Form::CellFall, Form::FallTransition],
             Kind::Disable { rising: true } => &[Form::CellRise],
             Kind::Disable { rising: false } => &[Form::CellFall],
         }
@@ -285,7 +290,7 @@ impl CellBench {
 
     // start, stop and largest time step of a point's transients
     fn span(&self, point: &Point) -> (f64, f64, f64) {
-        let start = FIRST_EDGE_AT;
+        let start = if matches!(point.kind, Kind::Recent { .. }) { RECENT_HOLD } else { FIRST_EDGE_AT };
         let ramp = self.ramp(point.slew, true).max(self.ramp(point.slew, false));
         let stop = start + ramp + point.window;
         (start, stop, stop / self.settings.steps)
@@ -327,7 +332,7 @@ impl CellBench {
     pub fn block(&self, point: &Point) -> Result<String> {
         match point.kind {
             Kind::Combinational => self.combinational(point),
-            Kind::Enable { rising } => self.three_state(point, rising, &self.enable_template),
+            Kind::Enable { rising } | Kind::Recent { rising } => self.three_state(point, rising, &self.enable_template),
             Kind::Disable { rising } => self.three_state(point, rising, &self.disable_template),
         }
     }
@@ -354,6 +359,14 @@ impl CellBench {
         };
         let held = if rising { DISABLE_SHARE * vdd } else { (1.0 - DISABLE_SHARE) * vdd };
         let edge = if rising { "rise" } else { "fall" };
+
+        // the hold closes at once after a floating operating point for a recent point, else it holds from the start
+        let release = start + 1e-12;
+        let end = stop + max_step;
+        let hold = match point.kind {
+            Kind::Recent { .. } => format!("0 0 1e-12 1 {start:e} 1 {release:e} 0 {end:e} 0"),
+            _ => format!("0 1 {start:e} 1 {release:e} 0 {end:e} 0"),
+        };
         let all: BTreeMap<&str, String> = [
             ("job", "{job}".to_string()),
             ("title", format!("{} {}", point.kind.timing_type(), self.title(point))),
@@ -374,7 +387,8 @@ impl CellBench {
             ("share", format!("{DISABLE_SHARE}")),
             ("ohms", format!("{PULL_OHMS}")),
             ("start", format!("{start:e}")),
-            ("release", format!("{:e}", start + 1e-12)),
+            ("release", format!("{release:e}")),
+            ("hold", hold),
             ("step", format!("{:e}", max_step / 10.0)),
             ("stop", format!("{stop:e}")),
             ("end", format!("{:e}", stop + max_step)),
@@ -459,7 +473,7 @@ impl CellBench {
 pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
     let names: &[&str] = match point.kind {
         Kind::Combinational => &RAW,
-        Kind::Enable { .. } => &RAW_ENABLE,
+        Kind::Enable { .. } | Kind::Recent { .. } => &RAW_ENABLE,
         Kind::Disable { .. } => &RAW_DISABLE,
     };
     for name in names {
@@ -469,7 +483,7 @@ pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
     }
     match point.kind {
         Kind::Combinational => Ok(combinational_edges(point, raw, derate)),
-        Kind::Enable { rising } => Ok(enable_edge(point, rising, raw, derate)),
+        Kind::Enable { rising } | Kind::Recent { rising } => Ok(enable_edge(point, rising, raw, derate)),
         Kind::Disable { rising } => Ok(disable_edge(point, rising, raw)),
     }
 }

@@ -1,6 +1,6 @@
 // Table grids and the points they need
 
-use crate::bench::{self, Point};
+use crate::bench::{self, Kind, Point};
 use crate::planned::{Levels, Plan};
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
@@ -71,6 +71,8 @@ impl Grids {
 pub enum Place {
     Grid(usize, usize),
     Centre(usize, usize),
+    // a grid point of an enable arc again, with its output held at the other rail only recently
+    Recent(usize, usize),
 }
 
 // one transient: which cell, arc, side state and corner it serves, and where in the table
@@ -111,6 +113,10 @@ pub fn requests(plan: &Plan, grids: &Grids) -> Result<Vec<Request>> {
                     for (place, slew, load) in places {
                         let window = bench::window(arc, &state, corner.vdd, corner.temp, slew, load);
                         let point = Point::of(arc, &state, corner, slew, load, window);
+                        if let (Place::Grid(i, j), Kind::Enable { rising }) = (place, point.kind) {
+                            let recent = Point { kind: Kind::Recent { rising }, ..point.clone() };
+                            found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place: Place::Recent(i, j), point: recent });
+                        }
                         found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place, point });
                     }
                 }

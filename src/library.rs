@@ -265,6 +265,7 @@ mod tests {
             centres: vec![],
             load_limits: vec![],
             capacitances: vec![],
+            histories: vec![],
         }
     }
 

@@ -15,6 +15,9 @@ pub const CENTRE_SHARE: f64 = 0.025;
 pub const CENTRE_FLOOR: f64 = 1e-12;
 pub const MOST_ROUNDS: u32 = 3;
 pub const MOST_VALUES: usize = 16;
+// the accuracy bound: the larger of 5% and 2 ps
+pub const BOUND_SHARE: f64 = 0.05;
+pub const BOUND_FLOOR: f64 = 2e-12;
 // a cell whose median error against the kit lies above this is left out of that corner
 pub const KIT_MEDIAN_PERCENT: f64 = 10.0;
 
@@ -56,6 +59,9 @@ pub struct Status {
     pub centres: Vec<CentreSummary>,
     pub load_limits: Vec<crate::limits::LoadLimit>,
     pub capacitances: Vec<crate::capacitance::PinCapacitance>,
+    // the widest move of each enable table with a recent hold
+    #[serde(default)]
+    pub histories: Vec<History>,
 }
 
 impl Status {
@@ -115,6 +121,51 @@ impl Sources {
 
 pub fn limit(value: f64) -> f64 {
     (CENTRE_SHARE * value.abs()).max(CENTRE_FLOOR)
+}
+
+// The grid point of an enable table that moves most, against the bound, when the output was held at the other rail
+// only recently instead of since the operating point. A recent point that failed is the worst of all.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct History {
+    pub cell: String,
+    pub corner: String,
+    pub arc: String,
+    pub form: Form,
+    pub slew: f64,
+    pub load: f64,
+    pub table: f64,
+    pub recent: Option<f64>,
+}
+
+impl History {
+    pub fn share_of_bound(&self) -> f64 {
+        match self.recent {
+            Some(recent) => (self.table - recent).abs() / (BOUND_SHARE * recent.abs()).max(BOUND_FLOOR),
+            None => f64::INFINITY,
+        }
+    }
+}
+
+// the point of a table that moves most with a recent hold, in either order
+pub fn widest_history(table: &Table, recents: &[(usize, usize, Option<f64>)], name: (&str, &str, &str, Form)) -> Option<History> {
+    let (cell, corner, arc, form) = name;
+    let mut widest: Option<History> = None;
+    for (i, j, recent) in recents {
+        let found = History {
+            cell: cell.to_string(),
+            corner: corner.to_string(),
+            arc: arc.to_string(),
+            form,
+            slew: table.slews[*i],
+            load: table.loads[*j],
+            table: table.values[*i][*j],
+            recent: *recent,
+        };
+        if widest.as_ref().is_none_or(|known| found.share_of_bound() > known.share_of_bound()) {
+            widest = Some(found);
+        }
+    }
+    widest
 }
 
 // one centre that the interpolated table misses
@@ -301,11 +352,13 @@ type ArcTables = BTreeMap<Form, Option<Table>>;
 struct Assembled {
     tables: BTreeMap<(usize, usize, usize), ArcTables>,
     centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>>,
+    recents: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>>,
 }
 
 fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[Measured]) -> Result<Assembled> {
     let mut values: BTreeMap<(usize, usize, usize, Form), BTreeMap<(usize, usize), Option<f64>>> = BTreeMap::new();
     let mut centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
+    let mut recents: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
     for (request, measured) in requests.iter().zip(results) {
         for form in request.point.forms().iter().copied() {
             let serves = if form.rising() { request.rise } else { request.fall };
@@ -318,6 +371,7 @@ fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[M
                     values.entry(key).or_default().insert((i, j), measured.get(form));
                 }
                 Place::Centre(i, j) => centres.entry(key).or_default().push((i, j, measured.get(form))),
+                Place::Recent(i, j) => recents.entry(key).or_default().push((i, j, measured.get(form))),
             }
         }
     }
@@ -340,7 +394,7 @@ fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[M
         let table = if complete { Some(Table::new(grid.slews.clone(), grid.loads.clone(), rows)?) } else { None };
         tables.entry((cell, arc, corner)).or_default().insert(form, table);
     }
-    Ok(Assembled { tables, centres })
+    Ok(Assembled { tables, centres, recents })
 }
 
 pub enum Outcome {
@@ -415,6 +469,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 centres: summaries.into_values().collect(),
                 load_limits: vec![],
                 capacitances: vec![],
+                histories: vec![],
             };
             crate::files::write_json(&Status::path(root), &status)?;
             println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
@@ -450,6 +505,36 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 figure,
             });
         }
+    }
+
+    // enable tables that move past the bound with a recent hold
+    let mut histories = Vec::new();
+    for ((cell, arc, corner, form), recents) in &assembled.recents {
+        let Some(Some(table)) = assembled.tables.get(&(*cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
+        let (cell_name, corner_name, arc_id) = (&plan.cells[*cell].name, &plan.corners[*corner].name, &plan.cells[*cell].arcs[*arc].id);
+        let Some(widest) = widest_history(table, recents, (cell_name, corner_name, arc_id, *form)) else { continue };
+        if widest.share_of_bound() > 1.0 {
+            let (what, figure) = match widest.recent {
+                Some(recent) => (
+                    format!(
+                        "moves by {:.3} ps, from {:.2} ps to {:.2} ps at {:.4} ns and {:.4} fF,",
+                        (widest.table - recent).abs() * 1e12, widest.table * 1e12, recent * 1e12, widest.slew * 1e9, widest.load * 1e15
+                    ),
+                    Some(format!("{:.1} ps", (widest.table - recent).abs() * 1e12)),
+                ),
+                None => (format!("has no value at {:.4} ns and {:.4} fF", widest.slew * 1e9, widest.load * 1e15), None),
+            };
+            left_out.push(LeftOut {
+                cell: cell_name.clone(),
+                corner: corner_name.clone(),
+                reason: format!(
+                    "{arc_id} {}: the enable {} {what} when the output was held at the other rail only {:.0} ns before the edge, past the {}% or {} ps bound",
+                    form.liberty_name(), if form.is_delay() { "delay" } else { "slew" }, bench::RECENT_HOLD * 1e9, 100.0 * BOUND_SHARE, BOUND_FLOOR * 1e12
+                ),
+                figure,
+            });
+        }
+        histories.push(widest);
     }
 
     // kit median at each kit corner that the profile simulates
@@ -555,7 +640,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
     left_out.dedup();
     let capacitances = crate::capacitance::measure(root, plan)?;
-    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances };
+    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
     for median in &status.kit_medians {
@@ -563,6 +648,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         if !median.not_compared.is_empty() {
             println!("    not compared, the kit has no such table: {}", median.not_compared.join(", "));
         }
+    }
+    for history in &status.histories {
+        let recent = history.recent.map_or("no value".to_string(), |recent| format!("{:.2} ps", recent * 1e12));
+        println!(
+            "  enable history {} {} {} at {}: {:.2} ps from the operating point, {recent} with a recent hold, {:.2} of the bound",
+            history.cell, history.arc, history.form.liberty_name(), history.corner, history.table * 1e12, history.share_of_bound()
+        );
     }
     for limit in &status.load_limits {
         if let (Some(farads), Some(binding)) = (limit.farads, &limit.binding) {
@@ -839,5 +931,38 @@ mod tests {
         assert!(median(&[]).is_err());
         assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
         assert_eq!(median(&[4.0, 1.0, 2.0, 3.0]).unwrap(), 2.5);
+    }
+
+    fn enable_table() -> Table {
+        Table::new(vec![10e-12, 50e-12], vec![1e-15, 5e-15], vec![vec![100e-12, 200e-12], vec![300e-12, 40e-12]]).unwrap()
+    }
+
+    #[test]
+    fn the_widest_history_is_found_first_or_last() {
+        let table = enable_table();
+        let name = ("ebufn_2", "tt_125C_1v20", "TE_B_Z_enable", Form::CellRise);
+        let mild = (0, 1, Some(199e-12));
+        let wide = (1, 0, Some(280e-12));
+        for recents in [vec![mild, wide], vec![wide, mild]] {
+            let widest = widest_history(&table, &recents, name).unwrap();
+            assert_eq!((widest.slew, widest.load, widest.table), (50e-12, 1e-15, 300e-12));
+            assert!((widest.share_of_bound() - 20.0 / 14.0).abs() < 1e-9, "{}", widest.share_of_bound());
+        }
+        assert!(widest_history(&table, &[], name).is_none());
+    }
+
+    #[test]
+    fn a_history_just_past_the_bound_or_the_floor_misses() {
+        let table = enable_table();
+        let name = ("ebufn_2", "tt", "TE_B_Z_enable", Form::CellFall);
+        let share = |recent: f64, i: usize, j: usize| widest_history(&table, &[(i, j, Some(recent))], name).unwrap().share_of_bound();
+        assert!(share(100e-12 / 1.049, 0, 0) < 1.0 && share(100e-12 / 1.051, 0, 0) > 1.0);
+        assert!(share(100e-12 / 0.951, 0, 0) < 1.0 && share(100e-12 / 0.949, 0, 0) > 1.0);
+
+        // near 40 ps the 2 ps floor holds
+        assert!(share(38.01e-12, 1, 1) < 1.0 && share(37.99e-12, 1, 1) > 1.0);
+
+        // a recent point that failed is no pass
+        assert_eq!(widest_history(&table, &[(1, 1, Some(40e-12)), (0, 0, None)], name).unwrap().share_of_bound(), f64::INFINITY);
     }
 }

@@ -245,6 +245,16 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
                 write_values(text, "                    ", &table.values, time)?;
                 writeln!(text, "                }}")?;
             }
+
+            // A disabled output drives nothing, so it has no slew; OpenSTA warns on a disable arc without
+            // transition tables, and Liberty's scalar zero says that no transition follows.
+            if arc.timing_type == "three_state_disable" {
+                for form in [Form::RiseTransition, Form::FallTransition] {
+                    writeln!(text, "                {} (\"scalar\") {{", form.liberty_name())?;
+                    writeln!(text, "                    values (\"0.0000000000\");")?;
+                    writeln!(text, "                }}")?;
+                }
+            }
             writeln!(text, "            }}")?;
         }
         writeln!(text, "        }}")?;
@@ -390,6 +400,22 @@ mod tests {
         assert_eq!(output.simple("three_state"), Some("B"));
         assert_eq!(output.simple("capacitance"), Some("0.3000000000"));
         assert_eq!((output.simple("rise_capacitance"), output.simple("fall_capacitance")), (None, None));
+    }
+
+    #[test]
+    fn a_disable_arc_has_delay_tables_and_scalar_transitions() {
+        let shipped = parse::parse(SMALL).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
+        let disable = Timing { timing_type: "three_state_disable", sense: "positive_unate", ..timing("A") };
+        let delays: BTreeMap<Form, Table> = tables([100e-12; 4]).into_iter().filter(|(form, _)| form.is_delay()).collect();
+        let out = CellOut { structure: &cell, arcs: vec![(disable, delays)], max_capacitance: [("Y".to_string(), 3e-15)].into(), capacitance: inputs() };
+        let text = library("x", "x", &header, &Corner::new("tt", 1.2, 45.0), &[out]).unwrap();
+        let group = parse::parse(&text).unwrap();
+        let timing = group.all("cell").next().unwrap().all("pin").find(|pin| pin.name() == Some("Y")).unwrap().all("timing").next().unwrap();
+        let kinds: Vec<(&str, Option<&str>)> = timing.groups.iter().map(|table| (table.kind.as_str(), table.name())).collect();
+        assert_eq!(kinds[..2], [("cell_rise", Some("valley_delay_2_2")), ("cell_fall", Some("valley_delay_2_2"))]);
+        assert_eq!(kinds[2..], [("rise_transition", Some("scalar")), ("fall_transition", Some("scalar"))]);
     }
 
     #[test]

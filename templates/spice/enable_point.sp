@@ -4,7 +4,7 @@ option temp={temp}
 {levels}
 * the output waits at the other rail until the enabling edge
 alter v_hold_{pin} dc={rail}
-alter @v_hold_on_{pin}[pwl] = [ 0 1 {start} 1 {release} 0 {end} 0 ]
+alter @v_hold_on_{pin}[pwl] = [ {hold} ]
 tran {step} {end} 0 {max_step}
 meas tran start find v({pin}) at={start}
 meas tran delay trig v({related}) val={input} {input_edge}=1 targ v({pin}) val={output} {edge}=1
