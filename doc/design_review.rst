@@ -61,8 +61,14 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``sessions::the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low``,
        ``bench::tests::an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails``,
        ``bench::tests::a_disable_counts_once_the_current_stays_below_a_tenth``,
-       ``library::tests::a_pulled_disable_just_past_thirty_percent_misses``, and the liberty stage's second
-       deck in CI. The second deck's pull is 100 ohms: at 1 kohm its own time constant made it 40% late.
+       ``library::tests::a_pulled_disable_just_past_thirty_percent_misses``,
+       ``liberty::write::tests::a_disable_arc_has_delay_tables_and_scalar_transitions``, and the liberty stage's
+       second deck on every written disable table's first corner. The second deck's pull is 100 ohms: at 1 kohm
+       its own time constant made it 40% late. The enable tables' dependence on how long the output was held is
+       measured at every grid point (``tables::tests::a_history_just_past_the_bound_or_the_floor_misses``,
+       ``tables::tests::the_widest_history_is_found_first_or_last``), and it leaves ebufn_2 out of every sample
+       corner, so no written library holds a disable table yet and the stage's second deck has run only on commit
+       38b643a (within 1.3% and 6.9% at tt_n40C_1v80).
    * - 6
      - CI could not end in 60 minutes on two cores.
      - high
@@ -80,7 +86,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
        reason: ``kitgap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
        ``kitgap::tests::a_cell_whose_kit_table_is_missing_fails``,
-       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-2a43de4c1275 (user
+       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-4239702229c6 (user
        guide, Kit gap).
    * - 8
      - Negative and near-zero delays: a 2.5% refinement threshold never converges near zero, ln(D) is NaN in
@@ -122,8 +128,9 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - The listing part: ``library::tests::a_row_with_another_median_fails`` and signoff's liberty check in CI.
        The mapping part: ``mapping::a_library_without_a_two_input_gate_fails_and_says_so`` and
        ``mapping::a_library_without_a_buffer_fails_and_says_so``. "Status 6" is ABC's failed assertion when
-       a2bb2oi_1 is the only gate of several inputs. The sample's tt_025C_1v80 library holds clkinv_8 and buf_1
-       alone, which ABC refuses as a library of two functions, and ``valley:paths:yosys_mapping`` states it.
+       a2bb2oi_1 is the only gate of several inputs. The sample carries and2_1 as its two-input helper cell (kit
+       median 2.60%), so that its tt_025C_1v80 library holds clkinv_8, buf_1 and and2_1, and the paths stage maps
+       the sample's design onto every library in CI.
    * - 13
      - A rule that fails on pending rows naming cells outside the plan would fail the sample run on the rows for
        mux4_1, fa_2 and sdfrtp_4, which the plan itself requires.

@@ -122,7 +122,8 @@ impl Point {
                 Kind::Disable { .. } => 0.0,
                 _ => measured.get(if form.rising() { Form::RiseTransition } else { Form::FallTransition })?,
             };
-            longest = Some(longest.unwrap_or(0.0).max(delay + 3.0 * slew));
+            let settle = delay + 3.0 * slew;
+            longest = Some(longest.map_or(settle, |known: f64| known.max(settle)));
         }
         longest
     }
@@ -164,6 +165,42 @@ pub enum Mode {
     CacheOnly,
 }
 
+// the pins of a cell by role, checked against the netlist's ports both ways
+pub struct Pins {
+    pub power: Vec<String>,
+    pub ground: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+impl Pins {
+    pub fn of(cell: &CellPlan) -> Result<Pins> {
+        let structure = &cell.structure;
+        let mut power = Vec::new();
+        let mut ground = Vec::new();
+        for pin in &structure.pg_pins {
+            match pin.pg_type.as_str() {
+                "primary_power" | "backup_power" | "nwell" => power.push(pin.name.clone()),
+                "primary_ground" | "backup_ground" | "pwell" => ground.push(pin.name.clone()),
+                other => bail!("{}: pg_pin {} has pg_type {other}, which the bench cannot drive", cell.name, pin.name),
+            }
+        }
+        let inputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.clone()).collect();
+        let outputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.clone()).collect();
+        for port in &cell.ports {
+            if ![&inputs, &outputs, &power, &ground].iter().any(|list| list.contains(port)) {
+                bail!("{}: the netlist port {port} is no pin of the Liberty cell", cell.name);
+            }
+        }
+        for pin in inputs.iter().chain(&outputs).chain(&power).chain(&ground) {
+            if !cell.ports.contains(pin) {
+                bail!("{}: the Liberty pin {pin} is not a port of {}", cell.name, cell.netlist.display());
+            }
+        }
+        Ok(Pins { power, ground, inputs, outputs })
+    }
+}
+
 // what every deck of one cell shares
 pub struct CellBench {
     pub name: String,
@@ -193,27 +230,7 @@ impl CellBench {
         let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
-        let mut power = Vec::new();
-        let mut ground = Vec::new();
-        for pin in &structure.pg_pins {
-            match pin.pg_type.as_str() {
-                "primary_power" | "backup_power" | "nwell" => power.push(pin.name.clone()),
-                "primary_ground" | "backup_ground" | "pwell" => ground.push(pin.name.clone()),
-                other => bail!("{}: pg_pin {} has pg_type {other}, which the bench cannot drive", cell.name, pin.name),
-            }
-        }
-        let inputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.clone()).collect();
-        let outputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.clone()).collect();
-        for port in &cell.ports {
-            if ![&inputs, &outputs, &power, &ground].iter().any(|list| list.contains(port)) {
-                bail!("{}: the netlist port {port} is no pin of the Liberty cell", cell.name);
-            }
-        }
-        for pin in inputs.iter().chain(&outputs).chain(&power).chain(&ground) {
-            if !cell.ports.contains(pin) {
-                bail!("{}: the Liberty pin {pin} is not a port of {}", cell.name, cell.netlist.display());
-            }
-        }
+        let Pins { power, ground, inputs, outputs } = Pins::of(cell)?;
 
         // circuit lines
         let mut sources = Vec::new();

@@ -105,18 +105,9 @@ impl CapBench {
         let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
-        let mut power = Vec::new();
-        let mut ground = Vec::new();
-        for pin in &structure.pg_pins {
-            match pin.pg_type.as_str() {
-                "primary_power" | "backup_power" | "nwell" => power.push(pin.name.clone()),
-                "primary_ground" | "backup_ground" | "pwell" => ground.push(pin.name.clone()),
-                other => bail!("{}: pg_pin {} has pg_type {other}, which the bench cannot drive", cell.name, pin.name),
-            }
-        }
-        let inputs: Vec<String> = structure.pins.iter().filter(|pin| pin.direction == "input").map(|pin| pin.name.clone()).collect();
+        let crate::bench::Pins { power, ground, inputs, outputs: names } = crate::bench::Pins::of(cell)?;
         let mut outputs = Vec::new();
-        for pin in structure.pins.iter().filter(|pin| pin.direction == "output") {
+        for pin in structure.pins.iter().filter(|pin| names.contains(&pin.name)) {
             let parse = |text: &Option<String>| text.as_deref().map(function::parse).transpose();
             outputs.push(Output {
                 name: pin.name.clone(),
@@ -127,17 +118,6 @@ impl CapBench {
         if let Some(driven) = driven {
             if !outputs.iter().any(|output| output.name == driven && output.three_state.is_some()) {
                 bail!("{}: {driven} is no three-state output", cell.name);
-            }
-        }
-        for port in &cell.ports {
-            let named = inputs.contains(port) || outputs.iter().any(|output| output.name == *port) || power.contains(port) || ground.contains(port);
-            if !named {
-                bail!("{}: the netlist port {port} is no pin of the Liberty cell", cell.name);
-            }
-        }
-        for pin in inputs.iter().chain(outputs.iter().map(|output| &output.name)).chain(&power).chain(&ground) {
-            if !cell.ports.contains(pin) {
-                bail!("{}: the Liberty pin {pin} is not a port of {}", cell.name, cell.netlist.display());
             }
         }
         let slew = *cell.slews.first().with_context(|| format!("{} has no slew index", cell.name))?;

@@ -1,6 +1,6 @@
 # valley-temp
 
-valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C, with the card's own access resistance set to zero because the extracted network holds it), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, each edge from the operating point of its side state and under simulator settings chosen by the project's own convergence study, and builds one direct library a corner from its own results. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
+valley-temp characterises sky130_fd_sc_hd cells across temperature and supply with ngspice and writes Liberty that OpenSTA and Yosys read. It extracts each cell from the kit's layout with Magic (R and C, with the card's own access resistance set to zero because the extracted network holds it), runs ngspice sessions that load the device models once and loop over temperature, supply, slew, load and side state, each edge from the operating point of its side state and under simulator settings chosen by the project's own convergence study, and builds one direct library a corner from its own results. Three-state outputs get enable and disable arcs, every input pin and three-state output gets its capacitance, and Yosys maps the profile's design onto every library written. No table value is taken from the kit's libraries, which are read only for their header, cell structure and index grids, and for the kit median.
 
 ## Running the sample
 
@@ -26,6 +26,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, pin capacitances, what is left out) |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
+| Kit gap | `valley-temp kit-gap` | `reports/kit-gap.md`, `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
 
 `-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist, model files, start-up lines and ngspice version. Every stage after the plan refuses a plan whose netlists changed since it was made, and the liberty stage refuses tables built from another plan or netlist.
@@ -38,8 +39,8 @@ The project needs `signoff`, the machine's sign-off command. CI runs `signoff ru
 
 ## Crates
 
-The program is written with clap, nalgebra, rayon and nom, and none of them had to be replaced. nalgebra is declared for the fit stage and is not used by the stages built so far. serde, serde_json, toml, sha2 and anyhow carry the files between stages, the cache keys and the error reports.
+The program is written with clap, nalgebra, rayon and nom, and none of them had to be replaced. nalgebra solves the extracted resistor network of the access check and will carry the fit stage. serde, serde_json, toml, sha2 and anyhow carry the files between stages, the cache keys and the error reports.
 
 ## Cells left out
 
-A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, when a table still misses a centre check after refinement, or when an output slew passes the last slew index already at the first load index, so that no `max_capacitance` can be written. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one. The user guide (`doc/guide.md`) describes each stage and its limits.
+A cell is left out of a corner's direct library, and listed as `sample:liberty:CELL/CORNER/present`, when its median error against the kit's tables at a kit corner lies above 10%, when a point of one of its tables failed, when a table still misses a centre check after refinement, when an enable table moves past the accuracy bound with the output held at the other rail only 5 ns before the edge, or when an output slew passes the last slew index already at the first load index, so that no `max_capacitance` can be written. The whole cell is left out rather than one arc, so that OpenSTA never takes a faster arc for the worst one. The user guide (`doc/guide.md`) describes each stage and its limits.

@@ -165,16 +165,18 @@ For each cell and variant the report gives the median absolute error at the kit'
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
-Run kit-gap-2a43de4c1275 (the sample's plan, 1,960 points on 2 workers in 87 s) gives these signed medians over every entry, in percent of the kit's value, with the rc netlist's median absolute error beside them:
+Run kit-gap-4239702229c6 (the sample's plan of six cells, on 4 workers) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
 
 | Cell | Plain | Capacitance step | Resistance step | RC | RC median error |
 |---|---|---|---|---|---|
 | a2bb2oi_1 | -12.08 | +16.18 | +1.46 | +8.48 | 10.39 |
+| ebufn_2 | -4.97 | +14.84 | +9.48 | +14.38 | 15.49 |
 | clkinv_8 | -18.09 | +8.19 | +11.19 | +0.17 | 5.62 |
 | nand2_1 | +2.03 | +7.11 | +2.33 | +15.33 | 15.33 |
 | buf_1 | -6.48 | +16.78 | -0.01 | +8.18 | 8.18 |
+| and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
-The plain netlists run faster than the kit in three of the four cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses.
+The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. The report does not tell an enable or disable table from a combinational one, because it sorts by table form only.
 
 ## Libraries
 
@@ -222,7 +224,7 @@ With Yosys 0.69 on this machine, ABC maps only onto a library that holds an inve
 
 A test library of a buffer, a NAND and a NOR, without an inverter, also stopped on a segmentation fault in a scratch run. When a library does not map, the stage's message names what it lacks, for example `The library lacks a buffer`.
 
-In run sample-08608a903244 seven of the eight sample libraries map `sample_map.v`, each onto 12 cells (1 a2bb2oi_1, 5 clkinv_8 and 6 nand2_1, area 112.608). The tt_025C_1v80 library holds only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median. ABC refuses it as a library of two functions, so the paths stage and `run` fail there, and the list of unmet figures states it.
+In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 library held only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median, and ABC refused it as a library of two functions. The sample therefore carries and2_1, a two-input helper cell that passes the kit median (2.60% over 448 entries). It was chosen among eight candidates that a scratch screen took through the tables stage at tt_025C_1v80 (and2_0, and2_1, and2_2, and2_4, or2_1, nor2_1, o21ai_0 and a21oi_1, of which nor2_1 at 12.44% and o21ai_0 at 11.33% miss), for its lowest median and its two arcs. Only the cell was chosen, never a netlist, model or setting. In run sample-5ec522db1d12 every sample library maps `sample_map.v`: tt_025C_1v80 onto 21 cells (9 and2_1 and 12 clkinv_8), and each of the other seven onto 11 cells (1 a2bb2oi_1, 1 and2_1, 4 clkinv_8 and 5 nand2_1).
 
 ## The list of unmet figures
 
