@@ -86,7 +86,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
        reason: ``kitgap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
        ``kitgap::tests::a_cell_whose_kit_table_is_missing_fails``,
-       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-4239702229c6 (user
+       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-cf68d710c964 (user
        guide, Kit gap).
    * - 8
      - Negative and near-zero delays: a 2.5% refinement threshold never converges near zero, ln(D) is NaN in

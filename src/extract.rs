@@ -174,9 +174,10 @@ pub fn finish(text: &str, name: &str, expected: &[String]) -> Result<Finished> {
     Ok(Finished { text: in_order(&lines).join("\n") + "\n", fets })
 }
 
-// Magic writes the coupling capacitors between ports in an order that changes from run to run, numbered as written.
-// Each run of capacitor lines is sorted by its nodes and value and given its names back in order, so that one layout
-// always gives the same netlist text, cache keys and run name.
+// Magic writes the coupling capacitors between ports in an order that changes from run to run, numbered as written,
+// and names the two nodes of one capacitor in either order. Each capacitor's nodes are put in order, each run of
+// capacitor lines is sorted by its nodes and value and given its names back in order, so that one layout always gives
+// the same netlist text, cache keys and run name.
 pub fn in_order(lines: &[String]) -> Vec<String> {
     let is_capacitor = |line: &String| line.starts_with(['C', 'c']) && line.split_whitespace().count() >= 4;
     let mut ordered = Vec::new();
@@ -189,7 +190,11 @@ pub fn in_order(lines: &[String]) -> Vec<String> {
             continue;
         }
         let (run, after) = rest.split_at(count);
-        let split = |line: &String| line.split_once(char::is_whitespace).map(|(name, body)| (name.to_string(), body.trim_start().to_string())).unwrap_or_default();
+        let split = |line: &String| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let (first, second) = if words[1] <= words[2] { (words[1], words[2]) } else { (words[2], words[1]) };
+            (words[0].to_string(), format!("{first} {second} {}", words[3..].join(" ")))
+        };
         let mut names: Vec<String> = run.iter().map(|line| split(line).0).collect();
         names.sort_by_key(|name| (name.len(), name.clone()));
         let mut bodies: Vec<String> = run.iter().map(|line| split(line).1).collect();
@@ -223,7 +228,11 @@ mod tests {
         let other = NETLIST.replace("R0 Y", "C0 VPWR A 0.048f\nC1 A Y 0.085f\nC2 VPWR Y 0.21f\nR0 Y");
         let (one, other) = (finish(&one, "inv", &expected()).unwrap(), finish(&other, "inv", &expected()).unwrap());
         assert_eq!(one.text, other.text);
-        assert!(one.text.contains("C0 A Y 0.085f\nC1 VPWR A 0.048f\nC2 VPWR Y 0.21f\nR0 Y"), "{}", one.text);
+        assert!(one.text.contains("C0 A VPWR 0.048f\nC1 A Y 0.085f\nC2 VPWR Y 0.21f\nR0 Y"), "{}", one.text);
+
+        // the nodes of one capacitor named the other way round
+        let turned = NETLIST.replace("R0 Y", "C0 Y A 0.085f\nC1 A VPWR 0.048f\nC2 Y VPWR 0.21f\nR0 Y");
+        assert_eq!(finish(&turned, "inv", &expected()).unwrap().text, one.text);
     }
 
     #[test]

@@ -35,7 +35,7 @@ A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage 
 
 ## Extraction
 
-`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist and fails on a netlist without a resistor. Every resistor and capacitor is kept at the value Magic gives; the smallest in the sample is clkinv_8's 0.0213 ohm on VPWR, which ngspice takes as it is. Magic writes the coupling capacitors between ports in an order that changes from run to run, so the stage sorts each run of capacitor lines by nodes and value and gives the names back in order. One layout then always gives the same netlist text, and so the same cache keys and run name.
+`templates/magic/extract_rc.tcl` extracts each cell with `extract do resistance`, `extresist` and `ext2spice extresist on`, so the netlist holds the layout's resistors and capacitors. The stage checks that the subcircuit keeps the port order of the kit's netlist and fails on a netlist without a resistor. Every resistor and capacitor is kept at the value Magic gives; the smallest in the sample is clkinv_8's 0.0213 ohm on VPWR, which ngspice takes as it is. Magic writes the coupling capacitors between ports in an order that changes from run to run, and names the two nodes of one capacitor in either order, so the stage puts each capacitor's nodes in order, sorts each run of capacitor lines by nodes and value and gives the names back in order. The node order was found when the CI run of commit 9f38ecd and a run in the working copy extracted and2_1 with the nodes of 12 of its 15 capacitors between ports named the other way round. One layout then always gives the same netlist text, and so the same cache keys and run name.
 
 Every FET instance is written with `nrd=0 nrs=0`. The card's FET subcircuits default to `nrs = nrd = 0.14/w` squares at the sheet resistance of their model bins, which stands in for the diffusion and contact access of a netlist without parasitics. Magic's network already holds that access, so the card's default would count it twice. The netlist's first lines say how many FETs were written so.
 
@@ -87,7 +87,7 @@ Enable and disable points are one transient each, with the related input making 
 
 An enable point whose output sits more than 1% of the swing from its rail when the edge comes, or has not reached its own rail by the end, has no value.
 
-The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-5ec522db1d12 ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the first slew and load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
+The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the first slew and load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
 signoff does not simulate disable arcs, so the liberty stage compares one written disable table with a second deck, `templates/spice/disable_pull.sp`. That deck finds the driver's held current from an operating point, then connects a 100 ohm pull at the edge to a level from which the pull passes a tenth of that current with the output at the held level, and measures until the output crosses the held level. It runs at the first kit corner that holds the cell, else the first corner that does, at the smallest load and the middle slew of the kit's index, for both edges, and fails unless each lies within 30% of the table. The pull's own time constant with the output's capacitance (about 0.6 ps with 6 fF) must stay far below the delay. A 1 kohm pull came 40% late on ebufn_2's 1 to Z edge at tt_n40C_1v80 (58.5 ps against 41.6 ps), and in a scratch study at that corner the pull's lateness fell with its value (41%, 13% and 5% at 1 kohm, 300 ohms and 100 ohms). Its decks are not kept in the project. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first` runs the same comparison at 1.80 V and 25 C, and checks that the two edges differ by more than the check allows, so that a swapped pair fails it.
 
@@ -108,7 +108,7 @@ The window after the edge is 2 ns. At its end every output that is driven must l
 
 The test `capacitance::a_fixed_capacitor_on_nand2_1_a_adds_its_own_value` measures nand2_1 at 1.80 V and 25 C as it is and with a fixed 5 fF capacitor from A to ground in the deck, and holds the difference within 1% of 5 fF on each edge. `capacitance::ebufn_2_z_with_te_b_high_takes_a_fixed_capacitor_at_its_own_value` does the same on ebufn_2's Z with TE_B high, building the cell from the shipped Liberty structure. In a run of both tests on commit 595d19f, the capacitor added 5.008 fF to the rise and 4.996 fF to the fall of nand2_1's A, and 5.010 fF and 4.997 fF to ebufn_2's Z.
 
-At tt_025C_1v80, run `sample-f7eb8b010e51` gives:
+At tt_025C_1v80, run `sample-89e075e8a79d` gives:
 
 | Cell | Pin | Rise (fF) | State of the rise | Fall (fF) | State of the fall |
 |---|---|---|---|---|---|
@@ -116,12 +116,19 @@ At tt_025C_1v80, run `sample-f7eb8b010e51` gives:
 | a2bb2oi_1 | A2_N | 2.576 | A1_N=0 B1=1 B2=0 | 2.576 | A1_N=0 B1=1 B2=1 |
 | a2bb2oi_1 | B1 | 2.586 | A1_N=0 A2_N=1 B2=1 | 2.576 | A1_N=1 A2_N=0 B2=1 |
 | a2bb2oi_1 | B2 | 2.901 | A1_N=1 A2_N=1 B1=1 | 2.914 | A1_N=0 A2_N=1 B1=1 |
+| ebufn_2 | A | 2.154 | TE_B=0 | 2.153 | TE_B=0 |
+| ebufn_2 | TE_B | 4.397 | A=1 | 4.443 | A=1 |
+| ebufn_2 | Z (driver off) | 5.714 | A=1 TE_B=1 | 5.225 | A=1 TE_B=1 |
 | clkinv_8 | A | 24.246 | | 24.222 | |
 | nand2_1 | A | 2.716 | B=1 | 2.715 | B=1 |
 | nand2_1 | B | 2.669 | A=1 | 2.646 | A=1 |
 | buf_1 | A | 2.143 | | 2.142 | |
+| and2_1 | A | 1.780 | B=1 | 1.778 | B=1 |
+| and2_1 | B | 1.663 | A=1 | 1.650 | A=1 |
 
-The sample's capacitances are 304 points (608 transients) in four sessions, 21.0 s inside ngspice transients on two workers. a2bb2oi_1's session holds 256 of the points and took 18.9 s alone.
+With A high, ebufn_2's Z also reaches the node between its two pull-up devices, because the device gated by A is on. Its capacitance is about twice the kit's 2.754 fF, and how much of that the inner node carries was not measured apart. No written library holds ebufn_2 yet (see Three-state outputs), so no check has judged that figure.
+
+In run sample-f7eb8b010e51, before ebufn_2 and and2_1 joined the sample, the capacitances were 304 points (608 transients) in four sessions, 21.0 s inside ngspice transients on two workers. a2bb2oi_1's session holds 256 of the points and took 18.9 s alone.
 
 ## Simulator settings
 
@@ -165,7 +172,7 @@ For each cell and variant the report gives the median absolute error at the kit'
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
-Run kit-gap-4239702229c6 (the sample's plan of six cells, on 4 workers) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
+Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; its tables are the same, digit for digit, as those of run kit-gap-4239702229c6 on the netlists before the capacitor nodes were put in order) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
 
 | Cell | Plain | Capacitance step | Resistance step | RC | RC median error |
 |---|---|---|---|---|---|
@@ -224,7 +231,7 @@ With Yosys 0.69 on this machine, ABC maps only onto a library that holds an inve
 
 A test library of a buffer, a NAND and a NOR, without an inverter, also stopped on a segmentation fault in a scratch run. When a library does not map, the stage's message names what it lacks, for example `The library lacks a buffer`.
 
-In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 library held only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median, and ABC refused it as a library of two functions. The sample therefore carries and2_1, a two-input helper cell that passes the kit median (2.60% over 448 entries). It was chosen among eight candidates that a scratch screen took through the tables stage at tt_025C_1v80 (and2_0, and2_1, and2_2, and2_4, or2_1, nor2_1, o21ai_0 and a21oi_1, of which nor2_1 at 12.44% and o21ai_0 at 11.33% miss), for its lowest median and its two arcs. Only the cell was chosen, never a netlist, model or setting. In run sample-5ec522db1d12 every sample library maps `sample_map.v`: tt_025C_1v80 onto 21 cells (9 and2_1 and 12 clkinv_8), and each of the other seven onto 11 cells (1 a2bb2oi_1, 1 and2_1, 4 clkinv_8 and 5 nand2_1).
+In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 library held only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median, and ABC refused it as a library of two functions. The sample therefore carries and2_1, a two-input helper cell that passes the kit median (2.60% over 448 entries). It was chosen among eight candidates that a scratch screen took through the tables stage at tt_025C_1v80 (and2_0, and2_1, and2_2, and2_4, or2_1, nor2_1, o21ai_0 and a21oi_1, of which nor2_1 at 12.44% and o21ai_0 at 11.33% miss), for its lowest median and its two arcs. Only the cell was chosen, never a netlist, model or setting. In run sample-89e075e8a79d every sample library maps `sample_map.v`: tt_025C_1v80 onto 21 cells (9 and2_1 and 12 clkinv_8), and each of the other seven onto 11 cells (1 a2bb2oi_1, 1 and2_1, 4 clkinv_8 and 5 nand2_1).
 
 ## The list of unmet figures
 
