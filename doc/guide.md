@@ -172,7 +172,7 @@ For each cell and variant the report gives the median absolute error at the kit'
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
-Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; its tables are the same, digit for digit, as those of run kit-gap-4239702229c6 on the netlists before the capacitor nodes were put in order) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
+Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; its report gives every figure as run kit-gap-4239702229c6 did on the netlists before the capacitor nodes were put in order) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
 
 | Cell | Plain | Capacitance step | Resistance step | RC | RC median error |
 |---|---|---|---|---|---|
