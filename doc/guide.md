@@ -239,42 +239,47 @@ In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 li
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 36d1341, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 784 s. Clean runs of the two commits before it (25fc799 and 1ecc5bf), on the same two cores, took 744 s and 843 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8beadab, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 1438 s. A clean run of commit 9f38ecd on the same two cores took 1395 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 126 |
-| cargo test --release | 53 |
-| valley-temp run profiles/sample.toml | 567 |
-| signoff run signoff/sample.toml | 38 |
-| total | 784 |
+| cargo build --release --locked, from an empty cargo home | 177 |
+| cargo test --release | 111 |
+| valley-temp run profiles/sample.toml | 1101 |
+| signoff run signoff/sample.toml | 49 |
+| total | 1438 |
 
-Within the sample run the plan took 137 s, the convergence check 17 s and the three simulate and tables rounds 410 s.
+Within the sample run the plan took 171 s, the convergence check 23 s and the four simulate and tables rounds 903 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-bfaeec2b2342`, which a 6-worker run of the same code also gave).
+These figures come from the same run (library run name `sample-89e075e8a79d`, which a 7-worker run of the same code in the working copy also gave).
 
 | Figure | Value |
 |---|---|
-| points, two transients each, in 81 sessions | 12,876 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 90.6% |
-| refinement rounds | 2 |
-| centre checks at the four checked corners | 12,088, none missed |
+| points, two transients each, in 117 sessions | 24,165 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 85.6% |
+| refinement rounds | 3 |
+| centre checks at the four checked corners | 16,432, of which 135 missed, all in ebufn_2's 1 to Z disable table |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
 | `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.623 fF, output slew 1.4999 ns against 1.5 ns |
-| signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1) | 5.62% |
-| signoff's arcs check | 688 of 688 pass |
+| signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
+| signoff's logic and arcs checks | 38 of 38 and 890 of 890 pass |
+| direct libraries that Yosys maps `sample_map.v` onto | 8 of 8 |
 
 Kit median at tt_025C_1v80, over the entries inside the kit's index range:
 
 | Cell | Median error (%) | Entries | In the tt_025C_1v80 library |
 |---|---|---|---|
 | a2bb2oi_1 | 10.28 | 2064 | no |
+| ebufn_2 | 13.70 | 932 | no |
 | clkinv_8 | 5.21 | 676 | yes |
 | nand2_1 | 13.51 | 1152 | no |
 | buf_1 | 8.39 | 252 | yes |
+| and2_1 | 2.60 | 448 | yes |
+
+ebufn_2 is in no library of the sample. At tt_025C_1v80 its kit median is above 10%, at tt_045C_1v80, tt_n40C_1v20 and tt_045C_1v20 its 1 to Z disable table misses centre checks, and at every corner but tt_n40C_1v20 its enable tables move past the bound with a recent hold (see Three-state outputs). `signoff/pending` gives each corner's figures.
 
 a2bb2oi_1 was at 9.63% in run sample-ff1b671e52c3, whose second edge followed the first in one transient under the earlier settings. A scratch run of those two-edge decks under the new settings gave 9.64%, so the settings did not move it; starting every edge from its operating point did. That run's decks are not kept in the project.
 
