@@ -471,13 +471,11 @@ impl CellBench {
     }
 
     pub fn key(&self, block: &str) -> Result<String> {
-        let deck = format!("{}\n{block}", self.head);
-        Ok(spice::cache::key(&[&deck, &self.netlist_text, &self.models, spice::SPICEINIT, &spice::version()?]))
+        spice::point_key(&self.head, block, &self.netlist_text, &self.models)
     }
 
     pub fn deck(&self, session: &str, blocks: &[String]) -> String {
-        let points: Vec<String> = blocks.iter().enumerate().map(|(job, block)| block.replace("{job}", &job.to_string())).collect();
-        self.head.replace("{session}", session).replace("{points}", &points.join("\n"))
+        spice::session_deck(&self.head, session, blocks)
     }
 
     // figures by output edge; an edge counts only where the output reached its rail by the end of its transient

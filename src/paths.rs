@@ -98,7 +98,7 @@ pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) 
     let cells: BTreeSet<String> = liberty::read::cell_names(&library).into_iter().collect();
 
     // write the script
-    let partial = hidden(&netlist);
+    let partial = hidden(&netlist)?;
     let values: BTreeMap<&str, String> = [
         ("design", design.display().to_string()),
         ("top", top.to_string()),
@@ -140,7 +140,7 @@ pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) 
 // Yosys's ABC hangs on this machine where TERM is unset or dumb and TMPDIR is a long path, so both are set on the
 // command. Its output and ABC's go to one log, in the order written.
 fn yosys(root: &Path, script: &Path, log: &Path) -> Result<ExitStatus> {
-    let partial = hidden(log);
+    let partial = hidden(log)?;
     let file = std::fs::File::create(&partial).with_context(|| format!("cannot write {}", partial.display()))?;
     let status = Command::new("yosys")
         .arg("-s")
@@ -158,9 +158,9 @@ fn yosys(root: &Path, script: &Path, log: &Path) -> Result<ExitStatus> {
 }
 
 // a file's temporary name beside it
-fn hidden(path: &Path) -> PathBuf {
-    let name = path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
-    path.with_file_name(format!(".{name}.{}.part", std::process::id()))
+fn hidden(path: &Path) -> Result<PathBuf> {
+    let name = path.file_name().with_context(|| format!("{} names no file", path.display()))?.to_string_lossy().to_string();
+    Ok(path.with_file_name(format!(".{name}.{}.part", std::process::id())))
 }
 
 fn relative(root: &Path, path: &Path) -> String {

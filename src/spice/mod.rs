@@ -157,6 +157,19 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
     Ok(text)
 }
 
+// the cache key of one point: the session's circuit and the point's block, the netlist, the models, the start-up
+// lines and the ngspice version
+pub fn point_key(head: &str, block: &str, netlist: &str, models: &str) -> Result<String> {
+    let deck = format!("{head}\n{block}");
+    Ok(cache::key(&[&deck, netlist, models, SPICEINIT, &version()?]))
+}
+
+// a session's deck: the head with its name and every point's block, numbered as jobs
+pub fn session_deck(head: &str, session: &str, blocks: &[String]) -> String {
+    let points: Vec<String> = blocks.iter().enumerate().map(|(job, block)| block.replace("{job}", &job.to_string())).collect();
+    head.replace("{session}", session).replace("{points}", &points.join("\n"))
+}
+
 pub fn template(root: &Path, name: &str) -> Result<String> {
     crate::files::read(&root.join("templates/spice").join(name))
 }
