@@ -130,7 +130,9 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``mapping::a_library_without_a_buffer_fails_and_says_so``. "Status 6" is ABC's failed assertion when
        a2bb2oi_1 is the only gate of several inputs. The sample carries and2_1 as its two-input helper cell (kit
        median 2.60%), so that its tt_025C_1v80 library holds clkinv_8, buf_1 and and2_1, and the paths stage maps
-       the sample's design onto every library in CI.
+       the sample's design onto every library in CI. At the kit's own points (run kit-gap-cf68d710c964)
+       nand2_1's plain and C-only netlists lie at 7.82% and 9.31%, below 10%. The gate's own entry set was
+       measured on the R and C netlist alone (13.51%).
    * - 13
      - A rule that fails on pending rows naming cells outside the plan would fail the sample run on the rows for
        mux4_1, fa_2 and sdfrtp_4, which the plan itself requires.
