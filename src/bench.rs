@@ -199,6 +199,21 @@ impl Pins {
         }
         Ok(Pins { power, ground, inputs, outputs })
     }
+
+    // a source on every supply, ground and input; points alter their levels
+    pub fn sources(power: &[String], ground: &[String], inputs: &[String], vdd: f64) -> Vec<String> {
+        let mut sources = Vec::new();
+        for port in power {
+            sources.push(format!("v{0} {0} 0 {vdd}", spice::node(port)));
+        }
+        for port in ground {
+            sources.push(format!("v{0} {0} 0 0", spice::node(port)));
+        }
+        for port in inputs {
+            sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(port)));
+        }
+        sources
+    }
 }
 
 // what every deck of one cell shares
@@ -233,16 +248,7 @@ impl CellBench {
         let Pins { power, ground, inputs, outputs } = Pins::of(cell)?;
 
         // circuit lines
-        let mut sources = Vec::new();
-        for port in &power {
-            sources.push(format!("v{0} {0} 0 {1}", spice::node(port), plan.profile.supplies[0]));
-        }
-        for port in &ground {
-            sources.push(format!("v{0} {0} 0 0", spice::node(port)));
-        }
-        for port in &inputs {
-            sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(port)));
-        }
+        let mut sources = Pins::sources(&power, &ground, &inputs, plan.profile.supplies[0]);
         for port in &outputs {
             sources.push(format!("cload_{0} {0} 0 1f", spice::node(port)));
         }

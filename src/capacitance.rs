@@ -124,16 +124,7 @@ impl CapBench {
         let load = *cell.loads.first().with_context(|| format!("{} has no load index", cell.name))?;
 
         // circuit lines
-        let mut sources = Vec::new();
-        for port in &power {
-            sources.push(format!("v{0} {0} 0 {1}", spice::node(port), plan.profile.supplies[0]));
-        }
-        for port in &ground {
-            sources.push(format!("v{0} {0} 0 0", spice::node(port)));
-        }
-        for port in &inputs {
-            sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(port)));
-        }
+        let mut sources = crate::bench::Pins::sources(&power, &ground, &inputs, plan.profile.supplies[0]);
         for output in &outputs {
             if Some(output.name.as_str()) == driven {
                 sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(&output.name)));
