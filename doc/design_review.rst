@@ -148,8 +148,11 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - Every supply uses the tt index, with the slew axis extended by the index's own ratio where low supply
        needs it; other kit corners use their own index for the kit comparison only.
      - The grids: every supply starts from the cell's one index (``grid::Grids::initial``), and
-       ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``. The study's crossover test and the fit's
-       shared-K test are not built yet.
+       ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``. The study's fine sweep and crossover
+       bisection run at each arc's reference point on the base index (``study::reference``), with
+       ``study::crossover::tests::an_upward_and_a_downward_crossing_in_either_order_of_supplies`` and
+       ``study::crossover::tests::bisection_closes_on_a_rising_and_a_falling_coefficient``. The fit's shared-K
+       test is not built yet.
    * - 15
      - At 1.00 V and -40 C a2bb2oi_1 gives a 5.48 ns output slew from a 5 ns input at the smallest load, so a
        ``max_capacitance`` from the slew reach would lie below the first load index and below every input pin.
@@ -215,9 +218,12 @@ done about it.
        stage's second ngspice run of one written ``max_capacitance`` in CI.
    * - 4
      - A dead band applied to each temperature step makes an arc's class depend on the sweep step.
-     - Not built yet. The study's class row in ``signoff/pending`` carries the rule that the dead band applies to
-       the total change since the last extreme.
-     - Not built yet.
+     - The study's class applies the dead band (the larger of 0.1% and 0.05 ps) to the whole change since the
+       last extreme, so a curve is ``normal`` or ``inverted`` once its total change passes the band, whatever the
+       step. A curve that stays within the band is ``flat``.
+     - ``study::curve::tests::a_slow_rise_in_small_steps_is_normal`` (every interval flat, the class normal at
+       the step and at three times the step), ``study::curve::tests::a_single_spike_past_the_band_is_non_monotonic``
+       and ``study::curve::tests::a_flat_curve_is_neither_normal_nor_inverted``.
    * - 5
      - An edge that follows the opposite edge within a window starts from a state that has not settled. At
        a2bb2oi_1's B1 and B2 output rise at 1.20 V the node between the pull-up devices was still moving, and the

@@ -18,5 +18,6 @@ pub mod planned;
 pub mod profile;
 pub mod simulate;
 pub mod spice;
+pub mod study;
 pub mod table;
 pub mod tables;

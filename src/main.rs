@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{bench, convergence, extract, kitgap, library, paths, pending, plan, planned::Plan, profile::Profile, simulate, tables};
+use valley_temp::{bench, convergence, extract, kitgap, library, paths, pending, plan, planned::Plan, profile::Profile, simulate, study, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -35,6 +35,8 @@ enum Stage {
     Simulate,
     /// Build tables, check centres, refine grids and take the kit median
     Tables,
+    /// Take delay and slew against temperature: sign, class, worst temperature and crossover supply
+    Study,
     /// Write one direct library a corner
     Liberty,
     /// Map the profile's design onto every direct library with Yosys
@@ -70,6 +72,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Convergence { report: true } => convergence::report(root, &Plan::read(root)?),
         Stage::Simulate => simulate::run(root, &Plan::read(root)?),
         Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
+        Stage::Study => study::run(root, &Plan::read(root)?),
         Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Paths => paths::run(root, &Plan::read(root)?),
         Stage::Pending => pending::check(root),
@@ -96,6 +99,8 @@ fn run(root: &Path, path: &Path) -> Result<()> {
             break;
         }
     }
+    stage("study");
+    study::run(root, &plan)?;
     stage("liberty");
     library::run(root, &plan)?;
 

@@ -18,6 +18,24 @@ pub struct Profile {
     // a plan made before the key existed reads as naming no design
     #[serde(default)]
     pub designs: Designs,
+    #[serde(default)]
+    pub study: StudyOptions,
+}
+
+// points at which the study report interpolates every table of the profile
+#[derive(Clone, Debug, Default, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct StudyOptions {
+    #[serde(default)]
+    pub requests: Vec<StudyRequest>,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct StudyRequest {
+    // degrees Celsius and volts
+    pub temperature: f64,
+    pub supply: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -82,8 +100,12 @@ impl Profile {
         if temperatures.len() != count {
             bail!("profile {}: a temperature is listed both in fit and in held_out", self.name);
         }
-        if !(self.temperatures.fine_step > 0.0) {
-            bail!("profile {}: fine_step must be above zero", self.name);
+        // the temperature coefficient at 25 C takes the fine sweep a step either side
+        if !(self.temperatures.fine_step > 0.0 && self.temperatures.fine_step <= 65.0) {
+            bail!("profile {}: fine_step must lie above 0 and at most 65 C, so that 25 C and a step either side lie in -40 to 125 C", self.name);
+        }
+        if self.study.requests.iter().any(|request| !(request.temperature.is_finite() && request.supply > 0.0 && request.supply < 3.0)) {
+            bail!("profile {}: a study request lies outside 0 to 3 V or has no temperature", self.name);
         }
         Ok(())
     }
@@ -221,6 +243,30 @@ mod tests {
         assert!(toml::from_str::<Profile>(&without).unwrap().designs.map.is_none());
         let unknown = text.replace("map = ", "chain = \"designs/chain.v\"\nmap = ");
         assert!(toml::from_str::<Profile>(&unknown).is_err());
+    }
+
+    #[test]
+    fn the_fine_step_must_leave_a_step_either_side_of_25_c() {
+        let mut profile = sample();
+        profile.temperatures.fine_step = 65.0;
+        profile.check().unwrap();
+        profile.temperatures.fine_step = 65.1;
+        assert!(profile.check().unwrap_err().to_string().contains("fine_step"));
+        profile.temperatures.fine_step = 0.0;
+        assert!(profile.check().is_err());
+    }
+
+    #[test]
+    fn study_requests_are_read_and_checked() {
+        let profile = sample();
+        let requests: Vec<(f64, f64)> = profile.study.requests.iter().map(|request| (request.temperature, request.supply)).collect();
+        assert_eq!(requests, [(85.0, 1.5), (150.0, 1.8), (25.0, 1.0)]);
+        let text = include_str!("../profiles/sample.toml");
+        let garbled = text.replace("{ temperature = 85, supply = 1.50 }", "{ temperature = 85, volts = 1.50 }");
+        assert!(toml::from_str::<Profile>(&garbled).is_err());
+        let mut broken = sample();
+        broken.study.requests[0].supply = 0.0;
+        assert!(broken.check().is_err());
     }
 
     #[test]

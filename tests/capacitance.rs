@@ -33,6 +33,7 @@ fn extracted(cell: &str) -> (tempfile::TempDir, Profile) {
         kit_corners: vec![],
         temperatures: Temperatures { fit: vec![25.0], held_out: vec![], fine_step: 15.0 },
         designs: Default::default(),
+        study: Default::default(),
     };
     valley_temp::extract::run(root, &profile).unwrap();
     (folder, profile)

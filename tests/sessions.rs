@@ -37,6 +37,7 @@ fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::Temp
         kit_corners: vec![],
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
         designs: Default::default(),
+        study: Default::default(),
     };
     valley_temp::extract::run(root, &profile).unwrap();
     (folder, profile)
@@ -462,4 +463,35 @@ fn a_netlist_of_ebufn_2_without_te_b_fails_clearly() {
     let error = format!("{:#}", plan::run(folder.path(), &profile).unwrap_err());
     println!("  {error}");
     assert!(error.contains("TE_B"), "{error}");
+}
+
+#[test]
+fn the_temperature_coefficient_of_nand2_1_falls_on_the_rise_and_rises_on_the_fall() {
+    println!("temperature coefficient of nand2_1 A to Y at its reference point, 1.80 V");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let arc = plan.cells[0].arcs.iter().find(|arc| arc.related == "A").unwrap();
+    let (slew, load) = valley_temp::study::reference(arc).unwrap();
+    let fine = [10.0, 25.0, 40.0];
+    let mut requests = Vec::new();
+    let mut places = Vec::new();
+    for temp in fine {
+        let corner = valley_temp::profile::Corner::new("tt", 1.8, temp);
+        requests.push((0, Point::of(arc, &arc.rise_state, &corner, slew, load, 20e-9)));
+        places.push(valley_temp::study::Place { cell: 0, arc: 0, rise: true, fall: true, temp });
+    }
+    let measured = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "coefficient").unwrap();
+    let sweeps = valley_temp::study::gather(&fine, &places, &requests, &measured).unwrap();
+
+    // the sample's study at 1.80 V gave -1276 ppm/K on the rise and +932 ppm/K on the fall, with 160 ns windows
+    for (form, sample) in [(valley_temp::table::Form::CellRise, -1276e-6), (valley_temp::table::Form::CellFall, 932e-6)] {
+        let values = &sweeps[&(0, 0, form, 1.8f64.to_bits())];
+        let delays: Vec<f64> = values.iter().map(|value| value.unwrap()).collect();
+        let by_hand = (delays[2] - delays[0]) / 30.0 / delays[1];
+        let found = valley_temp::study::find(&fine, values, 15.0).coefficient.unwrap();
+        println!("  {}: {:.2} {:.2} {:.2} ps, {:.0} ppm/K, by hand {:.0} ppm/K", form.liberty_name(), delays[0] * 1e12, delays[1] * 1e12, delays[2] * 1e12, found * 1e6, by_hand * 1e6);
+        assert!((found - by_hand).abs() < 1e-12, "{found} against {by_hand}");
+        assert!((found / sample - 1.0).abs() < 0.1, "{found} against the sample's {sample}");
+    }
 }

@@ -1,0 +1,567 @@
+// The study stage: delay and slew against temperature
+
+pub mod crossover;
+pub mod curve;
+pub mod interpolate;
+pub mod plot;
+mod report;
+
+use crate::bench::{self, CellBench, Measured, Mode, Point};
+use crate::planned::{Arc, Levels, Plan};
+use crate::profile::{Corner, Profile};
+use crate::table::{Form, Table};
+use crate::tables::Status;
+use anyhow::{Context, Result, bail};
+use crossover::{Bracket, Crossing, REFERENCE_TEMPERATURE};
+use curve::{Class, Worst};
+use interpolate::{COLDEST, Estimate, HOTTEST};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+// the reference point is the kit index's fourth slew and fourth load
+pub const REFERENCE_INDEX: usize = 3;
+
+// 25 C and every fine step either side of it within the model range, the range's ends and every simulated temperature
+pub fn fine_temperatures(profile: &Profile) -> Vec<f64> {
+    let step = profile.temperatures.fine_step;
+    let mut found = vec![COLDEST, HOTTEST];
+    for direction in [-1.0, 1.0] {
+        let mut count = 0.0;
+        loop {
+            let t = REFERENCE_TEMPERATURE + direction * step * count;
+            if !(COLDEST..=HOTTEST).contains(&t) {
+                break;
+            }
+            found.push(t);
+            count += 1.0;
+        }
+    }
+    found.extend(profile.temperatures());
+    found.sort_by(f64::total_cmp);
+    found.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    found
+}
+
+pub fn extrapolated_temperature(t: f64) -> bool {
+    !(COLDEST..=HOTTEST).contains(&t)
+}
+
+// one table's values along temperature at one supply and point: the simulated temperatures at a grid point, or
+// the fine temperatures at the reference point
+#[derive(Clone, Debug)]
+pub struct Curve {
+    pub cell: String,
+    pub arc: String,
+    pub form: Form,
+    pub vdd: f64,
+    pub slew: f64,
+    pub load: f64,
+    // None where that corner has no such table or the point failed
+    pub values: Vec<Option<f64>>,
+}
+
+// what the study finds on one curve; class None where a value is missing
+#[derive(Clone, Debug)]
+pub struct Finding {
+    pub class: Option<Class>,
+    pub turns: Vec<f64>,
+    pub worst: Option<Worst>,
+    pub coefficient: Result<f64, String>,
+    pub missing: Vec<f64>,
+}
+
+pub struct CrossoverRow {
+    pub cell: String,
+    pub arc: String,
+    pub form: Form,
+    pub coefficients: Vec<(f64, Result<f64, String>)>,
+    pub outcome: Result<Vec<Result<Crossing, String>>, String>,
+}
+
+pub struct RequestRow {
+    pub temperature: f64,
+    pub vdd: f64,
+    pub cell: String,
+    pub arc: String,
+    pub form: Form,
+    pub slew: f64,
+    pub load: f64,
+    pub estimate: Result<Estimate, String>,
+}
+
+pub struct Study {
+    pub profile: String,
+    pub run: String,
+    pub supplies: Vec<f64>,
+    pub temperatures: Vec<f64>,
+    pub fine: Vec<f64>,
+    pub grid: Vec<Curve>,
+    pub sweeps: Vec<(Curve, Finding)>,
+    pub crossovers: Vec<CrossoverRow>,
+    pub requests: Vec<RequestRow>,
+    pub transients: usize,
+}
+
+// the class of a curve whose values are all there
+pub fn classify(values: &[Option<f64>]) -> Option<curve::Shape> {
+    let known: Option<Vec<f64>> = values.iter().copied().collect();
+    known.map(|values| curve::shape(&values))
+}
+
+pub fn run(root: &Path, plan: &Plan) -> Result<()> {
+    let status = Status::read_fresh(root, plan)?;
+    if !status.complete {
+        bail!("the tables stage has refinement rounds to go; run simulate and tables again");
+    }
+    let profile = &plan.profile;
+    let folder = root.join("build/study");
+    let temperatures = profile.temperatures();
+    let fine = fine_temperatures(profile);
+
+    // tables of every cell at every supply and temperature
+    let mut tables: BTreeMap<(String, String), BTreeMap<String, BTreeMap<Form, Table>>> = BTreeMap::new();
+    for corner in &plan.corners {
+        for cell in &plan.cells {
+            tables.insert((cell.name.clone(), corner.name.clone()), crate::tables::read(root, &corner.name, &cell.name)?);
+        }
+    }
+    let table_at = |cell: &str, arc: &str, form: Form, vdd: f64, temp: f64| -> Option<&Table> {
+        let corner = Corner::new(&profile.process, vdd, temp);
+        tables.get(&(cell.to_string(), corner.name))?.get(arc)?.get(&form)
+    };
+
+    // every grid point along the simulated temperatures
+    let mut grid = Vec::new();
+    for cell in &plan.cells {
+        for arc in &cell.arcs {
+            for form in arc.forms() {
+                for vdd in &profile.supplies {
+                    let found: Vec<Option<&Table>> = temperatures.iter().map(|temp| table_at(&cell.name, &arc.id, *form, *vdd, *temp)).collect();
+                    let Some(first) = found.iter().flatten().next() else { continue };
+                    for table in found.iter().flatten() {
+                        if table.slews != first.slews || table.loads != first.loads {
+                            bail!("{} {} {} at {vdd:.2} V: the tables of one supply have different indices", cell.name, arc.id, form.liberty_name());
+                        }
+                    }
+                    for (i, slew) in first.slews.iter().enumerate() {
+                        for (j, load) in first.loads.iter().enumerate() {
+                            let values = found.iter().map(|table| table.map(|table| table.values[i][j])).collect();
+                            grid.push(Curve { cell: cell.name.clone(), arc: arc.id.clone(), form: *form, vdd: *vdd, slew: *slew, load: *load, values });
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // fine sweep at each arc's reference point, one window along each sweep so the time step does not change with it
+    let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+    let mut requests: Vec<(usize, Point)> = Vec::new();
+    let mut places: Vec<Place> = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
+        for (arc_index, arc) in cell.arcs.iter().enumerate() {
+            let (slew, load) = reference(arc).with_context(|| format!("{} {}", cell.name, arc.id))?;
+            for (state, rise, fall) in arc.simulated() {
+                for vdd in &profile.supplies {
+                    let window = sweep_window(arc, &state, &[*vdd], &temperatures, slew, load);
+                    for temp in &fine {
+                        let corner = Corner::new(&profile.process, *vdd, *temp);
+                        requests.push((cell_index, Point::of(arc, &state, &corner, slew, load, window)));
+                        places.push(Place { cell: cell_index, arc: arc_index, rise, fall, temp: *temp });
+                    }
+                }
+            }
+        }
+    }
+    println!("study: fine sweep of {} arcs at {} temperatures ({}), {} points", plan.cells.iter().map(|cell| cell.arcs.len()).sum::<usize>(), fine.len(),
+             fine.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), requests.len());
+    let measured = bench::measure(root, &benches, &requests, Mode::Simulate, "study")?;
+    let mut transients = requests.len() * bench::TRANSIENTS_A_POINT;
+    let sweeps = gather(&fine, &places, &requests, &measured)?;
+
+    // class, worst temperature and coefficient of every sweep
+    let step = profile.temperatures.fine_step;
+    let mut findings = Vec::new();
+    for ((cell_index, arc_index, form, vdd_bits), values) in &sweeps {
+        let cell = &plan.cells[*cell_index];
+        let arc = &cell.arcs[*arc_index];
+        let (slew, load) = reference(arc)?;
+        let sweep = Curve { cell: cell.name.clone(), arc: arc.id.clone(), form: *form, vdd: f64::from_bits(*vdd_bits), slew, load, values: values.clone() };
+        let finding = find(&fine, &sweep.values, step);
+        findings.push((sweep, finding));
+    }
+
+    // crossover supply of every delay; every figure is written before one supply stops the stage
+    let crossing = crossover::two_supplies(&profile.name, &profile.supplies);
+    let mut crossovers = Vec::new();
+    if crossing.is_ok() {
+        let (rows, ran) = crossovers_of(root, plan, &benches, &findings, &temperatures)?;
+        crossovers = rows;
+        transients += ran;
+    }
+
+    // requested points, interpolated in temperature and supply at the reference point
+    let mut request_rows = Vec::new();
+    for request in &profile.study.requests {
+        for cell in &plan.cells {
+            for arc in &cell.arcs {
+                let (slew, load) = reference(arc)?;
+                for form in arc.forms() {
+                    let estimate = estimate_at(&temperatures, &profile.supplies, request.temperature, request.supply, slew, load, |vdd, temp| {
+                        table_at(&cell.name, &arc.id, *form, vdd, temp)
+                    });
+                    request_rows.push(RequestRow {
+                        temperature: request.temperature,
+                        vdd: request.supply,
+                        cell: cell.name.clone(),
+                        arc: arc.id.clone(),
+                        form: *form,
+                        slew,
+                        load,
+                        estimate: estimate.map_err(|error| format!("{error:#}")),
+                    });
+                }
+            }
+        }
+    }
+
+    let study = Study {
+        profile: profile.name.clone(),
+        run: crate::library::run_name(root, plan)?,
+        supplies: profile.supplies.clone(),
+        temperatures,
+        fine,
+        grid,
+        sweeps: findings,
+        crossovers,
+        requests: request_rows,
+        transients,
+    };
+    report::write(&folder, &study)?;
+    report::print(&study);
+    crossing
+}
+
+// where a fine sweep point belongs, and which output edges its side state serves
+#[derive(Clone, Debug)]
+pub struct Place {
+    pub cell: usize,
+    pub arc: usize,
+    pub rise: bool,
+    pub fall: bool,
+    pub temp: f64,
+}
+
+// each table's values along the fine temperatures, by cell, arc, table and supply
+pub fn gather(fine: &[f64], places: &[Place], requests: &[(usize, Point)], measured: &[Measured]) -> Result<BTreeMap<(usize, usize, Form, u64), Vec<Option<f64>>>> {
+    if places.len() != requests.len() || requests.len() != measured.len() {
+        bail!("{} places, {} points and {} results", places.len(), requests.len(), measured.len());
+    }
+    let mut sweeps: BTreeMap<(usize, usize, Form, u64), Vec<Option<f64>>> = BTreeMap::new();
+    for ((place, (_, point)), result) in places.iter().zip(requests).zip(measured) {
+        let at = fine.iter().position(|known| *known == place.temp).with_context(|| format!("{} C is no fine temperature", place.temp))?;
+        for form in point.forms() {
+            if (form.rising() && place.rise) || (!form.rising() && place.fall) {
+                let values = sweeps.entry((place.cell, place.arc, *form, point.vdd.to_bits())).or_insert_with(|| vec![None; fine.len()]);
+                values[at] = result.get(*form);
+            }
+        }
+    }
+    Ok(sweeps)
+}
+
+// the kit index's fourth slew and load of an arc
+pub fn reference(arc: &Arc) -> Result<(f64, f64)> {
+    match (arc.slews.get(REFERENCE_INDEX), arc.loads.get(REFERENCE_INDEX)) {
+        (Some(slew), Some(load)) => Ok((*slew, *load)),
+        _ => bail!("the index has {} slews and {} loads, too few for a reference point at the fourth of each", arc.slews.len(), arc.loads.len()),
+    }
+}
+
+// the longest window that the grid gives a point at any of the supplies and temperatures
+fn sweep_window(arc: &Arc, state: &Levels, supplies: &[f64], temperatures: &[f64], slew: f64, load: f64) -> f64 {
+    supplies
+        .iter()
+        .flat_map(|vdd| temperatures.iter().map(move |temp| bench::window(arc, state, *vdd, *temp, slew, load)))
+        .fold(bench::LEAST_WINDOW, f64::max)
+}
+
+pub fn find(fine: &[f64], values: &[Option<f64>], step: f64) -> Finding {
+    let missing: Vec<f64> = fine.iter().zip(values).filter(|(_, value)| value.is_none()).map(|(t, _)| *t).collect();
+    let shape = classify(values);
+    let known: Option<Vec<f64>> = values.iter().copied().collect();
+    let worst = known.as_ref().and_then(|known| curve::worst(fine, known).ok());
+    let value_at = |t: f64| fine.iter().position(|known| (known - t).abs() < 1e-9).and_then(|at| values[at]);
+    let coefficient = match (value_at(REFERENCE_TEMPERATURE - step), value_at(REFERENCE_TEMPERATURE), value_at(REFERENCE_TEMPERATURE + step)) {
+        (Some(below), Some(at), Some(above)) => crossover::coefficient(below, at, above, step).map_err(|error| format!("{error:#}")),
+        _ => Err(format!("the sweep has no value at {} C, {} C or {} C", REFERENCE_TEMPERATURE - step, REFERENCE_TEMPERATURE, REFERENCE_TEMPERATURE + step)),
+    };
+    Finding {
+        class: shape.as_ref().map(|shape| shape.class),
+        turns: shape.map(|shape| shape.turns.iter().map(|at| fine[*at]).collect()).unwrap_or_default(),
+        worst,
+        coefficient,
+        missing,
+    }
+}
+
+// Interpolate each supply's tables in temperature entry by entry, then the supplies at the point.
+pub fn estimate_at<'a>(
+    temperatures: &[f64],
+    supplies: &[f64],
+    temp: f64,
+    vdd: f64,
+    slew: f64,
+    load: f64,
+    table: impl Fn(f64, f64) -> Option<&'a Table>,
+) -> Result<Estimate> {
+    let mut by_supply = Vec::new();
+    let mut hot_or_cold = false;
+    for supply in supplies {
+        let found: Vec<&Table> = temperatures
+            .iter()
+            .map(|t| table(*supply, *t).with_context(|| format!("no table at {supply:.2} V and {t} C")))
+            .collect::<Result<_>>()?;
+        let first = found[0];
+        if found.iter().any(|table| table.slews != first.slews || table.loads != first.loads) {
+            bail!("the tables at {supply:.2} V have different indices");
+        }
+        let mut values = first.values.clone();
+        for (i, row) in values.iter_mut().enumerate() {
+            for (j, value) in row.iter_mut().enumerate() {
+                let along: Vec<f64> = found.iter().map(|table| table.values[i][j]).collect();
+                let estimate = interpolate::in_temperature(temperatures, &along, temp)?;
+                hot_or_cold |= estimate.extrapolated;
+                *value = estimate.value;
+            }
+        }
+        by_supply.push(Table::new(first.slews.clone(), first.loads.clone(), values)?);
+    }
+    let references: Vec<&Table> = by_supply.iter().collect();
+    let estimate = interpolate::in_supply(supplies, &references, vdd, slew, load)?;
+    Ok(Estimate { value: estimate.value, extrapolated: estimate.extrapolated || hot_or_cold })
+}
+
+// Coefficients at every supply from the fine sweeps, then bisection of every sign change with new sessions at the
+// middle supply, a fine step either side of 25 C.
+fn crossovers_of(root: &Path, plan: &Plan, benches: &[CellBench], findings: &[(Curve, Finding)], temperatures: &[f64]) -> Result<(Vec<CrossoverRow>, usize)> {
+    let profile = &plan.profile;
+    let step = profile.temperatures.fine_step;
+    let mut rows = Vec::new();
+    let mut brackets: Vec<(usize, Bracket)> = Vec::new();
+    for cell in &plan.cells {
+        for arc in &cell.arcs {
+            for form in arc.forms().iter().filter(|form| form.is_delay()) {
+                let coefficients: Vec<(f64, Result<f64, String>)> = profile
+                    .supplies
+                    .iter()
+                    .map(|vdd| {
+                        let found = findings.iter().find(|(sweep, _)| sweep.cell == cell.name && sweep.arc == arc.id && sweep.form == *form && sweep.vdd == *vdd);
+                        (*vdd, found.map_or(Err("no sweep".to_string()), |(_, finding)| finding.coefficient.clone()))
+                    })
+                    .collect();
+                let known: Result<Vec<f64>, String> = coefficients.iter().map(|(_, coefficient)| coefficient.clone()).collect();
+                let outcome = known.and_then(|known| crossover::brackets(&profile.name, &profile.supplies, &known).map_err(|error| format!("{error:#}")));
+                if let Ok(found) = &outcome {
+                    for bracket in found {
+                        brackets.push((rows.len(), *bracket));
+                    }
+                }
+                rows.push((CrossoverRow { cell: cell.name.clone(), arc: arc.id.clone(), form: *form, coefficients, outcome: Ok(vec![]) }, outcome.map(|_| ())));
+            }
+        }
+    }
+
+    // bisect every bracket together
+    let mut ran = 0;
+    let mut round = 0;
+    let only: Vec<Bracket> = brackets.iter().map(|(_, bracket)| *bracket).collect();
+    let crossings = crossover::bisect(&only, |middles| {
+        round += 1;
+        let mut requests = Vec::new();
+        for (index, middle) in middles {
+            let (row, bracket) = &brackets[*index];
+            let (cell_index, cell) = plan.cells.iter().enumerate().find(|(_, cell)| cell.name == rows[*row].0.cell).context("a crossover names no cell")?;
+            let arc = cell.arcs.iter().find(|arc| arc.id == rows[*row].0.arc).context("a crossover names no arc")?;
+            let form = rows[*row].0.form;
+            let state = if form.rising() { &arc.rise_state } else { &arc.fall_state };
+            let (slew, load) = reference(arc)?;
+            let window = sweep_window(arc, state, &[bracket.low, bracket.high], temperatures, slew, load);
+            for temp in [REFERENCE_TEMPERATURE - step, REFERENCE_TEMPERATURE, REFERENCE_TEMPERATURE + step] {
+                let corner = Corner::new(&profile.process, *middle, temp);
+                requests.push((cell_index, Point::of(arc, state, &corner, slew, load, window)));
+            }
+        }
+        ran += requests.len() * bench::TRANSIENTS_A_POINT;
+        let measured = bench::measure(root, benches, &requests, Mode::Simulate, &format!("cross{round}"))?;
+        let mut found = Vec::new();
+        for (number, (index, _)) in middles.iter().enumerate() {
+            let form = rows[brackets[*index].0].0.form;
+            let values: Vec<Option<f64>> = measured[3 * number..3 * number + 3].iter().map(|result: &Measured| result.get(form)).collect();
+            found.push(match values.as_slice() {
+                [Some(below), Some(at), Some(above)] => crossover::coefficient(*below, *at, *above, step),
+                _ => Err(anyhow::anyhow!("a delay a step around 25 C failed")),
+            });
+        }
+        Ok(found)
+    })?;
+
+    // hand each crossing back to its row
+    let mut done: Vec<CrossoverRow> = Vec::new();
+    for (index, (mut row, outcome)) in rows.into_iter().enumerate() {
+        row.outcome = outcome.map(|_| {
+            brackets.iter().zip(&crossings).filter(|((owner, _), _)| *owner == index).map(|(_, crossing)| crossing.as_ref().map(Clone::clone).map_err(|error| format!("{error:#}"))).collect()
+        });
+        done.push(row);
+    }
+    Ok((done, ran))
+}
+
+// a curve's signs as one string, '?' where a value is missing
+pub fn sign_text(values: &[Option<f64>]) -> String {
+    values
+        .windows(2)
+        .map(|pair| match (pair[0], pair[1]) {
+            (Some(a), Some(b)) => curve::signs(&[a, b])[0].symbol(),
+            _ => '?',
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::Kind;
+
+    fn profile(step: f64, held_out: Vec<f64>) -> Profile {
+        let mut profile: Profile = toml::from_str(include_str!("../../profiles/sample.toml")).unwrap();
+        profile.temperatures.fine_step = step;
+        profile.temperatures.held_out = held_out;
+        profile
+    }
+
+    #[test]
+    fn the_fine_sweep_holds_25_c_a_step_either_side_and_every_simulated_temperature() {
+        let found = fine_temperatures(&profile(15.0, vec![45.0]));
+        assert_eq!(found, [-40.0, -35.0, -20.0, -5.0, 10.0, 25.0, 40.0, 45.0, 55.0, 70.0, 85.0, 100.0, 115.0, 125.0]);
+        let five = fine_temperatures(&profile(5.0, vec![0.0, 45.0, 85.0, 105.0]));
+        assert_eq!(five.len(), 34);
+        assert_eq!((five[0], five[33]), (-40.0, 125.0));
+        assert!(five.windows(2).all(|pair| pair[1] - pair[0] == 5.0));
+        let hot = fine_temperatures(&profile(15.0, vec![150.0]));
+        assert_eq!(hot.last(), Some(&150.0));
+        assert!(extrapolated_temperature(150.0) && !extrapolated_temperature(125.0) && extrapolated_temperature(-40.5));
+    }
+
+    fn point(kind: Kind, vdd: f64) -> Point {
+        Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Levels::new(), vdd, temp: 25.0, slew: 1e-10, load: 5e-15, window: 1e-9, kind }
+    }
+
+    fn measured(rise: f64, fall: f64) -> Measured {
+        Measured { delay_rise: Some(rise), delay_fall: Some(fall), slew_rise: Some(3.0 * rise), slew_fall: Some(3.0 * fall), window: 1e-9 }
+    }
+
+    #[test]
+    fn each_edge_goes_to_its_own_table() {
+        let fine = [10.0, 25.0];
+        let places = [
+            Place { cell: 0, arc: 0, rise: true, fall: true, temp: 10.0 },
+            Place { cell: 0, arc: 0, rise: true, fall: true, temp: 25.0 },
+            Place { cell: 0, arc: 1, rise: true, fall: false, temp: 25.0 },
+            Place { cell: 0, arc: 1, rise: false, fall: true, temp: 25.0 },
+        ];
+        let requests = [
+            (0, point(Kind::Combinational, 1.8)),
+            (0, point(Kind::Combinational, 1.8)),
+            (0, point(Kind::Enable { rising: true }, 1.8)),
+            (0, point(Kind::Enable { rising: false }, 1.8)),
+        ];
+        let results = [measured(10.0, 20.0), measured(11.0, 21.0), measured(30.0, 99.0), measured(99.0, 40.0)];
+        let found = gather(&fine, &places, &requests, &results).unwrap();
+        let bits = 1.8f64.to_bits();
+        assert_eq!(found[&(0, 0, Form::CellRise, bits)], [Some(10.0), Some(11.0)]);
+        assert_eq!(found[&(0, 0, Form::CellFall, bits)], [Some(20.0), Some(21.0)]);
+        assert_eq!(found[&(0, 0, Form::FallTransition, bits)], [Some(60.0), Some(63.0)]);
+        assert_eq!(found[&(0, 1, Form::CellRise, bits)], [None, Some(30.0)]);
+        assert_eq!(found[&(0, 1, Form::CellFall, bits)], [None, Some(40.0)]);
+        assert!(gather(&fine, &places[..3], &requests, &results).is_err());
+        let stray = [Place { temp: 11.0, ..places[0].clone() }];
+        assert!(gather(&fine, &stray, &requests[..1], &results[..1]).is_err());
+    }
+
+    #[test]
+    fn the_reported_coefficient_is_the_hand_calculation_from_two_delays() {
+        // a sweep with a valley at 20 C; the coefficient takes 10 C and 40 C over the delay at 25 C
+        let fine = fine_temperatures(&profile(15.0, vec![45.0]));
+        let values: Vec<Option<f64>> = fine.iter().map(|t| Some((80.0 + 2e-3 * (t - 20.0).powi(2)) * 1e-12)).collect();
+        let finding = find(&fine, &values, 15.0);
+        let at = |t: f64| values[fine.iter().position(|known| *known == t).unwrap()].unwrap();
+        let by_hand = (at(40.0) - at(10.0)) / 30.0 / at(25.0);
+        assert!((by_hand - (80.8e-12 - 80.2e-12) / 30.0 / 80.05e-12).abs() < 1e-15);
+        assert!((finding.coefficient.clone().unwrap() - by_hand).abs() < 1e-15, "{:?}", finding.coefficient);
+        assert_eq!(finding.class, Some(Class::NonMonotonic));
+        assert_eq!(finding.turns, [25.0]);
+        assert!(finding.worst.is_some_and(|worst| worst.temperature == 125.0 && !worst.interior));
+    }
+
+    #[test]
+    fn a_missing_point_leaves_the_sweep_undecided() {
+        let fine = [-40.0, 10.0, 25.0, 40.0, 125.0];
+        let values = [Some(1e-10), Some(1.1e-10), None, Some(1.2e-10), Some(1.3e-10)];
+        let finding = find(&fine, &values, 15.0);
+        assert_eq!(finding.class, None);
+        assert!(finding.worst.is_none());
+        assert!(finding.coefficient.is_err());
+        assert_eq!(finding.missing, [25.0]);
+    }
+
+    fn table(scale: f64) -> Table {
+        let slews = vec![1.0, 2.0, 4.0];
+        let loads = vec![1.0, 3.0];
+        let values = slews.iter().map(|s| loads.iter().map(|l| scale * (1.0 + s * s + 2.0 * l + s * l)).collect()).collect();
+        Table::new(slews, loads, values).unwrap()
+    }
+
+    #[test]
+    fn a_request_is_interpolated_in_temperature_then_supply() {
+        // tables scale with temperature and supply, so each step of the interpolation shows
+        let temperatures: [f64; 3] = [-40.0, 25.0, 125.0];
+        let supplies: [f64; 2] = [1.8, 1.2];
+        let scale = |vdd: f64, t: f64| (if vdd > 1.5 { 1.0 } else { 2.0 }) * (1.0 + 0.01 * t);
+        let tables: Vec<((u64, u64), Table)> =
+            supplies.iter().flat_map(|vdd| temperatures.iter().map(move |t| ((vdd.to_bits(), t.to_bits()), table(scale(*vdd, *t))))).collect();
+        let find_table = |vdd: f64, t: f64| tables.iter().find(|(key, _)| *key == (vdd.to_bits(), t.to_bits())).map(|(_, table)| table);
+
+        // 85 C is in the last temperature interval, 1.5 V half way, and the point lies off the grid in both axes
+        let found = estimate_at(&temperatures, &supplies, 85.0, 1.5, 3.0, 2.0, find_table).unwrap();
+        let at = |vdd: f64| {
+            let share = (85.0 - 25.0) / 100.0;
+            let low = table(scale(vdd, 25.0)).lookup(3.0, 2.0);
+            low + share * (table(scale(vdd, 125.0)).lookup(3.0, 2.0) - low)
+        };
+        assert!((found.value - 0.5 * (at(1.8) + at(1.2))).abs() < 1e-9, "{found:?}");
+        assert!(!found.extrapolated);
+        assert!(estimate_at(&temperatures, &supplies, 150.0, 1.5, 3.0, 2.0, find_table).unwrap().extrapolated);
+        assert!(estimate_at(&temperatures, &supplies, 25.0, 1.0, 3.0, 2.0, find_table).unwrap().extrapolated);
+        assert!(estimate_at(&temperatures, &supplies, 25.0, 1.5, 5.0, 2.0, find_table).unwrap().extrapolated);
+        let missing = |vdd: f64, t: f64| if t == 125.0 { None } else { find_table(vdd, t) };
+        assert!(estimate_at(&temperatures, &supplies, 25.0, 1.5, 3.0, 2.0, missing).is_err());
+    }
+
+    #[test]
+    fn a_profile_with_one_supply_fails_the_crossover_clearly() {
+        let mut one = profile(15.0, vec![45.0]);
+        one.name = "single".into();
+        one.supplies = vec![1.8];
+        one.check().unwrap();
+        let error = crossover::two_supplies(&one.name, &one.supplies).unwrap_err().to_string();
+        assert!(error.contains("profile single") && error.contains("at least two supplies") && error.contains("1.80 V"), "{error}");
+        assert!(crossover::two_supplies("sample", &profile(15.0, vec![45.0]).supplies).is_ok());
+    }
+
+    #[test]
+    fn a_grid_curve_gives_signs_and_a_mark_where_a_value_is_missing() {
+        assert_eq!(sign_text(&[Some(100e-12), Some(99e-12), Some(99.01e-12), None, Some(1.0)]), "-0??");
+        assert_eq!(classify(&[Some(1.0), None]), None);
+    }
+}

@@ -25,6 +25,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Convergence | `valley-temp convergence` | nothing; fails when halving a simulator tolerance moves a figure by more than a tenth of the accuracy bound (`--report` studies every candidate setting and writes `reports/convergence.md`) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, pin capacitances, what is left out) |
+| Study | `valley-temp study` | `build/study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
 | Kit gap | `valley-temp kit-gap` | `reports/kit-gap.md`, `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |

@@ -16,6 +16,7 @@ Build the program and run the sample profile from the project's root:
 | plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `build/plan.json` |
 | simulate | the plan, the grids, `templates/spice/` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
+| study | the tables, the plan | `build/study/study.md`, `grid.csv`, `points.csv`, `fine.csv`, `arcs.csv`, `crossover.csv`, `requests.csv`, `plots/CELL__ARC.svg` |
 | liberty | the tables, `signoff/pending` | `build/lib/direct/CORNER/valley_direct__CORNER.lib` |
 | paths | the profile's design, the direct libraries, `templates/yosys/map.ys` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` |
 
@@ -28,6 +29,8 @@ A profile under `profiles/` names the kit, the cell library, the process, the ce
 | Profile | Cells | Supplies (V) | Temperatures (C) | Kit corners |
 |---|---|---|---|---|
 | `sample.toml` | a2bb2oi_1, clkinv_8, nand2_1, buf_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+
+`fine_step` under `[temperatures]` sets the study's fine sweep (15 C in the sample). Under `[study]`, `requests` lists temperatures and supplies at which the study report interpolates every table (see Temperature study); a request may lie outside -40 to 125 C or outside the profile's supplies, and its figures are then marked extrapolated.
 
 A profile may also name, under `[designs]`, the behavioural design `map` that the paths stage maps onto every library. The sample names `designs/sample_map.v`. A plan made from a profile without the key reads as naming no design, and the paths stage then fails.
 
@@ -184,6 +187,26 @@ Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; it
 | and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
 The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. The report does not tell an enable or disable table from a combinational one, because it sorts by table form only.
+
+## Temperature study
+
+`valley-temp study` asks how each arc's delay and slew move with temperature at each supply. `run` starts it after the last tables round. It reads the tables and simulates two sets of points of its own, and writes its report to `build/study/study.md` with CSV files and one SVG chart an arc beside it.
+
+The tables give every grid point at every simulated temperature (`grid.csv`). The fine sweep simulates each arc's reference point, the fourth slew and fourth load of the kit's index, at 25 C and every `fine_step` either side of it within -40 to 125 C, at both ends of that range and at every simulated temperature. The reference point lies on the base index, so it is the same physical point at every supply. Each sweep uses one simulation window at every temperature, so that the largest time step does not change along it. At nand2_1's A to Y fall at 1.80 V the sweep and the tables agree within 0.02% at 25 and 125 C, where the tables used shorter windows.
+
+| Figure | Definition | File |
+|---|---|---|
+| sign of dD/dT | `+`, `-` or `0` on each interval; a change of less than the larger of 0.1% and 0.05 ps counts as `0` | `points.csv` (grid points), `fine.csv` |
+| class | `normal` (rises with temperature), `inverted` (falls), `non-monotonic` (turns with an interior extreme), `flat` (the whole curve stays within the band) | `points.csv`, `arcs.csv` |
+| worst temperature | the largest value of the fine sweep, placed by a parabola through it and its two neighbours where it lies inside the sweep, else the end point | `arcs.csv` |
+| temperature coefficient | (D(25 + h) - D(25 - h)) / 2h / D(25), with h the fine step, per kelvin | `arcs.csv` |
+| crossover supply | where the coefficient of a delay changes sign between neighbouring supplies: first on the line between them, then after six bisection steps, each simulating the middle supply at 25 - h, 25 and 25 + h C; `none in range` where it keeps its sign, and every crossing where it changes more than once | `crossover.csv` |
+
+The class applies the band to the whole change since the last extreme, not to each interval. A slow rise whose every step lies within the band is still `normal`, so the class does not depend on the sweep step, and a single point that stands out by more than the band makes the curve `non-monotonic`. A sweep with a failed point has no class, worst temperature or coefficient, and the report lists it under Failed points. The crossover needs two supplies at least, and on a profile with one the stage writes everything else and then fails with an error that names the profile.
+
+Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
+
+`reports/study.md` is the report of run sample-dd282feae34d, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets, and the sample's two crossovers are clkinv_8's cell_fall at 1.511 V and ebufn_2's 1 to Z disable at 1.339 V.
 
 ## Libraries
 
