@@ -24,15 +24,21 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        method A's residual is refitted away.
      - high
      - Faults are planted in the prediction function that evaluates stored parameters, or in method C's reading
-       of the card, never in a fitted form.
-     - Not built yet (methods and faults are listed in ``signoff/pending``).
+       of the card, never in a fitted form. The fit of method A evaluates the model in its own function and
+       never calls the prediction, and method B's fit is a least-squares line that does not call it either.
+     - ``signoff run signoff/sample-method-b.toml``, faults check: ``tests/faults/kelvin_for_celsius.patch``
+       reruns the fit and makes ``valley-temp judge`` fail on the two arcs that method B admits. Method A admits
+       no arc of the sample, so ``signoff run signoff/sample-method-a.toml`` catches all three patches with
+       ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points``, which fails at 108.9% under the
+       kelvin patch (a scratch run of each patch against that test).
    * - 2
      - Planted faults are listed away: a rerun judge drops every arc that a patch damages, so signoff's arcs check
        has nothing left to fail.
      - high
      - ``signoff/pending`` is the admission record; a fault's build reruns only the fit, and its command is the
        judge, which fails on a written arc that misses.
-     - Not built yet.
+     - ``judge::tests::the_list_must_hold_exactly_the_arcs_that_miss`` (an unlisted arc past the bound, a stale
+       row, a row without its figure) and the faults check of ``signoff/sample-method-b.toml``.
    * - 3
      - Method C read only the base value of each BSIM4 bin, so its Vt slope for a2bb2oi_1's pfets was five times
        too small.
@@ -94,7 +100,12 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Refinement uses max(2.5%, 1 ps); fits use residuals scaled by max(5% of abs(D), 2 ps) and keep
        Vdd - Vt(T) positive.
-     - Refinement part: ``tables::tests::near_zero_delay_the_floor_holds``. Fit part: not built yet.
+     - Refinement part: ``tables::tests::near_zero_delay_the_floor_holds``. Fit part:
+       ``methods::fit::tests::a_negative_delay_fails_its_arc_and_not_the_cell`` (the arc stands in
+       ``signoff/pending`` as not fitted, as ebufn_2's disable arc does with -1.24 ps at 1.80 V and -40 C),
+       ``methods::alpha::tests::a_start_that_leaves_no_overdrive_is_refused``; method A uses the smooth overdrive
+       1.5 vT ln(1 + exp((Vdd - Vt)/(1.5 vT))) and keeps Vdd - Vt(T) above 10 mV at every supply and
+       temperature of the profile.
    * - 9
      - Clock-to-Q with D placed from the kit's setup times falls inside the setup window at low supply.
      - high
@@ -117,7 +128,9 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound``,
        ``sessions::an_in_session_temperature_matches_a_fresh_temp_deck``,
        ``sessions::the_fet_models_alone_give_the_whole_section_result``; signoff's arcs check on the direct
-       libraries in CI. The 80% admission margin is part of the judge, not built yet.
+       libraries in CI. The 80% admission margin:
+       ``judge::tests::admission_is_just_inside_eighty_percent_of_the_bound``, and signoff's arcs check on the
+       method libraries in CI.
    * - 12
      - nand2_1 misses the 10% kit median on every R and C variant, so it stays out of tt_025C_1v80, and without a
        two-input NAND Yosys stops with "ABC failed with status 6".
@@ -194,9 +207,12 @@ done about it.
        side states that differ by up to 42%, so the case applies to its libraries.
      - A direct library leaves out the whole cell when any table of it failed or still misses a centre check, and
        lists the cell as ``sample:liberty:CELL/CORNER/present``; ``valley-temp liberty`` fails when a left-out
-       cell has no such row. Method libraries and the timed chain are not built yet, and their rows in
-       ``signoff/pending`` carry the rule.
-     - signoff's liberty check in CI, which fails on every cell absent from a corner unless it is listed.
+       cell has no such row. A method library keeps every cell of its corner's direct library with its pins,
+       functions and capacitances, and writes an arc only where every side state of the same related pin, output
+       and timing type is admitted. The timed chain is not built yet, and its row in ``signoff/pending`` carries
+       the rule.
+     - signoff's liberty check in CI, which fails on every cell absent from a corner unless it is listed, and
+       ``library::tests::a_side_state_that_misses_takes_its_sibling_states_out_in_either_order``.
    * - 2
      - Methods A and C have no real value where the supply meets the PMOS threshold: ngspice gives
        pfet_01v8_hvt (W 1 um, L 0.15 um, 1.0 V) a ``vth`` of 0.98 V at -40 C and 0.85 V at 25 C, so at 1.00 V and

@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{bench, convergence, extract, kitgap, library, paths, pending, plan, planned::Plan, profile::Profile, simulate, study, tables};
+use valley_temp::{bench, convergence, extract, judge, kitgap, library, methods, paths, pending, plan, planned::Plan, profile::Profile, simulate, study, tables};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -35,6 +35,10 @@ enum Stage {
     Simulate,
     /// Build tables, check centres, refine grids and take the kit median
     Tables,
+    /// Fit methods A and B on the fit temperatures
+    Fit,
+    /// Judge every method at the held-out temperatures against ngspice, and check signoff/pending's arc rows
+    Judge,
     /// Take delay and slew against temperature: sign, class, worst temperature and crossover supply
     Study,
     /// Write one direct library a corner
@@ -72,6 +76,8 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Convergence { report: true } => convergence::report(root, &Plan::read(root)?),
         Stage::Simulate => simulate::run(root, &Plan::read(root)?),
         Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
+        Stage::Fit => methods::fit::run(root, &Plan::read(root)?),
+        Stage::Judge => judge::run(root, &Plan::read(root)?),
         Stage::Study => study::run(root, &Plan::read(root)?),
         Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Paths => paths::run(root, &Plan::read(root)?),
@@ -99,6 +105,10 @@ fn run(root: &Path, path: &Path) -> Result<()> {
             break;
         }
     }
+    stage("fit");
+    methods::fit::run(root, &plan)?;
+    stage("judge");
+    judge::run(root, &plan)?;
     stage("study");
     study::run(root, &plan)?;
     stage("liberty");

@@ -73,6 +73,15 @@ impl Status {
         crate::files::read_json(&Status::path(root)).context("run the tables stage first")
     }
 
+    // the fresh status of tables that need no more refinement, as every stage after the tables reads it
+    pub fn read_complete(root: &Path, plan: &Plan) -> Result<Status> {
+        let status = Status::read_fresh(root, plan)?;
+        if !status.complete {
+            bail!("the tables stage asked for refinement round {}; run simulate and tables again", status.round);
+        }
+        Ok(status)
+    }
+
     // the status, where its tables were built from the plan and netlists there are now
     pub fn read_fresh(root: &Path, plan: &Plan) -> Result<Status> {
         let status = Status::read(root)?;
@@ -635,6 +644,24 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             }
             crate::files::write(&root.join("build/tables").join(&corner.name).join(format!("{}.csv", cell.name)), &text)?;
             written.insert(corner.name.clone());
+
+            // the simulated centres of a checked corner, for the judge
+            if plan.checked.contains(&corner.name) {
+                let mut text = String::from(CENTRES_HEADER);
+                text.push('\n');
+                for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                    let grid = grids.get(&cell.name, &arc.id, corner.vdd)?;
+                    for form in arc.forms() {
+                        for (i, j, value) in assembled.centres.get(&(cell_index, arc_index, corner_index, *form)).into_iter().flatten() {
+                            let slew = (grid.slews[*i] + grid.slews[i + 1]) / 2.0;
+                            let load = (grid.loads[*j] + grid.loads[j + 1]) / 2.0;
+                            let value = value.map_or("failed".to_string(), |value| format!("{value:e}"));
+                            text += &format!("{},{},{slew:e},{load:e},{value}\n", arc.id, form.liberty_name());
+                        }
+                    }
+                }
+                crate::files::write(&centres_path(root, &corner.name, &cell.name), &text)?;
+            }
         }
     }
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
@@ -665,6 +692,37 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         println!("  left out: {} at {}: {}", part.cell, part.corner, part.reason);
     }
     Ok(Outcome::Complete)
+}
+
+const CENTRES_HEADER: &str = "arc,form,slew_s,load_f,value_s";
+
+pub fn centres_path(root: &Path, corner: &str, cell: &str) -> PathBuf {
+    root.join("build/tables").join(corner).join(format!("{cell}.centres.csv"))
+}
+
+// one simulated centre of a table: slew, load and value, None where the point failed
+pub type Centre = (f64, f64, Option<f64>);
+
+// the centres of one cell at a checked corner, read back: (arc id, form) -> centres
+pub fn read_centres(root: &Path, corner: &str, cell: &str) -> Result<BTreeMap<(String, Form), Vec<Centre>>> {
+    let path = centres_path(root, corner, cell);
+    let text = crate::files::read(&path)?;
+    let mut lines = text.lines();
+    if lines.next() != Some(CENTRES_HEADER) {
+        bail!("{} has no header line", path.display());
+    }
+    let mut found: BTreeMap<(String, Form), Vec<Centre>> = BTreeMap::new();
+    for line in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 5 {
+            bail!("{}: cannot read {line:?}", path.display());
+        }
+        let form = Form::from_liberty(fields[1]).with_context(|| format!("{}: unknown table {}", path.display(), fields[1]))?;
+        let number = |text: &str| text.parse::<f64>().with_context(|| format!("{}: cannot read {line:?}", path.display()));
+        let value = if fields[4] == "failed" { None } else { Some(number(fields[4])?) };
+        found.entry((fields[0].to_string(), form)).or_default().push((number(fields[2])?, number(fields[3])?, value));
+    }
+    Ok(found)
 }
 
 // tables of one cell at one corner, read back: arc id -> form -> table

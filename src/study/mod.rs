@@ -89,6 +89,18 @@ pub struct RequestRow {
     pub estimate: Result<Estimate, String>,
 }
 
+// the share of arcs that a method admits, by class of the arc's delay at one supply
+pub struct MethodRow {
+    pub method: crate::methods::Method,
+    pub vdd: f64,
+    pub class: Option<Class>,
+    pub delays: usize,
+    pub admitted: usize,
+    // the largest worst share over the arcs that the method fits, and the count it does not
+    pub worst_share: Option<f64>,
+    pub unfitted: usize,
+}
+
 pub struct Study {
     pub profile: String,
     pub run: String,
@@ -100,6 +112,8 @@ pub struct Study {
     pub crossovers: Vec<CrossoverRow>,
     pub requests: Vec<RequestRow>,
     pub transients: usize,
+    // the judge's admission by class, or why it is missing
+    pub methods: Result<Vec<MethodRow>, String>,
 }
 
 // the class of a curve whose values are all there
@@ -109,10 +123,7 @@ pub fn classify(values: &[Option<f64>]) -> Option<curve::Shape> {
 }
 
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
-    let status = Status::read_fresh(root, plan)?;
-    if !status.complete {
-        bail!("the tables stage has refinement rounds to go; run simulate and tables again");
-    }
+    Status::read_complete(root, plan)?;
     let profile = &plan.profile;
     let folder = root.join("build/study");
     let temperatures = profile.temperatures();
@@ -225,9 +236,12 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         }
     }
 
+    let run = crate::library::run_name(root, plan)?;
+    let methods = crate::judge::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
+
     let study = Study {
         profile: profile.name.clone(),
-        run: crate::library::run_name(root, plan)?,
+        run,
         supplies: profile.supplies.clone(),
         temperatures,
         fine,
@@ -236,6 +250,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         crossovers,
         requests: request_rows,
         transients,
+        methods,
     };
     report::write(&folder, &study)?;
     report::print(&study);
@@ -268,6 +283,42 @@ pub fn gather(fine: &[f64], places: &[Place], requests: &[(usize, Point)], measu
         }
     }
     Ok(sweeps)
+}
+
+// Each delay table of each arc at each supply, by the class of its fine sweep, against whether the method admits the
+// arc at every held-out corner of that supply; the worst share is the largest of those arcs' worst points.
+pub fn by_class(admission: &crate::judge::Admission, findings: &[(Curve, Finding)], held_out: &[f64]) -> Vec<MethodRow> {
+    let mut rows: BTreeMap<(crate::methods::Method, u64, Option<Class>), MethodRow> = BTreeMap::new();
+    for (sweep, finding) in findings.iter().filter(|(sweep, _)| sweep.form.is_delay()) {
+        for method in crate::methods::Method::ALL {
+            let verdicts: Vec<&crate::judge::Verdict> = admission
+                .verdicts
+                .iter()
+                .filter(|verdict| verdict.method == method && verdict.cell == sweep.cell && verdict.arc == sweep.arc && verdict.vdd == sweep.vdd)
+                .collect();
+            if verdicts.is_empty() || verdicts.len() != held_out.len() {
+                continue;
+            }
+            let row = rows.entry((method, sweep.vdd.to_bits(), finding.class)).or_insert(MethodRow {
+                method,
+                vdd: sweep.vdd,
+                class: finding.class,
+                delays: 0,
+                admitted: 0,
+                worst_share: None,
+                unfitted: 0,
+            });
+            row.delays += 1;
+            row.admitted += usize::from(verdicts.iter().all(|verdict| verdict.admitted()));
+            for verdict in verdicts {
+                match verdict.worst_share {
+                    Some(share) => row.worst_share = Some(row.worst_share.map_or(share, |known| known.max(share))),
+                    None => row.unfitted += 1,
+                }
+            }
+        }
+    }
+    rows.into_values().collect()
 }
 
 // the kit index's fourth slew and load of an arc

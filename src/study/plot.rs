@@ -77,6 +77,41 @@ fn panel_svg(svg: &mut String, x0: f64, y0: f64, x_label: &str, y_label: &str, p
     }
 }
 
+// a histogram: one bar a bin of unit width at its lower edge, with marked positions drawn as lines
+pub fn bars(title: &str, x_label: &str, bins: &[(f64, usize)], marks: &[f64]) -> String {
+    let width = 2.0 * WIDTH;
+    let plot_w = width - LEFT - RIGHT;
+    let plot_h = HEIGHT - TOP - BOTTOM;
+    let (x_low, x_high) = range(bins.iter().flat_map(|(low, _)| [*low, low + 1.0]).chain(marks.iter().map(|mark| mark - 1.0)).chain(marks.iter().map(|mark| mark + 1.0)));
+    let (x_ticks, x_low, x_high) = ticks(x_low, x_high);
+    let most = bins.iter().map(|(_, count)| *count).max().unwrap_or(1).max(1) as f64;
+    let (y_ticks, _, y_high) = ticks(0.0, most);
+    let x = |value: f64| LEFT + (value - x_low) / (x_high - x_low) * plot_w;
+    let y = |value: f64| 20.0 + TOP + plot_h - value / y_high * plot_h;
+    let mut svg = String::new();
+    let _ = writeln!(svg, r#"<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{}" font-family="sans-serif" font-size="11">"#, HEIGHT + 20.0);
+    let _ = writeln!(svg, r#"<rect width="100%" height="100%" fill="white"/>"#);
+    let _ = writeln!(svg, r#"<text x="8" y="14" font-size="12">{}</text>"#, escape(title));
+    let _ = writeln!(svg, r##"<rect x="{LEFT}" y="{}" width="{plot_w}" height="{plot_h}" fill="none" stroke="#444"/>"##, 20.0 + TOP);
+    for tick in &x_ticks {
+        let _ = writeln!(svg, r#"<text x="{:.1}" y="{:.1}" text-anchor="middle">{}</text>"#, x(*tick), 20.0 + TOP + plot_h + 14.0, label(*tick));
+    }
+    for tick in &y_ticks {
+        let _ = writeln!(svg, r##"<line x1="{LEFT}" y1="{0:.1}" x2="{1:.1}" y2="{0:.1}" stroke="#ddd"/>"##, y(*tick), LEFT + plot_w);
+        let _ = writeln!(svg, r#"<text x="{:.1}" y="{:.1}" text-anchor="end">{}</text>"#, LEFT - 4.0, y(*tick) + 4.0, label(*tick));
+    }
+    for (low, count) in bins {
+        let _ = writeln!(svg, r##"<rect x="{:.1}" y="{:.1}" width="{:.1}" height="{:.1}" fill="#1f77b4"/>"##, x(*low), y(*count as f64), x(low + 1.0) - x(*low), y(0.0) - y(*count as f64));
+    }
+    for mark in marks {
+        let _ = writeln!(svg, r##"<line x1="{0:.1}" y1="{1:.1}" x2="{0:.1}" y2="{2:.1}" stroke="#d62728" stroke-dasharray="4 3"/>"##, x(*mark), 20.0 + TOP, 20.0 + TOP + plot_h);
+    }
+    let _ = writeln!(svg, r#"<text x="{:.1}" y="{:.1}" text-anchor="middle">{}</text>"#, LEFT + plot_w / 2.0, HEIGHT + 10.0, escape(x_label));
+    let _ = writeln!(svg, r#"<text x="14" y="{0:.1}" text-anchor="middle" transform="rotate(-90 14 {0:.1})">points</text>"#, 20.0 + TOP + plot_h / 2.0);
+    svg += "</svg>\n";
+    svg
+}
+
 fn range(values: impl Iterator<Item = f64>) -> (f64, f64) {
     let (low, high) = values.filter(|value| value.is_finite()).fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(value), high.max(value)));
     if !low.is_finite() {
@@ -125,6 +160,13 @@ mod tests {
         assert_eq!(svg.matches("<polyline").count(), 2);
         assert_eq!(svg.matches("<circle").count(), 6);
         assert!(svg.contains("1.80 V") && svg.contains("A&gt;Y") && svg.ends_with("</svg>\n"));
+    }
+
+    #[test]
+    fn a_histogram_holds_a_bar_a_bin_and_its_marks() {
+        let svg = bars("method B", "relative error (%)", &[(-1.0, 3), (0.0, 7), (4.0, 1)], &[-5.0, 5.0]);
+        assert_eq!(svg.matches("fill=\"#1f77b4\"").count(), 3);
+        assert_eq!(svg.matches("stroke-dasharray").count(), 2);
     }
 
     #[test]

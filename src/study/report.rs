@@ -236,6 +236,27 @@ fn markdown(study: &Study) -> String {
         text.push('\n');
     }
 
+    // methods by class
+    text.push_str("## Methods by class\n\n");
+    match &study.methods {
+        Err(reason) => {
+            let _ = writeln!(text, "The judge's admission is not there for this run: {reason}.\n");
+        }
+        Ok(rows) => {
+            text.push_str("Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart.\n\n");
+            text.push_str("| Method | Supply | Class | Delay tables | Admitted | Share | Worst (of the bound) |\n|---|---|---|---|---|---|---|\n");
+            for row in rows {
+                let share = 100.0 * row.admitted as f64 / row.delays.max(1) as f64;
+                let mut worst = row.worst_share.map_or("none fitted".to_string(), |share| format!("{share:.2}"));
+                if row.unfitted > 0 && row.worst_share.is_some() {
+                    worst += &format!(" ({} not fitted)", row.unfitted);
+                }
+                let _ = writeln!(text, "| {} | {:.2} V | {} | {} | {} | {share:.0}% | {worst} |", row.method.title(), row.vdd, class_name(row.class), row.delays, row.admitted);
+            }
+            text.push('\n');
+        }
+    }
+
     // failed points
     let failed: Vec<String> = study
         .sweeps

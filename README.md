@@ -25,8 +25,10 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Convergence | `valley-temp convergence` | nothing; fails when halving a simulator tolerance moves a figure by more than a tenth of the accuracy bound (`--report` studies every candidate setting and writes `reports/convergence.md`) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, pin capacitances, what is left out) |
+| Fit | `valley-temp fit` | `build/fit/method_a.json`, `build/fit/method_b.json`: the parameters of methods A (alpha-power law) and B (linear in temperature), fitted at the fit temperatures only |
+| Judge | `valley-temp judge` | `build/judge/errors.csv`, `admission.json`, `histogram_METHOD.csv` and `.svg`: every method against ngspice at every grid point and checked centre of the held-out corners; fails where `signoff/pending` does not list exactly the arcs outside 0.8 of the bound |
 | Study | `valley-temp study` | `build/study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero |
-| Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib` |
+| Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib`, and `build/lib/method_a/CORNER/*.lib` and `build/lib/method_b/CORNER/*.lib` at each held-out corner |
 | Kit gap | `valley-temp kit-gap` | `reports/kit-gap.md`, `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
 
@@ -34,7 +36,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. CI runs `signoff run signoff/sample.toml` whole after the sample run. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+The project needs `signoff`, the machine's sign-off command. CI runs `signoff run signoff/sample.toml` (the direct libraries), `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml` (the method libraries at the held-out corners, with the planted faults of `tests/faults/`) whole after the sample run. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 `signoff/pending` is the one list of what is not met yet. Rows under `sample:` are signoff items, such as a cell left out of a corner's library. Rows under `valley:` are the project's own: parts of the specification not built yet. `valley-temp pending` prints the list and fails if it holds an accuracy gate, which must pass instead: signoff's `reference` or `arcs` under any configuration, or the project's kit median, unseen points or timed paths (`kit_median`, `unseen`, `timed_paths`, `paths:timed`, `judge:bound`). A part not built yet is listed by the part, for example `valley:paths:chain` and `valley:judge:stage`.
 

@@ -174,6 +174,23 @@ Delays at each arc's reference point, interpolated linearly in temperature and t
 | and2_1 | A_X_pos | 302.15 | 319.43 | 177.53 extrapolated | 191.76 extrapolated | 613.57 extrapolated | 624.29 extrapolated |
 | and2_1 | B_X_pos | 308.78 | 341.85 | 177.44 extrapolated | 204.48 extrapolated | 629.83 extrapolated | 671.97 extrapolated |
 
+## Methods by class
+
+Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart.
+
+| Method | Supply | Class | Delay tables | Admitted | Share | Worst (of the bound) |
+|---|---|---|---|---|---|---|
+| A (alpha-power) | 1.20 V | normal | 5 | 0 | 0% | 15.22 (1 not fitted) |
+| A (alpha-power) | 1.20 V | inverted | 28 | 0 | 0% | 15.22 |
+| A (alpha-power) | 1.20 V | non-monotonic | 1 | 0 | 0% | none fitted |
+| A (alpha-power) | 1.80 V | normal | 7 | 0 | 0% | 13.10 (2 not fitted) |
+| A (alpha-power) | 1.80 V | inverted | 27 | 0 | 0% | 13.10 |
+| B (linear in T) | 1.20 V | normal | 5 | 0 | 0% | 15.68 |
+| B (linear in T) | 1.20 V | inverted | 28 | 0 | 0% | 6.36 |
+| B (linear in T) | 1.20 V | non-monotonic | 1 | 0 | 0% | 15.68 |
+| B (linear in T) | 1.80 V | normal | 7 | 0 | 0% | 6.79 |
+| B (linear in T) | 1.80 V | inverted | 27 | 4 | 15% | 6.79 |
+
 ## Failed points
 
 Every point of every fine sweep gave a value.
