@@ -610,6 +610,47 @@ mod tests {
         assert!(crossover::two_supplies("sample", &profile(15.0, vec![45.0]).supplies).is_ok());
     }
 
+    fn judged(arc: &str, vdd: f64, corner: &str, share: Option<f64>) -> crate::judge::Verdict {
+        crate::judge::Verdict {
+            method: crate::methods::Method::B,
+            corner: corner.into(),
+            vdd,
+            cell: "nand2_1".into(),
+            full_name: "sky130_fd_sc_hd__nand2_1".into(),
+            arc: arc.into(),
+            points: 1,
+            worst_share: share,
+            worst_percent: share.map(|share| 5.0 * share),
+            worst: String::new(),
+        }
+    }
+
+    fn swept(arc: &str, vdd: f64, class: Class) -> (Curve, Finding) {
+        let curve = Curve { cell: "nand2_1".into(), arc: arc.into(), form: Form::CellRise, vdd, slew: 1e-10, load: 1e-15, values: vec![] };
+        (curve, Finding { class: Some(class), turns: vec![], worst: None, coefficient: Ok(0.0), missing: vec![] })
+    }
+
+    #[test]
+    fn the_method_table_takes_the_worst_arc_of_a_class_in_either_order() {
+        for order in [[0.5, 1.7], [1.7, 0.5]] {
+            let admission = crate::judge::Admission {
+                run: "r".into(),
+                verdicts: vec![
+                    judged("A_Y", 1.8, "tt_045C_1v80", Some(order[0])),
+                    judged("B_Y", 1.8, "tt_045C_1v80", Some(order[1])),
+                    judged("C_Y", 1.8, "tt_045C_1v80", None),
+                ],
+            };
+            let findings = [swept("A_Y", 1.8, Class::Inverted), swept("B_Y", 1.8, Class::Inverted), swept("C_Y", 1.8, Class::Normal)];
+            let rows = by_class(&admission, &findings, &[45.0]);
+            let inverted = rows.iter().find(|row| row.class == Some(Class::Inverted)).unwrap();
+            assert_eq!((inverted.delays, inverted.admitted, inverted.worst_share, inverted.unfitted), (2, 1, Some(1.7), 0));
+            let normal = rows.iter().find(|row| row.class == Some(Class::Normal)).unwrap();
+            assert_eq!((normal.delays, normal.admitted, normal.worst_share, normal.unfitted), (1, 0, None, 1));
+            assert!(by_class(&admission, &findings, &[]).is_empty());
+        }
+    }
+
     #[test]
     fn a_grid_curve_gives_signs_and_a_mark_where_a_value_is_missing() {
         assert_eq!(sign_text(&[Some(100e-12), Some(99e-12), Some(99.01e-12), None, Some(1.0)]), "-0??");
