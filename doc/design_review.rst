@@ -3,7 +3,8 @@ Design review
 
 Before any design work, three readers went through the plan, each looking for one kind of failure. The faults
 they found are rows 1 to 11 below, each with the fix that the plan took. Rows 12 to 16 come from one more reader
-of the parts of the plan that changed after the first landing. The last column names the test or run that covers
+of the parts of the plan that changed after the first landing, and rows 17 to 21 from a reader of the second
+landing's changes to the grids, the kit comparison and the methods. The last column names the test or run that covers
 each fault, once it is built. Tests named ``module::test`` are unit tests in ``src/``; tests named
 ``sessions::test`` are in ``tests/sessions.rs`` and run Magic and ngspice, and tests named ``mapping::test``
 are in ``tests/mapping.rs`` and run Yosys. All of them run under
@@ -186,6 +187,52 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study:
        ``reports/convergence.md`` (trtol 0.5 with reltol 5e-4 and the largest step at a 100th of the transient,
        36.1 ms a transient on six workers in run convergence-cedc31c2a238) and the run stage's check.
+   * - 17
+     - Methods A and C share K across supplies, so K exists only where every supply has a point, while refinement
+       grows nand2_1's A to Y table at 1.80 V to 13 by 12 values, of which 49 are base points, and an extension
+       at 1.00 V adds slews that no other supply carries.
+     - high
+     - alpha, k, m and Vt0 are fitted on the base index; K is solved in closed form at every point of each
+       supply's own index from the supplies that carry it; a method library uses the direct library's index.
+     - ``methods::fit::tests::a_point_of_one_supply_gets_its_k_from_that_supply_and_predicts_it``, and the judge
+       at every grid point and checked centre of both held-out corners in CI (35,220 points, 15,532 of them
+       centres, in run sample-747834879e58).
+   * - 18
+     - Interpolation in supply between a supply whose slews were extended and one that ends at 1.5 ns
+       extrapolates the shorter table far past its end.
+     - medium
+     - Supply is interpolated only where both neighbouring tables carry the slew and load; beyond that the figure
+       is marked extrapolated.
+     - ``study::interpolate::tests::inside_both_tables_last_interval_is_not_marked`` and
+       ``study::interpolate::tests::past_the_shorter_table_is_marked_with_the_longer_at_either_supply``.
+   * - 19
+     - An extension sized for each cell lets one cell drive slews into another whose table ends earlier, and gives
+       one corner two values of ``max_transition``.
+     - medium
+     - One slew axis a supply, sized by the slowest cell of the profile at that supply's coldest temperature;
+       ``max_transition`` and ``max_capacitance`` rest on it.
+     - ``plan::tests::a_supply_axis_follows_the_slower_of_two_cells_in_either_order``,
+       ``plan::tests::each_supply_adds_its_own_slews_to_every_cell`` and the run of ``profiles/low_supply.toml``
+       outside CI (run low_supply-99ff0b714a6d, 249 s on three workers, 8,816 points of two transients each): at
+       -40 C the 1.00 V axis adds 3.458, 7.970 and 18.371 ns for a2bb2oi_1's A1_N output slew of 14.38 ns at its
+       fourth load, 1.80 V adds none (0.337 ns), and after two refinement rounds tt_n40C_1v80 and tt_n40C_1v00
+       pass every centre check (2,136 and 2,980, worst 0.98 and 0.91 of the limit).
+   * - 20
+     - A kit median taken only at the kit's own points is not the entry set that signoff's reference check
+       judges, so a cell could be written that signoff then fails.
+     - medium
+     - The gate stays on every entry inside the kit's range, the kit interpolated; the median at the kit's own
+       points is reported beside it in ``status.json`` and the tables stage's output.
+     - ``tables::tests::the_gate_takes_every_entry_and_the_kit_points_stand_beside_it``, and signoff's reference
+       check in CI. In run sample-747834879e58 the two medians at tt_025C_1v80 are 13.51% and 15.33% for nand2_1,
+       10.28% and 10.39% for a2bb2oi_1, 13.70% and 15.49% for ebufn_2, 5.21% and 5.62% for clkinv_8, 8.39% and
+       8.18% for buf_1, and 2.60% and 2.51% for and2_1.
+   * - 21
+     - At one supply the three fit temperatures give two ratios for three shape parameters, so method A's fit
+       has no unique solution.
+     - low
+     - Method A refuses a profile with one supply with an error that names the profile; method C is not built.
+     - ``methods::fit::tests::one_supply_refuses_method_a_naming_the_profile``.
 
 Second review
 -------------
@@ -229,7 +276,8 @@ done about it.
        at 1.20 V (a2bb2oi_1 gives 1.382 ns), so nothing is added. The earlier misses at 1.20 V came from the
        12-value cap: with the reach taken at the largest load instead (slews to 18.4 ns, in a scratch run), every
        1.20 V table passed its centre checks at -40 and 45 C with up to 16 slews. The same index at 1.80 V missed
-       449 and 348 centres there with 16 by 16 values, which stands as ``valley:grids:extended_index_high_supply``.
+       449 and 348 centres there with 16 by 16 values. Each supply now has its own axis (review row 19), and in
+       run low_supply-99ff0b714a6d 1.80 V adds no slew while 1.00 V adds three, with no centre miss at either.
      - ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``, the ``limits::tests``, and the liberty
        stage's second ngspice run of one written ``max_capacitance`` in CI.
    * - 4

@@ -14,7 +14,11 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 pub const FIRST_WINDOW: f64 = 20e-9;
 // a point is one transient for each edge of the related input
 pub const TRANSIENTS_A_POINT: usize = 2;
-pub const DOUBLINGS: u32 = 3;
+// A failed measurement is run again with its window doubled this many times. At 1.00 V and -40 C a2bb2oi_1's output
+// rise into 69.6 fF is still at 80% of the swing 160 ns after the edge, three doublings of the first window.
+pub const DOUBLINGS: u32 = 5;
+// the window of a point without four settled corner probes at its supply and temperature
+pub const UNPROBED_WINDOW: f64 = 160e-9;
 pub const MOST_PER_SESSION: usize = 2000;
 pub const LEAST_WINDOW: f64 = 100e-12;
 // the output must lie this near its rail before the next input edge, and at the end
@@ -726,10 +730,16 @@ pub fn window(arc: &Arc, state: &Levels, vdd: f64, temp: f64, slew: f64, load: f
     let probes: Vec<&ProbeWindow> =
         arc.probe.windows.iter().filter(|probe| probe.state == *state && probe.vdd == vdd && probe.temp == temp).collect();
     let corners: Option<Vec<(f64, f64, f64)>> = probes.iter().map(|probe| probe.settle.map(|settle| (probe.slew, probe.load, settle))).collect();
-    let longest = FIRST_WINDOW * f64::from(1u32 << DOUBLINGS);
+    let longest = UNPROBED_WINDOW;
     let Some(corners) = corners.filter(|corners| corners.len() == 4) else { return longest };
-    let slews = [arc.slews[0], arc.slews[arc.slews.len() - 1]];
-    let loads = [arc.loads[0], arc.loads[arc.loads.len() - 1]];
+
+    // the probes lie at the ends of that supply's slew axis and of the load index
+    let ends = |values: Vec<f64>| [values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max)];
+    let slews = ends(corners.iter().map(|corner| corner.0).collect());
+    let loads = ends(corners.iter().map(|corner| corner.1).collect());
+    if !(slews[1] > slews[0] && loads[1] > loads[0]) {
+        return longest;
+    }
     let mut values = vec![vec![0.0; 2]; 2];
     for (i, slew_end) in slews.iter().enumerate() {
         for (j, load_end) in loads.iter().enumerate() {
@@ -873,7 +883,7 @@ mod tests {
 
     #[test]
     fn a_failed_or_missing_corner_probe_gives_the_longest_window() {
-        let longest = FIRST_WINDOW * f64::from(1u32 << DOUBLINGS);
+        let longest = UNPROBED_WINDOW;
         for failed in 0..4 {
             let mut settles = [Some(100e-12), Some(400e-12), Some(700e-12), Some(1600e-12)];
             settles[failed] = None;

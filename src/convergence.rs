@@ -82,7 +82,8 @@ pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
             if arc.fall_state != arc.rise_state {
                 states.push(&arc.fall_state);
             }
-            let (first, last) = (0, arc.slews.len() - 1);
+            let slews = plan.slews(arc, heavy.vdd);
+            let (first, last) = (0, slews.len() - 1);
             let (nearest, farthest) = (0, arc.loads.len() - 1);
             let mut places = vec![("light", light, first, nearest), ("heavy", heavy, last, farthest)];
             if index == mid_cell {
@@ -90,7 +91,7 @@ pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
             }
             for (kind, corner, i, j) in places {
                 for state in &states {
-                    let (slew, load) = (arc.slews[i], arc.loads[j]);
+                    let (slew, load) = (if kind == "heavy" { slews[i] } else { arc.slews[i] }, arc.loads[j]);
                     let window = bench::window(arc, state, corner.vdd, corner.temp, slew, load);
                     let levels: Vec<String> = state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
                     found.push(StudyPoint {

@@ -24,13 +24,13 @@ pub fn key(cell: &str, arc: &str, vdd: f64) -> String {
 }
 
 impl Grids {
-    // the kit's index of each arc, at every supply
+    // the kit's index of each arc with each supply's added slews
     pub fn initial(plan: &Plan) -> Grids {
         let mut entries = BTreeMap::new();
         for cell in &plan.cells {
             for arc in &cell.arcs {
                 for vdd in &plan.profile.supplies {
-                    entries.insert(key(&cell.name, &arc.id, *vdd), Grid { slews: arc.slews.clone(), loads: arc.loads.clone() });
+                    entries.insert(key(&cell.name, &arc.id, *vdd), Grid { slews: plan.slews(arc, *vdd), loads: arc.loads.clone() });
                 }
             }
         }

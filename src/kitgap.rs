@@ -3,7 +3,7 @@
 use crate::access::{self, Bin};
 use crate::bench::{self, CellBench, Mode, Point};
 use crate::liberty::{self, KitTable};
-use crate::planned::{Arc, CellPlan, Extension, Levels, Plan};
+use crate::planned::{Arc, CellPlan, Levels, Plan};
 use crate::profile::Corner;
 use crate::table::{Form, Table};
 use crate::tables::{self, KitComparison, OwnTable};
@@ -243,16 +243,6 @@ pub fn check_units(cell: &str, plain: &[Fet], layout: &[Fet], bins: &BTreeMap<St
     Ok(())
 }
 
-// The plan's slew index of a cell without the values that the plan added past the kit's last slew: one for each
-// step of the cell's extension whose output slew passed the last slew.
-pub fn kit_slews(cell: &str, slews: &[f64], extensions: &[Extension]) -> Result<Vec<f64>> {
-    let added = extensions.iter().filter(|extension| extension.cell == cell).flat_map(|extension| &extension.steps).filter(|step| step.output_slew > step.slew).count();
-    if added >= slews.len() {
-        bail!("{cell}: the plan added {added} of its {} slews", slews.len());
-    }
-    Ok(slews[..slews.len() - added].to_vec())
-}
-
 // the kit's tables of a cell's arcs must lie on the index that the variants are simulated at
 fn check_index(cell: &str, kit: &[KitTable], slews: &[f64], loads: &[f64]) -> Result<()> {
     let same = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-9 * y.abs());
@@ -417,7 +407,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     for cell in &plan.cells {
         let kit = liberty::read::kit_tables(&library, &header, &cell.full_name).with_context(|| format!("{}: the kit's tables at {KIT_CORNER}", cell.name))?;
         let kit: Vec<KitTable> = kit.into_iter().filter(|table| cell.arcs.iter().any(|arc| arc.related == table.related_pin && arc.pin == table.pin)).collect();
-        let slews = kit_slews(&cell.name, &cell.slews, &plan.extensions)?;
+        // the plan's cell index is the kit's; each supply's added slews live apart from it
+        let slews = cell.slews.clone();
         check_index(&cell.name, &kit, &slews, &cell.loads)?;
         indexes.push((slews, cell.loads.clone()));
         kits.push(kit);
@@ -946,29 +937,6 @@ mod tests {
         unknown.remove("sky130_fd_pr__pfet_01v8_hvt");
         assert!(check_units("inv_1", &plain, &fets(LAYOUT, 1e-6).unwrap(), &unknown).unwrap_err().to_string().contains("no bins"));
         assert!(check_units("inv_1", &[], &plain, &bins()).is_err());
-    }
-
-    fn extension(cell: &str, steps: &[(f64, f64)]) -> Extension {
-        let steps = steps
-            .iter()
-            .map(|(slew, output_slew)| crate::planned::Reach { slew: *slew, output_slew: *output_slew, arc: "A_Y_neg".into(), state: Levels::new() })
-            .collect();
-        Extension { cell: cell.into(), vdd: 1.2, temp: -40.0, load: 5e-15, steps }
-    }
-
-    #[test]
-    fn the_kit_slews_drop_each_value_that_the_extension_added() {
-        let slews = [0.01e-9, 0.65e-9, 1.5e-9, 3.46e-9];
-        let grown = [extension("nand2_1", &[(1.5e-9, 1.5e-9 * (1.0 + 1e-9)), (3.46e-9, 2.1e-9)]), extension("buf_1", &[(1.5e-9, 9e-9)])];
-        assert_eq!(kit_slews("nand2_1", &slews, &grown).unwrap(), slews[..3]);
-
-        // a slew that fits exactly added nothing
-        let fits = [extension("nand2_1", &[(1.5e-9, 1.5e-9)])];
-        assert_eq!(kit_slews("nand2_1", &slews[..3], &fits).unwrap(), slews[..3]);
-        assert_eq!(kit_slews("nand2_1", &slews[..3], &[]).unwrap(), slews[..3]);
-
-        // more added values than the index holds
-        assert!(kit_slews("buf_1", &slews[..1], &grown).is_err());
     }
 
     #[test]

@@ -378,7 +378,7 @@ mod tests {
                 reason: format!("kit median {median:.1}%, above 10%"),
                 figure: Some(format!("{median:.1}%")),
             }],
-            kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49, not_compared: vec![] }],
+            kit_medians: vec![KitMedian { cell: "nand".into(), corner: "tt".into(), median_percent: median, entries: 49, kit_points_percent: None, kit_points: 0, not_compared: vec![] }],
             centres: vec![],
             load_limits: vec![],
             capacitances: vec![],

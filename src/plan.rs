@@ -4,7 +4,7 @@ use crate::bench::{self, CellBench, Measured, Mode, Point};
 use crate::liberty::{self, Cell, function};
 use crate::table::Form;
 use crate::profile::{Corner, Profile};
-use crate::planned::{Arc, CellPlan, Extension, Levels, Plan, Probe, ProbeWindow, Reach};
+use crate::planned::{Arc, Axis, CellPlan, Levels, Plan, Probe, ProbeWindow, Reach};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -247,25 +247,22 @@ pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
         let netlist_sha256 = crate::files::sha256(&text);
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, netlist_sha256, slews, loads, arcs });
     }
-    Ok(Plan { profile: profile.clone(), header, corners, checked, cells, extensions: Vec::new() })
+    Ok(Plan { profile: profile.clone(), header, corners, checked, cells, axes: Vec::new() })
 }
 
 pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
     let mut plan = outline(root, profile)?;
 
-    // carry the slew index past the kit's, then probe the free side states
-    plan.extensions = extend(root, &mut plan)?;
+    // carry each supply's slew axis past the kit's, then probe the free side states
+    plan.axes = extend(root, &plan)?;
     probe(root, &mut plan)?;
     crate::files::write_json(&root.join("build/plan.json"), &plan)?;
     let count: usize = plan.cells.iter().map(|cell| cell.arcs.len()).sum();
     println!("plan: {count} arcs over {} cells, {} corners", plan.cells.len(), plan.corners.len());
-    for extension in &plan.extensions {
-        let steps: Vec<String> = extension.steps.iter().map(|step| format!("{:.3} ns from {:.3} ns", step.output_slew * 1e9, step.slew * 1e9)).collect();
-        println!(
-            "  {} at {} V, {} C, {:.3} fF: output slew {}; last slew {:.3} ns",
-            extension.cell, extension.vdd, extension.temp, extension.load * 1e15, steps.join(", "),
-            plan.cell(&extension.cell)?.slews.last().copied().unwrap_or(f64::NAN) * 1e9
-        );
+    for axis in &plan.axes {
+        let steps: Vec<String> = axis.steps.iter().map(|step| format!("{:.3} ns from {:.3} ns ({} {})", step.output_slew * 1e9, step.slew * 1e9, step.cell, step.arc)).collect();
+        let added: Vec<String> = axis.added.iter().map(|slew| format!("{:.3}", slew * 1e9)).collect();
+        println!("  slew axis at {:.2} V, {} C: slowest output slew {}; added slews {} ns", axis.vdd, axis.temp, steps.join(", "), if added.is_empty() { "none".to_string() } else { added.join(", ") });
     }
     for cell in &plan.cells {
         for arc in cell.arcs.iter().filter(|arc| arc.probe.states > 1) {
@@ -373,67 +370,68 @@ pub fn slowest_reach(candidates: Vec<(Reach, Option<f64>, String)>) -> Result<Re
     slowest.context("no arc was simulated for the slew reach")
 }
 
-// Extend each cell's slew index by its own ratio until, at the lowest supply and the coldest temperature, the slowest
-// output slew at the fourth load, with the last slew as input, lies within the last slew.
-fn extend(root: &Path, plan: &mut Plan) -> Result<Vec<Extension>> {
-    let vdd = plan.profile.supplies.iter().copied().fold(f64::INFINITY, f64::min);
+// One step of a supply's axis: the slowest reach over every cell, and the slew to add where it passes the last slew.
+pub fn axis_step(slews: &[f64], candidates: Vec<(Reach, Option<f64>, String)>) -> Result<(Reach, Option<f64>)> {
+    let reach = slowest_reach(candidates)?;
+    let next = next_slew(slews, reach.output_slew)?;
+    Ok((reach, next))
+}
+
+// the last two slews, which every cell must share for one axis a supply
+fn shared_end(plan: &Plan) -> Result<Vec<f64>> {
+    let first = plan.cells.first().context("the plan has no cell")?;
+    let end = first.slews[first.slews.len() - 2..].to_vec();
+    if let Some(other) = plan.cells.iter().find(|cell| cell.slews[cell.slews.len() - 2..] != end[..]) {
+        bail!("{} and {} end their kit slew indexes differently, and the planner adds one slew axis a supply to every cell", first.name, other.name);
+    }
+    Ok(end)
+}
+
+// Extend each supply's slew axis by the index's own ratio until, at that supply's coldest temperature, the slowest
+// output slew of every cell at its fourth load, with the last slew as input, lies within the last slew. Every cell
+// of the supply shares the axis, since any output may drive any input.
+fn extend(root: &Path, plan: &Plan) -> Result<Vec<Axis>> {
     let temp = plan.profile.temperatures()[0];
-    let corner = Corner::new(&plan.profile.process, vdd, temp);
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
-    let mut extensions: Vec<Extension> = plan
-        .cells
-        .iter()
-        .map(|cell| Extension { cell: cell.name.clone(), vdd, temp, load: cell.loads[REACH_LOAD - 1], steps: Vec::new() })
-        .collect();
-    let mut open: Vec<usize> = (0..plan.cells.len()).collect();
-    for round in 0..=MOST_EXTENSIONS {
-        if open.is_empty() {
-            break;
-        }
-        let mut requests = Vec::new();
-        let mut labels = Vec::new();
-        for &index in &open {
-            let cell = &plan.cells[index];
-            let slew = cell.slews[cell.slews.len() - 1];
-            for arc in cell.arcs.iter().filter(|arc| arc.forms().len() == Form::ALL.len()) {
-                for state in &arc.states {
-                    let point = Point::of(arc, state, &corner, slew, cell.loads[REACH_LOAD - 1], bench::FIRST_WINDOW);
-                    labels.push((index, Reach { slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() }, describe(&cell.name, &point)));
-                    requests.push((index, point));
+    let end = shared_end(plan)?;
+    let mut supplies = plan.profile.supplies.clone();
+    supplies.sort_by(f64::total_cmp);
+    let mut axes = Vec::new();
+    for vdd in supplies {
+        let corner = Corner::new(&plan.profile.process, vdd, temp);
+        let mut axis = Axis { vdd, temp, added: Vec::new(), steps: Vec::new() };
+        for round in 0..=MOST_EXTENSIONS {
+            let slews: Vec<f64> = end.iter().chain(&axis.added).copied().collect();
+            let slew = slews[slews.len() - 1];
+            let mut requests = Vec::new();
+            let mut labels = Vec::new();
+            for (index, cell) in plan.cells.iter().enumerate() {
+                let load = cell.loads[REACH_LOAD - 1];
+                for arc in cell.arcs.iter().filter(|arc| arc.forms().len() == Form::ALL.len()) {
+                    for state in &arc.states {
+                        let point = Point::of(arc, state, &corner, slew, load, bench::FIRST_WINDOW);
+                        let reach = Reach { cell: cell.name.clone(), load, slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() };
+                        labels.push((reach, describe(&cell.name, &point)));
+                        requests.push((index, point));
+                    }
                 }
             }
-        }
-        let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
-        let mut candidates: BTreeMap<usize, Vec<(Reach, Option<f64>, String)>> = BTreeMap::new();
-        for (((index, reach, described), measured), (_, point)) in labels.into_iter().zip(results).zip(&requests) {
-            let slew = point.output_slew(&measured);
-            let point = described;
-            candidates.entry(index).or_default().push((reach, slew, point));
-        }
-
-        // add a slew where the output does not fit
-        let mut still = Vec::new();
-        for index in open {
-            let reach = slowest_reach(candidates.remove(&index).context("a cell lost its reach probes")?)?;
-            let cell = &mut plan.cells[index];
-            let next = next_slew(&cell.slews, reach.output_slew)?;
-            extensions[index].steps.push(reach.clone());
-            let Some(next) = next else { continue };
+            let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("extend{round}"))?;
+            let candidates = labels.into_iter().zip(results).zip(&requests).map(|(((reach, described), measured), (_, point))| (reach, point.output_slew(&measured), described)).collect();
+            let (reach, next) = axis_step(&slews, candidates)?;
+            axis.steps.push(reach.clone());
+            let Some(next) = next else { break };
             if round == MOST_EXTENSIONS {
                 bail!(
                     "{}: the output slew is {:.3} ns from a {:.3} ns input at {vdd} V and {temp} C after {MOST_EXTENSIONS} added slews",
-                    cell.name, reach.output_slew * 1e9, reach.slew * 1e9
+                    reach.cell, reach.output_slew * 1e9, reach.slew * 1e9
                 );
             }
-            cell.slews.push(next);
-            for arc in &mut cell.arcs {
-                arc.slews = cell.slews.clone();
-            }
-            still.push(index);
+            axis.added.push(next);
         }
-        open = still;
+        axes.push(axis);
     }
-    Ok(extensions)
+    Ok(axes)
 }
 
 // a point in words, for errors
@@ -457,11 +455,12 @@ pub fn edge_delays<'a>(cell: &str, rows: impl Iterator<Item = &'a (Point, Measur
     Ok((rise, fall))
 }
 
-// the four corner points of the grid
-pub fn probe_points(arc: &Arc, state: &Levels, corners: &[Corner]) -> Vec<Point> {
+// the four corner points of the grid at each corner, on that supply's axis
+pub fn probe_points(plan: &Plan, arc: &Arc, state: &Levels, corners: &[Corner]) -> Vec<Point> {
     let mut points = Vec::new();
     for corner in corners {
-        for slew in [arc.slews[0], arc.slews[arc.slews.len() - 1]] {
+        let slews = plan.slews(arc, corner.vdd);
+        for slew in [slews[0], slews[slews.len() - 1]] {
             for load in [arc.loads[0], arc.loads[arc.loads.len() - 1]] {
                 points.push(Point::of(arc, state, corner, slew, load, bench::FIRST_WINDOW));
             }
@@ -487,7 +486,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
     for (cell_index, cell) in plan.cells.iter().enumerate() {
         for arc in &cell.arcs {
             for state in &arc.states {
-                for point in probe_points(arc, state, &plan.corners) {
+                for point in probe_points(plan, arc, state, &plan.corners) {
                     requests.push((cell_index, point));
                 }
             }
@@ -526,7 +525,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
         for arc in cell.arcs.iter().filter(|arc| arc.states.len() > 1 && !arc.three_state()) {
             for state in &arc.states {
                 for corner in &extremes {
-                    for slew in &arc.slews {
+                    for slew in &plan.slews(arc, corner.vdd) {
                         for load in &arc.loads {
                             let window = bench::window(arc, state, corner.vdd, corner.temp, *slew, *load);
                             requests.push((cell_index, Point::of(arc, state, corner, *slew, *load, window)));
@@ -707,7 +706,62 @@ mod tests {
     }
 
     fn reach(arc: &str, slew: Option<f64>) -> (Reach, Option<f64>, String) {
-        (Reach { slew: 1.5e-9, output_slew: f64::NAN, arc: arc.into(), state: Levels::new() }, slew, format!("{arc} point"))
+        reach_of("a2bb2oi_1", arc, slew)
+    }
+
+    fn reach_of(cell: &str, arc: &str, slew: Option<f64>) -> (Reach, Option<f64>, String) {
+        (Reach { cell: cell.into(), load: 5e-15, slew: 1.5e-9, output_slew: f64::NAN, arc: arc.into(), state: Levels::new() }, slew, format!("{arc} point"))
+    }
+
+    #[test]
+    fn a_supply_axis_follows_the_slower_of_two_cells_in_either_order() {
+        // clkinv_8 fits within 1.5 ns, a2bb2oi_1 does not, so both cells get the added slew
+        let kit = [0.65e-9, 1.5e-9];
+        let slow = || reach_of("a2bb2oi_1", "B1_Y_neg", Some(2.6e-9));
+        let fast = || reach_of("clkinv_8", "A_Y_neg", Some(0.4e-9));
+        for candidates in [vec![slow(), fast()], vec![fast(), slow()]] {
+            let (found, next) = axis_step(&kit, candidates).unwrap();
+            assert_eq!((found.cell.as_str(), found.output_slew), ("a2bb2oi_1", 2.6e-9));
+            assert!((next.unwrap() - 1.5e-9 * 1.5 / 0.65).abs() < 1e-21);
+        }
+
+        // with both within the last slew the supply gains nothing
+        let (found, next) = axis_step(&kit, vec![fast(), reach_of("a2bb2oi_1", "B1_Y_neg", Some(1.4e-9))]).unwrap();
+        assert_eq!((found.cell.as_str(), next), ("a2bb2oi_1", None));
+    }
+
+    #[test]
+    fn each_supply_adds_its_own_slews_to_every_cell() {
+        let arc = Arc {
+            id: "A_Y_neg".into(),
+            related: "A".into(),
+            pin: "Y".into(),
+            timing_type: "combinational".into(),
+            sense: "negative_unate".into(),
+            when: String::new(),
+            sdf_cond: String::new(),
+            states: vec![],
+            rise_state: Levels::new(),
+            fall_state: Levels::new(),
+            slews: vec![0.65e-9, 1.5e-9],
+            loads: vec![1e-15],
+            probe: Default::default(),
+        };
+        let mut plan = Plan {
+            profile: toml::from_str(include_str!("../profiles/sample.toml")).unwrap(),
+            header: crate::liberty::Header::default(),
+            corners: vec![],
+            checked: vec![],
+            cells: vec![],
+            axes: vec![],
+        };
+        plan.axes = vec![
+            Axis { vdd: 1.8, temp: -40.0, added: vec![], steps: vec![] },
+            Axis { vdd: 1.0, temp: -40.0, added: vec![3.46e-9, 7.97e-9], steps: vec![] },
+        ];
+        assert_eq!(plan.slews(&arc, 1.8), [0.65e-9, 1.5e-9]);
+        assert_eq!(plan.slews(&arc, 1.0), [0.65e-9, 1.5e-9, 3.46e-9, 7.97e-9]);
+        assert_eq!(plan.slews(&arc, 1.2), [0.65e-9, 1.5e-9]);
     }
 
     #[test]

@@ -16,22 +16,28 @@ pub struct Plan {
     pub corners: Vec<Corner>,
     pub checked: Vec<String>,
     pub cells: Vec<CellPlan>,
-    pub extensions: Vec<Extension>,
+    // the slews that each supply adds past the kit's last slew, for every cell
+    #[serde(default)]
+    pub axes: Vec<Axis>,
 }
 
-// how the slew index of one cell was carried past the kit's last slew, at the lowest supply and coldest temperature
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Extension {
-    pub cell: String,
+// The slews that one supply adds past the kit's last slew, shared by every cell of the profile, and the reach probed
+// at each step at that supply's coldest temperature.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Axis {
     pub vdd: f64,
     pub temp: f64,
-    pub load: f64,
+    pub added: Vec<f64>,
     pub steps: Vec<Reach>,
 }
 
-// the slowest output slew, over every arc, edge and side state, with the last slew of the index as input
-#[derive(Clone, Debug, Serialize, Deserialize)]
+// the slowest output slew, over every cell, arc, edge and side state, at each cell's fourth load with the last slew
+// of the axis as input
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Reach {
+    #[serde(default)]
+    pub cell: String,
+    pub load: f64,
     pub slew: f64,
     pub output_slew: f64,
     pub arc: String,
@@ -48,7 +54,7 @@ pub struct CellPlan {
     pub netlist: PathBuf,
     // SHA-256 of the netlist that the plan probed
     pub netlist_sha256: String,
-    // the kit's index, with the slews added past its end, shared by every arc and supply
+    // the kit's index, shared by every arc; each supply adds its own slews past the end (Plan::slews)
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub arcs: Vec<Arc>,
@@ -134,6 +140,15 @@ impl Plan {
             }
         }
         Ok(plan)
+    }
+
+    // the slews an arc's tables start from at one supply: the kit's index and that supply's added slews
+    pub fn slews(&self, arc: &Arc, vdd: f64) -> Vec<f64> {
+        let mut slews = arc.slews.clone();
+        if let Some(axis) = self.axes.iter().find(|axis| axis.vdd == vdd) {
+            slews.extend(&axis.added);
+        }
+        slews
     }
 
     pub fn cell(&self, name: &str) -> Result<&CellPlan> {

@@ -36,6 +36,11 @@ pub struct KitMedian {
     pub corner: String,
     pub median_percent: f64,
     pub entries: usize,
+    // the median over the entries at the kit's own index points only, reported beside the gate
+    #[serde(default)]
+    pub kit_points_percent: Option<f64>,
+    #[serde(default)]
+    pub kit_points: usize,
     // own tables that the kit has no table for
     pub not_compared: Vec<String>,
 }
@@ -279,6 +284,8 @@ pub struct KitComparison {
     pub errors: Vec<f64>,
     // the same entries, with the kit's value at each
     pub entries: Vec<KitEntry>,
+    // relative errors of the entries that lie on the kit's own index points
+    pub at_kit_points: Vec<f64>,
     // own tables that the kit has no table for, as ARC FORM
     pub not_compared: Vec<String>,
 }
@@ -327,6 +334,10 @@ pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComp
                 if inside(*slew, &first.slews) && inside(*load, &first.loads) {
                     let wanted = theirs.iter().map(|found| found.lookup(*slew, *load)).fold(f64::NEG_INFINITY, f64::max);
                     let entry = KitEntry { table: place, slew: *slew, load: *load, own: table.values[i][j], kit: wanted };
+                    let on = |value: f64, index: &[f64]| index.iter().any(|known| (known - value).abs() <= 1e-6 * known.abs());
+                    if on(*slew, &first.slews) && on(*load, &first.loads) {
+                        found.at_kit_points.push(entry.signed().abs());
+                    }
                     found.errors.push(entry.signed().abs());
                     found.entries.push(entry);
                 }
@@ -334,6 +345,12 @@ pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComp
         }
     }
     Ok(found)
+}
+
+// The gate's median in percent: every entry inside the kit's range, the kit interpolated, which is the entry set
+// that signoff's reference check judges. The median at the kit's own points is only reported.
+pub fn gate_median(comparison: &KitComparison) -> Result<f64> {
+    Ok(100.0 * median(&comparison.errors)?)
 }
 
 pub fn median(values: &[f64]) -> Result<f64> {
@@ -571,7 +588,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 }
             }
             let comparison = kit_errors(&own, &kit).with_context(|| format!("{} at {kit_corner}", cell.name))?;
-            let median_percent = 100.0 * median(&comparison.errors).with_context(|| format!("{}: no entry lies inside the kit's tables", cell.name))?;
+            let median_percent = gate_median(&comparison).with_context(|| format!("{}: no entry lies inside the kit's tables", cell.name))?;
+            let kit_points_percent = median(&comparison.at_kit_points).ok().map(|value| 100.0 * value);
             if kit_median_misses(median_percent) {
                 left_out.push(LeftOut {
                     cell: cell.name.clone(),
@@ -585,6 +603,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 corner: kit_corner.clone(),
                 median_percent,
                 entries: comparison.errors.len(),
+                kit_points_percent,
+                kit_points: comparison.at_kit_points.len(),
                 not_compared: comparison.not_compared,
             });
         }
@@ -671,7 +691,11 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
     for median in &status.kit_medians {
-        println!("  kit median {} at {}: {:.2}% over {} entries", median.cell, median.corner, median.median_percent, median.entries);
+        let beside = median.kit_points_percent.map_or("no entry".to_string(), |value| format!("{value:.2}%"));
+        println!(
+            "  kit median {} at {}: {:.2}% over {} entries (the gate); {beside} over the {} entries at the kit's own points",
+            median.cell, median.corner, median.median_percent, median.entries, median.kit_points
+        );
         if !median.not_compared.is_empty() {
             println!("    not compared, the kit has no such table: {}", median.not_compared.join(", "));
         }
@@ -975,6 +999,37 @@ mod tests {
         assert_eq!(found.errors.len(), 9);
         let median = 100.0 * median(&found.errors).unwrap();
         assert!((median - 10.0).abs() < 1e-9, "{median}");
+    }
+
+    // an own table with the kit's 3 by 3 index and a value inserted in every interval, off by one share of the kit at
+    // the kit's points and by another between them
+    fn refined_against_kit(at_points: f64, between: f64) -> KitComparison {
+        let kit = linear();
+        let slews = vec![10e-12, 15e-12, 20e-12, 30e-12, 40e-12];
+        let loads = vec![1e-15, 1.5e-15, 2e-15, 3e-15, 4e-15];
+        let values = slews
+            .iter()
+            .enumerate()
+            .map(|(i, s)| loads.iter().enumerate().map(|(j, l)| kit.lookup(*s, *l) * (1.0 + if i % 2 == 0 && j % 2 == 0 { at_points } else { between })).collect())
+            .collect();
+        let own_table = Table::new(slews, loads, values).unwrap();
+        kit_errors(&[own("A", Form::CellRise, Some(own_table))], &[kit_table("A", Form::CellRise, kit)]).unwrap()
+    }
+
+    #[test]
+    fn the_gate_takes_every_entry_and_the_kit_points_stand_beside_it() {
+        // 12% at the kit's 9 points, 5% at the 16 inserted entries: the gate passes, the kit points alone would not
+        let passing = refined_against_kit(0.12, 0.05);
+        assert_eq!((passing.errors.len(), passing.at_kit_points.len()), (25, 9));
+        assert!((gate_median(&passing).unwrap() - 5.0).abs() < 1e-9);
+        assert!((100.0 * median(&passing.at_kit_points).unwrap() - 12.0).abs() < 1e-9);
+        assert!(!kit_median_misses(gate_median(&passing).unwrap()));
+
+        // the other way round the gate fails, though the kit points alone lie at 5%
+        let failing = refined_against_kit(0.05, 0.12);
+        assert!((gate_median(&failing).unwrap() - 12.0).abs() < 1e-9);
+        assert!((100.0 * median(&failing.at_kit_points).unwrap() - 5.0).abs() < 1e-9);
+        assert!(kit_median_misses(gate_median(&failing).unwrap()));
     }
 
     #[test]

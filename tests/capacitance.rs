@@ -140,7 +140,7 @@ fn ebufn_2(root: &Path, profile: &Profile) -> Plan {
         arcs: vec![],
         structure,
     };
-    Plan { profile: profile.clone(), header, corners: vec![Corner::new("tt", 1.8, 25.0)], checked: vec![], cells: vec![cell], extensions: vec![] }
+    Plan { profile: profile.clone(), header, corners: vec![Corner::new("tt", 1.8, 25.0)], checked: vec![], cells: vec![cell], axes: vec![] }
 }
 
 #[test]

@@ -34,7 +34,7 @@ fn prepare(corners: &[(Corner, Option<&str>)]) -> (tempfile::TempDir, Plan) {
         corners: corners.iter().map(|(corner, _)| corner.clone()).collect(),
         checked: vec![],
         cells: vec![],
-        extensions: vec![],
+        axes: vec![],
     };
     (folder, plan)
 }

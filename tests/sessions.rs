@@ -249,7 +249,7 @@ fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
 }
 
 #[test]
-fn a_measurement_that_never_crosses_fails_after_three_doublings() {
+fn a_measurement_that_never_crosses_fails_after_five_doublings() {
     println!("a point whose output never moves");
     let (folder, plan) = prepare(&[25.0]);
     let root = folder.path();
@@ -262,14 +262,16 @@ fn a_measurement_that_never_crosses_fails_after_three_doublings() {
     assert_eq!(found[0].delay_fall, None);
     assert_eq!(found[0].slew_rise, None);
     assert_eq!(found[0].slew_fall, None);
-    assert!((found[0].window - 8e-9).abs() < 1e-18, "{}", found[0].window);
+    assert!((found[0].window - 32e-9).abs() < 1e-18, "{}", found[0].window);
     let mut sessions: Vec<String> = std::fs::read_dir(root.join("build/runs"))
         .unwrap()
         .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
         .filter(|name| name.starts_with("stuck"))
         .collect();
     sessions.sort();
-    assert_eq!(sessions, ["stuck-nand2_1-a0-p0", "stuck-nand2_1-a1-p0", "stuck-nand2_1-a2-p0", "stuck-nand2_1-a3-p0"]);
+    let expected: Vec<String> = (0..=bench::DOUBLINGS).map(|attempt| format!("stuck-nand2_1-a{attempt}-p0")).collect();
+    assert_eq!(sessions, expected);
+    assert_eq!(bench::DOUBLINGS, 5);
 }
 
 #[test]

@@ -28,7 +28,8 @@ A profile under `profiles/` names the kit, the cell library, the process, the ce
 
 | Profile | Cells | Supplies (V) | Temperatures (C) | Kit corners |
 |---|---|---|---|---|
-| `sample.toml` | a2bb2oi_1, clkinv_8, nand2_1, buf_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+| `sample.toml` | a2bb2oi_1, ebufn_2, clkinv_8, nand2_1, buf_1, and2_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+| `low_supply.toml` | a2bb2oi_1, clkinv_8 | 1.80, 1.00 | fit -40, 25, 125 | none |
 
 `fine_step` under `[temperatures]` sets the study's fine sweep (15 C in the sample). Under `[study]`, `requests` lists temperatures and supplies at which the study report interpolates every table (see Temperature study); a request may lie outside -40 to 125 C or outside the profile's supplies, and its figures are then marked extrapolated.
 
@@ -75,7 +76,7 @@ A disable arc has `cell_rise` and `cell_fall` tables only, because its output is
 
 Each point is two transients, one for each edge of the related input, and each starts from the operating point of its side state: in the first the input rises from 0, in the second it falls from the supply. No edge follows another, so a node between stacked devices holds its DC value when the edge comes. The input is a straight ramp whose time between the slew thresholds of the shipped header is the index slew. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
 
-The window after the input edge is twice the settling time (delay plus three slews) that the probes predict for that point. At the end of each transient the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most three times. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
+The window after the input edge is twice the settling time (delay plus three slews) that the probes predict for that point, and 160 ns where its supply and temperature have no four settled corner probes. At the end of each transient the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most five times. Three were too few at 1.00 V and -40 C, where a2bb2oi_1's output rise into 69.6 fF is still at 80% of the swing 160 ns after the edge. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
 
 An edge that follows the opposite one by a window is not the same edge. At a2bb2oi_1's B1 to Y output rise (A1_N=1, A2_N=0, B2=1) at 1.20 V and 125 C, 53.13 ps slew and 1.138 fF, the node between the B1 and B2 pull-up devices has not settled 1 ns after B1 rose, and the rise comes 6% early: 258.4 ps against 275.2 ps from the operating point. The test `sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point` holds the tables' value at that point within 0.5% of a deck written in the test whose edge starts from the operating point, and checks that the followed edge differs by more than 1% there.
 
@@ -107,7 +108,7 @@ Every input pin carries a rise and a fall capacitance, and every three-state out
 
 Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and one session holds every point of one cell and template at every corner.
 
-The window after the edge is 2 ns. At its end every output that is driven must lie within 1% of the swing from the rail that its function gives. An output whose `three_state` is true at the end is not driven and only holds its charge, so it has no rail to reach and is not checked. A point that has not settled runs again with its window doubled, at most three times, and then the tables stage fails with the cell, pin, state and corner named. No capacitance is written from such a point.
+The window after the edge is 2 ns. At its end every output that is driven must lie within 1% of the swing from the rail that its function gives. An output whose `three_state` is true at the end is not driven and only holds its charge, so it has no rail to reach and is not checked. A point that has not settled runs again with its window doubled, at most five times, and then the tables stage fails with the cell, pin, state and corner named. No capacitance is written from such a point.
 
 The test `capacitance::a_fixed_capacitor_on_nand2_1_a_adds_its_own_value` measures nand2_1 at 1.80 V and 25 C as it is and with a fixed 5 fF capacitor from A to ground in the deck, and holds the difference within 1% of 5 fF on each edge. `capacitance::ebufn_2_z_with_te_b_high_takes_a_fixed_capacitor_at_its_own_value` does the same on ebufn_2's Z with TE_B high, building the cell from the shipped Liberty structure. In a run of both tests on commit 595d19f, the capacitor added 5.008 fF to the rise and 4.996 fF to the fall of nand2_1's A, and 5.010 fF and 4.997 fF to ebufn_2's Z.
 
@@ -151,13 +152,17 @@ Every result is cached under the SHA-256 of its deck text (the session's circuit
 
 ## Grids
 
-Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. At the lowest supply and the coldest temperature, the plan simulates every arc, edge and side state at the last slew of the index and the fourth load (roughly a fan-out of four). While the slowest output slew there passes the last slew, the slew axis gains one more value at the index's own ratio (about 2.3), at most four times. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so its index is not extended.
+Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. Each supply then has one slew axis for all its cells. At the supply's coldest temperature, the plan simulates every arc, edge and side state of every cell at the last slew of the axis and the cell's fourth load (roughly a fan-out of four). While the slowest output slew of them all passes the last slew, the supply's axis gains one more value at the index's own ratio (about 2.3), at most four times. Every cell of that supply takes the added slews, even one whose own slews fit, because any output may drive any input, and `max_transition` and `max_capacitance` of the supply's libraries rest on the axis. A supply whose slews fit gains nothing, so 1.80 V does not carry the slews that 1.00 V needs. The plan stage prints each supply's axis, and `build/plan.json` keeps it under `axes` with the probe that set each step. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so no supply of the sample adds a slew.
+
+`profiles/low_supply.toml` (a2bb2oi_1 and clkinv_8 at 1.80 and 1.00 V and the fit temperatures) measures the axis where a supply needs one, and is run outside CI with `valley-temp --root DIR` stage by stage up to the tables, since it names no design and no kit corner. In run low_supply-99ff0b714a6d (three workers, 249 s, 8,816 points of two transients each) a2bb2oi_1's A1_N output slew at its fourth load and -40 C is 14.38 ns at 1.00 V, so that axis adds 3.458, 7.970 and 18.371 ns, while at 1.80 V the slowest is 0.337 ns and nothing is added. clkinv_8 takes the same 1.00 V axis. After two refinement rounds every centre passes at tt_n40C_1v80 (2,136 centres, worst 0.98 of the limit) and at tt_n40C_1v00 (2,980 centres, worst 0.91), and `max_transition` is 1.5 ns at 1.80 V and 18.371 ns at 1.00 V.
 
 At the checked corners the centre of every grid cell is simulated. Where the table's bilinear value misses the simulated one by more than the larger of 2.5% and 1 ps, the midpoint of that cell is inserted at that supply along the axis that bends more, and simulated at every temperature. A round inserts a midpoint for every grid cell that misses, worst first, so a 7-value axis that misses in all six intervals has 13 values after one round. There are at most three rounds and 16 values an axis; where a round has more misses than room, the worst ones get the values. A table that still misses leaves its cell out of that corner.
 
 ## Kit comparison
 
 At each kit corner that the profile simulates, the tables stage takes every cell's median error of delays and slews against the kit's tables of that corner, over the entries inside the kit's index range. A table is compared with the kit's tables of the same related pin, output, timing type and form, and where the kit has several (one for each `when`) with the slowest of them. A cell above 10% is left out of that corner's library. signoff's reference check then judges what is written.
+
+The median at the kit's own index points alone is reported beside the gate, in the stage's output and in `status.json` (`kit_points_percent` over `kit_points` entries), because the kit has no value between its points. The gate never takes it.
 
 An own table that the kit has no table for is not compared, and the stage names it in its output and in `status.json` (`not_compared`). A kit table of a related pin and output that we characterise, which none of our tables matches, stops the stage.
 
@@ -206,7 +211,7 @@ The class applies the band to the whole change since the last extreme, not to ea
 
 Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
-`reports/study.md` is the report of run sample-dd282feae34d, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets, and the sample's two crossovers are clkinv_8's cell_fall at 1.511 V and ebufn_2's 1 to Z disable at 1.339 V.
+`reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets, and the sample's two crossovers are clkinv_8's cell_fall at 1.511 V and ebufn_2's 1 to Z disable at 1.339 V.
 
 ## Methods and the judge
 
@@ -227,7 +232,7 @@ Every prediction goes through one function, `methods::predict`, which takes stor
 
 The liberty stage writes a library for each method at each held-out corner (`valley_method_b__tt_045C_1v80`). It holds the cells of that corner's direct library, each with its pins, functions and capacitances, and only the admitted arcs, predicted on the direct library's index. Where one side state of a related pin, output and timing type is not admitted, none of them is written, so that OpenSTA never takes a faster state for the worst one. A cell left out of the direct library is left out of the method library too, and stands in `signoff/pending` under the method's configuration (`sample-method-b:liberty:...`).
 
-Run sample-dd282feae34d gives these admissions at 45 C, out of 17 arcs each:
+Run sample-747834879e58 gives these admissions at 45 C, out of 17 arcs each:
 
 | Method | 1.80 V | 1.20 V |
 |---|---|---|
