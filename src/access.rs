@@ -252,6 +252,53 @@ pub fn card_default(models: &str, device: &str, key: &str) -> Result<f64> {
     scope.value(&key.to_lowercase()).with_context(|| format!("the default {key} of {device}"))
 }
 
+// where one of the card's FET subcircuits gives a parameter its default, as written
+#[derive(Clone, Debug, PartialEq)]
+pub struct Written {
+    pub path: std::path::PathBuf,
+    // from 1
+    pub line: usize,
+    pub value: String,
+}
+
+// The line of the first file that defines the subcircuit whose .param lines give the key, and the value as written.
+// A subcircuit that gives no default for the key fails.
+pub fn default_written(files: &[crate::spice::ModelFile], device: &str, key: &str) -> Result<Written> {
+    let key = key.to_lowercase();
+    for file in files {
+        let lines: Vec<&str> = file.text.lines().collect();
+        let opens = |line: &str| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(device)
+        };
+        let Some(start) = lines.iter().position(|line| opens(line)) else { continue };
+
+        // read each .param line and its continuations up to .ends
+        let mut in_param = false;
+        for (at, line) in lines.iter().enumerate().skip(start + 1) {
+            let lower = line.trim_start().to_lowercase();
+            if lower.starts_with(".ends") {
+                break;
+            }
+            let body = if let Some(rest) = lower.strip_prefix(".param") {
+                in_param = true;
+                rest
+            } else if let (Some(rest), true) = (lower.strip_prefix('+'), in_param) {
+                rest
+            } else {
+                in_param = false;
+                continue;
+            };
+            let found = assignments(body).with_context(|| format!("{} line {}", file.path.display(), at + 1))?;
+            if let Some((_, value)) = found.into_iter().find(|(name, _)| *name == key) {
+                return Ok(Written { path: file.path.clone(), line: at + 1, value });
+            }
+        }
+        bail!("{} defines {device} with no default {key}", file.path.display());
+    }
+    bail!("no model file defines the subcircuit {device}")
+}
+
 // the length and width range of one model bin, in metres
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Bin {
@@ -404,6 +451,28 @@ mod tests {
                         Mtestlib__pfet_01v8_hvt  d g s b ptest_model l = {l} w = {w} nrs = {nrs}\n\
                         .model ptest_model.1 pmos\n+ level = 54 lmin = 1.5E-7\n+ rsh = {swx_nrds} rshg = 0.1\n\
                         .model ptest_model.2 pmos\n+ level = 54 lmin = 1.8E-7\n+ rsh = {swx_nrds} rshg = 0.1\n.ends\n";
+
+    fn card_files(text: &str) -> Vec<crate::spice::ModelFile> {
+        vec![
+            crate::spice::ModelFile { path: "other.spice".into(), text: ".subckt testlib__nfet_01v8 d g s b\n.ends\n".into() },
+            crate::spice::ModelFile { path: "fet.spice".into(), text: text.into() },
+        ]
+    }
+
+    #[test]
+    fn the_default_access_is_read_where_it_is_written() {
+        let files = card_files(CARD);
+        let nrd = default_written(&files, "testlib__pfet_01v8_hvt", "nrd").unwrap();
+        assert_eq!((nrd.path.to_str().unwrap(), nrd.line, nrd.value.as_str()), ("fet.spice", 4, "{0.14/w}"));
+        let swx = default_written(&files, "testlib__pfet_01v8_hvt", "swx_nrds").unwrap();
+        assert_eq!((swx.line, swx.value.as_str()), (5, "{361*nf/w+1489}"));
+
+        // a key given nowhere, a device defined nowhere and a garbled line fail
+        assert!(default_written(&files, "testlib__pfet_01v8_hvt", "nrx").unwrap_err().to_string().contains("no default nrx"));
+        assert!(default_written(&files, "testlib__pfet_01v8", "nrd").is_err());
+        let garbled = card_files(&CARD.replace("nrd = {0.14/w}", "nrd {0.14/w}"));
+        assert!(default_written(&garbled, "testlib__pfet_01v8_hvt", "nrd").is_err());
+    }
 
     #[test]
     fn the_card_gives_sheet_times_squares() {

@@ -240,8 +240,17 @@ impl CellBench {
         CellBench::with_settings(root, plan, cell, spice::SETTINGS)
     }
 
+    // a bench whose decks load the given model tree, for the kit-gap stage
+    pub fn with_tree(root: &Path, plan: &Plan, cell: &CellPlan, tree: spice::Tree) -> Result<CellBench> {
+        CellBench::build(root, plan, cell, spice::SETTINGS, tree)
+    }
+
     // a bench whose decks use other transient settings, for the convergence study
     pub fn with_settings(root: &Path, plan: &Plan, cell: &CellPlan, settings: spice::Settings) -> Result<CellBench> {
+        CellBench::build(root, plan, cell, settings, spice::Tree::Combined)
+    }
+
+    fn build(root: &Path, plan: &Plan, cell: &CellPlan, settings: spice::Settings, tree: spice::Tree) -> Result<CellBench> {
         let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
@@ -268,7 +277,7 @@ impl CellBench {
         if !three_state.is_empty() {
             sources.push(".model valley_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12".to_string());
         }
-        let cards = spice::model_cards(&plan.profile.model_library()?, &plan.profile.process, &netlist_text)?;
+        let cards = spice::tree_cards(tree, &plan.profile.tree_library(tree)?, &plan.profile.process, &netlist_text)?;
         let values: BTreeMap<&str, String> = [
             ("session", "{session}".to_string()),
             ("cell", cell.full_name.clone()),

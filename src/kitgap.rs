@@ -5,6 +5,7 @@ use crate::bench::{self, CellBench, Mode, Point};
 use crate::liberty::{self, KitTable};
 use crate::planned::{Arc, CellPlan, Extension, Levels, Plan};
 use crate::profile::Corner;
+use crate::spice::{ModelFile, Tree};
 use crate::table::{Form, Table};
 use crate::tables::{self, KitComparison, OwnTable};
 use anyhow::{Context, Result, bail};
@@ -53,6 +54,14 @@ impl Variant {
             Variant::Plain | Variant::C => "the card's default nrd and nrs",
             Variant::Rc => "nrd=0 nrs=0, the layout's resistors",
         }
+    }
+}
+
+// the variants that each model tree is measured on; the ngspice tree takes the plain and rc netlists only
+pub fn tree_variants(tree: Tree) -> &'static [Variant] {
+    match tree {
+        Tree::Combined => &Variant::ALL,
+        Tree::Ngspice => &[Variant::Plain, Variant::Rc],
     }
 }
 
@@ -175,17 +184,7 @@ pub fn fets(netlist: &str, scale: f64) -> Result<Vec<Fet>> {
 pub fn model_scale(texts: &[&str]) -> Result<f64> {
     let mut scales = BTreeSet::new();
     for text in texts {
-        for line in text.lines() {
-            let lower = line.trim().to_lowercase();
-            if !lower.starts_with(".option") {
-                continue;
-            }
-            let joined = lower.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
-            for word in joined.split_whitespace().filter_map(|word| word.strip_prefix("scale=")) {
-                let value = spice_number(word).with_context(|| format!("in the model line {line:?}"))?;
-                scales.insert(value.to_bits());
-            }
-        }
+        scales.extend(scales_set(text)?.into_iter().map(f64::to_bits));
     }
     match scales.len() {
         0 => Ok(1.0),
@@ -194,10 +193,30 @@ pub fn model_scale(texts: &[&str]) -> Result<f64> {
     }
 }
 
-// what the units check of the plain netlists found
-#[derive(Clone, Debug, Default, PartialEq)]
+// the scales that the .option lines of one text set
+fn scales_set(text: &str) -> Result<Vec<f64>> {
+    let mut found = Vec::new();
+    for line in text.lines() {
+        let lower = line.trim().to_lowercase();
+        if !lower.starts_with(".option") {
+            continue;
+        }
+        let joined = lower.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
+        for word in joined.split_whitespace().filter_map(|word| word.strip_prefix("scale=")) {
+            found.push(spice_number(word).with_context(|| format!("in the model line {line:?}"))?);
+        }
+    }
+    Ok(found)
+}
+
+// what the units check of the plain netlists found under one model tree
+#[derive(Clone, Debug, PartialEq)]
 pub struct Units {
+    pub tree: Tree,
+    pub files: usize,
     pub scale: f64,
+    // the model files that set it
+    pub scale_files: Vec<PathBuf>,
     pub fets: usize,
     pub without_areas: usize,
     pub narrowest: f64,
@@ -206,6 +225,76 @@ pub struct Units {
     pub longest: f64,
     // whether the card's default ad, as, pd and ps are zero for every model of the plain netlists
     pub area_defaults_zero: bool,
+    // the card's default nrd and nrs of each model, as written
+    pub access: BTreeMap<String, (access::Written, access::Written)>,
+}
+
+impl Units {
+    fn new(tree: Tree) -> Units {
+        Units {
+            tree,
+            files: 0,
+            scale: 1.0,
+            scale_files: Vec::new(),
+            fets: 0,
+            without_areas: 0,
+            narrowest: f64::INFINITY,
+            widest: 0.0,
+            shortest: f64::INFINITY,
+            longest: 0.0,
+            area_defaults_zero: true,
+            access: BTreeMap::new(),
+        }
+    }
+}
+
+// the model files that one set of cards loads, and what the units check reads from them
+struct Loaded {
+    files: Vec<ModelFile>,
+    text: String,
+    scale: f64,
+    scale_files: Vec<PathBuf>,
+    models: BTreeMap<String, Model>,
+}
+
+// the bins and defaults of one FET model
+struct Model {
+    bins: Vec<Bin>,
+    areas_zero: bool,
+    access: (access::Written, access::Written),
+}
+
+impl Loaded {
+    fn read(cards: &[String]) -> Result<Loaded> {
+        let files = crate::spice::model_files(cards)?;
+        let mut texts: Vec<&str> = cards.iter().map(String::as_str).collect();
+        texts.extend(files.iter().map(|file| file.text.as_str()));
+        let scale = model_scale(&texts)?;
+        let mut scale_files = Vec::new();
+        for file in &files {
+            if !scales_set(&file.text)?.is_empty() {
+                scale_files.push(file.path.clone());
+            }
+        }
+        let text = texts.join("\n");
+        Ok(Loaded { files, text, scale, scale_files, models: BTreeMap::new() })
+    }
+
+    fn model(&mut self, name: &str) -> Result<&Model> {
+        if !self.models.contains_key(name) {
+            let mut areas_zero = true;
+            for key in ["ad", "as", "pd", "ps"] {
+                areas_zero &= access::card_default(&self.text, name, key)? == 0.0;
+            }
+            let model = Model {
+                bins: access::bins(&self.text, name)?,
+                areas_zero,
+                access: (access::default_written(&self.files, name, "nrd")?, access::default_written(&self.files, name, "nrs")?),
+            };
+            self.models.insert(name.to_string(), model);
+        }
+        self.models.get(name).context("a model went missing")
+    }
 }
 
 // Every FET of the plain netlist must fall in a bin of its model at the library's scale, and its widths, added up
@@ -333,22 +422,25 @@ pub fn state_text(state: &Levels) -> String {
     state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
-// measured values of one variant, cell, arc and side state, by form and grid place
-type Key = (Variant, usize, usize, Levels);
+// measured values of one tree, variant, cell, arc and side state, by form and grid place
+type Key = (Tree, Variant, usize, usize, Levels);
 type Values = BTreeMap<Key, BTreeMap<Form, BTreeMap<(usize, usize), (Point, Option<f64>)>>>;
 
 // the table of one form from one side state; a point without a value fails with the point named
 fn table_of(values: &Values, key: &Key, form: Form, cell: &str, slews: &[f64], loads: &[f64]) -> Result<Table> {
-    let found = values.get(key).and_then(|forms| forms.get(&form)).with_context(|| format!("{cell}: no {} point of {} was simulated", key.0.name(), state_text(&key.3)))?;
+    let found = values
+        .get(key)
+        .and_then(|forms| forms.get(&form))
+        .with_context(|| format!("{cell}: no {} point of {} under the {} tree was simulated", key.1.name(), state_text(&key.4), key.0.name()))?;
     let mut rows = Vec::new();
     for i in 0..slews.len() {
         let mut row = Vec::new();
         for j in 0..loads.len() {
-            let (point, value) = found.get(&(i, j)).with_context(|| format!("{cell}: a {} point is missing", key.0.name()))?;
+            let (point, value) = found.get(&(i, j)).with_context(|| format!("{cell}: a {} point is missing", key.1.name()))?;
             let value = value.with_context(|| {
                 format!(
-                    "the {} netlist gave no {} after {} window doublings at {}",
-                    key.0.name(), form.liberty_name(), bench::DOUBLINGS, crate::plan::describe(cell, point)
+                    "the {} netlist under the {} tree gave no {} after {} window doublings at {}",
+                    key.1.name(), key.0.name(), form.liberty_name(), bench::DOUBLINGS, crate::plan::describe(cell, point)
                 )
             })?;
             row.push(value);
@@ -390,6 +482,7 @@ pub struct StateRow {
 #[derive(Clone, Debug)]
 pub struct VariantRow {
     pub cell: String,
+    pub tree: Tree,
     pub variant: Variant,
     pub gap: Gap,
 }
@@ -436,33 +529,36 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         let (slews, loads) = &indexes[cell_index];
         let kit = &kits[cell_index];
         let mut gaps = BTreeMap::new();
-        for variant in Variant::ALL {
-            let mut own = Vec::new();
-            for (arc_index, arc) in cell.arcs.iter().enumerate() {
-                for form in arc.forms() {
-                    let form = *form;
-                    let key = (variant, cell_index, arc_index, table_state(arc, form).clone());
-                    own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, slews, loads)?));
+        for tree in Tree::ALL {
+            for variant in tree_variants(tree) {
+                let variant = *variant;
+                let mut own = Vec::new();
+                for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                    for form in arc.forms() {
+                        let form = *form;
+                        let key = (tree, variant, cell_index, arc_index, table_state(arc, form).clone());
+                        own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, slews, loads)?));
+                    }
                 }
+                let gap = compare(&cell.name, &own, kit)?;
+                println!(
+                    "  {} {} under {}: kit median {:.2}% over {} entries, signed {:+.2}%",
+                    cell.name, variant.name(), tree.name(), gap.absolute.percent, gap.absolute.entries, gap.signed.percent
+                );
+                gaps.insert((tree, variant), (own, gap));
             }
-            let gap = compare(&cell.name, &own, kit)?;
-            println!(
-                "  {} {}: kit median {:.2}% over {} entries, signed {:+.2}%",
-                cell.name, variant.name(), gap.absolute.percent, gap.absolute.entries, gap.signed.percent
-            );
-            gaps.insert(variant, (own, gap));
         }
+        let combined = |variant: Variant| &gaps[&(Tree::Combined, variant)];
         step_rows.push(StepRow {
             cell: cell.name.clone(),
-            plain: gaps[&Variant::Plain].1.signed.clone(),
-            capacitance: step(&gaps[&Variant::Plain].1.comparison, &gaps[&Variant::C].1.comparison)?,
-            resistance: step(&gaps[&Variant::C].1.comparison, &gaps[&Variant::Rc].1.comparison)?,
-            rc: gaps[&Variant::Rc].1.signed.clone(),
+            plain: combined(Variant::Plain).1.signed.clone(),
+            capacitance: step(&combined(Variant::Plain).1.comparison, &combined(Variant::C).1.comparison)?,
+            resistance: step(&combined(Variant::C).1.comparison, &combined(Variant::Rc).1.comparison)?,
+            rc: combined(Variant::Rc).1.signed.clone(),
         });
-        state_rows.extend(side_states(cell_index, cell, &values, &gaps[&Variant::Rc].0, kit, (slews, loads))?);
-        for variant in Variant::ALL {
-            let (_, gap) = gaps.remove(&variant).context("a variant went missing")?;
-            variant_rows.push(VariantRow { cell: cell.name.clone(), variant, gap });
+        state_rows.extend(side_states(cell_index, cell, &values, &combined(Variant::Rc).0, kit, (slews, loads))?);
+        for (key, (_, gap)) in gaps {
+            variant_rows.push(VariantRow { cell: cell.name.clone(), tree: key.0, variant: key.1, gap });
         }
     }
 
@@ -478,11 +574,18 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 }
 
 // The three netlists of every cell under build/kit-gap, each checked, and the units of the plain ones checked
-// against the model files that their decks load.
-fn write_netlists(root: &Path, plan: &Plan) -> Result<Units> {
+// against the model files of each tree.
+fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
     let profile = &plan.profile;
     let kit_library = crate::files::read(&crate::extract::kit_netlist_path(profile)?)?;
-    let mut units = Units { narrowest: f64::INFINITY, shortest: f64::INFINITY, area_defaults_zero: true, ..Units::default() };
+    let mut units: Vec<Units> = Tree::ALL.iter().map(|tree| Units::new(*tree)).collect();
+
+    // check each tree's own start-up lines
+    for tree in Tree::ALL {
+        let library = profile.tree_library(tree)?;
+        crate::spice::check_spinit(&library.parent().context("the model library has no folder")?.join("spinit"))?;
+    }
+    let mut loaded: BTreeMap<(Tree, Vec<String>), Loaded> = BTreeMap::new();
     for cell in &plan.cells {
         let text = format!(
             "* {}: the kit's own subcircuit from {}.spice, as it is, written by valley-temp kit-gap\n{}",
@@ -490,42 +593,43 @@ fn write_netlists(root: &Path, plan: &Plan) -> Result<Units> {
         );
         check_variant(&text, &cell.full_name, &cell.ports, Variant::Plain)?;
         crate::files::write(&root.join(netlist_path(Variant::Plain, &cell.full_name)), &text)?;
+        let rc = crate::files::read(&root.join(&cell.netlist))?;
 
-        // read the model files of the plain decks
-        let cards = crate::spice::model_cards(&profile.model_library()?, &profile.process, &text)?;
-        let mut texts = cards.clone();
-        for card in &cards {
-            if let Some(path) = card.strip_prefix(".include ") {
-                texts.push(crate::files::read(Path::new(path.trim().trim_matches('"')))?);
+        // check the plain netlist's units under each tree
+        for found in &mut units {
+            let tree = found.tree;
+            let cards = crate::spice::tree_cards(tree, &profile.tree_library(tree)?, &profile.process, &text)?;
+            let models = match loaded.entry((tree, cards)) {
+                std::collections::btree_map::Entry::Occupied(entry) => entry.into_mut(),
+                std::collections::btree_map::Entry::Vacant(entry) => {
+                    let read = Loaded::read(&entry.key().1).with_context(|| format!("the {} model tree", tree.name()))?;
+                    entry.insert(read)
+                }
+            };
+            let plain = fets(&text, models.scale)?;
+            let layout = fets(&rc, models.scale)?;
+            let mut bins = BTreeMap::new();
+            for name in plain.iter().map(|fet| fet.model.clone()).collect::<BTreeSet<_>>() {
+                let model = models.model(&name).with_context(|| format!("{}: the {} model tree", cell.name, tree.name()))?;
+                found.area_defaults_zero &= model.areas_zero;
+                found.access.insert(name.clone(), model.access.clone());
+                bins.insert(name, model.bins.clone());
             }
-        }
-        let joined: Vec<&str> = texts.iter().map(String::as_str).collect();
-        let models = joined.join("\n");
-
-        // check the plain netlist's units
-        let scale = model_scale(&joined)?;
-        let plain = fets(&text, scale)?;
-        let layout = fets(&crate::files::read(&root.join(&cell.netlist))?, scale)?;
-        let mut bins = BTreeMap::new();
-        for model in plain.iter().map(|fet| fet.model.clone()).collect::<BTreeSet<_>>() {
-            bins.insert(model.clone(), access::bins(&models, &model)?);
-            for key in ["ad", "as", "pd", "ps"] {
-                units.area_defaults_zero &= access::card_default(&models, &model, key)? == 0.0;
+            check_units(&cell.name, &plain, &layout, &bins).with_context(|| format!("under the {} model tree", tree.name()))?;
+            found.files = found.files.max(models.files.len());
+            found.scale = models.scale;
+            found.scale_files = models.scale_files.clone();
+            found.fets += plain.len();
+            found.without_areas += plain.iter().filter(|fet| !fet.areas).count();
+            for fet in &plain {
+                found.narrowest = found.narrowest.min(fet.width);
+                found.widest = found.widest.max(fet.width);
+                found.shortest = found.shortest.min(fet.length);
+                found.longest = found.longest.max(fet.length);
             }
-        }
-        check_units(&cell.name, &plain, &layout, &bins)?;
-        units.scale = scale;
-        units.fets += plain.len();
-        units.without_areas += plain.iter().filter(|fet| !fet.areas).count();
-        for fet in &plain {
-            units.narrowest = units.narrowest.min(fet.width);
-            units.widest = units.widest.max(fet.width);
-            units.shortest = units.shortest.min(fet.length);
-            units.longest = units.longest.max(fet.length);
         }
 
         // copy the extracted netlist
-        let rc = crate::files::read(&root.join(&cell.netlist))?;
         crate::files::write(&root.join(netlist_path(Variant::Rc, &cell.full_name)), &rc)?;
     }
 
@@ -543,16 +647,17 @@ fn write_netlists(root: &Path, plan: &Plan) -> Result<Units> {
     Ok(units)
 }
 
-// Every variant at the kit's own index points of each cell, in the states that the plan's tables take, and on the rc
-// netlist also in every free side state of an arc that keeps one table.
+// Every variant of each tree at the kit's own index points of each cell, in the states that the plan's tables take,
+// and on the rc netlist under the combined tree also in every free side state of an arc that keeps one table.
 fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec<f64>)]) -> Result<Values> {
     let mut values: Values = BTreeMap::new();
-    for variant in Variant::ALL {
+    let runs = Tree::ALL.iter().flat_map(|tree| tree_variants(*tree).iter().map(move |variant| (*tree, *variant)));
+    for (tree, variant) in runs {
         let mut benches = Vec::new();
         for cell in &plan.cells {
             let netlist = netlist_path(variant, &cell.full_name);
             let netlist_sha256 = crate::files::sha256(&crate::files::read(&root.join(&netlist))?);
-            benches.push(CellBench::new(root, plan, &CellPlan { netlist, netlist_sha256, ..cell.clone() })?);
+            benches.push(CellBench::with_tree(root, plan, &CellPlan { netlist, netlist_sha256, ..cell.clone() }, tree)?);
         }
         let mut requests = Vec::new();
         let mut labels = Vec::new();
@@ -560,7 +665,7 @@ fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec
             let (slews, loads) = &indexes[cell_index];
             for (arc_index, arc) in cell.arcs.iter().enumerate() {
                 let mut states: Vec<Levels> = arc.simulated().into_iter().map(|(state, _, _)| state).collect();
-                if variant == Variant::Rc && kept(arc) {
+                if tree == Tree::Combined && variant == Variant::Rc && kept(arc) {
                     let free: Vec<Levels> = arc.states.iter().filter(|state| !states.contains(state)).cloned().collect();
                     states.extend(free);
                 }
@@ -569,14 +674,19 @@ fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec
                         for (j, load) in loads.iter().enumerate() {
                             let window = bench::window(arc, &state, corner.vdd, corner.temp, *slew, *load);
                             requests.push((cell_index, Point::of(arc, &state, corner, *slew, *load, window)));
-                            labels.push(((variant, cell_index, arc_index, state.clone()), i, j));
+                            labels.push(((tree, variant, cell_index, arc_index, state.clone()), i, j));
                         }
                     }
                 }
             }
         }
-        println!("kit-gap: {} netlists, {} points at {KIT_CORNER}", variant.name(), requests.len());
-        let results = bench::measure(root, &benches, &requests, Mode::Simulate, &format!("kitgap-{}", variant.name()))?;
+        println!("kit-gap: {} netlists under the {} tree, {} points at {KIT_CORNER}", variant.name(), tree.name(), requests.len());
+        // name the sessions, the combined tree's as before
+        let stage = match tree {
+            Tree::Combined => format!("kitgap-{}", variant.name()),
+            Tree::Ngspice => format!("kitgap-{}-{}", tree.name(), variant.name()),
+        };
+        let results = bench::measure(root, &benches, &requests, Mode::Simulate, &stage)?;
         for ((key, i, j), ((_, point), measured)) in labels.into_iter().zip(requests.into_iter().zip(results)) {
             let forms = values.entry(key).or_default();
             for form in point.forms() {
@@ -600,12 +710,12 @@ fn side_states(
     let mut rows = Vec::new();
     for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| kept(arc)) {
         for state in &arc.states {
-            let key = (Variant::Rc, cell_index, arc_index, state.clone());
+            let key = (Tree::Combined, Variant::Rc, cell_index, arc_index, state.clone());
             let mut arc_own = Vec::new();
             let mut against = Vec::new();
             for form in Form::ALL {
                 let table = table_of(values, &key, form, &cell.name, slews, loads)?;
-                let used = table_of(values, &(Variant::Rc, cell_index, arc_index, table_state(arc, form).clone()), form, &cell.name, slews, loads)?;
+                let used = table_of(values, &(Tree::Combined, Variant::Rc, cell_index, arc_index, table_state(arc, form).clone()), form, &cell.name, slews, loads)?;
                 for (row, used_row) in table.values.iter().zip(&used.values) {
                     against.extend(row.iter().zip(used_row).map(|(value, reference)| (value - reference) / reference.abs().max(1e-15)));
                 }
@@ -634,29 +744,30 @@ fn side_states(
 
 // every figure of the report, one a line
 fn figures_csv(variants: &[VariantRow], steps: &[StepRow], states: &[StateRow]) -> String {
-    let mut text = String::from("figure,cell,variant,arc,state,form,entries,median_percent\n");
-    let mut line = |figure: &str, cell: &str, variant: &str, arc: &str, state: &str, form: &str, found: &Figure| {
-        text += &format!("{figure},{cell},{variant},{arc},{state},{form},{},{:.4}\n", found.entries, found.percent);
+    let mut text = String::from("figure,tree,cell,variant,arc,state,form,entries,median_percent\n");
+    let mut line = |figure: &str, tree: Tree, cell: &str, variant: &str, arc: &str, state: &str, form: &str, found: &Figure| {
+        text += &format!("{figure},{},{cell},{variant},{arc},{state},{form},{},{:.4}\n", tree.name(), found.entries, found.percent);
     };
     for row in variants {
-        line("kit_median", &row.cell, row.variant.name(), "", "", "all", &row.gap.absolute);
-        line("signed", &row.cell, row.variant.name(), "", "", "all", &row.gap.signed);
+        line("kit_median", row.tree, &row.cell, row.variant.name(), "", "", "all", &row.gap.absolute);
+        line("signed", row.tree, &row.cell, row.variant.name(), "", "", "all", &row.gap.signed);
         for (form, found) in &row.gap.by_form {
-            line("signed", &row.cell, row.variant.name(), "", "", form.liberty_name(), found);
+            line("signed", row.tree, &row.cell, row.variant.name(), "", "", form.liberty_name(), found);
         }
     }
+    let combined = Tree::Combined;
     for row in steps {
-        line("step_plain_against_kit", &row.cell, "plain", "", "", "all", &row.plain);
-        line("step_capacitance", &row.cell, "c", "", "", "all", &row.capacitance);
-        line("step_layout_resistance", &row.cell, "rc", "", "", "all", &row.resistance);
-        line("step_rc_against_kit", &row.cell, "rc", "", "", "all", &row.rc);
+        line("step_plain_against_kit", combined, &row.cell, "plain", "", "", "all", &row.plain);
+        line("step_capacitance", combined, &row.cell, "c", "", "", "all", &row.capacitance);
+        line("step_layout_resistance", combined, &row.cell, "rc", "", "", "all", &row.resistance);
+        line("step_rc_against_kit", combined, &row.cell, "rc", "", "", "all", &row.rc);
     }
     for row in states {
         let state = state_text(&row.state);
-        line("state_cell_kit_median", &row.cell, "rc", &row.arc, &state, "all", &row.cell_median);
-        line("state_arc_kit_median", &row.cell, "rc", &row.arc, &state, "all", &row.arc_median);
-        line("state_arc_signed", &row.cell, "rc", &row.arc, &state, "all", &row.arc_signed);
-        line("state_against_table_state", &row.cell, "rc", &row.arc, &state, "all", &row.against_table);
+        line("state_cell_kit_median", combined, &row.cell, "rc", &row.arc, &state, "all", &row.cell_median);
+        line("state_arc_kit_median", combined, &row.cell, "rc", &row.arc, &state, "all", &row.arc_median);
+        line("state_arc_signed", combined, &row.cell, "rc", &row.arc, &state, "all", &row.arc_signed);
+        line("state_against_table_state", combined, &row.cell, "rc", &row.arc, &state, "all", &row.against_table);
     }
     text
 }
@@ -674,7 +785,7 @@ fn report(
     run: &str,
     plan: &Plan,
     indexes: &[(Vec<f64>, Vec<f64>)],
-    units: &Units,
+    units: &[Units],
     variants: &[VariantRow],
     steps: &[StepRow],
     states: &[StateRow],
@@ -692,8 +803,14 @@ fn report(
          are read as shipped. The kit median is the median of |own - kit| / kit over those entries. The tables stage gates \
          the same median at 10%, over every entry inside the kit's range with the kit interpolated between its points. A \
          signed median is the median of (own - kit) / kit, so a positive figure is slower than the kit. Each table takes \
-         the side state that the plan gives it for its edge. The netlists are these:\n\n",
-        sizes.into_iter().collect::<Vec<_>>().join(" or ")
+         the side state that the plan gives it for its edge. The decks load the combined model tree, section {process} of \
+         `libs.tech/{combined}`, which makes every library. The last section measures the plain and rc netlists again under \
+         the kit's older ngspice tree, section {process} of `libs.tech/{ngspice}`, which makes no library. The netlists are \
+         these:\n\n",
+        sizes.into_iter().collect::<Vec<_>>().join(" or "),
+        process = plan.profile.process,
+        combined = Tree::Combined.library(),
+        ngspice = Tree::Ngspice.library(),
     );
     text += "| Variant | Netlist | Access resistance |\n|---|---|---|\n";
     for variant in Variant::ALL {
@@ -701,34 +818,71 @@ fn report(
     }
 
     // describe the plain netlist's units
+    let kit = plan.profile.kit_root()?;
     text += "\n## Units of the plain netlist\n\n";
+    text += "The kit writes its FET sizes as `w=420000u`, which SPICE reads as 0.42. Each tree's model files set a scale on \
+             instance dimensions, and at that scale the plain netlists' FETs are these:\n\n";
+    text += "| Tree | Files loaded | Scale | Set in | FETs | Widths (um) | Lengths (um) |\n|---|---|---|---|---|---|---|\n";
+    let range = |low: f64, high: f64| if low == high { format!("{:.2}", low * 1e6) } else { format!("{:.2} to {:.2}", low * 1e6, high * 1e6) };
+    for found in units {
+        let set_in: Vec<String> = found.scale_files.iter().map(|path| format!("`{}`", kit_path(path, &kit))).collect();
+        text += &format!(
+            "| {} | {} | {:e} | {} | {} | {} | {} |\n",
+            found.tree.name(), found.files, found.scale, if set_in.is_empty() { "none".to_string() } else { set_in.join(", ") },
+            found.fets, range(found.narrowest, found.widest), range(found.shortest, found.longest)
+        );
+    }
     text += &format!(
-        "The model files that the decks load set `.option scale={:e}`, so the kit's `w=420000u`, which SPICE reads as 0.42, \
-         is a width of 0.42 um. At that scale the {} FETs of the plain netlists run from {:.2} to {:.2} um wide. Each falls \
-         in a bin of its model, and their widths, added up by model and length, equal those of the extracted netlists \
-         within {}%. Their lengths are {}.",
-        units.scale, units.fets, units.narrowest * 1e6, units.widest * 1e6, 100.0 * WIDTH_SHARE,
-        if units.shortest == units.longest { format!("all {:.2} um", units.shortest * 1e6) } else { format!("{:.2} to {:.2} um", units.shortest * 1e6, units.longest * 1e6) }
+        "\nUnder each tree every FET of the plain netlists falls in a bin of its model, and their widths, added up by model \
+         and length, equal those of the extracted netlists within {}%.",
+        100.0 * WIDTH_SHARE
     );
-    let defaults = if units.area_defaults_zero { "zero" } else { "not zero for every model" };
-    text += &match units.without_areas {
+    let fets = units.first().map_or(0, |found| found.fets);
+    let without = units.first().map_or(0, |found| found.without_areas);
+    let defaults = if units.iter().all(|found| found.area_defaults_zero) { "zero under both trees" } else { "not zero for every model" };
+    text += &match without {
         0 => " Every one of them gives ad, as, pd and ps.\n".to_string(),
-        count if count == units.fets => {
+        count if count == fets => {
             format!(" None of them gives ad, as, pd or ps, and the card's default for each is {defaults}, so the plain netlists give the card no diffusion area or perimeter to take junction capacitance from.\n")
         }
         count => format!(" {count} of them give no ad, as, pd or ps, and the card's default for each is {defaults}.\n"),
     };
+    text += &format!(
+        "\nThe files loaded are every file that the section includes, followed through nested includes, and their text is \
+         part of each point's cache key. Each tree's own `spinit` sets only lines that the decks' start-up file holds \
+         (`{}`), so neither tree needs other start-up lines.\n",
+        crate::spice::SPICEINIT.trim_end().replace('\n', "`, `")
+    );
+
+    // tabulate the card's access defaults
+    text += "\n## Access resistance of the card\n\n";
+    text += "The plain and c netlists give no nrd or nrs, so each of their FETs takes the default of its model's subcircuit, \
+             read from the line below. The rc netlists set nrd=0 nrs=0 and hold the layout's resistors under both trees.\n\n";
+    text += "| Tree | Model | Default nrd | Default nrs | Read at |\n|---|---|---|---|---|\n";
+    for found in units {
+        for (model, (nrd, nrs)) in &found.access {
+            let lines = if nrd.path == nrs.path && nrd.line == nrs.line {
+                format!("line {}", nrd.line)
+            } else {
+                format!("lines {} and {}", nrd.line, nrs.line)
+            };
+            text += &format!("| {} | {model} | `{}` | `{}` | `{}` {lines} |\n", found.tree.name(), nrd.value, nrs.value, kit_path(&nrd.path, &kit));
+        }
+    }
+    let zero = |written: &access::Written| spice_number(&written.value).is_ok_and(|value| value == 0.0);
+    let without: Vec<&str> = units.iter().filter(|found| found.access.values().all(|(nrd, nrs)| zero(nrd) && zero(nrs))).map(|found| found.tree.name()).collect();
+    if !without.is_empty() {
+        text += &format!(
+            "\nUnder the {} tree the plain netlists' FETs therefore have no drain or source access resistance at all.\n",
+            without.join(" and ")
+        );
+    }
 
     // tabulate the kit median by variant
-    text += "\n## Kit median by variant\n\nThe median and the signed medians are in percent of the kit's value.\n\n";
+    text += "\n## Kit median by variant\n\nThese are the figures of the combined tree. The median and the signed medians are in percent of the kit's value.\n\n";
     text += "| Cell | Variant | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|\n";
-    for row in variants {
-        let form = |form: Form| row.gap.by_form.iter().find(|(found, _)| *found == form).map_or("none".to_string(), |(_, figure)| signed(figure));
-        text += &format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
-            row.cell, row.variant.name(), row.gap.absolute.entries, percent(&row.gap.absolute), signed(&row.gap.signed),
-            form(Form::CellRise), form(Form::CellFall), form(Form::RiseTransition), form(Form::FallTransition)
-        );
+    for row in variants.iter().filter(|row| row.tree == Tree::Combined) {
+        text += &format!("| {} | {} | {} |\n", row.cell, row.variant.name(), figures_cells(&row.gap));
     }
 
     // tabulate the steps between variants
@@ -760,7 +914,50 @@ fn report(
             );
         }
     }
+
+    // tabulate both trees
+    text += "\n## Both model trees\n\n";
+    text += "The plain and rc netlists are simulated under the ngspice tree at the same points and in the same side states as \
+             under the combined tree, whose rows repeat the figures above. The ngspice tree is a measurement only, and no library \
+             takes its values. All figures are in percent of the kit's value.\n\n";
+    text += "| Cell | Tree | Netlist | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for cell in &plan.cells {
+        for variant in [Variant::Plain, Variant::Rc] {
+            for tree in Tree::ALL {
+                let row = variants
+                    .iter()
+                    .find(|row| row.cell == cell.name && row.tree == tree && row.variant == variant)
+                    .with_context(|| format!("{}: no {} figures under the {} tree", cell.name, variant.name(), tree.name()))?;
+                text += &format!("| {} | {} | {} | {} |\n", row.cell, tree.name(), variant.name(), figures_cells(&row.gap));
+            }
+        }
+    }
     Ok(text)
+}
+
+// the entries, kit median, signed median and signed median of each form, as table cells
+fn figures_cells(gap: &Gap) -> String {
+    let form = |form: Form| gap.by_form.iter().find(|(found, _)| *found == form).map_or("none".to_string(), |(_, figure)| signed(figure));
+    format!(
+        "{} | {} | {} | {} | {} | {} | {}",
+        gap.absolute.entries, percent(&gap.absolute), signed(&gap.signed),
+        form(Form::CellRise), form(Form::CellFall), form(Form::RiseTransition), form(Form::FallTransition)
+    )
+}
+
+// a model file's path under the kit's root, with each .. taken out
+fn kit_path(path: &Path, kit: &Path) -> String {
+    let mut tidy = PathBuf::new();
+    for part in path.components() {
+        match part {
+            std::path::Component::ParentDir if tidy.file_name().is_some() => {
+                tidy.pop();
+            }
+            std::path::Component::CurDir => {}
+            other => tidy.push(other),
+        }
+    }
+    tidy.strip_prefix(kit).map_or_else(|_| tidy.display().to_string(), |inside| inside.display().to_string())
 }
 
 #[cfg(test)]
@@ -885,6 +1082,25 @@ mod tests {
         assert!(check(&text.replace(".ends\n", "")).unwrap_err().to_string().contains(".ends"));
         let bare: String = text.lines().filter(|line| !line.starts_with('X')).map(|line| format!("{line}\n")).collect();
         assert!(check(&bare).unwrap_err().to_string().contains("no transistor"));
+    }
+
+    #[test]
+    fn the_scale_and_access_of_a_nested_tree_are_read_from_their_files() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/nested");
+        let cards = crate::spice::section(&folder.join("models.lib.spice"), "tt").unwrap();
+        let mut loaded = Loaded::read(&cards).unwrap();
+        assert_eq!(loaded.scale, 1e-6);
+        assert_eq!(loaded.scale_files, [folder.join("corners/../all.spice")]);
+        let model = loaded.model("testlib__nfet_01v8").unwrap();
+        assert!(model.areas_zero);
+        assert_eq!(model.bins, [Bin { lmin: 0.15e-6, lmax: 0.18e-6, wmin: 0.42e-6, wmax: 1e-6 }]);
+        let (nrd, nrs) = &model.access;
+        assert_eq!((nrd.line, nrd.value.as_str(), nrs.line, nrs.value.as_str()), (4, "0", 4, "0"));
+        assert!(nrd.path.ends_with("fets/nfet.spice"));
+        assert_eq!(kit_path(&nrd.path, &folder), "fets/nfet.spice");
+
+        // a device that the tree does not define fails
+        assert!(loaded.model("testlib__pfet_01v8_hvt").is_err());
     }
 
     #[test]

@@ -177,6 +177,18 @@ impl Profile {
         Ok(path)
     }
 
+    // the library file of either model tree; only the kit-gap stage loads the ngspice tree
+    pub fn tree_library(&self, tree: crate::spice::Tree) -> Result<PathBuf> {
+        if tree == crate::spice::Tree::Combined {
+            return self.model_library();
+        }
+        let path = self.kit_root()?.join("libs.tech").join(tree.library());
+        if !path.is_file() {
+            bail!("the kit's {} model tree is missing: {}", tree.name(), path.display());
+        }
+        Ok(path)
+    }
+
     // the FET subcircuits and model bins of the combined models
     pub fn fet_models(&self) -> Result<PathBuf> {
         let path = self.kit_root()?.join("libs.tech/combined/continuous/models_fet.spice");

@@ -495,3 +495,45 @@ fn the_temperature_coefficient_of_nand2_1_falls_on_the_rise_and_rises_on_the_fal
         assert!((found / sample - 1.0).abs() < 0.1, "{found} against the sample's {sample}");
     }
 }
+
+#[test]
+fn the_ngspice_tree_loads_its_own_section_and_binned_fet_files() {
+    println!("nand2_1 under the kit's ngspice model tree against the combined tree");
+    let (folder, plan) = prepare(&[25.0]);
+    let root = folder.path();
+    let cell = &plan.cells[0];
+
+    // the section and the files that it loads
+    let library = plan.profile.tree_library(spice::Tree::Ngspice).unwrap();
+    assert!(library.ends_with("libs.tech/ngspice/sky130.lib.spice"), "{}", library.display());
+    let netlist = std::fs::read_to_string(root.join(&cell.netlist)).unwrap();
+    let cards = spice::tree_cards(spice::Tree::Ngspice, &library, "tt", &netlist).unwrap();
+    assert!(cards.iter().any(|card| card.starts_with(".include") && card.ends_with("corners/tt.spice\"")), "{cards:?}");
+    let files = spice::model_files(&cards).unwrap();
+    for name in ["sky130_fd_pr__nfet_01v8__tt.pm3.spice", "sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice", "all.spice"] {
+        assert!(files.iter().any(|file| file.path.file_name().is_some_and(|found| found == name)), "{name} is not loaded");
+    }
+    println!("  {} files loaded", files.len());
+    spice::check_spinit(&library.parent().unwrap().join("spinit")).unwrap();
+
+    // one point under each tree
+    let combined = CellBench::new(root, &plan, cell).unwrap();
+    let older = CellBench::with_tree(root, &plan, cell, spice::Tree::Ngspice).unwrap();
+    let (block, older_block) = (combined.block(&point(25.0, true)).unwrap(), older.block(&point(25.0, true)).unwrap());
+    assert_ne!(combined.key(&block).unwrap(), older.key(&older_block).unwrap());
+    let older_deck = older.deck("ngspice", std::slice::from_ref(&older_block));
+    assert!(older_deck.contains("libs.tech/ngspice/corners/tt.spice") && !older_deck.contains("libs.tech/combined"));
+    let a = session::run(&root.join("build/runs/combined"), &combined.deck("combined", &[block]), 1, &|| {}).unwrap();
+    let b = session::run(&root.join("build/runs/ngspice"), &older_deck, 1, &|| {}).unwrap();
+    let log = std::fs::read_to_string(root.join("build/runs/ngspice/ngspice.log")).unwrap();
+    assert!(log.contains("Scale is set to 1e-06"), "the ngspice tree's log sets no scale of 1e-06");
+
+    // the older models give other figures
+    let mut moved = 0.0_f64;
+    for name in ["delay_first", "delay_second", "slew_first", "slew_second"] {
+        let (x, y) = (figures(&a.lines, 0)[name].unwrap(), figures(&b.lines, 0)[name].unwrap());
+        println!("  {name}: {x:e} s combined, {y:e} s ngspice");
+        moved = moved.max((y - x).abs() / x.abs());
+    }
+    assert!(moved > 1e-2, "the two trees agree within 1% at every figure, so the ngspice tree may not be in use");
+}

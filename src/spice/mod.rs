@@ -118,18 +118,153 @@ pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<St
         .collect())
 }
 
-// The text of the cards and of every file that they include, as one SHA-256, so that a kit changed in place gives
-// new cache keys. The kit's model files include no further file.
-pub fn models_digest(cards: &[String]) -> Result<String> {
-    let mut text = cards.join("\n");
-    for card in cards {
-        if let Some(path) = card.strip_prefix(".include ") {
-            let path = Path::new(path.trim().trim_matches('"'));
-            text += &format!("\n* {}\n", path.display());
-            text += &crate::files::read(path).with_context(|| format!("a model card includes {}, which cannot be read", path.display()))?;
+// The model trees of the kit. The combined tree makes every library. The ngspice tree is the kit's older one, which
+// the kit-gap stage measures and no library ever uses.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Tree {
+    Combined,
+    Ngspice,
+}
+
+impl Tree {
+    pub const ALL: [Tree; 2] = [Tree::Combined, Tree::Ngspice];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Tree::Combined => "combined",
+            Tree::Ngspice => "ngspice",
         }
     }
+
+    // the library file under the kit's libs.tech
+    pub fn library(self) -> &'static str {
+        match self {
+            Tree::Combined => "combined/sky130.lib.spice",
+            Tree::Ngspice => "ngspice/sky130.lib.spice",
+        }
+    }
+}
+
+// The cards of a tree's section for a netlist. The ngspice tree is loaded whole, because its corner file brings its
+// FET files in among every other device's.
+pub fn tree_cards(tree: Tree, library: &Path, corner: &str, netlist: &str) -> Result<Vec<String>> {
+    match tree {
+        Tree::Combined => model_cards(library, corner, netlist),
+        Tree::Ngspice => section(library, corner),
+    }
+}
+
+// one file that a deck loads, with its whole text
+#[derive(Clone, Debug, PartialEq)]
+pub struct ModelFile {
+    pub path: std::path::PathBuf,
+    pub text: String,
+}
+
+// the file that one line loads, and the section where the line calls one with .lib, taken from the including folder
+fn loads(line: &str, folder: Option<&Path>) -> Result<Option<(std::path::PathBuf, Option<String>)>> {
+    let line = line.trim();
+    let Some(first) = line.split_whitespace().next() else { return Ok(None) };
+    let first = first.to_lowercase();
+    let rest = line[first.len()..].trim();
+    let unquote = |text: &str| text.trim().trim_matches(|c| c == '"' || c == '\'').to_string();
+    let (file, section) = if first.starts_with(".inc") {
+        (unquote(rest), None)
+    } else if first == ".lib" && rest.split_whitespace().count() >= 2 {
+        let name = rest.split_whitespace().last().context("a .lib call names no section")?;
+        (unquote(&rest[..rest.len() - name.len()]), Some(name.to_string()))
+    } else {
+        return Ok(None);
+    };
+    if file.is_empty() {
+        bail!("the line {line:?} names no file");
+    }
+    let path = Path::new(&file);
+    Ok(Some((folder.map_or_else(|| path.to_path_buf(), |folder| folder.join(path)), section)))
+}
+
+// the lines of one section of a library text
+fn section_lines<'a>(text: &'a str, name: &str) -> Option<Vec<&'a str>> {
+    let opens = |line: &str| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.len() == 2 && words[0].eq_ignore_ascii_case(".lib") && words[1].eq_ignore_ascii_case(name)
+    };
+    let mut lines = text.lines().skip_while(|line| !opens(line));
+    lines.next()?;
+    let inside: Vec<&str> = lines.take_while(|line| !line.trim().to_lowercase().starts_with(".endl")).collect();
+    Some(inside)
+}
+
+// Every file that the cards load, in the order that ngspice reads them. Each .include card is followed, and in each
+// file every .include and every section that .lib calls, with a relative path taken from the including file's
+// folder. A file is listed once.
+pub fn model_files(cards: &[String]) -> Result<Vec<ModelFile>> {
+    let mut found = Vec::new();
+    let mut seen = BTreeSet::new();
+    for card in cards {
+        if let Some((path, section)) = loads(card, None)? {
+            follow(&path, section.as_deref(), card, &mut seen, &mut found)?;
+        }
+    }
+    Ok(found)
+}
+
+fn follow(path: &Path, section: Option<&str>, by: &str, seen: &mut BTreeSet<(std::path::PathBuf, Option<String>)>, found: &mut Vec<ModelFile>) -> Result<()> {
+    if !seen.insert((path.to_path_buf(), section.map(str::to_string))) {
+        return Ok(());
+    }
+    let text = std::fs::read_to_string(path).with_context(|| format!("{by} loads {}, which cannot be read", path.display()))?;
+    let folder = path.parent().with_context(|| format!("{} has no folder", path.display()))?;
+
+    // pick the lines that ngspice reads
+    let lines = match section {
+        Some(name) => section_lines(&text, name).with_context(|| format!("{by} calls section {name} of {}, which has none", path.display()))?,
+        None => text.lines().collect(),
+    };
+    let mut nested = Vec::new();
+    for line in lines {
+        if let Some(load) = loads(line, Some(folder)).with_context(|| format!("in {}", path.display()))? {
+            nested.push((load, line.trim().to_string()));
+        }
+    }
+
+    // list the file before the files that it loads
+    if !found.iter().any(|file: &ModelFile| file.path == path) {
+        found.push(ModelFile { path: path.to_path_buf(), text });
+    }
+    for ((nested_path, nested_section), line) in nested {
+        follow(&nested_path, nested_section.as_deref(), &format!("{} ({line})", path.display()), seen, found)?;
+    }
+    Ok(())
+}
+
+// The text of the cards and of every file that they load, followed through nested includes, as one SHA-256, so that
+// a kit changed in place gives new cache keys. A file that cannot be read fails.
+pub fn models_digest(cards: &[String]) -> Result<String> {
+    let mut text = cards.join("\n");
+    for file in model_files(cards)? {
+        text += &format!("\n* {}\n", file.path.display());
+        text += &file.text;
+    }
     Ok(crate::files::sha256(&text))
+}
+
+// Every line of a tree's own spinit must be one of the decks' start-up lines, so that a tree that needs another
+// setting fails here rather than running without it.
+pub fn check_spinit(path: &Path) -> Result<()> {
+    let text = crate::files::read(path).with_context(|| "the model tree's start-up file")?;
+    let ours: BTreeSet<&str> = SPICEINIT.lines().map(str::trim).collect();
+    let mut found = 0;
+    for line in text.lines().map(str::trim).filter(|line| !line.is_empty() && !line.starts_with('*')) {
+        if !ours.contains(line) {
+            bail!("{} sets {line:?}, which is not among the decks' start-up lines", path.display());
+        }
+        found += 1;
+    }
+    if found == 0 {
+        bail!("{} holds no start-up line", path.display());
+    }
+    Ok(())
 }
 
 // replace each {name} of a template; a name left unreplaced, or one given and unused, is an error
@@ -225,6 +360,80 @@ mod tests {
         std::fs::remove_file(folder.path().join("fet.spice")).unwrap();
         let error = format!("{:#}", models_digest(&cards).unwrap_err());
         assert!(error.contains("fet.spice"), "{error}");
+    }
+
+    // the nested tree of tests/cases, copied where a test may change it
+    fn nested() -> (tempfile::TempDir, Vec<String>) {
+        fn copy(from: &Path, to: &Path) {
+            std::fs::create_dir_all(to).unwrap();
+            for entry in std::fs::read_dir(from).unwrap() {
+                let entry = entry.unwrap();
+                if entry.file_type().unwrap().is_dir() {
+                    copy(&entry.path(), &to.join(entry.file_name()));
+                } else {
+                    std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+                }
+            }
+        }
+        let folder = tempfile::tempdir().unwrap();
+        copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/nested"), folder.path());
+        let cards = section(&folder.path().join("models.lib.spice"), "tt").unwrap();
+        (folder, cards)
+    }
+
+    #[test]
+    fn nested_includes_are_followed_from_their_own_folder() {
+        let (folder, cards) = nested();
+        let files = model_files(&cards).unwrap();
+        let names: Vec<String> = files.iter().map(|file| file.path.strip_prefix(folder.path()).unwrap().display().to_string()).collect();
+        assert_eq!(names, ["corners/tt.spice", "corners/../fets/nfet.spice", "corners/../all.spice", "corners/../sections.spice", "corners/../params/typical.spice"]);
+        assert!(files[4].text.contains("sheet_typical"));
+    }
+
+    #[test]
+    fn a_changed_nested_file_changes_the_digest() {
+        let (folder, cards) = nested();
+        let before = models_digest(&cards).unwrap();
+        let deep = folder.path().join("params/typical.spice");
+        std::fs::write(&deep, ".param sheet_typical=121\n").unwrap();
+        let after = models_digest(&cards).unwrap();
+        assert_ne!(before, after);
+        std::fs::write(&deep, ".param sheet_typical=120\n").unwrap();
+        assert_eq!(before, models_digest(&cards).unwrap());
+
+        // a section that is never called may change freely
+        std::fs::write(folder.path().join("params/fast.spice"), ".param sheet_fast=90\n").unwrap();
+        assert_eq!(before, models_digest(&cards).unwrap());
+    }
+
+    #[test]
+    fn a_missing_nested_include_or_section_fails() {
+        let (folder, cards) = nested();
+        std::fs::remove_file(folder.path().join("fets/nfet.spice")).unwrap();
+        let error = format!("{:#}", models_digest(&cards).unwrap_err());
+        assert!(error.contains("fets/nfet.spice") && error.contains("corners/tt.spice"), "{error}");
+
+        let (folder, cards) = nested();
+        std::fs::write(folder.path().join("all.spice"), ".option scale=1.0u\n.lib \"sections.spice\" slow\n").unwrap();
+        let error = format!("{:#}", models_digest(&cards).unwrap_err());
+        assert!(error.contains("section slow"), "{error}");
+
+        let (folder, cards) = nested();
+        std::fs::write(folder.path().join("all.spice"), ".include\n").unwrap();
+        assert!(model_files(&cards).is_err());
+    }
+
+    #[test]
+    fn a_tree_start_up_line_that_the_decks_lack_fails() {
+        let (folder, _) = nested();
+        let spinit = folder.path().join("spinit");
+        check_spinit(&spinit).unwrap();
+        std::fs::write(&spinit, "set ngbehavior=hsa\nset ng_nomodcheck\nset ngbehavior=ps\n").unwrap();
+        assert!(check_spinit(&spinit).unwrap_err().to_string().contains("ngbehavior=ps"));
+        std::fs::write(&spinit, "* nothing\n").unwrap();
+        assert!(check_spinit(&spinit).is_err());
+        std::fs::remove_file(&spinit).unwrap();
+        assert!(check_spinit(&spinit).is_err());
     }
 
     #[test]

@@ -1,0 +1,3 @@
+* typical corner
+.include "../fets/nfet.spice"
+.include "../all.spice"

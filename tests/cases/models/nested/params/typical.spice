@@ -1,0 +1,1 @@
+.param sheet_typical=120

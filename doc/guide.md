@@ -147,7 +147,7 @@ A session is one `ngspice -b` process in its own folder under `build/runs/`. It 
 
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
 
-Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck includes, the start-up lines and the ngspice version, so a kit updated in place gives new keys. A rerun reads the cache and starts no ngspice for a cached point.
+Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck loads, the start-up lines and the ngspice version, so a kit updated in place gives new keys. The model files are followed through nested `.include` lines and `.lib` calls, each path taken from the including file's folder, and a file that cannot be read fails the stage. A rerun reads the cache and starts no ngspice for a cached point.
 
 ## Grids
 
@@ -163,7 +163,7 @@ An own table that the kit has no table for is not compared, and the stage names 
 
 ## Kit gap
 
-`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
+`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` (one line a figure, with its tree) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
 
 | Variant | Netlist | Access resistance |
 |---|---|---|
@@ -187,6 +187,49 @@ Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; it
 | and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
 The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. The report does not tell an enable or disable table from a combinational one, because it sorts by table form only.
+
+### Both model trees
+
+Every library is made under the combined tree, section tt of `libs.tech/combined/sky130.lib.spice`. The stage also loads the kit's older tree, section tt of `libs.tech/ngspice/sky130.lib.spice`, as a measurement only. That section includes `corners/tt.spice`, which includes the binned FET files (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice` and the others) and `all.spice`, 169 files in all, and the whole section is loaded. Its decks differ from the combined ones in their model lines only.
+
+| Setting | Combined tree | ngspice tree |
+|---|---|---|
+| scale | `.option scale=1.0u` in `continuous/models_global.spice` | `.option scale=1.0u` in `all.spice` |
+| start-up lines (`spinit`) | `set ngbehavior=hsa`, `set ng_nomodcheck` | the same |
+| default nrd and nrs of nfet_01v8 and pfet_01v8_hvt | `{0.14/w}`, `continuous/models_fet.spice` lines 10039 and 21817 | `0`, line 37 of `sky130_fd_pr__nfet_01v8__tt.pm3.spice` and line 39 of `sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice` |
+
+The stage fails unless each tree's `spinit` holds only lines of the decks' own start-up file and every plain FET falls in a bin of its model under each tree at that tree's scale. The plain netlists give no nrd or nrs, so under the ngspice tree their FETs have no access resistance at all, while under the combined tree each side has 0.14/w squares. The rc netlists set nrd=0 nrs=0 under both. Loading the ngspice tree takes about 8 s a session, against 0.3 s for the combined FET files, in a scratch deck of one point that is not kept. Its sessions also print the warning `m=xx on .subckt line will override multiplier m hierarchy!`, because the high-voltage FET files (`sky130_fd_pr__nfet_20v0__subcircuit.pm3.spice` and others) give m on their `.subckt` line. No cell of the sample uses those devices.
+
+Run kit-gap-338fdbc1d70f (the sample's plan of six cells, on 3 workers, 105 s with the combined results read from the cache) gives the same combined figures as above, and its `gap.csv` matches that of a scratch run of the stage before the ngspice tree was added, on the same plan (kit-gap-8b3034ce02c1, not kept), to every digit. ngspice's log of each of its 18 ngspice-tree sessions says that the scale is set to 1e-06. The run gives these signed medians at the kit's own points under both trees, in percent of the kit's value, with the median absolute error in the last column:
+
+| Cell | Tree | Netlist | Signed | cell_rise | cell_fall | rise_transition | fall_transition | Median error |
+|---|---|---|---|---|---|---|---|---|
+| a2bb2oi_1 | combined | plain | -12.08 | -21.43 | -6.85 | -18.77 | -12.15 | 12.08 |
+| a2bb2oi_1 | ngspice | plain | -20.13 | -27.38 | -12.87 | -27.36 | -21.70 | 20.13 |
+| a2bb2oi_1 | combined | rc | +8.48 | +1.11 | +9.97 | +3.51 | +6.03 | 10.39 |
+| a2bb2oi_1 | ngspice | rc | +2.97 | -0.33 | +8.79 | +2.07 | +0.16 | 9.23 |
+| ebufn_2 | combined | plain | -4.97 | -7.88 | -8.16 | +5.87 | -0.50 | 7.39 |
+| ebufn_2 | ngspice | plain | -13.24 | -13.86 | -16.71 | -3.02 | -13.98 | 14.39 |
+| ebufn_2 | combined | rc | +14.38 | +6.10 | +14.37 | +29.53 | +20.55 | 15.49 |
+| ebufn_2 | ngspice | rc | +12.04 | +7.61 | +11.97 | +28.88 | +17.17 | 12.75 |
+| clkinv_8 | combined | plain | -18.09 | -17.01 | -18.10 | -18.61 | -17.36 | 18.09 |
+| clkinv_8 | ngspice | plain | -23.60 | -23.67 | -22.20 | -27.52 | -22.79 | 23.60 |
+| clkinv_8 | combined | rc | +0.17 | -1.23 | -1.79 | +2.28 | +3.66 | 5.62 |
+| clkinv_8 | ngspice | rc | +0.22 | -1.92 | -1.21 | +1.17 | +3.20 | 6.63 |
+| nand2_1 | combined | plain | +2.03 | +9.28 | -3.94 | +4.05 | +0.11 | 7.82 |
+| nand2_1 | ngspice | plain | -10.45 | +4.37 | -16.47 | -1.70 | -13.41 | 11.02 |
+| nand2_1 | combined | rc | +15.33 | +20.96 | +4.90 | +20.93 | +7.98 | 15.33 |
+| nand2_1 | ngspice | rc | +11.06 | +18.21 | -3.17 | +16.66 | +1.12 | 12.14 |
+| buf_1 | combined | plain | -6.48 | -9.75 | -8.05 | +7.65 | -10.37 | 12.25 |
+| buf_1 | ngspice | plain | -15.49 | -18.67 | -13.86 | -3.07 | -20.74 | 15.49 |
+| buf_1 | combined | rc | +8.18 | +9.49 | +6.24 | +17.18 | +2.92 | 8.18 |
+| buf_1 | ngspice | rc | +6.53 | +6.25 | +5.13 | +15.28 | -1.27 | 6.84 |
+| and2_1 | combined | plain | -13.13 | -15.26 | -12.48 | -0.26 | -17.75 | 13.13 |
+| and2_1 | ngspice | plain | -20.28 | -20.13 | -18.10 | -12.04 | -23.90 | 20.28 |
+| and2_1 | combined | rc | +2.21 | +1.66 | +0.86 | +15.67 | +1.17 | 2.51 |
+| and2_1 | ngspice | rc | +0.91 | +2.21 | -1.10 | +11.21 | -3.27 | 3.99 |
+
+The ngspice tree makes every plain netlist faster, its signed median by 5.51 (clkinv_8) to 12.48 points (nand2_1). Its card gives the plain FETs no access resistance, which is one cause, and the run does not separate it from the models' own difference. On the rc netlists both trees see the same resistors, and the falling medians move by -8.07 to +0.58 points and the rising ones by -4.46 to +1.51. nand2_1's cell_fall moves from +4.90% to -3.17% and its fall_transition from +7.98% to +1.12%, while its rise stays slow (cell_rise +18.21%, rise_transition +16.66%). ebufn_2 keeps its rise_transition of +28.88%. a2bb2oi_1's and clkinv_8's rising forms lie within 2.1% of the kit on the rc netlist, and clkinv_8 lies within 3.7% on every form under both trees. The rc median error under the ngspice tree is 9.23% for a2bb2oi_1, 12.75% for ebufn_2 and 12.14% for nand2_1, against 10.39%, 15.49% and 15.33% under the combined tree. No library takes the ngspice tree's values.
 
 ## Temperature study
 
