@@ -115,7 +115,8 @@ fn a_transient_that_does_not_settle_fails_after_the_last_doubling() {
     let mut sessions: Vec<String> =
         std::fs::read_dir(root.join("build/runs")).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
     sessions.sort();
-    assert_eq!(sessions, ["capacitance-nand2_1-a0-p0", "capacitance-nand2_1-a1-p0", "capacitance-nand2_1-a2-p0", "capacitance-nand2_1-a3-p0"]);
+    let expected: Vec<String> = (0..=valley_temp::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}-p0")).collect();
+    assert_eq!(sessions, expected);
 }
 
 // ebufn_2 as the shipped Liberty file gives it, with the kit's first slew and load of Z
