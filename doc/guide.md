@@ -205,7 +205,7 @@ Every library is made under the combined tree, section tt of `libs.tech/combined
 
 The stage fails unless each tree's `spinit` holds only lines of the decks' own start-up file and every plain FET falls in a bin of its model under each tree at that tree's scale. The plain netlists give no nrd or nrs, so under the ngspice tree their FETs have no access resistance at all, while under the combined tree each side has 0.14/w squares. The rc netlists set nrd=0 nrs=0 under both. Loading the ngspice tree takes about 8 s a session, against 0.3 s for the combined FET files, in a scratch deck of one point that is not kept. Its sessions also print the warning `m=xx on .subckt line will override multiplier m hierarchy!`, because the high-voltage FET files (`sky130_fd_pr__nfet_20v0__subcircuit.pm3.spice` and others) give m on their `.subckt` line. No cell of the sample uses those devices.
 
-Run kit-gap-338fdbc1d70f (the sample's plan of six cells, on 3 workers, 105 s with the combined results read from the cache) gives the same combined figures as above, and its `gap.csv` matches that of a scratch run of the stage before the ngspice tree was added, on the same plan (kit-gap-8b3034ce02c1, not kept), to every digit. ngspice's log of each of its 18 ngspice-tree sessions says that the scale is set to 1e-06. The run gives these signed medians at the kit's own points under both trees, in percent of the kit's value, with the median absolute error in the last column:
+Run kit-gap-338fdbc1d70f (the sample's plan of six cells, on 3 workers, 105 s with the combined results read from the cache; run kit-gap-da556505a978, on the plan after each supply got its own slew axis, gives every figure again and wrote the committed report) gives the same combined figures as above, and its `gap.csv` matches that of a scratch run of the stage before the ngspice tree was added, on the same plan (kit-gap-8b3034ce02c1, not kept), to every digit. ngspice's log of each of its 18 ngspice-tree sessions says that the scale is set to 1e-06. The run gives these signed medians at the kit's own points under both trees, in percent of the kit's value, with the median absolute error in the last column:
 
 | Cell | Tree | Netlist | Signed | cell_rise | cell_fall | rise_transition | fall_transition | Median error |
 |---|---|---|---|---|---|---|---|---|
