@@ -340,45 +340,50 @@ In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 li
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run signoff/sample.toml` whole and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8beadab, pinned to two cores with an empty HOME, which ended `7 passed, 0 failed` in 1438 s. A clean run of commit 9f38ecd on the same two cores took 1395 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 2254b98, pinned to two cores with an empty HOME, which ended `9 passed, 0 failed` in 1456 s. A clean run of commit 737ed6b, before each supply had its own slew axis, took 1638 s, and one of commit 372d335, with the study but before the methods, took 1238 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 177 |
-| cargo test --release | 111 |
-| valley-temp run profiles/sample.toml | 1101 |
-| signoff run signoff/sample.toml | 49 |
-| total | 1438 |
+| cargo build --release --locked, from an empty cargo home | 176 |
+| cargo test --release | 118 |
+| valley-temp run profiles/sample.toml | 863 |
+| signoff run signoff/sample.toml | 39 |
+| signoff run signoff/sample-method-a.toml (three faults, 157 s) | 164 |
+| signoff run signoff/sample-method-b.toml (one fault, 87 s) | 96 |
+| total | 1456 |
 
-Within the sample run the plan took 171 s, the convergence check 23 s and the four simulate and tables rounds 903 s.
+Within the sample run the plan took 138 s, the convergence check 16 s, the four simulate and tables rounds 677 s, the fit 2 s, the judge under 1 s and the study 24 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-89e075e8a79d`, which a 7-worker run of the same code in the working copy also gave).
+These figures come from the same run (library run name `sample-747834879e58`, which a run of the same code on four workers in the working copy also gave).
 
 | Figure | Value |
 |---|---|
-| points, two transients each, in 117 sessions | 24,165 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 85.6% |
+| points, two transients each, in 169 sessions, with the study's | 24,716 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 84.2% |
 | refinement rounds | 3 |
 | centre checks at the four checked corners | 16,432, of which 135 missed, all in ebufn_2's 1 to Z disable table |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
 | `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.623 fF, output slew 1.4999 ns against 1.5 ns |
 | signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
 | signoff's logic and arcs checks | 38 of 38 and 890 of 890 pass |
+| judged points of methods A and B at tt_045C_1v80 and tt_045C_1v20 | 35,220, of which 15,532 at centres |
+| arcs admitted, of 17 a corner | method A none; method B 2 at tt_045C_1v80 (ebufn_2, which no direct library holds), none at tt_045C_1v20 |
+| signoff on the method libraries | OPEN on ebufn_2's absence only; faults 3 of 3 (A) and 1 of 1 (B) |
 | direct libraries that Yosys maps `sample_map.v` onto | 8 of 8 |
 
-Kit median at tt_025C_1v80, over the entries inside the kit's index range:
+Kit median at tt_025C_1v80, over the entries inside the kit's index range (the gate), and beside it over the entries at the kit's own index points:
 
-| Cell | Median error (%) | Entries | In the tt_025C_1v80 library |
-|---|---|---|---|
-| a2bb2oi_1 | 10.28 | 2064 | no |
-| ebufn_2 | 13.70 | 932 | no |
-| clkinv_8 | 5.21 | 676 | yes |
-| nand2_1 | 13.51 | 1152 | no |
-| buf_1 | 8.39 | 252 | yes |
-| and2_1 | 2.60 | 448 | yes |
+| Cell | Median error (%) | Entries | At the kit's points (%) | Entries there | In the tt_025C_1v80 library |
+|---|---|---|---|---|---|
+| a2bb2oi_1 | 10.28 | 2064 | 10.39 | 1568 | no |
+| ebufn_2 | 13.70 | 932 | 15.49 | 490 | no |
+| clkinv_8 | 5.21 | 676 | 5.62 | 196 | yes |
+| nand2_1 | 13.51 | 1152 | 15.33 | 392 | no |
+| buf_1 | 8.39 | 252 | 8.18 | 196 | yes |
+| and2_1 | 2.60 | 448 | 2.51 | 392 | yes |
 
 ebufn_2 is in no library of the sample. At tt_025C_1v80 its kit median is above 10%, at tt_045C_1v80, tt_n40C_1v20 and tt_045C_1v20 its 1 to Z disable table misses centre checks, and at every corner but tt_n40C_1v20 its enable tables move past the bound with a recent hold (see Three-state outputs). `signoff/pending` gives each corner's figures.
 
