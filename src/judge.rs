@@ -120,7 +120,7 @@ pub fn disagreements(verdicts: &[Verdict], rows: &[Row]) -> Vec<String> {
                 Some(_) => faults.push(format!("{key} lies at {}, past the {ADMISSION_SHARE} that admits an arc, and is not listed ({})", verdict.figure(), verdict.worst)),
                 None => faults.push(format!("{key} has no prediction ({}) and is not listed", verdict.worst)),
             },
-            (false, Some(row)) if !row.reason.contains(&verdict.figure()) => {
+            (false, Some(row)) if !crate::library::states(&row.reason, &verdict.figure()) => {
                 faults.push(format!("the row {key} does not state the measured {} ({})", verdict.figure(), verdict.worst))
             }
             (false, Some(_)) | (true, None) => {}
@@ -350,6 +350,7 @@ mod tests {
         assert!(disagreements(std::slice::from_ref(&admitted), &[row(&key, "worst error was 1.40 of the bound")])[0].contains("must go"));
         assert!(disagreements(std::slice::from_ref(&missed), &[row(&key, "worst error 1.40 of the bound at cell_rise")]).is_empty());
         assert!(disagreements(std::slice::from_ref(&missed), &[row(&key, "worst error past the bound somewhere")])[0].contains("does not state"));
+        assert!(disagreements(std::slice::from_ref(&missed), &[row(&key, "worst error 11.40 of the bound at cell_rise")])[0].contains("does not state"));
 
         // a row that names no judged arc fails
         let stray = row("valley:method_a:sky130_fd_sc_hd__nand2_1/B_Y_neg/tt_045C_1v80", "1.40 of the bound at cell_rise");

@@ -72,7 +72,7 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
 }
 
 // whether a reason gives the figure as a number of its own, so that 112.3 ps does not pass for 12.3 ps
-fn states(reason: &str, figure: &str) -> bool {
+pub fn states(reason: &str, figure: &str) -> bool {
     reason.match_indices(figure).any(|(at, _)| !reason[..at].ends_with(|c: char| c.is_ascii_digit() || c == '.' || c == '-'))
 }
 
