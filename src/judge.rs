@@ -358,6 +358,20 @@ mod tests {
     }
 
     #[test]
+    fn a_missing_garbled_or_stale_admission_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let root = folder.path();
+        assert!(Admission::read(root, "sample-1").unwrap_err().to_string().contains("run the judge first"));
+        let admission = Admission { run: "sample-1".into(), verdicts: vec![arc(&[(100e-12, 103e-12)])] };
+        crate::files::write_json(&admission_path(root), &admission).unwrap();
+        assert_eq!(Admission::read(root, "sample-1").unwrap().verdicts, admission.verdicts);
+        assert!(Admission::read(root, "sample-2").unwrap_err().to_string().contains("run the fit and the judge again"));
+        let text = std::fs::read_to_string(admission_path(root)).unwrap();
+        std::fs::write(admission_path(root), &text[..text.len() / 2]).unwrap();
+        assert!(Admission::read(root, "sample-1").is_err());
+    }
+
+    #[test]
     fn histogram_bins_are_one_percent_with_the_ends_holding_the_rest() {
         let bins = histogram(&[0.2, 0.9, -0.1, 4.99, 5.0, 250.0, -300.0]);
         assert_eq!(bins.get(&0), Some(&2));

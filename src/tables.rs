@@ -1040,6 +1040,23 @@ mod tests {
     }
 
     #[test]
+    fn centres_are_read_back_and_a_missing_or_garbled_file_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let root = folder.path();
+        assert!(read_centres(root, "tt_045C_1v80", "nand2_1").is_err());
+        let path = centres_path(root, "tt_045C_1v80", "nand2_1");
+        crate::files::write(&path, &format!("{CENTRES_HEADER}\nA_Y_neg,cell_rise,1.5e-11,1.5e-15,1.2e-10\nA_Y_neg,cell_rise,3e-11,3e-15,failed\n")).unwrap();
+        let found = read_centres(root, "tt_045C_1v80", "nand2_1").unwrap();
+        assert_eq!(found[&("A_Y_neg".to_string(), Form::CellRise)], [(1.5e-11, 1.5e-15, Some(1.2e-10)), (3e-11, 3e-15, None)]);
+        for garbled in ["A_Y_neg,cell_rise,1.5e-11,1.5e-15", "A_Y_neg,cell_rose,1.5e-11,1.5e-15,1e-10", "A_Y_neg,cell_rise,1.5e-11,1.5e-15,1e-1O"] {
+            crate::files::write(&path, &format!("{CENTRES_HEADER}\n{garbled}\n")).unwrap();
+            assert!(read_centres(root, "tt_045C_1v80", "nand2_1").is_err(), "{garbled}");
+        }
+        crate::files::write(&path, "arc,form\n").unwrap();
+        assert!(read_centres(root, "tt_045C_1v80", "nand2_1").is_err());
+    }
+
+    #[test]
     fn a_median_of_nothing_fails() {
         assert!(median(&[]).is_err());
         assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
