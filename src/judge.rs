@@ -1,9 +1,10 @@
 // The judge: every method at the temperatures its fit never saw
 
-use crate::methods::{self, Fit, Method};
+use crate::methods::{self, CellFit, Fit, Method};
 use crate::pending::{self, Row};
 use crate::planned::Plan;
-use crate::table::Form;
+use crate::table::{Form, Table};
+use crate::tables::Centre;
 use crate::tables::Status;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -63,6 +64,10 @@ pub struct Verdict {
     pub full_name: String,
     pub arc: String,
     pub points: usize,
+    // judged points within the bound
+    pub within: usize,
+    // judged points and those within the bound, by table
+    pub counts: BTreeMap<Form, (usize, usize)>,
     // None where the arc has no prediction
     pub worst_share: Option<f64>,
     pub worst_percent: Option<f64>,
@@ -80,7 +85,7 @@ impl Verdict {
 
     // the figure that the arc's row must state
     pub fn figure(&self) -> String {
-        self.worst_share.map_or("not fitted".to_string(), |share| format!("{share:.2} of the bound"))
+        self.worst_share.map_or("no prediction".to_string(), |share| format!("{share:.2} of the bound"))
     }
 }
 
@@ -98,6 +103,13 @@ pub fn verdict(method: Method, corner: &str, vdd: f64, names: (&str, &str), arc:
         full_name: names.1.to_string(),
         arc: arc.to_string(),
         points: points.len(),
+        within: points.iter().filter(|point| point.share() <= 1.0).count(),
+        counts: points.iter().fold(BTreeMap::new(), |mut counts, point| {
+            let count = counts.entry(point.form).or_insert((0, 0));
+            count.0 += 1;
+            count.1 += usize::from(point.share() <= 1.0);
+            counts
+        }),
         worst_share: found.map(Judged::share),
         worst_percent: found.map(|point| 100.0 * point.error() / point.direct.abs()),
         worst: found.map_or("no point was judged".to_string(), Judged::describe),
@@ -135,6 +147,45 @@ pub fn disagreements(verdicts: &[Verdict], rows: &[Row]) -> Vec<String> {
         }
     }
     faults
+}
+
+// Every grid point and checked centre of one arc at one corner, and why the arc has no whole prediction where it has
+// none: a missing direct table, a failed centre, or a prediction that is not finite, which fails this arc alone.
+pub fn judge_arc(
+    fit: &CellFit,
+    arc: &str,
+    forms: &[Form],
+    direct: Option<&BTreeMap<Form, Table>>,
+    centres: &BTreeMap<(String, Form), Vec<Centre>>,
+    (vdd, celsius): (f64, f64),
+) -> (Vec<Judged>, Option<String>) {
+    let mut points = Vec::new();
+    let mut missing = None;
+    for form in forms {
+        let Some(table) = direct.and_then(|forms| forms.get(form)) else {
+            missing = Some(format!("no direct {} table", form.liberty_name()));
+            continue;
+        };
+        let predicted = match methods::predicted_table(fit, arc, *form, vdd, celsius, table) {
+            Ok(predicted) => predicted,
+            Err(error) => {
+                missing = Some(format!("{error:#}"));
+                continue;
+            }
+        };
+        for (i, slew) in table.slews.iter().enumerate() {
+            for (j, load) in table.loads.iter().enumerate() {
+                points.push(Judged { form: *form, centre: false, slew: *slew, load: *load, direct: table.values[i][j], predicted: predicted.values[i][j] });
+            }
+        }
+        for (slew, load, value) in centres.get(&(arc.to_string(), *form)).into_iter().flatten() {
+            match value {
+                Some(value) => points.push(Judged { form: *form, centre: true, slew: *slew, load: *load, direct: *value, predicted: predicted.lookup(*slew, *load) }),
+                None => missing = Some(format!("the {} centre at slew {slew:e}, load {load:e} failed", form.liberty_name())),
+            }
+        }
+    }
+    (points, missing)
 }
 
 // counts of relative error in 1% bins, by the bin's lower edge, the ends holding everything beyond
@@ -203,26 +254,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
                         verdicts.push(found);
                         continue;
                     }
-                    let mut points = Vec::new();
-                    let mut missing = None;
-                    for form in arc.forms() {
-                        let Some(table) = direct.get(&arc.id).and_then(|forms| forms.get(form)) else {
-                            missing = Some(format!("no direct {} table at {}", form.liberty_name(), corner.name));
-                            continue;
-                        };
-                        let predicted = methods::predicted_table(cell_fit, &arc.id, *form, corner.vdd, corner.temp, table)?;
-                        for (i, slew) in table.slews.iter().enumerate() {
-                            for (j, load) in table.loads.iter().enumerate() {
-                                points.push(Judged { form: *form, centre: false, slew: *slew, load: *load, direct: table.values[i][j], predicted: predicted.values[i][j] });
-                            }
-                        }
-                        for (slew, load, value) in centres.get(&(arc.id.clone(), *form)).into_iter().flatten() {
-                            match value {
-                                Some(value) => points.push(Judged { form: *form, centre: true, slew: *slew, load: *load, direct: *value, predicted: predicted.lookup(*slew, *load) }),
-                                None => missing = Some(format!("the {} centre at slew {slew:e}, load {load:e} failed", form.liberty_name())),
-                            }
-                        }
-                    }
+                    let (points, missing) = judge_arc(cell_fit, &arc.id, arc.forms(), direct.get(&arc.id), &centres, (corner.vdd, corner.temp));
                     for point in &points {
                         let _ = writeln!(
                             errors,
@@ -369,6 +401,42 @@ mod tests {
         let text = std::fs::read_to_string(admission_path(root)).unwrap();
         std::fs::write(admission_path(root), &text[..text.len() / 2]).unwrap();
         assert!(Admission::read(root, "sample-1").is_err());
+    }
+
+    // one cell_rise point of method A at 1.80 V, slew 0.1 ns and load 1 fF, on a given pull-up device
+    fn alpha_fit(vt0: f64) -> CellFit {
+        let device = methods::Device { alpha: 1.3, k: 0.8e-3, m: 1.5, vt0 };
+        let point = methods::PointFit { arc: "A_Y_neg".into(), form: Form::CellRise, slew: 1e-10, load: 1e-15, vdd: 1.8, coefficients: methods::Coefficients::Scale(5e-11) };
+        CellFit {
+            cell: "nand2_1".into(),
+            networks: vec![methods::NetworkFit { network: methods::Network::PullUp, device, cost: 0.0, observations: 3 }],
+            unfitted: vec![],
+            points: vec![point],
+        }
+    }
+
+    #[test]
+    fn a_prediction_that_is_not_finite_fails_its_arc_with_the_point() {
+        let direct: BTreeMap<Form, Table> = [(Form::CellRise, Table::new(vec![1e-10], vec![1e-15], vec![vec![80e-12]]).unwrap())].into();
+        let centres = BTreeMap::new();
+        let (points, missing) = judge_arc(&alpha_fit(0.45), "A_Y_neg", &[Form::CellRise], Some(&direct), &centres, (1.8, 45.0));
+        assert_eq!((points.len(), missing), (1, None));
+
+        // a threshold of 100 V leaves no overdrive, so the prediction divides by zero
+        let (points, missing) = judge_arc(&alpha_fit(100.0), "A_Y_neg", &[Form::CellRise], Some(&direct), &centres, (1.8, 45.0));
+        let reason = missing.unwrap();
+        assert!(points.is_empty() && reason.contains("not finite") && reason.contains("slew 1e-10"), "{reason}");
+        let (_, missing) = judge_arc(&alpha_fit(0.45), "A_Y_neg", &[Form::CellRise], None, &centres, (1.8, 45.0));
+        assert!(missing.unwrap().contains("no direct cell_rise table"));
+    }
+
+    #[test]
+    fn the_points_within_the_bound_are_counted() {
+        let found = arc(&[(100e-12, 104.9e-12), (100e-12, 105.1e-12), (20e-12, 21.9e-12), (20e-12, 17.9e-12)]);
+        assert_eq!((found.points, found.within), (4, 2));
+        assert_eq!(found.counts, [(Form::CellRise, (4, 2))].into());
+        assert_eq!(found.figure(), "1.05 of the bound");
+        assert_eq!(arc(&[]).figure(), "no prediction");
     }
 
     #[test]

@@ -7,6 +7,7 @@ use valley_temp::plan;
 use valley_temp::planned::Plan;
 use valley_temp::profile::{Profile, Temperatures};
 use valley_temp::spice::{self, session};
+use valley_temp::study::threshold;
 
 fn project() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -538,4 +539,37 @@ fn the_ngspice_tree_loads_its_own_section_and_binned_fet_files() {
         moved = moved.max((y - x).abs() / x.abs());
     }
     assert!(moved > 1e-2, "the two trees agree within 1% at every figure, so the ngspice tree may not be in use");
+}
+
+#[test]
+fn the_thresholds_of_clkinv_8_s_output_devices_match_a_fresh_deck_of_each() {
+    println!("the study's shared threshold session against one fresh .temp deck a device and supply");
+    let (folder, mut profile) = extracted_cell("clkinv_8", 1.8, &[25.0]);
+    let root = folder.path();
+    profile.supplies = vec![1.8, 1.2];
+    let netlist = std::fs::read_to_string(root.join("build/extracted/sky130_fd_sc_hd__clkinv_8.spice")).unwrap();
+    let sizes = threshold::output_sizes(&netlist, "Y", &[threshold::NFET, threshold::PFET]).unwrap();
+    assert_eq!(sizes.iter().map(|size| (size.w, size.l, size.on_output)).collect::<Vec<_>>(), [(0.42, 0.15, 8), (1.0, 0.15, 12)]);
+    let shared = threshold::thresholds(root, &profile, &sizes).unwrap();
+
+    let cards = spice::model_cards(&profile.model_library().unwrap(), "tt", &format!("x1 d g s b {}\n", threshold::NFET)).unwrap();
+    for size in &sizes {
+        for vdd in [1.8, 1.2] {
+            let nodes = if size.model == threshold::PFET { "0 0 top top" } else { "top top 0 0" };
+            let deck = format!(
+                "* fresh threshold deck\n{}\nvtop top 0 {vdd}\nx1 {nodes} {} w={} l={} nrd=0 nrs=0\n.temp 25\n.control\necho \"{}\"\nop\nlet vth = @m.x1.m{}[vth]\necho \"RESULT job=0 vth=$&vth\"\nquit\n.endc\n.end\n",
+                cards.join("\n"), size.model, size.w, size.l, session::LOADED, size.model
+            );
+            let name = format!("fresh-{}-{vdd}", size.model);
+            let fresh = session::run(&root.join("build/runs").join(&name), &deck, 1, &|| {}).unwrap();
+            let alone = figures(&fresh.lines, 0)["vth"].unwrap().abs();
+            let together = shared[&(size.model.clone(), size.w.to_bits(), size.l.to_bits(), f64::to_bits(vdd))];
+            println!("  {} w={} l={} at {vdd} V: {together:.6} V shared, {alone:.6} V fresh", size.model, size.w, size.l);
+            assert!((together - alone).abs() < 1e-3, "{} at {vdd} V: {together} shared against {alone} fresh", size.model);
+        }
+    }
+
+    // the pfet's threshold moves with its drain bias by more than the check, so a swapped supply shows
+    let pfet = |vdd: f64| shared[&(threshold::PFET.to_string(), 1f64.to_bits(), 0.15f64.to_bits(), f64::to_bits(vdd))];
+    assert!((pfet(1.8) - pfet(1.2)).abs() > 2e-3, "{} and {}", pfet(1.8), pfet(1.2));
 }

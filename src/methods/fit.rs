@@ -1,7 +1,7 @@
 // The fit stage: methods A and B on the fit temperatures
 
 use super::alpha::{self, Group, Observation};
-use super::{CellFit, Coefficients, Fit, Method, PointFit, ZERO_CELSIUS};
+use super::{CellFit, Coefficients, Fit, Method, Network, NetworkFit, PointFit, ZERO_CELSIUS};
 use crate::planned::{CellPlan, Plan};
 use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
@@ -57,7 +57,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     summary(&line);
     supplies_for_a(profile)?;
     let serve: Vec<(f64, f64)> = profile.supplies.iter().flat_map(|vdd| profile.temperatures().into_iter().map(move |t| (*vdd, t + ZERO_CELSIUS))).collect();
-    let cells: Vec<CellFit> = plan.cells.par_iter().map(|cell| fit_alpha(profile, &cell.name, &indices(cell), &all[&cell.name], &serve)).collect::<Result<_>>()?;
+    let cells: Vec<CellFit> = plan.cells.par_iter().map(|cell| fit_alpha(profile, &cell.name, &indices(cell), &all[&cell.name], &serve)).collect();
     let power = Fit { method: Method::A, profile: profile.name.clone(), run, temperatures: fitted.clone(), cells };
     crate::files::write_json(&Method::A.path(root), &power)?;
     summary(&power);
@@ -66,8 +66,11 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 
 fn summary(fit: &Fit) {
     for cell in &fit.cells {
-        let device = cell.device.map_or(String::new(), |d| format!(", alpha {:.3}, k {:.3} mV/K, m {:.3}, Vt0 {:.3} V", d.alpha, d.k * 1e3, d.m, d.vt0));
-        println!("fit {}: {} {} points{device}, {} arcs not fitted", fit.method.name(), cell.cell, cell.points.len(), cell.unfitted.len());
+        println!("fit {}: {} {} points, {} arcs not fitted", fit.method.name(), cell.cell, cell.points.len(), cell.unfitted.len());
+        for found in &cell.networks {
+            let d = found.device;
+            println!("  {} {}: alpha {:.3}, k {:.3} mV/K, m {:.3}, Vt0 {:.3} V", cell.cell, found.network.name(), d.alpha, d.k * 1e3, d.m, d.vt0);
+        }
         for (arc, reason) in &cell.unfitted {
             println!("  {} {arc}: {reason}", cell.cell);
         }
@@ -90,7 +93,7 @@ fn fit_lines(plan: &Plan, all: &BTreeMap<String, BTreeMap<String, FitTables>>) -
     let fitted = &profile.temperatures.fit;
     let mut cells = Vec::new();
     for cell in &plan.cells {
-        let mut found = CellFit { cell: cell.name.clone(), device: None, cost: None, unfitted: vec![], points: vec![] };
+        let mut found = CellFit { cell: cell.name.clone(), networks: vec![], unfitted: vec![], points: vec![] };
         for arc in &cell.arcs {
             let tables = all[&cell.name].get(&arc.id);
             for form in arc.forms() {
@@ -108,7 +111,7 @@ fn fit_lines(plan: &Plan, all: &BTreeMap<String, BTreeMap<String, FitTables>>) -
                             let values: Vec<f64> = set.iter().map(|table| table.values[i][j]).collect();
                             let (a, b) = super::line::fit(fitted, &values)
                                 .with_context(|| format!("{} {} {} at {vdd:.2} V, slew {slew:e}, load {load:e}", cell.name, arc.id, form.liberty_name()))?;
-                            found.points.push(PointFit { arc: arc.id.clone(), form: *form, slew: *slew, load: *load, supplies: vec![*vdd], coefficients: Coefficients::Line { a, b } });
+                            found.points.push(PointFit { arc: arc.id.clone(), form: *form, slew: *slew, load: *load, vdd: *vdd, coefficients: Coefficients::Line { a, b } });
                         }
                     }
                 }
@@ -123,23 +126,38 @@ fn fit_lines(plan: &Plan, all: &BTreeMap<String, BTreeMap<String, FitTables>>) -
 // an arc's base index and tables, as the fit of method A needs them
 pub struct ArcIndex {
     pub id: String,
+    pub timing_type: String,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub forms: &'static [Form],
 }
 
 fn indices(cell: &CellPlan) -> Vec<ArcIndex> {
-    cell.arcs.iter().map(|arc| ArcIndex { id: arc.id.clone(), slews: arc.slews.clone(), loads: arc.loads.clone(), forms: arc.forms() }).collect()
+    cell.arcs
+        .iter()
+        .map(|arc| ArcIndex { id: arc.id.clone(), timing_type: arc.timing_type.clone(), slews: arc.slews.clone(), loads: arc.loads.clone(), forms: arc.forms() })
+        .collect()
 }
 
-// Fit the cell's device on the base index of every arc it can model, then K at every point of each supply's index
-// from the supplies that carry it.
-pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>, serve: &[(f64, f64)]) -> Result<CellFit> {
+// A disable arc's delay is the time its driver takes to let go of the output, not the time it takes to charge it.
+pub const DISABLE_NOT_MODELLED: &str =
+    "a three-state disable arc is the driver letting go, not C_out Vdd / I_d, so the alpha-power law does not model it (method B fits it)";
+
+// one table point at one supply: its arc, table, slew and load, and its supply's bits
+type GroupKey = (String, Form, u64, u64, u64);
+
+// The observations of every arc that method A can model, by point and supply, and the arcs it cannot, with the
+// reason: a disable arc, a missing table, or a delay at or below zero.
+fn observations(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>) -> (BTreeMap<GroupKey, Group>, Vec<(String, String)>) {
     let fitted = &profile.temperatures.fit;
     let mut unfitted = Vec::new();
-    let mut groups: BTreeMap<(String, Form, u64, u64), Group> = BTreeMap::new();
+    let mut groups = BTreeMap::new();
     for arc in arcs {
-        let mut arc_groups: BTreeMap<(String, Form, u64, u64), Group> = BTreeMap::new();
+        if arc.timing_type == "three_state_disable" {
+            unfitted.push((arc.id.clone(), DISABLE_NOT_MODELLED.to_string()));
+            continue;
+        }
+        let mut arc_groups: BTreeMap<GroupKey, Group> = BTreeMap::new();
         let mut reason = None;
         'forms: for form in arc.forms {
             for vdd in &profile.supplies {
@@ -161,7 +179,7 @@ pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTre
                                 ));
                                 break 'forms;
                             }
-                            let key = (arc.id.clone(), *form, slew.to_bits(), load.to_bits());
+                            let key = (arc.id.clone(), *form, slew.to_bits(), load.to_bits(), vdd.to_bits());
                             arc_groups.entry(key).or_default().push(Observation { vdd: *vdd, kelvin: temp + ZERO_CELSIUS, value });
                         }
                     }
@@ -173,41 +191,66 @@ pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTre
             None => groups.extend(arc_groups),
         }
     }
+    (groups, unfitted)
+}
 
-    // the device on the base index, where every supply carries the point
-    let base: Vec<Group> = groups
-        .iter()
-        .filter(|((arc, _, slew, load), _)| {
-            let arc = arcs.iter().find(|known| known.id == *arc);
-            arc.is_some_and(|arc| arc.slews.iter().any(|s| s.to_bits() == *slew) && arc.loads.iter().any(|l| l.to_bits() == *load))
-        })
-        .map(|(_, group)| group.clone())
-        .collect();
-    if base.is_empty() {
-        return Ok(CellFit { cell: cell.to_string(), device: None, cost: None, unfitted, points: vec![] });
-    }
-    let (device, cost) = alpha::fit(&base, serve).with_context(|| format!("method A on {cell}"))?;
+// Fit one device a network of the cell on the base index of every arc it can model, over every supply, then K at
+// every point of each supply's index from that supply's fit temperatures alone. A network whose fit fails, and a
+// point whose K is not finite, fail their arcs and never the cell's other arcs.
+pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>, serve: &[(f64, f64)]) -> CellFit {
+    let (groups, mut unfitted) = observations(profile, cell, arcs, tables);
+    let on_base = |arc: &str, slew: u64, load: u64| {
+        arcs.iter().find(|known| known.id == arc).is_some_and(|arc| arc.slews.iter().any(|s| s.to_bits() == slew) && arc.loads.iter().any(|l| l.to_bits() == load))
+    };
 
-    // K at every point
-    let mut points = Vec::new();
-    for ((arc, form, slew, load), group) in &groups {
-        let k = alpha::scale(&device, group);
-        let (slew, load) = (f64::from_bits(*slew), f64::from_bits(*load));
-        if !k.is_finite() {
-            bail!("method A on {cell}: K of {arc} {} at slew {slew:e}, load {load:e} is not finite", form.liberty_name());
+    // one device a network, on the base index
+    let mut networks = Vec::new();
+    let mut failed: Vec<(Network, String)> = Vec::new();
+    for network in Network::ALL {
+        let base: Vec<Group> = groups
+            .iter()
+            .filter(|((arc, form, slew, load, _), _)| Network::of(*form) == network && on_base(arc, *slew, *load))
+            .map(|(_, group)| group.clone())
+            .collect();
+        if base.is_empty() {
+            continue;
         }
-        let mut supplies: Vec<f64> = group.iter().map(|observation| observation.vdd).collect();
-        supplies.dedup();
-        points.push(PointFit { arc: arc.clone(), form: *form, slew, load, supplies, coefficients: Coefficients::Scale(k) });
+        match alpha::fit(&base, serve) {
+            Ok((device, cost)) => networks.push(NetworkFit { network, device, cost, observations: base.iter().map(Vec::len).sum() }),
+            Err(error) => failed.push((network, format!("the {} network's fit failed: {error:#}", network.name()))),
+        }
     }
-    Ok(CellFit { cell: cell.to_string(), device: Some(device), cost: Some(cost), unfitted, points })
+
+    // K at every point of each supply
+    let mut points = Vec::new();
+    let mut bad: BTreeMap<String, String> = BTreeMap::new();
+    for ((arc, form, slew, load, vdd), group) in &groups {
+        let network = Network::of(*form);
+        if let Some((_, reason)) = failed.iter().find(|(known, _)| *known == network) {
+            bad.entry(arc.clone()).or_insert_with(|| reason.clone());
+            continue;
+        }
+        let Some(found) = networks.iter().find(|found| found.network == network) else { continue };
+        let k = alpha::scale(&found.device, group);
+        let (slew, load, vdd) = (f64::from_bits(*slew), f64::from_bits(*load), f64::from_bits(*vdd));
+        if !k.is_finite() {
+            bad.entry(arc.clone()).or_insert_with(|| {
+                format!("K of {} at slew {:.4} ns, load {:.4} fF, {vdd:.2} V is not finite", form.liberty_name(), slew * 1e9, load * 1e15)
+            });
+            continue;
+        }
+        points.push(PointFit { arc: arc.clone(), form: *form, slew, load, vdd, coefficients: Coefficients::Scale(k) });
+    }
+    points.retain(|point| !bad.contains_key(&point.arc));
+    unfitted.extend(bad);
+    CellFit { cell: cell.to_string(), networks, unfitted, points }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::methods::alpha::tests::TRUTH;
-    use crate::methods::{Stored, predict};
+    use crate::methods::{Device, Stored, predict};
 
     fn profile(supplies: &[f64]) -> Profile {
         let mut profile: Profile = toml::from_str(include_str!("../../profiles/sample.toml")).unwrap();
@@ -239,7 +282,7 @@ mod tests {
         let mut tables: BTreeMap<String, FitTables> = BTreeMap::new();
         let mut arcs = Vec::new();
         for id in ["A_Y", "B_Y"] {
-            arcs.push(ArcIndex { id: id.to_string(), slews: base.to_vec(), loads: loads.to_vec(), forms: &[Form::CellRise] });
+            arcs.push(ArcIndex { id: id.to_string(), timing_type: "combinational".into(), slews: base.to_vec(), loads: loads.to_vec(), forms: &[Form::CellRise] });
             for vdd in [1.8, 1.2] {
                 let slews: &[f64] = if vdd == 1.8 { &longer } else { &base };
                 let set: Vec<Table> = profile
@@ -261,26 +304,28 @@ mod tests {
     #[test]
     fn a_point_of_one_supply_gets_its_k_from_that_supply_and_predicts_it() {
         let (profile, arcs, tables) = case(false);
-        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile)).unwrap();
-        assert!(found.unfitted.is_empty());
-        let only = found.points.iter().find(|point| point.arc == "A_Y" && point.slew == 0.5e-9 && point.load == 4e-15).unwrap();
-        assert_eq!(only.supplies, [1.8]);
-        let shared = found.points.iter().find(|point| point.arc == "A_Y" && point.slew == 0.2e-9 && point.load == 4e-15).unwrap();
-        assert_eq!(shared.supplies, [1.8, 1.2]);
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
+        assert!(found.unfitted.is_empty(), "{:?}", found.unfitted);
+        assert_eq!(found.networks.len(), 1);
+        assert_eq!(found.networks[0].network, Network::PullUp);
+        let at = |vdd: f64, slew: f64| found.points.iter().filter(|point| point.arc == "A_Y" && point.slew == slew && point.load == 4e-15 && point.vdd == vdd).count();
+        assert_eq!((at(1.8, 0.5e-9), at(1.2, 0.5e-9)), (1, 0));
+        assert_eq!((at(1.8, 0.2e-9), at(1.2, 0.2e-9)), (1, 1));
         let stored = found.stored("A_Y", Form::CellRise, 1.8, 0.5e-9, 4e-15).unwrap();
         let predicted = predict(stored, 45.0, 1.8);
         assert!((predicted / value(0.5e-9, 4e-15, 1.8, 45.0) - 1.0).abs() < 1e-3, "{predicted:e}");
         assert!(found.stored("A_Y", Form::CellRise, 1.2, 0.5e-9, 4e-15).is_none());
+        assert!(found.stored("A_Y", Form::CellFall, 1.8, 0.2e-9, 4e-15).is_none());
     }
 
     #[test]
     fn a_negative_delay_fails_its_arc_and_not_the_cell() {
         let (profile, arcs, tables) = case(true);
-        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile)).unwrap();
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
         assert_eq!(found.unfitted.len(), 1);
         assert_eq!(found.unfitted[0].0, "B_Y");
         assert!(found.unfitted[0].1.contains("-1.00 ps") && found.unfitted[0].1.contains("1.20 V, 125 C"), "{}", found.unfitted[0].1);
-        assert!(found.device.is_some());
+        assert_eq!(found.networks.len(), 1);
         assert!(found.points.iter().all(|point| point.arc == "A_Y"));
         assert!(found.stored("A_Y", Form::CellRise, 1.2, 0.2e-9, 4e-15).is_some());
     }
@@ -289,9 +334,88 @@ mod tests {
     fn a_missing_table_leaves_its_arc_unfitted() {
         let (profile, arcs, mut tables) = case(false);
         tables.get_mut("B_Y").unwrap().get_mut(&(Form::CellRise, 1.2f64.to_bits())).unwrap().pop();
-        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile)).unwrap();
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
         assert_eq!(found.unfitted.len(), 1);
         assert!(found.unfitted[0].1.contains("no table at every fit temperature"), "{}", found.unfitted[0].1);
+    }
+
+    #[test]
+    fn a_k_that_is_not_finite_fails_its_arc_with_the_point() {
+        // 1e300 s at every fit temperature off the base index: its weight underflows, so K is 0/0 there and nowhere else
+        let (profile, arcs, mut tables) = case(false);
+        for table in tables.get_mut("B_Y").unwrap().get_mut(&(Form::CellRise, 1.8f64.to_bits())).unwrap() {
+            table.values[2][1] = 1e300;
+        }
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
+        assert_eq!(found.unfitted.len(), 1, "{:?}", found.unfitted);
+        assert_eq!(found.unfitted[0].0, "B_Y");
+        assert!(found.unfitted[0].1.contains("slew 0.5000 ns, load 4.0000 fF, 1.80 V is not finite"), "{}", found.unfitted[0].1);
+        assert!(found.points.iter().all(|point| point.arc == "A_Y") && !found.points.is_empty());
+    }
+
+    #[test]
+    fn a_failed_network_fit_fails_its_arcs_and_returns() {
+        let (profile, arcs, tables) = case(false);
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &[(0.2, 233.15)]);
+        assert!(found.networks.is_empty() && found.points.is_empty());
+        assert_eq!(found.unfitted.len(), 2);
+        assert!(found.unfitted.iter().all(|(_, reason)| reason.contains("pull-up network's fit failed") && reason.contains("Vdd - Vt")), "{:?}", found.unfitted);
+    }
+
+    #[test]
+    fn a_disable_arc_is_not_modelled_and_the_others_are() {
+        let (profile, mut arcs, tables) = case(false);
+        arcs[1].timing_type = "three_state_disable".into();
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
+        assert_eq!(found.unfitted, [("B_Y".to_string(), DISABLE_NOT_MODELLED.to_string())]);
+        assert!(found.points.iter().all(|point| point.arc == "A_Y") && !found.points.is_empty());
+    }
+
+    // an hvt-like pull-up whose delay falls with temperature, and the sky130-like pull-down of TRUTH, whose delay rises
+    const PULL_UP: Device = Device { alpha: 1.3, k: 2.5e-3, m: 0.8, vt0: 0.7 };
+
+    fn edge_table(device: &Device, slews: &[f64], loads: &[f64], vdd: f64, celsius: f64) -> Table {
+        let values = slews.iter().map(|s| loads.iter().map(|l| predict(Stored::Alpha(device, 1e-11 * (1.0 + 1e9 * s + 1e14 * l)), celsius, vdd)).collect()).collect();
+        Table::new(slews.to_vec(), loads.to_vec(), values).unwrap()
+    }
+
+    #[test]
+    fn a_cell_whose_rise_is_inverted_and_fall_normal_is_fitted_within_half_a_percent_at_45_c() {
+        let profile = profile(&[1.8, 1.2]);
+        let (slews, loads) = ([0.05e-9, 0.2e-9, 0.8e-9], [1e-15, 4e-15, 16e-15]);
+        let device = |form: Form| if form.rising() { &PULL_UP } else { &TRUTH };
+        let mut tables: BTreeMap<String, FitTables> = BTreeMap::new();
+        for form in Form::ALL {
+            for vdd in [1.8, 1.2] {
+                let set = profile.temperatures.fit.iter().map(|t| edge_table(device(form), &slews, &loads, vdd, *t)).collect();
+                tables.entry("A_Y".into()).or_default().insert((form, vdd.to_bits()), set);
+            }
+        }
+
+        // the data is what it claims: the rise falls with temperature and the fall rises, at both supplies
+        for vdd in [1.8, 1.2] {
+            let at = |form: Form, t: f64| edge_table(device(form), &slews, &loads, vdd, t).values[1][1];
+            assert!(at(Form::CellRise, 125.0) < at(Form::CellRise, -40.0) && at(Form::CellFall, 125.0) > at(Form::CellFall, -40.0), "{vdd} V");
+        }
+
+        let arcs = [ArcIndex { id: "A_Y".into(), timing_type: "combinational".into(), slews: slews.to_vec(), loads: loads.to_vec(), forms: &Form::ALL }];
+        let found = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
+        assert!(found.unfitted.is_empty(), "{:?}", found.unfitted);
+        assert_eq!(found.networks.iter().map(|found| found.network).collect::<Vec<_>>(), Network::ALL);
+        let mut worst: f64 = 0.0;
+        for form in Form::ALL {
+            for vdd in [1.8, 1.2] {
+                let truth = edge_table(device(form), &slews, &loads, vdd, 45.0);
+                let predicted = crate::methods::predicted_table(&found, "A_Y", form, vdd, 45.0, &truth).unwrap();
+                for (row, known) in predicted.values.iter().zip(&truth.values) {
+                    for (p, t) in row.iter().zip(known) {
+                        worst = worst.max((p / t - 1.0).abs());
+                    }
+                }
+            }
+        }
+        println!("worst error at 45 C over both edges: {:.4}%; {:?}", 100.0 * worst, found.networks);
+        assert!(worst < 0.005, "the per-network fit misses 0.5% at 45 C: {:.3}%", 100.0 * worst);
     }
 
     #[test]

@@ -47,7 +47,7 @@ impl Method {
     }
 }
 
-// method A's parameters of one cell
+// method A's parameters of one network of a cell
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Device {
     pub alpha: f64,
@@ -58,32 +58,61 @@ pub struct Device {
     pub vt0: f64,
 }
 
-// one table point's fitted parameters; slew and load in seconds and farads
+// the network that drives an output edge: the pull-up drives rises, the pull-down falls
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Network {
+    PullUp,
+    PullDown,
+}
+
+impl Network {
+    pub const ALL: [Network; 2] = [Network::PullUp, Network::PullDown];
+
+    pub fn of(form: Form) -> Network {
+        if form.rising() { Network::PullUp } else { Network::PullDown }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Network::PullUp => "pull-up",
+            Network::PullDown => "pull-down",
+        }
+    }
+}
+
+// one network's fitted device, with the fit's weighted sum of squares over the base index
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct NetworkFit {
+    pub network: Network,
+    pub device: Device,
+    pub cost: f64,
+    pub observations: usize,
+}
+
+// one table point's fitted parameters at one supply; slew and load in seconds and farads
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PointFit {
     pub arc: String,
     pub form: Form,
     pub slew: f64,
     pub load: f64,
-    // the supplies whose tables carry the point
-    pub supplies: Vec<f64>,
+    pub vdd: f64,
     pub coefficients: Coefficients,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub enum Coefficients {
-    // method A's K, shared by the supplies that carry the point
+    // method A's K, from the fit temperatures of the point's own supply
     Scale(f64),
-    // method B's a (seconds) and b (seconds a kelvin), of one supply
+    // method B's a (seconds) and b (seconds a kelvin)
     Line { a: f64, b: f64 },
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CellFit {
     pub cell: String,
-    pub device: Option<Device>,
-    // the fit's weighted sum of squares over the base index
-    pub cost: Option<f64>,
+    // method A's devices, one a network at most
+    pub networks: Vec<NetworkFit>,
     // arcs that the method cannot model, with the reason
     pub unfitted: Vec<(String, String)>,
     pub points: Vec<PointFit>,
@@ -110,7 +139,10 @@ impl Fit {
             bail!("{} was fitted on run {}, and the tables are of run {run}; run the fit stage again", path.display(), fit.run);
         }
         for cell in &fit.cells {
-            let finite = cell.device.is_none_or(|device| [device.alpha, device.k, device.m, device.vt0].iter().all(|value| value.is_finite()));
+            let finite = cell.networks.iter().all(|found| {
+                let device = found.device;
+                [device.alpha, device.k, device.m, device.vt0, found.cost].iter().all(|value| value.is_finite())
+            });
             let points = cell.points.iter().all(|point| match point.coefficients {
                 Coefficients::Scale(k) => k.is_finite(),
                 Coefficients::Line { a, b } => a.is_finite() && b.is_finite(),
@@ -128,13 +160,15 @@ impl Fit {
 }
 
 impl CellFit {
+    pub fn device(&self, network: Network) -> Option<&Device> {
+        self.networks.iter().find(|found| found.network == network).map(|found| &found.device)
+    }
+
     // the stored parameters of one table point at one supply
     pub fn stored(&self, arc: &str, form: Form, vdd: f64, slew: f64, load: f64) -> Option<Stored<'_>> {
-        let point = self.points.iter().find(|point| {
-            point.arc == arc && point.form == form && point.slew == slew && point.load == load && point.supplies.contains(&vdd)
-        })?;
+        let point = self.points.iter().find(|point| point.arc == arc && point.form == form && point.slew == slew && point.load == load && point.vdd == vdd)?;
         match point.coefficients {
-            Coefficients::Scale(k) => self.device.as_ref().map(|device| Stored::Alpha(device, k)),
+            Coefficients::Scale(k) => self.device(Network::of(form)).map(|device| Stored::Alpha(device, k)),
             Coefficients::Line { a, b } => Some(Stored::Line(a, b)),
         }
     }
@@ -232,8 +266,8 @@ mod tests {
     }
 
     fn fit_file() -> Fit {
-        let point = PointFit { arc: "A_Y_neg".into(), form: Form::CellRise, slew: 1e-10, load: 1e-15, supplies: vec![1.8], coefficients: Coefficients::Line { a: 1e-10, b: 1e-13 } };
-        let cell = CellFit { cell: "nand2_1".into(), device: None, cost: None, unfitted: vec![], points: vec![point] };
+        let point = PointFit { arc: "A_Y_neg".into(), form: Form::CellRise, slew: 1e-10, load: 1e-15, vdd: 1.8, coefficients: Coefficients::Line { a: 1e-10, b: 1e-13 } };
+        let cell = CellFit { cell: "nand2_1".into(), networks: vec![], unfitted: vec![], points: vec![point] };
         Fit { method: Method::B, profile: "sample".into(), run: "sample-1".into(), temperatures: vec![-40.0, 25.0, 125.0], cells: vec![cell] }
     }
 

@@ -4,6 +4,7 @@ pub mod crossover;
 pub mod curve;
 pub mod interpolate;
 pub mod plot;
+pub mod threshold;
 mod report;
 
 use crate::bench::{self, CellBench, Measured, Mode, Point};
@@ -99,6 +100,19 @@ pub struct MethodRow {
     // the largest worst share over the arcs that the method fits, and the count it does not
     pub worst_share: Option<f64>,
     pub unfitted: usize,
+    // judged points of those arcs' tables of the same output edge, and those within the bound
+    pub points: usize,
+    pub within: usize,
+}
+
+// one network of a cell: method A's fitted device beside the threshold that ngspice gives its output device
+pub struct FittedRow {
+    pub cell: String,
+    pub network: crate::methods::Network,
+    pub device: Option<crate::methods::Device>,
+    pub size: threshold::Size,
+    // volts by supply, at 25 C
+    pub thresholds: Vec<(f64, f64)>,
 }
 
 pub struct Study {
@@ -114,6 +128,8 @@ pub struct Study {
     pub transients: usize,
     // the judge's admission by class, or why it is missing
     pub methods: Result<Vec<MethodRow>, String>,
+    // method A's devices beside the output devices' thresholds, or why the fit is missing
+    pub fitted: Result<Vec<FittedRow>, String>,
 }
 
 // the class of a curve whose values are all there
@@ -239,6 +255,9 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let run = crate::library::run_name(root, plan)?;
     let methods = crate::judge::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
 
+    let devices = threshold::of_cells(root, plan)?;
+    let fitted = crate::methods::Fit::read(root, crate::methods::Method::A, &run).map(|fit| fitted_rows(&fit, &devices, &profile.supplies)).map_err(|error| format!("{error:#}"));
+
     let study = Study {
         profile: profile.name.clone(),
         run,
@@ -251,6 +270,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         requests: request_rows,
         transients,
         methods,
+        fitted,
     };
     report::write(&folder, &study)?;
     report::print(&study);
@@ -307,10 +327,18 @@ pub fn by_class(admission: &crate::judge::Admission, findings: &[(Curve, Finding
                 admitted: 0,
                 worst_share: None,
                 unfitted: 0,
+                points: 0,
+                within: 0,
             });
             row.delays += 1;
             row.admitted += usize::from(verdicts.iter().all(|verdict| verdict.admitted()));
             for verdict in verdicts {
+                for (form, (points, within)) in &verdict.counts {
+                    if form.rising() == sweep.form.rising() {
+                        row.points += points;
+                        row.within += within;
+                    }
+                }
                 match verdict.worst_share {
                     Some(share) => row.worst_share = Some(row.worst_share.map_or(share, |known| known.max(share))),
                     None => row.unfitted += 1,
@@ -319,6 +347,24 @@ pub fn by_class(admission: &crate::judge::Admission, findings: &[(Curve, Finding
         }
     }
     rows.into_values().collect()
+}
+
+// each cell's pull-up beside its hvt pfet and its pull-down beside its nfet
+pub fn fitted_rows(fit: &crate::methods::Fit, devices: &[threshold::CellDevices], supplies: &[f64]) -> Vec<FittedRow> {
+    let mut rows = Vec::new();
+    for cell in devices {
+        for network in crate::methods::Network::ALL {
+            let model = match network {
+                crate::methods::Network::PullUp => threshold::PFET,
+                crate::methods::Network::PullDown => threshold::NFET,
+            };
+            let Some(size) = cell.sizes.iter().find(|size| size.model == model) else { continue };
+            let thresholds = supplies.iter().filter_map(|vdd| cell.thresholds.get(&(model.to_string(), vdd.to_bits())).map(|value| (*vdd, *value))).collect();
+            let device = fit.cell(&cell.cell).and_then(|found| found.device(network)).copied();
+            rows.push(FittedRow { cell: cell.cell.clone(), network, device, size: size.clone(), thresholds });
+        }
+    }
+    rows
 }
 
 // the kit index's fourth slew and load of an arc
@@ -618,7 +664,9 @@ mod tests {
             cell: "nand2_1".into(),
             full_name: "sky130_fd_sc_hd__nand2_1".into(),
             arc: arc.into(),
-            points: 1,
+            points: 14,
+            within: share.map_or(0, |share| if share > 1.0 { 7 } else { 10 }),
+            counts: [(Form::CellRise, (10, share.map_or(0, |share| if share > 1.0 { 7 } else { 10 }))), (Form::CellFall, (4, 0))].into(),
             worst_share: share,
             worst_percent: share.map(|share| 5.0 * share),
             worst: String::new(),
@@ -645,6 +693,7 @@ mod tests {
             let rows = by_class(&admission, &findings, &[45.0]);
             let inverted = rows.iter().find(|row| row.class == Some(Class::Inverted)).unwrap();
             assert_eq!((inverted.delays, inverted.admitted, inverted.worst_share, inverted.unfitted), (2, 1, Some(1.7), 0));
+            assert_eq!((inverted.points, inverted.within), (20, 17));
             let normal = rows.iter().find(|row| row.class == Some(Class::Normal)).unwrap();
             assert_eq!((normal.delays, normal.admitted, normal.worst_share, normal.unfitted), (1, 0, None, 1));
             assert!(by_class(&admission, &findings, &[]).is_empty());

@@ -243,15 +243,44 @@ fn markdown(study: &Study) -> String {
             let _ = writeln!(text, "The judge's admission is not there for this run: {reason}.\n");
         }
         Ok(rows) => {
-            text.push_str("Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart.\n\n");
-            text.push_str("| Method | Supply | Class | Delay tables | Admitted | Share | Worst (of the bound) |\n|---|---|---|---|---|---|---|\n");
+            text.push_str("Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart. The points within the bound are the share of the judged grid points and centres of those arcs' delay and slew tables of the same output edge whose error lies within the 5% or 2 ps bound, so that a method that misses only in one corner of the index is told apart from one that misses everywhere.\n\n");
+            text.push_str("| Method | Supply | Class | Delay tables | Admitted | Share | Points within the bound | Worst (of the bound) |\n|---|---|---|---|---|---|---|---|\n");
             for row in rows {
                 let share = 100.0 * row.admitted as f64 / row.delays.max(1) as f64;
                 let mut worst = row.worst_share.map_or("none fitted".to_string(), |share| format!("{share:.2}"));
                 if row.unfitted > 0 && row.worst_share.is_some() {
                     worst += &format!(" ({} not fitted)", row.unfitted);
                 }
-                let _ = writeln!(text, "| {} | {:.2} V | {} | {} | {} | {share:.0}% | {worst} |", row.method.title(), row.vdd, class_name(row.class), row.delays, row.admitted);
+                let within = if row.points > 0 { format!("{:.1}% of {}", 100.0 * row.within as f64 / row.points as f64, row.points) } else { "none judged".to_string() };
+                let _ = writeln!(text, "| {} | {:.2} V | {} | {} | {} | {share:.0}% | {within} | {worst} |", row.method.title(), row.vdd, class_name(row.class), row.delays, row.admitted);
+            }
+            text.push('\n');
+        }
+    }
+
+    // method A's devices
+    text.push_str("## Method A's fitted devices\n\n");
+    match &study.fitted {
+        Err(reason) => {
+            let _ = writeln!(text, "Method A's fit is not there for this run: {reason}.\n");
+        }
+        Ok(rows) => {
+            text.push_str("Each cell's pull-up network (rising outputs) and pull-down network (falling outputs) has one alpha, k, m and Vt0, shared by both supplies. Beside each stands the threshold that ngspice's operating point gives one device of the size most common among that network's devices on the output (sky130_fd_pr__pfet_01v8_hvt for the pull-up, sky130_fd_pr__nfet_01v8 for the pull-down), at 25 C with |Vgs| = |Vds| at the supply and no body bias, so that a fitted Vt0 far from it reads as a fitting parameter rather than a device threshold.\n\n");
+            let supplies: Vec<String> = study.supplies.iter().map(|vdd| format!(" ngspice vth at {vdd:.2} V (V) |")).collect();
+            let _ = writeln!(text, "| Cell | Network | alpha | k (mV/K) | m | Vt0 (V) | Device (W/L in um, of those on the output) |{}", supplies.concat());
+            let _ = writeln!(text, "|---|---|---|---|---|---|---|{}", "---|".repeat(study.supplies.len()));
+            for row in rows {
+                let fitted = match row.device {
+                    Some(device) => format!("{:.3} | {:.3} | {:.3} | {:.3}", device.alpha, device.k * 1e3, device.m, device.vt0),
+                    None => "not fitted | | |".to_string(),
+                };
+                let size = &row.size;
+                let _ = write!(text, "| {} | {} | {fitted} | {} {}/{} ({} of {}) |", row.cell, row.network.name(), size.model, size.w, size.l, size.count, size.on_output);
+                for vdd in &study.supplies {
+                    let value = row.thresholds.iter().find(|(known, _)| known == vdd).map_or(UNDECIDED.to_string(), |(_, value)| format!("{value:.3}"));
+                    let _ = write!(text, " {value} |");
+                }
+                text.push('\n');
             }
             text.push('\n');
         }
