@@ -765,7 +765,7 @@ pub fn window(arc: &Arc, state: &Levels, vdd: f64, temp: f64, slew: f64, load: f
 
 // Three significant digits, rounded up, so that a window is one of few values. A value that already has three
 // digits is kept, since its quotient by the scale can lie a rounding error above the whole number.
-fn round(value: f64) -> f64 {
+pub fn round(value: f64) -> f64 {
     if !(value > 0.0) {
         return LEAST_WINDOW;
     }

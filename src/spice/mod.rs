@@ -31,6 +31,11 @@ pub struct Settings {
 pub const SETTINGS: Settings = Settings { method: "gear", reltol: 5e-4, abstol: 1e-12, vntol: 1e-6, chgtol: 1e-16, trtol: 0.5, steps: 100.0 };
 
 impl Settings {
+    // reltol, abstol and trtol divided by one factor and the largest step by another
+    pub fn tightened(&self, tolerances: f64, step: f64) -> Settings {
+        Settings { reltol: self.reltol / tolerances, abstol: self.abstol / tolerances, trtol: self.trtol / tolerances, steps: self.steps * step, ..*self }
+    }
+
     // the .option line; noinit keeps each transient's initial solution out of the log
     pub fn options(&self) -> String {
         format!(
@@ -317,6 +322,14 @@ pub fn node(port: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn tightened_settings_divide_three_tolerances_and_the_largest_step() {
+        let tight = SETTINGS.tightened(2.0, 4.0);
+        assert_eq!((tight.reltol, tight.abstol, tight.trtol, tight.steps), (2.5e-4, 5e-13, 0.25, 400.0));
+        assert_eq!((tight.method, tight.vntol, tight.chgtol), (SETTINGS.method, SETTINGS.vntol, SETTINGS.chgtol));
+        assert!(tight.options().contains("reltol=2.5e-4") && tight.options().contains("trtol=0.25"), "{}", tight.options());
+    }
 
     #[test]
     fn render_fills_every_name() {

@@ -5,6 +5,7 @@ pub mod curve;
 pub mod interpolate;
 pub mod plot;
 mod report;
+pub mod window;
 
 use crate::bench::{self, CellBench, Measured, Mode, Point};
 use crate::planned::{Arc, Levels, Plan};
@@ -12,11 +13,13 @@ use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
 use crate::tables::Status;
 use anyhow::{Context, Result, bail};
-use crossover::{Bracket, Crossing, REFERENCE_TEMPERATURE};
+use crossover::{Bracket, Checked, Crossing, Pair, REFERENCE_TEMPERATURE};
 use curve::{Class, Worst};
 use interpolate::{COLDEST, Estimate, HOTTEST};
 use std::collections::BTreeMap;
 use std::path::Path;
+pub use report::reported_crossing;
+use window::Tally;
 
 // the reference point is the kit index's fourth slew and fourth load
 pub const REFERENCE_INDEX: usize = 3;
@@ -111,9 +114,31 @@ pub struct Study {
     pub sweeps: Vec<(Curve, Finding)>,
     pub crossovers: Vec<CrossoverRow>,
     pub requests: Vec<RequestRow>,
-    pub transients: usize,
+    pub asked: Asked,
+    // the windows of the fine sweep and of the bisection's middle supplies
+    pub sweep_windows: Tally,
+    pub middle_windows: Tally,
     // the judge's admission by class, or why it is missing
     pub methods: Result<Vec<MethodRow>, String>,
+}
+
+// transients that the study asks for, of which the cache may answer some
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Asked {
+    pub sweep: usize,
+    pub tight_sweep: usize,
+    pub bisection: usize,
+}
+
+impl Asked {
+    pub fn total(&self) -> usize {
+        self.sweep + self.tight_sweep + self.bisection
+    }
+}
+
+// the tightened settings of the coefficient's own convergence check
+pub fn check_settings() -> crate::spice::Settings {
+    crate::spice::SETTINGS.tightened(2.0, 4.0)
 }
 
 // the class of a curve whose values are all there
@@ -165,8 +190,14 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         }
     }
 
-    // fine sweep at each arc's reference point, one window along each sweep so the time step does not change with it
+    // Fine sweep at each arc's reference point. Each transient's window comes from the arc's own tables at the
+    // simulated temperatures around it, and the unprobed window stands in where a table is missing.
+    let own_window = |cell: &str, arc: &str, point: &Point| -> Option<f64> {
+        window::of_point(point, &temperatures, |form, temp| table_at(cell, arc, form, point.vdd, temp).map(|table| table.lookup(point.slew, point.load)))
+    };
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
+    let before = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    let mut sweep_windows = Tally::default();
     let mut requests: Vec<(usize, Point)> = Vec::new();
     let mut places: Vec<Place> = Vec::new();
     for (cell_index, cell) in plan.cells.iter().enumerate() {
@@ -174,20 +205,21 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
             let (slew, load) = reference(arc).with_context(|| format!("{} {}", cell.name, arc.id))?;
             for (state, rise, fall) in arc.simulated() {
                 for vdd in &profile.supplies {
-                    let window = sweep_window(arc, &state, &[*vdd], &temperatures, slew, load);
                     for temp in &fine {
                         let corner = Corner::new(&profile.process, *vdd, *temp);
-                        requests.push((cell_index, Point::of(arc, &state, &corner, slew, load, window)));
+                        let mut point = Point::of(arc, &state, &corner, slew, load, 0.0);
+                        point.window = sweep_windows.take(own_window(&cell.name, &arc.id, &point));
+                        requests.push((cell_index, point));
                         places.push(Place { cell: cell_index, arc: arc_index, rise, fall, temp: *temp });
                     }
                 }
             }
         }
     }
-    println!("study: fine sweep of {} arcs at {} temperatures ({}), {} points", plan.cells.iter().map(|cell| cell.arcs.len()).sum::<usize>(), fine.len(),
-             fine.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), requests.len());
+    println!("study: fine sweep of {} arcs at {} temperatures ({}), {} points; {}", plan.cells.iter().map(|cell| cell.arcs.len()).sum::<usize>(), fine.len(),
+             fine.iter().map(|t| format!("{t}")).collect::<Vec<_>>().join(" "), requests.len(), sweep_windows.describe());
     let measured = bench::measure(root, &benches, &requests, Mode::Simulate, "study")?;
-    let mut transients = requests.len() * bench::TRANSIENTS_A_POINT;
+    let mut asked = Asked { sweep: requests.len() * bench::TRANSIENTS_A_POINT, ..Asked::default() };
     let sweeps = gather(&fine, &places, &requests, &measured)?;
 
     // class, worst temperature and coefficient of every sweep
@@ -205,10 +237,10 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     // crossover supply of every delay; every figure is written before one supply stops the stage
     let crossing = crossover::two_supplies(&profile.name, &profile.supplies);
     let mut crossovers = Vec::new();
+    let mut middle_windows = Tally::default();
     if crossing.is_ok() {
-        let (rows, ran) = crossovers_of(root, plan, &benches, &findings, &temperatures)?;
-        crossovers = rows;
-        transients += ran;
+        let sweeps = Sweeps { benches: &benches, fine: &fine, findings: &findings, own_window: &own_window };
+        crossovers = crossovers_of(root, plan, &sweeps, &mut asked, &mut middle_windows)?;
     }
 
     // requested points, interpolated in temperature and supply at the reference point
@@ -249,11 +281,18 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         sweeps: findings,
         crossovers,
         requests: request_rows,
-        transients,
+        asked,
+        sweep_windows,
+        middle_windows,
         methods,
     };
     report::write(&folder, &study)?;
     report::print(&study);
+    let after = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
+    println!(
+        "study: {} of the {} transients asked for were simulated, in {} sessions, {:.0} s inside transients",
+        (after.points - before.points) * bench::TRANSIENTS_A_POINT, asked.total(), after.sessions - before.sessions, after.transient_seconds - before.transient_seconds
+    );
     crossing
 }
 
@@ -329,14 +368,6 @@ pub fn reference(arc: &Arc) -> Result<(f64, f64)> {
     }
 }
 
-// the longest window that the grid gives a point at any of the supplies and temperatures
-fn sweep_window(arc: &Arc, state: &Levels, supplies: &[f64], temperatures: &[f64], slew: f64, load: f64) -> f64 {
-    supplies
-        .iter()
-        .flat_map(|vdd| temperatures.iter().map(move |temp| bench::window(arc, state, *vdd, *temp, slew, load)))
-        .fold(bench::LEAST_WINDOW, f64::max)
-}
-
 pub fn find(fine: &[f64], values: &[Option<f64>], step: f64) -> Finding {
     let missing: Vec<f64> = fine.iter().zip(values).filter(|(_, value)| value.is_none()).map(|(t, _)| *t).collect();
     let shape = classify(values);
@@ -393,66 +424,123 @@ pub fn estimate_at<'a>(
     Ok(Estimate { value: estimate.value, extrapolated: estimate.extrapolated || hot_or_cold })
 }
 
-// Coefficients at every supply from the fine sweeps, then bisection of every sign change with new sessions at the
-// middle supply, a fine step either side of 25 C.
-fn crossovers_of(root: &Path, plan: &Plan, benches: &[CellBench], findings: &[(Curve, Finding)], temperatures: &[f64]) -> Result<(Vec<CrossoverRow>, usize)> {
+// what the crossover search reads from the fine sweep
+struct Sweeps<'a> {
+    benches: &'a [CellBench],
+    fine: &'a [f64],
+    findings: &'a [(Curve, Finding)],
+    own_window: &'a dyn Fn(&str, &str, &Point) -> Option<f64>,
+}
+
+// one bracket's arc, as the sessions need it
+struct Searched<'a> {
+    row: usize,
+    bracket: Bracket,
+    cell: usize,
+    arc: &'a Arc,
+    form: Form,
+    slew: f64,
+    load: f64,
+}
+
+impl Searched<'_> {
+    fn state(&self) -> &Levels {
+        if self.form.rising() { &self.arc.rise_state } else { &self.arc.fall_state }
+    }
+}
+
+// Coefficients at every supply from the fine sweeps. At the grid supplies around each sign change the fine sweep is
+// run again with the tightened settings, and bisection takes the middle supply a fine step either side of 25 C under
+// both settings, until the bracket lies inside the band that the coefficient's move gives.
+fn crossovers_of(root: &Path, plan: &Plan, sweeps: &Sweeps, asked: &mut Asked, middle_windows: &mut Tally) -> Result<Vec<CrossoverRow>> {
     let profile = &plan.profile;
     let step = profile.temperatures.fine_step;
     let mut rows = Vec::new();
-    let mut brackets: Vec<(usize, Bracket)> = Vec::new();
-    for cell in &plan.cells {
+    let mut searched: Vec<Searched> = Vec::new();
+    for (cell_index, cell) in plan.cells.iter().enumerate() {
         for arc in &cell.arcs {
             for form in arc.forms().iter().filter(|form| form.is_delay()) {
                 let coefficients: Vec<(f64, Result<f64, String>)> = profile
                     .supplies
                     .iter()
                     .map(|vdd| {
-                        let found = findings.iter().find(|(sweep, _)| sweep.cell == cell.name && sweep.arc == arc.id && sweep.form == *form && sweep.vdd == *vdd);
+                        let found = sweeps.findings.iter().find(|(sweep, _)| sweep.cell == cell.name && sweep.arc == arc.id && sweep.form == *form && sweep.vdd == *vdd);
                         (*vdd, found.map_or(Err("no sweep".to_string()), |(_, finding)| finding.coefficient.clone()))
                     })
                     .collect();
                 let known: Result<Vec<f64>, String> = coefficients.iter().map(|(_, coefficient)| coefficient.clone()).collect();
                 let outcome = known.and_then(|known| crossover::brackets(&profile.name, &profile.supplies, &known).map_err(|error| format!("{error:#}")));
                 if let Ok(found) = &outcome {
+                    let (slew, load) = reference(arc)?;
                     for bracket in found {
-                        brackets.push((rows.len(), *bracket));
+                        searched.push(Searched { row: rows.len(), bracket: *bracket, cell: cell_index, arc, form: *form, slew, load });
                     }
                 }
                 rows.push((CrossoverRow { cell: cell.name.clone(), arc: arc.id.clone(), form: *form, coefficients, outcome: Ok(vec![]) }, outcome.map(|_| ())));
             }
         }
     }
+    let tight: Vec<CellBench> = if searched.is_empty() {
+        Vec::new()
+    } else {
+        plan.cells.iter().map(|cell| CellBench::with_settings(root, plan, cell, check_settings())).collect::<Result<_>>()?
+    };
+    let point_at = |search: &Searched, vdd: f64, temp: f64| Point::of(search.arc, search.state(), &Corner::new(&profile.process, vdd, temp), search.slew, search.load, 0.0);
+    let own_window = |search: &Searched, point: &Point| (sweeps.own_window)(&plan.cells[search.cell].name, &search.arc.id, point);
+
+    // the fine sweep again with the tightened settings at both grid supplies of each bracket, with the same windows
+    let mut requests = Vec::new();
+    for search in &searched {
+        for vdd in [search.bracket.low, search.bracket.high] {
+            for temp in sweeps.fine {
+                let mut point = point_at(search, vdd, *temp);
+                point.window = own_window(search, &point).unwrap_or(bench::UNPROBED_WINDOW);
+                requests.push((search.cell, point));
+            }
+        }
+    }
+    asked.tight_sweep += requests.len() * bench::TRANSIENTS_A_POINT;
+    let measured = bench::measure(root, &tight, &requests, Mode::Simulate, "study-tight")?;
+    let mut starts = Vec::new();
+    for (index, search) in searched.iter().enumerate() {
+        let count = sweeps.fine.len();
+        let end = |side: usize| -> Result<f64> {
+            let first = (2 * index + side) * count;
+            let values: Vec<Option<f64>> = measured[first..first + count].iter().map(|result| result.get(search.form)).collect();
+            let vdd = if side == 0 { search.bracket.low } else { search.bracket.high };
+            find(sweeps.fine, &values, step).coefficient.map_err(|reason| anyhow::anyhow!("the tight fine sweep at {vdd:.2} V gives no coefficient: {reason}"))
+        };
+        starts.push(end(0).and_then(|low| Ok((low, end(1)?))).and_then(|(low, high)| Checked::new(search.bracket, low, high)));
+    }
 
     // bisect every bracket together
-    let mut ran = 0;
     let mut round = 0;
-    let only: Vec<Bracket> = brackets.iter().map(|(_, bracket)| *bracket).collect();
-    let crossings = crossover::bisect(&only, |middles| {
+    let crossings = crossover::bisect(starts, |middles| {
         round += 1;
         let mut requests = Vec::new();
         for (index, middle) in middles {
-            let (row, bracket) = &brackets[*index];
-            let (cell_index, cell) = plan.cells.iter().enumerate().find(|(_, cell)| cell.name == rows[*row].0.cell).context("a crossover names no cell")?;
-            let arc = cell.arcs.iter().find(|arc| arc.id == rows[*row].0.arc).context("a crossover names no arc")?;
-            let form = rows[*row].0.form;
-            let state = if form.rising() { &arc.rise_state } else { &arc.fall_state };
-            let (slew, load) = reference(arc)?;
-            let window = sweep_window(arc, state, &[bracket.low, bracket.high], temperatures, slew, load);
+            let search = &searched[*index];
             for temp in [REFERENCE_TEMPERATURE - step, REFERENCE_TEMPERATURE, REFERENCE_TEMPERATURE + step] {
-                let corner = Corner::new(&profile.process, *middle, temp);
-                requests.push((cell_index, Point::of(arc, state, &corner, slew, load, window)));
+                // the longer of the windows at the grid supplies around the middle
+                let around: Option<Vec<f64>> = [search.bracket.low, search.bracket.high].iter().map(|vdd| own_window(search, &point_at(search, *vdd, temp))).collect();
+                let mut point = point_at(search, *middle, temp);
+                point.window = middle_windows.take(around.map(|windows| windows.into_iter().fold(bench::LEAST_WINDOW, f64::max)));
+                requests.push((search.cell, point));
             }
         }
-        ran += requests.len() * bench::TRANSIENTS_A_POINT;
-        let measured = bench::measure(root, benches, &requests, Mode::Simulate, &format!("cross{round}"))?;
+        asked.bisection += 2 * requests.len() * bench::TRANSIENTS_A_POINT;
+        let normal = bench::measure(root, sweeps.benches, &requests, Mode::Simulate, &format!("cross{round}"))?;
+        let tightened = bench::measure(root, &tight, &requests, Mode::Simulate, &format!("cross{round}-tight"))?;
+        let coefficient_of = |measured: &[Measured], number: usize, form: Form, settings: &str| -> Result<f64> {
+            match measured[3 * number..3 * number + 3].iter().map(|result| result.get(form)).collect::<Vec<_>>().as_slice() {
+                [Some(below), Some(at), Some(above)] => crossover::coefficient(*below, *at, *above, step),
+                _ => bail!("a delay a step around 25 C failed under the {settings} settings"),
+            }
+        };
         let mut found = Vec::new();
         for (number, (index, _)) in middles.iter().enumerate() {
-            let form = rows[brackets[*index].0].0.form;
-            let values: Vec<Option<f64>> = measured[3 * number..3 * number + 3].iter().map(|result: &Measured| result.get(form)).collect();
-            found.push(match values.as_slice() {
-                [Some(below), Some(at), Some(above)] => crossover::coefficient(*below, *at, *above, step),
-                _ => Err(anyhow::anyhow!("a delay a step around 25 C failed")),
-            });
+            let form = searched[*index].form;
+            found.push(coefficient_of(&normal, number, form, "project's").and_then(|at| Pair::new(at, coefficient_of(&tightened, number, form, "tight")?)));
         }
         Ok(found)
     })?;
@@ -461,11 +549,11 @@ fn crossovers_of(root: &Path, plan: &Plan, benches: &[CellBench], findings: &[(C
     let mut done: Vec<CrossoverRow> = Vec::new();
     for (index, (mut row, outcome)) in rows.into_iter().enumerate() {
         row.outcome = outcome.map(|_| {
-            brackets.iter().zip(&crossings).filter(|((owner, _), _)| *owner == index).map(|(_, crossing)| crossing.as_ref().map(Clone::clone).map_err(|error| format!("{error:#}"))).collect()
+            searched.iter().zip(&crossings).filter(|(search, _)| search.row == index).map(|(_, crossing)| crossing.as_ref().map(Clone::clone).map_err(|error| format!("{error:#}"))).collect()
         });
         done.push(row);
     }
-    Ok((done, ran))
+    Ok(done)
 }
 
 // a curve's signs as one string, '?' where a value is missing

@@ -1,10 +1,11 @@
 // Study report: CSV files, plots and study.md
 
+use super::crossover::Crossing;
 use super::curve::Class;
 use super::plot::{self, Line, Panel};
 use super::{Study, classify, extrapolated_temperature, sign_text};
 use crate::table::Form;
-use anyhow::Result;
+use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -17,6 +18,46 @@ fn class_name(class: Option<Class>) -> &'static str {
 
 fn ps(seconds: f64) -> String {
     format!("{:.2}", seconds * 1e12)
+}
+
+// whether the bisection ended inside its band
+fn bisection(crossing: &Crossing) -> &'static str {
+    if crossing.settled { "inside the band" } else { "ran out" }
+}
+
+// a band's ends rounded outward to 0.1 mV, so that the printed band is never narrower than the one found
+pub fn band_text(band: [f64; 2]) -> String {
+    format!("band {:.4} to {:.4} V", (band[0] * 1e4).floor() / 1e4, (band[1] * 1e4).ceil() / 1e4)
+}
+
+// the crossing as the report's crossover table gives it
+fn crossing_text(crossing: &Crossing) -> String {
+    format!("{:.4} V, {} (line {:.4} V)", crossing.refined, band_text(crossing.band), crossing.interpolated)
+}
+
+// The crossing and band that a study report gives for one delay table, where its crossover table gives exactly one.
+pub fn reported_crossing(text: &str, cell: &str, arc: &str, form: Form) -> Result<(f64, [f64; 2])> {
+    let section: Vec<&str> = text.lines().skip_while(|line| *line != "## Crossover supply").skip(1).take_while(|line| !line.starts_with("## ")).collect();
+    if section.is_empty() {
+        bail!("the report has no crossover table");
+    }
+    let start = format!("| {cell} | {arc} | {} |", form.liberty_name());
+    let rows: Vec<&str> = section.iter().copied().filter(|line| line.starts_with(&start)).collect();
+    let [row] = rows.as_slice() else { bail!("the crossover table has {} rows of {cell} {arc} {}", rows.len(), form.liberty_name()) };
+    let column = row.split(" | ").nth(4).with_context(|| format!("cannot read {row:?}"))?;
+    let number = |text: &str| text.trim().parse::<f64>().with_context(|| format!("cannot read a supply from {column:?}"));
+    let (estimate, rest) = column.split_once(" V, band ").with_context(|| format!("no crossing with a band in {column:?}"))?;
+    let (low, rest) = rest.split_once(" to ").with_context(|| format!("no band in {column:?}"))?;
+    let (high, _) = rest.split_once(" V").with_context(|| format!("no band in {column:?}"))?;
+    let (estimate, low, high) = (number(estimate)?, number(low)?, number(high)?);
+    if !(low <= estimate && estimate <= high) {
+        bail!("the crossing {estimate} V lies outside its band {low} to {high} V");
+    }
+    Ok((estimate, [low, high]))
+}
+
+fn ppm(value: f64) -> String {
+    format!("{:+.2}", value * 1e6)
 }
 
 fn yes(flag: bool) -> &'static str {
@@ -65,21 +106,33 @@ pub fn write(folder: &Path, study: &Study) -> Result<()> {
     crate::files::write(&folder.join("fine.csv"), &fine)?;
     crate::files::write(&folder.join("arcs.csv"), &arcs)?;
 
-    // crossover supplies
-    let mut crossings = header.clone() + "cell,arc,form,coefficients_per_k,outcome,interpolated_v,refined_v,low_v,high_v,steps,extrapolated\n";
+    // crossover supplies with their bands, and both coefficients at the ends of the first and the last bracket
+    let mut crossings = header.clone()
+        + "cell,arc,form,coefficients_per_k,outcome,interpolated_v,refined_v,band_low_v,band_high_v,half_width_v,bisection,steps,low_v,high_v,\
+           normal_low_per_k,tight_low_per_k,move_low_per_k,normal_high_per_k,tight_high_per_k,move_high_per_k,grid_move_low_per_k,grid_move_high_per_k,tight_line_v,extrapolated\n";
+    let empty = ",".repeat(18);
     for row in &study.crossovers {
         let coefficients: Vec<String> = row.coefficients.iter().map(|(vdd, value)| format!("{vdd:.2}V:{}", value.as_ref().map_or(UNDECIDED.to_string(), |value| format!("{value:e}")))).collect();
         let start = format!("{},{},{},{}", row.cell, row.arc, row.form.liberty_name(), coefficients.join(" "));
         match &row.outcome {
-            Err(reason) => { let _ = writeln!(crossings, "{start},{UNDECIDED}: {},,,,,,no", reason.replace(',', ";")); }
-            Ok(found) if found.is_empty() => { let _ = writeln!(crossings, "{start},none in range,,,,,,no"); }
+            Err(reason) => { let _ = writeln!(crossings, "{start},{UNDECIDED}: {}{empty},no", reason.replace(',', ";")); }
+            Ok(found) if found.is_empty() => { let _ = writeln!(crossings, "{start},none in range{empty},no"); }
             Ok(found) => {
                 for crossing in found {
                     match crossing {
                         Ok(crossing) => {
-                            let _ = writeln!(crossings, "{start},crossing,{:.4},{:.4},{:.4},{:.4},{},no", crossing.interpolated, crossing.refined, crossing.bracket.low, crossing.bracket.high, crossing.steps);
+                            let last = &crossing.last;
+                            let [moved_low, moved_high] = last.moves();
+                            let [grid_low, grid_high] = crossing.first.moves();
+                            let _ = writeln!(
+                                crossings,
+                                "{start},crossing,{:.6},{:.6},{:.6},{:.6},{:e},{},{},{:.6},{:.6},{:e},{:e},{moved_low:e},{:e},{:e},{moved_high:e},{grid_low:e},{grid_high:e},{},no",
+                                crossing.interpolated, crossing.refined, crossing.band[0], crossing.band[1], crossing.half_width, bisection(crossing), crossing.steps,
+                                last.bracket.low, last.bracket.high, last.bracket.at_low, last.tight_low, last.bracket.at_high, last.tight_high,
+                                last.tight_estimate().map_or("none".to_string(), |vdd| format!("{vdd:.6}"))
+                            );
                         }
-                        Err(reason) => { let _ = writeln!(crossings, "{start},{UNDECIDED}: {},,,,,,no", reason.replace(',', ";")); }
+                        Err(reason) => { let _ = writeln!(crossings, "{start},{UNDECIDED}: {}{empty},no", reason.replace(',', ";")); }
                     }
                 }
             }
@@ -140,10 +193,12 @@ fn markdown(study: &Study) -> String {
     let _ = writeln!(text, "# Temperature study of profile {}\n", study.profile);
     let _ = writeln!(
         text,
-        "The tables give every grid point at {} C, at {} V. The fine sweep gives each arc's reference point (the kit index's fourth slew and fourth load) at {} C, with one simulation window along each sweep. \
+        "The tables give every grid point at {} C, at {} V. The fine sweep gives each arc's reference point (the kit index's fourth slew and fourth load) at {} C. \
+         Each transient's window is twice the settling time (delay plus three output slews, the delay alone for a disable point) that the arc's own tables give at the simulated temperatures around it, the longer of the two, rounded up to three digits: {}. \
          A change of less than 0.1% or 0.05 ps counts as none, and the class takes that band on the whole change since the last extreme. \
-         The temperature coefficient is (D(25 + h) - D(25 - h)) / 2h / D(25) with h the fine step. The fine sweep and the bisection ask for {} transients, of which the cache may answer some.\n",
-        temperatures.join(", "), supplies.join(" and "), fine.join(", "), study.transients
+         The temperature coefficient is (D(25 + h) - D(25 - h)) / 2h / D(25) with h the fine step. \
+         The study asks for {} transients, of which the cache may answer some: {} for the fine sweep, {} for the fine sweep again under the tight settings, and {} for the bisection.\n",
+        temperatures.join(", "), supplies.join(" and "), fine.join(", "), study.sweep_windows.describe(), study.asked.total(), study.asked.sweep, study.asked.tight_sweep, study.asked.bisection
     );
 
     // classes
@@ -174,26 +229,49 @@ fn markdown(study: &Study) -> String {
 
     // crossovers
     if !study.crossovers.is_empty() {
-        text.push_str("## Crossover supply\n\nThe supply at which the coefficient changes sign, first on the line between the two grid supplies around it, then after bisection with new simulations at the middle supply.\n\n");
-        text.push_str("| Cell | Arc | Table | Coefficient by supply (ppm/K) | Crossover |\n|---|---|---|---|---|\n");
+        let settings = super::check_settings();
+        let _ = write!(
+            text,
+            "## Crossover supply\n\nThe supply at which the coefficient changes sign, first on the line between the two grid supplies around it, then after bisection with new simulations at the middle supply. \
+             At the two grid supplies the fine sweep is run again with tight settings (reltol {:e}, abstol {:e}, trtol {}, the largest step a {:.0}th of the transient, against {:e}, {:e}, {} and a {:.0}th), and every middle supply is simulated under both. \
+             Bisection narrows the bracket on the coefficient under the project's settings, the normal one. The coefficient's move is the tight coefficient minus the normal one. \
+             The band's half-width is the larger move at the two ends of the current bracket over the slope of the normal coefficient against supply across it. \
+             Bisection stops once the bracket lies inside the line's estimate plus and minus that half-width, and the crossing is the estimate with its band. \
+             Where the steps run out first, the band is the last bracket widened by the half-width on either side. \
+             The line through the tight coefficients at the last bracket's ends is given beside it and is no part of the band. The bisection's middle supplies took {}.\n\n",
+            settings.reltol, settings.abstol, settings.trtol, settings.steps, crate::spice::SETTINGS.reltol, crate::spice::SETTINGS.abstol, crate::spice::SETTINGS.trtol, crate::spice::SETTINGS.steps,
+            study.middle_windows.describe()
+        );
+        text.push_str("| Cell | Arc | Table | Coefficient by supply (ppm/K) | Crossover | Bisection | Coefficients at the last bracket's ends, normal to tight, and the move (ppm/K) | Move at the grid supplies (ppm/K) |\n|---|---|---|---|---|---|---|---|\n");
         for row in &study.crossovers {
             let coefficients: Vec<String> = row.coefficients.iter().map(|(vdd, value)| format!("{vdd:.2} V: {}", value.as_ref().map_or(UNDECIDED.to_string(), |value| format!("{:.0}", value * 1e6)))).collect();
-            let outcome = match &row.outcome {
-                Err(reason) => format!("{UNDECIDED}: {reason}"),
-                Ok(found) if found.is_empty() => "none in range".to_string(),
-                Ok(found) => found
-                    .iter()
-                    .map(|crossing| match crossing {
-                        Ok(crossing) => format!(
-                            "{:.3} V (line {:.3} V, {} steps to {:.4} to {:.4} V)",
-                            crossing.refined, crossing.interpolated, crossing.steps, crossing.bracket.low, crossing.bracket.high
-                        ),
-                        Err(reason) => format!("{UNDECIDED}: {reason}"),
-                    })
-                    .collect::<Vec<_>>()
-                    .join("; "),
-            };
-            let _ = writeln!(text, "| {} | {} | {} | {} | {outcome} |", row.cell, row.arc, row.form.liberty_name(), coefficients.join(", "));
+            let coefficients = coefficients.join(", ");
+            let start = format!("| {} | {} | {} | {coefficients} |", row.cell, row.arc, row.form.liberty_name());
+            match &row.outcome {
+                Err(reason) => { let _ = writeln!(text, "{start} {UNDECIDED}: {reason} | | | |"); }
+                Ok(found) if found.is_empty() => { let _ = writeln!(text, "{start} none in range | | | |"); }
+                Ok(found) => {
+                    for crossing in found {
+                        match crossing {
+                            Ok(crossing) => {
+                                let last = &crossing.last;
+                                let [moved_low, moved_high] = last.moves();
+                                let [grid_low, grid_high] = crossing.first.moves();
+                                let _ = writeln!(
+                                    text,
+                                    "{start} {} | {}, {} steps to {:.4} to {:.4} V, half-width {:.2} mV; the tight line crosses at {} | {:.4} V: {} to {} ({}); {:.4} V: {} to {} ({}) | {:.2} V: {}; {:.2} V: {} |",
+                                    crossing_text(crossing), bisection(crossing), crossing.steps, last.bracket.low, last.bracket.high, crossing.half_width * 1e3,
+                                    last.tight_estimate().map_or("no supply".to_string(), |vdd| format!("{vdd:.4} V")),
+                                    last.bracket.low, ppm(last.bracket.at_low), ppm(last.tight_low), ppm(moved_low),
+                                    last.bracket.high, ppm(last.bracket.at_high), ppm(last.tight_high), ppm(moved_high),
+                                    crossing.first.bracket.low, ppm(grid_low), crossing.first.bracket.high, ppm(grid_high)
+                                );
+                            }
+                            Err(reason) => { let _ = writeln!(text, "{start} {UNDECIDED}: {reason} | | | |"); }
+                        }
+                    }
+                }
+            }
         }
         text.push('\n');
     }
@@ -287,7 +365,11 @@ pub fn print(study: &Study) {
         match &row.outcome {
             Ok(found) => {
                 for crossing in found.iter().flatten() {
-                    println!("  crossover {} {} {}: {:.3} V", row.cell, row.arc, row.form.liberty_name(), crossing.refined);
+                    let [low, high] = crossing.last.moves();
+                    println!(
+                        "  crossover {} {} {}: {:.4} V, {}, {} after {} steps; moves {} and {} ppm/K at {:.4} and {:.4} V",
+                        row.cell, row.arc, row.form.liberty_name(), crossing.refined, band_text(crossing.band), bisection(crossing), crossing.steps, ppm(low), ppm(high), crossing.last.bracket.low, crossing.last.bracket.high
+                    );
                 }
                 for reason in found.iter().filter_map(|crossing| crossing.as_ref().err()) {
                     println!("  crossover {} {} {}: {UNDECIDED}: {reason}", row.cell, row.arc, row.form.liberty_name());
@@ -297,5 +379,86 @@ pub fn print(study: &Study) {
         }
     }
     let failed: usize = study.sweeps.iter().map(|(_, finding)| finding.missing.len()).sum();
-    println!("study: {} sweeps, {failed} points without a value, {} transients; report in build/study/study.md", study.sweeps.len(), study.transients);
+    println!("study: {} sweeps, {failed} points without a value, {} transients asked for; report in build/study/study.md", study.sweeps.len(), study.asked.total());
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::study::crossover::{Bracket, Checked};
+
+    fn crossing() -> Crossing {
+        let first = Checked { bracket: Bracket { low: 1.2, high: 1.8, at_low: -227e-6, at_high: 290e-6 }, tight_low: -228e-6, tight_high: 278e-6 };
+        let last = Checked { bracket: Bracket { low: 1.5, high: 1.51875, at_low: -16.42e-6, at_high: 29.15e-6 }, tight_low: 16.34e-6, tight_high: 26.86e-6 };
+        Crossing { interpolated: 1.4634, refined: 1.50676, first, last, steps: 5, half_width: 0.0134816, band: [1.49327, 1.52024], settled: true }
+    }
+
+    fn report(rows: &[String]) -> String {
+        let mut text = "# Temperature study\n\n## Delay at the reference point\n\n| clkinv_8 | A_Y_neg | cell_fall | 1.80 V | normal | 125.0 (end) | 78.00 | 290 |\n\n## Crossover supply\n\n".to_string();
+        for row in rows {
+            text += &format!("| clkinv_8 | A_Y_neg | cell_fall | 1.80 V: 290, 1.20 V: -227 | {row} | inside the band | x | y |\n");
+        }
+        text + "\n## Requested points\n\n| clkinv_8 | A_Y_neg | cell_fall | 1.2 V, band 1 to 2 V |\n"
+    }
+
+    #[test]
+    fn a_reported_band_reads_back_rounded_outward() {
+        let written = crossing_text(&crossing());
+        assert_eq!(written, "1.5068 V, band 1.4932 to 1.5203 V (line 1.4634 V)");
+        let (estimate, band) = reported_crossing(&report(&[written]), "clkinv_8", "A_Y_neg", Form::CellFall).unwrap();
+        assert_eq!((estimate, band), (1.5068, [1.4932, 1.5203]));
+        assert!(band[0] <= crossing().band[0] && crossing().band[1] <= band[1]);
+    }
+
+    #[test]
+    fn every_crossover_row_has_the_header_s_columns() {
+        let row = |outcome: Result<Vec<Result<Crossing, String>>, String>| super::super::CrossoverRow {
+            cell: "clkinv_8".into(),
+            arc: "A_Y_neg".into(),
+            form: Form::CellFall,
+            coefficients: vec![(1.8, Ok(290e-6)), (1.2, Err("no sweep".into()))],
+            outcome,
+        };
+        let study = Study {
+            profile: "sample".into(),
+            run: "r".into(),
+            supplies: vec![1.8, 1.2],
+            temperatures: vec![25.0],
+            fine: vec![25.0],
+            grid: vec![],
+            sweeps: vec![],
+            crossovers: vec![row(Ok(vec![Ok(crossing()), Err("a delay failed".into())])), row(Ok(vec![])), row(Err("no sweep".into()))],
+            requests: vec![],
+            asked: Default::default(),
+            sweep_windows: Default::default(),
+            middle_windows: Default::default(),
+            methods: Err("no judge".into()),
+        };
+        let folder = tempfile::tempdir().unwrap();
+        write(folder.path(), &study).unwrap();
+        let text = std::fs::read_to_string(folder.path().join("crossover.csv")).unwrap();
+        let lines: Vec<&str> = text.lines().skip(1).collect();
+        let columns = lines[0].split(',').count();
+        assert_eq!(columns, 24);
+        assert_eq!(lines.len(), 5);
+        for line in &lines[1..] {
+            assert_eq!(line.split(',').count(), columns, "{line}");
+        }
+        assert!(lines[1].contains(",inside the band,5,1.500000,1.518750,"), "{}", lines[1]);
+        let written = std::fs::read_to_string(folder.path().join("study.md")).unwrap();
+        assert_eq!(reported_crossing(&written, "clkinv_8", "A_Y_neg", Form::CellFall).unwrap_err().to_string(), "the crossover table has 4 rows of clkinv_8 A_Y_neg cell_fall");
+    }
+
+    #[test]
+    fn a_missing_doubled_or_garbled_crossing_fails() {
+        let written = crossing_text(&crossing());
+        let read = |rows: &[String]| reported_crossing(&report(rows), "clkinv_8", "A_Y_neg", Form::CellFall).map_err(|error| error.to_string());
+        assert!(read(&[]).unwrap_err().contains("0 rows"));
+        assert!(read(&[written.clone(), written.clone()]).unwrap_err().contains("2 rows"));
+        assert!(read(&["none in range".to_string()]).unwrap_err().contains("no crossing"));
+        assert!(read(&["1.5068 V, band 1.4932 to 1,5203 V".to_string()]).unwrap_err().contains("cannot read"));
+        assert!(read(&["1.5068 V, band 1.5100 to 1.5203 V".to_string()]).unwrap_err().contains("outside its band"));
+        assert!(reported_crossing(&report(&[written.clone()]), "clkinv_8", "A_Y_neg", Form::CellRise).is_err());
+        assert!(reported_crossing("# no study here\n", "clkinv_8", "A_Y_neg", Form::CellFall).unwrap_err().to_string().contains("no crossover table"));
+    }
 }
