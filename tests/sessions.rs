@@ -486,8 +486,8 @@ fn the_temperature_coefficient_of_nand2_1_falls_on_the_rise_and_rises_on_the_fal
     let measured = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "coefficient").unwrap();
     let sweeps = valley_temp::study::gather(&fine, &places, &requests, &measured).unwrap();
 
-    // the sample's study at 1.80 V gave -1276 ppm/K on the rise and +932 ppm/K on the fall, with 160 ns windows
-    for (form, sample) in [(valley_temp::table::Form::CellRise, -1276e-6), (valley_temp::table::Form::CellFall, 932e-6)] {
+    // reports/study.md gives -1277 ppm/K on the rise and +927 ppm/K on the fall at 1.80 V, with windows from the tables
+    for (form, sample) in [(valley_temp::table::Form::CellRise, -1277e-6), (valley_temp::table::Form::CellFall, 927e-6)] {
         let values = &sweeps[&(0, 0, form, 1.8f64.to_bits())];
         let delays: Vec<f64> = values.iter().map(|value| value.unwrap()).collect();
         let by_hand = (delays[2] - delays[0]) / 30.0 / delays[1];
@@ -538,4 +538,71 @@ fn the_ngspice_tree_loads_its_own_section_and_binned_fet_files() {
         moved = moved.max((y - x).abs() / x.abs());
     }
     assert!(moved > 1e-2, "the two trees agree within 1% at every figure, so the ngspice tree may not be in use");
+}
+
+// the temperature coefficient of a point's output fall a fine step either side of 25 C, at one supply
+fn fall_coefficient(root: &Path, bench: &CellBench, arc: &valley_temp::planned::Arc, vdd: f64, step: f64, window: f64, stage: &str) -> (f64, [f64; 3]) {
+    let (slew, load) = valley_temp::study::reference(arc).unwrap();
+    let requests: Vec<(usize, Point)> = [25.0 - step, 25.0, 25.0 + step]
+        .iter()
+        .map(|temp| (0, Point::of(arc, &arc.fall_state, &valley_temp::profile::Corner::new("tt", vdd, *temp), slew, load, window)))
+        .collect();
+    let found = bench::measure(root, std::slice::from_ref(bench), &requests, Mode::Simulate, stage).unwrap();
+    let delays: Vec<f64> = found.iter().map(|measured| measured.delay_fall.expect("a fall delay failed")).collect();
+    let coefficient = valley_temp::study::crossover::coefficient(delays[0], delays[1], delays[2], step).unwrap();
+    (coefficient, [delays[0], delays[1], delays[2]])
+}
+
+#[test]
+fn the_fall_coefficient_of_clkinv_8_changes_sign_inside_the_reported_band() {
+    println!("clkinv_8 A to Y cell_fall coefficient at the ends of the band in reports/study.md, with settings tighter than the band's check");
+    let report = std::fs::read_to_string(project().join("reports/study.md")).unwrap();
+    let (crossing, band) = valley_temp::study::reported_crossing(&report, "clkinv_8", "A_Y_neg", valley_temp::table::Form::CellFall).unwrap();
+    println!("  {}", report.lines().next().unwrap());
+    println!("  reported crossing {crossing:.4} V, band {:.4} to {:.4} V", band[0], band[1]);
+    let step = Profile::read(&project().join("profiles/sample.toml")).unwrap().temperatures.fine_step;
+
+    let (folder, profile) = extracted_cell("clkinv_8", 1.8, &[25.0]);
+    let root = folder.path();
+    let plan = plan::outline(root, &profile).unwrap();
+    let arc = &plan.cells[0].arcs[0];
+    assert_eq!((arc.related.as_str(), arc.pin.as_str()), ("A", "Y"));
+
+    // one window for every transient, twice the slowest settling time at 25 C at the band's ends under the decks' settings
+    let normal = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let (slew, load) = valley_temp::study::reference(arc).unwrap();
+    let probes: Vec<(usize, Point)> =
+        band.iter().map(|vdd| (0, Point::of(arc, &arc.fall_state, &valley_temp::profile::Corner::new("tt", *vdd, 25.0), slew, load, bench::FIRST_WINDOW))).collect();
+    let settled = bench::measure(root, std::slice::from_ref(&normal), &probes, Mode::Simulate, "probe").unwrap();
+    let settle = probes.iter().zip(&settled).map(|((_, point), measured)| point.settle(measured).unwrap()).fold(0.0, f64::max);
+    let window = bench::round(2.0 * settle).max(bench::LEAST_WINDOW);
+
+    // a quarter of reltol, abstol and trtol and a sixteenth of the largest step, against a half and a quarter in the band's check
+    let settings = spice::SETTINGS.tightened(4.0, 16.0);
+    let tight = CellBench::with_settings(root, &plan, &plan.cells[0], settings).unwrap();
+    let mut found = Vec::new();
+    for vdd in band {
+        let (coefficient, delays) = fall_coefficient(root, &tight, arc, vdd, step, window, "band");
+        println!(
+            "  {vdd:.4} V: {:.4}, {:.4}, {:.4} ps at {}, 25 and {} C, {:+.1} ppm/K (reltol {:e}, trtol {}, largest step a {:.0}th of {:.3} ns)",
+            delays[0] * 1e12, delays[1] * 1e12, delays[2] * 1e12, 25.0 - step, 25.0 + step, coefficient * 1e6, settings.reltol, settings.trtol, settings.steps, window * 1e9
+        );
+        found.push(coefficient);
+    }
+    let inside = found[0] * found[1] <= 0.0;
+
+    // a band that the second simulation leaves stands on the list with what it measured, and only then
+    let rows = valley_temp::pending::read(&project()).unwrap();
+    let row = rows.iter().find(|row| row.key == "valley:study:crossover_band");
+    let figures = [format!("{:+.1} ppm/K", found[0] * 1e6), format!("{:+.1} ppm/K", found[1] * 1e6)];
+    if inside {
+        println!("  the coefficient changes sign inside the band");
+        assert!(row.is_none(), "the band now holds, so valley:study:crossover_band must leave signoff/pending");
+    } else {
+        println!("  the coefficient keeps its sign across the band: a listed miss");
+        let row = row.expect("the band misses and signoff/pending has no valley:study:crossover_band row");
+        for figure in &figures {
+            assert!(row.reason.contains(figure.as_str()), "the valley:study:crossover_band row does not state {figure}: {}", row.reason);
+        }
+    }
 }
