@@ -116,17 +116,28 @@ impl Checked {
         [self.tight_low - self.bracket.at_low, self.tight_high - self.bracket.at_high]
     }
 
-    // the larger move at the two ends over the normal coefficient's slope against supply across the bracket, in volts
-    pub fn half_width(&self) -> Result<f64> {
+    // The tight coefficient's slope against supply across the bracket, per volt. Only the grid supplies around a
+    // crossing give the band its slope: across a bisection bracket a few millivolts wide the coefficient's own
+    // settings error outweighs its change, so a slope taken there grows as the bracket shrinks (2,430 ppm/K a volt
+    // across clkinv_8's last 18.75 mV, against 561 from the tight coefficients there and 874 between 1.20 and 1.80 V).
+    pub fn slope(&self) -> Result<f64> {
         let bracket = &self.bracket;
         let width = bracket.high - bracket.low;
         if !(width > 0.0) {
             bail!("the bracket {:.4} to {:.4} V has no width, so the coefficient has no slope across it to turn its move into a band", bracket.low, bracket.high);
         }
-        let slope = (bracket.at_high - bracket.at_low).abs() / width;
+        let slope = (self.tight_high - self.tight_low).abs() / width;
+        if !(slope > 0.0 && slope.is_finite()) {
+            bail!("the tight coefficient's slope across {:.4} to {:.4} V is {slope:e} a volt, so its move cannot become a band", bracket.low, bracket.high);
+        }
+        Ok(slope)
+    }
+
+    // the larger move at the two ends over the given slope of the coefficient against supply, in volts
+    pub fn half_width(&self, slope: f64) -> Result<f64> {
         let largest = self.moves().iter().fold(0.0, |largest: f64, moved| largest.max(moved.abs()));
         if !(slope > 0.0 && slope.is_finite() && largest.is_finite()) {
-            bail!("cannot take a band from a slope of {slope:e} per V and a move of {largest:e} across {:.4} to {:.4} V", bracket.low, bracket.high);
+            bail!("cannot take a band from a slope of {slope:e} a volt and a move of {largest:e}");
         }
         Ok(largest / slope)
     }
@@ -138,8 +149,8 @@ impl Checked {
     }
 
     // whether the bracket lies inside the estimate's band
-    pub fn settled(&self) -> Result<bool> {
-        let half = self.half_width()?;
+    pub fn settled(&self, slope: f64) -> Result<bool> {
+        let half = self.half_width(slope)?;
         let estimate = self.bracket.estimate();
         Ok(self.bracket.low >= estimate - half && self.bracket.high <= estimate + half)
     }
@@ -164,6 +175,8 @@ pub struct Crossing {
     pub first: Checked,
     pub last: Checked,
     pub steps: usize,
+    // the tight coefficient's slope between the grid supplies, per volt
+    pub slope: f64,
     pub half_width: f64,
     pub band: [f64; 2],
     // false where the steps ran out with the bracket still wider than the band
@@ -172,14 +185,15 @@ pub struct Crossing {
 
 impl Crossing {
     fn of(first: Checked, last: Checked, steps: usize) -> Result<Crossing> {
-        let half_width = last.half_width()?;
-        let settled = last.settled()?;
+        let slope = first.slope()?;
+        let half_width = last.half_width(slope)?;
+        let settled = last.settled(slope)?;
         let refined = last.bracket.estimate();
 
         // where the steps ran out, the zero under the project's settings lies anywhere in the bracket and the
         // tight settings may move it by the half-width from there
         let band = if settled { [refined - half_width, refined + half_width] } else { [last.bracket.low - half_width, last.bracket.high + half_width] };
-        Ok(Crossing { interpolated: first.bracket.estimate(), refined, first, last, steps, half_width, band, settled })
+        Ok(Crossing { interpolated: first.bracket.estimate(), refined, first, last, steps, slope, half_width, band, settled })
     }
 }
 
@@ -194,7 +208,8 @@ pub fn bisect(starts: Vec<Result<Checked>>, mut coefficients_at: impl FnMut(&[(u
         let mut open = Vec::new();
         for (index, state) in states.iter_mut().enumerate() {
             let Ok((checked, _)) = state else { continue };
-            match checked.settled() {
+            let Some(first) = firsts[index] else { continue };
+            match first.slope().and_then(|slope| checked.settled(slope)) {
                 Ok(true) => {}
                 Ok(false) => open.push((index, checked.bracket.middle())),
                 Err(error) => *state = Err(error),
@@ -286,12 +301,14 @@ mod tests {
     }
 
     #[test]
-    fn the_band_is_the_larger_move_over_the_slope_in_either_order() {
-        // -100 and +60 ppm/K across 1.50 to 1.52 V is a slope of 8000 ppm/K a volt; the larger move, 4 ppm/K,
-        // gives half a millivolt either side of the line's zero at 1.5125 V
+    fn the_band_is_the_larger_move_over_the_grid_slope_in_either_order() {
+        // -290 and +310 ppm/K tight between 1.20 and 1.80 V is a slope of 1000 ppm/K a volt; the larger move in the
+        // last bracket, 4 ppm/K, gives 4 mV either side of the line's zero at 1.5125 V
+        let grid = checked(1.2, 1.8, [-300e-6, 300e-6], [-290e-6, 310e-6]);
+        assert!((grid.slope().unwrap() - 1e-3).abs() < 1e-15);
         for tight in [[-104e-6, 63e-6], [-103e-6, 64e-6]] {
             let found = checked(1.50, 1.52, [-100e-6, 60e-6], tight);
-            assert!((found.half_width().unwrap() - 4e-6 / 8e-3).abs() < 1e-12, "{found:?}");
+            assert!((found.half_width(grid.slope().unwrap()).unwrap() - 4e-3).abs() < 1e-12, "{found:?}");
             assert!((found.bracket.estimate() - 1.5125).abs() < 1e-12);
         }
         let moves = checked(1.50, 1.52, [-100e-6, 60e-6], [-104e-6, 63e-6]).moves();
@@ -301,18 +318,33 @@ mod tests {
         assert!((moves[0] + 4e-6).abs() < 1e-15 && (moves[1] - 3e-6).abs() < 1e-15, "{moves:?}");
 
         // a falling coefficient gives the same band
-        let falling = checked(1.50, 1.52, [100e-6, -60e-6], [104e-6, -63e-6]);
-        assert!((falling.half_width().unwrap() - 5e-4).abs() < 1e-12);
+        let falling = checked(1.2, 1.8, [300e-6, -300e-6], [310e-6, -290e-6]);
+        assert!((checked(1.50, 1.52, [100e-6, -60e-6], [104e-6, -63e-6]).half_width(falling.slope().unwrap()).unwrap() - 4e-3).abs() < 1e-12);
+
+        // a flat tight coefficient or one that is not finite gives no slope
+        assert!(checked(1.2, 1.8, [-3e-4, 3e-4], [1e-4, 1e-4]).slope().is_err());
+        assert!(checked(1.50, 1.52, [-1e-4, 6e-5], [-1e-4, 6e-5]).half_width(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn noise_across_a_narrow_bracket_does_not_narrow_the_band() {
+        // the same tight moves with the normal ends 10 times farther apart give the same half-width
+        let grid = checked(1.2, 1.8, [-300e-6, 300e-6], [-290e-6, 310e-6]);
+        let quiet = checked(1.500, 1.502, [-2e-6, 2e-6], [-6e-6, 5e-6]);
+        let noisy = checked(1.500, 1.502, [-20e-6, 20e-6], [-24e-6, 23e-6]);
+        let slope = grid.slope().unwrap();
+        assert!((quiet.half_width(slope).unwrap() - noisy.half_width(slope).unwrap()).abs() < 1e-12);
+        assert!((quiet.half_width(slope).unwrap() - 4e-3).abs() < 1e-12);
     }
 
     #[test]
     fn the_bisection_stops_just_inside_the_band_and_not_just_outside() {
-        // -1e-4 and +1e-4 across 1.500 to 1.510 V: the estimate is 1.505 V and the slope 0.02 a volt, so a move of
-        // 1e-4 makes a band exactly as wide as the bracket
+        // -1e-4 and +1e-4 across 1.500 to 1.510 V: the estimate is 1.505 V, and with a slope of 0.02 a volt a move
+        // of 1e-4 makes a band exactly as wide as the bracket
         for (larger, inside) in [(1.0001e-4, true), (0.9999e-4, false)] {
             for tight in [[-1e-4 - larger, 1e-4 + 0.5e-4], [-1e-4 + 0.5e-4, 1e-4 + larger]] {
                 let found = checked(1.500, 1.510, [-1e-4, 1e-4], tight);
-                assert_eq!(found.settled().unwrap(), inside, "{found:?}: {}", found.half_width().unwrap());
+                assert_eq!(found.settled(0.02).unwrap(), inside, "{found:?}: {}", found.half_width(0.02).unwrap());
             }
         }
     }
@@ -335,8 +367,9 @@ mod tests {
 
     #[test]
     fn bisection_closes_on_a_rising_and_a_falling_coefficient() {
-        // a move of 1e-3 over a slope near 1 a volt is a band of about a millivolt either side, which six steps of
-        // 0.6 V do not reach, so the band is the last bracket widened by the move's share either side
+        // a move of 1e-3 over the tight slope between 1.20 and 1.80 V, (0.7998 + 0.1122) / 0.6 = 1.52 a volt, is a
+        // band of 0.66 mV either side, which six steps of 0.6 V do not reach, so the band is the last bracket widened
+        // by the half-width either side
         let mut calls = 0;
         let crossings = bisect(starts(1e-3), |middles| {
             calls += 1;
@@ -355,15 +388,16 @@ mod tests {
             assert!((crossing.refined - 1.37).abs() < 1e-3, "{crossing:?}");
             assert!((crossing.interpolated - 1.37).abs() > 0.01, "the line alone should miss: {crossing:?}");
             assert_eq!(crossing.band, [bracket.low - crossing.half_width, bracket.high + crossing.half_width]);
-            assert!(crossing.half_width > 0.9e-3 && crossing.half_width < 1.1e-3, "{crossing:?}");
+            assert!((crossing.slope - 1.52).abs() < 1e-9 && (crossing.half_width - 1e-3 / 1.52).abs() < 1e-9, "{crossing:?}");
         }
     }
 
     #[test]
     fn a_large_move_stops_the_bisection_inside_its_band() {
-        // a move of 0.02 is a band of about 20 mV either side, which the bracket reaches before the last step
-        let crossings = bisect(starts(0.02), |middles| {
-            Ok(middles.iter().map(|(index, vdd)| Pair::new(curve([1.0, -1.0][*index], 0.0, *vdd), curve([1.0, -1.0][*index], 0.02, *vdd))).collect())
+        // a move of 0.04 over the grid slope of 1.52 a volt is a band of 26 mV either side, which the bracket reaches
+        // before the last step
+        let crossings = bisect(starts(0.04), |middles| {
+            Ok(middles.iter().map(|(index, vdd)| Pair::new(curve([1.0, -1.0][*index], 0.0, *vdd), curve([1.0, -1.0][*index], 0.04, *vdd))).collect())
         })
         .unwrap();
         for crossing in crossings {
@@ -434,7 +468,7 @@ mod tests {
         found.narrow(1.5, Pair { normal: 0.0, tight: 1e-5 });
         assert_eq!((found.bracket.low, found.bracket.high, found.bracket.at_high, found.tight_high), (1.2, 1.5, 0.0, 1e-5));
         assert!((found.bracket.estimate() - 1.5).abs() < 1e-12);
-        assert!((found.half_width().unwrap() - 1e-5 / (1e-3 / 0.3)).abs() < 1e-12);
+        assert!((found.half_width(found.slope().unwrap()).unwrap() - 1e-5 / (1.01e-3 / 0.3)).abs() < 1e-12);
         found.narrow(1.35, Pair { normal: -2e-4, tight: -2e-4 });
         assert_eq!((found.bracket.low, found.bracket.high), (1.35, 1.5));
     }

@@ -192,8 +192,19 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 
     // Fine sweep at each arc's reference point. Each transient's window comes from the arc's own tables at the
     // simulated temperatures around it, and the unprobed window stands in where a table is missing.
-    let own_window = |cell: &str, arc: &str, point: &Point| -> Option<f64> {
+    // The three transients of the temperature coefficient share the longest of their windows, so that their time
+    // steps alike and the step's own error falls out of the difference: a window of 1.88 ns at 10 C beside 1.12 ns at
+    // 25 and 40 C moved clkinv_8's fall coefficient at 1.50 V by up to 42 ppm/K.
+    let step = profile.temperatures.fine_step;
+    let coefficient_temperatures = [REFERENCE_TEMPERATURE - step, REFERENCE_TEMPERATURE, REFERENCE_TEMPERATURE + step];
+    let one_window = |cell: &str, arc: &str, point: &Point| -> Option<f64> {
         window::of_point(point, &temperatures, |form, temp| table_at(cell, arc, form, point.vdd, temp).map(|table| table.lookup(point.slew, point.load)))
+    };
+    let own_window = |cell: &str, arc: &str, point: &Point| -> Option<f64> {
+        if !coefficient_temperatures.contains(&point.temp) {
+            return one_window(cell, arc, point);
+        }
+        coefficient_temperatures.iter().map(|temp| one_window(cell, arc, &Point { temp: *temp, ..point.clone() })).try_fold(bench::LEAST_WINDOW, |longest, found| found.map(|window| longest.max(window)))
     };
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let before = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
@@ -223,7 +234,6 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let sweeps = gather(&fine, &places, &requests, &measured)?;
 
     // class, worst temperature and coefficient of every sweep
-    let step = profile.temperatures.fine_step;
     let mut findings = Vec::new();
     for ((cell_index, arc_index, form, vdd_bits), values) in &sweeps {
         let cell = &plan.cells[*cell_index];

@@ -108,9 +108,9 @@ pub fn write(folder: &Path, study: &Study) -> Result<()> {
 
     // crossover supplies with their bands, and both coefficients at the ends of the first and the last bracket
     let mut crossings = header.clone()
-        + "cell,arc,form,coefficients_per_k,outcome,interpolated_v,refined_v,band_low_v,band_high_v,half_width_v,bisection,steps,low_v,high_v,\
+        + "cell,arc,form,coefficients_per_k,outcome,interpolated_v,refined_v,band_low_v,band_high_v,half_width_v,slope_per_k_v,bisection,steps,low_v,high_v,\
            normal_low_per_k,tight_low_per_k,move_low_per_k,normal_high_per_k,tight_high_per_k,move_high_per_k,grid_move_low_per_k,grid_move_high_per_k,tight_line_v,extrapolated\n";
-    let empty = ",".repeat(18);
+    let empty = ",".repeat(19);
     for row in &study.crossovers {
         let coefficients: Vec<String> = row.coefficients.iter().map(|(vdd, value)| format!("{vdd:.2}V:{}", value.as_ref().map_or(UNDECIDED.to_string(), |value| format!("{value:e}")))).collect();
         let start = format!("{},{},{},{}", row.cell, row.arc, row.form.liberty_name(), coefficients.join(" "));
@@ -126,8 +126,8 @@ pub fn write(folder: &Path, study: &Study) -> Result<()> {
                             let [grid_low, grid_high] = crossing.first.moves();
                             let _ = writeln!(
                                 crossings,
-                                "{start},crossing,{:.6},{:.6},{:.6},{:.6},{:e},{},{},{:.6},{:.6},{:e},{:e},{moved_low:e},{:e},{:e},{moved_high:e},{grid_low:e},{grid_high:e},{},no",
-                                crossing.interpolated, crossing.refined, crossing.band[0], crossing.band[1], crossing.half_width, bisection(crossing), crossing.steps,
+                                "{start},crossing,{:.6},{:.6},{:.6},{:.6},{:e},{:e},{},{},{:.6},{:.6},{:e},{:e},{moved_low:e},{:e},{:e},{moved_high:e},{grid_low:e},{grid_high:e},{},no",
+                                crossing.interpolated, crossing.refined, crossing.band[0], crossing.band[1], crossing.half_width, crossing.slope, bisection(crossing), crossing.steps,
                                 last.bracket.low, last.bracket.high, last.bracket.at_low, last.tight_low, last.bracket.at_high, last.tight_high,
                                 last.tight_estimate().map_or("none".to_string(), |vdd| format!("{vdd:.6}"))
                             );
@@ -235,7 +235,8 @@ fn markdown(study: &Study) -> String {
             "## Crossover supply\n\nThe supply at which the coefficient changes sign, first on the line between the two grid supplies around it, then after bisection with new simulations at the middle supply. \
              At the two grid supplies the fine sweep is run again with tight settings (reltol {:e}, abstol {:e}, trtol {}, the largest step a {:.0}th of the transient, against {:e}, {:e}, {} and a {:.0}th), and every middle supply is simulated under both. \
              Bisection narrows the bracket on the coefficient under the project's settings, the normal one. The coefficient's move is the tight coefficient minus the normal one. \
-             The band's half-width is the larger move at the two ends of the current bracket over the slope of the normal coefficient against supply across it. \
+             The band's half-width is the larger move at the two ends of the current bracket over the tight coefficient's slope against supply between the two grid supplies. \
+             The slope is not taken across the bisection's own bracket, because across a few millivolts the coefficient's settings error outweighs its change there, and such a slope, and so the band, would shrink with the bracket. \
              Bisection stops once the bracket lies inside the line's estimate plus and minus that half-width, and the crossing is the estimate with its band. \
              Where the steps run out first, the band is the last bracket widened by the half-width on either side. \
              The line through the tight coefficients at the last bracket's ends is given beside it and is no part of the band. The bisection's middle supplies took {}.\n\n",
@@ -259,8 +260,8 @@ fn markdown(study: &Study) -> String {
                                 let [grid_low, grid_high] = crossing.first.moves();
                                 let _ = writeln!(
                                     text,
-                                    "{start} {} | {}, {} steps to {:.4} to {:.4} V, half-width {:.2} mV; the tight line crosses at {} | {:.4} V: {} to {} ({}); {:.4} V: {} to {} ({}) | {:.2} V: {}; {:.2} V: {} |",
-                                    crossing_text(crossing), bisection(crossing), crossing.steps, last.bracket.low, last.bracket.high, crossing.half_width * 1e3,
+                                    "{start} {} | {}, {} steps to {:.4} to {:.4} V, half-width {:.2} mV over a slope of {:.0} ppm/K a volt; the tight line crosses at {} | {:.4} V: {} to {} ({}); {:.4} V: {} to {} ({}) | {:.2} V: {}; {:.2} V: {} |",
+                                    crossing_text(crossing), bisection(crossing), crossing.steps, last.bracket.low, last.bracket.high, crossing.half_width * 1e3, crossing.slope * 1e6,
                                     last.tight_estimate().map_or("no supply".to_string(), |vdd| format!("{vdd:.4} V")),
                                     last.bracket.low, ppm(last.bracket.at_low), ppm(last.tight_low), ppm(moved_low),
                                     last.bracket.high, ppm(last.bracket.at_high), ppm(last.tight_high), ppm(moved_high),
@@ -390,7 +391,7 @@ mod tests {
     fn crossing() -> Crossing {
         let first = Checked { bracket: Bracket { low: 1.2, high: 1.8, at_low: -227e-6, at_high: 290e-6 }, tight_low: -228e-6, tight_high: 278e-6 };
         let last = Checked { bracket: Bracket { low: 1.5, high: 1.51875, at_low: -16.42e-6, at_high: 29.15e-6 }, tight_low: 16.34e-6, tight_high: 26.86e-6 };
-        Crossing { interpolated: 1.4634, refined: 1.50676, first, last, steps: 5, half_width: 0.0134816, band: [1.49327, 1.52024], settled: true }
+        Crossing { interpolated: 1.4634, refined: 1.50676, first, last, steps: 5, slope: 506e-6 / 0.6, half_width: 0.0134816, band: [1.49327, 1.52024], settled: true }
     }
 
     fn report(rows: &[String]) -> String {
@@ -439,7 +440,7 @@ mod tests {
         let text = std::fs::read_to_string(folder.path().join("crossover.csv")).unwrap();
         let lines: Vec<&str> = text.lines().skip(1).collect();
         let columns = lines[0].split(',').count();
-        assert_eq!(columns, 24);
+        assert_eq!(columns, 25);
         assert_eq!(lines.len(), 5);
         for line in &lines[1..] {
             assert_eq!(line.split(',').count(), columns, "{line}");

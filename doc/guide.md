@@ -240,7 +240,7 @@ The ngspice tree makes every plain netlist faster, its signed median by 5.51 (cl
 
 `valley-temp study` asks how each arc's delay and slew move with temperature at each supply. `run` starts it after the last tables round. It reads the tables and simulates two sets of points of its own, and writes its report to `build/study/study.md` with CSV files and one SVG chart an arc beside it.
 
-The tables give every grid point at every simulated temperature (`grid.csv`). The fine sweep simulates each arc's reference point, the fourth slew and fourth load of the kit's index, at 25 C and every `fine_step` either side of it within -40 to 125 C, at both ends of that range and at every simulated temperature. The reference point lies on the base index, so it is the same physical point at every supply. Each transient's window is sized from the arc's own tables, as every other point is: twice the settling time (delay plus three output slews, the delay alone for a disable point), rounded up to three digits and never below 100 ps. The settling time is taken at the simulated temperatures either side of the fine temperature at that supply, and the longer window of the two is used, so that a window is never short where the delay bends. A measurement that still fails is run again with its window doubled, as in the tables stage. In run sample-747834879e58 the 532 fine-sweep points got windows of 0.100 to 11.2 ns (median 1.68 ns), where the sweep used 160 ns before, and none needed a longer one.
+The tables give every grid point at every simulated temperature (`grid.csv`). The fine sweep simulates each arc's reference point, the fourth slew and fourth load of the kit's index, at 25 C and every `fine_step` either side of it within -40 to 125 C, at both ends of that range and at every simulated temperature. The reference point lies on the base index, so it is the same physical point at every supply. Each transient's window is sized from the arc's own tables, as every other point is: twice the settling time (delay plus three output slews, the delay alone for a disable point), rounded up to three digits and never below 100 ps. The settling time is taken at the simulated temperatures either side of the fine temperature at that supply, and the longer window of the two is used, so that a window is never short where the delay bends. The three transients of the temperature coefficient (25 - h, 25 and 25 + h C) share the longest of their three windows, so that their time steps are alike and the step's own error falls out of the difference: with a window each, clkinv_8's fall coefficient at 1.50 V moved by up to 42 ppm/K with the windows alone. A measurement that still fails is run again with its window doubled, as in the tables stage. In run sample-747834879e58 the 532 fine-sweep points got windows of 0.100 to 11.2 ns (median 1.68 ns), where the sweep used 160 ns before, and none needed a longer one.
 
 | Figure | Definition | File |
 |---|---|---|
@@ -250,12 +250,12 @@ The tables give every grid point at every simulated temperature (`grid.csv`). Th
 | temperature coefficient | (D(25 + h) - D(25 - h)) / 2h / D(25), with h the fine step, per kelvin | `arcs.csv` |
 | crossover supply | where the coefficient of a delay changes sign between neighbouring supplies: first on the line between them, then after at most six bisection steps, each simulating the middle supply at 25 - h, 25 and 25 + h C; given with its band (below); `none in range` where it keeps its sign, and every crossing where it changes more than once | `crossover.csv` |
 
-Near its zero the coefficient is a difference of hundredths of a picosecond over 30 C, while the convergence study holds a delay only to 0.2 ps, so each crossing gets a convergence check of its own. At the two grid supplies around the crossing the fine sweep is run again with reltol, abstol and trtol halved and the largest step divided by four, and every middle supply of the bisection is simulated under both settings. The bisection narrows its bracket on the coefficient under the project's settings. The coefficient's move is the tight coefficient minus that one, and the band's half-width is the larger move at the two ends of the current bracket divided by the slope of the project's coefficient against supply across the bracket. Bisection stops once the bracket lies inside the estimate plus and minus the half-width, and the crossing is reported as the estimate with that band. Where six steps end first, the band is the last bracket widened by the half-width on either side, and the report says that the bisection ran out. A middle supply's window is the longer of the two grid supplies' windows at each temperature. A coefficient that is missing or not finite under either setting fails its crossing.
+Near its zero the coefficient is a difference of hundredths of a picosecond over 30 C, while the convergence study holds a delay only to 0.2 ps, so each crossing gets a convergence check of its own. At the two grid supplies around the crossing the fine sweep is run again with reltol, abstol and trtol halved and the largest step divided by four, and every middle supply of the bisection is simulated under both settings. The bisection narrows its bracket on the coefficient under the project's settings. The coefficient's move is the tight coefficient minus that one, and the band's half-width is the larger move at the two ends of the current bracket divided by the tight coefficient's slope against supply between the two grid supplies. The slope is not taken across the bisection's own bracket: across a few millivolts the coefficient's settings error outweighs its change, so such a slope grows as the bracket shrinks and the band with it. At clkinv_8's cell_fall the project's coefficients gave 2,430 ppm/K a volt across an 18.75 mV bracket, the tight ones 561 there, and the tight ones 874 between 1.20 and 1.80 V. Bisection stops once the bracket lies inside the estimate plus and minus the half-width, and the crossing is reported as the estimate with that band. Where six steps end first, the band is the last bracket widened by the half-width on either side, and the report says that the bisection ran out. A middle supply's window is the longer of the two grid supplies' windows at each temperature. A coefficient that is missing or not finite under either setting fails its crossing.
 
 | `crossover.csv` column | Meaning |
 |---|---|
 | `interpolated_v`, `refined_v` | the zero on the line between the grid supplies, and on the line across the last bracket |
-| `band_low_v`, `band_high_v`, `half_width_v` | the band and its half-width |
+| `band_low_v`, `band_high_v`, `half_width_v`, `slope_per_k_v` | the band, its half-width and the grid slope that gives it |
 | `bisection`, `steps` | `inside the band` or `ran out`, and the steps taken |
 | `low_v`, `high_v` | the last bracket |
 | `normal_*_per_k`, `tight_*_per_k`, `move_*_per_k` | both coefficients and their difference at the last bracket's low and high ends |
@@ -268,7 +268,7 @@ The class applies the band to the whole change since the last extreme, not to ea
 
 Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
-`reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's two crossovers are clkinv_8's cell_fall at 1.5068 V (band 1.4932 to 1.5203 V, inside its band after five steps) and ebufn_2's 1 to Z disable at 1.3348 V (band 1.3277 to 1.3442 V, where the six steps ran out). The clkinv_8 band does not hold. At its ends the test's tighter simulation gives +13.4 and +29.2 ppm/K, so the zero lies below the band, and the miss is listed as `valley:study:crossover_band`. The band is too narrow because the normal coefficient's error (a move of +32.76 ppm/K at 1.5000 V) is larger than the coefficient's true change across the last 18.75 mV bracket, so its slope there (2430 ppm/K a volt) is about four times the tight coefficients' slope (561 ppm/K a volt).
+`reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's two crossovers are clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps) and ebufn_2's 1 to Z disable at 1.3304 V (band 1.3179 to 1.3352 V, where the six steps ran out). At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, the same run gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
 
 ## Methods and the judge
 
