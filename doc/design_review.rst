@@ -3,8 +3,9 @@ Design review
 
 Before any design work, three readers went through the plan, each looking for one kind of failure. The faults
 they found are rows 1 to 11 below, each with the fix that the plan took. Rows 12 to 16 come from one more reader
-of the parts of the plan that changed after the first landing, and rows 17 to 21 from a reader of the second
-landing's changes to the grids, the kit comparison and the methods. The last column names the test or run that covers
+of the parts of the plan that changed after the first landing, rows 17 to 21 from a reader of the second
+landing's changes to the grids, the kit comparison and the methods, and rows 22 to 28 from the third landing's own
+measurements and a reader of the plan changed for them. The last column names the test or run that covers
 each fault, once it is built. Tests named ``module::test`` are unit tests in ``src/``; tests named
 ``sessions::test`` are in ``tests/sessions.rs`` and run Magic and ngspice, and tests named ``mapping::test``
 are in ``tests/mapping.rs`` and run Yosys. All of them run under
@@ -233,6 +234,73 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - low
      - Method A refuses a profile with one supply with an error that names the profile; method C is not built.
      - ``methods::fit::tests::one_supply_refuses_method_a_naming_the_profile``.
+   * - 22
+     - Method A fitted one alpha, k, m and Vt0 a cell for both output edges, while one cell's rising outputs are
+       inverted and its falling ones normal (clkinv_8 -1732 and +294 ppm/K at 1.80 V). The fit ran to its alpha
+       limit of 4 with Vt0 at -0.61 V and admitted no arc.
+     - high
+     - One device for the pull-up network (rising outputs) and one for the pull-down (falling outputs) of each
+       cell, shared by the supplies, with K in closed form at each point and supply from that supply's fit
+       temperatures alone; disable arcs are listed as not modelled by A.
+     - ``methods::fit::tests::a_cell_whose_rise_is_inverted_and_fall_normal_is_fitted_within_half_a_percent_at_45_c``
+       and ``methods::fit::tests::a_point_of_one_supply_gets_its_k_from_that_supply_and_predicts_it`` (row 17's
+       test, now with K of one supply); ``methods::fit::tests::a_disable_arc_is_not_modelled_and_the_others_are``;
+       the judge in CI, where method A admits a2bb2oi_1's A1_N_Y_pos_001 and ebufn_2's A_Z_pos at tt_045C_1v80
+       (run sample-747834879e58), and the faults check of ``signoff/sample-method-a.toml``, whose three patches
+       make the judge fail on those two arcs.
+   * - 23
+     - The crossover supply rests on coefficients of a few hundred ppm/K, differences of hundredths of a
+       picosecond over 30 C, far below the 0.2 ps to which delays are converged, and an independent simulation put
+       clkinv_8's A to Y fall crossing outside the reported bracket.
+     - high
+     - The coefficient has its own convergence check at the grid supplies around each crossing and at every
+       bisection middle; the crossing is reported with the band it gives, and bisection stops inside it. Each
+       fine-sweep window is sized from the arc's own tables, and the coefficient's three transients share one.
+     - ``sessions::the_fall_coefficient_of_clkinv_8_changes_sign_inside_the_reported_band`` (a quarter of the
+       tolerances and a sixteenth of the step at the band's ends: -2.6 and +48.7 ppm/K at 1.4639 and 1.5513 V in
+       the band of run sample-747834879e58), the band tests of ``study::crossover::tests`` and
+       ``study::window::tests::the_coefficient_s_three_temperatures_share_their_longest_window_in_either_order``.
+   * - 24
+     - The CI budget priced mux4_1, fa_2 and sdfrtp_4 at the sample's cost a transient, while on plain netlists
+       they cost 132, 165 and 249 ms against 22 ms for nand2_1.
+     - high
+     - Every cell's cost a transient is measured at the project's settings, and the new cells run in CI at the
+       corners that keep it under 60 minutes, in a configuration of their own.
+     - Not built yet: the issue "mux4_1 and fa_2, characterised and signed off" measures the costs and builds
+       ``profiles/sample-wide.toml``.
+   * - 25
+     - Timed chains run through cells that a gate leaves out (a2bb2oi_1 and ebufn_2 at tt_025C_1v80), so OpenSTA
+       would link the chain with a black box.
+     - high
+     - Each corner's chain is built only from the cells written there, a lost path is listed under the left-out
+       cell's row, and a method library's chain follows its admitted arcs.
+     - Not built yet. No open issue builds the chain; ``valley:paths:chain`` in ``signoff/pending`` carries the
+       rule.
+   * - 26
+     - Method C's overdrive at 1.00 V and -40 C comes near zero, and a non-finite value stopped the whole fit stage.
+     - high
+     - Methods A and C use the smooth overdrive in the fit and the prediction; a non-finite value fails its arc,
+       listed with the point, and never the stage.
+     - The method A part: ``methods::fit::tests::a_k_that_is_not_finite_fails_its_arc_with_the_point``,
+       ``methods::fit::tests::a_failed_network_fit_fails_its_arcs_and_returns`` and
+       ``methods::judge::tests::a_prediction_that_is_not_finite_fails_its_arc_with_the_point``. Method C and its
+       card reader are built by the issue "Method C and the model-card check".
+   * - 27
+     - Method libraries escaped the direct library's gates: tt_100C_1v80 is a held-out and a kit corner in the
+       release, so signoff's reference check judges the method libraries there.
+     - medium
+     - Each method library passes the kit-median gate on its own tables at a kit corner, and a cell that misses
+       is left out of it and listed.
+     - Not built yet: the issue "The release profile: six supplies, the held-out temperatures and the kit's tt
+       corners" runs tt_100C_1v80.
+   * - 28
+     - The disable second deck with a pull measures the pull as much as the cell, and its 30% agreement lets a
+       rise and fall swap through where they differ by 25%.
+     - medium
+     - The second bench measures the chosen definition another way, with a tolerance under half the rise-fall
+       difference at its point; the pull stays a candidate of the definition study.
+     - Not built yet: the issue "ebufn_2: a disable delay that holds between grid points, and its enable history
+       as a study result" builds it and its swap test.
 
 Second review
 -------------

@@ -217,10 +217,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         window::of_point(point, &temperatures, |form, temp| table_at(cell, arc, form, point.vdd, temp).map(|table| table.lookup(point.slew, point.load)))
     };
     let own_window = |cell: &str, arc: &str, point: &Point| -> Option<f64> {
-        if !coefficient_temperatures.contains(&point.temp) {
-            return one_window(cell, arc, point);
-        }
-        coefficient_temperatures.iter().map(|temp| one_window(cell, arc, &Point { temp: *temp, ..point.clone() })).try_fold(bench::LEAST_WINDOW, |longest, found| found.map(|window| longest.max(window)))
+        window::shared(point.temp, &coefficient_temperatures, |temp| one_window(cell, arc, &Point { temp, ..point.clone() }))
     };
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let before = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();

@@ -40,6 +40,15 @@ pub fn of_point(point: &Point, temperatures: &[f64], value: impl Fn(Form, f64) -
     Some(longest)
 }
 
+// The window of one temperature, or the longest of a group's windows where the temperature belongs to the group.
+// None where any window of the group is missing.
+pub fn shared(temp: f64, group: &[f64], window_at: impl Fn(f64) -> Option<f64>) -> Option<f64> {
+    if !group.contains(&temp) {
+        return window_at(temp);
+    }
+    group.iter().map(|member| window_at(*member)).try_fold(bench::LEAST_WINDOW, |longest, found| found.map(|window| longest.max(window)))
+}
+
 // the windows that one part of the study gave its points, and the count that took the unprobed window because a
 // table value was missing
 #[derive(Clone, Debug, Default)]
@@ -89,6 +98,21 @@ mod tests {
     }
 
     const SIMULATED: [f64; 4] = [-40.0, 25.0, 45.0, 125.0];
+
+    #[test]
+    fn the_coefficient_s_three_temperatures_share_their_longest_window_in_either_order() {
+        let group = [10.0, 25.0, 40.0];
+        for (cold, hot) in [(1.88e-9, 1.12e-9), (1.12e-9, 1.88e-9)] {
+            let window_at = |temp: f64| Some(if temp == 10.0 { cold } else if temp == 40.0 { hot } else { 0.5e-9 });
+            for temp in group {
+                assert_eq!(shared(temp, &group, window_at), Some(1.88e-9), "{temp} C");
+            }
+            assert_eq!(shared(55.0, &group, window_at), Some(0.5e-9));
+        }
+        let missing = |temp: f64| (temp != 40.0).then_some(1e-9);
+        assert_eq!(shared(10.0, &group, missing), None);
+        assert_eq!(shared(-5.0, &group, missing), Some(1e-9));
+    }
 
     #[test]
     fn a_fine_temperature_takes_the_simulated_ones_around_it() {
