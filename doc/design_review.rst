@@ -29,10 +29,11 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        of the card, never in a fitted form. The fit of method A evaluates the model in its own function and
        never calls the prediction, and method B's fit is a least-squares line that does not call it either.
      - ``signoff run signoff/sample-method-b.toml``, faults check: ``tests/faults/kelvin_for_celsius.patch``
-       reruns the fit and makes ``valley-temp judge`` fail on the two arcs that method B admits. Method A admits
-       no arc of the sample, so ``signoff run signoff/sample-method-a.toml`` catches all three patches with
-       ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points``, which fails at 108.9% under the
-       kelvin patch (a scratch run of each patch against that test).
+       reruns the fit and makes ``valley-temp judge`` fail on the two arcs that method B admits.
+       ``signoff run signoff/sample-method-a.toml`` plants all three patches the same way, and the judge fails on
+       the two arcs that method A admits (in scratch runs of each patch on the tables of run
+       sample-747834879e58 they moved to 3.3 to 23.4 times the bound). The synthetic fit test
+       ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points`` stays a unit test.
    * - 2
      - Planted faults are listed away: a rerun judge drops every arc that a patch damages, so signoff's arcs check
        has nothing left to fail.
@@ -40,7 +41,8 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - ``signoff/pending`` is the admission record; a fault's build reruns only the fit, and its command is the
        judge, which fails on a written arc that misses.
      - ``judge::tests::the_list_must_hold_exactly_the_arcs_that_miss`` (an unlisted arc past the bound, a stale
-       row, a row without its figure) and the faults check of ``signoff/sample-method-b.toml``.
+       row, a row without its figure) and the faults checks of ``signoff/sample-method-a.toml`` and
+       ``signoff/sample-method-b.toml``.
    * - 3
      - Method C read only the base value of each BSIM4 bin, so its Vt slope for a2bb2oi_1's pfets was five times
        too small.
