@@ -32,7 +32,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        reruns the fit and makes ``valley-temp judge`` fail on the two arcs that method B admits.
        ``signoff run signoff/sample-method-a.toml`` plants all three patches the same way, and the judge fails on
        the two arcs that method A admits (in scratch runs of each patch on the tables of run
-       sample-747834879e58 they moved to 3.3 to 23.4 times the bound). The synthetic fit test
+       sample-747834879e58 they moved to 3.3 to 15.2 times the bound). The synthetic fit test
        ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points`` stays a unit test.
    * - 2
      - Planted faults are listed away: a rerun judge drops every arc that a patch damages, so signoff's arcs check
