@@ -276,16 +276,16 @@ Each request of the profile's `[study]` is evaluated at every arc's reference po
 
 | Method | Model of a value D at one table point | Fitted |
 |---|---|---|
-| A, alpha-power | D = K Vdd / (mu(T) Vov(T)^alpha), mu(T) = (T/T0)^-m, Vt(T) = Vt0 - k (T - T0), T0 = 298.15 K | alpha, k, m and Vt0 per cell on the base index of every arc it models; K at every point of each supply's index, from the supplies that carry the point |
+| A, alpha-power | D = K Vdd / (mu(T) Vov(T)^alpha), mu(T) = (T/T0)^-m, Vt(T) = Vt0 - k (T - T0), T0 = 298.15 K | alpha, k, m and Vt0 per cell and output network, the pull-up for rising outputs and the pull-down for falling ones, shared by the supplies and fitted on the base index of every arc the network drives; K at every point of each supply's index, from that supply's fit temperatures alone |
 | B, linear | D = a + b t, t in Celsius | a and b by least squares at every point of every supply |
 
-Vov(T) is the smooth overdrive 1.5 vT ln(1 + exp((Vdd - Vt(T)) / (1.5 vT))), which equals Vdd - Vt(T) well above threshold and stays positive below it, because pfet_01v8_hvt's threshold comes near the lowest release supply when cold. Method A is fitted by Levenberg-Marquardt from eight fixed starting points, at most 200 iterations each, on residuals divided by the larger of 5% of the value and 2 ps, with K found in closed form for each parameter set. A step is refused where Vdd - Vt(T) would fall below 10 mV at any supply and temperature of the profile. An arc with a delay at or below zero in its fit tables cannot be modelled by A, and stands as not fitted, while the rest of its cell is fitted. A non-finite K stops the stage with the cell and point. A profile with one supply cannot separate alpha, m and k, so the fit stage writes method B and then fails with an error that names the profile.
+Vov(T) is the smooth overdrive 1.5 vT ln(1 + exp((Vdd - Vt(T)) / (1.5 vT))), in the fit and the prediction alike, which equals Vdd - Vt(T) well above threshold and stays positive below it, because pfet_01v8_hvt's threshold comes near the lowest release supply when cold. Each network has a device of its own because one cell's rising and falling outputs can move in opposite directions with temperature (clkinv_8's rise falls with temperature at 1.80 V while its fall rises). K is solved at each supply from that supply's three fit temperatures, so the law carries only the temperature dependence, while the shared shape parameters still decide how it changes with supply. Method A is fitted by Levenberg-Marquardt from eight fixed starting points, at most 200 iterations each, on residuals divided by the larger of 5% of the value and 2 ps, with K found in closed form for each parameter set. A step is refused where Vdd - Vt(T) would fall below 10 mV at any supply and temperature of the profile. A three-state disable arc is the driver letting go of the output, not a charge C Vdd delivered by a drain current, so method A lists it as not modelled and method B fits it. An arc with a delay at or below zero in its fit tables cannot be modelled by A and stands as not fitted. A network whose fit fails, a K that is not finite and a prediction that is not finite each fail the arcs concerned, which stand with the point, and never stop the stage or the cell's other arcs. A profile with one supply cannot separate alpha, m and k, so the fit stage writes method B and then fails with an error that names the profile.
 
 Every prediction goes through one function, `methods::predict`, which takes stored parameters and a temperature in Celsius and converts to kelvin itself. The fit never calls it, so a fault planted in it cannot be refitted away.
 
 `valley-temp judge` compares each method with ngspice where the fit never looked: every grid point of every table at every held-out corner (tt_045C_1v80 and tt_045C_1v20 in the sample) and every centre that the tables stage simulated there (`build/tables/CORNER/CELL.centres.csv`), where the method's table is interpolated as OpenSTA does. The error is the prediction minus the ngspice value, and the bound is the larger of 5% of that value and 2 ps. An arc is admitted at a corner where its worst point, over every table of the arc, lies within 0.8 of the bound. The margin keeps the small difference between the project's runs and signoff's from deciding an arc.
 
-`signoff/pending` is the admission record. Every arc that is not admitted stands there as `valley:METHOD:CELL/ARC/CORNER` with its worst error as a share of the bound (`1.16 of the bound`), or as `not fitted` with the reason. The judge fails when an unlisted arc lies past the bound (the message names the 5% or 2 ps bound) or past 0.8 of it, when a listed arc is admitted, when a row does not state the arc's figure and when a row names no judged arc. It writes every judged point to `build/judge/errors.csv`, the verdicts to `admission.json`, and a histogram of the relative error of each method in 1% bins, with everything past 100% in the end bins, to `histogram_METHOD.csv` and `.svg`, with the 5% bound marked.
+`signoff/pending` is the admission record. Every arc that is not admitted stands there as `valley:METHOD:CELL/ARC/CORNER` with its worst error as a share of the bound (`1.16 of the bound`), or as `no prediction` with the reason. The judge fails when an unlisted arc lies past the bound (the message names the 5% or 2 ps bound) or past 0.8 of it, when a listed arc is admitted, when a row does not state the arc's figure and when a row names no judged arc. It writes every judged point to `build/judge/errors.csv`, the verdicts to `admission.json`, and a histogram of the relative error of each method in 1% bins, with everything past 100% in the end bins, to `histogram_METHOD.csv` and `.svg`, with the 5% bound marked.
 
 The liberty stage writes a library for each method at each held-out corner (`valley_method_b__tt_045C_1v80`). It holds the cells of that corner's direct library, each with its pins, functions and capacitances, and only the admitted arcs, predicted on the direct library's index. Where one side state of a related pin, output and timing type is not admitted, none of them is written, so that OpenSTA never takes a faster state for the worst one. A cell left out of the direct library is left out of the method library too, and stands in `signoff/pending` under the method's configuration (`sample-method-b:liberty:...`).
 
@@ -293,12 +293,14 @@ Run sample-747834879e58 gives these admissions at 45 C, out of 17 arcs each:
 
 | Method | 1.80 V | 1.20 V |
 |---|---|---|
-| A | 0 | 0 |
+| A | 2 (a2bb2oi_1's A1_N_Y_pos_001 at 0.79 and ebufn_2's A to Z at 0.75 of the bound) | 0 |
 | B | 2 (ebufn_2's A to Z and enable arcs) | 0 |
 
-Method A as the plan gives it has one device a cell for both output edges, while the study finds rising outputs inverted and falling outputs normal in the same cell at 1.80 V (a2bb2oi_1's B arcs, nand2_1, clkinv_8). Its arcs lie 4.1 to 15.2 times the bound off. Method B misses every arc at 1.20 V by 4.1 to 15.7 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load. ebufn_2 is in no direct library, so the two arcs that B admits are not written, and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class.
+Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.80 V and 2.78 to 7.57 at 1.20 V, and 97.4% of its 8,980 judged points at 1.80 V and 72.9% of its 7,668 at 1.20 V lie within the bound. Its misses gather where a slow input meets a light load, where the delay follows the gate's switching threshold rather than the drain current. The fitted devices are fitting parameters rather than device figures: several pull-ups run to the alpha limit of 4 with a negative Vt0, and the pull-downs of clkinv_8 and nand2_1 sit at Vt0 1.18 V, against ngspice thresholds of 0.77 V (nfet_01v8) and 0.84 V (pfet_01v8_hvt) at the cells' output sizes. The study report gives each cell's two sets beside those thresholds. A scratch fit from 500 starting points on a grid found the same cost for every network as the eight fixed starts, so the sets are the law's best fit and not a missed minimum. Before each network had a device of its own, with one set a cell, method A admitted no arc at either supply.
 
-The three planted faults are patches under `tests/faults/`, each beginning with the words deliberate test bug, in the prediction function only: the Vt slope's sign flipped (`vt_slope_sign.patch`), temperature in kelvin where Celsius is expected (`kelvin_for_celsius.patch`) and the mobility exponent inverted (`mobility_exponent.patch`). In `signoff/sample-method-b.toml` the kelvin patch's build reruns the fit on the cached tables and its command is the judge, which then fails on the two arcs that B admits. Method A admits no arc of the sample, so `signoff/sample-method-a.toml` catches all three patches with the fit's own test on synthetic alpha-power data (alpha 1.3, k 0.8 mV/K, m 1.5, Vt0 0.45 V, at 1.80 and 1.20 V), whose clean fit predicts 45 C within 0.5%. In a scratch run of each patch against that test, the worst held-out error was 108.9% (kelvin), 17.7% (mobility) and 5.7% (Vt slope).
+Method B misses every arc at 1.20 V by 4.1 to 15.7 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 39.1% of its judged points there lie within the bound. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 96.4% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
+
+The three planted faults are patches under `tests/faults/`, each beginning with the words deliberate test bug, in the prediction function only: the Vt slope's sign flipped (`vt_slope_sign.patch`), temperature in kelvin where Celsius is expected (`kelvin_for_celsius.patch`) and the mobility exponent inverted (`mobility_exponent.patch`). In `signoff/sample-method-a.toml` each patch's build reruns the fit on the cached tables and its command is the judge, which then fails on the two arcs that A admits; `signoff/sample-method-b.toml` does the same with the kelvin patch on the two arcs that B admits. In scratch runs of each patch on the same tables, method A's two admitted arcs moved to 3.3 and 4.7 (kelvin), 7.8 and 7.1 (mobility) and 15.2 and 10.2 (Vt slope) times the bound. The fit's own test on synthetic alpha-power data (alpha 1.3, k 0.8 mV/K, m 1.5, Vt0 0.45 V, at 1.80 and 1.20 V), whose clean fit predicts 45 C within 0.5%, stays a unit test.
 
 ## Libraries
 
