@@ -296,7 +296,7 @@ Run sample-747834879e58 gives these admissions at 45 C, out of 17 arcs each:
 | A | 2 (a2bb2oi_1's A1_N_Y_pos_001 at 0.79 and ebufn_2's A to Z at 0.75 of the bound) | 0 |
 | B | 2 (ebufn_2's A to Z and enable arcs) | 0 |
 
-Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.80 V and 2.78 to 7.57 at 1.20 V, and 97.4% of its 8,980 judged points at 1.80 V and 72.9% of its 7,668 at 1.20 V lie within the bound. Its misses gather where a slow input meets a light load, where the delay follows the gate's switching threshold rather than the drain current. The fitted devices are fitting parameters rather than device figures: several pull-ups run to the alpha limit of 4 with a negative Vt0, and the pull-downs of clkinv_8 and nand2_1 sit at Vt0 1.18 V, against ngspice thresholds of 0.77 V (nfet_01v8) and 0.84 V (pfet_01v8_hvt) at the cells' output sizes. The study report gives each cell's two sets beside those thresholds. A scratch fit from 500 starting points on a grid found the same cost for every network as the eight fixed starts, so the sets are the law's best fit and not a missed minimum. Before each network had a device of its own, with one set a cell, method A admitted no arc at either supply.
+Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.80 V and 2.78 to 7.57 at 1.20 V, and 97.4% of its 8,980 judged points at 1.80 V and 72.9% of its 7,668 at 1.20 V lie within the bound. Of its 30 listed arcs, 23 have their worst point at the smallest load with one of the two largest slews, where a slow input meets a light load. The fitted devices are fitting parameters rather than device figures: several pull-ups run to the alpha limit of 4 with a negative Vt0, and the pull-downs of clkinv_8 and nand2_1 sit at Vt0 1.18 V, against ngspice thresholds of 0.77 V (nfet_01v8) and 0.84 V (pfet_01v8_hvt) at the cells' output sizes. The study report gives each cell's two sets beside those thresholds. A scratch fit from 500 starting points on a grid found the same cost for every network as the eight fixed starts, so the sets are the law's best fit and not a missed minimum. Before each network had a device of its own, with one set a cell, method A admitted no arc at either supply.
 
 Method B misses every arc at 1.20 V by 4.1 to 15.7 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 39.1% of its judged points there lie within the bound. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 96.4% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
 
