@@ -25,9 +25,9 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Convergence | `valley-temp convergence` | nothing; fails when halving a simulator tolerance moves a figure by more than a tenth of the accuracy bound (`--report` studies every candidate setting and writes `reports/convergence.md`) |
 | Simulate | `valley-temp simulate` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
 | Tables | `valley-temp tables` | `build/tables/CORNER/CELL.csv`, `build/tables/grids.json`, `build/tables/status.json` (kit medians, load limits, pin capacitances, what is left out) |
-| Fit | `valley-temp fit` | `build/fit/method_a.json`, `build/fit/method_b.json`: the parameters of methods A (alpha-power law) and B (linear in temperature), fitted at the fit temperatures only |
+| Fit | `valley-temp fit` | `build/fit/method_a.json`, `build/fit/method_b.json`: the parameters of methods A (alpha-power law, one device for each cell's pull-up and one for its pull-down) and B (linear in temperature), fitted at the fit temperatures only |
 | Judge | `valley-temp judge` | `build/judge/errors.csv`, `admission.json`, `histogram_METHOD.csv` and `.svg`: every method against ngspice at every grid point and checked centre of the held-out corners; fails where `signoff/pending` does not list exactly the arcs outside 0.8 of the bound |
-| Study | `valley-temp study` | `build/study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero, with the band that the coefficient's own convergence check gives |
+| Study | `valley-temp study` | `build/study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero, with the band that the coefficient's own convergence check gives; method A's fitted devices beside ngspice's thresholds of the cells' output devices |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib`, and `build/lib/method_a/CORNER/*.lib` and `build/lib/method_b/CORNER/*.lib` at each held-out corner |
 | Kit gap | `valley-temp kit-gap` | `reports/kit-gap.md`, `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80, and the plain and R and C netlists again under the kit's older ngspice model tree); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
