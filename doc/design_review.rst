@@ -38,7 +38,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - ``signoff/pending`` is the admission record; a fault's build reruns only the fit, and its command is the
        judge, which fails on a written arc that misses.
-     - ``judge::tests::the_list_must_hold_exactly_the_arcs_that_miss`` (an unlisted arc past the bound, a stale
+     - ``methods::judge::tests::the_list_must_hold_exactly_the_arcs_that_miss`` (an unlisted arc past the bound, a stale
        row, a row without its figure) and the faults check of ``signoff/sample-method-b.toml``.
    * - 3
      - Method C read only the base value of each BSIM4 bin, so its Vt slope for a2bb2oi_1's pfets was five times
@@ -66,14 +66,14 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first``,
        ``sessions::an_enable_bench_whose_output_starts_off_its_rail_fails``,
        ``sessions::the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low``,
-       ``bench::tests::an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails``,
-       ``bench::tests::a_disable_counts_once_the_current_stays_below_a_tenth``,
-       ``library::tests::a_pulled_disable_just_past_thirty_percent_misses``,
+       ``characterise::bench::tests::an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails``,
+       ``characterise::bench::tests::a_disable_counts_once_the_current_stays_below_a_tenth``,
+       ``characterise::library::tests::a_pulled_disable_just_past_thirty_percent_misses``,
        ``liberty::write::tests::a_disable_arc_has_delay_tables_and_scalar_transitions``, and the liberty stage's
        second deck on every written disable table's first corner. The second deck's pull is 100 ohms: at 1 kohm
        its own time constant made it 40% late. The enable tables' dependence on how long the output was held is
-       measured at every grid point (``tables::tests::a_history_just_past_the_bound_or_the_floor_misses``,
-       ``tables::tests::the_widest_history_is_found_first_or_last``), and it leaves ebufn_2 out of every sample
+       measured at every grid point (``characterise::tables::tests::a_history_just_past_the_bound_or_the_floor_misses``,
+       ``characterise::tables::tests::the_widest_history_is_found_first_or_last``), and it leaves ebufn_2 out of every sample
        corner, so no written library holds a disable table yet and the stage's second deck has run only on commit
        38b643a (within 1.3% and 6.9% at tt_n40C_1v80).
    * - 6
@@ -88,12 +88,12 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - The tables stage computes each cell's kit median; a cell above 10% is left out of that corner's library
        and listed with its median, and signoff's reference check judges what is written. ``valley-temp kit-gap``
        measures the gap against extraction and side state as the measured reason.
-     - ``tables::tests::the_kit_median_just_over_and_under_ten_percent``,
-       ``tables::tests::kit_errors_use_the_kit_table_of_the_same_arc``,
-       ``tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
-       reason: ``kitgap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
-       ``kitgap::tests::a_cell_whose_kit_table_is_missing_fails``,
-       ``kitgap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-cf68d710c964 (user
+     - ``characterise::tables::tests::the_kit_median_just_over_and_under_ten_percent``,
+       ``characterise::tables::tests::kit_errors_use_the_kit_table_of_the_same_arc``,
+       ``characterise::tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
+       reason: ``kit::gap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
+       ``kit::gap::tests::a_cell_whose_kit_table_is_missing_fails``,
+       ``kit::gap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-cf68d710c964 (user
        guide, Kit gap).
    * - 8
      - Negative and near-zero delays: a 2.5% refinement threshold never converges near zero, ln(D) is NaN in
@@ -101,7 +101,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Refinement uses max(2.5%, 1 ps); fits use residuals scaled by max(5% of abs(D), 2 ps) and keep
        Vdd - Vt(T) positive.
-     - Refinement part: ``tables::tests::near_zero_delay_the_floor_holds``. Fit part:
+     - Refinement part: ``characterise::tables::tests::near_zero_delay_the_floor_holds``. Fit part:
        ``methods::fit::tests::a_negative_delay_fails_its_arc_and_not_the_cell`` (the arc stands in
        ``signoff/pending`` as not fitted, as ebufn_2's disable arc does with -1.24 ps at 1.80 V and -40 C),
        ``methods::alpha::tests::a_start_that_leaves_no_overdrive_is_refused``; method A uses the smooth overdrive
@@ -117,7 +117,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - Refinement cannot converge at 2.5% where the time step alone moves a delay by 0.4 ps.
      - medium
      - The same 1 ps floor as fault 8.
-     - ``tables::tests::a_centre_just_past_the_limit_misses``, ``tables::tests::near_zero_delay_the_floor_holds``.
+     - ``characterise::tables::tests::a_centre_just_past_the_limit_misses``, ``characterise::tables::tests::near_zero_delay_the_floor_holds``.
    * - 11
      - Admission without margin: the plan's option line and signoff's differ, so an arc admitted near the bound
        can fail signoff.
@@ -130,7 +130,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``sessions::an_in_session_temperature_matches_a_fresh_temp_deck``,
        ``sessions::the_fet_models_alone_give_the_whole_section_result``; signoff's arcs check on the direct
        libraries in CI. The 80% admission margin:
-       ``judge::tests::admission_is_just_inside_eighty_percent_of_the_bound``, and signoff's arcs check on the
+       ``methods::judge::tests::admission_is_just_inside_eighty_percent_of_the_bound``, and signoff's arcs check on the
        method libraries in CI.
    * - 12
      - nand2_1 misses the 10% kit median on every R and C variant, so it stays out of tt_025C_1v80, and without a
@@ -139,7 +139,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - nand2_1 stays out and is listed with its median, and no netlist variant is chosen per cell to pass. A
        library that ABC cannot map is listed with the left-out cell that it needed, and the sample may carry
        another two-input helper cell that the library holds.
-     - The listing part: ``library::tests::a_row_with_another_median_fails`` and signoff's liberty check in CI.
+     - The listing part: ``characterise::library::tests::a_row_with_another_median_fails`` and signoff's liberty check in CI.
        The mapping part: ``mapping::a_library_without_a_two_input_gate_fails_and_says_so`` and
        ``mapping::a_library_without_a_buffer_fails_and_says_so``. "Status 6" is ABC's failed assertion when
        a2bb2oi_1 is the only gate of several inputs. The sample carries and2_1 as its two-input helper cell (kit
@@ -153,7 +153,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Only rows under a configuration's name are checked against that profile's plan; ``valley:`` rows may name
        any profile's cells.
-     - ``library::tests::a_liberty_row_outside_the_plan_fails``: the liberty stage fails on a ``sample:liberty:``
+     - ``characterise::library::tests::a_liberty_row_outside_the_plan_fails``: the liberty stage fails on a ``sample:liberty:``
        row whose cell or corner is not in the sample plan, and passes ``valley:`` and other configurations' rows.
    * - 14
      - Index grids taken per supply from the nearest shipped corner share one point of 49 across supplies for
@@ -161,8 +161,8 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Every supply uses the tt index, with the slew axis extended by the index's own ratio where low supply
        needs it; other kit corners use their own index for the kit comparison only.
-     - The grids: every supply starts from the cell's one index (``grid::Grids::initial``), and
-       ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``. The study's fine sweep and crossover
+     - The grids: every supply starts from the cell's one index (``characterise::grid::Grids::initial``), and
+       ``characterise::plan::tests::the_extension_stops_exactly_when_the_slew_fits``. The study's fine sweep and crossover
        bisection run at each arc's reference point on the base index (``study::reference``), with
        ``study::crossover::tests::an_upward_and_a_downward_crossing_in_either_order_of_supplies`` and
        ``study::crossover::tests::bisection_closes_on_a_rising_and_a_falling_coefficient``. The fit's shared-K
@@ -173,7 +173,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - medium
      - The slew axis is extended until the slowest output slew at the fourth load lies within it; a limit below
        the first load index is never written, and the cell is listed instead.
-     - ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``,
+     - ``characterise::plan::tests::the_extension_stops_exactly_when_the_slew_fits``,
        ``limits::tests::a_pin_past_the_limit_at_the_first_load_has_none_in_either_order``,
        ``limits::tests::a_limit_just_past_and_just_before_a_load_index``, and the liberty stage's second ngspice
        run of one written ``max_capacitance`` in CI.
@@ -183,8 +183,8 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - medium
      - Every grid point is probed at the highest and the lowest supply only, and the decision holds between;
        trtol is part of the convergence study, whose bound is a tenth of the accuracy bound.
-     - The probing part: ``plan::tests::extreme_corners_are_the_four_ends`` and
-       ``plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study:
+     - The probing part: ``characterise::plan::tests::extreme_corners_are_the_four_ends`` and
+       ``characterise::plan::tests::a_spread_past_one_percent_only_inside_the_grid_splits``. The convergence study:
        ``reports/convergence.md`` (trtol 0.5 with reltol 5e-4 and the largest step at a 100th of the transient,
        36.1 ms a transient on six workers in run convergence-cedc31c2a238) and the run stage's check.
    * - 17
@@ -211,8 +211,8 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - medium
      - One slew axis a supply, sized by the slowest cell of the profile at that supply's coldest temperature;
        ``max_transition`` and ``max_capacitance`` rest on it.
-     - ``plan::tests::a_supply_axis_follows_the_slower_of_two_cells_in_either_order``,
-       ``plan::tests::each_supply_adds_its_own_slews_to_every_cell`` and the run of ``profiles/low_supply.toml``
+     - ``characterise::plan::tests::a_supply_axis_follows_the_slower_of_two_cells_in_either_order``,
+       ``characterise::plan::tests::each_supply_adds_its_own_slews_to_every_cell`` and the run of ``profiles/low_supply.toml``
        outside CI (run low_supply-99ff0b714a6d, 249 s on three workers, 8,816 points of two transients each): at
        -40 C the 1.00 V axis adds 3.458, 7.970 and 18.371 ns for a2bb2oi_1's A1_N output slew of 14.38 ns at its
        fourth load, 1.80 V adds none (0.337 ns), and after two refinement rounds tt_n40C_1v80 and tt_n40C_1v00
@@ -223,7 +223,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - medium
      - The gate stays on every entry inside the kit's range, the kit interpolated; the median at the kit's own
        points is reported beside it in ``status.json`` and the tables stage's output.
-     - ``tables::tests::the_gate_takes_every_entry_and_the_kit_points_stand_beside_it``, and signoff's reference
+     - ``characterise::tables::tests::the_gate_takes_every_entry_and_the_kit_points_stand_beside_it``, and signoff's reference
        check in CI. In run sample-747834879e58 the two medians at tt_025C_1v80 are 13.51% and 15.33% for nand2_1,
        10.28% and 10.39% for a2bb2oi_1, 13.70% and 15.49% for ebufn_2, 5.21% and 5.62% for clkinv_8, 8.39% and
        8.18% for buf_1, and 2.60% and 2.51% for and2_1.
@@ -259,7 +259,7 @@ done about it.
        and timing type is admitted. The timed chain is not built yet, and its row in ``signoff/pending`` carries
        the rule.
      - signoff's liberty check in CI, which fails on every cell absent from a corner unless it is listed, and
-       ``library::tests::a_side_state_that_misses_takes_its_sibling_states_out_in_either_order``.
+       ``characterise::library::tests::a_side_state_that_misses_takes_its_sibling_states_out_in_either_order``.
    * - 2
      - Methods A and C have no real value where the supply meets the PMOS threshold: ngspice gives
        pfet_01v8_hvt (W 1 um, L 0.15 um, 1.0 V) a ``vth`` of 0.98 V at -40 C and 0.85 V at 25 C, so at 1.00 V and
@@ -278,7 +278,7 @@ done about it.
        1.20 V table passed its centre checks at -40 and 45 C with up to 16 slews. The same index at 1.80 V missed
        449 and 348 centres there with 16 by 16 values. Each supply now has its own axis (review row 19), and in
        run low_supply-99ff0b714a6d 1.80 V adds no slew while 1.00 V adds three, with no centre miss at either.
-     - ``plan::tests::the_extension_stops_exactly_when_the_slew_fits``, the ``limits::tests``, and the liberty
+     - ``characterise::plan::tests::the_extension_stops_exactly_when_the_slew_fits``, the ``limits::tests``, and the liberty
        stage's second ngspice run of one written ``max_capacitance`` in CI.
    * - 4
      - A dead band applied to each temperature step makes an arc's class depend on the sweep step.

@@ -4,7 +4,9 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::{bench, convergence, extract, judge, kitgap, library, methods, paths, pending, plan, planned::Plan, profile::Profile, simulate, study, tables};
+use valley_temp::characterise::{bench, convergence, extract, library, plan, planned::Plan, simulate, tables};
+use valley_temp::methods::{self, judge};
+use valley_temp::{kit, paths, pending, profile::Profile, study};
 
 #[derive(Parser)]
 #[command(name = "valley-temp", version, about = "Characterises sky130 cells across temperature and supply with ngspice")]
@@ -82,7 +84,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
         Stage::Paths => paths::run(root, &Plan::read(root)?),
         Stage::Pending => pending::check(root),
-        Stage::KitGap => kitgap::run(root, &Plan::read(root)?),
+        Stage::KitGap => kit::gap::run(root, &Plan::read(root)?),
         Stage::Run { profile } => run(root, profile),
     }
 }

@@ -1,10 +1,11 @@
 // Pin capacitance of extracted cells
 
 use std::path::{Path, PathBuf};
-use valley_temp::capacitance::{self, Kind, PinCapacitance};
-use valley_temp::planned::{CellPlan, Plan};
+use valley_temp::characterise::capacitance::{self, Kind, PinCapacitance};
+use valley_temp::characterise::plan;
+use valley_temp::characterise::planned::{CellPlan, Plan};
+use valley_temp::liberty;
 use valley_temp::profile::{Corner, Profile, Temperatures};
-use valley_temp::{liberty, plan};
 
 const FIXED: f64 = 5e-15;
 
@@ -35,7 +36,7 @@ fn extracted(cell: &str) -> (tempfile::TempDir, Profile) {
         designs: Default::default(),
         study: Default::default(),
     };
-    valley_temp::extract::run(root, &profile).unwrap();
+    valley_temp::characterise::extract::run(root, &profile).unwrap();
     (folder, profile)
 }
 
@@ -115,7 +116,7 @@ fn a_transient_that_does_not_settle_fails_after_the_last_doubling() {
     let mut sessions: Vec<String> =
         std::fs::read_dir(root.join("build/runs")).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
     sessions.sort();
-    let expected: Vec<String> = (0..=valley_temp::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}-p0")).collect();
+    let expected: Vec<String> = (0..=valley_temp::characterise::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}-p0")).collect();
     assert_eq!(sessions, expected);
 }
 
@@ -128,12 +129,12 @@ fn ebufn_2(root: &Path, profile: &Profile) -> Plan {
     let z = structure.pins.iter().find(|pin| pin.name == "Z").unwrap();
     assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
     let index = z.timing.iter().find(|timing| timing.related_pin == "A").unwrap();
-    let netlist = valley_temp::extract::netlist_path(Path::new(""), &full_name);
+    let netlist = valley_temp::characterise::extract::netlist_path(Path::new(""), &full_name);
     let text = std::fs::read_to_string(root.join(&netlist)).unwrap();
     let cell = CellPlan {
         name: "ebufn_2".into(),
         full_name: full_name.clone(),
-        ports: valley_temp::extract::ports(&text, &full_name).unwrap(),
+        ports: valley_temp::characterise::extract::ports(&text, &full_name).unwrap(),
         netlist,
         netlist_sha256: valley_temp::files::sha256(&text),
         slews: index.slews.clone(),

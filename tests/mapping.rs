@@ -1,10 +1,10 @@
 // Yosys mapping onto small libraries
 
 use std::path::{Path, PathBuf};
-use valley_temp::library;
+use valley_temp::characterise::library;
+use valley_temp::characterise::planned::Plan;
 use valley_temp::liberty::Header;
 use valley_temp::paths;
-use valley_temp::planned::Plan;
 use valley_temp::profile::{Corner, Profile};
 
 fn project() -> PathBuf {

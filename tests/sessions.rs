@@ -2,9 +2,9 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use valley_temp::bench::{self, CellBench, Mode, Point};
-use valley_temp::plan;
-use valley_temp::planned::Plan;
+use valley_temp::characterise::bench::{self, CellBench, Mode, Point};
+use valley_temp::characterise::plan;
+use valley_temp::characterise::planned::Plan;
 use valley_temp::profile::{Profile, Temperatures};
 use valley_temp::spice::{self, session};
 
@@ -39,7 +39,7 @@ fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::Temp
         designs: Default::default(),
         study: Default::default(),
     };
-    valley_temp::extract::run(root, &profile).unwrap();
+    valley_temp::characterise::extract::run(root, &profile).unwrap();
     (folder, profile)
 }
 
@@ -77,12 +77,12 @@ fn the_card_access_of_nand2_1_lies_within_a_factor_of_two_of_the_layout() {
     println!("card access resistance against the extracted network of nand2_1");
     let (folder, profile) = extracted(&[25.0]);
     let full_name = profile.full_name("nand2_1");
-    let netlist = std::fs::read_to_string(valley_temp::extract::netlist_path(folder.path(), &full_name)).unwrap();
+    let netlist = std::fs::read_to_string(valley_temp::characterise::extract::netlist_path(folder.path(), &full_name)).unwrap();
     let models = std::fs::read_to_string(profile.fet_models().unwrap()).unwrap();
     let library = valley_temp::liberty::parse::parse_file(&profile.shipped_liberty("tt_025C_1v80").unwrap()).unwrap();
     let header = valley_temp::liberty::read::header(&library).unwrap();
     let structure = valley_temp::liberty::read::cell(&library, &header, &full_name).unwrap();
-    let found = valley_temp::extract::rail_access(&netlist, &models, &structure).unwrap();
+    let found = valley_temp::characterise::extract::rail_access(&netlist, &models, &structure).unwrap();
     assert_eq!(found.len(), 2);
     for access in &found {
         println!("  {} {} to {}: card {:.1} ohm, layout {:.1} ohm", access.instance, access.model, access.rail, access.card_ohms, access.layout_ohms);
@@ -188,8 +188,8 @@ fn halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound
     println!("convergence of the decks' settings at one point of nand2_1");
     let (folder, plan) = prepare(&[25.0]);
     let root = folder.path();
-    let points = valley_temp::convergence::points(&plan).unwrap();
-    let outcome = valley_temp::convergence::study(root, &plan, &points[..1], spice::SETTINGS, "one", false).unwrap();
+    let points = valley_temp::characterise::convergence::points(&plan).unwrap();
+    let outcome = valley_temp::characterise::convergence::study(root, &plan, &points[..1], spice::SETTINGS, "one", false).unwrap();
     for (knob, found) in &outcome.knobs {
         println!("  {knob} halved: {} {:?} {:.4} ps to {:.4} ps, {:.2} of the limit", found.label, found.form, found.base * 1e12, found.moved * 1e12, found.ratio());
     }
@@ -298,7 +298,7 @@ fn a_wrong_kit_name_fails() {
     let mut profile = Profile::read(&project().join("profiles/sample.toml")).unwrap();
     profile.kit = "nokit".into();
     let folder = tempfile::tempdir().unwrap();
-    let error = valley_temp::extract::run(folder.path(), &profile).unwrap_err().to_string();
+    let error = valley_temp::characterise::extract::run(folder.path(), &profile).unwrap_err().to_string();
     assert!(error.contains("nokit"), "{error}");
 }
 
@@ -332,12 +332,12 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
     std::fs::write(root.join("signoff/pending"), "# nothing is listed\n").unwrap();
     let plan = plan::run(root, &profile).unwrap();
     loop {
-        valley_temp::simulate::run(root, &plan).unwrap();
-        if let valley_temp::tables::Outcome::Complete = valley_temp::tables::run(root, &plan).unwrap() {
+        valley_temp::characterise::simulate::run(root, &plan).unwrap();
+        if let valley_temp::characterise::tables::Outcome::Complete = valley_temp::characterise::tables::run(root, &plan).unwrap() {
             break;
         }
     }
-    let written = valley_temp::library::run(root, &plan).unwrap();
+    let written = valley_temp::characterise::library::run(root, &plan).unwrap();
     assert_eq!(written.len(), 1);
 
     // the plan no longer holds for the changed netlist
@@ -348,7 +348,7 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
 
     // planned again, the old tables are refused
     let replanned = plan::run(root, &profile).unwrap();
-    let error = format!("{:#}", valley_temp::library::run(root, &replanned).unwrap_err());
+    let error = format!("{:#}", valley_temp::characterise::library::run(root, &replanned).unwrap_err());
     println!("  liberty: {error}");
     assert!(error.contains("run simulate and tables again"), "{error}");
 }
@@ -360,7 +360,7 @@ fn ebufn() -> (tempfile::TempDir, Plan) {
     (folder, plan)
 }
 
-fn arc_of<'a>(plan: &'a Plan, timing_type: &str) -> &'a valley_temp::planned::Arc {
+fn arc_of<'a>(plan: &'a Plan, timing_type: &str) -> &'a valley_temp::characterise::planned::Arc {
     plan.cells[0].arcs.iter().find(|arc| arc.timing_type == timing_type).unwrap()
 }
 
@@ -405,11 +405,11 @@ fn the_second_disable_deck_of_ebufn_2_agrees_with_the_first() {
         first.push(held);
         second.push(pulled);
     }
-    assert!(valley_temp::library::disable_agrees(second[0], first[0]), "{first:?} against {second:?}");
-    assert!(valley_temp::library::disable_agrees(second[1], first[1]), "{first:?} against {second:?}");
+    assert!(valley_temp::characterise::library::disable_agrees(second[0], first[0]), "{first:?} against {second:?}");
+    assert!(valley_temp::characterise::library::disable_agrees(second[1], first[1]), "{first:?} against {second:?}");
 
     // the two edges differ by more than the check allows, so a swapped pair fails it
-    assert!(!valley_temp::library::disable_agrees(second[1], first[0]) || !valley_temp::library::disable_agrees(second[0], first[1]), "{first:?} against {second:?}");
+    assert!(!valley_temp::characterise::library::disable_agrees(second[1], first[0]) || !valley_temp::characterise::library::disable_agrees(second[0], first[1]), "{first:?} against {second:?}");
 }
 
 #[test]
@@ -457,7 +457,7 @@ fn an_enable_bench_whose_output_starts_off_its_rail_fails() {
 fn a_netlist_of_ebufn_2_without_te_b_fails_clearly() {
     println!("ebufn_2 with TE_B taken off its subcircuit line");
     let (folder, profile) = extracted_cell("ebufn_2", 1.8, &[25.0]);
-    let path = valley_temp::extract::netlist_path(folder.path(), &profile.full_name("ebufn_2"));
+    let path = valley_temp::characterise::extract::netlist_path(folder.path(), &profile.full_name("ebufn_2"));
     let text = std::fs::read_to_string(&path).unwrap();
     let cut = text.replace(".subckt sky130_fd_sc_hd__ebufn_2 A TE_B ", ".subckt sky130_fd_sc_hd__ebufn_2 A ");
     assert_ne!(cut, text);

@@ -2,10 +2,10 @@
 
 use super::alpha::{self, Group, Observation};
 use super::{CellFit, Coefficients, Fit, Method, PointFit, ZERO_CELSIUS};
-use crate::planned::{CellPlan, Plan};
+use crate::characterise::planned::{CellPlan, Plan};
 use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
-use crate::tables::Status;
+use crate::characterise::tables::Status;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -29,7 +29,7 @@ type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::library::run_name(root, plan)?;
+    let run = crate::characterise::library::run_name(root, plan)?;
     let fitted = &profile.temperatures.fit;
 
     // every cell's tables at the fit temperatures
@@ -39,7 +39,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for vdd in &profile.supplies {
             for temp in fitted {
                 let corner = Corner::new(&profile.process, *vdd, *temp);
-                let found = crate::tables::read(root, &corner.name, &cell.name)?;
+                let found = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
                 for arc in &cell.arcs {
                     for form in arc.forms() {
                         if let Some(table) = found.get(&arc.id).and_then(|forms| forms.get(form)) {

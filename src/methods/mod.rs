@@ -2,6 +2,7 @@
 
 pub mod alpha;
 pub mod fit;
+pub mod judge;
 pub mod line;
 
 use crate::table::Form;
@@ -186,7 +187,7 @@ pub fn predicted_table(fit: &CellFit, arc: &str, form: Form, vdd: f64, celsius: 
 
 // the accuracy bound at a point: the larger of 5% of the direct value and 2 ps
 pub fn bound(direct: f64) -> f64 {
-    (crate::tables::BOUND_SHARE * direct.abs()).max(crate::tables::BOUND_FLOOR)
+    (crate::characterise::tables::BOUND_SHARE * direct.abs()).max(crate::characterise::tables::BOUND_FLOOR)
 }
 
 #[cfg(test)]

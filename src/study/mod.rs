@@ -3,14 +3,13 @@
 pub mod crossover;
 pub mod curve;
 pub mod interpolate;
-pub mod plot;
 mod report;
 
-use crate::bench::{self, CellBench, Measured, Mode, Point};
-use crate::planned::{Arc, Levels, Plan};
+use crate::characterise::bench::{self, CellBench, Measured, Mode, Point};
+use crate::characterise::planned::{Arc, Levels, Plan};
 use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
-use crate::tables::Status;
+use crate::characterise::tables::Status;
 use anyhow::{Context, Result, bail};
 use crossover::{Bracket, Crossing, REFERENCE_TEMPERATURE};
 use curve::{Class, Worst};
@@ -133,7 +132,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let mut tables: BTreeMap<(String, String), BTreeMap<String, BTreeMap<Form, Table>>> = BTreeMap::new();
     for corner in &plan.corners {
         for cell in &plan.cells {
-            tables.insert((cell.name.clone(), corner.name.clone()), crate::tables::read(root, &corner.name, &cell.name)?);
+            tables.insert((cell.name.clone(), corner.name.clone()), crate::characterise::tables::read(root, &corner.name, &cell.name)?);
         }
     }
     let table_at = |cell: &str, arc: &str, form: Form, vdd: f64, temp: f64| -> Option<&Table> {
@@ -236,8 +235,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         }
     }
 
-    let run = crate::library::run_name(root, plan)?;
-    let methods = crate::judge::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
+    let run = crate::characterise::library::run_name(root, plan)?;
+    let methods = crate::methods::judge::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
 
     let study = Study {
         profile: profile.name.clone(),
@@ -287,11 +286,11 @@ pub fn gather(fine: &[f64], places: &[Place], requests: &[(usize, Point)], measu
 
 // Each delay table of each arc at each supply, by the class of its fine sweep, against whether the method admits the
 // arc at every held-out corner of that supply; the worst share is the largest of those arcs' worst points.
-pub fn by_class(admission: &crate::judge::Admission, findings: &[(Curve, Finding)], held_out: &[f64]) -> Vec<MethodRow> {
+pub fn by_class(admission: &crate::methods::judge::Admission, findings: &[(Curve, Finding)], held_out: &[f64]) -> Vec<MethodRow> {
     let mut rows: BTreeMap<(crate::methods::Method, u64, Option<Class>), MethodRow> = BTreeMap::new();
     for (sweep, finding) in findings.iter().filter(|(sweep, _)| sweep.form.is_delay()) {
         for method in crate::methods::Method::ALL {
-            let verdicts: Vec<&crate::judge::Verdict> = admission
+            let verdicts: Vec<&crate::methods::judge::Verdict> = admission
                 .verdicts
                 .iter()
                 .filter(|verdict| verdict.method == method && verdict.cell == sweep.cell && verdict.arc == sweep.arc && verdict.vdd == sweep.vdd)
@@ -482,7 +481,7 @@ pub fn sign_text(values: &[Option<f64>]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::Kind;
+    use crate::characterise::bench::Kind;
 
     fn profile(step: f64, held_out: Vec<f64>) -> Profile {
         let mut profile: Profile = toml::from_str(include_str!("../../profiles/sample.toml")).unwrap();
@@ -610,8 +609,8 @@ mod tests {
         assert!(crossover::two_supplies("sample", &profile(15.0, vec![45.0]).supplies).is_ok());
     }
 
-    fn judged(arc: &str, vdd: f64, corner: &str, share: Option<f64>) -> crate::judge::Verdict {
-        crate::judge::Verdict {
+    fn judged(arc: &str, vdd: f64, corner: &str, share: Option<f64>) -> crate::methods::judge::Verdict {
+        crate::methods::judge::Verdict {
             method: crate::methods::Method::B,
             corner: corner.into(),
             vdd,
@@ -633,7 +632,7 @@ mod tests {
     #[test]
     fn the_method_table_takes_the_worst_arc_of_a_class_in_either_order() {
         for order in [[0.5, 1.7], [1.7, 0.5]] {
-            let admission = crate::judge::Admission {
+            let admission = crate::methods::judge::Admission {
                 run: "r".into(),
                 verdicts: vec![
                     judged("A_Y", 1.8, "tt_045C_1v80", Some(order[0])),

@@ -1,8 +1,8 @@
 // Study report: CSV files, plots and study.md
 
 use super::curve::Class;
-use super::plot::{self, Line, Panel};
 use super::{Study, classify, extrapolated_temperature, sign_text};
+use crate::plot::{self, Line, Panel};
 use crate::table::Form;
 use anyhow::Result;
 use std::collections::BTreeMap;

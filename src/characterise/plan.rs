@@ -1,10 +1,10 @@
 // Arc planner
 
-use crate::bench::{self, CellBench, Measured, Mode, Point};
+use super::bench::{self, CellBench, Measured, Mode, Point};
+use super::planned::{Arc, Axis, CellPlan, Levels, Plan, Probe, ProbeWindow, Reach};
 use crate::liberty::{self, Cell, function};
-use crate::table::Form;
 use crate::profile::{Corner, Profile};
-use crate::planned::{Arc, Axis, CellPlan, Levels, Plan, Probe, ProbeWindow, Reach};
+use crate::table::Form;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -239,9 +239,9 @@ pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
     for name in &profile.cells {
         let full_name = profile.full_name(name);
         let structure = liberty::read::cell(&library, &header, &full_name)?;
-        let netlist = crate::extract::netlist_path(Path::new(""), &full_name);
+        let netlist = super::extract::netlist_path(Path::new(""), &full_name);
         let text = crate::files::read(&root.join(&netlist)).with_context(|| format!("run the extract stage first for {name}"))?;
-        let ports = crate::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
+        let ports = super::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
         let arcs = arcs_of(&structure)?;
         let (slews, loads) = one_index(name, &arcs)?;
         let netlist_sha256 = crate::files::sha256(&text);
@@ -748,7 +748,7 @@ mod tests {
             probe: Default::default(),
         };
         let mut plan = Plan {
-            profile: toml::from_str(include_str!("../profiles/sample.toml")).unwrap(),
+            profile: toml::from_str(include_str!("../../profiles/sample.toml")).unwrap(),
             header: crate::liberty::Header::default(),
             corners: vec![],
             checked: vec![],
@@ -790,7 +790,7 @@ mod tests {
 
     #[test]
     fn extreme_corners_are_the_four_ends() {
-        let profile: Profile = toml::from_str(include_str!("../profiles/sample.toml")).unwrap();
+        let profile: Profile = toml::from_str(include_str!("../../profiles/sample.toml")).unwrap();
         let names: Vec<String> = extreme_corners(&profile).into_iter().map(|corner| corner.name).collect();
         assert_eq!(names, ["tt_n40C_1v80", "tt_125C_1v80", "tt_n40C_1v20", "tt_125C_1v20"]);
     }

@@ -53,11 +53,11 @@ fn access(root: &Path, profile: &Profile) -> Result<()> {
 }
 
 // the first pfet on the cell's primary power and the first nfet on its primary ground
-pub fn rail_access(netlist: &str, models: &str, structure: &crate::liberty::Cell) -> Result<Vec<crate::access::Access>> {
+pub fn rail_access(netlist: &str, models: &str, structure: &crate::liberty::Cell) -> Result<Vec<super::access::Access>> {
     let mut found = Vec::new();
     for (kind, pg_type) in [("pfet", "primary_power"), ("nfet", "primary_ground")] {
         let rail = structure.pg_pins.iter().find(|pin| pin.pg_type == pg_type).with_context(|| format!("{} has no {pg_type} pg_pin", structure.name))?;
-        found.push(crate::access::first_on_rail(netlist, models, kind, &rail.name)?);
+        found.push(super::access::first_on_rail(netlist, models, kind, &rail.name)?);
     }
     Ok(found)
 }
@@ -207,7 +207,7 @@ pub fn in_order(lines: &[String]) -> Vec<String> {
 
 // an instance of one of the kit's FET subcircuits
 pub fn is_fet(words: &[&str]) -> bool {
-    let model = crate::access::model_at(words).map(|at| words[at].to_lowercase());
+    let model = super::access::model_at(words).map(|at| words[at].to_lowercase());
     model.is_some_and(|model| model.contains("__nfet_") || model.contains("__pfet_"))
 }
 

@@ -1,13 +1,13 @@
 // The liberty stage: one direct library a corner
 
-use crate::bench::{self, CellBench, Mode, Point};
+use super::bench::{self, CellBench, Mode, Point};
+use super::planned::{Arc, Plan};
+use super::tables::{self, Status};
 use crate::liberty::write::{self, CellOut};
 use crate::limits::{self, LoadLimit};
 use crate::methods::{Fit, Method};
-use crate::profile::Corner;
 use crate::pending;
-use crate::planned::{Arc, Plan};
-use crate::tables::{self, Status};
+use crate::profile::Corner;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
@@ -187,7 +187,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
     if held_out.is_empty() {
         return Ok(Vec::new());
     }
-    let admission = crate::judge::Admission::read(root, run)?;
+    let admission = crate::methods::judge::Admission::read(root, run)?;
     let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
     let corner_names: Vec<String> = held_out.iter().map(|corner| corner.name.clone()).collect();
     let mut written = Vec::new();
@@ -319,7 +319,7 @@ fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::tables::{KitMedian, LeftOut};
+    use crate::characterise::tables::{KitMedian, LeftOut};
 
     #[test]
     fn a_pulled_disable_just_past_thirty_percent_misses() {

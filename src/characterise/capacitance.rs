@@ -1,8 +1,8 @@
 // Pin capacitance
 
-use crate::bench::{self, DOUBLINGS, MOST_PER_SESSION};
+use super::bench::{self, DOUBLINGS, MOST_PER_SESSION};
+use super::planned::{CellPlan, Levels, Plan};
 use crate::liberty::function::{self, Expr};
-use crate::planned::{CellPlan, Levels, Plan};
 use crate::profile::Corner;
 use crate::spice::{self, cache::Cache, cache::Figures};
 use anyhow::{Context, Result, bail};
@@ -105,7 +105,7 @@ impl CapBench {
         let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
-        let crate::bench::Pins { power, ground, inputs, outputs: names } = crate::bench::Pins::of(cell)?;
+        let super::bench::Pins { power, ground, inputs, outputs: names } = super::bench::Pins::of(cell)?;
         let mut outputs = Vec::new();
         for pin in structure.pins.iter().filter(|pin| names.contains(&pin.name)) {
             let parse = |text: &Option<String>| text.as_deref().map(function::parse).transpose();
@@ -124,7 +124,7 @@ impl CapBench {
         let load = *cell.loads.first().with_context(|| format!("{} has no load index", cell.name))?;
 
         // circuit lines
-        let mut sources = crate::bench::Pins::sources(&power, &ground, &inputs, plan.profile.supplies[0]);
+        let mut sources = super::bench::Pins::sources(&power, &ground, &inputs, plan.profile.supplies[0]);
         for output in &outputs {
             if Some(output.name.as_str()) == driven {
                 sources.push(format!("v{0} {0} 0 pwl(0 0 1 0)", spice::node(&output.name)));

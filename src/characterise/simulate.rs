@@ -1,8 +1,8 @@
 // The simulate stage
 
-use crate::bench::{self, CellBench, Mode, Point};
-use crate::grid::{self, Grids};
-use crate::planned::Plan;
+use super::bench::{self, CellBench, Mode, Point};
+use super::grid::{self, Grids};
+use super::planned::Plan;
 use anyhow::Result;
 use std::path::Path;
 

@@ -1,7 +1,7 @@
 // Convergence study of the transient settings
 
-use crate::bench::{self, CellBench, Measured, Mode, Point};
-use crate::planned::{Levels, Plan};
+use super::bench::{self, CellBench, Measured, Mode, Point};
+use super::planned::{Levels, Plan};
 use crate::spice::Settings;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};

@@ -1,9 +1,9 @@
 // Tables, centre checks, grid refinement and the kit median
 
-use crate::bench::{self, CellBench, Measured, Mode, Point};
-use crate::grid::{self, Grid, Grids, Place};
+use super::bench::{self, CellBench, Measured, Mode, Point};
+use super::grid::{self, Grid, Grids, Place};
+use super::planned::Plan;
 use crate::liberty;
-use crate::planned::Plan;
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -63,7 +63,7 @@ pub struct Status {
     pub kit_medians: Vec<KitMedian>,
     pub centres: Vec<CentreSummary>,
     pub load_limits: Vec<crate::limits::LoadLimit>,
-    pub capacitances: Vec<crate::capacitance::PinCapacitance>,
+    pub capacitances: Vec<super::capacitance::PinCapacitance>,
     // the widest move of each enable table with a recent hold
     #[serde(default)]
     pub histories: Vec<History>,
@@ -686,7 +686,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     }
     left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
     left_out.dedup();
-    let capacitances = crate::capacitance::measure(root, plan)?;
+    let capacitances = super::capacitance::measure(root, plan)?;
     let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
     crate::files::write_json(&Status::path(root), &status)?;
     println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);

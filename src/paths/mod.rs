@@ -1,8 +1,8 @@
 // The paths stage: mapping
 
+use crate::characterise::library;
+use crate::characterise::planned::Plan;
 use crate::liberty::{self, Group, function};
-use crate::library;
-use crate::planned::Plan;
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};

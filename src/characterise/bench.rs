@@ -1,6 +1,6 @@
 // Arc bench: decks, sessions and measurements of one point
 
-use crate::planned::{Arc, CellPlan, Levels, Plan, ProbeWindow};
+use super::planned::{Arc, CellPlan, Levels, Plan, ProbeWindow};
 use crate::spice::{self, cache::Cache, cache::Figures};
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
@@ -869,7 +869,7 @@ mod tests {
             fall_state: state,
             slews,
             loads,
-            probe: crate::planned::Probe { windows, ..Default::default() },
+            probe: crate::characterise::planned::Probe { windows, ..Default::default() },
         }
     }
 

@@ -1,7 +1,7 @@
 // Table grids and the points they need
 
-use crate::bench::{self, Kind, Point};
-use crate::planned::{Levels, Plan};
+use super::bench::{self, Kind, Point};
+use super::planned::{Levels, Plan};
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;

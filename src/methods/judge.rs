@@ -1,10 +1,10 @@
 // The judge: every method at the temperatures its fit never saw
 
+use crate::characterise::planned::Plan;
+use crate::characterise::tables::Status;
 use crate::methods::{self, Fit, Method};
 use crate::pending::{self, Row};
-use crate::planned::Plan;
 use crate::table::Form;
-use crate::tables::Status;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -120,7 +120,7 @@ pub fn disagreements(verdicts: &[Verdict], rows: &[Row]) -> Vec<String> {
                 Some(_) => faults.push(format!("{key} lies at {}, past the {ADMISSION_SHARE} that admits an arc, and is not listed ({})", verdict.figure(), verdict.worst)),
                 None => faults.push(format!("{key} has no prediction ({}) and is not listed", verdict.worst)),
             },
-            (false, Some(row)) if !crate::library::states(&row.reason, &verdict.figure()) => {
+            (false, Some(row)) if !crate::characterise::library::states(&row.reason, &verdict.figure()) => {
                 faults.push(format!("the row {key} does not state the measured {} ({})", verdict.figure(), verdict.worst))
             }
             (false, Some(_)) | (true, None) => {}
@@ -171,7 +171,7 @@ impl Admission {
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::library::run_name(root, plan)?;
+    let run = crate::characterise::library::run_name(root, plan)?;
     let rows = pending::read(root)?;
     let mut fits = Vec::new();
     for method in Method::ALL {
@@ -192,8 +192,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for corner_index in &held_out {
             let corner = &plan.corners[*corner_index];
             for cell in &plan.cells {
-                let direct = crate::tables::read(root, &corner.name, &cell.name)?;
-                let centres = crate::tables::read_centres(root, &corner.name, &cell.name)?;
+                let direct = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
+                let centres = crate::characterise::tables::read_centres(root, &corner.name, &cell.name)?;
                 let cell_fit = fit.cell(&cell.name).with_context(|| format!("{} holds no fit of {}", fit.method.name(), cell.name))?;
                 for arc in &cell.arcs {
                     let names = (cell.name.as_str(), cell.full_name.as_str());
@@ -256,7 +256,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         crate::files::write(&folder.join(format!("histogram_{}.csv", method.name())), &text)?;
         let bars: Vec<(f64, usize)> = bins.iter().map(|(low, count)| (*low as f64, *count)).collect();
         let title = format!("method {}: prediction minus ngspice, {} points at the held-out corners (run {run})", method.title(), found.len());
-        crate::files::write(&folder.join(format!("histogram_{}.svg", method.name())), &crate::study::plot::bars(&title, "relative error (%)", &bars, &[-5.0, 5.0]))?;
+        crate::files::write(&folder.join(format!("histogram_{}.svg", method.name())), &crate::plot::bars(&title, "relative error (%)", &bars, &[-5.0, 5.0]))?;
     }
     crate::files::write_json(&admission_path(root), &Admission { run: run.clone(), verdicts: verdicts.clone() })?;
 

@@ -1,13 +1,13 @@
 // Kit gap of the netlist variants
 
-use crate::access::{self, Bin};
-use crate::bench::{self, CellBench, Mode, Point};
+use crate::characterise::access::{self, Bin};
+use crate::characterise::bench::{self, CellBench, Mode, Point};
+use crate::characterise::planned::{Arc, CellPlan, Levels, Plan};
+use crate::characterise::tables::{self, KitComparison, OwnTable};
 use crate::liberty::{self, KitTable};
-use crate::planned::{Arc, CellPlan, Levels, Plan};
 use crate::profile::Corner;
 use crate::spice::{ModelFile, Tree};
 use crate::table::{Form, Table};
-use crate::tables::{self, KitComparison, OwnTable};
 use anyhow::{Context, Result, bail};
 use nom::Parser;
 use nom::number::complete::recognize_float;
@@ -94,7 +94,7 @@ pub fn kit_subcircuit(library: &str, full_name: &str) -> Result<String> {
 // A variant netlist holds the extracted netlist's ports, at least one FET, no resistor and no instance but the
 // card's FETs, and leaves nrd and nrs to the card.
 fn check_variant(text: &str, full_name: &str, ports: &[String], variant: Variant) -> Result<()> {
-    let found = crate::extract::ports(text, full_name).with_context(|| format!("the {} netlist has no subcircuit {full_name}", variant.name()))?;
+    let found = crate::characterise::extract::ports(text, full_name).with_context(|| format!("the {} netlist has no subcircuit {full_name}", variant.name()))?;
     if found != ports {
         bail!("the {} netlist of {full_name} has ports {found:?}, and the extracted netlist {ports:?}", variant.name());
     }
@@ -102,7 +102,7 @@ fn check_variant(text: &str, full_name: &str, ports: &[String], variant: Variant
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         match line.chars().next().map(|first| first.to_ascii_uppercase()) {
-            Some('X') if crate::extract::is_fet(&words) => fets += 1,
+            Some('X') if crate::characterise::extract::is_fet(&words) => fets += 1,
             Some('X') => bail!("the {} netlist of {full_name} instantiates a subcircuit that is no FET of the card: {line:?}", variant.name()),
             Some('R') => bail!("the {} netlist of {full_name} holds a resistor: {line:?}", variant.name()),
             _ => {}
@@ -124,7 +124,7 @@ fn check_variant(text: &str, full_name: &str, ports: &[String], variant: Variant
 pub fn finish_c(text: &str, full_name: &str, ports: &[String]) -> Result<String> {
     check_variant(text, full_name, ports, Variant::C)?;
     let lines: Vec<String> = text.lines().map(str::to_string).collect();
-    Ok(crate::extract::in_order(&lines).join("\n") + "\n")
+    Ok(crate::characterise::extract::in_order(&lines).join("\n") + "\n")
 }
 
 // a SPICE number with its scale suffix, such as 420000u, 1e+06u or 0.15
@@ -157,7 +157,7 @@ pub fn fets(netlist: &str, scale: f64) -> Result<Vec<Fet>> {
     let mut found = Vec::new();
     for line in netlist.lines().filter(|line| line.starts_with(['X', 'x'])) {
         let words: Vec<&str> = line.split_whitespace().collect();
-        if !crate::extract::is_fet(&words) {
+        if !crate::characterise::extract::is_fet(&words) {
             continue;
         }
         let at = access::model_at(&words).context("a FET line has no model")?;
@@ -430,7 +430,7 @@ fn table_of(values: &Values, key: &Key, form: Form, cell: &str, slews: &[f64], l
             let value = value.with_context(|| {
                 format!(
                     "the {} netlist under the {} tree gave no {} after {} window doublings at {}",
-                    key.1.name(), key.0.name(), form.liberty_name(), bench::DOUBLINGS, crate::plan::describe(cell, point)
+                    key.1.name(), key.0.name(), form.liberty_name(), bench::DOUBLINGS, crate::characterise::plan::describe(cell, point)
                 )
             })?;
             row.push(value);
@@ -568,7 +568,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 // against the model files of each tree.
 fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
     let profile = &plan.profile;
-    let kit_library = crate::files::read(&crate::extract::kit_netlist_path(profile)?)?;
+    let kit_library = crate::files::read(&crate::characterise::extract::kit_netlist_path(profile)?)?;
     let mut units: Vec<Units> = Tree::ALL.iter().map(|tree| Units::new(*tree)).collect();
 
     // check each tree's own start-up lines
@@ -626,7 +626,7 @@ fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
 
     // extract capacitance only
     plan.cells.par_iter().try_for_each(|cell| -> Result<()> {
-        let (text, version) = crate::extract::magic(root, profile, &cell.name, "extract_c.tcl", &root.join("build/kit-gap/work").join(&cell.full_name))?;
+        let (text, version) = crate::characterise::extract::magic(root, profile, &cell.name, "extract_c.tcl", &root.join("build/kit-gap/work").join(&cell.full_name))?;
         let finished = finish_c(&text, &cell.full_name, &cell.ports)?;
         let header = format!(
             "* {}: C extracted by valley-temp kit-gap with templates/magic/extract_c.tcl ({version}), no resistor\n\

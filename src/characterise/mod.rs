@@ -1,0 +1,13 @@
+// Characterisation: extraction, plan, benches, simulation and tables
+
+pub mod access;
+pub mod bench;
+pub mod capacitance;
+pub mod convergence;
+pub mod extract;
+pub mod grid;
+pub mod library;
+pub mod plan;
+pub mod planned;
+pub mod simulate;
+pub mod tables;

@@ -1,0 +1,3 @@
+// The kit's own netlists and models against its tables
+
+pub mod gap;

@@ -91,7 +91,7 @@ Enable and disable points are one transient each, with the related input making 
 
 An enable point whose output sits more than 1% of the swing from its rail when the edge comes, or has not reached its own rail by the end, has no value.
 
-The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the first slew and load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
+The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the first slew and load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
 signoff does not simulate disable arcs, so the liberty stage compares one written disable table with a second deck, `templates/spice/disable_pull.sp`. That deck finds the driver's held current from an operating point, then connects a 100 ohm pull at the edge to a level from which the pull passes a tenth of that current with the output at the held level, and measures until the output crosses the held level. It runs at the first kit corner that holds the cell, else the first corner that does, at the smallest load and the middle slew of the kit's index, for both edges, and fails unless each lies within 30% of the table. The pull's own time constant with the output's capacitance (about 0.6 ps with 6 fF) must stay far below the delay. A 1 kohm pull came 40% late on ebufn_2's 1 to Z edge at tt_n40C_1v80 (58.5 ps against 41.6 ps), and in a scratch study at that corner the pull's lateness fell with its value (41%, 13% and 5% at 1 kohm, 300 ohms and 100 ohms). Its decks are not kept in the project. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first` runs the same comparison at 1.80 V and 25 C, and checks that the two edges differ by more than the check allows, so that a swapped pair fails it.
 
