@@ -88,9 +88,9 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - The tables stage computes each cell's kit median; a cell above 10% is left out of that corner's library
        and listed with its median, and signoff's reference check judges what is written. ``valley-temp kit-gap``
        measures the gap against extraction and side state as the measured reason.
-     - ``characterise::tables::tests::the_kit_median_just_over_and_under_ten_percent``,
-       ``characterise::tables::tests::kit_errors_use_the_kit_table_of_the_same_arc``,
-       ``characterise::tables::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
+     - ``characterise::kit_median::tests::the_kit_median_just_over_and_under_ten_percent``,
+       ``characterise::kit_median::tests::kit_errors_use_the_kit_table_of_the_same_arc``,
+       ``characterise::kit_median::tests::entries_outside_the_kit_index_are_not_compared``; signoff's reference check in CI. The
        reason: ``kit::gap::tests::the_signed_median_keeps_the_sign_of_a_known_offset``,
        ``kit::gap::tests::a_cell_whose_kit_table_is_missing_fails``,
        ``kit::gap::tests::the_plain_units_fit_the_model_library_at_its_scale`` and run kit-gap-cf68d710c964 (user
@@ -223,7 +223,7 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - medium
      - The gate stays on every entry inside the kit's range, the kit interpolated; the median at the kit's own
        points is reported beside it in ``status.json`` and the tables stage's output.
-     - ``characterise::tables::tests::the_gate_takes_every_entry_and_the_kit_points_stand_beside_it``, and signoff's reference
+     - ``characterise::kit_median::tests::the_gate_takes_every_entry_and_the_kit_points_stand_beside_it``, and signoff's reference
        check in CI. In run sample-747834879e58 the two medians at tt_025C_1v80 are 13.51% and 15.33% for nand2_1,
        10.28% and 10.39% for a2bb2oi_1, 13.70% and 15.49% for ebufn_2, 5.21% and 5.62% for clkinv_8, 8.39% and
        8.18% for buf_1, and 2.60% and 2.51% for and2_1.
@@ -259,7 +259,7 @@ done about it.
        and timing type is admitted. The timed chain is not built yet, and its row in ``signoff/pending`` carries
        the rule.
      - signoff's liberty check in CI, which fails on every cell absent from a corner unless it is listed, and
-       ``characterise::library::tests::a_side_state_that_misses_takes_its_sibling_states_out_in_either_order``.
+       ``methods::library::tests::a_side_state_that_misses_takes_its_sibling_states_out_in_either_order``.
    * - 2
      - Methods A and C have no real value where the supply meets the PMOS threshold: ngspice gives
        pfet_01v8_hvt (W 1 um, L 0.15 um, 1.0 V) a ``vth`` of 0.98 V at -40 C and 0.85 V at 25 C, so at 1.00 V and

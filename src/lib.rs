@@ -1,5 +1,6 @@
 // valley-temp
 
+pub mod admission;
 pub mod characterise;
 pub mod files;
 pub mod kit;

@@ -4,8 +4,8 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::characterise::{bench, convergence, extract, library, plan, planned::Plan, simulate, tables};
-use valley_temp::methods::{self, judge};
+use valley_temp::characterise::{bench, convergence, extract, plan, planned::Plan, simulate, tables};
+use valley_temp::methods::{self, judge, library};
 use valley_temp::{kit, paths, pending, profile::Profile, study};
 
 #[derive(Parser)]

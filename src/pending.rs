@@ -49,6 +49,11 @@ pub fn read(root: &Path) -> Result<Vec<Row>> {
     parse(&crate::files::read(&path).with_context(|| format!("{} is missing", path.display()))?)
 }
 
+// whether a reason gives the figure as a number of its own, so that 112.3 ps does not pass for 12.3 ps
+pub fn states(reason: &str, figure: &str) -> bool {
+    reason.match_indices(figure).any(|(at, _)| !reason[..at].ends_with(|c: char| c.is_ascii_digit() || c == '.' || c == '-'))
+}
+
 pub fn is_gate(row: &Row) -> bool {
     let mut fields = row.key.split(':').skip(1);
     let check = fields.next().unwrap_or("");

@@ -207,6 +207,18 @@ impl Profile {
     }
 }
 
+// A needs two supplies: at one, three temperatures give two ratios for alpha, m and k over Vdd - Vt0
+pub fn supplies_for_a(profile: &Profile) -> Result<()> {
+    if profile.supplies.len() < 2 {
+        bail!(
+            "profile {}: method A cannot separate alpha, m and k at one supply ({:.2} V); give the profile two supplies or more",
+            profile.name,
+            profile.supplies.first().copied().unwrap_or(f64::NAN)
+        );
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -337,7 +337,7 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
             break;
         }
     }
-    let written = valley_temp::characterise::library::run(root, &plan).unwrap();
+    let written = valley_temp::methods::library::run(root, &plan).unwrap();
     assert_eq!(written.len(), 1);
 
     // the plan no longer holds for the changed netlist
@@ -348,7 +348,7 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
 
     // planned again, the old tables are refused
     let replanned = plan::run(root, &profile).unwrap();
-    let error = format!("{:#}", valley_temp::characterise::library::run(root, &replanned).unwrap_err());
+    let error = format!("{:#}", valley_temp::methods::library::run(root, &replanned).unwrap_err());
     println!("  liberty: {error}");
     assert!(error.contains("run simulate and tables again"), "{error}");
 }

@@ -1,11 +1,10 @@
-// The liberty stage: one direct library a corner
+// Direct libraries of the liberty stage, one a corner
 
 use super::bench::{self, CellBench, Mode, Point};
 use super::planned::{Arc, Plan};
 use super::tables::{self, Status};
 use crate::liberty::write::{self, CellOut};
 use crate::limits::{self, LoadLimit};
-use crate::methods::{Fit, Method};
 use crate::pending;
 use crate::profile::Corner;
 use crate::table::Form;
@@ -20,14 +19,7 @@ pub fn path(root: &Path, corner: &str) -> PathBuf {
     root.join("build/lib/direct").join(corner).join(format!("{}.lib", library_name(corner)))
 }
 
-// the run that made a file: the profile and a digest of the plan and the tables' status
-pub fn run_name(root: &Path, plan: &Plan) -> Result<String> {
-    let texts = ["build/plan.json", "build/tables/status.json"].map(|file| crate::files::read(&root.join(file)));
-    let [plan_text, status_text] = texts;
-    Ok(format!("{}-{}", plan.profile.name, crate::files::digest(&[&plan_text?, &status_text?])))
-}
-
-fn timing(arc: &Arc) -> write::Timing<'_> {
+pub fn timing(arc: &Arc) -> write::Timing<'_> {
     write::Timing {
         id: &arc.id,
         related: &arc.related,
@@ -58,7 +50,7 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
             (false, None) => faults.push(format!("{name} is left out at {corner} ({}), and signoff/pending has no row {key}", reasons.join("; "))),
             (false, Some(row)) => {
                 for part in &parts {
-                    if let Some(figure) = part.figure.as_ref().filter(|figure| !states(&row.reason, figure)) {
+                    if let Some(figure) = part.figure.as_ref().filter(|figure| !pending::states(&row.reason, figure)) {
                         faults.push(format!("the row {key} does not state the measured {figure} ({})", part.reason));
                     }
                 }
@@ -71,11 +63,6 @@ pub fn decide(profile: &str, cells: &[(String, String)], corner: &str, status: &
     (written, faults)
 }
 
-// whether a reason gives the figure as a number of its own, so that 112.3 ps does not pass for 12.3 ps
-pub fn states(reason: &str, figure: &str) -> bool {
-    reason.match_indices(figure).any(|(at, _)| !reason[..at].ends_with(|c: char| c.is_ascii_digit() || c == '.' || c == '-'))
-}
-
 // rows under the profile's liberty check that name no cell and corner of the plan
 pub fn stray_rows(profile: &str, cells: &[(String, String)], corners: &[String], rows: &[pending::Row]) -> Vec<String> {
     let prefix = format!("{profile}:liberty:");
@@ -86,10 +73,22 @@ pub fn stray_rows(profile: &str, cells: &[(String, String)], corners: &[String],
         .collect()
 }
 
-pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
+// a library's file, its text and the number of cells it holds
+pub type Written = (PathBuf, String, usize);
+
+// The direct library of every corner, checked against signoff/pending and two second ngspice runs but not written
+// yet, with the status, rows and run name that the method libraries read too.
+pub struct Direct {
+    pub status: Status,
+    pub rows: Vec<pending::Row>,
+    pub run: String,
+    pub libraries: Vec<Written>,
+}
+
+pub fn direct(root: &Path, plan: &Plan) -> Result<Direct> {
     let status = Status::read_complete(root, plan)?;
     let rows = pending::read(root)?;
-    let run = run_name(root, plan)?;
+    let run = super::run_name(root, plan)?;
     let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
     let mut written = Vec::new();
     let corners: Vec<String> = plan.corners.iter().map(|corner| corner.name.clone()).collect();
@@ -130,13 +129,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
         .context("no written max_capacitance is set by the last slew index, so none can be compared with ngspice")?;
     check_limit(root, plan, limit)?;
     check_disable(root, plan, &kept_cells)?;
+    Ok(Direct { status, rows, run, libraries: written })
+}
 
-    // method libraries at the held-out corners
-    let methods = method_libraries(root, plan, &status, &rows, &run)?;
-    written.extend(methods);
-
+// write every library, and say how many of the plan's cells each holds
+pub fn write_libraries(root: &Path, plan: &Plan, libraries: Vec<Written>) -> Result<Vec<PathBuf>> {
     let mut files = Vec::new();
-    for (file, text, count) in written {
+    for (file, text, count) in libraries {
         crate::files::write(&file, &text)?;
         println!("liberty: {} with {count} of {} cells", file.strip_prefix(root).unwrap_or(&file).display(), plan.cells.len());
         files.push(file);
@@ -145,9 +144,9 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
 }
 
 // each output's max_capacitance and each pin's capacitances of a cell at a corner
-type PinLoads = (std::collections::BTreeMap<String, f64>, std::collections::BTreeMap<String, write::PinLoad>);
+pub type PinLoads = (std::collections::BTreeMap<String, f64>, std::collections::BTreeMap<String, write::PinLoad>);
 
-fn pin_loads(status: &Status, cell: &str, corner: &str) -> PinLoads {
+pub fn pin_loads(status: &Status, cell: &str, corner: &str) -> PinLoads {
     let max_capacitance = status
         .load_limits
         .iter()
@@ -161,81 +160,6 @@ fn pin_loads(status: &Status, cell: &str, corner: &str) -> PinLoads {
         .map(|found| (found.pin.clone(), write::PinLoad { rise: found.rise, fall: found.fall }))
         .collect();
     (max_capacitance, capacitance)
-}
-
-// the signoff configuration of a method's libraries, which names their rows in signoff/pending
-pub fn method_configuration(profile: &str, method: Method) -> String {
-    format!("{profile}-{}", method.name().replace('_', "-"))
-}
-
-pub fn method_path(root: &Path, method: Method, corner: &str) -> PathBuf {
-    root.join("build/lib").join(method.name()).join(corner).join(format!("{}.lib", method.library_name(corner)))
-}
-
-// The arcs of a cell that a method library writes: the admitted ones, less every arc of a related pin, output and
-// timing type where one side state is not admitted, so that OpenSTA never takes a faster state for the worst.
-pub fn admitted_arcs<'a>(arcs: &'a [Arc], admitted: &dyn Fn(&Arc) -> bool) -> Vec<&'a Arc> {
-    let refused: Vec<String> = arcs.iter().filter(|arc| !admitted(arc)).map(Arc::key).collect();
-    arcs.iter().filter(|arc| !refused.contains(&arc.key())).collect()
-}
-
-// One library a method and held-out corner, holding the cells of that corner's direct library with their pins,
-// functions and capacitances, and only the admitted arcs, predicted on the direct tables' index.
-fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::Row], run: &str) -> Result<Vec<(PathBuf, String, usize)>> {
-    let profile = &plan.profile;
-    let held_out: Vec<&Corner> = plan.corners.iter().filter(|corner| profile.temperatures.held_out.contains(&corner.temp)).collect();
-    if held_out.is_empty() {
-        return Ok(Vec::new());
-    }
-    let admission = crate::methods::judge::Admission::read(root, run)?;
-    let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
-    let corner_names: Vec<String> = held_out.iter().map(|corner| corner.name.clone()).collect();
-    let mut written = Vec::new();
-    let mut faults = Vec::new();
-    for method in Method::ALL {
-        if method == Method::A && crate::methods::fit::supplies_for_a(profile).is_err() {
-            continue;
-        }
-        let fit = Fit::read(root, method, run)?;
-        let configuration = method_configuration(&profile.name, method);
-        faults.extend(stray_rows(&configuration, &names, &corner_names, rows));
-        for corner in &held_out {
-            let (kept, found) = decide(&configuration, &names, &corner.name, status, rows);
-            faults.extend(found);
-            let mut tables_of = Vec::new();
-            for (cell, _) in plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept) {
-                tables_of.push((cell, tables::read(root, &corner.name, &cell.name)?));
-            }
-            let mut cells = Vec::new();
-            for (cell, direct) in &tables_of {
-                let cell_fit = fit.cell(&cell.name).with_context(|| format!("{} holds no fit of {}", method.name(), cell.name))?;
-                let admitted = |arc: &Arc| {
-                    admission.verdicts.iter().any(|verdict| {
-                        verdict.method == method && verdict.corner == corner.name && verdict.cell == cell.name && verdict.arc == arc.id && verdict.admitted()
-                    })
-                };
-                let mut arcs = Vec::new();
-                for arc in admitted_arcs(&cell.arcs, &admitted) {
-                    let mut forms = std::collections::BTreeMap::new();
-                    for form in arc.forms() {
-                        let table = direct.get(&arc.id).and_then(|found| found.get(form)).with_context(|| format!("{}: no {} table of {} at {}", cell.name, form.liberty_name(), arc.id, corner.name))?;
-                        forms.insert(*form, crate::methods::predicted_table(cell_fit, &arc.id, *form, corner.vdd, corner.temp, table)?);
-                    }
-                    arcs.push((timing(arc), forms));
-                }
-                let (max_capacitance, capacitance) = pin_loads(status, &cell.name, &corner.name);
-                cells.push(CellOut { structure: &cell.structure, arcs, max_capacitance, capacitance });
-            }
-            let name = method.library_name(&corner.name);
-            let comment = format!("{name}: written by valley-temp {} (liberty stage), run {run}, from the fit of {}", env!("CARGO_PKG_VERSION"), method.title());
-            let text = write::library(&name, &comment, &plan.header, corner, &cells)?;
-            written.push((method_path(root, method, &corner.name), text, cells.len()));
-        }
-    }
-    if !faults.is_empty() {
-        bail!("signoff/pending disagrees with the method libraries:\n  {}", faults.join("\n  "));
-    }
-    Ok(written)
 }
 
 // The written limit that a second run checks: the first that a slew sets at the lowest supply's coldest corner, else
@@ -329,38 +253,6 @@ mod tests {
         assert!(!disable_agrees(69.9e-12, 100e-12));
         assert!(!disable_agrees(-30e-12, 100e-12));
         assert!(disable_agrees(-12e-12, -10e-12));
-    }
-
-    fn arc(id: &str, related: &str) -> Arc {
-        Arc {
-            id: id.into(),
-            related: related.into(),
-            pin: "Y".into(),
-            timing_type: "combinational".into(),
-            sense: "positive_unate".into(),
-            when: String::new(),
-            sdf_cond: String::new(),
-            states: vec![],
-            rise_state: Default::default(),
-            fall_state: Default::default(),
-            slews: vec![],
-            loads: vec![],
-            probe: Default::default(),
-        }
-    }
-
-    #[test]
-    fn a_side_state_that_misses_takes_its_sibling_states_out_in_either_order() {
-        // A1_N splits into two side states, B1 stands alone
-        let arcs = [arc("A1_N_Y_pos_000", "A1_N"), arc("A1_N_Y_pos_001", "A1_N"), arc("B1_Y", "B1")];
-        for missing in ["A1_N_Y_pos_000", "A1_N_Y_pos_001"] {
-            let kept: Vec<&str> = admitted_arcs(&arcs, &|arc: &Arc| arc.id != missing).iter().map(|arc| arc.id.as_str()).collect();
-            assert_eq!(kept, ["B1_Y"], "with {missing} missing");
-        }
-        let all: Vec<&str> = admitted_arcs(&arcs, &|_: &Arc| true).iter().map(|arc| arc.id.as_str()).collect();
-        assert_eq!(all, ["A1_N_Y_pos_000", "A1_N_Y_pos_001", "B1_Y"]);
-        assert!(admitted_arcs(&arcs, &|_: &Arc| false).is_empty());
-        assert_eq!(method_configuration("sample", Method::B), "sample-method-b");
     }
 
     fn cells() -> Vec<(String, String)> {

@@ -2,8 +2,8 @@
 
 use crate::characterise::access::{self, Bin};
 use crate::characterise::bench::{self, CellBench, Mode, Point};
+use crate::characterise::kit_median::{self, KitComparison, OwnTable};
 use crate::characterise::planned::{Arc, CellPlan, Levels, Plan};
-use crate::characterise::tables::{self, KitComparison, OwnTable};
 use crate::liberty::{self, KitTable};
 use crate::profile::Corner;
 use crate::spice::{ModelFile, Tree};
@@ -355,7 +355,7 @@ pub struct Figure {
 
 impl Figure {
     pub fn of(values: &[f64]) -> Result<Figure> {
-        Ok(Figure { entries: values.len(), percent: 100.0 * tables::median(values)? })
+        Ok(Figure { entries: values.len(), percent: 100.0 * kit_median::median(values)? })
     }
 }
 
@@ -371,16 +371,16 @@ pub struct Gap {
 // Own tables against the kit's, as the tables stage matches them: the absolute median, the signed median over
 // every entry and the signed median of each table form. An own table that the kit has no table for fails.
 pub fn compare(cell: &str, own: &[OwnTable], kit: &[KitTable]) -> Result<Gap> {
-    let comparison = tables::kit_errors(own, kit).with_context(|| format!("{cell} at {KIT_CORNER}"))?;
+    let comparison = kit_median::kit_errors(own, kit).with_context(|| format!("{cell} at {KIT_CORNER}"))?;
     if !comparison.not_compared.is_empty() {
         bail!("{cell}: the kit has no table at {KIT_CORNER} of {}", comparison.not_compared.join(", "));
     }
     let absolute = Figure::of(&comparison.errors).with_context(|| format!("{cell}: no entry lies inside the kit's tables"))?;
-    let signed_all: Vec<f64> = comparison.entries.iter().map(tables::KitEntry::signed).collect();
+    let signed_all: Vec<f64> = comparison.entries.iter().map(kit_median::KitEntry::signed).collect();
     let signed = Figure::of(&signed_all)?;
     let mut by_form = Vec::new();
     for form in Form::ALL {
-        let values: Vec<f64> = comparison.entries.iter().filter(|entry| own[entry.table].form == form).map(tables::KitEntry::signed).collect();
+        let values: Vec<f64> = comparison.entries.iter().filter(|entry| own[entry.table].form == form).map(kit_median::KitEntry::signed).collect();
         if !values.is_empty() {
             by_form.push((form, Figure::of(&values)?));
         }

@@ -1,27 +1,16 @@
 // The fit stage: methods A and B on the fit temperatures
 
 use super::alpha::{self, Group, Observation};
-use super::{CellFit, Coefficients, Fit, Method, PointFit, ZERO_CELSIUS};
+use super::{CellFit, Coefficients, Fit, PointFit, ZERO_CELSIUS};
+use crate::admission::Method;
 use crate::characterise::planned::{CellPlan, Plan};
-use crate::profile::{Corner, Profile};
-use crate::table::{Form, Table};
 use crate::characterise::tables::Status;
+use crate::profile::{Corner, Profile, supplies_for_a};
+use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::Path;
-
-// A needs two supplies: at one, three temperatures give two ratios for alpha, m and k over Vdd - Vt0
-pub fn supplies_for_a(profile: &Profile) -> Result<()> {
-    if profile.supplies.len() < 2 {
-        bail!(
-            "profile {}: method A cannot separate alpha, m and k at one supply ({:.2} V); give the profile two supplies or more",
-            profile.name,
-            profile.supplies.first().copied().unwrap_or(f64::NAN)
-        );
-    }
-    Ok(())
-}
 
 // one arc's tables at the fit temperatures, by form and supply
 type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
@@ -29,7 +18,7 @@ type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::characterise::library::run_name(root, plan)?;
+    let run = crate::characterise::run_name(root, plan)?;
     let fitted = &profile.temperatures.fit;
 
     // every cell's tables at the fit temperatures

@@ -1,18 +1,17 @@
 // The judge: every method at the temperatures its fit never saw
 
+use crate::admission::{ADMISSION_SHARE, Admission, Method, Verdict, admission_path};
 use crate::characterise::planned::Plan;
 use crate::characterise::tables::Status;
-use crate::methods::{self, Fit, Method};
+use crate::methods::{self, Fit};
 use crate::pending::{self, Row};
+use crate::profile::supplies_for_a;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-// an arc is admitted when its worst point lies within this share of the bound
-pub const ADMISSION_SHARE: f64 = 0.8;
 // histogram bins of 1%, with everything past 100% in the end bins
 const HISTOGRAM_REACH: i64 = 100;
 
@@ -53,41 +52,6 @@ pub fn worst(points: &[Judged]) -> Option<&Judged> {
     })
 }
 
-// one arc of one method at one held-out corner
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Verdict {
-    pub method: Method,
-    pub corner: String,
-    pub vdd: f64,
-    pub cell: String,
-    pub full_name: String,
-    pub arc: String,
-    pub points: usize,
-    // None where the arc has no prediction
-    pub worst_share: Option<f64>,
-    pub worst_percent: Option<f64>,
-    pub worst: String,
-}
-
-impl Verdict {
-    pub fn admitted(&self) -> bool {
-        self.worst_share.is_some_and(|share| share <= ADMISSION_SHARE)
-    }
-
-    pub fn key(&self) -> String {
-        row_key(self.method, &self.full_name, &self.arc, &self.corner)
-    }
-
-    // the figure that the arc's row must state
-    pub fn figure(&self) -> String {
-        self.worst_share.map_or("not fitted".to_string(), |share| format!("{share:.2} of the bound"))
-    }
-}
-
-pub fn row_key(method: Method, full_name: &str, arc: &str, corner: &str) -> String {
-    format!("valley:{}:{full_name}/{arc}/{corner}", method.name())
-}
-
 pub fn verdict(method: Method, corner: &str, vdd: f64, names: (&str, &str), arc: &str, points: &[Judged]) -> Verdict {
     let found = worst(points);
     Verdict {
@@ -120,7 +84,7 @@ pub fn disagreements(verdicts: &[Verdict], rows: &[Row]) -> Vec<String> {
                 Some(_) => faults.push(format!("{key} lies at {}, past the {ADMISSION_SHARE} that admits an arc, and is not listed ({})", verdict.figure(), verdict.worst)),
                 None => faults.push(format!("{key} has no prediction ({}) and is not listed", verdict.worst)),
             },
-            (false, Some(row)) if !crate::characterise::library::states(&row.reason, &verdict.figure()) => {
+            (false, Some(row)) if !pending::states(&row.reason, &verdict.figure()) => {
                 faults.push(format!("the row {key} does not state the measured {} ({})", verdict.figure(), verdict.worst))
             }
             (false, Some(_)) | (true, None) => {}
@@ -147,35 +111,14 @@ pub fn histogram(percents: &[f64]) -> BTreeMap<i64, usize> {
     bins
 }
 
-pub fn admission_path(root: &Path) -> std::path::PathBuf {
-    root.join("build/judge/admission.json")
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Admission {
-    pub run: String,
-    pub verdicts: Vec<Verdict>,
-}
-
-impl Admission {
-    pub fn read(root: &Path, run: &str) -> Result<Admission> {
-        let path = admission_path(root);
-        let found: Admission = crate::files::read_json(&path).with_context(|| format!("run the judge first ({} is missing or garbled)", path.display()))?;
-        if found.run != run {
-            bail!("{} judged run {}, and the tables are of run {run}; run the fit and the judge again", path.display(), found.run);
-        }
-        Ok(found)
-    }
-}
-
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::characterise::library::run_name(root, plan)?;
+    let run = crate::characterise::run_name(root, plan)?;
     let rows = pending::read(root)?;
     let mut fits = Vec::new();
     for method in Method::ALL {
-        if method == Method::A && methods::fit::supplies_for_a(profile).is_err() {
+        if method == Method::A && supplies_for_a(profile).is_err() {
             continue;
         }
         fits.push(Fit::read(root, method, &run)?);
@@ -355,20 +298,6 @@ mod tests {
         // a row that names no judged arc fails
         let stray = row("valley:method_a:sky130_fd_sc_hd__nand2_1/B_Y_neg/tt_045C_1v80", "1.40 of the bound at cell_rise");
         assert!(disagreements(std::slice::from_ref(&admitted), &[stray])[0].contains("names no judged arc"));
-    }
-
-    #[test]
-    fn a_missing_garbled_or_stale_admission_fails() {
-        let folder = tempfile::tempdir().unwrap();
-        let root = folder.path();
-        assert!(Admission::read(root, "sample-1").unwrap_err().to_string().contains("run the judge first"));
-        let admission = Admission { run: "sample-1".into(), verdicts: vec![arc(&[(100e-12, 103e-12)])] };
-        crate::files::write_json(&admission_path(root), &admission).unwrap();
-        assert_eq!(Admission::read(root, "sample-1").unwrap().verdicts, admission.verdicts);
-        assert!(Admission::read(root, "sample-2").unwrap_err().to_string().contains("run the fit and the judge again"));
-        let text = std::fs::read_to_string(admission_path(root)).unwrap();
-        std::fs::write(admission_path(root), &text[..text.len() / 2]).unwrap();
-        assert!(Admission::read(root, "sample-1").is_err());
     }
 
     #[test]

@@ -3,50 +3,20 @@
 pub mod alpha;
 pub mod fit;
 pub mod judge;
+pub mod library;
 pub mod line;
 
+use crate::admission::Method;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 pub const ZERO_CELSIUS: f64 = 273.15;
 pub const REFERENCE_KELVIN: f64 = 298.15;
 // k/q in volts a kelvin, and the slope factor n of the smooth overdrive n vT ln(1 + exp((Vdd - Vt) / (n vT)))
 pub const THERMAL_VOLTS_A_KELVIN: f64 = 8.617_333_262e-5;
 pub const SLOPE_FACTOR: f64 = 1.5;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
-pub enum Method {
-    A,
-    B,
-}
-
-impl Method {
-    pub const ALL: [Method; 2] = [Method::A, Method::B];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Method::A => "method_a",
-            Method::B => "method_b",
-        }
-    }
-
-    pub fn title(self) -> &'static str {
-        match self {
-            Method::A => "A (alpha-power)",
-            Method::B => "B (linear in T)",
-        }
-    }
-
-    pub fn path(self, root: &Path) -> PathBuf {
-        root.join("build/fit").join(format!("{}.json", self.name()))
-    }
-
-    pub fn library_name(self, corner: &str) -> String {
-        format!("valley_{}__{corner}", self.name())
-    }
-}
 
 // method A's parameters of one cell
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]

@@ -90,7 +90,7 @@ pub struct RequestRow {
 
 // the share of arcs that a method admits, by class of the arc's delay at one supply
 pub struct MethodRow {
-    pub method: crate::methods::Method,
+    pub method: crate::admission::Method,
     pub vdd: f64,
     pub class: Option<Class>,
     pub delays: usize,
@@ -235,8 +235,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         }
     }
 
-    let run = crate::characterise::library::run_name(root, plan)?;
-    let methods = crate::methods::judge::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
+    let run = crate::characterise::run_name(root, plan)?;
+    let methods = crate::admission::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
 
     let study = Study {
         profile: profile.name.clone(),
@@ -286,11 +286,11 @@ pub fn gather(fine: &[f64], places: &[Place], requests: &[(usize, Point)], measu
 
 // Each delay table of each arc at each supply, by the class of its fine sweep, against whether the method admits the
 // arc at every held-out corner of that supply; the worst share is the largest of those arcs' worst points.
-pub fn by_class(admission: &crate::methods::judge::Admission, findings: &[(Curve, Finding)], held_out: &[f64]) -> Vec<MethodRow> {
-    let mut rows: BTreeMap<(crate::methods::Method, u64, Option<Class>), MethodRow> = BTreeMap::new();
+pub fn by_class(admission: &crate::admission::Admission, findings: &[(Curve, Finding)], held_out: &[f64]) -> Vec<MethodRow> {
+    let mut rows: BTreeMap<(crate::admission::Method, u64, Option<Class>), MethodRow> = BTreeMap::new();
     for (sweep, finding) in findings.iter().filter(|(sweep, _)| sweep.form.is_delay()) {
-        for method in crate::methods::Method::ALL {
-            let verdicts: Vec<&crate::methods::judge::Verdict> = admission
+        for method in crate::admission::Method::ALL {
+            let verdicts: Vec<&crate::admission::Verdict> = admission
                 .verdicts
                 .iter()
                 .filter(|verdict| verdict.method == method && verdict.cell == sweep.cell && verdict.arc == sweep.arc && verdict.vdd == sweep.vdd)
@@ -609,9 +609,9 @@ mod tests {
         assert!(crossover::two_supplies("sample", &profile(15.0, vec![45.0]).supplies).is_ok());
     }
 
-    fn judged(arc: &str, vdd: f64, corner: &str, share: Option<f64>) -> crate::methods::judge::Verdict {
-        crate::methods::judge::Verdict {
-            method: crate::methods::Method::B,
+    fn judged(arc: &str, vdd: f64, corner: &str, share: Option<f64>) -> crate::admission::Verdict {
+        crate::admission::Verdict {
+            method: crate::admission::Method::B,
             corner: corner.into(),
             vdd,
             cell: "nand2_1".into(),
@@ -632,7 +632,7 @@ mod tests {
     #[test]
     fn the_method_table_takes_the_worst_arc_of_a_class_in_either_order() {
         for order in [[0.5, 1.7], [1.7, 0.5]] {
-            let admission = crate::methods::judge::Admission {
+            let admission = crate::admission::Admission {
                 run: "r".into(),
                 verdicts: vec![
                     judged("A_Y", 1.8, "tt_045C_1v80", Some(order[0])),
