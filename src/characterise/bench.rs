@@ -255,53 +255,19 @@ impl CellBench {
     }
 
     fn build(root: &Path, plan: &Plan, cell: &CellPlan, settings: spice::Settings, tree: spice::Tree) -> Result<CellBench> {
-        let structure = &cell.structure;
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
-        let Pins { power, ground, inputs, outputs } = Pins::of(cell)?;
-
-        // circuit lines
-        let mut sources = Pins::sources(&power, &ground, &inputs, plan.profile.supplies[0]);
-        for port in &outputs {
-            sources.push(format!("cload_{0} {0} 0 1f", spice::node(port)));
-        }
-
-        // a three-state output's hold and pull, each behind a switch that is open unless a point closes it
-        let three_state: Vec<&String> = structure.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| &pin.name).collect();
-        for port in &three_state {
-            let node = spice::node(port);
-            sources.push(format!("v_hold_{node} hold_{node} 0 0"));
-            sources.push(format!("s_hold_{node} {node} hold_{node} hold_on_{node} 0 valley_switch"));
-            sources.push(format!("v_hold_on_{node} hold_on_{node} 0 pwl(0 0 1 0)"));
-            sources.push(format!("v_pull_{node} pull_{node} 0 0"));
-            sources.push(format!("r_pull_{node} pull_{node} pulled_{node} {PULL_OHMS}"));
-            sources.push(format!("s_pull_{node} {node} pulled_{node} pull_on_{node} 0 valley_switch"));
-            sources.push(format!("v_pull_on_{node} pull_on_{node} 0 pwl(0 0 1 0)"));
-        }
-        if !three_state.is_empty() {
-            sources.push(".model valley_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12".to_string());
-        }
+        let pins = Pins::of(cell)?;
+        let sources = circuit(cell, &pins, plan.profile.supplies[0]);
         let cards = spice::tree_cards(tree, &plan.profile.tree_library(tree)?, &plan.profile.process, &netlist_text)?;
-        let values: BTreeMap<&str, String> = [
-            ("session", "{session}".to_string()),
-            ("cell", cell.full_name.clone()),
-            ("process", plan.profile.process.clone()),
-            ("models", cards.join("\n")),
-            ("netlist", netlist.display().to_string()),
-            ("nodes", cell.ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")),
-            ("sources", sources.join("\n")),
-            ("options", settings.options()),
-            ("points", "{points}".to_string()),
-        ]
-        .into();
-        let head = spice::render(&spice::template(root, "arc.sp")?, &values)?;
+        let head = head(root, plan, cell, &netlist, &cards, &sources, settings)?;
         Ok(CellBench {
             name: cell.name.clone(),
             netlist,
             netlist_text,
             models: spice::models_digest(&cards)?,
-            inputs,
-            power,
+            inputs: pins.inputs,
+            power: pins.power,
             head,
             point_template: spice::template(root, "arc_point.sp")?,
             enable_template: spice::template(root, "enable_point.sp")?,
@@ -379,31 +345,39 @@ impl CellBench {
         self.three_state(point, rising, &self.pull_template)
     }
 
+    // the name of an output edge, its delay level and the two slew levels in the order that it crosses them
+    fn output_levels(&self, vdd: f64, rising: bool) -> (&'static str, f64, f64, f64) {
+        let t = &self.thresholds;
+        if rising {
+            ("rise", vdd * t.output_rise / 100.0, vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0)
+        } else {
+            ("fall", vdd * t.output_fall / 100.0, vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0)
+        }
+    }
+
     // One transient of a three-state point. The related input makes the edge of the arc's sense, so a negative-unate
     // enable falls. An enable point holds the output at the other rail until the edge. A disable point holds it a
     // tenth of the swing inside the rail that it leaves, so that the driver carries a current there.
     fn three_state(&self, point: &Point, rising: bool, template: &str) -> Result<String> {
+        let all = self.three_state_values(point, rising)?;
+
+        // each template takes its own names
+        let names = template_names(template);
+        let values: BTreeMap<&str, String> = all.into_iter().filter(|(name, _)| names.contains(*name)).collect();
+        spice::render(template, &values)
+    }
+
+    // every name that a three-state template can take
+    fn three_state_values(&self, point: &Point, rising: bool) -> Result<BTreeMap<&'static str, String>> {
         let t = &self.thresholds;
         let vdd = point.vdd;
         let (start, stop, max_step) = self.span(point);
         let input_rises = point.positive;
         let input = if input_rises { vdd * t.input_rise / 100.0 } else { vdd * t.input_fall / 100.0 };
-        let (output, from, to) = if rising {
-            (vdd * t.output_rise / 100.0, vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0)
-        } else {
-            (vdd * t.output_fall / 100.0, vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0)
-        };
+        let (edge, output, from, to) = self.output_levels(vdd, rising);
         let held = if rising { DISABLE_SHARE * vdd } else { (1.0 - DISABLE_SHARE) * vdd };
-        let edge = if rising { "rise" } else { "fall" };
-
-        // the hold closes at once after a floating operating point for a recent point, else it holds from the start
         let release = start + 1e-12;
-        let end = stop + max_step;
-        let hold = match point.kind {
-            Kind::Recent { .. } => format!("0 0 1e-12 1 {start:e} 1 {release:e} 0 {end:e} 0"),
-            _ => format!("0 1 {start:e} 1 {release:e} 0 {end:e} 0"),
-        };
-        let all: BTreeMap<&str, String> = [
+        Ok([
             ("job", "{job}".to_string()),
             ("title", format!("{} {}", point.kind.timing_type(), self.title(point))),
             ("temp", point.temp.to_string()),
@@ -424,18 +398,13 @@ impl CellBench {
             ("ohms", format!("{PULL_OHMS}")),
             ("start", format!("{start:e}")),
             ("release", format!("{release:e}")),
-            ("hold", hold),
+            ("hold", hold_control(point.kind, start, release, stop + max_step)),
             ("step", format!("{:e}", max_step / 10.0)),
             ("stop", format!("{stop:e}")),
             ("end", format!("{:e}", stop + max_step)),
             ("max_step", format!("{max_step:e}")),
         ]
-        .into();
-
-        // each template takes its own names
-        let names = template_names(template);
-        let values: BTreeMap<&str, String> = all.into_iter().filter(|(name, _)| names.contains(*name)).collect();
-        spice::render(template, &values)
+        .into())
     }
 
     // Each edge is a transient of its own from the operating point of its side state, so no edge follows another.
@@ -449,15 +418,8 @@ impl CellBench {
         let loads = format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load);
 
         // thresholds of the two output edges
-        let edge = |rising: bool| {
-            if rising {
-                ("rise", vdd * t.output_rise / 100.0, vdd * t.slew_lower_rise / 100.0, vdd * t.slew_upper_rise / 100.0)
-            } else {
-                ("fall", vdd * t.output_fall / 100.0, vdd * t.slew_upper_fall / 100.0, vdd * t.slew_lower_fall / 100.0)
-            }
-        };
-        let (first, output_first, first_from, first_to) = edge(point.positive);
-        let (second, output_second, second_from, second_to) = edge(!point.positive);
+        let (first, output_first, first_from, first_to) = self.output_levels(vdd, point.positive);
+        let (second, output_second, second_from, second_to) = self.output_levels(vdd, !point.positive);
         let title = self.title(point);
         let values: BTreeMap<&str, String> = [
             ("job", "{job}".to_string()),
@@ -501,6 +463,54 @@ impl CellBench {
     pub fn figures(&self, point: &Point, raw: &Figures) -> Result<Measured> {
         edges(point, raw, self.derate).with_context(|| format!("{}: a result of {}", self.name, point.related))
     }
+}
+
+// circuit lines: a source on every supply, ground and input, a load on every output, and the switches of a
+// three-state output
+fn circuit(cell: &CellPlan, pins: &Pins, vdd: f64) -> Vec<String> {
+    let mut sources = Pins::sources(&pins.power, &pins.ground, &pins.inputs, vdd);
+    for port in &pins.outputs {
+        sources.push(format!("cload_{0} {0} 0 1f", spice::node(port)));
+    }
+    sources.extend(hold_and_pull(cell));
+    sources
+}
+
+// a three-state output's hold and pull, each behind a switch that is open unless a point closes it
+fn hold_and_pull(cell: &CellPlan) -> Vec<String> {
+    let three_state: Vec<&String> = cell.structure.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| &pin.name).collect();
+    let mut sources = Vec::new();
+    for port in &three_state {
+        let node = spice::node(port);
+        sources.push(format!("v_hold_{node} hold_{node} 0 0"));
+        sources.push(format!("s_hold_{node} {node} hold_{node} hold_on_{node} 0 valley_switch"));
+        sources.push(format!("v_hold_on_{node} hold_on_{node} 0 pwl(0 0 1 0)"));
+        sources.push(format!("v_pull_{node} pull_{node} 0 0"));
+        sources.push(format!("r_pull_{node} pull_{node} pulled_{node} {PULL_OHMS}"));
+        sources.push(format!("s_pull_{node} {node} pulled_{node} pull_on_{node} 0 valley_switch"));
+        sources.push(format!("v_pull_on_{node} pull_on_{node} 0 pwl(0 0 1 0)"));
+    }
+    if !three_state.is_empty() {
+        sources.push(".model valley_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12".to_string());
+    }
+    sources
+}
+
+// the deck's head that every session of the cell shares, with {session} and {points} left for the session
+fn head(root: &Path, plan: &Plan, cell: &CellPlan, netlist: &Path, cards: &[String], sources: &[String], settings: spice::Settings) -> Result<String> {
+    let values: BTreeMap<&str, String> = [
+        ("session", "{session}".to_string()),
+        ("cell", cell.full_name.clone()),
+        ("process", plan.profile.process.clone()),
+        ("models", cards.join("\n")),
+        ("netlist", netlist.display().to_string()),
+        ("nodes", cell.ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")),
+        ("sources", sources.join("\n")),
+        ("options", settings.options()),
+        ("points", "{points}".to_string()),
+    ]
+    .into();
+    spice::render(&spice::template(root, "arc.sp")?, &values)
 }
 
 // the figures of one result by output edge
@@ -559,6 +569,15 @@ fn combinational_edges(point: &Point, raw: &Figures, derate: f64) -> Measured {
     let second = edge("settle_second", !point.positive, "delay_second", "slew_second");
     let (rise, fall) = if point.positive { (first, second) } else { (second, first) };
     Measured { delay_rise: rise.0, slew_rise: rise.1, delay_fall: fall.0, slew_fall: fall.1, window: point.window }
+}
+
+// A three-state output's hold, closed from the start and opened just after the edge starts. A recent point's hold
+// closes at once after a floating operating point instead.
+fn hold_control(kind: Kind, start: f64, release: f64, end: f64) -> String {
+    match kind {
+        Kind::Recent { .. } => format!("0 0 1e-12 1 {start:e} 1 {release:e} 0 {end:e} 0"),
+        _ => format!("0 1 {start:e} 1 {release:e} 0 {end:e} 0"),
+    }
 }
 
 // the {names} that a template holds

@@ -5,6 +5,7 @@ use super::grid::{self, Grid, Grids, Place};
 use super::kit_median::{KIT_MEDIAN_PERCENT, OwnTable, gate_median, kit_errors, kit_median_misses, median};
 use super::planned::Plan;
 use crate::liberty;
+use crate::limits::{self, LoadLimit};
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -60,7 +61,7 @@ pub struct Status {
     pub left_out: Vec<LeftOut>,
     pub kit_medians: Vec<KitMedian>,
     pub centres: Vec<CentreSummary>,
-    pub load_limits: Vec<crate::limits::LoadLimit>,
+    pub load_limits: Vec<LoadLimit>,
     pub capacitances: Vec<super::capacitance::PinCapacitance>,
     // the widest move of each enable table with a recent hold
     #[serde(default)]
@@ -320,18 +321,51 @@ pub enum Outcome {
     Complete,
 }
 
+// centres that miss, by grid key, each with its corner, form and arc
+type Misses = BTreeMap<String, Vec<(Miss, usize, Form, usize)>>;
+
 pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
     let sources = Sources::of(root, &netlists)?;
     let grids = Grids::load(root, plan)?;
-    let requests = grid::requests(plan, &grids)?;
+    let assembled = read_results(root, plan, &grids)?;
+    let (misses, summaries) = check_centres(plan, &assembled);
+    if let Some(round) = refine_grids(root, plan, &grids, &assembled, &misses, &sources, &summaries)? {
+        return Ok(Outcome::Refine(round));
+    }
+
+    // what is left out
+    let mut left_out = failed_tables(plan, &assembled);
+    left_out.extend(missed_centres(plan, &grids, &misses)?);
+    let (histories, moved) = check_histories(plan, &assembled);
+    left_out.extend(moved);
+    let (kit_medians, above) = compare_with_kit(plan, &assembled)?;
+    left_out.extend(above);
+    let (load_limits, unloadable) = find_load_limits(plan, &assembled)?;
+    left_out.extend(unloadable);
+
+    let corners = write_tables(root, plan, &grids, &assembled)?;
+    left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
+    left_out.dedup();
+    let capacitances = super::capacitance::measure(root, plan)?;
+    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
+    crate::files::write_json(&Status::path(root), &status)?;
+    print_summary(&status, corners);
+    Ok(Outcome::Complete)
+}
+
+// every point of the grids from the cache, assembled into tables
+fn read_results(root: &Path, plan: &Plan, grids: &Grids) -> Result<Assembled> {
+    let requests = grid::requests(plan, grids)?;
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let pairs: Vec<(usize, Point)> = requests.iter().map(|request| (request.cell, request.point.clone())).collect();
     let results = bench::measure(root, &benches, &pairs, Mode::CacheOnly, "tables")?;
-    let assembled = assemble(plan, &grids, &requests, &results)?;
+    assemble(plan, grids, &requests, &results)
+}
 
-    // centre checks
-    let mut misses: BTreeMap<String, Vec<(Miss, usize, Form, usize)>> = BTreeMap::new();
+// centre checks, with a summary of each corner
+fn check_centres(plan: &Plan, assembled: &Assembled) -> (Misses, BTreeMap<String, CentreSummary>) {
+    let mut misses: Misses = BTreeMap::new();
     let mut summaries: BTreeMap<String, CentreSummary> = BTreeMap::new();
     for ((cell, arc, corner, form), centres) in &assembled.centres {
         let corner_name = &plan.corners[*corner].name;
@@ -360,42 +394,58 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             }
         }
     }
+    (misses, summaries)
+}
 
-    // refine where a table misses, within the rounds and values allowed
-    if may_refine(grids.round) && !misses.is_empty() {
-        let mut refined = grids.clone();
-        for (key, found) in &misses {
-            let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
-            let mut found = found.clone();
-            found.sort_by(|a, b| (b.0.error / b.0.limit).total_cmp(&(a.0.error / a.0.limit)));
-            for (miss, corner, form, arc) in &found {
-                let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
-                let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
-                next = refine(&next, table, &[*miss]);
-            }
-            refined.entries.insert(key.clone(), next);
-        }
-        if refined.entries != grids.entries {
-            refined.round += 1;
-            crate::files::write_json(&Grids::path(root), &refined)?;
-            let status = Status {
-                sources: sources.clone(),
-                round: refined.round,
-                complete: false,
-                left_out: vec![],
-                kit_medians: vec![],
-                centres: summaries.into_values().collect(),
-                load_limits: vec![],
-                capacitances: vec![],
-                histories: vec![],
-            };
-            crate::files::write_json(&Status::path(root), &status)?;
-            println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
-            return Ok(Outcome::Refine(refined.round));
-        }
+// Refine the grids where a table misses, within the rounds and values allowed. The next round's grids are written
+// with a status that asks for them, and the round is returned, or None where no grid changes.
+fn refine_grids(
+    root: &Path,
+    plan: &Plan,
+    grids: &Grids,
+    assembled: &Assembled,
+    misses: &Misses,
+    sources: &Sources,
+    summaries: &BTreeMap<String, CentreSummary>,
+) -> Result<Option<u32>> {
+    if !may_refine(grids.round) || misses.is_empty() {
+        return Ok(None);
     }
+    let mut refined = grids.clone();
+    for (key, found) in misses {
+        let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
+        let mut found = found.clone();
+        found.sort_by(|a, b| (b.0.error / b.0.limit).total_cmp(&(a.0.error / a.0.limit)));
+        for (miss, corner, form, arc) in &found {
+            let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
+            let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
+            next = refine(&next, table, &[*miss]);
+        }
+        refined.entries.insert(key.clone(), next);
+    }
+    if refined.entries == grids.entries {
+        return Ok(None);
+    }
+    refined.round += 1;
+    crate::files::write_json(&Grids::path(root), &refined)?;
+    let status = Status {
+        sources: sources.clone(),
+        round: refined.round,
+        complete: false,
+        left_out: vec![],
+        kit_medians: vec![],
+        centres: summaries.values().cloned().collect(),
+        load_limits: vec![],
+        capacitances: vec![],
+        histories: vec![],
+    };
+    crate::files::write_json(&Status::path(root), &status)?;
+    println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
+    Ok(Some(refined.round))
+}
 
-    // what is left out
+// tables with a failed point
+fn failed_tables(plan: &Plan, assembled: &Assembled) -> Vec<LeftOut> {
     let mut left_out = Vec::new();
     for ((cell, arc, corner), forms) in &assembled.tables {
         let failed: Vec<&str> = forms.iter().filter(|(_, table)| table.is_none()).map(|(form, _)| form.liberty_name()).collect();
@@ -408,7 +458,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
-    for (key, found) in &misses {
+    left_out
+}
+
+// tables that still miss a centre after the last round
+fn missed_centres(plan: &Plan, grids: &Grids, misses: &Misses) -> Result<Vec<LeftOut>> {
+    let mut left_out = Vec::new();
+    for (key, found) in misses {
         for (miss, corner, form, arc) in found {
             let cell = plan.cells.iter().find(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
             let (what, figure) = if miss.error.is_finite() {
@@ -424,9 +480,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
+    Ok(left_out)
+}
 
-    // enable tables that move past the bound with a recent hold
+// enable tables that move past the bound with a recent hold
+fn check_histories(plan: &Plan, assembled: &Assembled) -> (Vec<History>, Vec<LeftOut>) {
     let mut histories = Vec::new();
+    let mut left_out = Vec::new();
     for ((cell, arc, corner, form), recents) in &assembled.recents {
         let Some(Some(table)) = assembled.tables.get(&(*cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
         let (cell_name, corner_name, arc_id) = (&plan.cells[*cell].name, &plan.corners[*corner].name, &plan.cells[*cell].arcs[*arc].id);
@@ -454,9 +514,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         }
         histories.push(widest);
     }
+    (histories, left_out)
+}
 
-    // kit median at each kit corner that the profile simulates
+// kit median at each kit corner that the profile simulates
+fn compare_with_kit(plan: &Plan, assembled: &Assembled) -> Result<(Vec<KitMedian>, Vec<LeftOut>)> {
     let mut kit_medians = Vec::new();
+    let mut left_out = Vec::new();
     for kit_corner in &plan.profile.kit_corners {
         let Some(corner) = plan.corners.iter().position(|corner| corner.name == *kit_corner) else {
             bail!("kit corner {kit_corner} is not a corner of the profile, and other kit corners are not characterised yet");
@@ -501,9 +565,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
+    Ok((kit_medians, left_out))
+}
 
-    // load limits of every output pin whose tables are whole
+// load limits of every output pin whose tables are whole
+fn find_load_limits(plan: &Plan, assembled: &Assembled) -> Result<(Vec<LoadLimit>, Vec<LeftOut>)> {
     let mut load_limits = Vec::new();
+    let mut left_out = Vec::new();
     for (corner_index, corner) in plan.corners.iter().enumerate() {
         for (cell_index, cell) in plan.cells.iter().enumerate() {
             for pin in cell.structure.pins.iter().filter(|pin| pin.direction == "output") {
@@ -520,8 +588,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 if !whole || found.is_empty() {
                     continue;
                 }
-                let slew_limit = crate::limits::slew_limit(&found)?;
-                let (farads, binding) = crate::limits::load_limit(&found, slew_limit)?;
+                let slew_limit = limits::slew_limit(&found)?;
+                let (farads, binding) = limits::load_limit(&found, slew_limit)?;
                 if let (None, Some(binding)) = (farads, &binding) {
                     let first = found.iter().map(|(_, _, table)| table.loads[0]).fold(f64::INFINITY, f64::min);
                     left_out.push(LeftOut {
@@ -534,12 +602,15 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                         figure: Some(format!("{:.3} ns", binding.first_load_slew * 1e9)),
                     });
                 }
-                load_limits.push(crate::limits::LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
+                load_limits.push(LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
             }
         }
     }
+    Ok((load_limits, left_out))
+}
 
-    // write the tables of every corner
+// write the tables of every corner, and count the corners written
+fn write_tables(root: &Path, plan: &Plan, grids: &Grids, assembled: &Assembled) -> Result<usize> {
     let mut written = BTreeSet::new();
     for (corner_index, corner) in plan.corners.iter().enumerate() {
         for (cell_index, cell) in plan.cells.iter().enumerate() {
@@ -576,12 +647,12 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             }
         }
     }
-    left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
-    left_out.dedup();
-    let capacitances = super::capacitance::measure(root, plan)?;
-    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
-    crate::files::write_json(&Status::path(root), &status)?;
-    println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
+    Ok(written.len())
+}
+
+// the stage's closing lines: kit medians, enable histories, load limits and what is left out
+fn print_summary(status: &Status, corners: usize) {
+    println!("tables: {corners} corners written after {} refinement rounds", status.round);
     for median in &status.kit_medians {
         let beside = median.kit_points_percent.map_or("no entry".to_string(), |value| format!("{value:.2}%"));
         println!(
@@ -607,7 +678,6 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     for part in &status.left_out {
         println!("  left out: {} at {}: {}", part.cell, part.corner, part.reason);
     }
-    Ok(Outcome::Complete)
 }
 
 const CENTRES_HEADER: &str = "arc,form,slew_s,load_f,value_s";
