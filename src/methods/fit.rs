@@ -1,27 +1,16 @@
 // The fit stage: methods A and B on the fit temperatures
 
 use super::alpha::{self, Group, Observation};
-use super::{CellFit, Coefficients, Fit, Method, Network, NetworkFit, PointFit, ZERO_CELSIUS};
-use crate::planned::{CellPlan, Plan};
-use crate::profile::{Corner, Profile};
+use super::{CellFit, Coefficients, Fit, Network, NetworkFit, PointFit, ZERO_CELSIUS};
+use crate::admission::Method;
+use crate::characterise::planned::{CellPlan, Plan};
+use crate::characterise::tables::Status;
+use crate::profile::{Corner, Profile, supplies_for_a};
 use crate::table::{Form, Table};
-use crate::tables::Status;
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::Path;
-
-// A needs two supplies: at one, three temperatures give two ratios for alpha, m and k over Vdd - Vt0
-pub fn supplies_for_a(profile: &Profile) -> Result<()> {
-    if profile.supplies.len() < 2 {
-        bail!(
-            "profile {}: method A cannot separate alpha, m and k at one supply ({:.2} V); give the profile two supplies or more",
-            profile.name,
-            profile.supplies.first().copied().unwrap_or(f64::NAN)
-        );
-    }
-    Ok(())
-}
 
 // one arc's tables at the fit temperatures, by form and supply
 type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
@@ -29,7 +18,7 @@ type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::library::run_name(root, plan)?;
+    let run = crate::files::run_name(root, &plan.profile.name)?;
     let fitted = &profile.temperatures.fit;
 
     // every cell's tables at the fit temperatures
@@ -39,7 +28,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for vdd in &profile.supplies {
             for temp in fitted {
                 let corner = Corner::new(&profile.process, *vdd, *temp);
-                let found = crate::tables::read(root, &corner.name, &cell.name)?;
+                let found = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
                 for arc in &cell.arcs {
                     for form in arc.forms() {
                         if let Some(table) = found.get(&arc.id).and_then(|forms| forms.get(form)) {

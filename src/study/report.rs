@@ -2,8 +2,8 @@
 
 use super::crossover::Crossing;
 use super::curve::Class;
-use super::plot::{self, Line, Panel};
 use super::{Study, classify, extrapolated_temperature, sign_text};
+use crate::plot::{self, Line, Panel};
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;

@@ -1,6 +1,6 @@
 // Device thresholds at the cells' output sizes
 
-use crate::planned::Plan;
+use crate::characterise::planned::Plan;
 use crate::profile::Profile;
 use crate::spice::{self, cache::Cache, cache::Figures};
 use anyhow::{Context, Result, bail};

@@ -1,6 +1,6 @@
 // Fine-sweep windows from the arc's own tables
 
-use crate::bench::{self, Measured, Point};
+use crate::characterise::bench::{self, Measured, Point};
 use crate::table::Form;
 
 // the simulated temperatures either side of temp; one where temp is simulated or lies beyond them all
@@ -91,7 +91,7 @@ impl Tally {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::Kind;
+    use crate::characterise::bench::Kind;
 
     fn point(kind: Kind, temp: f64) -> Point {
         Point { related: "A".into(), pin: "Y".into(), positive: false, levels: Default::default(), vdd: 1.8, temp, slew: 1e-10, load: 5e-15, window: 0.0, kind }

@@ -1,19 +1,17 @@
 // The judge: every method at the temperatures its fit never saw
 
-use crate::methods::{self, CellFit, Fit, Method};
+use crate::admission::{ADMISSION_SHARE, Admission, Method, Verdict, admission_path};
+use crate::characterise::planned::Plan;
+use crate::characterise::tables::{Centre, Status};
+use crate::methods::{self, CellFit, Fit};
 use crate::pending::{self, Row};
-use crate::planned::Plan;
+use crate::profile::supplies_for_a;
 use crate::table::{Form, Table};
-use crate::tables::Centre;
-use crate::tables::Status;
 use anyhow::{Context, Result, bail};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-// an arc is admitted when its worst point lies within this share of the bound
-pub const ADMISSION_SHARE: f64 = 0.8;
 // histogram bins of 1%, with everything past 100% in the end bins
 const HISTOGRAM_REACH: i64 = 100;
 
@@ -52,45 +50,6 @@ pub fn worst(points: &[Judged]) -> Option<&Judged> {
         Some(known) if known.share() >= point.share() => Some(known),
         _ => Some(point),
     })
-}
-
-// one arc of one method at one held-out corner
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Verdict {
-    pub method: Method,
-    pub corner: String,
-    pub vdd: f64,
-    pub cell: String,
-    pub full_name: String,
-    pub arc: String,
-    pub points: usize,
-    // judged points within the bound
-    pub within: usize,
-    // judged points and those within the bound, by table
-    pub counts: BTreeMap<Form, (usize, usize)>,
-    // None where the arc has no prediction
-    pub worst_share: Option<f64>,
-    pub worst_percent: Option<f64>,
-    pub worst: String,
-}
-
-impl Verdict {
-    pub fn admitted(&self) -> bool {
-        self.worst_share.is_some_and(|share| share <= ADMISSION_SHARE)
-    }
-
-    pub fn key(&self) -> String {
-        row_key(self.method, &self.full_name, &self.arc, &self.corner)
-    }
-
-    // the figure that the arc's row must state
-    pub fn figure(&self) -> String {
-        self.worst_share.map_or("no prediction".to_string(), |share| format!("{share:.2} of the bound"))
-    }
-}
-
-pub fn row_key(method: Method, full_name: &str, arc: &str, corner: &str) -> String {
-    format!("valley:{}:{full_name}/{arc}/{corner}", method.name())
 }
 
 pub fn verdict(method: Method, corner: &str, vdd: f64, names: (&str, &str), arc: &str, points: &[Judged]) -> Verdict {
@@ -132,7 +91,7 @@ pub fn disagreements(verdicts: &[Verdict], rows: &[Row]) -> Vec<String> {
                 Some(_) => faults.push(format!("{key} lies at {}, past the {ADMISSION_SHARE} that admits an arc, and is not listed ({})", verdict.figure(), verdict.worst)),
                 None => faults.push(format!("{key} has no prediction ({}) and is not listed", verdict.worst)),
             },
-            (false, Some(row)) if !crate::library::states(&row.reason, &verdict.figure()) => {
+            (false, Some(row)) if !pending::states(&row.reason, &verdict.figure()) => {
                 faults.push(format!("the row {key} does not state the measured {} ({})", verdict.figure(), verdict.worst))
             }
             (false, Some(_)) | (true, None) => {}
@@ -198,35 +157,14 @@ pub fn histogram(percents: &[f64]) -> BTreeMap<i64, usize> {
     bins
 }
 
-pub fn admission_path(root: &Path) -> std::path::PathBuf {
-    root.join("build/judge/admission.json")
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct Admission {
-    pub run: String,
-    pub verdicts: Vec<Verdict>,
-}
-
-impl Admission {
-    pub fn read(root: &Path, run: &str) -> Result<Admission> {
-        let path = admission_path(root);
-        let found: Admission = crate::files::read_json(&path).with_context(|| format!("run the judge first ({} is missing or garbled)", path.display()))?;
-        if found.run != run {
-            bail!("{} judged run {}, and the tables are of run {run}; run the fit and the judge again", path.display(), found.run);
-        }
-        Ok(found)
-    }
-}
-
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let run = crate::library::run_name(root, plan)?;
+    let run = crate::files::run_name(root, &plan.profile.name)?;
     let rows = pending::read(root)?;
     let mut fits = Vec::new();
     for method in Method::ALL {
-        if method == Method::A && methods::fit::supplies_for_a(profile).is_err() {
+        if method == Method::A && supplies_for_a(profile).is_err() {
             continue;
         }
         fits.push(Fit::read(root, method, &run)?);
@@ -243,8 +181,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for corner_index in &held_out {
             let corner = &plan.corners[*corner_index];
             for cell in &plan.cells {
-                let direct = crate::tables::read(root, &corner.name, &cell.name)?;
-                let centres = crate::tables::read_centres(root, &corner.name, &cell.name)?;
+                let direct = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
+                let centres = crate::characterise::tables::read_centres(root, &corner.name, &cell.name)?;
                 let cell_fit = fit.cell(&cell.name).with_context(|| format!("{} holds no fit of {}", fit.method.name(), cell.name))?;
                 for arc in &cell.arcs {
                     let names = (cell.name.as_str(), cell.full_name.as_str());
@@ -288,7 +226,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         crate::files::write(&folder.join(format!("histogram_{}.csv", method.name())), &text)?;
         let bars: Vec<(f64, usize)> = bins.iter().map(|(low, count)| (*low as f64, *count)).collect();
         let title = format!("method {}: prediction minus ngspice, {} points at the held-out corners (run {run})", method.title(), found.len());
-        crate::files::write(&folder.join(format!("histogram_{}.svg", method.name())), &crate::study::plot::bars(&title, "relative error (%)", &bars, &[-5.0, 5.0]))?;
+        crate::files::write(&folder.join(format!("histogram_{}.svg", method.name())), &crate::plot::bars(&title, "relative error (%)", &bars, &[-5.0, 5.0]))?;
     }
     crate::files::write_json(&admission_path(root), &Admission { run: run.clone(), verdicts: verdicts.clone() })?;
 

@@ -1,9 +1,11 @@
 // Tables, centre checks, grid refinement and the kit median
 
-use crate::bench::{self, CellBench, Measured, Mode, Point};
-use crate::grid::{self, Grid, Grids, Place};
+use super::bench::{self, CellBench, Measured, Mode, Point};
+use super::grid::{self, Grid, Grids, Place};
+use super::kit_median::{KIT_MEDIAN_PERCENT, OwnTable, gate_median, kit_errors, kit_median_misses, median};
+use super::planned::Plan;
 use crate::liberty;
-use crate::planned::Plan;
+use crate::limits::{self, LoadLimit};
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -18,9 +20,6 @@ pub const MOST_VALUES: usize = 16;
 // the accuracy bound: the larger of 5% and 2 ps
 pub const BOUND_SHARE: f64 = 0.05;
 pub const BOUND_FLOOR: f64 = 2e-12;
-// a cell whose median error against the kit lies above this is left out of that corner
-pub const KIT_MEDIAN_PERCENT: f64 = 10.0;
-
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct LeftOut {
     pub cell: String,
@@ -62,8 +61,8 @@ pub struct Status {
     pub left_out: Vec<LeftOut>,
     pub kit_medians: Vec<KitMedian>,
     pub centres: Vec<CentreSummary>,
-    pub load_limits: Vec<crate::limits::LoadLimit>,
-    pub capacitances: Vec<crate::capacitance::PinCapacitance>,
+    pub load_limits: Vec<LoadLimit>,
+    pub capacitances: Vec<super::capacitance::PinCapacitance>,
     // the widest move of each enable table with a recent hold
     #[serde(default)]
     pub histories: Vec<History>,
@@ -261,115 +260,9 @@ fn insert(index: &mut Vec<f64>, value: f64) {
     }
 }
 
-// one own table for the kit comparison; None where a point of it failed
-#[derive(Clone, Debug)]
-pub struct OwnTable {
-    pub arc: String,
-    pub related: String,
-    pub pin: String,
-    pub timing_type: String,
-    pub form: Form,
-    pub table: Option<Table>,
-}
-
-impl OwnTable {
-    fn matches(&self, kit: &liberty::KitTable) -> bool {
-        kit.related_pin == self.related && kit.pin == self.pin && kit.timing_type == self.timing_type && kit.form == self.form
-    }
-}
-
-#[derive(Clone, Debug, Default)]
-pub struct KitComparison {
-    // relative errors of own entries inside the kit's index
-    pub errors: Vec<f64>,
-    // the same entries, with the kit's value at each
-    pub entries: Vec<KitEntry>,
-    // relative errors of the entries that lie on the kit's own index points
-    pub at_kit_points: Vec<f64>,
-    // own tables that the kit has no table for, as ARC FORM
-    pub not_compared: Vec<String>,
-}
-
-// one own entry inside the kit's index, and the kit's value there
-#[derive(Clone, Debug, PartialEq)]
-pub struct KitEntry {
-    // the place of the own table in the list compared
-    pub table: usize,
-    pub slew: f64,
-    pub load: f64,
-    pub own: f64,
-    pub kit: f64,
-}
-
-impl KitEntry {
-    // (own - kit) / kit, so that a positive error is slower than the kit
-    pub fn signed(&self) -> f64 {
-        (self.own - self.kit) / self.kit.abs().max(1e-15)
-    }
-}
-
-// Own entries against the kit's table of the same related pin, output, timing type and form (the slowest of the
-// kit's twins). A kit table of a related pin and output that we characterise, which none of ours matches, fails.
-pub fn kit_errors(own: &[OwnTable], kit: &[liberty::KitTable]) -> Result<KitComparison> {
-    for theirs in kit {
-        let ours_of_pair = own.iter().any(|table| table.related == theirs.related_pin && table.pin == theirs.pin);
-        if ours_of_pair && !own.iter().any(|table| table.matches(theirs)) {
-            bail!(
-                "the kit has a {} table of {} to {} ({}), and none of ours matches it",
-                theirs.form.liberty_name(), theirs.related_pin, theirs.pin, theirs.timing_type
-            );
-        }
-    }
-    let mut found = KitComparison::default();
-    for (place, ours) in own.iter().enumerate() {
-        let theirs: Vec<&Table> = kit.iter().filter(|table| ours.matches(table)).map(|table| &table.table).collect();
-        let Some(first) = theirs.first() else {
-            found.not_compared.push(format!("{} {}", ours.arc, ours.form.liberty_name()));
-            continue;
-        };
-        let Some(table) = &ours.table else { continue };
-        let inside = |value: f64, index: &[f64]| 0.99 * index[0] <= value && value <= 1.01 * index[index.len() - 1];
-        for (i, slew) in table.slews.iter().enumerate() {
-            for (j, load) in table.loads.iter().enumerate() {
-                if inside(*slew, &first.slews) && inside(*load, &first.loads) {
-                    let wanted = theirs.iter().map(|found| found.lookup(*slew, *load)).fold(f64::NEG_INFINITY, f64::max);
-                    let entry = KitEntry { table: place, slew: *slew, load: *load, own: table.values[i][j], kit: wanted };
-                    let on = |value: f64, index: &[f64]| index.iter().any(|known| (known - value).abs() <= 1e-6 * known.abs());
-                    if on(*slew, &first.slews) && on(*load, &first.loads) {
-                        found.at_kit_points.push(entry.signed().abs());
-                    }
-                    found.errors.push(entry.signed().abs());
-                    found.entries.push(entry);
-                }
-            }
-        }
-    }
-    Ok(found)
-}
-
-// The gate's median in percent: every entry inside the kit's range, the kit interpolated, which is the entry set
-// that signoff's reference check judges. The median at the kit's own points is only reported.
-pub fn gate_median(comparison: &KitComparison) -> Result<f64> {
-    Ok(100.0 * median(&comparison.errors)?)
-}
-
-pub fn median(values: &[f64]) -> Result<f64> {
-    if values.is_empty() {
-        bail!("no entry to take a median of");
-    }
-    let mut sorted = values.to_vec();
-    sorted.sort_by(f64::total_cmp);
-    let middle = sorted.len() / 2;
-    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { (sorted[middle - 1] + sorted[middle]) / 2.0 })
-}
-
 // whether another round of refinement is allowed after this many
 pub fn may_refine(rounds_done: u32) -> bool {
     rounds_done < MOST_ROUNDS
-}
-
-pub fn kit_median_misses(median_percent: f64) -> bool {
-    median_percent > KIT_MEDIAN_PERCENT
 }
 
 // the four tables of each arc at one corner; None where a point failed
@@ -428,18 +321,51 @@ pub enum Outcome {
     Complete,
 }
 
+// centres that miss, by grid key, each with its corner, form and arc
+type Misses = BTreeMap<String, Vec<(Miss, usize, Form, usize)>>;
+
 pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
     let sources = Sources::of(root, &netlists)?;
     let grids = Grids::load(root, plan)?;
-    let requests = grid::requests(plan, &grids)?;
+    let assembled = read_results(root, plan, &grids)?;
+    let (misses, summaries) = check_centres(plan, &assembled);
+    if let Some(round) = refine_grids(root, plan, &grids, &assembled, &misses, &sources, &summaries)? {
+        return Ok(Outcome::Refine(round));
+    }
+
+    // what is left out
+    let mut left_out = failed_tables(plan, &assembled);
+    left_out.extend(missed_centres(plan, &grids, &misses)?);
+    let (histories, moved) = check_histories(plan, &assembled);
+    left_out.extend(moved);
+    let (kit_medians, above) = compare_with_kit(plan, &assembled)?;
+    left_out.extend(above);
+    let (load_limits, unloadable) = find_load_limits(plan, &assembled)?;
+    left_out.extend(unloadable);
+
+    let corners = write_tables(root, plan, &grids, &assembled)?;
+    left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
+    left_out.dedup();
+    let capacitances = super::capacitance::measure(root, plan)?;
+    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
+    crate::files::write_json(&Status::path(root), &status)?;
+    print_summary(&status, corners);
+    Ok(Outcome::Complete)
+}
+
+// every point of the grids from the cache, assembled into tables
+fn read_results(root: &Path, plan: &Plan, grids: &Grids) -> Result<Assembled> {
+    let requests = grid::requests(plan, grids)?;
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let pairs: Vec<(usize, Point)> = requests.iter().map(|request| (request.cell, request.point.clone())).collect();
     let results = bench::measure(root, &benches, &pairs, Mode::CacheOnly, "tables")?;
-    let assembled = assemble(plan, &grids, &requests, &results)?;
+    assemble(plan, grids, &requests, &results)
+}
 
-    // centre checks
-    let mut misses: BTreeMap<String, Vec<(Miss, usize, Form, usize)>> = BTreeMap::new();
+// centre checks, with a summary of each corner
+fn check_centres(plan: &Plan, assembled: &Assembled) -> (Misses, BTreeMap<String, CentreSummary>) {
+    let mut misses: Misses = BTreeMap::new();
     let mut summaries: BTreeMap<String, CentreSummary> = BTreeMap::new();
     for ((cell, arc, corner, form), centres) in &assembled.centres {
         let corner_name = &plan.corners[*corner].name;
@@ -468,42 +394,58 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             }
         }
     }
+    (misses, summaries)
+}
 
-    // refine where a table misses, within the rounds and values allowed
-    if may_refine(grids.round) && !misses.is_empty() {
-        let mut refined = grids.clone();
-        for (key, found) in &misses {
-            let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
-            let mut found = found.clone();
-            found.sort_by(|a, b| (b.0.error / b.0.limit).total_cmp(&(a.0.error / a.0.limit)));
-            for (miss, corner, form, arc) in &found {
-                let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
-                let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
-                next = refine(&next, table, &[*miss]);
-            }
-            refined.entries.insert(key.clone(), next);
-        }
-        if refined.entries != grids.entries {
-            refined.round += 1;
-            crate::files::write_json(&Grids::path(root), &refined)?;
-            let status = Status {
-                sources: sources.clone(),
-                round: refined.round,
-                complete: false,
-                left_out: vec![],
-                kit_medians: vec![],
-                centres: summaries.into_values().collect(),
-                load_limits: vec![],
-                capacitances: vec![],
-                histories: vec![],
-            };
-            crate::files::write_json(&Status::path(root), &status)?;
-            println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
-            return Ok(Outcome::Refine(refined.round));
-        }
+// Refine the grids where a table misses, within the rounds and values allowed. The next round's grids are written
+// with a status that asks for them, and the round is returned, or None where no grid changes.
+fn refine_grids(
+    root: &Path,
+    plan: &Plan,
+    grids: &Grids,
+    assembled: &Assembled,
+    misses: &Misses,
+    sources: &Sources,
+    summaries: &BTreeMap<String, CentreSummary>,
+) -> Result<Option<u32>> {
+    if !may_refine(grids.round) || misses.is_empty() {
+        return Ok(None);
     }
+    let mut refined = grids.clone();
+    for (key, found) in misses {
+        let mut next = grids.entries.get(key).with_context(|| format!("no grid {key}"))?.clone();
+        let mut found = found.clone();
+        found.sort_by(|a, b| (b.0.error / b.0.limit).total_cmp(&(a.0.error / a.0.limit)));
+        for (miss, corner, form, arc) in &found {
+            let cell = plan.cells.iter().position(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
+            let Some(Some(table)) = assembled.tables.get(&(cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
+            next = refine(&next, table, &[*miss]);
+        }
+        refined.entries.insert(key.clone(), next);
+    }
+    if refined.entries == grids.entries {
+        return Ok(None);
+    }
+    refined.round += 1;
+    crate::files::write_json(&Grids::path(root), &refined)?;
+    let status = Status {
+        sources: sources.clone(),
+        round: refined.round,
+        complete: false,
+        left_out: vec![],
+        kit_medians: vec![],
+        centres: summaries.values().cloned().collect(),
+        load_limits: vec![],
+        capacitances: vec![],
+        histories: vec![],
+    };
+    crate::files::write_json(&Status::path(root), &status)?;
+    println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
+    Ok(Some(refined.round))
+}
 
-    // what is left out
+// tables with a failed point
+fn failed_tables(plan: &Plan, assembled: &Assembled) -> Vec<LeftOut> {
     let mut left_out = Vec::new();
     for ((cell, arc, corner), forms) in &assembled.tables {
         let failed: Vec<&str> = forms.iter().filter(|(_, table)| table.is_none()).map(|(form, _)| form.liberty_name()).collect();
@@ -516,7 +458,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
-    for (key, found) in &misses {
+    left_out
+}
+
+// tables that still miss a centre after the last round
+fn missed_centres(plan: &Plan, grids: &Grids, misses: &Misses) -> Result<Vec<LeftOut>> {
+    let mut left_out = Vec::new();
+    for (key, found) in misses {
         for (miss, corner, form, arc) in found {
             let cell = plan.cells.iter().find(|cell| key.starts_with(&format!("{}/", cell.name))).context("a miss names no cell")?;
             let (what, figure) = if miss.error.is_finite() {
@@ -532,9 +480,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
+    Ok(left_out)
+}
 
-    // enable tables that move past the bound with a recent hold
+// enable tables that move past the bound with a recent hold
+fn check_histories(plan: &Plan, assembled: &Assembled) -> (Vec<History>, Vec<LeftOut>) {
     let mut histories = Vec::new();
+    let mut left_out = Vec::new();
     for ((cell, arc, corner, form), recents) in &assembled.recents {
         let Some(Some(table)) = assembled.tables.get(&(*cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
         let (cell_name, corner_name, arc_id) = (&plan.cells[*cell].name, &plan.corners[*corner].name, &plan.cells[*cell].arcs[*arc].id);
@@ -562,9 +514,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
         }
         histories.push(widest);
     }
+    (histories, left_out)
+}
 
-    // kit median at each kit corner that the profile simulates
+// kit median at each kit corner that the profile simulates
+fn compare_with_kit(plan: &Plan, assembled: &Assembled) -> Result<(Vec<KitMedian>, Vec<LeftOut>)> {
     let mut kit_medians = Vec::new();
+    let mut left_out = Vec::new();
     for kit_corner in &plan.profile.kit_corners {
         let Some(corner) = plan.corners.iter().position(|corner| corner.name == *kit_corner) else {
             bail!("kit corner {kit_corner} is not a corner of the profile, and other kit corners are not characterised yet");
@@ -609,9 +565,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             });
         }
     }
+    Ok((kit_medians, left_out))
+}
 
-    // load limits of every output pin whose tables are whole
+// load limits of every output pin whose tables are whole
+fn find_load_limits(plan: &Plan, assembled: &Assembled) -> Result<(Vec<LoadLimit>, Vec<LeftOut>)> {
     let mut load_limits = Vec::new();
+    let mut left_out = Vec::new();
     for (corner_index, corner) in plan.corners.iter().enumerate() {
         for (cell_index, cell) in plan.cells.iter().enumerate() {
             for pin in cell.structure.pins.iter().filter(|pin| pin.direction == "output") {
@@ -628,8 +588,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                 if !whole || found.is_empty() {
                     continue;
                 }
-                let slew_limit = crate::limits::slew_limit(&found)?;
-                let (farads, binding) = crate::limits::load_limit(&found, slew_limit)?;
+                let slew_limit = limits::slew_limit(&found)?;
+                let (farads, binding) = limits::load_limit(&found, slew_limit)?;
                 if let (None, Some(binding)) = (farads, &binding) {
                     let first = found.iter().map(|(_, _, table)| table.loads[0]).fold(f64::INFINITY, f64::min);
                     left_out.push(LeftOut {
@@ -642,12 +602,15 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
                         figure: Some(format!("{:.3} ns", binding.first_load_slew * 1e9)),
                     });
                 }
-                load_limits.push(crate::limits::LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
+                load_limits.push(LoadLimit { cell: cell.name.clone(), pin: pin.name.clone(), corner: corner.name.clone(), slew_limit, farads, binding });
             }
         }
     }
+    Ok((load_limits, left_out))
+}
 
-    // write the tables of every corner
+// write the tables of every corner, and count the corners written
+fn write_tables(root: &Path, plan: &Plan, grids: &Grids, assembled: &Assembled) -> Result<usize> {
     let mut written = BTreeSet::new();
     for (corner_index, corner) in plan.corners.iter().enumerate() {
         for (cell_index, cell) in plan.cells.iter().enumerate() {
@@ -684,12 +647,12 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
             }
         }
     }
-    left_out.sort_by(|a, b| (&a.cell, &a.corner, &a.reason).cmp(&(&b.cell, &b.corner, &b.reason)));
-    left_out.dedup();
-    let capacitances = crate::capacitance::measure(root, plan)?;
-    let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
-    crate::files::write_json(&Status::path(root), &status)?;
-    println!("tables: {} corners written after {} refinement rounds", written.len(), grids.round);
+    Ok(written.len())
+}
+
+// the stage's closing lines: kit medians, enable histories, load limits and what is left out
+fn print_summary(status: &Status, corners: usize) {
+    println!("tables: {corners} corners written after {} refinement rounds", status.round);
     for median in &status.kit_medians {
         let beside = median.kit_points_percent.map_or("no entry".to_string(), |value| format!("{value:.2}%"));
         println!(
@@ -715,7 +678,6 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     for part in &status.left_out {
         println!("  left out: {} at {}: {}", part.cell, part.corner, part.reason);
     }
-    Ok(Outcome::Complete)
 }
 
 const CENTRES_HEADER: &str = "arc,form,slew_s,load_f,value_s";
@@ -898,58 +860,6 @@ mod tests {
         }
     }
 
-    fn scaled(table: &Table, factor: f64) -> Table {
-        Table::new(table.slews.clone(), table.loads.clone(), table.values.iter().map(|row| row.iter().map(|v| v * factor).collect()).collect()).unwrap()
-    }
-
-    fn own(related: &str, form: Form, table: Option<Table>) -> OwnTable {
-        OwnTable { arc: format!("{related}_Y_neg"), related: related.into(), pin: "Y".into(), timing_type: "combinational".into(), form, table }
-    }
-
-    fn kit_table(related: &str, form: Form, table: Table) -> liberty::KitTable {
-        liberty::KitTable { pin: "Y".into(), related_pin: related.into(), timing_type: "combinational".into(), form, table }
-    }
-
-    #[test]
-    fn the_kit_value_is_the_greatest_twin_in_either_order() {
-        let twin = |factor: f64| kit_table("A", Form::CellRise, scaled(&linear(), factor));
-        for kit in [vec![twin(0.5), twin(0.8)], vec![twin(0.8), twin(0.5)]] {
-            let found = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap();
-            let median = median(&found.errors).unwrap();
-            assert!((median - 0.25).abs() < 1e-9, "{median}");
-        }
-    }
-
-    #[test]
-    fn an_arc_without_a_kit_table_is_named_and_not_compared() {
-        // A to Y lies 2% off the kit; B to Y lies 50% off and the kit has no table of it
-        let kit = vec![kit_table("A", Form::CellRise, scaled(&linear(), 1.0 / 1.02))];
-        let ours = [
-            own("A", Form::CellRise, Some(linear())),
-            own("B", Form::CellRise, Some(scaled(&linear(), 1.5))),
-            own("B", Form::CellFall, Some(scaled(&linear(), 1.5))),
-        ];
-        let found = kit_errors(&ours, &kit).unwrap();
-        assert_eq!(found.errors.len(), 9);
-        assert!((100.0 * median(&found.errors).unwrap() - 2.0).abs() < 1e-9);
-        assert_eq!(found.not_compared, ["B_Y_neg cell_rise", "B_Y_neg cell_fall"]);
-    }
-
-    #[test]
-    fn a_kit_table_that_none_of_ours_matches_fails() {
-        let kit = vec![kit_table("A", Form::CellRise, linear()), kit_table("A", Form::CellFall, linear())];
-        let error = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap_err().to_string();
-        assert!(error.contains("cell_fall table of A to Y"), "{error}");
-
-        // another timing type is no match
-        let other = liberty::KitTable { timing_type: "combinational_rise".into(), ..kit_table("A", Form::CellRise, linear()) };
-        assert!(kit_errors(&[own("A", Form::CellRise, Some(linear()))], &[other]).is_err());
-
-        // a failed table of ours still matches, and gives no entry
-        let found = kit_errors(&[own("A", Form::CellRise, Some(linear())), own("A", Form::CellFall, None)], &kit).unwrap();
-        assert_eq!((found.errors.len(), found.not_compared.len()), (9, 0));
-    }
-
     fn sources(root: &Path) -> Sources {
         Sources::of(root, &[PathBuf::from("build/extracted/nand2_1.spice")]).unwrap()
     }
@@ -986,60 +896,6 @@ mod tests {
     }
 
     #[test]
-    fn the_kit_median_just_over_and_under_ten_percent() {
-        assert!(kit_median_misses(10.001));
-        assert!(!kit_median_misses(10.0));
-        assert!(!kit_median_misses(9.999));
-    }
-
-    #[test]
-    fn kit_errors_use_the_kit_table_of_the_same_arc() {
-        let kit = vec![kit_table("A", Form::CellRise, scaled(&linear(), 1.0 / 1.1)), kit_table("B", Form::CellRise, linear())];
-        let found = kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap();
-        assert_eq!(found.errors.len(), 9);
-        let median = 100.0 * median(&found.errors).unwrap();
-        assert!((median - 10.0).abs() < 1e-9, "{median}");
-    }
-
-    // an own table with the kit's 3 by 3 index and a value inserted in every interval, off by one share of the kit at
-    // the kit's points and by another between them
-    fn refined_against_kit(at_points: f64, between: f64) -> KitComparison {
-        let kit = linear();
-        let slews = vec![10e-12, 15e-12, 20e-12, 30e-12, 40e-12];
-        let loads = vec![1e-15, 1.5e-15, 2e-15, 3e-15, 4e-15];
-        let values = slews
-            .iter()
-            .enumerate()
-            .map(|(i, s)| loads.iter().enumerate().map(|(j, l)| kit.lookup(*s, *l) * (1.0 + if i % 2 == 0 && j % 2 == 0 { at_points } else { between })).collect())
-            .collect();
-        let own_table = Table::new(slews, loads, values).unwrap();
-        kit_errors(&[own("A", Form::CellRise, Some(own_table))], &[kit_table("A", Form::CellRise, kit)]).unwrap()
-    }
-
-    #[test]
-    fn the_gate_takes_every_entry_and_the_kit_points_stand_beside_it() {
-        // 12% at the kit's 9 points, 5% at the 16 inserted entries: the gate passes, the kit points alone would not
-        let passing = refined_against_kit(0.12, 0.05);
-        assert_eq!((passing.errors.len(), passing.at_kit_points.len()), (25, 9));
-        assert!((gate_median(&passing).unwrap() - 5.0).abs() < 1e-9);
-        assert!((100.0 * median(&passing.at_kit_points).unwrap() - 12.0).abs() < 1e-9);
-        assert!(!kit_median_misses(gate_median(&passing).unwrap()));
-
-        // the other way round the gate fails, though the kit points alone lie at 5%
-        let failing = refined_against_kit(0.05, 0.12);
-        assert!((gate_median(&failing).unwrap() - 12.0).abs() < 1e-9);
-        assert!((100.0 * median(&failing.at_kit_points).unwrap() - 5.0).abs() < 1e-9);
-        assert!(kit_median_misses(gate_median(&failing).unwrap()));
-    }
-
-    #[test]
-    fn entries_outside_the_kit_index_are_not_compared() {
-        let narrow = Table::new(vec![10e-12, 20e-12], vec![1e-15, 2e-15], vec![vec![1e-10, 1e-10], vec![1e-10, 1e-10]]).unwrap();
-        let kit = vec![kit_table("A", Form::CellRise, narrow)];
-        assert_eq!(kit_errors(&[own("A", Form::CellRise, Some(linear()))], &kit).unwrap().errors.len(), 4);
-    }
-
-    #[test]
     fn centres_are_read_back_and_a_missing_or_garbled_file_fails() {
         let folder = tempfile::tempdir().unwrap();
         let root = folder.path();
@@ -1054,13 +910,6 @@ mod tests {
         }
         crate::files::write(&path, "arc,form\n").unwrap();
         assert!(read_centres(root, "tt_045C_1v80", "nand2_1").is_err());
-    }
-
-    #[test]
-    fn a_median_of_nothing_fails() {
-        assert!(median(&[]).is_err());
-        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
-        assert_eq!(median(&[4.0, 1.0, 2.0, 3.0]).unwrap(), 2.5);
     }
 
     fn enable_table() -> Table {
