@@ -10,6 +10,20 @@ Never build with `-march=native`: gcc 12.2 miscompiles under it on some hosts.
 
 `.ci/run` installs the system packages it needs, builds with `--locked`, runs the tests, runs the sample profile with one ngspice session a core, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml` (the last two run the planted faults of `tests/faults/`, each in a copy of the project that builds again) and prints `signoff/pending`. It prints the time of each part and ends with `N passed, N failed`. It must end within 60 minutes on two cores.
 
+## Source layout
+
+`src/` holds a folder a stage family, and every module imports only modules below it.
+
+| Level | Modules |
+|---|---|
+| Top | `main.rs` (the command line) |
+| Stages | `study/`, `paths/`, `kit/` (kit gap), `methods/` (fit, judge, method libraries) |
+| Characterisation | `characterise/` (extract, access, plan, bench, capacitance, convergence, grid, simulate, tables, direct library and the kit median comparison) |
+| Formats | `liberty/`, `spice/` |
+| Shared records | `profile.rs`, `limits.rs`, `pending.rs`, `admission.rs` (the judge's verdicts), `files.rs` (file helpers and the run name), `table.rs`, `plot.rs` |
+
+The kit median comparison lives in `characterise/` because the direct library uses it to decide whether a cell is written at a kit corner, and `kit/` uses it from above. `farm-studio look` draws the modules and their imports and must report 0 circles and 0 arrows that run back up; check it after you move or add a module.
+
 ## Rules for changes
 
 - Every number comes from the project's own ngspice runs. A failed point gets no value, and its cell is left out of that corner and listed in `signoff/pending`.

@@ -386,7 +386,7 @@ These figures come from the same run (library run name `sample-747834879e58`, wh
 | signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
 | signoff's logic and arcs checks | 38 of 38 and 890 of 890 pass |
 | judged points of methods A and B at tt_045C_1v80 and tt_045C_1v20 | 35,220, of which 15,532 at centres |
-| arcs admitted, of 17 a corner | method A none; method B 2 at tt_045C_1v80 (ebufn_2, which no direct library holds), none at tt_045C_1v20 |
+| arcs admitted, of 17 a corner | method A 2 at tt_045C_1v80 (a2bb2oi_1 A1_N to Y, ebufn_2 A to Z), method B 2 there (ebufn_2 A to Z and its enable), none of either at tt_045C_1v20 |
 | signoff on the method libraries | OPEN on ebufn_2's absence only; faults 3 of 3 (A) and 1 of 1 (B) |
 | direct libraries that Yosys maps `sample_map.v` onto | 8 of 8 |
 

@@ -176,20 +176,39 @@ Delays at each arc's reference point, interpolated linearly in temperature and t
 
 ## Methods by class
 
-Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart.
+Each delay table of each arc at each supply, by the class of its fine sweep. An arc is admitted where the method predicts every grid point and checked centre at every held-out temperature of that supply within 0.8 of the 5% or 2 ps bound. The worst is the largest share of the bound over those arcs' tables, delays and slews alike; an arc that the method does not fit is counted apart. The points within the bound are the share of the judged grid points and centres of those arcs' delay and slew tables of the same output edge whose error lies within the 5% or 2 ps bound, so that a method that misses only in one corner of the index is told apart from one that misses everywhere.
 
-| Method | Supply | Class | Delay tables | Admitted | Share | Worst (of the bound) |
-|---|---|---|---|---|---|---|
-| A (alpha-power) | 1.20 V | normal | 5 | 0 | 0% | 15.22 (1 not fitted) |
-| A (alpha-power) | 1.20 V | inverted | 28 | 0 | 0% | 15.22 |
-| A (alpha-power) | 1.20 V | non-monotonic | 1 | 0 | 0% | none fitted |
-| A (alpha-power) | 1.80 V | normal | 7 | 0 | 0% | 13.10 (2 not fitted) |
-| A (alpha-power) | 1.80 V | inverted | 27 | 0 | 0% | 13.10 |
-| B (linear in T) | 1.20 V | normal | 5 | 0 | 0% | 15.68 |
-| B (linear in T) | 1.20 V | inverted | 28 | 0 | 0% | 6.36 |
-| B (linear in T) | 1.20 V | non-monotonic | 1 | 0 | 0% | 15.68 |
-| B (linear in T) | 1.80 V | normal | 7 | 0 | 0% | 6.79 |
-| B (linear in T) | 1.80 V | inverted | 27 | 4 | 15% | 6.79 |
+| Method | Supply | Class | Delay tables | Admitted | Share | Points within the bound | Worst (of the bound) |
+|---|---|---|---|---|---|---|---|
+| A (alpha-power) | 1.20 V | normal | 5 | 0 | 0% | 61.9% of 1266 | 7.57 (1 not fitted) |
+| A (alpha-power) | 1.20 V | inverted | 28 | 0 | 0% | 75.1% of 6402 | 7.57 |
+| A (alpha-power) | 1.20 V | non-monotonic | 1 | 0 | 0% | none judged | none fitted |
+| A (alpha-power) | 1.80 V | normal | 7 | 0 | 0% | 95.8% of 2334 | 4.42 (2 not fitted) |
+| A (alpha-power) | 1.80 V | inverted | 27 | 4 | 15% | 98.0% of 6646 | 6.08 |
+| B (linear in T) | 1.20 V | normal | 5 | 0 | 0% | 100.0% of 1747 | 15.68 |
+| B (linear in T) | 1.20 V | inverted | 28 | 0 | 0% | 23.7% of 6402 | 6.36 |
+| B (linear in T) | 1.20 V | non-monotonic | 1 | 0 | 0% | 22.5% of 481 | 15.68 |
+| B (linear in T) | 1.80 V | normal | 7 | 0 | 0% | 91.1% of 3296 | 6.79 |
+| B (linear in T) | 1.80 V | inverted | 27 | 4 | 15% | 99.1% of 6646 | 6.79 |
+
+## Method A's fitted devices
+
+Each cell's pull-up network (rising outputs) and pull-down network (falling outputs) has one alpha, k, m and Vt0, shared by both supplies. Beside each stands the threshold that ngspice's operating point gives one device of the size most common among that network's devices on the output (sky130_fd_pr__pfet_01v8_hvt for the pull-up, sky130_fd_pr__nfet_01v8 for the pull-down), at 25 C with |Vgs| = |Vds| at the supply and no body bias, so that a fitted Vt0 far from it reads as a fitting parameter rather than a device threshold.
+
+| Cell | Network | alpha | k (mV/K) | m | Vt0 (V) | Device (W/L in um, of those on the output) | ngspice vth at 1.80 V (V) | ngspice vth at 1.20 V (V) |
+|---|---|---|---|---|---|---|---|---|
+| a2bb2oi_1 | pull-up | 3.842 | 6.852 | 3.629 | -0.205 | sky130_fd_pr__pfet_01v8_hvt 1/0.15 (1 of 1) | 0.835 | 0.844 |
+| a2bb2oi_1 | pull-down | 1.460 | 2.562 | 1.032 | 0.541 | sky130_fd_pr__nfet_01v8 0.65/0.15 (2 of 2) | 0.766 | 0.766 |
+| ebufn_2 | pull-up | 0.904 | 1.205 | 0.128 | 1.040 | sky130_fd_pr__pfet_01v8_hvt 1/0.15 (2 of 2) | 0.835 | 0.844 |
+| ebufn_2 | pull-down | 3.200 | 9.998 | 3.063 | -1.481 | sky130_fd_pr__nfet_01v8 0.65/0.15 (2 of 2) | 0.766 | 0.766 |
+| clkinv_8 | pull-up | 4.000 | 7.211 | 3.075 | -0.653 | sky130_fd_pr__pfet_01v8_hvt 1/0.15 (12 of 12) | 0.835 | 0.844 |
+| clkinv_8 | pull-down | 0.741 | -0.089 | 0.217 | 1.181 | sky130_fd_pr__nfet_01v8 0.42/0.15 (8 of 8) | 0.776 | 0.776 |
+| nand2_1 | pull-up | 1.245 | 2.268 | 0.516 | 0.823 | sky130_fd_pr__pfet_01v8_hvt 1/0.15 (2 of 2) | 0.835 | 0.844 |
+| nand2_1 | pull-down | 0.511 | -0.061 | 0.407 | 1.184 | sky130_fd_pr__nfet_01v8 0.65/0.15 (1 of 1) | 0.766 | 0.766 |
+| buf_1 | pull-up | 4.000 | 7.892 | 3.789 | -0.554 | sky130_fd_pr__pfet_01v8_hvt 0.79/0.15 (1 of 1) | 0.814 | 0.823 |
+| buf_1 | pull-down | 4.000 | 13.601 | 3.716 | -2.661 | sky130_fd_pr__nfet_01v8 0.52/0.15 (1 of 1) | 0.769 | 0.769 |
+| and2_1 | pull-up | 4.000 | 7.725 | 3.797 | -0.519 | sky130_fd_pr__pfet_01v8_hvt 1/0.15 (1 of 1) | 0.835 | 0.844 |
+| and2_1 | pull-down | 3.865 | 11.476 | 3.685 | -1.922 | sky130_fd_pr__nfet_01v8 0.65/0.15 (1 of 1) | 0.766 | 0.766 |
 
 ## Failed points
 
