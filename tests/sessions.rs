@@ -388,8 +388,8 @@ fn the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load() {
 }
 
 #[test]
-fn the_second_disable_deck_of_ebufn_2_agrees_with_the_first() {
-    println!("ebufn_2 disable by the held current and by a pull connected at the edge");
+fn the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails() {
+    println!("ebufn_2 disable by the rail current with the output held by a source and left on a capacitor");
     let (folder, plan) = ebufn();
     let root = folder.path();
     let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
@@ -397,20 +397,28 @@ fn the_second_disable_deck_of_ebufn_2_agrees_with_the_first() {
     let (slew, load) = (disable.slews[disable.slews.len() / 2], disable.loads[0]);
     let mut first = Vec::new();
     let mut second = Vec::new();
-    for (state, form) in [(&disable.rise_state, valley_temp::table::Form::CellRise), (&disable.fall_state, valley_temp::table::Form::CellFall)] {
+
+    // 0 to Z lets go through the nfets that TE_B's inverter gates, 1 to Z through the pfets that TE_B gates
+    let rails = [("x3", "x6", "nfet_01v8"), ("x5", "x7", "pfet_01v8_hvt")];
+    for ((state, form), (one, other, model)) in [(&disable.rise_state, valley_temp::table::Form::CellRise), (&disable.fall_state, valley_temp::table::Form::CellFall)].into_iter().zip(rails) {
         let point = Point::of(disable, state, &plan.corners[0], slew, load, 2e-9);
+        let block = bench.block(&point).unwrap();
+        for device in [one, other] {
+            assert!(block.contains(&format!("@m.xdut.{device}.msky130_fd_pr__{model}[id]")), "{device} missing from {block}");
+        }
         let held = bench::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "disable").unwrap();
         let held = held[0].get(form).unwrap();
-        let pulled = bench::pulled(root, &bench, &point).unwrap().unwrap();
-        println!("  {}: held current {:.2} ps, pull {:.2} ps", form.liberty_name(), held * 1e12, pulled * 1e12);
+        let left = bench::second(root, &bench, &point).unwrap().unwrap();
+        println!("  {}: held by a source {:.2} ps, left on a capacitor {:.2} ps", form.liberty_name(), held * 1e12, left * 1e12);
         first.push(held);
-        second.push(pulled);
+        second.push(left);
     }
-    assert!(valley_temp::characterise::library::disable_agrees(second[0], first[0]), "{first:?} against {second:?}");
-    assert!(valley_temp::characterise::library::disable_agrees(second[1], first[1]), "{first:?} against {second:?}");
+    use valley_temp::characterise::library::{disable_agrees, edges_apart};
+    assert!(disable_agrees(second[0], first[0]) && disable_agrees(second[1], first[1]), "{first:?} against {second:?}");
 
-    // the two edges differ by more than the check allows, so a swapped pair fails it
-    assert!(!valley_temp::characterise::library::disable_agrees(second[1], first[0]) || !valley_temp::characterise::library::disable_agrees(second[0], first[1]), "{first:?} against {second:?}");
+    // the point tells the edges apart, so a swapped pair fails
+    assert!(edges_apart(first[0], first[1]), "{first:?}");
+    assert!(!disable_agrees(second[1], first[0]) && !disable_agrees(second[0], first[1]), "{first:?} against {second:?}");
 }
 
 #[test]

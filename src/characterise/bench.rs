@@ -27,15 +27,16 @@ const FIRST_EDGE_AT: f64 = 50e-12;
 const RAW: [&str; 6] = ["delay_first", "slew_first", "settle_first", "delay_second", "slew_second", "settle_second"];
 const RAW_ENABLE: [&str; 4] = ["start", "delay", "slew", "settle"];
 const RAW_DISABLE: [&str; 3] = ["current", "delay", "rest"];
-// A disabled output is held this far from its rail, so that its driver carries a current before the edge, and the
-// disable delay ends when that current has fallen to the same share of its value.
+// the second disable deck leaves the output on this capacitor from the edge on, so that no source holds it
+pub const SECOND_HOLD_FARADS: f64 = 1e-9;
+// A disabled output is held this far from its rail, so that its driver carries a current before the edge. The
+// disable delay ends when the current of the driver's devices on the rail has fallen to the same share of its value.
 pub const DISABLE_SHARE: f64 = 0.1;
 // how long before the edge a recent enable point holds its output at the other rail, one cycle of a 200 MHz clock
 pub const RECENT_HOLD: f64 = 5e-9;
 // the least held current that a disable point accepts, in amperes
 const LEAST_HELD_CURRENT: f64 = 1e-9;
-// The second disable deck's pull, in ohms. Its own time constant with the output's capacitance (0.6 ps with 6 fF)
-// must stay far below the delays it checks: a 1 kohm pull came 40% late on ebufn_2's 1 to Z edge.
+// the pull of the disable definition study, in ohms, until a deck alters it
 pub const PULL_OHMS: f64 = 100.0;
 
 // what one point measures; for a three-state arc the side state sets the output edge (true for a rise)
@@ -233,7 +234,9 @@ pub struct CellBench {
     point_template: String,
     enable_template: String,
     disable_template: String,
-    pull_template: String,
+    second_template: String,
+    // the channel currents of each three-state output's devices on the rail, by pin and driven level
+    rails: BTreeMap<(String, bool), Vec<String>>,
     thresholds: crate::liberty::Thresholds,
     derate: f64,
     pub settings: spice::Settings,
@@ -261,6 +264,7 @@ impl CellBench {
         let sources = circuit(cell, &pins, plan.profile.supplies[0]);
         let cards = spice::tree_cards(tree, &plan.profile.tree_library(tree)?, &plan.profile.process, &netlist_text)?;
         let head = head(root, plan, cell, &netlist, &cards, &sources, settings)?;
+        let rails = rail_currents(cell, &netlist_text)?;
         Ok(CellBench {
             name: cell.name.clone(),
             netlist,
@@ -272,7 +276,8 @@ impl CellBench {
             point_template: spice::template(root, "arc_point.sp")?,
             enable_template: spice::template(root, "enable_point.sp")?,
             disable_template: spice::template(root, "disable.sp")?,
-            pull_template: spice::template(root, "disable_pull.sp")?,
+            second_template: spice::template(root, "disable_second.sp")?,
+            rails,
             thresholds: plan.header.thresholds.clone(),
             derate: plan.header.slew_derate_from_library,
             settings,
@@ -339,10 +344,27 @@ impl CellBench {
         }
     }
 
-    // the second disable deck: a pull connected at the edge moves the output off its held level
-    pub fn pull_block(&self, point: &Point) -> Result<String> {
-        let Kind::Disable { rising } = point.kind else { bail!("{}: the pull deck serves disable points only", self.name) };
-        self.three_state(point, rising, &self.pull_template)
+    // the second disable deck: the output is left on a large capacitor from the edge on instead of a source
+    pub fn second_block(&self, point: &Point) -> Result<String> {
+        let Kind::Disable { rising } = point.kind else { bail!("{}: the second disable deck serves disable points only", self.name) };
+        self.three_state(point, rising, &self.second_template)
+    }
+
+    // a template's block with its own names filled, for decks of other stages
+    pub fn three_state_block(&self, point: &Point, rising: bool, template: &str, extra: &[(&'static str, String)]) -> Result<String> {
+        let mut all = self.three_state_values(point, rising)?;
+        all.extend(extra.iter().cloned());
+
+        // each template takes its own names
+        let names = template_names(template);
+        let values: BTreeMap<&str, String> = all.into_iter().filter(|(name, _)| names.contains(*name)).collect();
+        spice::render(template, &values)
+    }
+
+    // the rail devices' channel currents of a disable point's output: the save list and their sum
+    pub fn rail(&self, point: &Point, rising: bool) -> Result<(String, String)> {
+        let currents = self.rails.get(&(point.pin.clone(), !rising)).with_context(|| format!("{}: {} has no driver devices on the rail", self.name, point.pin))?;
+        Ok((currents.join(" "), currents.join(" + ")))
     }
 
     // the name of an output edge, its delay level and the two slew levels in the order that it crosses them
@@ -359,12 +381,7 @@ impl CellBench {
     // enable falls. An enable point holds the output at the other rail until the edge. A disable point holds it a
     // tenth of the swing inside the rail that it leaves, so that the driver carries a current there.
     fn three_state(&self, point: &Point, rising: bool, template: &str) -> Result<String> {
-        let all = self.three_state_values(point, rising)?;
-
-        // each template takes its own names
-        let names = template_names(template);
-        let values: BTreeMap<&str, String> = all.into_iter().filter(|(name, _)| names.contains(*name)).collect();
-        spice::render(template, &values)
+        self.three_state_block(point, rising, template, &[])
     }
 
     // every name that a three-state template can take
@@ -377,6 +394,10 @@ impl CellBench {
         let (edge, output, from, to) = self.output_levels(vdd, rising);
         let held = if rising { DISABLE_SHARE * vdd } else { (1.0 - DISABLE_SHARE) * vdd };
         let release = start + 1e-12;
+        let (rail_currents, rail_sum) = match point.kind {
+            Kind::Disable { .. } => self.rail(point, rising)?,
+            _ => Default::default(),
+        };
         Ok([
             ("job", "{job}".to_string()),
             ("title", format!("{} {}", point.kind.timing_type(), self.title(point))),
@@ -396,6 +417,9 @@ impl CellBench {
             ("toward", if rising { "+" } else { "-" }.to_string()),
             ("share", format!("{DISABLE_SHARE}")),
             ("ohms", format!("{PULL_OHMS}")),
+            ("rail_currents", rail_currents),
+            ("rail_sum", rail_sum),
+            ("keep", format!("{SECOND_HOLD_FARADS:e}")),
             ("start", format!("{start:e}")),
             ("release", format!("{release:e}")),
             ("hold", hold_control(point.kind, start, release, stop + max_step)),
@@ -474,6 +498,23 @@ fn circuit(cell: &CellPlan, pins: &Pins, vdd: f64) -> Vec<String> {
     }
     sources.extend(hold_and_pull(cell));
     sources
+}
+
+// the rail devices' channel currents of every three-state output, for the level it was driven to
+fn rail_currents(cell: &CellPlan, netlist: &str) -> Result<BTreeMap<(String, bool), Vec<String>>> {
+    let mut found = BTreeMap::new();
+    let three_state: Vec<&String> = cell.structure.pins.iter().filter(|pin| pin.three_state.is_some()).map(|pin| &pin.name).collect();
+    if three_state.is_empty() {
+        return Ok(found);
+    }
+    let fets = super::rail::fets(netlist, &cell.full_name)?;
+    for pin in three_state {
+        for driven_high in [true, false] {
+            let devices = super::rail::of_cell(cell, &fets, pin, driven_high)?;
+            found.insert((pin.clone(), driven_high), devices.iter().map(|fet| fet.current("xdut")).collect());
+        }
+    }
+    Ok(found)
 }
 
 // a three-state output's hold and pull, each behind a switch that is open unless a point closes it
@@ -728,16 +769,16 @@ pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[
     results.into_iter().map(|found| found.context("a point was left without a result")).collect()
 }
 
-// The second disable deck at one point: the delay until a pull connected at the edge has moved the output past its
-// held level. None where the deck held no current or the output never moved that far.
-pub fn pulled(root: &Path, bench: &CellBench, point: &Point) -> Result<Option<f64>> {
+// The second disable deck at one point: the same rail current with the output left on a large capacitor from the
+// edge on. None where the deck held no current or the current never fell to the share.
+pub fn second(root: &Path, bench: &CellBench, point: &Point) -> Result<Option<f64>> {
     let cache = Cache::new(&root.join("build/cache"))?;
-    let block = bench.pull_block(point)?;
+    let block = bench.second_block(point)?;
     let key = bench.key(&block)?;
     let raw = match cache.get(&key)? {
         Some(raw) => raw,
         None => {
-            let name = format!("pull-{}", bench.name);
+            let name = format!("second-{}", bench.name);
             let deck = bench.deck(&name, std::slice::from_ref(&block));
             let outcome = spice::session::run(&root.join("build/runs").join(&name), &deck, 1, &|| {})?;
             let figures: Figures = outcome.lines[0].values.iter().cloned().collect();
@@ -745,12 +786,13 @@ pub fn pulled(root: &Path, bench: &CellBench, point: &Point) -> Result<Option<f6
             figures
         }
     };
-    for name in ["current", "delay"] {
+    for name in RAW_DISABLE {
         if !raw.contains_key(name) {
-            bail!("{}: the pull deck's result lacks {name}: {raw:?}", bench.name);
+            bail!("{}: the second disable deck's result lacks {name}: {raw:?}", bench.name);
         }
     }
-    Ok(raw["current"].filter(|held| *held >= LEAST_HELD_CURRENT).and(raw["delay"]))
+    let Kind::Disable { rising } = point.kind else { bail!("{}: the second disable deck serves disable points only", bench.name) };
+    Ok(disable_edge(point, rising, &raw).get(if rising { Form::CellRise } else { Form::CellFall }))
 }
 
 // the window from the probes at the grid's corners: twice the settling time, interpolated

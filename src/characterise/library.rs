@@ -197,13 +197,23 @@ fn check_limit(root: &Path, plan: &Plan, limit: &LoadLimit) -> Result<()> {
     Ok(())
 }
 
-// the second disable deck may lie this far from the table, as a share of the table's value
-pub const DISABLE_CHECK_SHARE: f64 = 0.3;
-// the second deck's window, long enough for the pull to move the output at any sample corner
-const PULL_WINDOW: f64 = 2e-9;
+// the second disable deck may lie this far from the table: the 5% or 2 ps bound
+pub const DISABLE_CHECK_SHARE: f64 = 0.05;
+pub const DISABLE_CHECK_FLOOR: f64 = 2e-12;
+// the second deck's window, long enough for the driver to let go at any sample corner
+const SECOND_WINDOW: f64 = 2e-9;
 
-pub fn disable_agrees(pulled: f64, table: f64) -> bool {
-    (pulled - table).abs() <= DISABLE_CHECK_SHARE * table.abs()
+pub fn disable_tolerance(table: f64) -> f64 {
+    (DISABLE_CHECK_SHARE * table.abs()).max(DISABLE_CHECK_FLOOR)
+}
+
+pub fn disable_agrees(second: f64, table: f64) -> bool {
+    (second - table).abs() <= disable_tolerance(table)
+}
+
+// The check can tell a swapped rise and fall only where each edge's tolerance is under half their difference.
+pub fn edges_apart(rise: f64, fall: f64) -> bool {
+    disable_tolerance(rise).max(disable_tolerance(fall)) < 0.5 * (rise - fall).abs()
 }
 
 // The first written disable table, at its smallest load and the middle slew of the kit's index, against the second
@@ -223,19 +233,26 @@ fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<
     let forms = tables.get(&arc.id).with_context(|| format!("{}: no tables of {} at {}", cell.name, arc.id, corner.name))?;
     let bench = CellBench::new(root, plan, cell)?;
     let (slew, load) = (arc.slews[arc.slews.len() / 2], arc.loads[0]);
+
+    // both edges from the tables, each against its own second deck
+    let mut values = Vec::new();
     for (form, state) in [(Form::CellRise, &arc.rise_state), (Form::CellFall, &arc.fall_state)] {
         let table = forms.get(&form).with_context(|| format!("{}: {} has no {} at {}", cell.name, arc.id, form.liberty_name(), corner.name))?;
         let value = table.lookup(slew, load);
-        let point = Point::of(arc, state, corner, slew, load, PULL_WINDOW);
-        let pulled = bench::pulled(root, &bench, &point)?.with_context(|| format!("the second disable deck of {} {} failed at {}", cell.name, form.liberty_name(), corner.name))?;
-        let verdict = if disable_agrees(pulled, value) { "within" } else { "outside" };
+        let point = Point::of(arc, state, corner, slew, load, SECOND_WINDOW);
+        let second = bench::second(root, &bench, &point)?.with_context(|| format!("the second disable deck of {} {} failed at {}", cell.name, form.liberty_name(), corner.name))?;
+        let verdict = if disable_agrees(second, value) { "within" } else { "outside" };
         println!(
-            "liberty: {} {} {} at {}, {:.4} ns and {:.4} fF: table {:.2} ps, pulled deck {:.2} ps, {verdict} {:.0}%",
-            cell.name, arc.id, form.liberty_name(), corner.name, slew * 1e9, load * 1e15, value * 1e12, pulled * 1e12, 100.0 * DISABLE_CHECK_SHARE
+            "liberty: {} {} {} at {}, {:.4} ns and {:.4} fF: table {:.2} ps, second deck {:.2} ps, {verdict} {:.2} ps",
+            cell.name, arc.id, form.liberty_name(), corner.name, slew * 1e9, load * 1e15, value * 1e12, second * 1e12, disable_tolerance(value) * 1e12
         );
-        if !disable_agrees(pulled, value) {
+        if !disable_agrees(second, value) {
             bail!("the written {} {} of {} at {} misses its second deck", arc.id, form.liberty_name(), cell.name, corner.name);
         }
+        values.push(value);
+    }
+    if !edges_apart(values[0], values[1]) {
+        bail!("{} {} at {}: rise {:.2} ps and fall {:.2} ps lie too close for the second deck to tell a swap", cell.name, arc.id, corner.name, values[0] * 1e12, values[1] * 1e12);
     }
     Ok(())
 }
@@ -246,13 +263,20 @@ mod tests {
     use crate::characterise::tables::{KitMedian, LeftOut};
 
     #[test]
-    fn a_pulled_disable_just_past_thirty_percent_misses() {
-        assert!(disable_agrees(129.9e-12, 100e-12));
-        assert!(!disable_agrees(130.1e-12, 100e-12));
-        assert!(disable_agrees(70.1e-12, 100e-12));
-        assert!(!disable_agrees(69.9e-12, 100e-12));
-        assert!(!disable_agrees(-30e-12, 100e-12));
-        assert!(disable_agrees(-12e-12, -10e-12));
+    fn a_second_disable_just_past_the_bound_misses() {
+        assert!(disable_agrees(104.9e-12, 100e-12));
+        assert!(!disable_agrees(105.1e-12, 100e-12));
+        assert!(disable_agrees(95.1e-12, 100e-12));
+        assert!(!disable_agrees(94.9e-12, 100e-12));
+        assert!(disable_agrees(-11.9e-12, -10e-12) && !disable_agrees(-12.1e-12, -10e-12));
+        assert!(!disable_agrees(10e-12, -10e-12));
+    }
+
+    #[test]
+    fn edges_closer_than_twice_the_tolerance_cannot_tell_a_swap() {
+        assert!(edges_apart(100e-12, 89e-12) && edges_apart(89e-12, 100e-12));
+        assert!(!edges_apart(100e-12, 91e-12) && !edges_apart(91e-12, 100e-12));
+        assert!(edges_apart(97e-12, -60e-12));
     }
 
     fn cells() -> Vec<(String, String)> {

@@ -10,5 +10,6 @@ pub mod kit_median;
 pub mod library;
 pub mod plan;
 pub mod planned;
+pub mod rail;
 pub mod simulate;
 pub mod tables;

@@ -5,8 +5,10 @@ option temp={temp}
 * the output is held off its rail, so that its driver carries a current until the disabling edge
 alter v_hold_{pin} dc={held}
 alter @v_hold_on_{pin}[pwl] = [ 0 1 {end} 1 ]
+save all {rail_currents}
 tran {step} {end} 0 {max_step}
-let driver = abs(i(v_hold_{pin}))
+* the driver lets go when its devices on the rail stop conducting
+let driver = abs({rail_sum})
 meas tran current find driver at={start}
 let share = {share} * current
 meas tran delay trig v({related}) val={input} {input_edge}=1 targ driver val=$&share fall=1
