@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::characterise::{bench, convergence, extract, plan, planned::Plan, simulate, tables};
+use valley_temp::characterise::{bench, convergence, disable_study, extract, plan, planned::Plan, simulate, tables};
 use valley_temp::methods::{self, judge, library};
 use valley_temp::{kit, paths, pending, profile::Profile, study};
 
@@ -49,6 +49,8 @@ enum Stage {
     Paths,
     /// Print signoff/pending and fail where it lists an accuracy gate
     Pending,
+    /// Measure every candidate definition of the disable delay and write reports/disable-definition.md
+    DisableStudy,
     /// Compare the kit's plain, a C-only and the RC netlist of every cell with the kit's tables at tt_025C_1v80
     KitGap,
     /// Run every stage in order
@@ -85,6 +87,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Paths => paths::run(root, &Plan::read(root)?),
         Stage::Pending => pending::check(root),
         Stage::KitGap => kit::gap::run(root, &Plan::read(root)?),
+        Stage::DisableStudy => disable_study::run(root, &Plan::read(root)?),
         Stage::Run { profile } => run(root, profile),
     }
 }
