@@ -14,6 +14,10 @@ use std::path::Path;
 
 // the pulls of the pull candidates, in ohms
 pub const PULLS: [f64; 3] = [10e3, 50e3, 210e3];
+// the definition that templates/spice/disable.sp measures
+pub const USED: Candidate = Candidate::Rail { per_mille: 100 };
+// a candidate whose load move stays under this share does not depend on the load
+const LOAD_FREE_SHARE: f64 = 0.01;
 // the window after the input ramp of a held point
 const HELD_WINDOW: f64 = 3e-9;
 // a result within this of another counts as the same crossing
@@ -215,6 +219,8 @@ pub struct Row {
     pub load_move: Option<(f64, f64)>,
     pub centres: usize,
     pub misses: usize,
+    // centre misses by corner and edge, in the order of the study's corners, rise first
+    pub misses_by_table: Vec<usize>,
     pub worst_miss: Option<f64>,
     // offset from the held current at a tenth where that current falls in one phase
     pub one_phase: usize,
@@ -258,6 +264,7 @@ fn summarise(plan: &Plan, arc: &Arc, corners: &[Corner], sites: &[Site], found: 
                 row.centres += centres.len();
                 let Some(grid) = grid else {
                     row.misses += centres.len();
+                    row.misses_by_table.push(centres.len());
                     continue;
                 };
                 for values in &grid {
@@ -266,7 +273,9 @@ fn summarise(plan: &Plan, arc: &Arc, corners: &[Corner], sites: &[Site], found: 
                     row.load_move = Some(row.load_move.map_or(moved, |known: (f64, f64)| if moved.0 > known.0 { moved } else { known }));
                 }
                 let table = Table::new(slews.clone(), arc.loads.clone(), grid)?;
-                for miss in tables::centre_misses(&table, &centres) {
+                let misses = tables::centre_misses(&table, &centres);
+                row.misses_by_table.push(misses.len());
+                for miss in misses {
                     row.misses += 1;
                     row.worst_miss = Some(row.worst_miss.map_or(miss.error, |known: f64| known.max(miss.error)));
                 }
@@ -275,6 +284,16 @@ fn summarise(plan: &Plan, arc: &Arc, corners: &[Corner], sites: &[Site], found: 
         rows.insert(candidate, row);
     }
     Ok(rows)
+}
+
+// the load-free candidate with the fewest centre misses; the first listed wins a tie
+pub fn fewest_misses(rows: &BTreeMap<Candidate, Row>) -> Option<Candidate> {
+    let load_free = rows.iter().filter(|(_, row)| row.failed == 0 && row.load_move.is_some_and(|(_, share)| share < LOAD_FREE_SHARE));
+    load_free.fold(None, |best: Option<(Candidate, usize)>, (candidate, row)| match best {
+        Some((_, misses)) if misses <= row.misses => best,
+        _ => Some((*candidate, row.misses)),
+    })
+    .map(|(candidate, _)| candidate)
 }
 
 // median, smallest and largest of some values
@@ -336,7 +355,30 @@ fn report(run: &str, cell: &str, arc: &str, corners: &[Corner], rows: &BTreeMap<
         let offset = row.offset.map_or("none".to_string(), |(median, least, largest)| format!("{}, {}, {}", ps(median), ps(least), ps(largest)));
         let _ = writeln!(text, "| {} | {} of {} | {load} | {} of {} | {worst} | {} | {offset} |", candidate.describe(), row.failed, row.sites, row.misses, row.centres, row.one_phase);
     }
+
+    // misses by table
+    text.push_str("\nCentre misses of each corner's cell_rise (0 to Z) and cell_fall (1 to Z) table:\n\n| Candidate |");
+    for name in &names {
+        let _ = write!(text, " {name} rise | {name} fall |");
+    }
+    text.push_str("\n|---|");
+    text.push_str(&"---|".repeat(2 * names.len()));
     text.push('\n');
+    for (candidate, row) in rows {
+        let counts: Vec<String> = row.misses_by_table.iter().map(usize::to_string).collect();
+        let _ = writeln!(text, "| {} | {} |", candidate.describe(), counts.join(" | "));
+    }
+
+    // the choice
+    let fewest = fewest_misses(rows);
+    let _ = write!(text, "\nThe disable tables use the {} (`templates/spice/disable.sp`). ", USED.describe());
+    match fewest {
+        Some(candidate) if candidate == USED => text.push_str("Of the candidates whose load move stays under 1%, it has the fewest centre misses.\n"),
+        Some(candidate) => {
+            let _ = writeln!(text, "Of the candidates whose load move stays under 1%, the {} has the fewest centre misses, not the one used.", candidate.describe());
+        }
+        None => text.push_str("No candidate's load move stays under 1% at every point.\n"),
+    }
     text
 }
 
@@ -357,6 +399,23 @@ mod tests {
         assert!(!one_phase(&site_values(Some(100e-12), Some(100.15e-12))));
         assert!(!one_phase(&site_values(Some(100.15e-12), Some(100e-12))));
         assert!(!one_phase(&site_values(None, Some(100e-12))));
+    }
+
+    #[test]
+    fn the_fewest_misses_are_taken_among_load_free_candidates_in_either_order() {
+        let row = |misses: usize, share: f64| Row { sites: 1, misses, load_move: Some((1e-12, share)), ..Row::default() };
+        let rail = Candidate::Rail { per_mille: 100 };
+        let held = Candidate::Held { per_mille: 100, last: false };
+        let pull = Candidate::Pull { ohms: 10_000 };
+        let rows: BTreeMap<Candidate, Row> = [(held, row(9, 0.001)), (rail, row(3, 0.0)), (pull, row(1, 0.5))].into();
+        assert_eq!(fewest_misses(&rows), Some(rail));
+        let rows: BTreeMap<Candidate, Row> = [(held, row(2, 0.001)), (rail, row(3, 0.0)), (pull, row(1, 0.5))].into();
+        assert_eq!(fewest_misses(&rows), Some(held));
+        let rows: BTreeMap<Candidate, Row> = [(held, row(2, 0.0101)), (rail, row(3, 0.0099))].into();
+        assert_eq!(fewest_misses(&rows), Some(rail));
+        let failed = Row { failed: 1, ..row(0, 0.0) };
+        let rows: BTreeMap<Candidate, Row> = [(rail, failed)].into();
+        assert_eq!(fewest_misses(&rows), None);
     }
 
     #[test]
