@@ -18,6 +18,8 @@ pub struct Line {
 pub struct Panel {
     pub title: String,
     pub lines: Vec<Line>,
+    // horizontal reference lines with their labels, always inside the range
+    pub levels: Vec<(String, f64)>,
 }
 
 // panels side by side, one colour a line in the order given
@@ -37,7 +39,7 @@ pub fn chart(title: &str, x_label: &str, y_label: &str, panels: &[Panel]) -> Str
 fn panel_svg(svg: &mut String, x0: f64, y0: f64, x_label: &str, y_label: &str, panel: &Panel) {
     let points: Vec<(f64, f64)> = panel.lines.iter().flat_map(|line| line.points.iter().copied()).collect();
     let (x_low, x_high) = range(points.iter().map(|point| point.0));
-    let (y_low, y_high) = range(points.iter().map(|point| point.1));
+    let (y_low, y_high) = range(points.iter().map(|point| point.1).chain(panel.levels.iter().map(|(_, level)| *level)));
     let (y_ticks, y_low, y_high) = ticks(y_low, y_high);
     let (x_ticks, x_low, x_high) = ticks(x_low, x_high);
     let plot_w = WIDTH - LEFT - RIGHT;
@@ -62,6 +64,13 @@ fn panel_svg(svg: &mut String, x0: f64, y0: f64, x_label: &str, y_label: &str, p
         r#"<text x="{0:.1}" y="{1:.1}" text-anchor="middle" transform="rotate(-90 {0:.1} {1:.1})">{2}</text>"#,
         x0 + 14.0, y0 + TOP + plot_h / 2.0, escape(y_label)
     );
+
+    // reference levels, dashed and labelled at the right, below the line where it runs along the top
+    for (text, level) in &panel.levels {
+        let _ = writeln!(svg, r##"<line x1="{:.1}" y1="{2:.1}" x2="{:.1}" y2="{2:.1}" stroke="#444" stroke-dasharray="4 3"/>"##, x0 + LEFT, x0 + LEFT + plot_w, y(*level));
+        let label_y = if y(*level) - (y0 + TOP) < 14.0 { y(*level) + 12.0 } else { y(*level) - 4.0 };
+        let _ = writeln!(svg, r#"<text x="{:.1}" y="{label_y:.1}" text-anchor="end">{}</text>"#, x0 + LEFT + plot_w - 4.0, escape(text));
+    }
 
     // one polyline a line, with its points marked
     for (number, line) in panel.lines.iter().enumerate() {
@@ -155,11 +164,21 @@ mod tests {
                 Line { label: "1.80 V".into(), points: vec![(-40.0, 50.0), (25.0, 55.0), (125.0, 62.0)] },
                 Line { label: "1.20 V".into(), points: vec![(-40.0, 90.0), (25.0, 88.0), (125.0, 95.0)] },
             ],
+            levels: vec![],
         };
         let svg = chart("nand2_1 A>Y", "temperature (C)", "delay (ps)", &[panel]);
         assert_eq!(svg.matches("<polyline").count(), 2);
         assert_eq!(svg.matches("<circle").count(), 6);
         assert!(svg.contains("1.80 V") && svg.contains("A&gt;Y") && svg.ends_with("</svg>\n"));
+    }
+
+    #[test]
+    fn a_level_outside_the_points_widens_the_range_and_is_drawn() {
+        let panel = Panel { title: "cell_rise".into(), lines: vec![Line { label: "1.80 V".into(), points: vec![(-40.0, 0.2), (125.0, 0.6)] }], levels: vec![("bound".into(), 1.0)] };
+        let svg = chart("history", "temperature (C)", "share of the bound", &[panel]);
+        assert_eq!(svg.matches("stroke-dasharray").count(), 1);
+        assert!(svg.contains(">bound</text>"));
+        assert!(svg.contains(">1</text>"), "no tick at the bound");
     }
 
     #[test]

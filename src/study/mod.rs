@@ -11,7 +11,7 @@ use crate::characterise::bench::{self, CellBench, Measured, Mode, Point};
 use crate::characterise::planned::{Arc, Levels, Plan};
 use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
-use crate::characterise::tables::Status;
+use crate::characterise::tables::{History, LeftOut, Status};
 use anyhow::{Context, Result, bail};
 use crossover::{Bracket, Checked, Crossing, Pair, REFERENCE_TEMPERATURE};
 use curve::{Class, Worst};
@@ -117,6 +117,60 @@ pub struct FittedRow {
     pub thresholds: Vec<(f64, f64)>,
 }
 
+// one cell with an enable arc at one corner: each enable table's widest move with a recent hold, and why the
+// corner's library leaves the cell out
+#[derive(Clone, Debug)]
+pub struct EnableCorner {
+    pub cell: String,
+    pub corner: Corner,
+    // arc, table and history; None where the status holds no history of that table
+    pub tables: Vec<(String, Form, Option<History>)>,
+    // the tables stage's reasons, none where the cell is written
+    pub left_out: Vec<LeftOut>,
+}
+
+impl EnableCorner {
+    // the table furthest past its bound, undecided while a table has no history
+    pub fn worst(&self) -> Result<&History, String> {
+        let missing: Vec<String> = self.tables.iter().filter(|(_, _, history)| history.is_none()).map(|(arc, form, _)| format!("{arc} {}", form.liberty_name())).collect();
+        if !missing.is_empty() {
+            return Err(format!("no history of {}", missing.join(", ")));
+        }
+        worst_history(self.tables.iter().filter_map(|(_, _, history)| history.as_ref())).ok_or_else(|| "no enable table".to_string())
+    }
+}
+
+// The history furthest past its bound, the first of equals. A history without a recent value counts as infinitely
+// far past, as in the tables stage's gate.
+pub fn worst_history<'a>(histories: impl IntoIterator<Item = &'a History>) -> Option<&'a History> {
+    let mut worst: Option<&History> = None;
+    for history in histories {
+        if worst.is_none_or(|known| history.share_of_bound() > known.share_of_bound()) {
+            worst = Some(history);
+        }
+    }
+    worst
+}
+
+// each enable table of each cell at every corner, with the reasons that leave the cell out there
+pub fn enable_corners(corners: &[Corner], cells: &[(String, Vec<(String, Form)>)], histories: &[History], left_out: &[LeftOut]) -> Vec<EnableCorner> {
+    let mut found = Vec::new();
+    for (cell, tables) in cells {
+        for corner in corners {
+            let tables = tables
+                .iter()
+                .map(|(arc, form)| {
+                    let own = histories.iter().filter(|history| history.cell == *cell && history.corner == corner.name && history.arc == *arc && history.form == *form);
+                    (arc.clone(), *form, worst_history(own).cloned())
+                })
+                .collect();
+            let reasons = left_out.iter().filter(|part| part.cell == *cell && part.corner == corner.name).cloned().collect();
+            found.push(EnableCorner { cell: cell.clone(), corner: corner.clone(), tables, left_out: reasons });
+        }
+    }
+    found
+}
+
 pub struct Study {
     pub profile: String,
     pub run: String,
@@ -135,6 +189,8 @@ pub struct Study {
     pub methods: Result<Vec<MethodRow>, String>,
     // method A's devices beside the output devices' thresholds, or why the fit is missing
     pub fitted: Result<Vec<FittedRow>, String>,
+    // every cell with an enable arc at every corner, from the tables stage's status
+    pub histories: Vec<EnableCorner>,
 }
 
 // transients that the study asks for, of which the cache may answer some
@@ -163,7 +219,7 @@ pub fn classify(values: &[Option<f64>]) -> Option<curve::Shape> {
 }
 
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
-    Status::read_complete(root, plan)?;
+    let status = Status::read_complete(root, plan)?;
     let profile = &plan.profile;
     let folder = root.join("build/study");
     let temperatures = profile.temperatures();
@@ -296,6 +352,17 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let devices = threshold::of_cells(root, plan)?;
     let fitted = crate::methods::Fit::read(root, crate::admission::Method::A, &run).map(|fit| fitted_rows(&fit, &devices, &profile.supplies)).map_err(|error| format!("{error:#}"));
 
+    // enable histories and left-out corners, as the tables stage found them
+    let mut enable_tables = Vec::new();
+    for cell in &plan.cells {
+        let tables: Vec<(String, Form)> =
+            cell.arcs.iter().filter(|arc| arc.timing_type == "three_state_enable").flat_map(|arc| arc.forms().iter().map(|form| (arc.id.clone(), *form))).collect();
+        if !tables.is_empty() {
+            enable_tables.push((cell.name.clone(), tables));
+        }
+    }
+    let histories = enable_corners(&plan.corners, &enable_tables, &status.histories, &status.left_out);
+
     let study = Study {
         profile: profile.name.clone(),
         run,
@@ -311,6 +378,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         middle_windows,
         methods,
         fitted,
+        histories,
     };
     report::write(&folder, &study)?;
     report::print(&study);
@@ -792,6 +860,46 @@ mod tests {
             assert_eq!((normal.delays, normal.admitted, normal.worst_share, normal.unfitted), (1, 0, None, 1));
             assert!(by_class(&admission, &findings, &[]).is_empty());
         }
+    }
+
+    fn history(corner: &str, form: Form, table: f64, recent: Option<f64>) -> History {
+        History { cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
+    }
+
+    #[test]
+    fn the_worst_history_is_found_in_either_order() {
+        // 4 ps over the 2.5 ps of 5% is further past than 15 ps over the 15 ps of 5%
+        let small = history("tt_025C_1v80", Form::CellFall, 54e-12, Some(50e-12));
+        let large = history("tt_025C_1v80", Form::RiseTransition, 315e-12, Some(300e-12));
+        for pair in [[&small, &large], [&large, &small]] {
+            assert_eq!(worst_history(pair).map(|found| found.form), Some(Form::CellFall));
+        }
+        let failed = history("tt_025C_1v80", Form::CellRise, 90e-12, None);
+        for pair in [[&small, &failed], [&failed, &small]] {
+            assert_eq!(worst_history(pair).map(|found| found.form), Some(Form::CellRise));
+        }
+        assert!(worst_history([]).is_none());
+    }
+
+    #[test]
+    fn a_corner_without_history_is_missing_and_reasons_stay_with_their_corner() {
+        let corners = [Corner::new("tt", 1.8, 25.0), Corner::new("tt", 1.2, 25.0), Corner::new("tt", 1.2, 125.0)];
+        let arc = "TE_B_Z_enable".to_string();
+        let cells = vec![("ebufn_2".to_string(), vec![(arc.clone(), Form::CellRise), (arc.clone(), Form::RiseTransition)])];
+        let histories = [
+            history("tt_025C_1v80", Form::CellRise, 88e-12, Some(84e-12)),
+            history("tt_025C_1v80", Form::RiseTransition, 231e-12, Some(246e-12)),
+            history("tt_125C_1v20", Form::CellRise, 189e-12, Some(178e-12)),
+        ];
+        let left_out = [LeftOut { cell: "ebufn_2".into(), corner: "tt_025C_1v20".into(), reason: "kit median 13.7%, above 10%".into(), figure: Some("13.7%".into()) }];
+        let found = enable_corners(&corners, &cells, &histories, &left_out);
+        assert_eq!(found.iter().map(|corner| corner.corner.name.as_str()).collect::<Vec<_>>(), ["tt_025C_1v80", "tt_025C_1v20", "tt_125C_1v20"]);
+        assert!(found[0].tables.iter().all(|(_, _, history)| history.is_some()) && found[0].left_out.is_empty());
+        assert_eq!(found[0].worst().map(|worst| worst.form), Ok(Form::RiseTransition));
+        assert!(found[1].tables.iter().all(|(_, _, history)| history.is_none()));
+        assert_eq!(found[1].worst().unwrap_err(), "no history of TE_B_Z_enable cell_rise, TE_B_Z_enable rise_transition");
+        assert_eq!(found[1].left_out, left_out);
+        assert_eq!(found[2].worst().unwrap_err(), "no history of TE_B_Z_enable rise_transition");
     }
 
     #[test]

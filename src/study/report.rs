@@ -2,7 +2,9 @@
 
 use super::crossover::Crossing;
 use super::curve::Class;
-use super::{Study, classify, extrapolated_temperature, sign_text};
+use super::{EnableCorner, Study, classify, extrapolated_temperature, sign_text};
+use crate::characterise::bench::RECENT_HOLD;
+use crate::characterise::tables::{BOUND_FLOOR, BOUND_SHARE, History, LeftOut};
 use crate::plot::{self, Line, Panel};
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
@@ -158,12 +160,223 @@ pub fn write(folder: &Path, study: &Study) -> Result<()> {
         charts.entry((sweep.cell.clone(), sweep.arc.clone())).or_default().entry(sweep.form).or_default().push(Line { label: format!("{:.2} V", sweep.vdd), points });
     }
     for ((cell, arc), forms) in charts {
-        let panels: Vec<Panel> = forms.into_iter().map(|(form, lines)| Panel { title: form.liberty_name().to_string(), lines }).collect();
+        let panels: Vec<Panel> = forms.into_iter().map(|(form, lines)| Panel { title: form.liberty_name().to_string(), lines, levels: vec![] }).collect();
         let svg = plot::chart(&format!("{cell} {arc}, delay at the reference point (run {})", study.run), "temperature (C)", "delay (ps)", &panels);
         crate::files::write(&folder.join("plots").join(format!("{cell}__{arc}.svg")), &svg)?;
     }
 
+    // the enable history against temperature, one chart an enable arc
+    for (cell, arc) in enable_arcs(&study.histories) {
+        let svg = plot::chart(
+            &format!("{cell} {arc}, widest move with a {:.0} ns hold (run {})", RECENT_HOLD * 1e9, study.run),
+            "temperature (C)", "share of the bound", &history_panels(&study.histories, &study.supplies, &cell, &arc)
+        );
+        crate::files::write(&folder.join(history_chart(&cell, &arc)), &svg)?;
+    }
+
     crate::files::write(&folder.join("study.md"), &markdown(study))
+}
+
+fn history_chart(cell: &str, arc: &str) -> String {
+    format!("history__{cell}__{arc}.svg")
+}
+
+// every cell and enable arc, in the order of the plan
+fn enable_arcs(corners: &[EnableCorner]) -> Vec<(String, String)> {
+    let mut found: Vec<(String, String)> = Vec::new();
+    for corner in corners {
+        for (arc, _, _) in &corner.tables {
+            if !found.iter().any(|(cell, known)| *cell == corner.cell && known == arc) {
+                found.push((corner.cell.clone(), arc.clone()));
+            }
+        }
+    }
+    found
+}
+
+// One panel an enable table and one line a supply, with the bound. A table without history or with a failed recent
+// point has no share to draw, so the line passes over that corner and the report's table names it.
+fn history_panels(corners: &[EnableCorner], supplies: &[f64], cell: &str, arc: &str) -> Vec<Panel> {
+    let mut forms: Vec<Form> = Vec::new();
+    for corner in corners.iter().filter(|corner| corner.cell == cell) {
+        for (known, form, _) in &corner.tables {
+            if known == arc && !forms.contains(form) {
+                forms.push(*form);
+            }
+        }
+    }
+    let share_at = |corner: &EnableCorner, form: Form| {
+        let (_, _, history) = corner.tables.iter().find(|(known, found, _)| known == arc && *found == form)?;
+        history.as_ref().filter(|history| history.recent.is_some()).map(|history| (corner.corner.temp, history.share_of_bound()))
+    };
+    let mut panels = Vec::new();
+    for form in forms {
+        let mut lines = Vec::new();
+        for vdd in supplies {
+            let mut points: Vec<(f64, f64)> = corners.iter().filter(|corner| corner.cell == cell && corner.corner.vdd == *vdd).filter_map(|corner| share_at(corner, form)).collect();
+            points.sort_by(|a, b| a.0.total_cmp(&b.0));
+            lines.push(Line { label: format!("{vdd:.2} V"), points });
+        }
+        panels.push(Panel { title: form.liberty_name().to_string(), lines, levels: vec![("bound".to_string(), 1.0)] });
+    }
+    panels
+}
+
+// the move of a history in ps, or why it has none
+fn move_text(history: &History) -> String {
+    history.recent.map_or("failed".to_string(), |recent| ps((history.table - recent).abs()))
+}
+
+fn share_text(history: &History) -> String {
+    match history.recent {
+        Some(_) => format!("{:.3}", history.share_of_bound()),
+        None => "failed, past the bound".to_string(),
+    }
+}
+
+// one table's columns: operating point, recent hold, move, share, slew and load
+fn history_columns(history: Option<&History>) -> String {
+    match history {
+        None => "no history | no history | no history | no history | | |".to_string(),
+        Some(history) => format!(
+            "{} | {} | {} | {} | {:.4} | {:.4} |",
+            ps(history.table), history.recent.map_or("failed".to_string(), ps), move_text(history), share_text(history), history.slew * 1e9, history.load * 1e15
+        ),
+    }
+}
+
+// a reason with its numbers masked, so that reasons which differ only in their figures fall together
+fn reason_kind(reason: &str) -> String {
+    reason.split(' ').map(|word| if word.trim_end_matches([',', ';', '%']).parse::<f64>().is_ok() { "#" } else { word }).collect::<Vec<_>>().join(" ")
+}
+
+fn figure_value(figure: &str) -> Option<f64> {
+    figure.split_whitespace().next()?.trim_end_matches('%').parse().ok()
+}
+
+// the first number of a reason, which tells apart reasons whose rounded figures are equal
+fn first_number(reason: &str) -> Option<f64> {
+    reason.split(' ').find_map(|word| word.trim_end_matches([',', ';', '%']).parse().ok())
+}
+
+// a list joined with commas and a last "and"
+fn and_list(items: &[&str]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+// A corner's reasons, one line a kind. The centre checks give one reason a centre, so a kind with several is told
+// by its largest figure with every distinct figure beside it.
+fn reason_lines(left_out: &[LeftOut]) -> Vec<String> {
+    let mut kinds: Vec<(String, Vec<&LeftOut>)> = Vec::new();
+    for part in left_out {
+        let kind = reason_kind(&part.reason);
+        match kinds.iter_mut().find(|(known, _)| *known == kind) {
+            Some((_, parts)) => parts.push(part),
+            None => kinds.push((kind, vec![part])),
+        }
+    }
+    let value = |part: &LeftOut| part.figure.as_deref().and_then(figure_value);
+    let mut lines = Vec::new();
+    for (_, parts) in kinds {
+        let mut largest = parts[0];
+        for part in &parts[1..] {
+            if (value(part), first_number(&part.reason)) > (value(largest), first_number(&largest.reason)) {
+                largest = part;
+            }
+        }
+        if parts.len() == 1 {
+            lines.push(largest.reason.clone());
+            continue;
+        }
+        let mut figures: Vec<&LeftOut> = parts.iter().copied().filter(|part| part.figure.is_some()).collect();
+        figures.sort_by(|a, b| value(a).partial_cmp(&value(b)).unwrap_or(std::cmp::Ordering::Equal));
+        let mut texts: Vec<&str> = figures.iter().filter_map(|part| part.figure.as_deref()).collect();
+        texts.dedup();
+        let beside = if texts.is_empty() { String::new() } else { format!(", whose figures are {}", and_list(&texts)) };
+        lines.push(format!("{} (the largest of {} such reasons{beside})", largest.reason, parts.len()));
+    }
+    lines
+}
+
+// the enable history section of the report
+fn enable_section(text: &mut String, corners: &[EnableCorner]) {
+    text.push_str("## Enable history\n\n");
+    if corners.is_empty() {
+        text.push_str("No cell of the plan has an enable arc, so there is no history to give.\n\n");
+        return;
+    }
+
+    // how the figures were found
+    let charts: Vec<String> = enable_arcs(corners).iter().map(|(cell, arc)| format!("`{}`", history_chart(cell, arc))).collect();
+    let _ = writeln!(
+        text,
+        "The tables stage simulates every grid point of each enable table a second time, with the output pulled to the other rail only {:.0} ns before the edge instead of held since the operating point, and keeps each table's widest move in its status. \
+         The figures below are read from that status. The move is the difference between the two values, and its share is the move over the larger of {:.0}% of the value after the recent hold and {:.0} ps. \
+         A corner where any share passes 1.000 leaves the cell out of that corner's library. A table without an entry in the status reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. \
+         The chart {} beside this report draws each table's share against temperature, one panel a table and one line a supply, with the bound dashed at 1.0; a table without history or with a failed point has no point drawn at that corner.\n",
+        RECENT_HOLD * 1e9, BOUND_SHARE * 100.0, BOUND_FLOOR * 1e12, charts.join(" and ")
+    );
+
+    // every table at every corner
+    text.push_str("| Cell | Corner | Supply | Temperature (C) | Arc | Table | Operating point (ps) | Recent hold (ps) | Move (ps) | Share of the bound | Slew (ns) | Load (fF) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for corner in corners {
+        for (arc, form, history) in &corner.tables {
+            let _ = writeln!(
+                text, "| {} | {} | {:.2} V | {} | {arc} | {} | {}",
+                corner.cell, corner.corner.name, corner.corner.vdd, corner.corner.temp, form.liberty_name(), history_columns(history.as_ref())
+            );
+        }
+    }
+    text.push('\n');
+
+    // the worst table of each corner and whether the cell is written
+    text.push_str("The worst table of each corner, and whether the corner's library holds the cell.\n\n");
+    text.push_str("| Cell | Corner | Worst table | Move (ps) | Share of the bound | Library |\n|---|---|---|---|---|---|\n");
+    for corner in corners {
+        let worst = match corner.worst() {
+            Ok(history) => format!("{} {} | {} | {}", history.arc, history.form.liberty_name(), move_text(history), share_text(history)),
+            Err(reason) => format!("{UNDECIDED}: {reason} | | "),
+        };
+        let library = if corner.left_out.is_empty() { "written" } else { "left out" };
+        let _ = writeln!(text, "| {} | {} | {worst} | {library} |", corner.cell, corner.corner.name);
+    }
+    text.push('\n');
+
+    // the written corners and the reasons for the others
+    let mut cells: Vec<&str> = Vec::new();
+    for corner in corners {
+        if !cells.contains(&corner.cell.as_str()) {
+            cells.push(&corner.cell);
+        }
+    }
+    for cell in cells {
+        let own: Vec<&EnableCorner> = corners.iter().filter(|corner| corner.cell == cell).collect();
+        let written: Vec<&str> = own.iter().filter(|corner| corner.left_out.is_empty()).map(|corner| corner.corner.name.as_str()).collect();
+        let summary = match written.len() {
+            0 => "no corner of the profile".to_string(),
+            count if count == own.len() => "every corner of the profile".to_string(),
+            _ => written.join(", "),
+        };
+        let _ = writeln!(
+            text,
+            "{cell} is written at {summary}. Each corner is listed with the tables stage's reasons where it leaves the cell out. Reasons that differ only in their figures, such as the centre checks of one table, are given once with the largest figure.\n"
+        );
+        for corner in own {
+            if corner.left_out.is_empty() {
+                let _ = writeln!(text, "- {}: written", corner.corner.name);
+                continue;
+            }
+            let _ = writeln!(text, "- {}: left out", corner.corner.name);
+            for line in reason_lines(&corner.left_out) {
+                let _ = writeln!(text, "  - {line}");
+            }
+        }
+        text.push('\n');
+    }
 }
 
 // counts of each class by supply and table, undecided last
@@ -365,6 +578,8 @@ fn markdown(study: &Study) -> String {
         }
     }
 
+    enable_section(&mut text, &study.histories);
+
     // failed points
     let failed: Vec<String> = study
         .sweeps
@@ -464,6 +679,7 @@ mod tests {
             middle_windows: Default::default(),
             methods: Err("no judge".into()),
             fitted: Err("no fit".into()),
+            histories: vec![],
         };
         let folder = tempfile::tempdir().unwrap();
         write(folder.path(), &study).unwrap();
@@ -478,6 +694,76 @@ mod tests {
         assert!(lines[1].contains(",inside the band,5,1.500000,1.518750,"), "{}", lines[1]);
         let written = std::fs::read_to_string(folder.path().join("study.md")).unwrap();
         assert_eq!(reported_crossing(&written, "clkinv_8", "A_Y_neg", Form::CellFall).unwrap_err().to_string(), "the crossover table has 4 rows of clkinv_8 A_Y_neg cell_fall");
+    }
+
+    fn enable_corner(vdd: f64, temp: f64, histories: [Option<History>; 2], left_out: Vec<LeftOut>) -> EnableCorner {
+        let corner = crate::profile::Corner::new("tt", vdd, temp);
+        let tables = [Form::CellRise, Form::RiseTransition].into_iter().zip(histories).map(|(form, history)| ("TE_B_Z_enable".to_string(), form, history)).collect();
+        EnableCorner { cell: "ebufn_2".into(), corner, tables, left_out }
+    }
+
+    fn history(corner: &str, form: Form, table: f64, recent: Option<f64>) -> History {
+        History { cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
+    }
+
+    fn section(corners: &[EnableCorner]) -> Vec<String> {
+        let mut text = String::new();
+        enable_section(&mut text, corners);
+        text.lines().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn a_corner_without_history_reads_missing_and_a_failed_one_failed_never_zero() {
+        let failed = history("tt_025C_1v80", Form::CellRise, 88e-12, None);
+        let passing = history("tt_025C_1v80", Form::RiseTransition, 231e-12, Some(232e-12));
+        let corners = [enable_corner(1.8, 25.0, [Some(failed), Some(passing)], vec![]), enable_corner(1.2, 25.0, [None, None], vec![])];
+        let lines = section(&corners);
+        let row = |start: &str| lines.iter().find(|line| line.starts_with(start)).cloned().unwrap_or_default();
+        assert_eq!(row("| ebufn_2 | tt_025C_1v80 | 1.80 V | 25 | TE_B_Z_enable | cell_rise |"), "| ebufn_2 | tt_025C_1v80 | 1.80 V | 25 | TE_B_Z_enable | cell_rise | 88.00 | failed | failed | failed, past the bound | 1.5000 | 3.2537 |");
+        assert_eq!(row("| ebufn_2 | tt_025C_1v20 | 1.20 V | 25 | TE_B_Z_enable | cell_rise |"), "| ebufn_2 | tt_025C_1v20 | 1.20 V | 25 | TE_B_Z_enable | cell_rise | no history | no history | no history | no history | | |");
+        assert_eq!(row("| ebufn_2 | tt_025C_1v80 | TE_B_Z_enable"), "| ebufn_2 | tt_025C_1v80 | TE_B_Z_enable cell_rise | failed | failed, past the bound | written |");
+        assert!(row("| ebufn_2 | tt_025C_1v20 | undecided").contains("no history of TE_B_Z_enable cell_rise, TE_B_Z_enable rise_transition"));
+        assert!(!lines.iter().any(|line| line.contains("| 0.00 |") || line.contains("| 0.000 |")));
+
+        // the chart draws only the passing table's corner
+        let panels = history_panels(&corners, &[1.8, 1.2], "ebufn_2", "TE_B_Z_enable");
+        let counts: Vec<Vec<usize>> = panels.iter().map(|panel| panel.lines.iter().map(|line| line.points.len()).collect()).collect();
+        assert_eq!(counts, [[0, 0], [1, 0]]);
+        assert!(panels.iter().all(|panel| panel.levels == [("bound".to_string(), 1.0)]));
+    }
+
+    #[test]
+    fn a_share_is_the_hand_calculation_over_five_percent_or_the_floor() {
+        // 15.8 ps over 5% of the 300 ps after the recent hold, and 3 ps over the 2 ps floor at 30 ps
+        let wide = history("tt_125C_1v80", Form::CellRise, 315.8e-12, Some(300e-12));
+        assert!((wide.share_of_bound() - 15.8 / f64::max(0.05 * 300.0, 2.0)).abs() < 1e-9);
+        assert_eq!((move_text(&wide), share_text(&wide)), ("15.80".to_string(), "1.053".to_string()));
+        let floor = history("tt_125C_1v80", Form::CellFall, 27e-12, Some(30e-12));
+        assert_eq!((move_text(&floor), share_text(&floor)), ("3.00".to_string(), "1.500".to_string()));
+    }
+
+    #[test]
+    fn reasons_that_differ_only_in_their_figures_are_told_once() {
+        let part = |reason: &str, figure: &str| LeftOut { cell: "ebufn_2".into(), corner: "tt_n40C_1v20".into(), reason: reason.into(), figure: Some(figure.into()) };
+        let left_out = vec![
+            part("TE_B_Z_disable cell_fall: a centre misses by 16.255 ps against 1.726 ps allowed after 3 refinement rounds", "16.3 ps"),
+            part("TE_B_Z_disable cell_fall: a centre misses by 38.577 ps against 1.850 ps allowed after 3 refinement rounds", "38.6 ps"),
+            part("TE_B_Z_disable cell_fall: a centre misses by 6.931 ps against 1.700 ps allowed after 3 refinement rounds", "6.9 ps"),
+            part("TE_B_Z_disable cell_fall: a centre misses by 16.259 ps against 1.724 ps allowed after 3 refinement rounds", "16.3 ps"),
+            part("TE_B_Z_disable cell_fall: a centre misses by 38.594 ps against 1.847 ps allowed after 3 refinement rounds", "38.6 ps"),
+            part("kit median 13.7%, above 10%", "13.7%"),
+        ];
+        assert_eq!(
+            reason_lines(&left_out),
+            [
+                "TE_B_Z_disable cell_fall: a centre misses by 38.594 ps against 1.847 ps allowed after 3 refinement rounds (the largest of 5 such reasons, whose figures are 6.9 ps, 16.3 ps and 38.6 ps)",
+                "kit median 13.7%, above 10%",
+            ]
+        );
+        let corners = [enable_corner(1.2, -40.0, [None, None], left_out), enable_corner(1.8, -40.0, [None, None], vec![])];
+        let lines = section(&corners);
+        assert!(lines.iter().any(|line| line == "- tt_n40C_1v20: left out") && lines.iter().any(|line| line == "- tt_n40C_1v80: written"));
+        assert!(lines.iter().any(|line| line.starts_with("ebufn_2 is written at tt_n40C_1v80.")));
     }
 
     #[test]

@@ -268,6 +268,8 @@ The class applies the band to the whole change since the last extreme, not to ea
 
 Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
+The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-747834879e58 ebufn_2 is written at no corner. Its worst table lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80), and tt_n40C_1v20, whose worst is 0.893, is left out by the centre checks of its disable table.
+
 `reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's two crossovers are clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps) and ebufn_2's 1 to Z disable at 1.3304 V (band 1.3179 to 1.3352 V, where the six steps ran out). At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, the same run gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
 
 ## Methods and the judge
