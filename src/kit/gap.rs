@@ -359,17 +359,30 @@ impl Figure {
     }
 }
 
+// the timing types of the plan's arcs, in the order the report gives them
+pub const TIMING_TYPES: [&str; 3] = ["combinational", "three_state_enable", "three_state_disable"];
+
+// the figures of one timing type's tables
+#[derive(Clone, Debug, PartialEq)]
+pub struct TypeGroup {
+    pub timing_type: &'static str,
+    pub absolute: Figure,
+    pub signed: Figure,
+    pub by_form: Vec<(Form, Figure)>,
+}
+
 // one set of own tables against the kit
 #[derive(Clone, Debug)]
 pub struct Gap {
     pub absolute: Figure,
     pub signed: Figure,
-    pub by_form: Vec<(Form, Figure)>,
+    pub groups: Vec<TypeGroup>,
     pub comparison: KitComparison,
 }
 
-// Own tables against the kit's, as the tables stage matches them: the absolute median, the signed median over
-// every entry and the signed median of each table form. An own table that the kit has no table for fails.
+// Own tables against the kit's, as the tables stage matches them: the absolute median and the signed median over
+// every entry, then the same for each timing type with the signed median of each form. An own table that the kit
+// has no table for fails.
 pub fn compare(cell: &str, own: &[OwnTable], kit: &[KitTable]) -> Result<Gap> {
     let comparison = kit_median::kit_errors(own, kit).with_context(|| format!("{cell} at {KIT_CORNER}"))?;
     if !comparison.not_compared.is_empty() {
@@ -378,14 +391,46 @@ pub fn compare(cell: &str, own: &[OwnTable], kit: &[KitTable]) -> Result<Gap> {
     let absolute = Figure::of(&comparison.errors).with_context(|| format!("{cell}: no entry lies inside the kit's tables"))?;
     let signed_all: Vec<f64> = comparison.entries.iter().map(kit_median::KitEntry::signed).collect();
     let signed = Figure::of(&signed_all)?;
-    let mut by_form = Vec::new();
-    for form in Form::ALL {
-        let values: Vec<f64> = comparison.entries.iter().filter(|entry| own[entry.table].form == form).map(kit_median::KitEntry::signed).collect();
-        if !values.is_empty() {
-            by_form.push((form, Figure::of(&values)?));
+    let groups = by_timing_type(cell, own, &comparison)?;
+    Ok(Gap { absolute, signed, groups, comparison })
+}
+
+// The entries grouped by the timing type of their table and then by form, in the order of TIMING_TYPES and
+// Form::ALL. A table whose timing type is not one of those fails, so that no entry drops out of the groups.
+pub fn by_timing_type(cell: &str, own: &[OwnTable], comparison: &KitComparison) -> Result<Vec<TypeGroup>> {
+    for table in own {
+        if !TIMING_TYPES.contains(&table.timing_type.as_str()) {
+            bail!("{cell}: the {} table of {} has the timing type {:?}, which is none of {}", table.form.liberty_name(), table.arc, table.timing_type, TIMING_TYPES.join(", "));
         }
     }
-    Ok(Gap { absolute, signed, by_form, comparison })
+    let mut groups = Vec::new();
+    for timing_type in TIMING_TYPES {
+        let entries: Vec<&kit_median::KitEntry> = comparison
+            .entries
+            .iter()
+            .filter(|entry| own.get(entry.table).is_some_and(|table| table.timing_type == timing_type))
+            .collect();
+        if entries.is_empty() {
+            continue;
+        }
+        let absolute: Vec<f64> = entries.iter().map(|entry| entry.signed().abs()).collect();
+        let signed: Vec<f64> = entries.iter().map(|entry| entry.signed()).collect();
+        let mut by_form = Vec::new();
+        for form in Form::ALL {
+            let values: Vec<f64> = entries.iter().filter(|entry| own[entry.table].form == form).map(|entry| entry.signed()).collect();
+            if !values.is_empty() {
+                by_form.push((form, Figure::of(&values)?));
+            }
+        }
+        groups.push(TypeGroup { timing_type, absolute: Figure::of(&absolute)?, signed: Figure::of(&signed)?, by_form });
+    }
+
+    // check that every entry found its group
+    let grouped: usize = groups.iter().map(|group| group.signed.entries).sum();
+    if grouped != comparison.entries.len() {
+        bail!("{cell}: {grouped} of {} entries fall in a timing type's group", comparison.entries.len());
+    }
+    Ok(groups)
 }
 
 // The median step from one variant to the next at each entry, over the kit's value, so that the steps from the
@@ -460,6 +505,7 @@ fn kept(arc: &Arc) -> bool {
 pub struct StateRow {
     pub cell: String,
     pub arc: String,
+    pub timing_type: String,
     pub state: Levels,
     pub edges: String,
     pub cell_median: Figure,
@@ -721,6 +767,7 @@ fn side_states(
             rows.push(StateRow {
                 cell: cell.name.clone(),
                 arc: arc.id.clone(),
+                timing_type: arc.timing_type.clone(),
                 state: state.clone(),
                 edges: edges.join(" and "),
                 cell_median: cell_gap.absolute,
@@ -733,32 +780,36 @@ fn side_states(
     Ok(rows)
 }
 
-// every figure of the report, one a line
+// every figure of the report, one a line; a figure over tables of every timing type gives its type as all
 fn figures_csv(variants: &[VariantRow], steps: &[StepRow], states: &[StateRow]) -> String {
-    let mut text = String::from("figure,tree,cell,variant,arc,state,form,entries,median_percent\n");
-    let mut line = |figure: &str, tree: Tree, cell: &str, variant: &str, arc: &str, state: &str, form: &str, found: &Figure| {
-        text += &format!("{figure},{},{cell},{variant},{arc},{state},{form},{},{:.4}\n", tree.name(), found.entries, found.percent);
+    let mut text = String::from("figure,tree,cell,variant,arc,state,timing_type,form,entries,median_percent\n");
+    let mut line = |figure: &str, tree: Tree, cell: &str, variant: &str, arc: &str, state: &str, timing_type: &str, form: &str, found: &Figure| {
+        text += &format!("{figure},{},{cell},{variant},{arc},{state},{timing_type},{form},{},{:.4}\n", tree.name(), found.entries, found.percent);
     };
     for row in variants {
-        line("kit_median", row.tree, &row.cell, row.variant.name(), "", "", "all", &row.gap.absolute);
-        line("signed", row.tree, &row.cell, row.variant.name(), "", "", "all", &row.gap.signed);
-        for (form, found) in &row.gap.by_form {
-            line("signed", row.tree, &row.cell, row.variant.name(), "", "", form.liberty_name(), found);
+        line("kit_median", row.tree, &row.cell, row.variant.name(), "", "", "all", "all", &row.gap.absolute);
+        line("signed", row.tree, &row.cell, row.variant.name(), "", "", "all", "all", &row.gap.signed);
+        for group in &row.gap.groups {
+            line("kit_median", row.tree, &row.cell, row.variant.name(), "", "", group.timing_type, "all", &group.absolute);
+            line("signed", row.tree, &row.cell, row.variant.name(), "", "", group.timing_type, "all", &group.signed);
+            for (form, found) in &group.by_form {
+                line("signed", row.tree, &row.cell, row.variant.name(), "", "", group.timing_type, form.liberty_name(), found);
+            }
         }
     }
     let combined = Tree::Combined;
     for row in steps {
-        line("step_plain_against_kit", combined, &row.cell, "plain", "", "", "all", &row.plain);
-        line("step_capacitance", combined, &row.cell, "c", "", "", "all", &row.capacitance);
-        line("step_layout_resistance", combined, &row.cell, "rc", "", "", "all", &row.resistance);
-        line("step_rc_against_kit", combined, &row.cell, "rc", "", "", "all", &row.rc);
+        line("step_plain_against_kit", combined, &row.cell, "plain", "", "", "all", "all", &row.plain);
+        line("step_capacitance", combined, &row.cell, "c", "", "", "all", "all", &row.capacitance);
+        line("step_layout_resistance", combined, &row.cell, "rc", "", "", "all", "all", &row.resistance);
+        line("step_rc_against_kit", combined, &row.cell, "rc", "", "", "all", "all", &row.rc);
     }
     for row in states {
         let state = state_text(&row.state);
-        line("state_cell_kit_median", combined, &row.cell, "rc", &row.arc, &state, "all", &row.cell_median);
-        line("state_arc_kit_median", combined, &row.cell, "rc", &row.arc, &state, "all", &row.arc_median);
-        line("state_arc_signed", combined, &row.cell, "rc", &row.arc, &state, "all", &row.arc_signed);
-        line("state_against_table_state", combined, &row.cell, "rc", &row.arc, &state, "all", &row.against_table);
+        line("state_cell_kit_median", combined, &row.cell, "rc", &row.arc, &state, "all", "all", &row.cell_median);
+        line("state_arc_kit_median", combined, &row.cell, "rc", &row.arc, &state, &row.timing_type, "all", &row.arc_median);
+        line("state_arc_signed", combined, &row.cell, "rc", &row.arc, &state, &row.timing_type, "all", &row.arc_signed);
+        line("state_against_table_state", combined, &row.cell, "rc", &row.arc, &state, &row.timing_type, "all", &row.against_table);
     }
     text
 }
@@ -870,10 +921,12 @@ fn report(
     }
 
     // tabulate the kit median by variant
-    text += "\n## Kit median by variant\n\nThese are the figures of the combined tree. The median and the signed medians are in percent of the kit's value.\n\n";
-    text += "| Cell | Variant | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|\n";
+    text += "\n## Kit median by variant\n\nThese are the figures of the combined tree. The median and the signed medians are in percent of the kit's value. \
+             Each row covers the tables of one timing type. A cell whose arcs are of more than one timing type first gives a row over \
+             all its tables, whose form columns are left empty.\n\n";
+    text += "| Cell | Variant | Timing type | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for row in variants.iter().filter(|row| row.tree == Tree::Combined) {
-        text += &format!("| {} | {} | {} |\n", row.cell, row.variant.name(), figures_cells(&row.gap));
+        text += &figure_rows(&format!("{} | {}", row.cell, row.variant.name()), &row.gap);
     }
 
     // tabulate the steps between variants
@@ -910,8 +963,8 @@ fn report(
     text += "\n## Both model trees\n\n";
     text += "The plain and rc netlists are simulated under the ngspice tree at the same points and in the same side states as \
              under the combined tree, whose rows repeat the figures above. The ngspice tree is a measurement only, and no library \
-             takes its values. All figures are in percent of the kit's value.\n\n";
-    text += "| Cell | Tree | Netlist | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|\n";
+             takes its values. All figures are in percent of the kit's value, and the rows are grouped by timing type as above.\n\n";
+    text += "| Cell | Tree | Netlist | Timing type | Entries | Kit median | Signed | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
     for cell in &plan.cells {
         for variant in [Variant::Plain, Variant::Rc] {
             for tree in Tree::ALL {
@@ -919,21 +972,29 @@ fn report(
                     .iter()
                     .find(|row| row.cell == cell.name && row.tree == tree && row.variant == variant)
                     .with_context(|| format!("{}: no {} figures under the {} tree", cell.name, variant.name(), tree.name()))?;
-                text += &format!("| {} | {} | {} | {} |\n", row.cell, tree.name(), variant.name(), figures_cells(&row.gap));
+                text += &figure_rows(&format!("{} | {} | {}", row.cell, tree.name(), variant.name()), &row.gap);
             }
         }
     }
     Ok(text)
 }
 
-// the entries, kit median, signed median and signed median of each form, as table cells
-fn figures_cells(gap: &Gap) -> String {
-    let form = |form: Form| gap.by_form.iter().find(|(found, _)| *found == form).map_or("none".to_string(), |(_, figure)| signed(figure));
-    format!(
-        "{} | {} | {} | {} | {} | {} | {}",
-        gap.absolute.entries, percent(&gap.absolute), signed(&gap.signed),
-        form(Form::CellRise), form(Form::CellFall), form(Form::RiseTransition), form(Form::FallTransition)
-    )
+// The rows of one gap after its leading cells, one for each timing type with the signed median of each form. A
+// gap of more than one timing type first gives the figures over all its tables, with the form cells empty.
+fn figure_rows(leading: &str, gap: &Gap) -> String {
+    let mut text = String::new();
+    if gap.groups.len() > 1 {
+        text += &format!("| {leading} | all | {} | {} | {} |  |  |  |  |\n", gap.absolute.entries, percent(&gap.absolute), signed(&gap.signed));
+    }
+    for group in &gap.groups {
+        let form = |form: Form| group.by_form.iter().find(|(found, _)| *found == form).map_or("none".to_string(), |(_, figure)| signed(figure));
+        text += &format!(
+            "| {leading} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+            group.timing_type, group.absolute.entries, percent(&group.absolute), signed(&group.signed),
+            form(Form::CellRise), form(Form::CellFall), form(Form::RiseTransition), form(Form::FallTransition)
+        );
+    }
+    text
 }
 
 // a model file's path under the kit's root, with each .. taken out
@@ -984,8 +1045,9 @@ mod tests {
             assert_eq!(gap.absolute.entries, 36);
             assert!((gap.absolute.percent - 8.0).abs() < 1e-9, "{}", gap.absolute.percent);
             assert!((gap.signed.percent - expected).abs() < 1e-9, "{}", gap.signed.percent);
-            assert_eq!(gap.by_form.len(), 4);
-            assert!(gap.by_form.iter().all(|(_, figure)| figure.entries == 9 && (figure.percent - expected).abs() < 1e-9));
+            assert_eq!(gap.groups.len(), 1);
+            assert_eq!(gap.groups[0].by_form.len(), 4);
+            assert!(gap.groups[0].by_form.iter().all(|(_, figure)| figure.entries == 9 && (figure.percent - expected).abs() < 1e-9));
         }
     }
 
@@ -999,10 +1061,78 @@ mod tests {
             own(Form::FallTransition, scaled(&base(), 0.97)),
         ];
         let gap = compare("nand2_1", &ours, &kit).unwrap();
-        let found: Vec<f64> = gap.by_form.iter().map(|(_, figure)| figure.percent).collect();
+        let found: Vec<f64> = gap.groups[0].by_form.iter().map(|(_, figure)| figure.percent).collect();
         for (value, expected) in found.iter().zip([20.0, -10.0, 5.0, -3.0]) {
             assert!((value - expected).abs() < 1e-9, "{found:?}");
         }
+    }
+
+    // a table of ebufn_2's shape, of the arc that its timing type gives
+    fn typed(timing_type: &str, form: Form, factor: f64) -> (OwnTable, KitTable) {
+        let (arc, related) = match timing_type {
+            "combinational" => ("A_Z_pos", "A"),
+            _ => ("TE_B_Z", "TE_B"),
+        };
+        let ours = OwnTable { arc: arc.into(), related: related.into(), pin: "Z".into(), timing_type: timing_type.into(), form, table: Some(scaled(&base(), factor)) };
+        let theirs = KitTable { pin: "Z".into(), related_pin: related.into(), timing_type: timing_type.into(), form, table: base() };
+        (ours, theirs)
+    }
+
+    fn close(found: &Figure, entries: usize, percent: f64) -> bool {
+        found.entries == entries && (found.percent - percent).abs() < 1e-9
+    }
+
+    #[test]
+    fn each_timing_type_gives_its_own_group_in_either_order() {
+        let tables = [
+            typed("combinational", Form::CellRise, 1.2),
+            typed("combinational", Form::CellFall, 0.9),
+            typed("three_state_enable", Form::CellRise, 1.05),
+            typed("three_state_enable", Form::CellFall, 0.97),
+        ];
+        let mut reversed = tables.clone();
+        reversed.reverse();
+        for order in [tables, reversed] {
+            let (ours, kit): (Vec<OwnTable>, Vec<KitTable>) = order.into_iter().unzip();
+            let gap = compare("ebufn_2", &ours, &kit).unwrap();
+            assert!(close(&gap.absolute, 36, 7.5) && close(&gap.signed, 36, 1.0), "{:?} {:?}", gap.absolute, gap.signed);
+            let types: Vec<&str> = gap.groups.iter().map(|group| group.timing_type).collect();
+            assert_eq!(types, ["combinational", "three_state_enable"]);
+            let (combinational, enable) = (&gap.groups[0], &gap.groups[1]);
+            assert!(close(&combinational.absolute, 18, 15.0) && close(&combinational.signed, 18, 5.0), "{combinational:?}");
+            assert!(close(&enable.absolute, 18, 4.0) && close(&enable.signed, 18, 1.0), "{enable:?}");
+            let forms = |group: &TypeGroup| group.by_form.iter().map(|(form, found)| (*form, found.entries, (found.percent * 1e6).round() / 1e6)).collect::<Vec<_>>();
+            assert_eq!(forms(combinational), [(Form::CellRise, 9, 20.0), (Form::CellFall, 9, -10.0)]);
+            assert_eq!(forms(enable), [(Form::CellRise, 9, 5.0), (Form::CellFall, 9, -3.0)]);
+        }
+    }
+
+    #[test]
+    fn a_cell_of_one_timing_type_gives_one_group() {
+        let (ours, kit): (Vec<OwnTable>, Vec<KitTable>) = [typed("combinational", Form::CellRise, 1.2), typed("combinational", Form::FallTransition, 0.9)].into_iter().unzip();
+        let gap = compare("buf_1", &ours, &kit).unwrap();
+        assert_eq!(gap.groups.len(), 1);
+        let group = &gap.groups[0];
+        assert_eq!(group.timing_type, "combinational");
+        assert_eq!((&group.absolute, &group.signed), (&gap.absolute, &gap.signed));
+        assert_eq!(group.by_form.iter().map(|(form, _)| *form).collect::<Vec<_>>(), [Form::CellRise, Form::FallTransition]);
+        assert_eq!(figure_rows("buf_1 | rc", &gap).lines().count(), 1);
+    }
+
+    #[test]
+    fn a_table_of_a_missing_or_unknown_timing_type_fails() {
+        for timing_type in ["", "combinational_rise"] {
+            let (ours, kit): (Vec<OwnTable>, Vec<KitTable>) = [typed("combinational", Form::CellRise, 1.2), typed(timing_type, Form::CellRise, 1.05)].into_iter().unzip();
+            let error = compare("ebufn_2", &ours, &kit).unwrap_err().to_string();
+            assert!(error.contains("ebufn_2") && error.contains(&format!("timing type {timing_type:?}")), "{error}");
+        }
+
+        // an entry of no listed table falls in no group
+        let (ours, kit): (Vec<OwnTable>, Vec<KitTable>) = [typed("combinational", Form::CellRise, 1.2)].into_iter().unzip();
+        let mut comparison = kit_median::kit_errors(&ours, &kit).unwrap();
+        by_timing_type("ebufn_2", &ours, &comparison).unwrap();
+        comparison.entries[0].table = 3;
+        assert!(by_timing_type("ebufn_2", &ours, &comparison).unwrap_err().to_string().contains("8 of 9 entries"));
     }
 
     #[test]

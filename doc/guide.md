@@ -168,7 +168,7 @@ An own table that the kit has no table for is not compared, and the stage names 
 
 ## Kit gap
 
-`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` (one line a figure, with its tree) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
+`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` (one line a figure, with its tree and the timing type of the tables it covers, or `all`) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
 
 | Variant | Netlist | Access resistance |
 |---|---|---|
@@ -176,7 +176,7 @@ An own table that the kit has no table for is not compared, and the stage names 
 | c | Magic with capacitance only (`templates/magic/extract_c.tcl`, without `extract do resistance` and `extresist`) | the card's default, since no resistor is extracted |
 | rc | the extracted netlist that the flow characterises | nrd=0 nrs=0, the layout's resistors |
 
-For each cell and variant the report gives the median absolute error at the kit's points and the signed median of each table form, where a positive figure is slower than the kit. It gives the steps that the layout's capacitance and then its resistance add at each entry, and it simulates every full side state of an arc that keeps one table on the rc netlist. The libraries keep the rc netlists whatever the report finds, and no netlist, model or setting is chosen per cell to reach the kit.
+For each cell and variant the report gives the median absolute error at the kit's points and the signed median of each table form, where a positive figure is slower than the kit. These figures are given for each timing type of the cell's arcs. A cell of more than one timing type, such as ebufn_2 with its combinational, three_state_enable and three_state_disable arcs, first gets a row over all its tables without the form columns, so no form's median mixes its data, enable and disable tables. The report also gives the steps that the layout's capacitance and then its resistance add at each entry, and it simulates every full side state of an arc that keeps one table on the rc netlist. The libraries keep the rc netlists whatever the report finds, and no netlist, model or setting is chosen per cell to reach the kit.
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
@@ -191,7 +191,7 @@ Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; it
 | buf_1 | -6.48 | +16.78 | -0.01 | +8.18 | 8.18 |
 | and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
-The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. The report does not tell an enable or disable table from a combinational one, because it sorts by table form only.
+The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. That run's report sorted the tables by form only, so ebufn_2's form figures above mix its combinational, enable and disable tables.
 
 ### Both model trees
 
