@@ -299,10 +299,14 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - The disable second deck with a pull measures the pull as much as the cell, and its 30% agreement lets a
        rise and fall swap through where they differ by 25%.
      - medium
-     - The second bench measures the chosen definition another way, with a tolerance under half the rise-fall
-       difference at its point; the pull stays a candidate of the definition study.
-     - Not built yet: the issue "ebufn_2: a disable delay that holds between grid points, and its enable history
-       as a study result" builds it and its swap test.
+     - The disable delay is the rail devices' channel current at a tenth, chosen by the definition study. The
+       second deck measures it with the output left on a 1 nF capacitor from the edge instead of held by a
+       source, within the 5% or 2 ps bound, and the liberty stage fails where the two edges at its point lie
+       closer than twice that tolerance. The pull stays a candidate of the definition study only.
+     - ``sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails`` (each edge against
+       the other's second deck must fail), ``characterise::library::tests::edges_closer_than_twice_the_tolerance_cannot_tell_a_swap``,
+       ``characterise::library::tests::a_second_disable_just_past_the_bound_misses`` and
+       ``reports/disable-definition.md``.
 
 Second review
 -------------

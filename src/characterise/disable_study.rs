@@ -114,8 +114,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
             let window = 1e-9 + 0.5 * ohms * (site.load + 10e-15);
             let point = site_point(arc, &corners[site.corner], site, window);
             let far = if site.rising { corners[site.corner].vdd } else { 0.0 };
-            let moved = if site.rising { 0.1 * point.vdd } else { 0.9 * point.vdd };
-            let extra = [("pull_ohms", format!("{ohms}")), ("far", format!("{far}")), ("moved", format!("{moved}")), ("default_ohms", format!("{}", bench::PULL_OHMS))];
+            let extra = [("pull_ohms", format!("{ohms}")), ("far", format!("{far}")), ("vdd", format!("{}", point.vdd)), ("default_ohms", format!("{}", bench::PULL_OHMS))];
             blocks.push(bench.three_state_block(&point, site.rising, &templates[1], &extra)?);
         }
     }
@@ -225,6 +224,8 @@ pub struct Row {
     // offset from the held current at a tenth where that current falls in one phase
     pub one_phase: usize,
     pub offset: Option<(f64, f64, f64)>,
+    // the same by corner and edge, with the count of one-phase points
+    pub offsets_by_table: Vec<(usize, Option<(f64, f64, f64)>)>,
 }
 
 // the held current falls in one phase where its first and last crossings of a tenth agree
@@ -259,6 +260,13 @@ fn summarise(plan: &Plan, arc: &Arc, corners: &[Corner], sites: &[Site], found: 
             let slews = plan.slews(arc, corner.vdd);
             for rising in [true, false] {
                 let of_edge: Vec<(&Site, Option<f64>)> = sites.iter().zip(found).filter(|(site, _)| site.corner == corner_index && site.rising == rising).map(|(site, values)| (site, values[&candidate])).collect();
+                let table_offsets: Vec<f64> = sites
+                    .iter()
+                    .zip(found)
+                    .filter(|(site, values)| site.corner == corner_index && site.rising == rising && !site.centre && one_phase(values))
+                    .filter_map(|(_, values)| values[&candidate].zip(values[&Candidate::Held { per_mille: 100, last: false }]).map(|(value, reference)| value - reference))
+                    .collect();
+                row.offsets_by_table.push((table_offsets.len(), spread(&table_offsets)));
                 let grid: Option<Vec<Vec<f64>>> = (0..slews.len()).map(|i| (0..arc.loads.len()).map(|j| of_edge.iter().find(|(site, _)| !site.centre && site.i == i && site.j == j).and_then(|(_, value)| *value)).collect()).collect();
                 let centres: Vec<(usize, usize, Option<f64>)> = of_edge.iter().filter(|(site, _)| site.centre).map(|(site, value)| (site.i, site.j, *value)).collect();
                 row.centres += centres.len();
@@ -339,7 +347,7 @@ fn report(run: &str, cell: &str, arc: &str, corners: &[Corner], rows: &BTreeMap<
         "Each candidate definition of the disable delay is measured on {cell} {arc}, both edges, at {}, at every grid point of the supply's slew axis and the load index and at the centre of every grid cell. \
          A held candidate holds Z a tenth of the swing inside the rail it leaves through a source for the whole transient and times TE_B at 50% until a current falls to a share of its value before the edge: \
          the current into the holding source, or the channel current of the driver's devices on the rail. \
-         A pull candidate leaves Z at its driven rail and connects a pull to the other rail at the edge, and times TE_B at 50% until Z has moved by 10% of the swing. \
+         A pull candidate connects a pull to the other rail from the operating point on, so Z sits off its driven rail by the pull's drop, and times TE_B at 50% until Z has moved by a further 10% of the swing. \
          The load move is the largest change from the smallest to the largest load at one slew. \
          A centre misses where the table's bilinear value lies further than the larger of {}% and {} ps from the simulated centre, the tables stage's limit, on the unrefined index. \
          The held current falls in one phase where its first and last crossings of a tenth agree within {} ps, and the offset is the candidate minus the held current at a tenth there.\n\n",
@@ -367,6 +375,19 @@ fn report(run: &str, cell: &str, arc: &str, corners: &[Corner], rows: &BTreeMap<
     for (candidate, row) in rows {
         let counts: Vec<String> = row.misses_by_table.iter().map(usize::to_string).collect();
         let _ = writeln!(text, "| {} | {} |", candidate.describe(), counts.join(" | "));
+    }
+
+    // the used candidate's offset by table
+    if let Some(row) = rows.get(&USED) {
+        let _ = write!(text, "\nOffset of the {} from the held current at a tenth where that current falls in one phase, median, least and largest (ps):\n\n| Corner | Edge | One-phase points | Offset |\n|---|---|---|---|\n", USED.describe());
+        let tables = names.iter().flat_map(|name| [(name, "cell_rise (0 to Z)"), (name, "cell_fall (1 to Z)")]);
+        for ((name, edge), (count, offset)) in tables.zip(&row.offsets_by_table) {
+            let offset = offset.map_or("none".to_string(), |(median, least, largest)| format!("{}, {}, {}", ps(median), ps(least), ps(largest)));
+            let _ = writeln!(text, "| {name} | {edge} | {count} | {offset} |");
+        }
+        if row.offsets_by_table.iter().all(|(_, offset)| offset.is_some_and(|(_, _, largest)| largest < 0.0)) {
+            text.push_str("\nIt comes before the held current at every one-phase point of every table, because the held current also carries the stack's inner node settling onto the held output after the rail devices stop conducting.\n");
+        }
     }
 
     // the choice

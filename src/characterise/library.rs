@@ -1,7 +1,7 @@
 // Direct libraries of the liberty stage, one a corner
 
 use super::bench::{self, CellBench, Mode, Point};
-use super::planned::{Arc, Plan};
+use super::planned::{Arc, CellPlan, Plan};
 use super::tables::{self, Status};
 use crate::liberty::write::{self, CellOut};
 use crate::limits::{self, LoadLimit};
@@ -216,22 +216,27 @@ pub fn edges_apart(rise: f64, fall: f64) -> bool {
     disable_tolerance(rise).max(disable_tolerance(fall)) < 0.5 * (rise - fall).abs()
 }
 
-// The first written disable table, at its smallest load and the middle slew of the kit's index, against the second
-// deck, for both edges. The corner is the first kit corner that holds the cell, else the first corner that does.
+// Every written disable table, at its smallest load and the middle slew of the kit's index, against the second deck,
+// for both edges.
 fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<()> {
-    let found = plan.cells.iter().enumerate().find_map(|(index, cell)| cell.arcs.iter().find(|arc| arc.timing_type == "three_state_disable").map(|arc| (index, arc)));
-    let Some((cell_index, arc)) = found else { return Ok(()) };
-    let cell = &plan.cells[cell_index];
-    let written = |corner: &String| kept.contains(&(cell.name.clone(), corner.clone()));
-    let names: Vec<String> = plan.corners.iter().map(|corner| corner.name.clone()).collect();
-    let Some(corner_name) = plan.profile.kit_corners.iter().find(|corner| written(corner)).or_else(|| names.iter().find(|corner| written(corner))) else {
-        println!("liberty: {} is written at no corner, so no disable table is compared with the second deck", cell.name);
-        return Ok(());
-    };
-    let corner = plan.corners.iter().find(|corner| corner.name == *corner_name).with_context(|| format!("the plan has no corner {corner_name}"))?;
+    for cell in &plan.cells {
+        for arc in cell.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
+            let corners: Vec<&Corner> = plan.corners.iter().filter(|corner| kept.contains(&(cell.name.clone(), corner.name.clone()))).collect();
+            if corners.is_empty() {
+                println!("liberty: {} is written at no corner, so no disable table is compared with the second deck", cell.name);
+            }
+            let bench = CellBench::new(root, plan, cell)?;
+            for corner in corners {
+                check_disable_at(root, &bench, cell, arc, corner)?;
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check_disable_at(root: &Path, bench: &CellBench, cell: &CellPlan, arc: &Arc, corner: &Corner) -> Result<()> {
     let tables = tables::read(root, &corner.name, &cell.name)?;
     let forms = tables.get(&arc.id).with_context(|| format!("{}: no tables of {} at {}", cell.name, arc.id, corner.name))?;
-    let bench = CellBench::new(root, plan, cell)?;
     let (slew, load) = (arc.slews[arc.slews.len() / 2], arc.loads[0]);
 
     // both edges from the tables, each against its own second deck
@@ -240,7 +245,7 @@ fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<
         let table = forms.get(&form).with_context(|| format!("{}: {} has no {} at {}", cell.name, arc.id, form.liberty_name(), corner.name))?;
         let value = table.lookup(slew, load);
         let point = Point::of(arc, state, corner, slew, load, SECOND_WINDOW);
-        let second = bench::second(root, &bench, &point)?.with_context(|| format!("the second disable deck of {} {} failed at {}", cell.name, form.liberty_name(), corner.name))?;
+        let second = bench::second(root, bench, &point)?.with_context(|| format!("the second disable deck of {} {} failed at {}", cell.name, form.liberty_name(), corner.name))?;
         let verdict = if disable_agrees(second, value) { "within" } else { "outside" };
         println!(
             "liberty: {} {} {} at {}, {:.4} ns and {:.4} fF: table {:.2} ps, second deck {:.2} ps, {verdict} {:.2} ps",

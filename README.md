@@ -30,6 +30,7 @@ The run writes everything under `build/`, and its last lines give the number of 
 | Study | `valley-temp study` | `build/study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero, with the band that the coefficient's own convergence check gives; method A's fitted devices beside ngspice's thresholds of the cells' output devices |
 | Liberty | `valley-temp liberty` | `build/lib/direct/CORNER/*.lib`, and `build/lib/method_a/CORNER/*.lib` and `build/lib/method_b/CORNER/*.lib` at each held-out corner |
 | Kit gap | `valley-temp kit-gap` | `reports/kit-gap.md`, `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80, and the plain and R and C netlists again under the kit's older ngspice model tree); not part of `run`, you start it after the plan stage |
+| Disable study | `valley-temp disable-study` | `reports/disable-definition.md`, `build/disable-study/points.csv` (every candidate definition of the disable delay on the plan's three-state disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
 
 `-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist, model files, start-up lines and ngspice version. Every stage after the plan refuses a plan whose netlists changed since it was made, and the liberty stage refuses tables built from another plan or netlist.

@@ -87,15 +87,15 @@ Enable and disable points are one transient each, with the related input making 
 | Point | Deck template | Before the edge | Measured |
 |---|---|---|---|
 | enable | `templates/spice/enable_point.sp` | the output is held at the other rail by the hold switch, which opens at the edge | delay and slew as for a combinational arc |
-| disable | `templates/spice/disable.sp` | the output is held by the hold source at 10% of the swing inside the rail that it leaves, for the whole transient, so its driver carries a current | from the input's threshold until that current first falls to a tenth of its value before the edge |
+| disable | `templates/spice/disable.sp` | the output is held by the hold source at 10% of the swing inside the rail that it leaves, for the whole transient, so its driver carries a current | from the input's threshold until the channel current of the driver's devices on that rail first falls to a tenth of its value before the edge |
 
 An enable point whose output sits more than 1% of the swing from its rail when the edge comes, or has not reached its own rail by the end, has no value.
 
-The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the first slew and load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. A disable point has no value unless its driver carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
+The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the last slew and the first load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. The driver has let go when its devices on the rail stop conducting. These devices are found in the netlist. Starting at the output, every net that devices of the driving kind (pfets for an output driven high, nfets for one driven low) reach without passing the rail belongs to the stack, and the stack's devices with a terminal on the rail are the rail devices. In ebufn_2 they are the two pfets that TE_B gates (X5 and X7 of the extracted netlist) and the two nfets that TE_B's inverter gates (X3 and X6). ngspice gives each device's channel current (for example `@m.xdut.x5.msky130_fd_pr__pfet_01v8_hvt[id]`), which holds none of the capacitive currents at its terminals. A disable point has no value unless the rail devices carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
-signoff does not simulate disable arcs, so the liberty stage compares one written disable table with a second deck, `templates/spice/disable_pull.sp`. That deck finds the driver's held current from an operating point, then connects a 100 ohm pull at the edge to a level from which the pull passes a tenth of that current with the output at the held level, and measures until the output crosses the held level. It runs at the first kit corner that holds the cell, else the first corner that does, at the smallest load and the middle slew of the kit's index, for both edges, and fails unless each lies within 30% of the table. The pull's own time constant with the output's capacitance (about 0.6 ps with 6 fF) must stay far below the delay. A 1 kohm pull came 40% late on ebufn_2's 1 to Z edge at tt_n40C_1v80 (58.5 ps against 41.6 ps), and in a scratch study at that corner the pull's lateness fell with its value (41%, 13% and 5% at 1 kohm, 300 ohms and 100 ohms). Its decks are not kept in the project. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first` runs the same comparison at 1.80 V and 25 C, and checks that the two edges differ by more than the check allows, so that a swapped pair fails it.
+The first definition timed the current into the hold source until it fell to a tenth. That current also carries the charge that TE_B's edge couples into the pull-up stack's inner node through the pfets' gate overlap, and the inner node's own discharge into the output. At 1.20 V the hvt pull-up is nearly off as soon as TE_B starts to rise, so the held current falls in two phases and its tenth lands on either phase between neighbouring slews. The 1 to Z tables then missed centre checks after three refinement rounds at tt_045C_1v80 (1.7 ps), tt_n40C_1v20 (up to 38.6 ps) and tt_045C_1v20 (up to 25.5 ps) in run sample-747834879e58. `valley-temp disable-study` measures every candidate definition on the disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature, over the whole index and the centre of every grid cell, and writes `reports/disable-definition.md`. The candidates are the held current at a tenth (first and last crossing), at a half and at a twentieth, the rail devices' current at a tenth and at a half, and the output moving by 10% of the swing against a pull of 10, 50 or 210 kohm connected at the edge. The tables use the candidate that does not move with the load and misses the fewest centre checks of the unrefined index, the rail devices' current at a tenth (see the report for its run and figures).
 
-The disable table of the 1 to Z edge steps along input slew at some corners. ebufn_2's pull-up gated by TE_B turns off while its inner node still holds charge, and whether the held current first falls past a tenth during the input ramp or later, on that node's discharge, changes between neighbouring slews. Where a table still misses a centre check after refinement, the cell is left out of that corner and listed.
+signoff does not simulate disable arcs, so the liberty stage compares every written disable table at one point with a second deck, `templates/spice/disable_second.sp`. It measures the same rail current, but the hold source lets go of the output at the edge and leaves it on a 1 nF capacitor at the held level, so no source holds the output while the driver lets go. It runs at every corner that holds the cell, at the smallest load and the middle slew of the kit's index, for both edges. It fails unless each edge lies within the 5% or 2 ps bound of its table, and unless the two edges there lie further apart than twice that tolerance, so that a swapped pair would fail. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails` runs the comparison at 1.80 V and 25 C, checks the rail devices by name, and checks that each edge fails against the other's second deck. The rail current was also read at the devices' rail terminals, through the layout's access resistors, in a scratch sweep whose decks are not kept. That current carries the devices' own gate-overlap current and lay up to 60 ps (9%) from the channel current on the 1 to Z edge at 1.20 V, -40 C and a 1.3 ns input, so it is not used as the second deck. A pull connected at the edge measures the pull as much as the cell (the report's pull rows move by up to 100% and more with the load), so the pull stays a candidate of the study only.
 
 ## Pin capacitance
 
