@@ -2,7 +2,7 @@
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use valley_temp::characterise::bench::{self, CellBench, Mode, Point};
+use valley_temp::characterise::bench::{self, CellBench, Kind, Mode, Point};
 use valley_temp::characterise::plan;
 use valley_temp::characterise::planned::Plan;
 use valley_temp::profile::{Profile, Temperatures};
@@ -442,6 +442,43 @@ fn the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low() {
     assert!(rise.complete(&found[0]) && found[0].delay_fall.is_none());
     assert!(fall.complete(&found[1]) && found[1].delay_rise.is_none());
     assert!(!swapped.complete(&found[2]));
+}
+
+#[test]
+fn the_driven_enable_of_ebufn_2_matches_a_deck_written_here() {
+    println!("ebufn_2 enable rise after the cell drove Z low and was disabled 5 ns before the edge");
+    let (folder, plan) = ebufn();
+    let root = folder.path();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let enable = arc_of(&plan, "three_state_enable");
+    let corner = &plan.corners[0];
+    let (slew, load) = (enable.slews[3], enable.loads[1]);
+    let held = Point::of(enable, &enable.rise_state, corner, slew, load, 2e-9);
+    let driven = Point { kind: Kind::Driven { rising: true }, ..held.clone() };
+    let found = bench::measure(root, std::slice::from_ref(&bench), &[(0, held), (0, driven)], Mode::Simulate, "driven").unwrap();
+    let (held, driven) = (found[0].delay_rise.unwrap(), found[1].delay_rise.unwrap());
+
+    // the same history from a deck written here: Z driven low with A=0, TE_B up at 50 ps, A up after it, Z kept at
+    // 0 V by the hold from the disable on, and TE_B down 5 ns later
+    let vdd = corner.vdd;
+    let up = bench.ramp(slew, true);
+    let down = bench.ramp(slew, false);
+    let edge = 50e-12 + 2.0 * up + 5e-9;
+    let end = edge + down + 3e-9;
+    let block = format!(
+        "* point {{job}}: driven enable written in the test\noption temp={}\nalter cload_z = {load:e}\nalter vvpb dc={vdd}\nalter vvpwr dc={vdd}\n\
+         alter @vte_b[pwl] = [ 0 0 50e-12 0 {:e} {vdd} {edge:e} {vdd} {:e} 0 {end:e} 0 ]\n\
+         alter @va[pwl] = [ 0 0 {:e} 0 {:e} {vdd} {end:e} {vdd} ]\n\
+         alter v_hold_z dc=0\nalter @v_hold_on_z[pwl] = [ 0 0 50e-12 0 51e-12 1 {edge:e} 1 {:e} 0 {end:e} 0 ]\n\
+         tran {:e} {end:e} 0 {:e}\n\
+         meas tran delay trig v(te_b) val={} fall=1 targ v(z) val={} rise=1\n\
+         echo \"RESULT job={{job}} delay=$&delay\"\ndestroy all\nalter @v_hold_on_z[pwl] = [ 0 0 {end:e} 0 ]\n",
+        corner.temp, 50e-12 + up, edge + down, 50e-12 + up, 50e-12 + 2.0 * up, edge + 1e-12, end / 20000.0, end / 4000.0, vdd / 2.0, vdd / 2.0
+    );
+    let outcome = session::run(&root.join("build/runs/driven-here"), &bench.deck("driven-here", &[block]), 1, &|| {}).unwrap();
+    let here = outcome.lines[0].values.iter().find(|(name, _)| name == "delay").and_then(|(_, value)| *value).unwrap();
+    println!("  held since the operating point {:.2} ps, driven by the bench {:.2} ps, driven by the deck here {:.2} ps", held * 1e12, driven * 1e12, here * 1e12);
+    assert!((driven - here).abs() <= 0.005 * here.abs(), "{driven} against {here}");
 }
 
 #[test]

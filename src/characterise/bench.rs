@@ -49,13 +49,16 @@ pub enum Kind {
     // an enable point whose output floated at the operating point and was pulled to the other rail a while before
     // the edge, so that the node behind the enabling device holds more charge
     Recent { rising: bool },
+    // an enable point whose cell drove the other rail until it was disabled a while before the edge, with the side
+    // inputs at their other levels until the disable ended
+    Driven { rising: bool },
 }
 
 impl Kind {
     pub fn timing_type(self) -> &'static str {
         match self {
             Kind::Combinational => "combinational",
-            Kind::Enable { .. } | Kind::Recent { .. } => "three_state_enable",
+            Kind::Enable { .. } | Kind::Recent { .. } | Kind::Driven { .. } => "three_state_enable",
             Kind::Disable { .. } => "three_state_disable",
         }
     }
@@ -107,8 +110,8 @@ impl Point {
     pub fn forms(&self) -> &'static [Form] {
         match self.kind {
             Kind::Combinational => &Form::ALL,
-            Kind::Enable { rising: true } | Kind::Recent { rising: true } => &[Form::CellRise, Form::RiseTransition],
-            Kind::Enable { rising: false } | Kind::Recent { rising: false } => &[Form::CellFall, Form::FallTransition],
+            Kind::Enable { rising: true } | Kind::Recent { rising: true } | Kind::Driven { rising: true } => &[Form::CellRise, Form::RiseTransition],
+            Kind::Enable { rising: false } | Kind::Recent { rising: false } | Kind::Driven { rising: false } => &[Form::CellFall, Form::FallTransition],
             Kind::Disable { rising: true } => &[Form::CellRise],
             Kind::Disable { rising: false } => &[Form::CellFall],
         }
@@ -297,8 +300,12 @@ impl CellBench {
 
     // start, stop and largest time step of a point's transients
     fn span(&self, point: &Point) -> (f64, f64, f64) {
-        let start = if matches!(point.kind, Kind::Recent { .. }) { RECENT_HOLD } else { FIRST_EDGE_AT };
         let ramp = self.ramp(point.slew, true).max(self.ramp(point.slew, false));
+        let start = match point.kind {
+            Kind::Recent { .. } => RECENT_HOLD,
+            Kind::Driven { .. } => FIRST_EDGE_AT + 2.0 * ramp + RECENT_HOLD,
+            _ => FIRST_EDGE_AT,
+        };
         let stop = start + ramp + point.window;
         (start, stop, stop / self.settings.steps)
     }
@@ -311,15 +318,29 @@ impl CellBench {
         for port in &self.power {
             lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
         }
+        let driven = matches!(point.kind, Kind::Driven { .. });
         for input in &self.inputs {
             let shape = if *input == point.related {
                 let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
                 let edge = self.ramp(point.slew, rising);
-                format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
+                if driven {
+                    // enabled from the operating point, disabled at the first edge, enabled again at the edge
+                    let back = self.ramp(point.slew, !rising);
+                    format!("0 {to} {FIRST_EDGE_AT:e} {to} {:e} {from} {start:e} {from} {:e} {to} {:e} {to}", FIRST_EDGE_AT + back, start + edge, stop + max_step)
+                } else {
+                    format!("0 {from} {start:e} {from} {:e} {to} {:e} {to}", start + edge, stop + max_step)
+                }
             } else {
                 let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
                 let volts = if level { vdd } else { 0.0 };
-                format!("0 {volts} {:e} {volts}", stop + max_step)
+                if driven {
+                    // the other level until the disable has ended, so the cell drove the other rail
+                    let (other, changed) = (vdd - volts, FIRST_EDGE_AT + self.ramp(point.slew, !rising));
+                    let ramp = self.ramp(point.slew, level);
+                    format!("0 {other} {changed:e} {other} {:e} {volts} {:e} {volts}", changed + ramp, stop + max_step)
+                } else {
+                    format!("0 {volts} {:e} {volts}", stop + max_step)
+                }
             };
             lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
         }
@@ -339,7 +360,7 @@ impl CellBench {
     pub fn block(&self, point: &Point) -> Result<String> {
         match point.kind {
             Kind::Combinational => self.combinational(point),
-            Kind::Enable { rising } | Kind::Recent { rising } => self.three_state(point, rising, &self.enable_template),
+            Kind::Enable { rising } | Kind::Recent { rising } | Kind::Driven { rising } => self.three_state(point, rising, &self.enable_template),
             Kind::Disable { rising } => self.three_state(point, rising, &self.disable_template),
         }
     }
@@ -558,7 +579,7 @@ fn head(root: &Path, plan: &Plan, cell: &CellPlan, netlist: &Path, cards: &[Stri
 pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
     let names: &[&str] = match point.kind {
         Kind::Combinational => &RAW,
-        Kind::Enable { .. } | Kind::Recent { .. } => &RAW_ENABLE,
+        Kind::Enable { .. } | Kind::Recent { .. } | Kind::Driven { .. } => &RAW_ENABLE,
         Kind::Disable { .. } => &RAW_DISABLE,
     };
     for name in names {
@@ -568,7 +589,7 @@ pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
     }
     match point.kind {
         Kind::Combinational => Ok(combinational_edges(point, raw, derate)),
-        Kind::Enable { rising } | Kind::Recent { rising } => Ok(enable_edge(point, rising, raw, derate)),
+        Kind::Enable { rising } | Kind::Recent { rising } | Kind::Driven { rising } => Ok(enable_edge(point, rising, raw, derate)),
         Kind::Disable { rising } => Ok(disable_edge(point, rising, raw)),
     }
 }
@@ -613,10 +634,11 @@ fn combinational_edges(point: &Point, raw: &Figures, derate: f64) -> Measured {
 }
 
 // A three-state output's hold, closed from the start and opened just after the edge starts. A recent point's hold
-// closes at once after a floating operating point instead.
+// closes at once after a floating operating point instead, and a driven point's when its disable starts.
 fn hold_control(kind: Kind, start: f64, release: f64, end: f64) -> String {
     match kind {
         Kind::Recent { .. } => format!("0 0 1e-12 1 {start:e} 1 {release:e} 0 {end:e} 0"),
+        Kind::Driven { .. } => format!("0 0 {FIRST_EDGE_AT:e} 0 {:e} 1 {start:e} 1 {release:e} 0 {end:e} 0", FIRST_EDGE_AT + 1e-12),
         _ => format!("0 1 {start:e} 1 {release:e} 0 {end:e} 0"),
     }
 }

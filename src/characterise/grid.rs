@@ -73,6 +73,8 @@ pub enum Place {
     Centre(usize, usize),
     // a grid point of an enable arc again, with its output held at the other rail only recently
     Recent(usize, usize),
+    // and once more, after the cell itself drove the other rail until a while before the edge
+    Driven(usize, usize),
 }
 
 // one transient: which cell, arc, side state and corner it serves, and where in the table
@@ -116,6 +118,8 @@ pub fn requests(plan: &Plan, grids: &Grids) -> Result<Vec<Request>> {
                         if let (Place::Grid(i, j), Kind::Enable { rising }) = (place, point.kind) {
                             let recent = Point { kind: Kind::Recent { rising }, ..point.clone() };
                             found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place: Place::Recent(i, j), point: recent });
+                            let driven = Point { kind: Kind::Driven { rising }, ..point.clone() };
+                            found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place: Place::Driven(i, j), point: driven });
                         }
                         found.push(Request { cell: cell_index, arc: arc_index, state: state.clone(), rise, fall, corner: corner_index, place, point });
                     }

@@ -136,10 +136,31 @@ pub fn limit(value: f64) -> f64 {
     (CENTRE_SHARE * value.abs()).max(CENTRE_FLOOR)
 }
 
-// The grid point of an enable table that moves most, against the bound, when the output was held at the other rail
-// only recently instead of since the operating point. A recent point that failed is the worst of all.
+// the history that an enable point is simulated again after
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum After {
+    // the output held at the other rail only 5 ns before the edge, after floating at the operating point
+    #[default]
+    Hold,
+    // the cell itself drove the other rail until it was disabled 5 ns before the edge
+    Drive,
+}
+
+impl After {
+    pub fn describe(self) -> String {
+        match self {
+            After::Hold => format!("the output was held at the other rail only {:.0} ns before the edge instead of since the operating point", bench::RECENT_HOLD * 1e9),
+            After::Drive => format!("the cell drove the other rail until it was disabled {:.0} ns before the edge, its data input then changing, instead of the output being held there since the operating point", bench::RECENT_HOLD * 1e9),
+        }
+    }
+}
+
+// The grid point of an enable table that moves most, against the bound, after another history than the operating
+// point's. A point of that history that failed is the worst of all.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct History {
+    #[serde(default)]
+    pub after: After,
     pub cell: String,
     pub corner: String,
     pub arc: String,
@@ -159,12 +180,13 @@ impl History {
     }
 }
 
-// the point of a table that moves most with a recent hold, in either order
-pub fn widest_history(table: &Table, recents: &[(usize, usize, Option<f64>)], name: (&str, &str, &str, Form)) -> Option<History> {
+// the point of a table that moves most after a history, in either order
+pub fn widest_history(table: &Table, recents: &[(usize, usize, Option<f64>)], name: (&str, &str, &str, Form), after: After) -> Option<History> {
     let (cell, corner, arc, form) = name;
     let mut widest: Option<History> = None;
     for (i, j, recent) in recents {
         let found = History {
+            after,
             cell: cell.to_string(),
             corner: corner.to_string(),
             arc: arc.to_string(),
@@ -271,13 +293,13 @@ type ArcTables = BTreeMap<Form, Option<Table>>;
 struct Assembled {
     tables: BTreeMap<(usize, usize, usize), ArcTables>,
     centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>>,
-    recents: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>>,
+    recents: BTreeMap<(usize, usize, usize, Form, After), Vec<(usize, usize, Option<f64>)>>,
 }
 
 fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[Measured]) -> Result<Assembled> {
     let mut values: BTreeMap<(usize, usize, usize, Form), BTreeMap<(usize, usize), Option<f64>>> = BTreeMap::new();
     let mut centres: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
-    let mut recents: BTreeMap<(usize, usize, usize, Form), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
+    let mut recents: BTreeMap<(usize, usize, usize, Form, After), Vec<(usize, usize, Option<f64>)>> = BTreeMap::new();
     for (request, measured) in requests.iter().zip(results) {
         for form in request.point.forms().iter().copied() {
             let serves = if form.rising() { request.rise } else { request.fall };
@@ -290,7 +312,8 @@ fn assemble(plan: &Plan, grids: &Grids, requests: &[grid::Request], results: &[M
                     values.entry(key).or_default().insert((i, j), measured.get(form));
                 }
                 Place::Centre(i, j) => centres.entry(key).or_default().push((i, j, measured.get(form))),
-                Place::Recent(i, j) => recents.entry(key).or_default().push((i, j, measured.get(form))),
+                Place::Recent(i, j) => recents.entry((key.0, key.1, key.2, key.3, After::Hold)).or_default().push((i, j, measured.get(form))),
+                Place::Driven(i, j) => recents.entry((key.0, key.1, key.2, key.3, After::Drive)).or_default().push((i, j, measured.get(form))),
             }
         }
     }
@@ -483,14 +506,14 @@ fn missed_centres(plan: &Plan, grids: &Grids, misses: &Misses) -> Result<Vec<Lef
     Ok(left_out)
 }
 
-// enable tables that move past the bound with a recent hold
+// enable tables that move past the bound after another history
 fn check_histories(plan: &Plan, assembled: &Assembled) -> (Vec<History>, Vec<LeftOut>) {
     let mut histories = Vec::new();
     let mut left_out = Vec::new();
-    for ((cell, arc, corner, form), recents) in &assembled.recents {
+    for ((cell, arc, corner, form, after), recents) in &assembled.recents {
         let Some(Some(table)) = assembled.tables.get(&(*cell, *arc, *corner)).and_then(|tables| tables.get(form)) else { continue };
         let (cell_name, corner_name, arc_id) = (&plan.cells[*cell].name, &plan.corners[*corner].name, &plan.cells[*cell].arcs[*arc].id);
-        let Some(widest) = widest_history(table, recents, (cell_name, corner_name, arc_id, *form)) else { continue };
+        let Some(widest) = widest_history(table, recents, (cell_name, corner_name, arc_id, *form), *after) else { continue };
         if widest.share_of_bound() > 1.0 {
             let (what, figure) = match widest.recent {
                 Some(recent) => (
@@ -506,8 +529,8 @@ fn check_histories(plan: &Plan, assembled: &Assembled) -> (Vec<History>, Vec<Lef
                 cell: cell_name.clone(),
                 corner: corner_name.clone(),
                 reason: format!(
-                    "{arc_id} {}: the enable {} {what} when the output was held at the other rail only {:.0} ns before the edge, past the {}% or {} ps bound",
-                    form.liberty_name(), if form.is_delay() { "delay" } else { "slew" }, bench::RECENT_HOLD * 1e9, 100.0 * BOUND_SHARE, BOUND_FLOOR * 1e12
+                    "{arc_id} {}: the enable {} {what} when {}, past the {}% or {} ps bound",
+                    form.liberty_name(), if form.is_delay() { "delay" } else { "slew" }, after.describe(), 100.0 * BOUND_SHARE, BOUND_FLOOR * 1e12
                 ),
                 figure,
             });
@@ -923,18 +946,18 @@ mod tests {
         let mild = (0, 1, Some(199e-12));
         let wide = (1, 0, Some(280e-12));
         for recents in [vec![mild, wide], vec![wide, mild]] {
-            let widest = widest_history(&table, &recents, name).unwrap();
+            let widest = widest_history(&table, &recents, name, After::Hold).unwrap();
             assert_eq!((widest.slew, widest.load, widest.table), (50e-12, 1e-15, 300e-12));
             assert!((widest.share_of_bound() - 20.0 / 14.0).abs() < 1e-9, "{}", widest.share_of_bound());
         }
-        assert!(widest_history(&table, &[], name).is_none());
+        assert!(widest_history(&table, &[], name, After::Hold).is_none());
     }
 
     #[test]
     fn a_history_just_past_the_bound_or_the_floor_misses() {
         let table = enable_table();
         let name = ("ebufn_2", "tt", "TE_B_Z_enable", Form::CellFall);
-        let share = |recent: f64, i: usize, j: usize| widest_history(&table, &[(i, j, Some(recent))], name).unwrap().share_of_bound();
+        let share = |recent: f64, i: usize, j: usize| widest_history(&table, &[(i, j, Some(recent))], name, After::Hold).unwrap().share_of_bound();
         assert!(share(100e-12 / 1.049, 0, 0) < 1.0 && share(100e-12 / 1.051, 0, 0) > 1.0);
         assert!(share(100e-12 / 0.951, 0, 0) < 1.0 && share(100e-12 / 0.949, 0, 0) > 1.0);
 
@@ -942,6 +965,6 @@ mod tests {
         assert!(share(38.01e-12, 1, 1) < 1.0 && share(37.99e-12, 1, 1) > 1.0);
 
         // a recent point that failed is no pass
-        assert_eq!(widest_history(&table, &[(1, 1, Some(40e-12)), (0, 0, None)], name).unwrap().share_of_bound(), f64::INFINITY);
+        assert_eq!(widest_history(&table, &[(1, 1, Some(40e-12)), (0, 0, None)], name, After::Drive).unwrap().share_of_bound(), f64::INFINITY);
     }
 }

@@ -11,7 +11,7 @@ use crate::characterise::bench::{self, CellBench, Measured, Mode, Point};
 use crate::characterise::planned::{Arc, Levels, Plan};
 use crate::profile::{Corner, Profile};
 use crate::table::{Form, Table};
-use crate::characterise::tables::{History, LeftOut, Status};
+use crate::characterise::tables::{After, History, LeftOut, Status};
 use anyhow::{Context, Result, bail};
 use crossover::{Bracket, Checked, Crossing, Pair, REFERENCE_TEMPERATURE};
 use curve::{Class, Worst};
@@ -123,8 +123,10 @@ pub struct FittedRow {
 pub struct EnableCorner {
     pub cell: String,
     pub corner: Corner,
-    // arc, table and history; None where the status holds no history of that table
+    // arc, table and history with the 5 ns hold; None where the status holds no history of that table
     pub tables: Vec<(String, Form, Option<History>)>,
+    // the same after the cell drove the other rail
+    pub driven: Vec<(String, Form, Option<History>)>,
     // the tables stage's reasons, none where the cell is written
     pub left_out: Vec<LeftOut>,
 }
@@ -157,15 +159,17 @@ pub fn enable_corners(corners: &[Corner], cells: &[(String, Vec<(String, Form)>)
     let mut found = Vec::new();
     for (cell, tables) in cells {
         for corner in corners {
-            let tables = tables
-                .iter()
-                .map(|(arc, form)| {
-                    let own = histories.iter().filter(|history| history.cell == *cell && history.corner == corner.name && history.arc == *arc && history.form == *form);
-                    (arc.clone(), *form, worst_history(own).cloned())
-                })
-                .collect();
+            let of = |after: After| -> Vec<(String, Form, Option<History>)> {
+                tables
+                    .iter()
+                    .map(|(arc, form)| {
+                        let own = histories.iter().filter(|history| history.after == after && history.cell == *cell && history.corner == corner.name && history.arc == *arc && history.form == *form);
+                        (arc.clone(), *form, worst_history(own).cloned())
+                    })
+                    .collect()
+            };
             let reasons = left_out.iter().filter(|part| part.cell == *cell && part.corner == corner.name).cloned().collect();
-            found.push(EnableCorner { cell: cell.clone(), corner: corner.clone(), tables, left_out: reasons });
+            found.push(EnableCorner { cell: cell.clone(), corner: corner.clone(), tables: of(After::Hold), driven: of(After::Drive), left_out: reasons });
         }
     }
     found
@@ -863,7 +867,7 @@ mod tests {
     }
 
     fn history(corner: &str, form: Form, table: f64, recent: Option<f64>) -> History {
-        History { cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
+        History { after: crate::characterise::tables::After::Hold, cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
     }
 
     #[test]

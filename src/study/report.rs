@@ -333,8 +333,25 @@ fn enable_section(text: &mut String, corners: &[EnableCorner]) {
     }
     text.push('\n');
 
+    // the same after the cell drove the other rail
+    let _ = writeln!(
+        text,
+        "The tables stage also simulates every grid point after the cell itself drove the other rail until it was disabled {:.0} ns before the edge, with its data input changing once the disable has ended, and gates each table on that move too. Its figures, by the same rule:\n",
+        RECENT_HOLD * 1e9
+    );
+    text.push_str("| Cell | Corner | Supply | Temperature (C) | Arc | Table | Operating point (ps) | After driving (ps) | Move (ps) | Share of the bound | Slew (ns) | Load (fF) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for corner in corners {
+        for (arc, form, history) in &corner.driven {
+            let _ = writeln!(
+                text, "| {} | {} | {:.2} V | {} | {arc} | {} | {}",
+                corner.cell, corner.corner.name, corner.corner.vdd, corner.corner.temp, form.liberty_name(), history_columns(history.as_ref())
+            );
+        }
+    }
+    text.push('\n');
+
     // the worst table of each corner and whether the cell is written
-    text.push_str("The worst table of each corner, and whether the corner's library holds the cell.\n\n");
+    text.push_str("The worst table of each corner with the 5 ns hold, and whether the corner's library holds the cell.\n\n");
     text.push_str("| Cell | Corner | Worst table | Move (ps) | Share of the bound | Library |\n|---|---|---|---|---|---|\n");
     for corner in corners {
         let worst = match corner.worst() {
@@ -699,11 +716,11 @@ mod tests {
     fn enable_corner(vdd: f64, temp: f64, histories: [Option<History>; 2], left_out: Vec<LeftOut>) -> EnableCorner {
         let corner = crate::profile::Corner::new("tt", vdd, temp);
         let tables = [Form::CellRise, Form::RiseTransition].into_iter().zip(histories).map(|(form, history)| ("TE_B_Z_enable".to_string(), form, history)).collect();
-        EnableCorner { cell: "ebufn_2".into(), corner, tables, left_out }
+        EnableCorner { cell: "ebufn_2".into(), corner, tables, driven: Vec::new(), left_out }
     }
 
     fn history(corner: &str, form: Form, table: f64, recent: Option<f64>) -> History {
-        History { cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
+        History { after: crate::characterise::tables::After::Hold, cell: "ebufn_2".into(), corner: corner.into(), arc: "TE_B_Z_enable".into(), form, slew: 1.5e-9, load: 3.2537e-15, table, recent }
     }
 
     fn section(corners: &[EnableCorner]) -> Vec<String> {

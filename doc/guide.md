@@ -180,18 +180,18 @@ For each cell and variant the report gives the median absolute error at the kit'
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
-Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; its report gives every figure as run kit-gap-4239702229c6 did on the netlists before the capacitor nodes were put in order) gives these signed medians over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
+Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; its report gives every figure as run kit-gap-4239702229c6 did on the netlists before the capacitor nodes were put in order) gives these signed medians, with ebufn_2's row from run kit-gap-4940ea8ccfea (on 4 workers, 150 s with nothing read from the cache), which measures the disable delay by the rail devices' current and gives every other cell's figures to the digit as before, over every entry at the kit's own points, in percent of the kit's value, with the rc netlist's median absolute error beside them:
 
 | Cell | Plain | Capacitance step | Resistance step | RC | RC median error |
 |---|---|---|---|---|---|
 | a2bb2oi_1 | -12.08 | +16.18 | +1.46 | +8.48 | 10.39 |
-| ebufn_2 | -4.97 | +14.84 | +9.48 | +14.38 | 15.49 |
+| ebufn_2 | -5.10 | +14.84 | +8.95 | +12.10 | 19.08 |
 | clkinv_8 | -18.09 | +8.19 | +11.19 | +0.17 | 5.62 |
 | nand2_1 | +2.03 | +7.11 | +2.33 | +15.33 | 15.33 |
 | buf_1 | -6.48 | +16.78 | -0.01 | +8.18 | 8.18 |
 | and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
-The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.39% off on its plain netlist, and the layout's capacitance (+14.84 points) and resistance (+9.48) take it to 15.49%, with its rise_transition +29.53%. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. That run's report sorted the tables by form only, so ebufn_2's form figures above mix its combinational, enable and disable tables.
+The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.61% off on its plain netlist and 19.08% on rc. By timing type its rc tables lie 13.29% (combinational), 17.76% (three_state_enable) and 36.13% (three_state_disable) from the kit. Its rc disable cell_fall (1 to Z) is -100.13% and its cell_rise -28.68%, because the rail devices stop conducting well before the kit's disable delay, and on the plain netlist the disable tables are 56.69% off, so the gap in the disable tables is the definition's, not the layout's. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. Run kit-gap-cf68d710c964's report sorted the tables by form only, so its ebufn_2 form figures mixed the combinational, enable and disable tables.
 
 ### Both model trees
 
@@ -213,10 +213,10 @@ Run kit-gap-338fdbc1d70f (the sample's plan of six cells, on 3 workers, 105 s wi
 | a2bb2oi_1 | ngspice | plain | -20.13 | -27.38 | -12.87 | -27.36 | -21.70 | 20.13 |
 | a2bb2oi_1 | combined | rc | +8.48 | +1.11 | +9.97 | +3.51 | +6.03 | 10.39 |
 | a2bb2oi_1 | ngspice | rc | +2.97 | -0.33 | +8.79 | +2.07 | +0.16 | 9.23 |
-| ebufn_2 | combined | plain | -4.97 | -7.88 | -8.16 | +5.87 | -0.50 | 7.39 |
-| ebufn_2 | ngspice | plain | -13.24 | -13.86 | -16.71 | -3.02 | -13.98 | 14.39 |
-| ebufn_2 | combined | rc | +14.38 | +6.10 | +14.37 | +29.53 | +20.55 | 15.49 |
-| ebufn_2 | ngspice | rc | +12.04 | +7.61 | +11.97 | +28.88 | +17.17 | 12.75 |
+| ebufn_2, combinational | combined | plain | -4.43 | -7.88 | -4.79 | +5.85 | +0.24 | 6.12 |
+| ebufn_2, combinational | ngspice | plain | -12.42 | -13.82 | -12.29 | -3.18 | -15.71 | 13.24 |
+| ebufn_2, combinational | combined | rc | +13.29 | +5.98 | +11.48 | +32.68 | +21.92 | 13.29 |
+| ebufn_2, combinational | ngspice | rc | +11.79 | +7.99 | +10.41 | +33.98 | +17.37 | 11.79 |
 | clkinv_8 | combined | plain | -18.09 | -17.01 | -18.10 | -18.61 | -17.36 | 18.09 |
 | clkinv_8 | ngspice | plain | -23.60 | -23.67 | -22.20 | -27.52 | -22.79 | 23.60 |
 | clkinv_8 | combined | rc | +0.17 | -1.23 | -1.79 | +2.28 | +3.66 | 5.62 |
@@ -234,7 +234,7 @@ Run kit-gap-338fdbc1d70f (the sample's plan of six cells, on 3 workers, 105 s wi
 | and2_1 | combined | rc | +2.21 | +1.66 | +0.86 | +15.67 | +1.17 | 2.51 |
 | and2_1 | ngspice | rc | +0.91 | +2.21 | -1.10 | +11.21 | -3.27 | 3.99 |
 
-The ngspice tree makes every plain netlist faster, its signed median by 5.51 (clkinv_8) to 12.48 points (nand2_1). Its card gives the plain FETs no access resistance, which is one cause, and the run does not separate it from the models' own difference. On the rc netlists both trees see the same resistors, and the falling medians move by -8.07 to +0.58 points and the rising ones by -4.46 to +1.51. nand2_1's cell_fall moves from +4.90% to -3.17% and its fall_transition from +7.98% to +1.12%, while its rise stays slow (cell_rise +18.21%, rise_transition +16.66%). ebufn_2 keeps its rise_transition of +28.88%. a2bb2oi_1's and clkinv_8's rising forms lie within 2.1% of the kit on the rc netlist, and clkinv_8 lies within 3.7% on every form under both trees. The rc median error under the ngspice tree is 9.23% for a2bb2oi_1, 12.75% for ebufn_2 and 12.14% for nand2_1, against 10.39%, 15.49% and 15.33% under the combined tree. No library takes the ngspice tree's values.
+The ngspice tree makes every plain netlist faster, its signed median by 5.51 (clkinv_8) to 12.48 points (nand2_1). Its card gives the plain FETs no access resistance, which is one cause, and the run does not separate it from the models' own difference. On the rc netlists both trees see the same resistors, and the falling medians move by -8.07 to +0.58 points and the rising ones by -4.46 to +1.51. nand2_1's cell_fall moves from +4.90% to -3.17% and its fall_transition from +7.98% to +1.12%, while its rise stays slow (cell_rise +18.21%, rise_transition +16.66%). ebufn_2's data path keeps its rise_transition of +33.98%. a2bb2oi_1's and clkinv_8's rising forms lie within 2.1% of the kit on the rc netlist, and clkinv_8 lies within 3.7% on every form under both trees. The rc median error under the ngspice tree is 9.23% for a2bb2oi_1 and 12.14% for nand2_1, against 10.39% and 15.33% under the combined tree. The ebufn_2 rows above are its combinational tables from run kit-gap-4940ea8ccfea; over all its tables it is 18.39% off under the ngspice tree and 19.08% under the combined one, and its enable and disable tables are given apart in `reports/kit-gap.md`. No library takes the ngspice tree's values.
 
 ## Temperature study
 
