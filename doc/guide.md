@@ -91,7 +91,11 @@ Enable and disable points are one transient each, with the related input making 
 
 An enable point whose output sits more than 1% of the swing from its rail when the edge comes, or has not reached its own rail by the end, has no value.
 
-The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the last slew and the first load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept. The driver has let go when its devices on the rail stop conducting. These devices are found in the netlist. Starting at the output, every net that devices of the driving kind (pfets for an output driven high, nfets for one driven low) reach without passing the rail belongs to the stack, and the stack's devices with a terminal on the rail are the rail devices. In ebufn_2 they are the two pfets that TE_B gates (X5 and X7 of the extracted netlist) and the two nfets that TE_B's inverter gates (X3 and X6). ngspice gives each device's channel current (for example `@m.xdut.x5.msky130_fd_pr__pfet_01v8_hvt[id]`), which holds none of the capacitive currents at its terminals. A disable point has no value unless the rail devices carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
+The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the last slew and the first load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept.
+
+A short hold is not the fastest history. When the cell itself drove the other rail and was disabled a cycle before the edge, the node between the enabling and the data pull-up devices still holds the charge of that drive, so the output enables faster still. The tables stage therefore simulates every grid point of an enable table a third time with that history (`Kind::Driven`). The cell drives the other rail from the operating point with its side inputs at their other levels, the related input disables it at 50 ps, the side inputs change once the disable has ended, the hold keeps the output at the other rail from the disable on, and the enabling edge comes 5 ns after the side inputs have changed. The same bound applies, and `status.json` keeps these moves beside the others with `after` set to `Drive`. signoff's arcs check on commit 285af81, when ebufn_2 was written at tt_n40C_1v20 on the strength of the 5 ns hold alone (0.89 of the bound at most there), found its enable rise 6.4% faster than the table (649.5 ps against 691.1 ps at 87.8 ps and 4.958 fF). At that point the 5 ns hold gives 668.9 ps and the driven history 650.2 ps in a scratch deck whose files are not kept. In run sample-03f590914cdd the driven history moves that corner's cell_rise by 40.8 ps (527.5 ps to 486.8 ps at 10 ps and 3.25 fF, 1.68 of the bound), so ebufn_2 is left out there as well and is written at no corner of the sample. A data input that changes just before the enabling edge, instead of after the disable, gave 589.5 ps in the same scratch deck, 15% faster than the table. The tables stage does not simulate that history, and `signoff/pending` lists it. The test `sessions::the_driven_enable_of_ebufn_2_matches_a_deck_written_here` compares one driven point of the bench with a deck written in the test.
+
+The driver has let go when its devices on the rail stop conducting. These devices are found in the netlist. Starting at the output, every net that devices of the driving kind (pfets for an output driven high, nfets for one driven low) reach without passing the rail belongs to the stack, and the stack's devices with a terminal on the rail are the rail devices. In ebufn_2 they are the two pfets that TE_B gates (X5 and X7 of the extracted netlist) and the two nfets that TE_B's inverter gates (X3 and X6). ngspice gives each device's channel current (for example `@m.xdut.x5.msky130_fd_pr__pfet_01v8_hvt[id]`), which holds none of the capacitive currents at its terminals. A disable point has no value unless the rail devices carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
 The first definition timed the current into the hold source until it fell to a tenth. That current also carries the charge that TE_B's edge couples into the pull-up stack's inner node through the pfets' gate overlap, and the inner node's own discharge into the output. At 1.20 V the hvt pull-up is nearly off as soon as TE_B starts to rise, so the held current falls in two phases and its tenth lands on either phase between neighbouring slews. The 1 to Z tables then missed centre checks after three refinement rounds at tt_045C_1v80 (1.7 ps), tt_n40C_1v20 (up to 38.6 ps) and tt_045C_1v20 (up to 25.5 ps) in run sample-747834879e58. `valley-temp disable-study` measures every candidate definition on the disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature, over the whole index and the centre of every grid cell, and writes `reports/disable-definition.md`. The candidates are the held current at a tenth (first and last crossing), at a half and at a twentieth, the rail devices' current at a tenth and at a half, and the output moving by 10% of the swing against a pull of 10, 50 or 210 kohm connected at the edge. The tables use the candidate that does not move with the load and misses the fewest centre checks of the unrefined index, the rail devices' current at a tenth (see the report for its run and figures).
 
@@ -268,7 +272,7 @@ The class applies the band to the whole change since the last extreme, not to ea
 
 Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
-The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-747834879e58 ebufn_2 is written at no corner. Its worst table lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80), and tt_n40C_1v20, whose worst is 0.893, is left out by the centre checks of its disable table.
+The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-03f590914cdd ebufn_2 is written at no corner. Its worst table with the 5 ns hold lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80). At tt_n40C_1v20 its worst with the 5 ns hold is 0.893, and the driven history leaves it out (cell_rise, 1.676). The section gives the driven history's moves in a table of their own.
 
 `reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's two crossovers are clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps) and ebufn_2's 1 to Z disable at 1.3304 V (band 1.3179 to 1.3352 V, where the six steps ran out). At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, the same run gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
 
@@ -382,7 +386,7 @@ These figures come from the same run (library run name `sample-747834879e58`, wh
 | points, two transients each, in 169 sessions, with the study's | 24,716 |
 | share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 84.2% |
 | refinement rounds | 3 |
-| centre checks at the four checked corners | 16,432, of which 135 missed, all in ebufn_2's 1 to Z disable table |
+| centre checks at the four checked corners | 16,432, none missed (135 in run sample-747834879e58, all in ebufn_2's 1 to Z disable table under the held current's definition) |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
 | `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.623 fF, output slew 1.4999 ns against 1.5 ns |
 | signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
@@ -397,13 +401,13 @@ Kit median at tt_025C_1v80, over the entries inside the kit's index range (the g
 | Cell | Median error (%) | Entries | At the kit's points (%) | Entries there | In the tt_025C_1v80 library |
 |---|---|---|---|---|---|
 | a2bb2oi_1 | 10.28 | 2064 | 10.39 | 1568 | no |
-| ebufn_2 | 13.70 | 932 | 15.49 | 490 | no |
+| ebufn_2 | 25.32 | 932 | 19.08 | 490 | no |
 | clkinv_8 | 5.21 | 676 | 5.62 | 196 | yes |
 | nand2_1 | 13.51 | 1152 | 15.33 | 392 | no |
 | buf_1 | 8.39 | 252 | 8.18 | 196 | yes |
 | and2_1 | 2.60 | 448 | 2.51 | 392 | yes |
 
-ebufn_2 is in no library of the sample. At tt_025C_1v80 its kit median is above 10%, at tt_045C_1v80, tt_n40C_1v20 and tt_045C_1v20 its 1 to Z disable table misses centre checks, and at every corner but tt_n40C_1v20 its enable tables move past the bound with a recent hold (see Three-state outputs). `signoff/pending` gives each corner's figures.
+ebufn_2 is in no library of the sample. Its enable tables move past the bound after the driven history at every corner and after the 5 ns hold at every corner but tt_n40C_1v20, and at tt_025C_1v80 its kit median is also above 10% (see Three-state outputs and Kit gap). Its disable tables pass every centre check since the disable delay is measured by the rail devices' current. `signoff/pending` gives each corner's figures.
 
 a2bb2oi_1 was at 9.63% in run sample-ff1b671e52c3, whose second edge followed the first in one transient under the earlier settings. A scratch run of those two-edge decks under the new settings gave 9.64%, so the settings did not move it; starting every edge from its operating point did. That run's decks are not kept in the project.
 
