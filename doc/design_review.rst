@@ -63,22 +63,26 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
    * - 5
      - The disable bench's pull overpowered the driver, or measured the bench's own RC instead of the cell.
      - high
-     - Disable delay runs to the driver's current falling to 10%; a pull switched on at the edge is the second
-       check; Z must start within 1% of its rail.
+     - Disable delay runs to the channel current of the driver's devices on the rail falling to 10%, chosen by the
+       disable definition study; a second deck that leaves the output on a 1 nF capacitor from the edge is the
+       second check (review row 28); Z must start within 1% of its rail.
      - ``sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load``,
-       ``sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first``,
+       ``sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails``,
        ``sessions::an_enable_bench_whose_output_starts_off_its_rail_fails``,
        ``sessions::the_enable_rise_of_ebufn_2_comes_from_a_high_and_its_fall_from_a_low``,
        ``characterise::bench::tests::an_enabled_output_that_starts_just_past_one_percent_off_its_rail_fails``,
        ``characterise::bench::tests::a_disable_counts_once_the_current_stays_below_a_tenth``,
-       ``characterise::library::tests::a_pulled_disable_just_past_thirty_percent_misses``,
+       ``characterise::library::tests::a_second_disable_just_past_the_bound_misses``,
+       ``characterise::rail::tests::the_rail_devices_of_ebufn_2_are_those_that_te_b_gates``,
        ``liberty::write::tests::a_disable_arc_has_delay_tables_and_scalar_transitions``, and the liberty stage's
-       second deck on every written disable table's first corner. The second deck's pull is 100 ohms: at 1 kohm
-       its own time constant made it 40% late. The enable tables' dependence on how long the output was held is
-       measured at every grid point (``characterise::tables::tests::a_history_just_past_the_bound_or_the_floor_misses``,
-       ``characterise::tables::tests::the_widest_history_is_found_first_or_last``), and it leaves ebufn_2 out of every sample
-       corner, so no written library holds a disable table yet and the stage's second deck has run only on commit
-       38b643a (within 1.3% and 6.9% at tt_n40C_1v80).
+       second deck on every written disable table. The enable tables' dependence on the output's history is
+       measured at every grid point after a 5 ns hold and after the cell drove the other rail until 5 ns before
+       the edge (``characterise::tables::tests::a_history_just_past_the_bound_or_the_floor_misses``,
+       ``characterise::tables::tests::the_widest_history_is_found_first_or_last``,
+       ``sessions::the_driven_enable_of_ebufn_2_matches_a_deck_written_here``), and it leaves ebufn_2 out of
+       every sample corner, so no written library holds a disable table yet. The second deck ran on one written
+       table in a run on commit 285af81 (tt_n40C_1v20, within 0.16 ps and 0.20 ps), before the driven history
+       left that corner out.
    * - 6
      - CI could not end in 60 minutes on two cores.
      - high
