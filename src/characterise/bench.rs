@@ -23,7 +23,7 @@ pub const MOST_PER_SESSION: usize = 2000;
 pub const LEAST_WINDOW: f64 = 100e-12;
 // the output must lie this near its rail before the next input edge, and at the end
 pub const SETTLED_SHARE: f64 = 0.01;
-const FIRST_EDGE_AT: f64 = 50e-12;
+pub const FIRST_EDGE_AT: f64 = 50e-12;
 const RAW: [&str; 6] = ["delay_first", "slew_first", "settle_first", "delay_second", "slew_second", "settle_second"];
 const RAW_ENABLE: [&str; 4] = ["start", "delay", "slew", "settle"];
 const RAW_DISABLE: [&str; 3] = ["current", "delay", "rest"];

@@ -12,8 +12,8 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-// the pulls of the pull candidates, in ohms
-pub const PULLS: [f64; 3] = [10e3, 50e3, 210e3];
+// the pulls of the pull candidates, in ohms, each connected from the operating point on and at the edge
+pub const PULLS: [(f64, bool); 6] = [(10e3, false), (50e3, false), (210e3, false), (10e3, true), (50e3, true), (210e3, true)];
 // the definition that templates/spice/disable.sp measures
 pub const USED: Candidate = Candidate::Rail { per_mille: 100 };
 // a candidate whose load move stays under this share does not depend on the load
@@ -28,20 +28,23 @@ const SAME_CROSSING: f64 = 0.1e-12;
 pub enum Candidate {
     Held { per_mille: u32, last: bool },
     Rail { per_mille: u32 },
-    Pull { ohms: u32 },
+    Pull { ohms: u32, at_edge: bool },
 }
 
 impl Candidate {
-    pub const ALL: [Candidate; 9] = [
+    pub const ALL: [Candidate; 12] = [
         Candidate::Held { per_mille: 100, last: false },
         Candidate::Held { per_mille: 100, last: true },
         Candidate::Held { per_mille: 500, last: false },
         Candidate::Held { per_mille: 50, last: false },
         Candidate::Rail { per_mille: 100 },
         Candidate::Rail { per_mille: 500 },
-        Candidate::Pull { ohms: 10_000 },
-        Candidate::Pull { ohms: 50_000 },
-        Candidate::Pull { ohms: 210_000 },
+        Candidate::Pull { ohms: 10_000, at_edge: false },
+        Candidate::Pull { ohms: 50_000, at_edge: false },
+        Candidate::Pull { ohms: 210_000, at_edge: false },
+        Candidate::Pull { ohms: 10_000, at_edge: true },
+        Candidate::Pull { ohms: 50_000, at_edge: true },
+        Candidate::Pull { ohms: 210_000, at_edge: true },
     ];
 
     // the result name that the held deck prints
@@ -59,7 +62,8 @@ impl Candidate {
             Candidate::Held { per_mille, last: false } => format!("held current at {} of its value, first crossing", share(per_mille)),
             Candidate::Held { per_mille, last: true } => format!("held current at {} of its value, last crossing", share(per_mille)),
             Candidate::Rail { per_mille } => format!("rail devices' current at {} of its value", share(per_mille)),
-            Candidate::Pull { ohms } => format!("Z moved by 10% of the swing against {} kohm", ohms / 1000),
+            Candidate::Pull { ohms, at_edge: false } => format!("Z moved by 10% of the swing against {} kohm from the operating point", ohms / 1000),
+            Candidate::Pull { ohms, at_edge: true } => format!("Z moved by 10% of the swing against {} kohm connected at the edge", ohms / 1000),
         }
     }
 }
@@ -86,7 +90,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let cell = &plan.cells[cell_index];
     let corners = study_corners(plan)?;
     let bench = CellBench::new(root, plan, cell)?;
-    let templates = [spice::template(root, "disable_study.sp")?, spice::template(root, "disable_study_pull.sp")?];
+    let templates = [spice::template(root, "disable_study.sp")?, spice::template(root, "disable_study_pull.sp")?, spice::template(root, "disable_study_edge_pull.sp")?];
 
     // the whole index of each corner's supply, and the centre of every grid cell
     let mut sites = Vec::new();
@@ -110,12 +114,23 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     for site in &sites {
         let point = site_point(arc, &corners[site.corner], site, HELD_WINDOW);
         blocks.push(bench.three_state_block(&point, site.rising, &templates[0], &[])?);
-        for ohms in PULLS {
+        for (ohms, at_edge) in PULLS {
             let window = 1e-9 + 0.5 * ohms * (site.load + 10e-15);
             let point = site_point(arc, &corners[site.corner], site, window);
             let far = if site.rising { corners[site.corner].vdd } else { 0.0 };
-            let extra = [("pull_ohms", format!("{ohms}")), ("far", format!("{far}")), ("vdd", format!("{}", point.vdd)), ("default_ohms", format!("{}", bench::PULL_OHMS))];
-            blocks.push(bench.three_state_block(&point, site.rising, &templates[1], &extra)?);
+            let moved = if site.rising { 0.1 * point.vdd } else { 0.9 * point.vdd };
+            let half = bench::FIRST_EDGE_AT + 0.5 * bench.ramp(point.slew, point.positive);
+            let extra = [
+                ("pull_ohms", format!("{ohms}")),
+                ("far", format!("{far}")),
+                ("vdd", format!("{}", point.vdd)),
+                ("moved", format!("{moved}")),
+                ("half", format!("{half:e}")),
+                ("half_after", format!("{:e}", half + 1e-12)),
+                ("default_ohms", format!("{}", bench::PULL_OHMS)),
+            ];
+            let template = if at_edge { &templates[2] } else { &templates[1] };
+            blocks.push(bench.three_state_block(&point, site.rising, template, &extra)?);
         }
     }
     println!("disable study: {} sites of {} {} at {} corners, {} transients", sites.len(), cell.name, arc.id, corners.len(), blocks.len());
@@ -194,8 +209,8 @@ fn candidates(figures: &[Figures]) -> Result<Found> {
     let mut found = Found::new();
     for candidate in Candidate::ALL {
         let value = match candidate {
-            Candidate::Pull { ohms } => {
-                let at = PULLS.iter().position(|pull| *pull == f64::from(ohms)).context("a pull candidate without its deck")?;
+            Candidate::Pull { ohms, at_edge } => {
+                let at = PULLS.iter().position(|pull| *pull == (f64::from(ohms), at_edge)).context("a pull candidate without its deck")?;
                 let deck = pulls.get(at).context("a site lacks a pull deck")?;
                 *deck.get("delay").with_context(|| format!("a pull deck's result lacks delay: {deck:?}"))?
             }
@@ -319,10 +334,11 @@ pub fn spread(values: &[f64]) -> Option<(f64, f64, f64)> {
 fn write_csv(root: &Path, corners: &[Corner], sites: &[Site], found: &[Found]) -> Result<()> {
     let mut text = String::from("corner,edge,kind,slew_s,load_f");
     for candidate in Candidate::ALL {
-        write!(text, ",{}", candidate.result().unwrap_or_else(|| format!("pull_{}", match candidate {
-            Candidate::Pull { ohms } => ohms,
-            _ => 0,
-        })))?;
+        let name = match candidate {
+            Candidate::Pull { ohms, at_edge } => format!("pull_{ohms}{}", if at_edge { "_at_edge" } else { "" }),
+            _ => candidate.result().context("a held candidate without its result")?,
+        };
+        write!(text, ",{name}")?;
     }
     text.push('\n');
     for (site, values) in sites.iter().zip(found) {
@@ -347,7 +363,7 @@ fn report(run: &str, cell: &str, arc: &str, corners: &[Corner], rows: &BTreeMap<
         "Each candidate definition of the disable delay is measured on {cell} {arc}, both edges, at {}, at every grid point of the supply's slew axis and the load index and at the centre of every grid cell. \
          A held candidate holds Z a tenth of the swing inside the rail it leaves through a source for the whole transient and times TE_B at 50% until a current falls to a share of its value before the edge: \
          the current into the holding source, or the channel current of the driver's devices on the rail. \
-         A pull candidate connects a pull to the other rail from the operating point on, so Z sits off its driven rail by the pull's drop, and times TE_B at 50% until Z has moved by a further 10% of the swing. \
+         A pull candidate connects a pull to the other rail, either from the operating point on, so that Z sits off its driven rail by the pull's drop, or when TE_B crosses 50%, with Z at its driven rail until then, and times TE_B at 50% until Z has moved by a further 10% of the swing. \
          The load move is the largest change from the smallest to the largest load at one slew. \
          A centre misses where the table's bilinear value lies further than the larger of {}% and {} ps from the simulated centre, the tables stage's limit, on the unrefined index. \
          The held current falls in one phase where its first and last crossings of a tenth agree within {} ps, and the offset is the candidate minus the held current at a tenth there.\n\n",
@@ -427,7 +443,7 @@ mod tests {
         let row = |misses: usize, share: f64| Row { sites: 1, misses, load_move: Some((1e-12, share)), ..Row::default() };
         let rail = Candidate::Rail { per_mille: 100 };
         let held = Candidate::Held { per_mille: 100, last: false };
-        let pull = Candidate::Pull { ohms: 10_000 };
+        let pull = Candidate::Pull { ohms: 10_000, at_edge: false };
         let rows: BTreeMap<Candidate, Row> = [(held, row(9, 0.001)), (rail, row(3, 0.0)), (pull, row(1, 0.5))].into();
         assert_eq!(fewest_misses(&rows), Some(rail));
         let rows: BTreeMap<Candidate, Row> = [(held, row(2, 0.001)), (rail, row(3, 0.0)), (pull, row(1, 0.5))].into();
@@ -450,13 +466,16 @@ mod tests {
     fn a_site_without_a_result_fails_and_a_failed_measure_stays_none() {
         let held: Figures = [("held_100", Some(1e-11)), ("held_100_last", Some(1e-11)), ("held_500", None), ("held_50", Some(2e-11)), ("rail_100", Some(5e-12)), ("rail_500", Some(1e-12))].iter().map(|(name, value)| (name.to_string(), *value)).collect();
         let pull: Figures = [("delay".to_string(), Some(3e-11))].into();
-        let found = candidates(&[held.clone(), pull.clone(), pull.clone(), pull.clone()]).unwrap();
+        let other: Figures = [("delay".to_string(), Some(1e-12))].into();
+        let decks = [held.clone(), pull.clone(), pull.clone(), pull.clone(), other.clone(), other.clone(), other.clone()];
+        let found = candidates(&decks).unwrap();
         assert_eq!(found[&Candidate::Held { per_mille: 500, last: false }], None);
         assert_eq!(found[&Candidate::Rail { per_mille: 100 }], Some(5e-12));
-        assert_eq!(found[&Candidate::Pull { ohms: 50_000 }], Some(3e-11));
+        assert_eq!(found[&Candidate::Pull { ohms: 50_000, at_edge: false }], Some(3e-11));
+        assert_eq!(found[&Candidate::Pull { ohms: 50_000, at_edge: true }], Some(1e-12));
         assert!(candidates(&[held.clone(), pull.clone()]).is_err());
         let mut garbled = held;
         garbled.remove("rail_100");
-        assert!(candidates(&[garbled, pull.clone(), pull.clone(), pull]).is_err());
+        assert!(candidates(&[garbled, pull.clone(), pull.clone(), pull, other.clone(), other.clone(), other]).is_err());
     }
 }

@@ -97,9 +97,9 @@ A short hold is not the fastest history. When the cell itself drove the other ra
 
 The driver has let go when its devices on the rail stop conducting. These devices are found in the netlist. Starting at the output, every net that devices of the driving kind (pfets for an output driven high, nfets for one driven low) reach without passing the rail belongs to the stack, and the stack's devices with a terminal on the rail are the rail devices. In ebufn_2 they are the two pfets that TE_B gates (X5 and X7 of the extracted netlist) and the two nfets that TE_B's inverter gates (X3 and X6). ngspice gives each device's channel current (for example `@m.xdut.x5.msky130_fd_pr__pfet_01v8_hvt[id]`), which holds none of the capacitive currents at its terminals. A disable point has no value unless the rail devices carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
-The first definition timed the current into the hold source until it fell to a tenth. That current also carries the charge that TE_B's edge couples into the pull-up stack's inner node through the pfets' gate overlap, and the inner node's own discharge into the output. At 1.20 V the hvt pull-up is nearly off as soon as TE_B starts to rise, so the held current falls in two phases and its tenth lands on either phase between neighbouring slews. The 1 to Z tables then missed centre checks after three refinement rounds at tt_045C_1v80 (1.7 ps), tt_n40C_1v20 (up to 38.6 ps) and tt_045C_1v20 (up to 25.5 ps) in run sample-747834879e58. `valley-temp disable-study` measures every candidate definition on the disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature, over the whole index and the centre of every grid cell, and writes `reports/disable-definition.md`. The candidates are the held current at a tenth (first and last crossing), at a half and at a twentieth, the rail devices' current at a tenth and at a half, and the output moving by 10% of the swing against a pull of 10, 50 or 210 kohm connected at the edge. The tables use the candidate that does not move with the load and misses the fewest centre checks of the unrefined index, the rail devices' current at a tenth (see the report for its run and figures).
+The first definition timed the current into the hold source until it fell to a tenth. That current also carries the charge that TE_B's edge couples into the pull-up stack's inner node through the pfets' gate overlap, and the inner node's own discharge into the output. At 1.20 V the hvt pull-up is nearly off as soon as TE_B starts to rise, so the held current falls in two phases and its tenth lands on either phase between neighbouring slews. The 1 to Z tables then missed centre checks after three refinement rounds at tt_045C_1v80 (1.7 ps), tt_n40C_1v20 (up to 38.6 ps) and tt_045C_1v20 (up to 25.5 ps) in run sample-747834879e58. `valley-temp disable-study` measures every candidate definition on the disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature, over the whole index and the centre of every grid cell, and writes `reports/disable-definition.md`. The candidates are the held current at a tenth (first and last crossing), at a half and at a twentieth, the rail devices' current at a tenth and at a half, and the output moving by 10% of the swing against a pull of 10, 50 or 210 kohm to the other rail, connected either from the operating point on or when the input crosses its threshold. The tables use the candidate that does not move with the load and misses the fewest centre checks of the unrefined index, the rail devices' current at a tenth (see the report for its run and figures).
 
-signoff does not simulate disable arcs, so the liberty stage compares every written disable table at one point with a second deck, `templates/spice/disable_second.sp`. It measures the same rail current, but the hold source lets go of the output at the edge and leaves it on a 1 nF capacitor at the held level, so no source holds the output while the driver lets go. It runs at every corner that holds the cell, at the smallest load and the middle slew of the kit's index, for both edges. It fails unless each edge lies within the 5% or 2 ps bound of its table, and unless the two edges there lie further apart than twice that tolerance, so that a swapped pair would fail. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails` runs the comparison at 1.80 V and 25 C, checks the rail devices by name, and checks that each edge fails against the other's second deck. The rail current was also read at the devices' rail terminals, through the layout's access resistors, in a scratch sweep whose decks are not kept. That current carries the devices' own gate-overlap current and lay up to 60 ps (9%) from the channel current on the 1 to Z edge at 1.20 V, -40 C and a 1.3 ns input, so it is not used as the second deck. A pull connected at the edge measures the pull as much as the cell (the report's pull rows move by up to 100% and more with the load), so the pull stays a candidate of the study only.
+signoff does not simulate disable arcs, so the liberty stage compares every written disable table at one point with a second deck, `templates/spice/disable_second.sp`. It measures the same rail current, but the hold source lets go of the output at the edge and leaves it on a 1 nF capacitor at the held level, so no source holds the output while the driver lets go. It runs at every corner that holds the cell, at the smallest load and the middle slew of the kit's index, for both edges. It fails unless each edge lies within the 5% or 2 ps bound of its table, and unless the two edges there lie further apart than twice that tolerance, so that a swapped pair would fail. The test `sessions::the_second_disable_deck_of_ebufn_2_agrees_with_the_first_and_a_swap_fails` runs the comparison at 1.80 V and 25 C, checks the rail devices by name, and checks that each edge fails against the other's second deck. The rail current was also read at the devices' rail terminals, through the layout's access resistors, in a scratch sweep whose decks are not kept. That current carries the devices' own gate-overlap current and lay up to 60 ps (9%) from the channel current on the 1 to Z edge at 1.20 V, -40 C and a 1.3 ns input, so it is not used as the second deck. A pull connected at the edge measures the pull as much as the cell (in run disable-4369b4b3a6c7 every pull row moves by 100% or more from the smallest to the largest load at one slew), so the pull stays a candidate of the study only.
 
 ## Pin capacitance
 
