@@ -295,16 +295,18 @@ Every prediction goes through one function, `methods::predict`, which takes stor
 
 The liberty stage writes a library for each method at each held-out corner (`valley_method_b__tt_045C_1v80`). It holds the cells of that corner's direct library, each with its pins, functions and capacitances, and only the admitted arcs, predicted on the direct library's index. Where one side state of a related pin, output and timing type is not admitted, none of them is written, so that OpenSTA never takes a faster state for the worst one. A cell left out of the direct library is left out of the method library too, and stands in `signoff/pending` under the method's configuration (`sample-method-b:liberty:...`).
 
-Run sample-747834879e58 gives these admissions at 45 C, out of 17 arcs each:
+Run sample-03f590914cdd gives these admissions at 45 C, out of 17 arcs each:
 
 | Method | 1.80 V | 1.20 V |
 |---|---|---|
 | A | 2 (a2bb2oi_1's A1_N_Y_pos_001 at 0.79 and ebufn_2's A to Z at 0.75 of the bound) | 0 |
-| B | 2 (ebufn_2's A to Z and enable arcs) | 0 |
+| B | 2 (ebufn_2's A to Z and enable arcs) | 1 (ebufn_2's disable arc at 0.22) |
+
+Method A's figures are those of run sample-747834879e58 too, because A does not model the disable arc, the only arc whose tables changed between the two runs.
 
 Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.80 V and 2.78 to 7.57 at 1.20 V, and 97.4% of its 8,980 judged points at 1.80 V and 72.9% of its 7,668 at 1.20 V lie within the bound. Of its 30 listed arcs, 23 have their worst point at the smallest load with one of the two largest slews, where a slow input meets a light load. The fitted devices are fitting parameters rather than device figures: several pull-ups run to the alpha limit of 4 with a negative Vt0, and the pull-downs of clkinv_8 and nand2_1 sit at Vt0 1.18 V, against ngspice thresholds of 0.77 V (nfet_01v8) and 0.84 V (pfet_01v8_hvt) at the cells' output sizes. The study report gives each cell's two sets beside those thresholds. A scratch fit from 500 starting points on a grid found the same cost for every network as the eight fixed starts, so the sets are the law's best fit and not a missed minimum. Before each network had a device of its own, with one set a cell, method A admitted no arc at either supply.
 
-Method B misses every arc at 1.20 V by 4.1 to 15.7 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 39.1% of its judged points there lie within the bound. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 96.4% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
+Method B misses every arc at 1.20 V but ebufn_2's disable by 4.1 to 6.4 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 43.4% of its judged points there lie within the bound. The disable arc, measured by the rail devices' current since run sample-03f590914cdd, is admitted at 0.22; under the held current (run sample-747834879e58) it missed by 15.7 times. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 98.0% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
 
 The three planted faults are patches under `tests/faults/`, each beginning with the words deliberate test bug, in the prediction function only: the Vt slope's sign flipped (`vt_slope_sign.patch`), temperature in kelvin where Celsius is expected (`kelvin_for_celsius.patch`) and the mobility exponent inverted (`mobility_exponent.patch`). In `signoff/sample-method-a.toml` each patch's build reruns the fit on the cached tables and its command is the judge, which then fails on the two arcs that A admits; `signoff/sample-method-b.toml` does the same with the kelvin patch on the two arcs that B admits. In scratch runs of each patch on the same tables, method A's two admitted arcs moved to 3.3 and 4.7 (kelvin), 7.8 and 7.1 (mobility) and 15.2 and 10.2 (Vt slope) times the bound. The fit's own test on synthetic alpha-power data (alpha 1.3, k 0.8 mV/K, m 1.5, Vt0 0.45 V, at 1.80 and 1.20 V), whose clean fit predicts 45 C within 0.5%, stays a unit test.
 
@@ -392,7 +394,7 @@ These figures come from the same run (library run name `sample-747834879e58`, wh
 | signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
 | signoff's logic and arcs checks | 38 of 38 and 890 of 890 pass |
 | judged points of methods A and B at tt_045C_1v80 and tt_045C_1v20 | 35,220, of which 15,532 at centres |
-| arcs admitted, of 17 a corner | method A 2 at tt_045C_1v80 (a2bb2oi_1 A1_N to Y, ebufn_2 A to Z), method B 2 there (ebufn_2 A to Z and its enable), none of either at tt_045C_1v20 |
+| arcs admitted, of 17 a corner | method A 2 at tt_045C_1v80 (a2bb2oi_1 A1_N to Y, ebufn_2 A to Z), method B 2 there (ebufn_2 A to Z and its enable); at tt_045C_1v20 method B 1 (ebufn_2's disable) and method A none |
 | signoff on the method libraries | OPEN on ebufn_2's absence only; faults 3 of 3 (A) and 1 of 1 (B) |
 | direct libraries that Yosys maps `sample_map.v` onto | 8 of 8 |
 
