@@ -93,7 +93,7 @@ An enable point whose output sits more than 1% of the swing from its rail when t
 
 The enable table starts from the operating point with the output held, which is the longest hold a bus can give. The node between the enabling device and the data device discharges through the data device while the output is held, so an output held only briefly enables faster, with a longer slew. The tables stage therefore simulates every grid point of an enable table a second time, with the output floating at the operating point and pulled to the other rail 5 ns before the edge (one cycle of a 200 MHz clock, `characterise::bench::RECENT_HOLD`). Where any point of the table moves by more than the accuracy bound (the larger of 5% and 2 ps) between the two, the table cannot hold that bound for every history, and the cell is left out of that corner with the widest move. `status.json` keeps the widest move of every enable table (`histories`), and the stage prints them. In run sample-89e075e8a79d ebufn_2's enable rise moves by up to 1.92 times the bound (tt_125C_1v80, 181.4 ps against 165.5 ps at the last slew and the first load), and its rise_transition by 1.11 times at tt_n40C_1v80, so ebufn_2 is left out of every sample corner. Before this check, signoff's arcs check on commit 38b643a found ebufn_2's enable rise at tt_125C_1v20 5.8% faster than the table (234 ps against 247.5 ps at 23.05 ps and 5.907 fF), which a hold of about 5 ns reproduces in a scratch deck whose files are not kept.
 
-A short hold is not the fastest history. When the cell itself drove the other rail and was disabled a cycle before the edge, the node between the enabling and the data pull-up devices still holds the charge of that drive, so the output enables faster still. The tables stage therefore simulates every grid point of an enable table a third time with that history (`Kind::Driven`). The cell drives the other rail from the operating point with its side inputs at their other levels, the related input disables it at 50 ps, the side inputs change once the disable has ended, the hold keeps the output at the other rail from the disable on, and the enabling edge comes 5 ns after the side inputs have changed. The same bound applies, and `status.json` keeps these moves beside the others with `after` set to `Drive`. signoff's arcs check on commit 285af81, when ebufn_2 was written at tt_n40C_1v20 on the strength of the 5 ns hold alone (0.89 of the bound at most there), found its enable rise 6.4% faster than the table (649.5 ps against 691.1 ps at 87.8 ps and 4.958 fF). At that point the 5 ns hold gives 668.9 ps and the driven history 650.2 ps in a scratch deck whose files are not kept. In run sample-03f590914cdd the driven history moves that corner's cell_rise by 40.8 ps (527.5 ps to 486.8 ps at 10 ps and 3.25 fF, 1.68 of the bound), so ebufn_2 is left out there as well and is written at no corner of the sample. A data input that changes just before the enabling edge, instead of after the disable, gave 589.5 ps in the same scratch deck, 15% faster than the table. The tables stage does not simulate that history, and `signoff/pending` lists it. The test `sessions::the_driven_enable_of_ebufn_2_matches_a_deck_written_here` compares one driven point of the bench with a deck written in the test.
+A short hold is not the fastest history. When the cell itself drove the other rail and was disabled a cycle before the edge, the node between the enabling and the data pull-up devices still holds the charge of that drive, so the output enables faster still. The tables stage therefore simulates every grid point of an enable table a third time with that history (`Kind::Driven`). The cell drives the other rail from the operating point with its side inputs at their other levels, the related input disables it at 50 ps, the side inputs change once the disable has ended, the hold keeps the output at the other rail from the disable on, and the enabling edge comes 5 ns after the side inputs have changed. The same bound applies, and `status.json` keeps these moves beside the others with `after` set to `Drive`. signoff's arcs check on commit 285af81, when ebufn_2 was written at tt_n40C_1v20 on the strength of the 5 ns hold alone (0.89 of the bound at most there), found its enable rise 6.4% faster than the table (649.5 ps against 691.1 ps at 87.8 ps and 4.958 fF). At that point the 5 ns hold gives 668.9 ps and the driven history 650.2 ps in a scratch deck whose files are not kept. In run sample-18de9a34b056 the driven history moves that corner's cell_rise by 40.8 ps (527.5 ps to 486.8 ps at 10 ps and 3.25 fF, 1.68 of the bound), so ebufn_2 is left out there as well and is written at no corner of the sample. A data input that changes just before the enabling edge, instead of after the disable, gave 589.5 ps in the same scratch deck, 15% faster than the table. The tables stage does not simulate that history, and `signoff/pending` lists it. The test `sessions::the_driven_enable_of_ebufn_2_matches_a_deck_written_here` compares one driven point of the bench with a deck written in the test.
 
 The driver has let go when its devices on the rail stop conducting. These devices are found in the netlist. Starting at the output, every net that devices of the driving kind (pfets for an output driven high, nfets for one driven low) reach without passing the rail belongs to the stack, and the stack's devices with a terminal on the rail are the rail devices. In ebufn_2 they are the two pfets that TE_B gates (X5 and X7 of the extracted netlist) and the two nfets that TE_B's inverter gates (X3 and X6). ngspice gives each device's channel current (for example `@m.xdut.x5.msky130_fd_pr__pfet_01v8_hvt[id]`), which holds none of the capacitive currents at its terminals. A disable point has no value unless the rail devices carried at least 1 nA before the edge and less than a tenth of that at the end. Because the output is held by a source, the disable delay does not depend on the load. The test `sessions::the_disable_delay_of_ebufn_2_does_not_move_with_a_ten_times_larger_load` holds it within 2% at ten times the smallest load.
 
@@ -244,7 +244,7 @@ The ngspice tree makes every plain netlist faster, its signed median by 5.51 (cl
 
 `valley-temp study` asks how each arc's delay and slew move with temperature at each supply. `run` starts it after the last tables round. It reads the tables and simulates two sets of points of its own, and writes its report to `build/study/study.md` with CSV files and one SVG chart an arc beside it.
 
-The tables give every grid point at every simulated temperature (`grid.csv`). The fine sweep simulates each arc's reference point, the fourth slew and fourth load of the kit's index, at 25 C and every `fine_step` either side of it within -40 to 125 C, at both ends of that range and at every simulated temperature. The reference point lies on the base index, so it is the same physical point at every supply. Each transient's window is sized from the arc's own tables, as every other point is: twice the settling time (delay plus three output slews, the delay alone for a disable point), rounded up to three digits and never below 100 ps. The settling time is taken at the simulated temperatures either side of the fine temperature at that supply, and the longer window of the two is used, so that a window is never short where the delay bends. The three transients of the temperature coefficient (25 - h, 25 and 25 + h C) share the longest of their three windows, so that their time steps are alike and the step's own error falls out of the difference: with a window each, clkinv_8's fall coefficient at 1.50 V moved by up to 42 ppm/K with the windows alone. A measurement that still fails is run again with its window doubled, as in the tables stage. In run sample-747834879e58 the 532 fine-sweep points got windows of 0.100 to 11.2 ns (median 1.68 ns), where the sweep used 160 ns before, and none needed a longer one.
+The tables give every grid point at every simulated temperature (`grid.csv`). The fine sweep simulates each arc's reference point, the fourth slew and fourth load of the kit's index, at 25 C and every `fine_step` either side of it within -40 to 125 C, at both ends of that range and at every simulated temperature. The reference point lies on the base index, so it is the same physical point at every supply. Each transient's window is sized from the arc's own tables, as every other point is: twice the settling time (delay plus three output slews, the delay alone for a disable point), rounded up to three digits and never below 100 ps. The settling time is taken at the simulated temperatures either side of the fine temperature at that supply, and the longer window of the two is used, so that a window is never short where the delay bends. The three transients of the temperature coefficient (25 - h, 25 and 25 + h C) share the longest of their three windows, so that their time steps are alike and the step's own error falls out of the difference: with a window each, clkinv_8's fall coefficient at 1.50 V moved by up to 42 ppm/K with the windows alone. A measurement that still fails is run again with its window doubled, as in the tables stage. In runs sample-747834879e58 and sample-18de9a34b056 the 532 fine-sweep points got windows of 0.100 to 11.2 ns (median 1.68 ns), where the sweep used 160 ns before, and none needed a longer one.
 
 | Figure | Definition | File |
 |---|---|---|
@@ -272,9 +272,9 @@ The class applies the band to the whole change since the last extreme, not to ea
 
 Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
-The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-03f590914cdd ebufn_2 is written at no corner. Its worst table with the 5 ns hold lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80). At tt_n40C_1v20 its worst with the 5 ns hold is 0.893, and the driven history leaves it out (cell_rise, 1.676). The section gives the driven history's moves in a table of their own.
+The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-18de9a34b056 ebufn_2 is written at no corner. Its worst table with the 5 ns hold lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80). At tt_n40C_1v20 its worst with the 5 ns hold is 0.893, and the driven history leaves it out (cell_rise, 1.676). The section gives the driven history's moves in a table of their own.
 
-`reports/study.md` is the report of run sample-747834879e58, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's two crossovers are clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps) and ebufn_2's 1 to Z disable at 1.3304 V (band 1.3179 to 1.3352 V, where the six steps ran out). At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, the same run gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
+`reports/study.md` is the report of run sample-18de9a34b056, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's one crossover is clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps). ebufn_2's 1 to Z disable, measured by the rail devices' current, is -1.7 ps at 1.80 V and -41.7 ps at 1.20 V at 25 C at its reference point, so its coefficient has no sign of its own and the report gives it as undecided. Under the held current (run sample-747834879e58) it crossed at 1.3304 V. At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, run sample-747834879e58 gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
 
 ## Methods and the judge
 
@@ -295,18 +295,18 @@ Every prediction goes through one function, `methods::predict`, which takes stor
 
 The liberty stage writes a library for each method at each held-out corner (`valley_method_b__tt_045C_1v80`). It holds the cells of that corner's direct library, each with its pins, functions and capacitances, and only the admitted arcs, predicted on the direct library's index. Where one side state of a related pin, output and timing type is not admitted, none of them is written, so that OpenSTA never takes a faster state for the worst one. A cell left out of the direct library is left out of the method library too, and stands in `signoff/pending` under the method's configuration (`sample-method-b:liberty:...`).
 
-Run sample-03f590914cdd gives these admissions at 45 C, out of 17 arcs each:
+Run sample-18de9a34b056 gives these admissions at 45 C, out of 17 arcs each:
 
 | Method | 1.80 V | 1.20 V |
 |---|---|---|
 | A | 2 (a2bb2oi_1's A1_N_Y_pos_001 at 0.79 and ebufn_2's A to Z at 0.75 of the bound) | 0 |
-| B | 2 (ebufn_2's A to Z and enable arcs) | 1 (ebufn_2's disable arc at 0.22) |
+| B | 2 (ebufn_2's A to Z and enable arcs) | 1 (ebufn_2's disable arc at 0.35) |
 
 Method A's figures are those of run sample-747834879e58 too, because A does not model the disable arc, the only arc whose tables changed between the two runs.
 
 Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.80 V and 2.78 to 7.57 at 1.20 V, and 97.4% of its 8,980 judged points at 1.80 V and 72.9% of its 7,668 at 1.20 V lie within the bound. Of its 30 listed arcs, 23 have their worst point at the smallest load with one of the two largest slews, where a slow input meets a light load. The fitted devices are fitting parameters rather than device figures: several pull-ups run to the alpha limit of 4 with a negative Vt0, and the pull-downs of clkinv_8 and nand2_1 sit at Vt0 1.18 V, against ngspice thresholds of 0.77 V (nfet_01v8) and 0.84 V (pfet_01v8_hvt) at the cells' output sizes. The study report gives each cell's two sets beside those thresholds. A scratch fit from 500 starting points on a grid found the same cost for every network as the eight fixed starts, so the sets are the law's best fit and not a missed minimum. Before each network had a device of its own, with one set a cell, method A admitted no arc at either supply.
 
-Method B misses every arc at 1.20 V but ebufn_2's disable by 4.1 to 6.4 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 43.4% of its judged points there lie within the bound. The disable arc, measured by the rail devices' current since run sample-03f590914cdd, is admitted at 0.22; under the held current (run sample-747834879e58) it missed by 15.7 times. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 98.0% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
+Method B misses every arc at 1.20 V but ebufn_2's disable by 4.1 to 6.4 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 37.7% of its judged points there lie within the bound. The disable arc, measured by the rail devices' current since run sample-18de9a34b056, is admitted at 0.35; under the held current (run sample-747834879e58) it missed by 15.7 times. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 98.1% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
 
 The three planted faults are patches under `tests/faults/`, each beginning with the words deliberate test bug, in the prediction function only: the Vt slope's sign flipped (`vt_slope_sign.patch`), temperature in kelvin where Celsius is expected (`kelvin_for_celsius.patch`) and the mobility exponent inverted (`mobility_exponent.patch`). In `signoff/sample-method-a.toml` each patch's build reruns the fit on the cached tables and its command is the judge, which then fails on the two arcs that A admits; `signoff/sample-method-b.toml` does the same with the kelvin patch on the two arcs that B admits. In scratch runs of each patch on the same tables, method A's two admitted arcs moved to 3.3 and 4.7 (kelvin), 7.8 and 7.1 (mobility) and 15.2 and 10.2 (Vt slope) times the bound. The fit's own test on synthetic alpha-power data (alpha 1.3, k 0.8 mV/K, m 1.5, Vt0 0.45 V, at 1.80 and 1.20 V), whose clean fit predicts 45 C within 0.5%, stays a unit test.
 
@@ -387,13 +387,13 @@ These figures come from the same run (library run name `sample-747834879e58`, wh
 |---|---|
 | points, two transients each, in 169 sessions, with the study's | 24,716 |
 | share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 84.2% |
-| refinement rounds | 3 |
-| centre checks at the four checked corners | 16,432, none missed (135 in run sample-747834879e58, all in ebufn_2's 1 to Z disable table under the held current's definition) |
+| refinement rounds | 2 |
+| centre checks at the four checked corners | 14,992, none missed (135 of 16,432 in run sample-747834879e58, all in ebufn_2's 1 to Z disable table under the held current's definition, whose refinement added the rest) |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
 | `max_capacitance` checked again in ngspice (a2bb2oi_1 Y at tt_n40C_1v20) | 6.623 fF, output slew 1.4999 ns against 1.5 ns |
 | signoff's kit median at tt_025C_1v80 over the written cells (clkinv_8, buf_1, and2_1) | 5.18% |
 | signoff's logic and arcs checks | 38 of 38 and 890 of 890 pass |
-| judged points of methods A and B at tt_045C_1v80 and tt_045C_1v20 | 35,220, of which 15,532 at centres |
+| judged points of methods A and B at tt_045C_1v80 and tt_045C_1v20 | 33,714, of which 14,812 at centres |
 | arcs admitted, of 17 a corner | method A 2 at tt_045C_1v80 (a2bb2oi_1 A1_N to Y, ebufn_2 A to Z), method B 2 there (ebufn_2 A to Z and its enable); at tt_045C_1v20 method B 1 (ebufn_2's disable) and method A none |
 | signoff on the method libraries | OPEN on ebufn_2's absence only; faults 3 of 3 (A) and 1 of 1 (B) |
 | direct libraries that Yosys maps `sample_map.v` onto | 8 of 8 |
@@ -403,7 +403,7 @@ Kit median at tt_025C_1v80, over the entries inside the kit's index range (the g
 | Cell | Median error (%) | Entries | At the kit's points (%) | Entries there | In the tt_025C_1v80 library |
 |---|---|---|---|---|---|
 | a2bb2oi_1 | 10.28 | 2064 | 10.39 | 1568 | no |
-| ebufn_2 | 25.32 | 932 | 19.08 | 490 | no |
+| ebufn_2 | 19.10 | 560 | 19.08 | 490 | no |
 | clkinv_8 | 5.21 | 676 | 5.62 | 196 | yes |
 | nand2_1 | 13.51 | 1152 | 15.33 | 392 | no |
 | buf_1 | 8.39 | 252 | 8.18 | 196 | yes |
