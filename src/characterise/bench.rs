@@ -34,7 +34,7 @@ pub const SECOND_HOLD_FARADS: f64 = 1e-9;
 pub const DISABLE_SHARE: f64 = 0.1;
 // how long before the edge a recent enable point holds its output at the other rail, one cycle of a 200 MHz clock
 pub const RECENT_HOLD: f64 = 5e-9;
-// the least held current that a disable point accepts, in amperes
+// the least current of the driver's rail devices that a disable point accepts, in amperes
 const LEAST_HELD_CURRENT: f64 = 1e-9;
 // the pull of the disable definition study, in ohms, until a deck alters it
 pub const PULL_OHMS: f64 = 100.0;
@@ -121,7 +121,7 @@ impl Point {
         self.forms().iter().all(|form| measured.get(*form).is_some())
     }
 
-    // time from the input edge until the output sits near its rail, or the held current has fallen, for every edge
+    // time from the input edge until the output sits near its rail, or the rail devices' current has fallen, for every edge
     pub fn settle(&self, measured: &Measured) -> Option<f64> {
         let mut longest: Option<f64> = None;
         for form in self.forms().iter().filter(|form| form.is_delay()) {

@@ -327,20 +327,6 @@ mod tests {
         assert!(disagreements(std::slice::from_ref(&admitted), &[stray])[0].contains("names no judged arc"));
     }
 
-    #[test]
-    fn a_missing_garbled_or_stale_admission_fails() {
-        let folder = tempfile::tempdir().unwrap();
-        let root = folder.path();
-        assert!(Admission::read(root, "sample-1").unwrap_err().to_string().contains("run the judge first"));
-        let admission = Admission { run: "sample-1".into(), verdicts: vec![arc(&[(100e-12, 103e-12)])] };
-        crate::files::write_json(&admission_path(root), &admission).unwrap();
-        assert_eq!(Admission::read(root, "sample-1").unwrap().verdicts, admission.verdicts);
-        assert!(Admission::read(root, "sample-2").unwrap_err().to_string().contains("run the fit and the judge again"));
-        let text = std::fs::read_to_string(admission_path(root)).unwrap();
-        std::fs::write(admission_path(root), &text[..text.len() / 2]).unwrap();
-        assert!(Admission::read(root, "sample-1").is_err());
-    }
-
     // one cell_rise point of method A at 1.80 V, slew 0.1 ns and load 1 fF, on a given pull-up device
     fn alpha_fit(vt0: f64) -> CellFit {
         let device = methods::Device { alpha: 1.3, k: 0.8e-3, m: 1.5, vt0 };

@@ -234,6 +234,20 @@ fn share_text(history: &History) -> String {
     }
 }
 
+// one row an enable table at every corner, for one history
+fn history_table(text: &mut String, corners: &[EnableCorner], history_name: &str, tables: impl Fn(&EnableCorner) -> &Vec<(String, Form, Option<History>)>) {
+    let _ = writeln!(text, "| Cell | Corner | Supply | Temperature (C) | Arc | Table | Operating point (ps) | {history_name} (ps) | Move (ps) | Share of the bound | Slew (ns) | Load (fF) |\n|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for corner in corners {
+        for (arc, form, history) in tables(corner) {
+            let _ = writeln!(
+                text, "| {} | {} | {:.2} V | {} | {arc} | {} | {}",
+                corner.cell, corner.corner.name, corner.corner.vdd, corner.corner.temp, form.liberty_name(), history_columns(history.as_ref())
+            );
+        }
+    }
+    text.push('\n');
+}
+
 // one table's columns: operating point, recent hold, move, share, slew and load
 fn history_columns(history: Option<&History>) -> String {
     match history {
@@ -322,16 +336,7 @@ fn enable_section(text: &mut String, corners: &[EnableCorner]) {
     );
 
     // every table at every corner
-    text.push_str("| Cell | Corner | Supply | Temperature (C) | Arc | Table | Operating point (ps) | Recent hold (ps) | Move (ps) | Share of the bound | Slew (ns) | Load (fF) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
-    for corner in corners {
-        for (arc, form, history) in &corner.tables {
-            let _ = writeln!(
-                text, "| {} | {} | {:.2} V | {} | {arc} | {} | {}",
-                corner.cell, corner.corner.name, corner.corner.vdd, corner.corner.temp, form.liberty_name(), history_columns(history.as_ref())
-            );
-        }
-    }
-    text.push('\n');
+    history_table(text, corners, "Recent hold", |corner| &corner.tables);
 
     // the same after the cell drove the other rail
     let _ = writeln!(
@@ -339,16 +344,7 @@ fn enable_section(text: &mut String, corners: &[EnableCorner]) {
         "The tables stage also simulates every grid point after the cell itself drove the other rail until it was disabled {:.0} ns before the edge, with its data input changing once the disable has ended, and gates each table on that move too. Its figures, by the same rule:\n",
         RECENT_HOLD * 1e9
     );
-    text.push_str("| Cell | Corner | Supply | Temperature (C) | Arc | Table | Operating point (ps) | After driving (ps) | Move (ps) | Share of the bound | Slew (ns) | Load (fF) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
-    for corner in corners {
-        for (arc, form, history) in &corner.driven {
-            let _ = writeln!(
-                text, "| {} | {} | {:.2} V | {} | {arc} | {} | {}",
-                corner.cell, corner.corner.name, corner.corner.vdd, corner.corner.temp, form.liberty_name(), history_columns(history.as_ref())
-            );
-        }
-    }
-    text.push('\n');
+    history_table(text, corners, "After driving", |corner| &corner.driven);
 
     // the worst table of each corner and whether the cell is written
     text.push_str("The worst table of each corner with the 5 ns hold, and whether the corner's library holds the cell.\n\n");

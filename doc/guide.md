@@ -364,29 +364,29 @@ In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 li
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 2254b98, pinned to two cores with an empty HOME, which ended `9 passed, 0 failed` in 1456 s. A clean run of commit 737ed6b, before each supply had its own slew axis, took 1638 s, and one of commit 372d335, with the study but before the methods, took 1238 s.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 3b69f4e, pinned to two cores with an empty HOME, which ended `9 passed, 0 failed` in 1623 s. A clean run of commit a0d4b92, before the disable delay was measured by the rail devices' current and before the driven enable history, took 1748 s, one of commit 2254b98 took 1456 s, one of commit 737ed6b, before each supply had its own slew axis, took 1638 s, and one of commit 372d335, with the study but before the methods, took 1238 s. Other work shared the machine's other cores during the runs of a0d4b92 and 3b69f4e.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 176 |
-| cargo test --release | 118 |
-| valley-temp run profiles/sample.toml | 863 |
-| signoff run signoff/sample.toml | 39 |
-| signoff run signoff/sample-method-a.toml (three faults, 157 s) | 164 |
-| signoff run signoff/sample-method-b.toml (one fault, 87 s) | 96 |
-| total | 1456 |
+| cargo build --release --locked, from an empty cargo home | 197 |
+| cargo test --release | 137 |
+| valley-temp run profiles/sample.toml | 838 |
+| signoff run signoff/sample.toml | 41 |
+| signoff run signoff/sample-method-a.toml (three faults, 285 s) | 293 |
+| signoff run signoff/sample-method-b.toml (one fault, 109 s) | 117 |
+| total | 1623 |
 
-Within the sample run the plan took 138 s, the convergence check 16 s, the four simulate and tables rounds 677 s, the fit 2 s, the judge under 1 s and the study 24 s.
+Within the sample run the plan took 136 s, the convergence check 25 s, the three simulate and tables rounds 638 s, the fit 5 s, the judge under 1 s, the study 28 s and the liberty stage 1 s.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-747834879e58`, which a run of the same code on four workers in the working copy also gave).
+These figures come from the same run (library run name `sample-18de9a34b056`, which the clean run of commit ed9fbcc also gave before its liberty stage stopped on a stale row of `signoff/pending`).
 
 | Figure | Value |
 |---|---|
-| points, two transients each, in 169 sessions, with the study's | 24,716 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 84.2% |
+| points, two transients each, in 157 sessions, with the study's | 20,388 |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 86.1% |
 | refinement rounds | 2 |
 | centre checks at the four checked corners | 14,992, none missed (135 of 16,432 in run sample-747834879e58, all in ebufn_2's 1 to Z disable table under the held current's definition, whose refinement added the rest) |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
