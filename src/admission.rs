@@ -29,8 +29,8 @@ impl Method {
         }
     }
 
-    pub fn path(self, root: &Path) -> PathBuf {
-        root.join("build/fit").join(format!("{}.json", self.name()))
+    pub fn path(self, out: &Path) -> PathBuf {
+        out.join("fit").join(format!("{}.json", self.name()))
     }
 
     pub fn library_name(self, corner: &str) -> String {
@@ -80,8 +80,8 @@ pub fn row_key(method: Method, full_name: &str, arc: &str, corner: &str) -> Stri
     format!("valley:{}:{full_name}/{arc}/{corner}", method.name())
 }
 
-pub fn admission_path(root: &Path) -> PathBuf {
-    root.join("build/judge/admission.json")
+pub fn admission_path(out: &Path) -> PathBuf {
+    out.join("judge/admission.json")
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -91,8 +91,8 @@ pub struct Admission {
 }
 
 impl Admission {
-    pub fn read(root: &Path, run: &str) -> Result<Admission> {
-        let path = admission_path(root);
+    pub fn read(out: &Path, run: &str) -> Result<Admission> {
+        let path = admission_path(out);
         let found: Admission = crate::files::read_json(&path).with_context(|| format!("run the judge first ({} is missing or garbled)", path.display()))?;
         if found.run != run {
             bail!("{} judged run {}, and the tables are of run {run}; run the fit and the judge again", path.display(), found.run);

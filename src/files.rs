@@ -38,9 +38,15 @@ pub fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
     serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))
 }
 
+// the build folder of one profile, under the root's build/
+pub fn build(root: &Path, profile: &str) -> std::path::PathBuf {
+    root.join("build").join(profile)
+}
+
 // the run that made a file: the profile and a digest of the plan and the tables' status
 pub fn run_name(root: &Path, profile: &str) -> Result<String> {
-    let texts = ["build/plan.json", "build/tables/status.json"].map(|file| read(&root.join(file)));
+    let out = build(root, profile);
+    let texts = ["plan.json", "tables/status.json"].map(|file| read(&out.join(file)));
     let [plan_text, status_text] = texts;
     Ok(format!("{profile}-{}", digest(&[&plan_text?, &status_text?])))
 }

@@ -4,7 +4,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use valley_temp::characterise::{bench, convergence, disable_study, extract, plan, planned::Plan, simulate, tables};
+use valley_temp::characterise::{bench, convergence, cost, disable_study, extract, plan, planned::Plan, simulate, tables};
 use valley_temp::methods::{self, judge, library};
 use valley_temp::{kit, paths, pending, profile::Profile, study};
 
@@ -29,30 +29,33 @@ enum Stage {
     Plan { profile: PathBuf },
     /// Check that tightening each transient tolerance moves no figure past a tenth of the bound
     Convergence {
+        profile: PathBuf,
         /// study every candidate setting and write reports/convergence.md
         #[arg(long)]
         report: bool,
     },
     /// Simulate every point that the plan and the grids ask for
-    Simulate,
+    Simulate { profile: PathBuf },
     /// Build tables, check centres, refine grids and take the kit median
-    Tables,
+    Tables { profile: PathBuf },
     /// Fit methods A and B on the fit temperatures
-    Fit,
+    Fit { profile: PathBuf },
     /// Judge every method at the held-out temperatures against ngspice, and check signoff/pending's arc rows
-    Judge,
+    Judge { profile: PathBuf },
     /// Take delay and slew against temperature: sign, class, worst temperature and crossover supply
-    Study,
+    Study { profile: PathBuf },
     /// Write one direct library a corner
-    Liberty,
+    Liberty { profile: PathBuf },
     /// Map the profile's design onto every direct library with Yosys
-    Paths,
+    Paths { profile: PathBuf },
     /// Print signoff/pending and fail where it lists an accuracy gate
     Pending,
     /// Measure every candidate definition of the disable delay and write reports/disable-definition.md
-    DisableStudy,
+    DisableStudy { profile: PathBuf },
     /// Compare the kit's plain, a C-only and the RC netlist of every cell with the kit's tables at tt_025C_1v80
-    KitGap,
+    KitGap { profile: PathBuf },
+    /// Measure the worker time of one transient of every cell of the profile at each supply
+    Cost { profile: PathBuf },
     /// Run every stage in order
     Run { profile: PathBuf },
 }
@@ -73,21 +76,24 @@ fn start(arguments: &Arguments) -> Result<()> {
     pool.build_global().context("cannot start the worker pool")?;
     let root = arguments.root.canonicalize().with_context(|| format!("cannot find the root {}", arguments.root.display()))?;
     let root = root.as_path();
+    // the plan that the profile's plan stage wrote
+    let planned = |profile: &Path| -> Result<Plan> { Plan::read(root, &Profile::read(profile)?.name) };
     match &arguments.stage {
         Stage::Extract { profile } => extract::run(root, &Profile::read(profile)?),
         Stage::Plan { profile } => plan::run(root, &Profile::read(profile)?).map(|_| ()),
-        Stage::Convergence { report: false } => convergence::run(root, &Plan::read(root)?).map(|_| ()),
-        Stage::Convergence { report: true } => convergence::report(root, &Plan::read(root)?),
-        Stage::Simulate => simulate::run(root, &Plan::read(root)?),
-        Stage::Tables => tables::run(root, &Plan::read(root)?).map(|_| ()),
-        Stage::Fit => methods::fit::run(root, &Plan::read(root)?),
-        Stage::Judge => judge::run(root, &Plan::read(root)?),
-        Stage::Study => study::run(root, &Plan::read(root)?),
-        Stage::Liberty => library::run(root, &Plan::read(root)?).map(|_| ()),
-        Stage::Paths => paths::run(root, &Plan::read(root)?),
+        Stage::Convergence { profile, report: false } => convergence::run(root, &planned(profile)?).map(|_| ()),
+        Stage::Convergence { profile, report: true } => convergence::report(root, &planned(profile)?),
+        Stage::Simulate { profile } => simulate::run(root, &planned(profile)?),
+        Stage::Tables { profile } => tables::run(root, &planned(profile)?).map(|_| ()),
+        Stage::Fit { profile } => methods::fit::run(root, &planned(profile)?),
+        Stage::Judge { profile } => judge::run(root, &planned(profile)?),
+        Stage::Study { profile } => study::run(root, &planned(profile)?),
+        Stage::Liberty { profile } => library::run(root, &planned(profile)?).map(|_| ()),
+        Stage::Paths { profile } => paths::run(root, &planned(profile)?),
         Stage::Pending => pending::check(root),
-        Stage::KitGap => kit::gap::run(root, &Plan::read(root)?),
-        Stage::DisableStudy => disable_study::run(root, &Plan::read(root)?),
+        Stage::KitGap { profile } => kit::gap::run(root, &planned(profile)?),
+        Stage::DisableStudy { profile } => disable_study::run(root, &planned(profile)?),
+        Stage::Cost { profile } => cost::run(root, &Profile::read(profile)?),
         Stage::Run { profile } => run(root, profile),
     }
 }
@@ -110,12 +116,15 @@ fn run(root: &Path, path: &Path) -> Result<()> {
             break;
         }
     }
-    stage("fit");
-    methods::fit::run(root, &plan)?;
-    stage("judge");
-    judge::run(root, &plan)?;
-    stage("study");
-    study::run(root, &plan)?;
+    // a profile of named corners builds direct libraries only
+    if profile.studied() {
+        stage("fit");
+        methods::fit::run(root, &plan)?;
+        stage("judge");
+        judge::run(root, &plan)?;
+        stage("study");
+        study::run(root, &plan)?;
+    }
     stage("liberty");
     library::run(root, &plan)?;
 
@@ -127,7 +136,7 @@ fn run(root: &Path, path: &Path) -> Result<()> {
     println!("run: {} points ({} transients) in {} sessions, {wall:.0} s on {workers} workers", stats.points, stats.points * bench::TRANSIENTS_A_POINT, stats.sessions);
     println!("run: ngspice transients took {:.0} s of {:.0} worker seconds: {share:.1}%", stats.transient_seconds, wall * workers as f64);
     valley_temp::files::write_json(
-        &root.join("build/run.json"),
+        &plan.folder(root).join("run.json"),
         &serde_json::json!({
             "profile": profile.name,
             "points": stats.points,

@@ -14,7 +14,11 @@ pub struct Profile {
     pub cells: Vec<String>,
     pub supplies: Vec<f64>,
     pub kit_corners: Vec<String>,
+    // a profile that fits and studies gives its temperatures; one that builds direct libraries only names its corners
+    #[serde(default)]
     pub temperatures: Temperatures,
+    #[serde(default)]
+    pub corners: Vec<String>,
     // a plan made before the key existed reads as naming no design
     #[serde(default)]
     pub designs: Designs,
@@ -38,7 +42,7 @@ pub struct StudyRequest {
     pub supply: f64,
 }
 
-#[derive(Clone, Debug, Deserialize, Serialize)]
+#[derive(Clone, Debug, Default, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Temperatures {
     pub fit: Vec<f64>,
@@ -68,6 +72,25 @@ impl Corner {
     }
 }
 
+// a corner from its name in the kit's pattern, which must give the name back
+pub fn parse_corner(name: &str) -> Result<Corner> {
+    let garbled = || format!("{name:?} is not a corner name such as tt_n40C_1v20");
+    let [process, temperature, supply] = name.split('_').collect::<Vec<_>>()[..] else { bail!(garbled()) };
+    let degrees = temperature.strip_suffix('C').with_context(garbled)?;
+    let temp: f64 = match degrees.strip_prefix('n') {
+        Some(cold) => -cold.parse::<f64>().with_context(garbled)?,
+        None => degrees.parse().with_context(garbled)?,
+    };
+    let (volts, hundredths) = supply.split_once('v').with_context(garbled)?;
+    let vdd = volts.parse::<f64>().with_context(garbled)? + hundredths.parse::<f64>().with_context(garbled)? / 100.0;
+    let vdd = (vdd * 100.0).round() / 100.0;
+    let corner = Corner::new(process, vdd, temp);
+    if corner.name != name {
+        bail!(garbled());
+    }
+    Ok(corner)
+}
+
 // the kit's pattern: tt_n40C_1v20
 pub fn corner_name(process: &str, vdd: f64, temp: f64) -> String {
     let degrees = temp.round() as i64;
@@ -85,8 +108,17 @@ impl Profile {
     }
 
     pub fn check(&self) -> Result<()> {
-        if self.cells.is_empty() || self.supplies.is_empty() || self.temperatures.fit.is_empty() {
-            bail!("profile {}: cells, supplies and fit temperatures must not be empty", self.name);
+        if self.cells.is_empty() || self.supplies.is_empty() {
+            bail!("profile {}: cells and supplies must not be empty", self.name);
+        }
+        if !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '-' || c == '_') || self.name.is_empty() {
+            bail!("profile {:?}: a name holds letters, digits, - and _ only, since it names the build folder", self.name);
+        }
+        if !self.corners.is_empty() {
+            return self.check_corners();
+        }
+        if self.temperatures.fit.is_empty() {
+            bail!("profile {}: give fit temperatures, or name the corners of a profile that builds direct libraries only", self.name);
         }
         if !["tt", "ss", "ff", "sf", "fs"].contains(&self.process.as_str()) {
             bail!("profile {}: process {} is not one of tt, ss, ff, sf, fs", self.name, self.process);
@@ -94,8 +126,9 @@ impl Profile {
         if self.supplies.iter().any(|vdd| !(*vdd > 0.0 && *vdd < 3.0)) {
             bail!("profile {}: a supply lies outside 0 to 3 V: {:?}", self.name, self.supplies);
         }
-        let mut temperatures = self.temperatures();
+        let mut temperatures: Vec<f64> = self.temperatures.fit.iter().chain(&self.temperatures.held_out).copied().collect();
         let count = temperatures.len();
+        temperatures.sort_by(f64::total_cmp);
         temperatures.dedup();
         if temperatures.len() != count {
             bail!("profile {}: a temperature is listed both in fit and in held_out", self.name);
@@ -110,29 +143,88 @@ impl Profile {
         Ok(())
     }
 
+    // A profile of named corners: no temperature list, no study request, each corner of the profile's process at one
+    // of its supplies, each once.
+    fn check_corners(&self) -> Result<()> {
+        let temperatures = &self.temperatures;
+        if !(temperatures.fit.is_empty() && temperatures.held_out.is_empty() && temperatures.fine_step == 0.0 && self.study.requests.is_empty()) {
+            bail!("profile {}: a profile that names its corners builds direct libraries only, so it takes no temperatures and no study", self.name);
+        }
+        let mut seen = Vec::new();
+        for name in &self.corners {
+            let corner = parse_corner(name).with_context(|| format!("profile {}", self.name))?;
+            if corner.process != self.process {
+                bail!("profile {}: corner {name} is not of the profile's process {}", self.name, self.process);
+            }
+            if !self.supplies.contains(&corner.vdd) {
+                bail!("profile {}: corner {name} is at {:.2} V, which is not one of the supplies {:?}", self.name, corner.vdd, self.supplies);
+            }
+            if seen.contains(name) {
+                bail!("profile {}: corner {name} is named twice", self.name);
+            }
+            seen.push(name.clone());
+        }
+        if let Some(vdd) = self.supplies.iter().find(|vdd| !self.corners().iter().any(|corner| corner.vdd == **vdd)) {
+            bail!("profile {}: no corner is at the supply {vdd:.2} V", self.name);
+        }
+        Ok(())
+    }
+
+    // whether the profile fits the methods and runs the study, or builds direct libraries only
+    pub fn studied(&self) -> bool {
+        self.corners.is_empty()
+    }
+
+    // the stages that a profile of named corners does not run
+    pub fn must_be_studied(&self, stage: &str) -> Result<()> {
+        if !self.studied() {
+            bail!("profile {} builds direct libraries only, at its named corners, and has no {stage} stage", self.name);
+        }
+        Ok(())
+    }
+
     // every simulated temperature, coldest first
     pub fn temperatures(&self) -> Vec<f64> {
-        let mut all: Vec<f64> = self.temperatures.fit.iter().chain(&self.temperatures.held_out).copied().collect();
+        let mut all: Vec<f64> = if self.studied() {
+            self.temperatures.fit.iter().chain(&self.temperatures.held_out).copied().collect()
+        } else {
+            self.corners().iter().map(|corner| corner.temp).collect()
+        };
         all.sort_by(f64::total_cmp);
+        all.dedup();
         all
     }
 
+    // every supply at every temperature, or the named corners, by supply as listed and then coldest first
     pub fn corners(&self) -> Vec<Corner> {
         let mut corners = Vec::new();
-        for vdd in &self.supplies {
-            for temp in self.temperatures() {
-                corners.push(Corner::new(&self.process, *vdd, temp));
+        if self.studied() {
+            for vdd in &self.supplies {
+                for temp in self.temperatures() {
+                    corners.push(Corner::new(&self.process, *vdd, temp));
+                }
             }
+            return corners;
+        }
+        let named: Vec<Corner> = self.corners.iter().filter_map(|name| parse_corner(name).ok()).collect();
+        for vdd in &self.supplies {
+            let mut at: Vec<Corner> = named.iter().filter(|corner| corner.vdd == *vdd).cloned().collect();
+            at.sort_by(|a, b| a.temp.total_cmp(&b.temp));
+            corners.extend(at);
         }
         corners
     }
 
-    // corners at which each grid cell's centre is simulated
+    // the coldest temperature that the profile runs at one supply
+    pub fn coldest_at(&self, vdd: f64) -> Option<f64> {
+        self.corners().iter().filter(|corner| corner.vdd == vdd).map(|corner| corner.temp).fold(None, |least: Option<f64>, temp| Some(least.map_or(temp, |least| least.min(temp))))
+    }
+
+    // corners at which each grid cell's centre is simulated: each supply's coldest, and every held-out corner
     pub fn checked_corners(&self) -> Vec<Corner> {
-        let coldest = self.temperatures()[0];
         self.corners()
             .into_iter()
-            .filter(|corner| corner.temp == coldest || self.temperatures.held_out.contains(&corner.temp))
+            .filter(|corner| self.coldest_at(corner.vdd) == Some(corner.temp) || self.temperatures.held_out.contains(&corner.temp))
             .collect()
     }
 
@@ -243,6 +335,54 @@ mod tests {
         assert_eq!(profile.corners().len(), 8);
         let checked: Vec<String> = profile.checked_corners().into_iter().map(|corner| corner.name).collect();
         assert_eq!(checked, ["tt_n40C_1v80", "tt_045C_1v80", "tt_n40C_1v20", "tt_045C_1v20"]);
+    }
+
+    #[test]
+    fn corner_names_are_read_back() {
+        for name in ["tt_025C_1v80", "tt_n40C_1v20", "ss_100C_1v60", "tt_005C_1v00"] {
+            assert_eq!(parse_corner(name).unwrap().name, name);
+        }
+        let cold = parse_corner("tt_n40C_1v20").unwrap();
+        assert_eq!((cold.vdd, cold.temp), (1.2, -40.0));
+        for garbled in ["tt_25C_1v80", "tt_025C_180", "tt_025_1v80", "tt_n40C_1v2", "tt_025C", ""] {
+            assert!(parse_corner(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    fn named(corners: &[&str]) -> Profile {
+        let mut profile = sample();
+        profile.name = "named".into();
+        profile.temperatures = Temperatures::default();
+        profile.study = StudyOptions::default();
+        profile.corners = corners.iter().map(|name| name.to_string()).collect();
+        profile
+    }
+
+    #[test]
+    fn named_corners_build_direct_libraries_only() {
+        let profile = named(&["tt_n40C_1v20", "tt_025C_1v80"]);
+        profile.check().unwrap();
+        assert!(!profile.studied() && profile.must_be_studied("fit").is_err() && sample().must_be_studied("fit").is_ok());
+        let corners: Vec<String> = profile.corners().into_iter().map(|corner| corner.name).collect();
+        assert_eq!(corners, ["tt_025C_1v80", "tt_n40C_1v20"]);
+        assert_eq!(profile.temperatures(), [-40.0, 25.0]);
+        assert_eq!((profile.coldest_at(1.8), profile.coldest_at(1.2), profile.coldest_at(1.0)), (Some(25.0), Some(-40.0), None));
+    }
+
+    #[test]
+    fn named_corners_off_the_supplies_twice_or_with_temperatures_fail() {
+        named(&["tt_025C_1v80", "tt_n40C_1v20"]).check().unwrap();
+        assert!(named(&["tt_025C_1v80", "tt_n40C_1v00"]).check().unwrap_err().to_string().contains("1.00 V"));
+        assert!(named(&["tt_025C_1v80"]).check().unwrap_err().to_string().contains("1.20 V"));
+        assert!(named(&["tt_025C_1v80", "tt_n40C_1v20", "tt_025C_1v80"]).check().is_err());
+        assert!(named(&["ss_025C_1v80", "tt_n40C_1v20"]).check().is_err());
+        assert!(named(&["tt_025C_1v80", "tt_n40C_1v2"]).check().is_err());
+        let mut with_fit = named(&["tt_025C_1v80", "tt_n40C_1v20"]);
+        with_fit.temperatures.fit = vec![25.0];
+        assert!(with_fit.check().is_err());
+        let mut nameless = sample();
+        nameless.name = "sample/../x".into();
+        assert!(nameless.check().is_err());
     }
 
     #[test]

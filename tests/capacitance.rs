@@ -33,6 +33,7 @@ fn extracted(cell: &str) -> (tempfile::TempDir, Profile) {
         supplies: vec![1.8],
         kit_corners: vec![],
         temperatures: Temperatures { fit: vec![25.0], held_out: vec![], fine_step: 15.0 },
+        corners: vec![],
         designs: Default::default(),
         study: Default::default(),
     };
@@ -114,7 +115,7 @@ fn a_transient_that_does_not_settle_fails_after_the_last_doubling() {
     assert!(error.contains("2 capacitance points failed"), "{error}");
     assert!(error.contains("nand2_1 A (B=1) at tt_025C_1v80") && error.contains("nand2_1 B (A=1) at tt_025C_1v80"), "{error}");
     let mut sessions: Vec<String> =
-        std::fs::read_dir(root.join("build/runs")).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        std::fs::read_dir(root.join("build/capacitance/runs")).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
     sessions.sort();
     let expected: Vec<String> = (0..=valley_temp::characterise::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}-p0")).collect();
     assert_eq!(sessions, expected);

@@ -22,7 +22,7 @@ fn prepare(corners: &[(Corner, Option<&str>)]) -> (tempfile::TempDir, Plan) {
     }
     for (corner, source) in corners {
         if let Some(source) = source {
-            let target = library::path(root, &corner.name);
+            let target = library::path(&root.join("build/sample"), &corner.name);
             std::fs::create_dir_all(target.parent().unwrap()).unwrap();
             std::fs::copy(project().join("tests/cases/liberty").join(format!("{source}.lib")), target).unwrap();
         }
@@ -53,14 +53,14 @@ fn failure(source: &str) -> String {
     let (folder, plan) = prepare(&[(typical(), Some(source))]);
     let error = format!("{:#}", paths::run(folder.path(), &plan).unwrap_err());
     println!("{error}");
-    assert!(error.contains("valley_direct__tt_025C_1v80 (build/lib/direct/tt_025C_1v80/valley_direct__tt_025C_1v80.lib)"), "{error}");
-    assert!(folder.path().join("build/paths/tt_025C_1v80/yosys.log").is_file());
-    assert!(!folder.path().join("build/paths/tt_025C_1v80/sample_map.v").exists());
+    assert!(error.contains("valley_direct__tt_025C_1v80 (build/sample/lib/direct/tt_025C_1v80/valley_direct__tt_025C_1v80.lib)"), "{error}");
+    assert!(folder.path().join("build/sample/paths/tt_025C_1v80/yosys.log").is_file());
+    assert!(!folder.path().join("build/sample/paths/tt_025C_1v80/sample_map.v").exists());
     error
 }
 
 fn netlist_cells(root: &Path, corner: &str) -> Vec<String> {
-    let text = std::fs::read_to_string(paths::folder(root, corner).join("sample_map.v")).unwrap();
+    let text = std::fs::read_to_string(paths::folder(&root.join("build/sample"), corner).join("sample_map.v")).unwrap();
     paths::instances(&text).unwrap().into_iter().map(|instance| instance.cell).collect()
 }
 
@@ -72,8 +72,8 @@ fn a_library_with_an_inverter_a_buffer_and_a_nand_maps() {
     let cells = netlist_cells(folder.path(), "tt_025C_1v80");
     assert!(!cells.is_empty());
     assert!(cells.iter().all(|cell| ["small_inv", "small_buf", "small_nand2"].contains(&cell.as_str())), "{cells:?}");
-    let script = std::fs::read_to_string(folder.path().join("build/paths/tt_025C_1v80/map.ys")).unwrap();
-    assert!(script.contains("abc -liberty build/lib/direct/tt_025C_1v80/valley_direct__tt_025C_1v80.lib"), "{script}");
+    let script = std::fs::read_to_string(folder.path().join("build/sample/paths/tt_025C_1v80/map.ys")).unwrap();
+    assert!(script.contains("abc -liberty build/sample/lib/direct/tt_025C_1v80/valley_direct__tt_025C_1v80.lib"), "{script}");
 }
 
 #[test]
@@ -117,14 +117,14 @@ fn a_corner_without_its_library_fails() {
     println!("mapping sample_map where one corner has no library");
     let (folder, plan) = prepare(&[(typical(), Some("inverter_buffer_nand")), (low(), None)]);
     let error = format!("{:#}", paths::run(folder.path(), &plan).unwrap_err());
-    assert!(error.contains("1 of 2 corners") && error.contains("build/lib/direct/tt_025C_1v20/valley_direct__tt_025C_1v20.lib"), "{error}");
+    assert!(error.contains("1 of 2 corners") && error.contains("build/sample/lib/direct/tt_025C_1v20/valley_direct__tt_025C_1v20.lib"), "{error}");
 }
 
 #[test]
 fn a_garbled_library_fails() {
     println!("mapping sample_map onto a library cut short");
     let (folder, plan) = prepare(&[(typical(), Some("inverter_buffer_nand"))]);
-    let path = library::path(folder.path(), "tt_025C_1v80");
+    let path = library::path(&folder.path().join("build/sample"), "tt_025C_1v80");
     let text = std::fs::read_to_string(&path).unwrap();
     std::fs::write(&path, &text[..text.len() / 2]).unwrap();
     let error = format!("{:#}", paths::run(folder.path(), &plan).unwrap_err());

@@ -37,6 +37,7 @@ fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::Temp
         supplies: vec![vdd],
         kit_corners: vec![],
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
+        corners: vec![],
         designs: Default::default(),
         study: Default::default(),
     };
@@ -233,10 +234,10 @@ fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
     assert!(requests[0].1.complete(&first[0]));
 
     // a second call starts no session
-    std::fs::remove_dir_all(root.join("build/runs")).unwrap();
+    std::fs::remove_dir_all(root.join("build/sessions/runs")).unwrap();
     let second = bench::measure(root, std::slice::from_ref(&bench), &requests, Mode::Simulate, "cache").unwrap();
     assert_eq!(first, second);
-    assert!(!root.join("build/runs").exists(), "a session was started for a cached point");
+    assert!(!root.join("build/sessions/runs").exists(), "a session was started for a cached point");
 
     // one character more in the deck template is another key
     let template = root.join("templates/spice/arc.sp");
@@ -264,7 +265,7 @@ fn a_measurement_that_never_crosses_fails_after_five_doublings() {
     assert_eq!(found[0].slew_rise, None);
     assert_eq!(found[0].slew_fall, None);
     assert!((found[0].window - 32e-9).abs() < 1e-18, "{}", found[0].window);
-    let mut sessions: Vec<String> = std::fs::read_dir(root.join("build/runs"))
+    let mut sessions: Vec<String> = std::fs::read_dir(root.join("build/sessions/runs"))
         .unwrap()
         .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
         .filter(|name| name.starts_with("stuck"))
@@ -344,7 +345,7 @@ fn the_stages_after_tables_refuse_tables_of_a_changed_netlist() {
     // the plan no longer holds for the changed netlist
     let netlist = root.join(&plan.cells[0].netlist);
     triple_capacitors(&netlist, 21);
-    let error = format!("{:#}", Plan::read(root).unwrap_err());
+    let error = format!("{:#}", Plan::read(root, &plan.profile.name).unwrap_err());
     assert!(error.contains("changed after the plan"), "{error}");
 
     // planned again, the old tables are refused
@@ -606,7 +607,7 @@ fn the_thresholds_of_clkinv_8_s_output_devices_match_a_fresh_deck_of_each() {
                 cards.join("\n"), size.model, size.w, size.l, session::LOADED, size.model
             );
             let name = format!("fresh-{}-{vdd}", size.model);
-            let fresh = session::run(&root.join("build/runs").join(&name), &deck, 1, &|| {}).unwrap();
+            let fresh = session::run(&root.join("build/sessions/runs").join(&name), &deck, 1, &|| {}).unwrap();
             let alone = figures(&fresh.lines, 0)["vth"].unwrap().abs();
             let together = shared[&(size.model.clone(), size.w.to_bits(), size.l.to_bits(), f64::to_bits(vdd))];
             println!("  {} w={} l={} at {vdd} V: {together:.6} V shared, {alone:.6} V fresh", size.model, size.w, size.l);
@@ -684,4 +685,185 @@ fn the_fall_coefficient_of_clkinv_8_changes_sign_inside_the_reported_band() {
             assert!(row.reason.contains(figure.as_str()), "the valley:study:crossover_band row does not state {figure}: {}", row.reason);
         }
     }
+}
+
+// the .meas results of a batch run by name; None where a result is missing or failed
+fn meas_results(stdout: &str, names: &[&str]) -> BTreeMap<String, Option<f64>> {
+    let mut found = BTreeMap::new();
+    for name in names {
+        let value = stdout.lines().find_map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            (words.len() >= 3 && words[0].eq_ignore_ascii_case(name) && words[1] == "=").then(|| words[2].parse::<f64>().ok()).flatten()
+        });
+        found.insert(name.to_string(), value);
+    }
+    found
+}
+
+// One combinational arc at the index's fourth slew and load, by the bench and by a whole deck written here, as
+// [rise, fall] each.
+fn bench_and_fresh(cell: &str, related: &str, pin: &str, sense: &str) -> ([f64; 2], [f64; 2]) {
+    let (folder, profile) = extracted_cell(cell, 1.8, &[25.0]);
+    let root = folder.path();
+    let plan = plan::outline(root, &profile).unwrap();
+    let arc = plan.cells[0].arcs.iter().find(|arc| arc.related == related && arc.pin == pin && arc.sense == sense && arc.timing_type == "combinational").unwrap();
+    let state = &arc.states[0];
+    assert!(arc.rise_state == *state && arc.fall_state == *state, "{arc:?}");
+    let corner = &plan.corners[0];
+    let (vdd, slew, load) = (corner.vdd, arc.slews[3], arc.loads[3]);
+    let levels: Vec<String> = state.iter().map(|(input, level)| format!("{input}={}", u8::from(*level))).collect();
+    println!("  {} at {} V, {} C, {}, slew {:.2} ps, load {:.3} fF", arc.id, vdd, corner.temp, levels.join(" "), slew * 1e12, load * 1e15);
+
+    // measure with the bench
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let point = Point::of(arc, state, corner, slew, load, 4e-9);
+    let measured = bench::measure(root, std::slice::from_ref(&bench), &[(0, point.clone())], Mode::Simulate, "fresh").unwrap().remove(0);
+    assert!(point.complete(&measured), "{measured:?}");
+    let found = [measured.delay_rise.unwrap(), measured.delay_fall.unwrap()];
+
+    // ramps from the shipped header's slew thresholds, and delays at half the supply
+    let thresholds = &plan.header.thresholds;
+    assert!([thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall].iter().all(|percent| *percent == 50.0), "{thresholds:?}");
+    let derate = plan.header.slew_derate_from_library;
+    let up = slew * derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
+    let down = slew * derate / ((thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100.0);
+    assert!((up - bench.ramp(slew, true)).abs() <= 1e-9 * up && (down - bench.ramp(slew, false)).abs() <= 1e-9 * down, "{up:e} {down:e}");
+
+    // read the ports in the subcircuit's order
+    let full_name = profile.full_name(cell);
+    let netlist = valley_temp::characterise::extract::netlist_path(root, &full_name);
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let mut header = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {full_name} ")));
+    let mut ports: Vec<String> = header.next().unwrap().split_whitespace().skip(2).map(str::to_string).collect();
+    ports.extend(header.map_while(|line| line.strip_prefix('+')).flat_map(|rest| rest.split_whitespace().map(str::to_string)));
+
+    // Each input edge drives a copy of the cell of its own from that copy's operating point, as the bench runs it.
+    // A fall that follows the rise in one transient finds floating stack nodes still charged by the rise, which
+    // leakage takes microseconds to undo, and comes out 1.7% (fa_2) to 2.5% (mux4_1) early.
+    let mut lines = vec![
+        format!("* {full_name} {related} to {pin}, {}, {vdd} V, slew {slew:e} s, load {load:e} F, written in the test", levels.join(" ")),
+        format!(".lib {} {}", profile.model_library().unwrap().display(), profile.process),
+        format!(".include {}", netlist.display()),
+    ];
+    let start = 50e-12;
+    let end = start + up.max(down) + measured.window;
+    let mut outputs = Vec::new();
+    for (copy, rising) in [("up", true), ("down", false)] {
+        let mut nodes = Vec::new();
+        for port in &ports {
+            let node = port.to_lowercase();
+            if ["VPWR", "VPB"].contains(&port.as_str()) {
+                lines.push(format!("v{node}_{copy} {node}_{copy} 0 {vdd}"));
+            } else if ["VGND", "VNB"].contains(&port.as_str()) {
+                lines.push(format!("v{node}_{copy} {node}_{copy} 0 0"));
+            } else if port == related {
+                let (from, to, ramp) = if rising { (0.0, vdd, up) } else { (vdd, 0.0, down) };
+                lines.push(format!("v{node}_{copy} {node}_{copy} 0 pwl(0 {from} {start:e} {from} {:e} {to} {end:e} {to})", start + ramp));
+            } else if let Some(level) = state.get(port) {
+                lines.push(format!("v{node}_{copy} {node}_{copy} 0 {}", if *level { vdd } else { 0.0 }));
+            } else {
+                let farads = if port == pin { load } else { 1e-15 };
+                lines.push(format!("c{node}_{copy} {node}_{copy} 0 {farads:e}"));
+                outputs.push(port.clone());
+            }
+            nodes.push(format!("{node}_{copy}"));
+        }
+        lines.push(format!("x{copy} {} {full_name}", nodes.join(" ")));
+    }
+    assert!(outputs.contains(&pin.to_string()), "{ports:?}");
+
+    // Gear at a tenth of the project's reltol, abstol, vntol and chgtol and half its trtol, with a largest step of
+    // 1 ps against the bench's hundredth of the transient.
+    let (input, output) = (related.to_lowercase(), pin.to_lowercase());
+    let half = vdd / 2.0;
+    let output_edge = |input_rises: bool| if input_rises == arc.positive() { "rise" } else { "fall" };
+    lines.extend([
+        ".temp 25".to_string(),
+        ".option method=gear reltol=5e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.25".to_string(),
+        format!(".tran 0.1p {end:e} 0 1p"),
+    ]);
+    for (copy, input_edge, input_rises) in [("up", "rise", true), ("down", "fall", false)] {
+        let edge = output_edge(input_rises);
+        lines.push(format!(".meas tran delay_{edge} trig v({input}_{copy}) val={half} {input_edge}=1 targ v({output}_{copy}) val={half} {edge}=1"));
+    }
+    lines.push(".end".to_string());
+
+    // run it with the kit's own start-up lines on one thread
+    let run = root.join(format!("build/runs/fresh-{cell}"));
+    std::fs::create_dir_all(&run).unwrap();
+    let kit_spinit = std::fs::read_to_string(profile.model_library().unwrap().with_file_name("spinit")).unwrap();
+    std::fs::write(run.join(".spiceinit"), format!("{kit_spinit}set num_threads=1\n")).unwrap();
+    std::fs::write(run.join("deck.sp"), lines.join("\n") + "\n").unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&run).env("SPICE_USERINIT_DIR", &run).output().unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "ngspice failed: {stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let results = meas_results(&stdout, &["delay_rise", "delay_fall"]);
+    let fresh = ["delay_rise", "delay_fall"].map(|name| results[name].unwrap_or_else(|| panic!("the fresh deck gave no {name}: {stdout}")));
+    (found, fresh)
+}
+
+// within 1% or 1 ps, whichever is larger
+fn delays_agree(a: f64, b: f64) -> bool {
+    (a - b).abs() <= (0.01 * b.abs()).max(1e-12)
+}
+
+fn check_against_a_fresh_deck(found: [f64; 2], fresh: [f64; 2]) {
+    for (edge, (bench, here)) in ["rise", "fall"].iter().zip(found.into_iter().zip(fresh)) {
+        println!("  delay {edge}: bench {:.3} ps, fresh deck {:.3} ps ({:+.3}%)", bench * 1e12, here * 1e12, 100.0 * (bench - here) / here);
+        assert!(bench > 0.0 && here > 0.0, "{edge}: {bench} and {here}");
+        assert!(delays_agree(bench, here), "{edge}: bench {bench} against fresh {here}");
+    }
+
+    // the point tells the edges apart, so a swapped edge fails
+    assert!(!delays_agree(found[0], fresh[1]) && !delays_agree(found[1], fresh[0]), "{found:?} against {fresh:?}");
+}
+
+#[test]
+fn the_sum_delay_of_fa_2_matches_a_fresh_deck() {
+    println!("fa_2 A to SUM by the bench and by a deck written here");
+    let (found, fresh) = bench_and_fresh("fa_2", "A", "SUM", "positive_unate");
+    check_against_a_fresh_deck(found, fresh);
+}
+
+#[test]
+fn the_s0_delay_of_mux4_1_matches_a_fresh_deck() {
+    println!("mux4_1 S0 to X by the bench and by a deck written here");
+    let (found, fresh) = bench_and_fresh("mux4_1", "S0", "X", "negative_unate");
+    check_against_a_fresh_deck(found, fresh);
+}
+
+#[test]
+fn a_sum_point_of_fa_2_after_a_cout_point_gives_the_sum_point_alone() {
+    println!("fa_2 A to SUM (B=0 CIN=1) alone and after an A to COUT point at its largest load in one session");
+    let (folder, profile) = extracted_cell("fa_2", 1.8, &[25.0]);
+    let root = folder.path();
+    let plan = plan::outline(root, &profile).unwrap();
+    let arc = |pin: &str, positive: bool| plan.cells[0].arcs.iter().find(|arc| arc.related == "A" && arc.pin == pin && arc.positive() == positive).unwrap();
+    let (sum, cout) = (arc("SUM", false), arc("COUT", true));
+    let corner = &plan.corners[0];
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let sum_point = Point::of(sum, &sum.states[0], corner, sum.slews[0], sum.loads[0], 2e-9);
+    let cout_point = Point::of(cout, &cout.states[0], corner, cout.slews[0], cout.loads[6], 4e-9);
+
+    // one session: the COUT point at its largest load, then the SUM point
+    let blocks = [bench.block(&cout_point).unwrap(), bench.block(&sum_point).unwrap()];
+    let both = session::run(&root.join("build/runs/after-cout"), &bench.deck("after-cout", &blocks), 2, &|| {}).unwrap();
+    let after = bench.figures(&sum_point, &figures(&both.lines, 1).into_iter().collect()).unwrap();
+    let alone = session::run(&root.join("build/runs/alone"), &bench.deck("alone", &blocks[1..]), 1, &|| {}).unwrap();
+    let single = bench.figures(&sum_point, &figures(&alone.lines, 0).into_iter().collect()).unwrap();
+    println!("  SUM rise {:?} alone, {:?} after the COUT point", single.delay_rise, after.delay_rise);
+    assert!(sum_point.complete(&single) && sum_point.complete(&after));
+    for (a, b) in [(single.delay_rise, after.delay_rise), (single.delay_fall, after.delay_fall), (single.slew_rise, after.slew_rise), (single.slew_fall, after.slew_fall)] {
+        let (a, b) = (a.unwrap(), b.unwrap());
+        assert!((a - b).abs() <= 1e-6 * a.abs(), "{a} alone against {b} after the COUT point");
+    }
+
+    // without the reset, COUT keeps the last point's load, and the SUM point moves
+    let unreset = blocks[1].replace("alter cload_cout = 1e-15\n", "");
+    assert_ne!(unreset, blocks[1], "the SUM block no longer resets COUT's load");
+    let stale = session::run(&root.join("build/runs/unreset"), &bench.deck("unreset", &[blocks[0].clone(), unreset]), 2, &|| {}).unwrap();
+    let moved = bench.figures(&sum_point, &figures(&stale.lines, 1).into_iter().collect()).unwrap();
+    let shift = [(single.delay_rise, moved.delay_rise), (single.delay_fall, moved.delay_fall)].iter().map(|(a, b)| (a.unwrap() - b.unwrap()).abs() / a.unwrap()).fold(0.0, f64::max);
+    println!("  with COUT left at {:.1} fF the SUM delays move by up to {:.2}%", cout_point.load * 1e15, 100.0 * shift);
+    assert!(shift > 0.01, "a stale COUT load moves SUM by only {:.3}%", 100.0 * shift);
 }

@@ -12,6 +12,8 @@ use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub const FIRST_WINDOW: f64 = 20e-9;
+// the load of an output that a point does not measure, as the circuit's own 1f
+pub const OTHER_OUTPUT_LOAD: f64 = 1e-15;
 // a point is one transient for each edge of the related input
 pub const TRANSIENTS_A_POINT: usize = 2;
 // A failed measurement is run again with its window doubled this many times. At 1.00 V and -40 C a2bb2oi_1's output
@@ -232,6 +234,7 @@ pub struct CellBench {
     // digest of the loaded model files
     models: String,
     inputs: Vec<String>,
+    outputs: Vec<String>,
     power: Vec<String>,
     head: String,
     point_template: String,
@@ -243,6 +246,8 @@ pub struct CellBench {
     thresholds: crate::liberty::Thresholds,
     derate: f64,
     pub settings: spice::Settings,
+    // where its sessions run: the profile's runs folder
+    pub runs: PathBuf,
 }
 
 impl CellBench {
@@ -269,11 +274,13 @@ impl CellBench {
         let head = head(root, plan, cell, &netlist, &cards, &sources, settings)?;
         let rails = rail_currents(cell, &netlist_text)?;
         Ok(CellBench {
+            runs: plan.folder(root).join("runs"),
             name: cell.name.clone(),
             netlist,
             netlist_text,
             models: spice::models_digest(&cards)?,
             inputs: pins.inputs,
+            outputs: pins.outputs,
             power: pins.power,
             head,
             point_template: spice::template(root, "arc_point.sp")?,
@@ -285,6 +292,16 @@ impl CellBench {
             derate: plan.header.slew_derate_from_library,
             settings,
         })
+    }
+
+    // The point's load on its output, and every other output back at the circuit's load. A session's alter stays
+    // until the next one, so without the reset fa_2's SUM ran 4.5% fast after a COUT point at a smaller load.
+    pub fn loads(&self, point: &Point) -> String {
+        let mut lines = vec![format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load)];
+        for other in self.outputs.iter().filter(|output| **output != point.pin) {
+            lines.push(format!("alter cload_{} = {OTHER_OUTPUT_LOAD:e}", spice::node(other)));
+        }
+        lines.join("\n")
     }
 
     // input edge from 0 to 100% of the swing, for a slew between the slew thresholds
@@ -424,7 +441,7 @@ impl CellBench {
             ("title", format!("{} {}", point.kind.timing_type(), self.title(point))),
             ("temp", point.temp.to_string()),
             ("levels", self.levels(point, input_rises)?),
-            ("loads", format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load)),
+            ("loads", self.loads(point)),
             ("pin", spice::node(&point.pin)),
             ("related", spice::node(&point.related)),
             ("input", format!("{input}")),
@@ -460,7 +477,7 @@ impl CellBench {
 
         // sources: the related input rises in the first transient and falls in the second
         let levels = |rising: bool| self.levels(point, rising);
-        let loads = format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load);
+        let loads = self.loads(point);
 
         // thresholds of the two output edges
         let (first, output_first, first_from, first_to) = self.output_levels(vdd, point.positive);
@@ -708,11 +725,11 @@ impl Progress {
 
 // figures of every request, from the cache or from new sessions, doubling the window of a failed measurement
 pub fn measure(root: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
-    measure_in(root, &root.join("build/cache"), benches, requests, mode, stage)
+    measure_in(&root.join("build/cache"), benches, requests, mode, stage)
 }
 
 // the same, with a cache folder of its own
-pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
+pub fn measure_in(cache: &Path, benches: &[CellBench], requests: &[(usize, Point)], mode: Mode, stage: &str) -> Result<Vec<Measured>> {
     let cache = Cache::new(cache)?;
     let mut results: Vec<Option<Measured>> = vec![None; requests.len()];
     let mut waiting: Vec<usize> = (0..requests.len()).collect();
@@ -759,7 +776,7 @@ pub fn measure_in(root: &Path, cache: &Path, benches: &[CellBench], requests: &[
             let bench = &benches[*cell];
             let texts: Vec<String> = chunk.iter().map(|(_, block)| block.clone()).collect();
             let deck = bench.deck(name, &texts);
-            let outcome = spice::session::run(&root.join("build/runs").join(name), &deck, chunk.len(), &|| PROGRESS.tick())?;
+            let outcome = spice::session::run(&bench.runs.join(name), &deck, chunk.len(), &|| PROGRESS.tick())?;
             for line in &outcome.lines {
                 let figures: Figures = line.values.iter().cloned().collect();
                 cache.put(&chunk[line.job].0, &figures)?;
@@ -802,7 +819,7 @@ pub fn second(root: &Path, bench: &CellBench, point: &Point) -> Result<Option<f6
         None => {
             let name = format!("second-{}", bench.name);
             let deck = bench.deck(&name, std::slice::from_ref(&block));
-            let outcome = spice::session::run(&root.join("build/runs").join(&name), &deck, 1, &|| {})?;
+            let outcome = spice::session::run(&bench.runs.join(&name), &deck, 1, &|| {})?;
             let figures: Figures = outcome.lines[0].values.iter().cloned().collect();
             cache.put(&key, &figures)?;
             figures

@@ -9,7 +9,7 @@ use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
 // the window after the pin's edge before any doubling
@@ -82,6 +82,8 @@ impl Output {
 // what every deck of one cell and kind shares
 pub struct CapBench {
     pub name: String,
+    // where its sessions run: the profile's runs folder
+    pub runs: PathBuf,
     pub kind: Kind,
     // the three-state output that a source drives
     driven: Option<String>,
@@ -154,6 +156,7 @@ impl CapBench {
         };
         let head = spice::render(&spice::template(root, template)?, &values)?;
         Ok(CapBench {
+            runs: plan.folder(root).join("runs"),
             name: cell.name.clone(),
             kind: if driven.is_some() { Kind::ThreeState } else { Kind::Input },
             driven: driven.map(str::to_string),
@@ -427,7 +430,7 @@ pub fn measure_points(root: &Path, benches: &[CapBench], requests: &[(usize, Poi
         sessions.par_iter().try_for_each(|(index, name, chunk)| -> Result<()> {
             let bench = &benches[*index];
             let blocks: Vec<String> = chunk.iter().map(|(_, block)| block.clone()).collect();
-            let outcome = spice::session::run(&root.join("build/runs").join(name), &bench.deck(name, &blocks), chunk.len(), &|| {})?;
+            let outcome = spice::session::run(&bench.runs.join(name), &bench.deck(name, &blocks), chunk.len(), &|| {})?;
             for line in &outcome.lines {
                 let figures: Figures = line.values.iter().cloned().collect();
                 cache.put(&chunk[line.job].0, &figures)?;
@@ -521,6 +524,7 @@ mod tests {
             inputs.push("C".into());
         }
         CapBench {
+            runs: PathBuf::from("build/runs"),
             name: "nand".into(),
             kind: Kind::Input,
             driven: None,

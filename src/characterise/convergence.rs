@@ -5,6 +5,7 @@ use super::planned::{Levels, Plan};
 use crate::spice::Settings;
 use crate::table::Form;
 use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -54,8 +55,8 @@ pub struct StudyPoint {
 pub const MID_CELL: &str = "a2bb2oi_1";
 
 // Every arc's slowest states at the smallest slew and load at the highest supply and 25 C, and at the largest slew
-// and load at the lowest supply and the coldest temperature; and the mid-grid cell's arcs at the middle index values
-// at the lowest supply and the hottest temperature.
+// and load at the lowest supply's coldest corner; and the mid-grid cell's arcs at the middle index values at the
+// lowest supply's hottest corner.
 pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
     let supplies = &plan.profile.supplies;
     let high = supplies.iter().copied().fold(f64::NEG_INFINITY, f64::max);
@@ -66,7 +67,7 @@ pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
             .find(|corner| corner.vdd == vdd && corner.temp == temp)
             .with_context(|| format!("the plan has no corner at {vdd} V and {temp} C for the convergence study"))
     };
-    let temps: Vec<f64> = plan.corners.iter().map(|corner| corner.temp).collect();
+    let temps: Vec<f64> = plan.corners.iter().filter(|corner| corner.vdd == low).map(|corner| corner.temp).collect();
     let coldest = temps.iter().copied().fold(f64::INFINITY, f64::min);
     let hottest = temps.iter().copied().fold(f64::NEG_INFINITY, f64::max);
     let light = corner(high, 25.0)?;
@@ -110,6 +111,7 @@ pub fn points(plan: &Plan) -> Result<Vec<StudyPoint>> {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Move {
     pub label: String,
+    pub cell: String,
     pub form: Form,
     pub base: f64,
     pub moved: f64,
@@ -123,7 +125,7 @@ impl Move {
 }
 
 // every figure of two runs of the same points; a figure missing from either fails
-pub fn moves(points: &[StudyPoint], base: &[Measured], other: &[Measured]) -> Result<Vec<Move>> {
+pub fn moves(cells: &[String], points: &[StudyPoint], base: &[Measured], other: &[Measured]) -> Result<Vec<Move>> {
     if base.len() != points.len() || other.len() != points.len() {
         bail!("the study has {} points and {} and {} results", points.len(), base.len(), other.len());
     }
@@ -133,7 +135,8 @@ pub fn moves(points: &[StudyPoint], base: &[Measured], other: &[Measured]) -> Re
             let (Some(x), Some(y)) = (a.get(form), b.get(form)) else {
                 bail!("{}: {form:?} failed in one of the runs", point.label);
             };
-            found.push(Move { label: point.label.clone(), form, base: x, moved: y });
+            let cell = cells.get(point.cell).cloned().with_context(|| format!("{}: no cell {}", point.label, point.cell))?;
+            found.push(Move { label: point.label.clone(), cell, form, base: x, moved: y });
         }
     }
     Ok(found)
@@ -152,6 +155,8 @@ pub fn worst(moves: &[Move]) -> Option<&Move> {
 pub struct Outcome {
     pub settings: Settings,
     pub knobs: Vec<(&'static str, Move)>,
+    // each cell's worst move past the limit under any knob
+    pub misses: BTreeMap<String, (&'static str, Move)>,
     pub seconds_a_transient: Option<f64>,
     pub transients: usize,
 }
@@ -166,12 +171,12 @@ impl Outcome {
 fn measure(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, stage: &str, fresh: bool) -> Result<(Vec<Measured>, usize, f64)> {
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::with_settings(root, plan, cell, settings)).collect::<Result<_>>()?;
     let requests: Vec<(usize, Point)> = points.iter().map(|study| (study.cell, study.point.clone())).collect();
-    let cache = if fresh { root.join("build/convergence").join(stage) } else { root.join("build/cache") };
+    let cache = if fresh { plan.folder(root).join("convergence").join(stage) } else { root.join("build/cache") };
     if fresh && cache.exists() {
         std::fs::remove_dir_all(&cache).with_context(|| format!("cannot clear {}", cache.display()))?;
     }
     let before = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
-    let results = bench::measure_in(root, &cache, &benches, &requests, Mode::Simulate, stage)?;
+    let results = bench::measure_in(&cache, &benches, &requests, Mode::Simulate, stage)?;
     let after = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
     let transients = (after.points - before.points) * bench::TRANSIENTS_A_POINT;
     Ok((results, transients, after.transient_seconds - before.transient_seconds))
@@ -181,14 +186,24 @@ fn measure(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, 
 pub fn study(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, name: &str, fresh: bool) -> Result<Outcome> {
     let (base, transients, seconds) = measure(root, plan, points, settings, &format!("{name}-base"), fresh)?;
     let mut knobs = Vec::new();
+    let mut misses: BTreeMap<String, (&'static str, Move)> = BTreeMap::new();
     for knob in &KNOBS {
         let (other, _, _) = measure(root, plan, points, (knob.tighten)(settings), &format!("{name}-{}", knob.name.replace(' ', "_")), false)?;
-        let found = moves(points, &base, &other)?;
+        let names: Vec<String> = plan.cells.iter().map(|cell| cell.name.clone()).collect();
+        let found = moves(&names, points, &base, &other)?;
         let worst = worst(&found).context("the study has no figure")?.clone();
         knobs.push((knob.name, worst));
+        for cell in &plan.cells {
+            let of_cell: Vec<Move> = found.iter().filter(|found| found.cell == cell.name).cloned().collect();
+            if let Some(miss) = self::worst(&of_cell).filter(|found| found.ratio() > 1.0) {
+                if misses.get(&cell.name).is_none_or(|(_, known)| miss.ratio() > known.ratio()) {
+                    misses.insert(cell.name.clone(), (knob.name, miss.clone()));
+                }
+            }
+        }
     }
     let seconds_a_transient = (transients > 0).then(|| seconds / transients as f64);
-    Ok(Outcome { settings, knobs, seconds_a_transient, transients })
+    Ok(Outcome { settings, knobs, misses, seconds_a_transient, transients })
 }
 
 fn describe(found: &Move) -> String {
@@ -198,7 +213,9 @@ fn describe(found: &Move) -> String {
     )
 }
 
-// the convergence stage: the decks' settings must hold at every study point
+// The convergence stage: the decks' settings must hold at every study point. A cell whose figures move past the
+// limit stands in signoff/pending as valley:convergence:CELL with its worst move as a share of the limit, and the
+// run goes on; an unlisted miss fails the stage.
 pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     let points = points(plan)?;
     let outcome = study(root, plan, &points, crate::spice::SETTINGS, "convergence", false)?;
@@ -206,11 +223,40 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     for (knob, found) in &outcome.knobs {
         println!("  {knob} halved: worst {}", describe(found));
     }
-    if !outcome.holds() {
-        let misses: Vec<String> = outcome.knobs.iter().filter(|(_, found)| found.ratio() > 1.0).map(|(knob, found)| format!("{knob}: {}", describe(found))).collect();
-        bail!("the decks' settings have not converged: {}", misses.join("; "));
+    let cells: Vec<String> = plan.cells.iter().map(|cell| cell.name.clone()).collect();
+    let rows = crate::pending::read(root)?;
+    listed(&outcome.misses, &cells, &rows)?;
+    for (cell, (knob, found)) in &outcome.misses {
+        println!("  listed: {cell} with {knob} halved, {}", describe(found));
     }
     Ok(outcome)
+}
+
+pub fn pending_key(cell: &str) -> String {
+    format!("valley:convergence:{cell}")
+}
+
+// Every cell that misses has its row, and the row states its worst share of the limit; a cell of the plan that
+// holds has none. Rows of cells outside the plan belong to other profiles.
+pub fn listed(misses: &BTreeMap<String, (&'static str, Move)>, cells: &[String], rows: &[crate::pending::Row]) -> Result<()> {
+    let mut faults = Vec::new();
+    for (cell, (knob, found)) in misses {
+        let figure = format!("{:.2}", found.ratio());
+        match rows.iter().find(|row| row.key == pending_key(cell)) {
+            None => faults.push(format!("{cell} has not converged and signoff/pending has no {} row: {knob} halved, {}", pending_key(cell), describe(found))),
+            Some(row) if !crate::pending::states(&row.reason, &figure) => faults.push(format!("the {} row does not state the measured {figure} of the limit", row.key)),
+            Some(_) => {}
+        }
+    }
+    for cell in cells.iter().filter(|cell| !misses.contains_key(*cell)) {
+        if rows.iter().any(|row| row.key == pending_key(cell)) {
+            faults.push(format!("{cell} holds its settings now, so its {} row must go", pending_key(cell)));
+        }
+    }
+    if !faults.is_empty() {
+        bail!("the decks' settings have not converged: {}", faults.join("; "));
+    }
+    Ok(())
 }
 
 // the study of every candidate of the ladder, written to reports/convergence.md
@@ -219,7 +265,7 @@ pub fn report(root: &Path, plan: &Plan) -> Result<()> {
         bail!("the decks' settings are not on the study's ladder");
     }
     let points = points(plan)?;
-    let run = format!("convergence-{}", crate::files::digest(&[&crate::files::read(&root.join("build/plan.json"))?, &format!("{LADDER:?}")]));
+    let run = format!("convergence-{}", crate::files::digest(&[&crate::files::read(&plan.folder(root).join("plan.json"))?, &format!("{LADDER:?}")]));
     let mut text = String::new();
     writeln!(text, "# Convergence study of the transient settings\n")?;
     writeln!(text, "Written by `valley-temp convergence --report` (src/convergence.rs), run {run}, ngspice {}, profile {}.", crate::spice::version()?, plan.profile.name)?;
@@ -255,7 +301,29 @@ mod tests {
     use super::*;
 
     fn found(base: f64, moved: f64) -> Move {
-        Move { label: "x".into(), form: Form::CellRise, base, moved }
+        Move { label: "x".into(), cell: "mux4_1".into(), form: Form::CellRise, base, moved }
+    }
+
+    fn row(key: &str, reason: &str) -> crate::pending::Row {
+        crate::pending::Row { key: key.into(), reason: reason.into() }
+    }
+
+    #[test]
+    fn a_cell_that_misses_passes_only_when_listed_with_its_figure() {
+        let cells = vec!["mux4_1".to_string(), "fa_2".to_string()];
+        let misses: BTreeMap<String, (&'static str, Move)> = [("mux4_1".to_string(), ("reltol", found(406.41e-12, 402.713e-12)))].into();
+        let figure = format!("{:.2}", misses["mux4_1"].1.ratio());
+        assert_eq!(figure, "1.82");
+        let good = row("valley:convergence:mux4_1", "fall_transition moves by 1.82 of the limit with reltol halved");
+        listed(&misses, &cells, std::slice::from_ref(&good)).unwrap();
+        assert!(listed(&misses, &cells, &[]).unwrap_err().to_string().contains("no valley:convergence:mux4_1 row"));
+        let wrong = row("valley:convergence:mux4_1", "fall_transition moves by 11.82 of the limit");
+        assert!(listed(&misses, &cells, &[wrong]).is_err());
+        let stale = row("valley:convergence:fa_2", "moved by 1.20 of the limit before");
+        assert!(listed(&misses, &cells, &[good.clone(), stale]).unwrap_err().to_string().contains("fa_2 holds"));
+        let other_profile = row("valley:convergence:sdfrtp_4", "moves by 1.50 of the limit elsewhere");
+        listed(&misses, &cells, &[good, other_profile]).unwrap();
+        listed(&BTreeMap::new(), &cells, &[]).unwrap();
     }
 
     #[test]
@@ -287,10 +355,10 @@ mod tests {
         };
         let full = Measured { delay_rise: Some(1e-11), delay_fall: Some(1e-11), slew_rise: Some(1e-11), slew_fall: Some(1e-11), window: 1e-9 };
         let lacking = Measured { slew_fall: None, ..full.clone() };
-        assert!(moves(std::slice::from_ref(&point), std::slice::from_ref(&full), std::slice::from_ref(&full)).is_ok());
-        assert!(moves(std::slice::from_ref(&point), std::slice::from_ref(&full), std::slice::from_ref(&lacking)).is_err());
-        assert!(moves(std::slice::from_ref(&point), std::slice::from_ref(&lacking), std::slice::from_ref(&full)).is_err());
-        assert!(moves(std::slice::from_ref(&point), &[], &[]).is_err());
+        assert!(moves(&["nand2_1".to_string()], std::slice::from_ref(&point), std::slice::from_ref(&full), std::slice::from_ref(&full)).is_ok());
+        assert!(moves(&["nand2_1".to_string()], std::slice::from_ref(&point), std::slice::from_ref(&full), std::slice::from_ref(&lacking)).is_err());
+        assert!(moves(&["nand2_1".to_string()], std::slice::from_ref(&point), std::slice::from_ref(&lacking), std::slice::from_ref(&full)).is_err());
+        assert!(moves(&["nand2_1".to_string()], std::slice::from_ref(&point), &[], &[]).is_err());
     }
 
     #[test]

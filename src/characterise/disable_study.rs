@@ -140,9 +140,9 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let per_site = 1 + PULLS.len();
     let found: Vec<Found> = sites.iter().enumerate().map(|(index, _)| candidates(&figures[index * per_site..(index + 1) * per_site])).collect::<Result<_>>()?;
 
-    let run = format!("disable-{}", crate::files::digest(&[&crate::files::read(&root.join("build/plan.json"))?, &blocks.concat()]));
+    let run = format!("disable-{}", crate::files::digest(&[&crate::files::read(&plan.folder(root).join("plan.json"))?, &blocks.concat()]));
     let rows = summarise(plan, arc, &corners, &sites, &found)?;
-    write_csv(root, &corners, &sites, &found)?;
+    write_csv(&plan.folder(root), &corners, &sites, &found)?;
     let text = report(&run, &cell.name, &arc.id, &corners, &rows);
     crate::files::write(&root.join("reports/disable-definition.md"), &text)?;
     print!("{text}");
@@ -194,7 +194,7 @@ fn simulate(root: &Path, bench: &CellBench, blocks: &[String]) -> Result<Vec<Fig
     chunks.par_iter().enumerate().try_for_each(|(part, chunk)| -> Result<()> {
         let name = format!("disable-study-{}-p{part}", bench.name);
         let texts: Vec<String> = chunk.iter().map(|index| blocks[*index].clone()).collect();
-        let outcome = spice::session::run(&root.join("build/runs").join(&name), &bench.deck(&name, &texts), chunk.len(), &|| {})?;
+        let outcome = spice::session::run(&bench.runs.join(&name), &bench.deck(&name, &texts), chunk.len(), &|| {})?;
         for line in &outcome.lines {
             cache.put(&keys[chunk[line.job]], &line.values.iter().cloned().collect())?;
         }
@@ -331,7 +331,7 @@ pub fn spread(values: &[f64]) -> Option<(f64, f64, f64)> {
     Some((median, sorted[0], sorted[sorted.len() - 1]))
 }
 
-fn write_csv(root: &Path, corners: &[Corner], sites: &[Site], found: &[Found]) -> Result<()> {
+fn write_csv(out: &Path, corners: &[Corner], sites: &[Site], found: &[Found]) -> Result<()> {
     let mut text = String::from("corner,edge,kind,slew_s,load_f");
     for candidate in Candidate::ALL {
         let name = match candidate {
@@ -348,7 +348,7 @@ fn write_csv(root: &Path, corners: &[Corner], sites: &[Site], found: &[Found]) -
         }
         text.push('\n');
     }
-    crate::files::write(&root.join("build/disable-study/points.csv"), &text)
+    crate::files::write(&out.join("disable-study/points.csv"), &text)
 }
 
 fn ps(seconds: f64) -> String {

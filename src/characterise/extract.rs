@@ -25,7 +25,7 @@ pub fn run(root: &Path, profile: &Profile) -> Result<()> {
 
 // The card's default access resistance against the extracted network from the same device's terminal to its rail,
 // for the first pfet on the primary power and the first nfet on the primary ground of every cell, written to
-// build/extracted/access.csv. The test of nand2_1 holds the two within a factor of two.
+// the profile's access.csv. The test of nand2_1 holds the two within a factor of two.
 fn access(root: &Path, profile: &Profile) -> Result<()> {
     let shipped = profile.shipped_liberty("tt_025C_1v80")?;
     let library = crate::liberty::parse::parse_file(&shipped)?;
@@ -49,7 +49,7 @@ fn access(root: &Path, profile: &Profile) -> Result<()> {
             );
         }
     }
-    crate::files::write(&root.join("build/extracted/access.csv"), &text)
+    crate::files::write(&crate::files::build(root, &profile.name).join("access.csv"), &text)
 }
 
 // the first pfet on the cell's primary power and the first nfet on its primary ground

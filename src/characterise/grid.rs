@@ -37,13 +37,13 @@ impl Grids {
         Grids { round: 0, entries }
     }
 
-    pub fn path(root: &Path) -> std::path::PathBuf {
-        root.join("build/tables/grids.json")
+    pub fn path(out: &Path) -> std::path::PathBuf {
+        out.join("tables/grids.json")
     }
 
     // the refined grids where the tables stage wrote them for this plan, else the kit's
     pub fn load(root: &Path, plan: &Plan) -> Result<Grids> {
-        let path = Grids::path(root);
+        let path = Grids::path(&plan.folder(root));
         let initial = Grids::initial(plan);
         if !path.exists() {
             return Ok(initial);

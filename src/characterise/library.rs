@@ -15,8 +15,8 @@ pub fn library_name(corner: &str) -> String {
     format!("valley_direct__{corner}")
 }
 
-pub fn path(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/lib/direct").join(corner).join(format!("{}.lib", library_name(corner)))
+pub fn path(out: &Path, corner: &str) -> PathBuf {
+    out.join("lib/direct").join(corner).join(format!("{}.lib", library_name(corner)))
 }
 
 pub fn timing(arc: &Arc) -> write::Timing<'_> {
@@ -100,7 +100,7 @@ pub fn direct(root: &Path, plan: &Plan) -> Result<Direct> {
         kept_cells.extend(plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept).map(|(cell, _)| (cell.name.clone(), corner.name.clone())));
         let mut all_tables = Vec::new();
         for (cell, _) in plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept) {
-            all_tables.push((cell, tables::read(root, &corner.name, &cell.name)?));
+            all_tables.push((cell, tables::read(&plan.folder(root), &corner.name, &cell.name)?));
         }
         let mut cells = Vec::new();
         for (cell, found) in &all_tables {
@@ -117,7 +117,7 @@ pub fn direct(root: &Path, plan: &Plan) -> Result<Direct> {
         }
         let comment = format!("{}: written by valley-temp {} (liberty stage), run {run}, from ngspice tables", library_name(&corner.name), env!("CARGO_PKG_VERSION"));
         let text = write::library(&library_name(&corner.name), &comment, &plan.header, corner, &cells)?;
-        written.push((path(root, &corner.name), text, cells.len()));
+        written.push((path(&plan.folder(root), &corner.name), text, cells.len()));
     }
 
     // write nothing where the list disagrees
@@ -227,15 +227,15 @@ fn check_disable(root: &Path, plan: &Plan, kept: &[(String, String)]) -> Result<
             }
             let bench = CellBench::new(root, plan, cell)?;
             for corner in corners {
-                check_disable_at(root, &bench, cell, arc, corner)?;
+                check_disable_at(root, &plan.folder(root), &bench, cell, arc, corner)?;
             }
         }
     }
     Ok(())
 }
 
-fn check_disable_at(root: &Path, bench: &CellBench, cell: &CellPlan, arc: &Arc, corner: &Corner) -> Result<()> {
-    let tables = tables::read(root, &corner.name, &cell.name)?;
+fn check_disable_at(root: &Path, out: &Path, bench: &CellBench, cell: &CellPlan, arc: &Arc, corner: &Corner) -> Result<()> {
+    let tables = tables::read(out, &corner.name, &cell.name)?;
     let forms = tables.get(&arc.id).with_context(|| format!("{}: no tables of {} at {}", cell.name, arc.id, corner.name))?;
     let (slew, load) = (arc.slews[arc.slews.len() / 2], arc.loads[0]);
 

@@ -4,6 +4,7 @@ pub mod access;
 pub mod bench;
 pub mod capacitance;
 pub mod convergence;
+pub mod cost;
 pub mod disable_study;
 pub mod extract;
 pub mod grid;

@@ -242,8 +242,14 @@ pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
         let netlist = super::extract::netlist_path(Path::new(""), &full_name);
         let text = crate::files::read(&root.join(&netlist)).with_context(|| format!("run the extract stage first for {name}"))?;
         let ports = super::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
-        let arcs = arcs_of(&structure)?;
+        let mut arcs = arcs_of(&structure)?;
         let (slews, loads) = one_index(name, &arcs)?;
+        // every arc takes the cell's slew index and its output's first load index, to the digit
+        for at in 0..arcs.len() {
+            let output = arcs.iter().find(|other| other.pin == arcs[at].pin).map(|other| other.loads.clone()).unwrap_or_default();
+            arcs[at].slews = slews.clone();
+            arcs[at].loads = output;
+        }
         let netlist_sha256 = crate::files::sha256(&text);
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, netlist_sha256, slews, loads, arcs });
     }
@@ -256,7 +262,7 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
     // carry each supply's slew axis past the kit's, then probe the free side states
     plan.axes = extend(root, &plan)?;
     probe(root, &mut plan)?;
-    crate::files::write_json(&root.join("build/plan.json"), &plan)?;
+    crate::files::write_json(&plan.folder(root).join("plan.json"), &plan)?;
     let count: usize = plan.cells.iter().map(|cell| cell.arcs.len()).sum();
     println!("plan: {count} arcs over {} cells, {} corners", plan.cells.len(), plan.corners.len());
     for axis in &plan.axes {
@@ -272,16 +278,31 @@ pub fn run(root: &Path, profile: &Profile) -> Result<Plan> {
     Ok(plan)
 }
 
-// the kit's index that every arc of a cell shares
+// The kit's slew index, which every arc of a cell shares, and the load index of its first output. Each output keeps
+// its own load index (fa_2's SUM ends at 288.4 fF and COUT at 293.0 fF), which every arc of that output shares.
 fn one_index(cell: &str, arcs: &[Arc]) -> Result<(Vec<f64>, Vec<f64>)> {
     let first = arcs.first().with_context(|| format!("{cell} has no arc"))?;
-    if let Some(other) = arcs.iter().find(|arc| arc.slews != first.slews || arc.loads != first.loads) {
-        bail!("{cell}: the kit indexes {} and {} differ, and the planner keeps one index a cell", first.id, other.id);
+    if let Some(other) = arcs.iter().find(|arc| !same_index(&arc.slews, &first.slews)) {
+        bail!("{cell}: the kit's slew indexes of {} and {} differ, and the planner keeps one slew index a cell", first.id, other.id);
+    }
+    for arc in arcs {
+        let output = arcs.iter().find(|other| other.pin == arc.pin).unwrap_or(arc);
+        if !same_index(&arc.loads, &output.loads) {
+            bail!("{cell}: the kit's load indexes of {} and {} differ, and the planner keeps one load index an output", output.id, arc.id);
+        }
     }
     if first.loads.len() < REACH_LOAD || first.slews.len() < 2 {
         bail!("{cell}: the kit's index of {} slews and {} loads is too short to extend", first.slews.len(), first.loads.len());
     }
     Ok((first.slews.clone(), first.loads.clone()))
+}
+
+// The kit writes one index to differing digits in its tables (fa_2's slews 0.1224745 and 0.122474 ns, 4.1e-6
+// apart); values within a hundred-thousandth of each other are one index value.
+pub const SAME_INDEX_SHARE: f64 = 1e-5;
+
+pub fn same_index(a: &[f64], b: &[f64]) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= SAME_INDEX_SHARE * x.abs().max(y.abs()))
 }
 
 // candidate arcs: one per sensitizing group, to be split or kept after probing
@@ -381,7 +402,7 @@ pub fn axis_step(slews: &[f64], candidates: Vec<(Reach, Option<f64>, String)>) -
 fn shared_end(plan: &Plan) -> Result<Vec<f64>> {
     let first = plan.cells.first().context("the plan has no cell")?;
     let end = first.slews[first.slews.len() - 2..].to_vec();
-    if let Some(other) = plan.cells.iter().find(|cell| cell.slews[cell.slews.len() - 2..] != end[..]) {
+    if let Some(other) = plan.cells.iter().find(|cell| !same_index(&cell.slews[cell.slews.len() - 2..], &end)) {
         bail!("{} and {} end their kit slew indexes differently, and the planner adds one slew axis a supply to every cell", first.name, other.name);
     }
     Ok(end)
@@ -391,13 +412,13 @@ fn shared_end(plan: &Plan) -> Result<Vec<f64>> {
 // output slew of every cell at its fourth load, with the last slew as input, lies within the last slew. Every cell
 // of the supply shares the axis, since any output may drive any input.
 fn extend(root: &Path, plan: &Plan) -> Result<Vec<Axis>> {
-    let temp = plan.profile.temperatures()[0];
     let benches: Vec<CellBench> = plan.cells.iter().map(|cell| CellBench::new(root, plan, cell)).collect::<Result<_>>()?;
     let end = shared_end(plan)?;
     let mut supplies = plan.profile.supplies.clone();
     supplies.sort_by(f64::total_cmp);
     let mut axes = Vec::new();
     for vdd in supplies {
+        let temp = plan.profile.coldest_at(vdd).with_context(|| format!("the profile runs no corner at {vdd:.2} V"))?;
         let corner = Corner::new(&plan.profile.process, vdd, temp);
         let mut axis = Axis { vdd, temp, added: Vec::new(), steps: Vec::new() };
         for round in 0..=MOST_EXTENSIONS {
@@ -406,8 +427,8 @@ fn extend(root: &Path, plan: &Plan) -> Result<Vec<Axis>> {
             let mut requests = Vec::new();
             let mut labels = Vec::new();
             for (index, cell) in plan.cells.iter().enumerate() {
-                let load = cell.loads[REACH_LOAD - 1];
                 for arc in cell.arcs.iter().filter(|arc| arc.forms().len() == Form::ALL.len()) {
+                    let load = arc.loads[REACH_LOAD - 1];
                     for state in &arc.states {
                         let point = Point::of(arc, state, &corner, slew, load, bench::FIRST_WINDOW);
                         let reach = Reach { cell: cell.name.clone(), load, slew, output_slew: f64::NAN, arc: arc.id.clone(), state: state.clone() };
@@ -469,13 +490,16 @@ pub fn probe_points(plan: &Plan, arc: &Arc, state: &Levels, corners: &[Corner]) 
     points
 }
 
-// the corners at the coldest and the hottest temperature of the highest and the lowest supply
+// the corners at the coldest and the hottest temperature that the profile runs at the highest and the lowest supply
 pub fn extreme_corners(profile: &Profile) -> Vec<Corner> {
-    let temperatures = profile.temperatures();
-    let (coldest, hottest) = (temperatures[0], temperatures[temperatures.len() - 1]);
     let lowest = profile.supplies.iter().copied().fold(f64::INFINITY, f64::min);
     let highest = profile.supplies.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    profile.corners().into_iter().filter(|corner| [lowest, highest].contains(&corner.vdd) && [coldest, hottest].contains(&corner.temp)).collect()
+    let corners = profile.corners();
+    let ends = |vdd: f64| {
+        let temps: Vec<f64> = corners.iter().filter(|corner| corner.vdd == vdd).map(|corner| corner.temp).collect();
+        [temps.iter().copied().fold(f64::INFINITY, f64::min), temps.iter().copied().fold(f64::NEG_INFINITY, f64::max)]
+    };
+    corners.iter().filter(|corner| [lowest, highest].contains(&corner.vdd) && ends(corner.vdd).contains(&corner.temp)).cloned().collect()
 }
 
 fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
@@ -635,6 +659,69 @@ mod tests {
         assert!(found.iter().any(|group| group.related == "A" && !group.positive && group.states[0]["B"] == true));
     }
 
+    const FA_SUM: &str = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
+    const FA_COUT: &str = "(A&B) | (A&CIN) | (B&CIN)";
+
+    #[test]
+    fn fa_2s_sum_has_both_senses_under_parity_and_cout_positive_where_the_others_differ() {
+        let inputs = names(&["A", "B", "CIN"]);
+        let sum = sensitized(FA_SUM, &inputs).unwrap();
+        let summary: Vec<(String, bool, usize)> = sum.iter().map(|group| (group.related.clone(), group.positive, group.states.len())).collect();
+        let expected: Vec<(String, bool, usize)> = ["A", "B", "CIN"].iter().flat_map(|pin| [(pin.to_string(), true, 2), (pin.to_string(), false, 2)]).collect();
+        assert_eq!(summary, expected);
+        let (when, _) = when_of(&sum[0].states, &sum[0].others).unwrap();
+        assert_eq!(when, "!B&!CIN | B&CIN");
+        let cout = sensitized(FA_COUT, &inputs).unwrap();
+        assert!(cout.iter().all(|group| group.positive && group.states.len() == 2));
+        assert_eq!(when_of(&cout[0].states, &cout[0].others).unwrap().0, "!B&CIN | B&!CIN");
+    }
+
+    #[test]
+    fn fa_2s_sum_with_one_sense_swapped_fails_the_sense_check() {
+        let inputs = names(&["A", "B", "CIN"]);
+        for (function, groups) in [(FA_SUM, sensitized(FA_SUM, &inputs).unwrap()), (FA_COUT, sensitized(FA_COUT, &inputs).unwrap())] {
+            for group in &groups {
+                let (when, _) = when_of(&group.states, &group.others).unwrap();
+                let sense = if group.positive { "positive_unate" } else { "negative_unate" };
+                let swapped = if group.positive { "negative_unate" } else { "positive_unate" };
+                function::check_sense(function, &when, &group.related, sense).unwrap();
+                let error = function::check_sense(function, &when, &group.related, swapped).unwrap_err().to_string();
+                assert!(error.contains(swapped) && error.contains(&group.related), "{error}");
+            }
+        }
+        // a when that mixes the parities, and one that admits nothing, fail too
+        assert!(function::check_sense(FA_SUM, "!B&!CIN | B&!CIN", "A", "positive_unate").is_err());
+        assert!(function::check_sense(FA_SUM, "B&!B", "A", "positive_unate").is_err());
+        assert!(function::check_sense(FA_SUM, "!B&!CIN", "A", "rising").is_err());
+    }
+
+    #[test]
+    fn mux4_1_arcs_are_found_under_the_select_and_the_data_that_matter() {
+        let inputs = names(&["A0", "A1", "A2", "A3", "S0", "S1"]);
+        let function = "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)";
+        let groups = sensitized(function, &inputs).unwrap();
+        let summary: Vec<(String, bool, usize)> = groups.iter().map(|group| (group.related.clone(), group.positive, group.states.len())).collect();
+        assert_eq!(
+            summary,
+            [
+                ("A0".into(), true, 8),
+                ("A1".into(), true, 8),
+                ("A2".into(), true, 8),
+                ("A3".into(), true, 8),
+                ("S0".into(), true, 8),
+                ("S0".into(), false, 8),
+                ("S1".into(), true, 8),
+                ("S1".into(), false, 8)
+            ]
+        );
+        assert_eq!(groups.iter().map(|group| group.states.len()).sum::<usize>(), 64);
+        assert_eq!(when_of(&groups[0].states, &groups[0].others).unwrap().0, "!S0&!S1");
+        for group in &groups {
+            let (when, _) = when_of(&group.states, &group.others).unwrap();
+            function::check_sense(function, &when, &group.related, if group.positive { "positive_unate" } else { "negative_unate" }).unwrap();
+        }
+    }
+
     #[test]
     fn a_function_naming_a_stranger_fails() {
         assert!(sensitized("A&C", &names(&["A", "B"])).is_err());
@@ -786,6 +873,30 @@ mod tests {
         let next = next_slew(&kit, 1.5e-9 * (1.0 + 1e-9)).unwrap().unwrap();
         assert!((next - 1.5e-9 * 1.5 / 0.65).abs() < 1e-21, "{next}");
         assert!(next_slew(&[1.5e-9], 2e-9).is_err());
+    }
+
+    #[test]
+    fn index_values_a_hundred_thousandth_apart_are_one_index() {
+        let kit = [0.01, 0.122474, 1.5];
+        let fa_2 = [0.01, 0.1224745, 1.5];
+        assert!(same_index(&kit, &fa_2) && same_index(&fa_2, &kit));
+        let past = [0.01, 0.122474 * (1.0 + 1.1e-5), 1.5];
+        assert!(!same_index(&kit, &past) && !same_index(&past, &kit));
+        assert!(!same_index(&kit, &kit[..2]));
+    }
+
+    #[test]
+    fn extreme_corners_of_named_corners_are_each_supplys_ends() {
+        let text = include_str!("../../profiles/sample.toml");
+        let mut profile: Profile = toml::from_str(text).unwrap();
+        profile.temperatures = Default::default();
+        profile.study = Default::default();
+        profile.corners = vec!["tt_025C_1v80".into(), "tt_n40C_1v20".into(), "tt_125C_1v20".into(), "tt_045C_1v20".into()];
+        profile.check().unwrap();
+        let names: Vec<String> = extreme_corners(&profile).into_iter().map(|corner| corner.name).collect();
+        assert_eq!(names, ["tt_025C_1v80", "tt_n40C_1v20", "tt_125C_1v20"]);
+        let checked: Vec<String> = profile.checked_corners().into_iter().map(|corner| corner.name).collect();
+        assert_eq!(checked, ["tt_025C_1v80", "tt_n40C_1v20"]);
     }
 
     #[test]

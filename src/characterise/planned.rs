@@ -130,9 +130,10 @@ impl Arc {
 }
 
 impl Plan {
-    // the plan, where every netlist is still the one that it probed
-    pub fn read(root: &Path) -> Result<Plan> {
-        let plan: Plan = crate::files::read_json(&root.join("build/plan.json")).context("run the plan stage first")?;
+    // the plan of a profile, where every netlist is still the one that it probed
+    pub fn read(root: &Path, profile: &str) -> Result<Plan> {
+        let path = crate::files::build(root, profile).join("plan.json");
+        let plan: Plan = crate::files::read_json(&path).with_context(|| format!("run the plan stage of profile {profile} first"))?;
         for cell in &plan.cells {
             let text = crate::files::read(&root.join(&cell.netlist))?;
             if crate::files::sha256(&text) != cell.netlist_sha256 {
@@ -140,6 +141,11 @@ impl Plan {
             }
         }
         Ok(plan)
+    }
+
+    // the profile's build folder
+    pub fn folder(&self, root: &Path) -> PathBuf {
+        crate::files::build(root, &self.profile.name)
     }
 
     // the slews an arc's tables start from at one supply: the kit's index and that supply's added slews

@@ -69,12 +69,12 @@ pub struct Status {
 }
 
 impl Status {
-    pub fn path(root: &Path) -> std::path::PathBuf {
-        root.join("build/tables/status.json")
+    pub fn path(out: &Path) -> std::path::PathBuf {
+        out.join("tables/status.json")
     }
 
-    pub fn read(root: &Path) -> Result<Status> {
-        crate::files::read_json(&Status::path(root)).context("run the tables stage first")
+    pub fn read(out: &Path) -> Result<Status> {
+        crate::files::read_json(&Status::path(out)).context("run the tables stage first")
     }
 
     // the fresh status of tables that need no more refinement, as every stage after the tables reads it
@@ -88,9 +88,9 @@ impl Status {
 
     // the status, where its tables were built from the plan and netlists there are now
     pub fn read_fresh(root: &Path, plan: &Plan) -> Result<Status> {
-        let status = Status::read(root)?;
+        let status = Status::read(&plan.folder(root))?;
         let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
-        status.sources.agrees(&Sources::of(root, &netlists)?)?;
+        status.sources.agrees(&Sources::of(root, &plan.profile.name, &netlists)?)?;
         Ok(status)
     }
 }
@@ -103,20 +103,20 @@ pub struct Sources {
 }
 
 impl Sources {
-    pub fn of(root: &Path, netlists: &[PathBuf]) -> Result<Sources> {
+    pub fn of(root: &Path, profile: &str, netlists: &[PathBuf]) -> Result<Sources> {
         let hash = |path: &Path| crate::files::read(&root.join(path)).map(|text| crate::files::sha256(&text));
         let mut found = BTreeMap::new();
         for netlist in netlists {
             found.insert(netlist.display().to_string(), hash(netlist)?);
         }
-        Ok(Sources { plan: hash(Path::new("build/plan.json"))?, netlists: found })
+        Ok(Sources { plan: hash(&Path::new("build").join(profile).join("plan.json"))?, netlists: found })
     }
 
     // tables are stale when the plan or a netlist changed since the tables stage ran
     pub fn agrees(&self, now: &Sources) -> Result<()> {
         let again = "run simulate and tables again";
         if self.plan != now.plan {
-            bail!("the tables were built from another build/plan.json; {again}");
+            bail!("the tables were built from another plan; {again}");
         }
         for (path, hash) in &now.netlists {
             match self.netlists.get(path) {
@@ -349,7 +349,7 @@ type Misses = BTreeMap<String, Vec<(Miss, usize, Form, usize)>>;
 
 pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     let netlists: Vec<PathBuf> = plan.cells.iter().map(|cell| cell.netlist.clone()).collect();
-    let sources = Sources::of(root, &netlists)?;
+    let sources = Sources::of(root, &plan.profile.name, &netlists)?;
     let grids = Grids::load(root, plan)?;
     let assembled = read_results(root, plan, &grids)?;
     let (misses, summaries) = check_centres(plan, &assembled);
@@ -372,7 +372,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     left_out.dedup();
     let capacitances = super::capacitance::measure(root, plan)?;
     let status = Status { sources, round: grids.round, complete: true, left_out, kit_medians, centres: summaries.into_values().collect(), load_limits, capacitances, histories };
-    crate::files::write_json(&Status::path(root), &status)?;
+    crate::files::write_json(&Status::path(&plan.folder(root)), &status)?;
     print_summary(&status, corners);
     Ok(Outcome::Complete)
 }
@@ -450,7 +450,7 @@ fn refine_grids(
         return Ok(None);
     }
     refined.round += 1;
-    crate::files::write_json(&Grids::path(root), &refined)?;
+    crate::files::write_json(&Grids::path(&plan.folder(root)), &refined)?;
     let status = Status {
         sources: sources.clone(),
         round: refined.round,
@@ -462,7 +462,7 @@ fn refine_grids(
         capacitances: vec![],
         histories: vec![],
     };
-    crate::files::write_json(&Status::path(root), &status)?;
+    crate::files::write_json(&Status::path(&plan.folder(root)), &status)?;
     println!("tables: {} tables miss a centre; round {} adds index values", misses.len(), refined.round);
     Ok(Some(refined.round))
 }
@@ -648,7 +648,7 @@ fn write_tables(root: &Path, plan: &Plan, grids: &Grids, assembled: &Assembled) 
                     }
                 }
             }
-            crate::files::write(&root.join("build/tables").join(&corner.name).join(format!("{}.csv", cell.name)), &text)?;
+            crate::files::write(&plan.folder(root).join("tables").join(&corner.name).join(format!("{}.csv", cell.name)), &text)?;
             written.insert(corner.name.clone());
 
             // the simulated centres of a checked corner, for the judge
@@ -666,7 +666,7 @@ fn write_tables(root: &Path, plan: &Plan, grids: &Grids, assembled: &Assembled) 
                         }
                     }
                 }
-                crate::files::write(&centres_path(root, &corner.name, &cell.name), &text)?;
+                crate::files::write(&centres_path(&plan.folder(root), &corner.name, &cell.name), &text)?;
             }
         }
     }
@@ -705,16 +705,16 @@ fn print_summary(status: &Status, corners: usize) {
 
 const CENTRES_HEADER: &str = "arc,form,slew_s,load_f,value_s";
 
-pub fn centres_path(root: &Path, corner: &str, cell: &str) -> PathBuf {
-    root.join("build/tables").join(corner).join(format!("{cell}.centres.csv"))
+pub fn centres_path(out: &Path, corner: &str, cell: &str) -> PathBuf {
+    out.join("tables").join(corner).join(format!("{cell}.centres.csv"))
 }
 
 // one simulated centre of a table: slew, load and value, None where the point failed
 pub type Centre = (f64, f64, Option<f64>);
 
 // the centres of one cell at a checked corner, read back: (arc id, form) -> centres
-pub fn read_centres(root: &Path, corner: &str, cell: &str) -> Result<BTreeMap<(String, Form), Vec<Centre>>> {
-    let path = centres_path(root, corner, cell);
+pub fn read_centres(out: &Path, corner: &str, cell: &str) -> Result<BTreeMap<(String, Form), Vec<Centre>>> {
+    let path = centres_path(out, corner, cell);
     let text = crate::files::read(&path)?;
     let mut lines = text.lines();
     if lines.next() != Some(CENTRES_HEADER) {
@@ -735,8 +735,8 @@ pub fn read_centres(root: &Path, corner: &str, cell: &str) -> Result<BTreeMap<(S
 }
 
 // tables of one cell at one corner, read back: arc id -> form -> table
-pub fn read(root: &Path, corner: &str, cell: &str) -> Result<BTreeMap<String, BTreeMap<Form, Table>>> {
-    let path = root.join("build/tables").join(corner).join(format!("{cell}.csv"));
+pub fn read(out: &Path, corner: &str, cell: &str) -> Result<BTreeMap<String, BTreeMap<Form, Table>>> {
+    let path = out.join("tables").join(corner).join(format!("{cell}.csv"));
     let text = crate::files::read(&path)?;
     let mut lines = text.lines();
     if lines.next() != Some("arc,form,slew_index,load_index,slew_s,load_f,value_s") {
@@ -884,7 +884,7 @@ mod tests {
     }
 
     fn sources(root: &Path) -> Sources {
-        Sources::of(root, &[PathBuf::from("build/extracted/nand2_1.spice")]).unwrap()
+        Sources::of(root, "sample", &[PathBuf::from("build/extracted/nand2_1.spice")]).unwrap()
     }
 
     #[test]
@@ -892,7 +892,7 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let root = folder.path();
         let netlist = root.join("build/extracted/nand2_1.spice");
-        crate::files::write(&root.join("build/plan.json"), "{}\n").unwrap();
+        crate::files::write(&root.join("build/sample/plan.json"), "{}\n").unwrap();
         crate::files::write(&netlist, "C0 Y VGND 0.25f\n").unwrap();
         let built = sources(root);
         built.agrees(&sources(root)).unwrap();
@@ -905,8 +905,8 @@ mod tests {
         built.agrees(&sources(root)).unwrap();
 
         // the plan written again
-        crate::files::write(&root.join("build/plan.json"), "{ }\n").unwrap();
-        assert!(built.agrees(&sources(root)).unwrap_err().to_string().contains("plan.json"));
+        crate::files::write(&root.join("build/sample/plan.json"), "{ }\n").unwrap();
+        assert!(built.agrees(&sources(root)).unwrap_err().to_string().contains("another plan"));
 
         // a netlist more or less
         let fewer = Sources { netlists: BTreeMap::new(), ..built.clone() };
@@ -915,7 +915,7 @@ mod tests {
 
         // a netlist that is gone
         std::fs::remove_file(&netlist).unwrap();
-        assert!(Sources::of(root, &[PathBuf::from("build/extracted/nand2_1.spice")]).is_err());
+        assert!(Sources::of(root, "sample", &[PathBuf::from("build/extracted/nand2_1.spice")]).is_err());
     }
 
     #[test]

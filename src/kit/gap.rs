@@ -601,12 +601,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 
     // write the figures and the report
     let csv = figures_csv(&variant_rows, &step_rows, &state_rows);
-    crate::files::write(&root.join("build/kit-gap/gap.csv"), &csv)?;
-    let plan_text = crate::files::read(&root.join("build/plan.json"))?;
+    crate::files::write(&plan.folder(root).join("kit-gap/gap.csv"), &csv)?;
+    let plan_text = crate::files::read(&plan.folder(root).join("plan.json"))?;
     let run = format!("kit-gap-{}", crate::files::digest(&[&plan_text, &csv]));
     let report = report(&run, plan, &indexes, &units, &variant_rows, &step_rows, &state_rows)?;
-    crate::files::write(&root.join("reports/kit-gap.md"), &report)?;
-    println!("kit-gap: wrote reports/kit-gap.md and build/kit-gap/gap.csv, run {run}");
+    let written = format!("reports/kit-gap-{}.md", plan.profile.name);
+    crate::files::write(&root.join(&written), &report)?;
+    println!("kit-gap: wrote {written} and {}, run {run}", plan.folder(Path::new("")).join("kit-gap/gap.csv").display());
     Ok(())
 }
 

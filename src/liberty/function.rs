@@ -54,6 +54,45 @@ impl Expr {
     }
 }
 
+// Whether an arc's timing_sense matches its output's function: under every state of the other inputs that its when
+// admits, the related pin's rise moves the output up (positive_unate) or down (negative_unate), and when admits one
+// state at least. A non_unate arc is not checked here.
+pub fn check_sense(function_text: &str, when_text: &str, related: &str, sense: &str) -> Result<()> {
+    let function = parse(function_text)?;
+    let when = parse(when_text)?;
+    let rising = match sense {
+        "positive_unate" => true,
+        "negative_unate" => false,
+        "non_unate" => return Ok(()),
+        other => bail!("timing_sense {other:?} is not positive_unate, negative_unate or non_unate"),
+    };
+    if when.names().contains(related) {
+        bail!("when {when_text:?} names the related pin {related}");
+    }
+    let others: Vec<String> = function.names().union(&when.names()).filter(|name| *name != related).cloned().collect();
+    let mut admitted = 0;
+    for code in 0..(1u64 << others.len()) {
+        let mut levels: BTreeMap<String, bool> = others.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
+        if !when.eval(&levels)? {
+            continue;
+        }
+        admitted += 1;
+        levels.insert(related.to_string(), false);
+        let low = function.eval(&levels)?;
+        levels.insert(related.to_string(), true);
+        let high = function.eval(&levels)?;
+        if (low, high) != (!rising, rising) {
+            levels.remove(related);
+            let state: Vec<String> = levels.iter().map(|(name, level)| format!("{name}={}", u8::from(*level))).collect();
+            bail!("{sense} from {related} does not match the function {function_text:?} under {}: {related} rising takes it from {} to {}", state.join(" "), u8::from(low), u8::from(high));
+        }
+    }
+    if admitted == 0 {
+        bail!("when {when_text:?} admits no state");
+    }
+    Ok(())
+}
+
 pub fn parse(text: &str) -> Result<Expr> {
     match delimited(multispace0, or, multispace0).parse(text) {
         Ok(("", expr)) => Ok(expr),

@@ -231,6 +231,11 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
             writeln!(text, "            max_transition : {};", number(slew / time))?;
         }
         for (arc, tables) in cell.arcs.iter().filter(|(arc, _)| arc.pin == pin.name) {
+            if arc.timing_type == "combinational" {
+                let function = pin.function.as_deref().with_context(|| format!("{}: output {} has arcs and no function", structure.name, pin.name))?;
+                let sense = super::function::check_sense(function, arc.when, arc.related, arc.sense);
+                sense.with_context(|| format!("{}: arc {} to {}", structure.name, arc.id, pin.name))?;
+            }
             writeln!(text, "            timing () {{")?;
             writeln!(text, "                related_pin : {};", quoted(arc.related))?;
             writeln!(text, "                timing_type : {};", quoted(arc.timing_type))?;
@@ -310,6 +315,18 @@ mod tests {
         assert_eq!(header.driver_waveform, shipped.driver_waveform);
         assert_eq!((header.nom_voltage, header.nom_temperature), (1.2, 45.0));
         assert_eq!(header.voltage_map, [("VGND".to_string(), 0.0), ("VPWR".to_string(), 1.2)]);
+    }
+
+    #[test]
+    fn a_written_arc_whose_sense_does_not_match_the_function_fails() {
+        written([("A", 100e-12), ("B", 100e-12)], Some(3e-15)).unwrap();
+        let shipped = parse::parse(SMALL).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let cell = read::cell(&shipped, &header, "small_nand2").unwrap();
+        let swapped = Timing { sense: "positive_unate", ..timing("A") };
+        let out = CellOut { structure: &cell, arcs: vec![(swapped, tables([100e-12; 4]))], max_capacitance: [("Y".to_string(), 3e-15)].into(), capacitance: inputs() };
+        let error = format!("{:#}", library("valley_direct__tt_045C_1v20", "written by a test", &header, &Corner::new("tt", 1.2, 45.0), &[out]).unwrap_err());
+        assert!(error.contains("positive_unate from A does not match"), "{error}");
     }
 
     #[test]

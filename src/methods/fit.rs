@@ -16,6 +16,7 @@ use std::path::Path;
 type FitTables = BTreeMap<(Form, u64), Vec<Table>>;
 
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
+    plan.profile.must_be_studied("fit")?;
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
     let run = crate::files::run_name(root, &plan.profile.name)?;
@@ -28,7 +29,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for vdd in &profile.supplies {
             for temp in fitted {
                 let corner = Corner::new(&profile.process, *vdd, *temp);
-                let found = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
+                let found = crate::characterise::tables::read(&plan.folder(root), &corner.name, &cell.name)?;
                 for arc in &cell.arcs {
                     for form in arc.forms() {
                         if let Some(table) = found.get(&arc.id).and_then(|forms| forms.get(form)) {
@@ -42,13 +43,13 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 
     // method B everywhere, then A where the profile allows it
     let line = Fit { method: Method::B, profile: profile.name.clone(), run: run.clone(), temperatures: fitted.clone(), cells: fit_lines(plan, &all)? };
-    crate::files::write_json(&Method::B.path(root), &line)?;
+    crate::files::write_json(&Method::B.path(&plan.folder(root)), &line)?;
     summary(&line);
     supplies_for_a(profile)?;
     let serve: Vec<(f64, f64)> = profile.supplies.iter().flat_map(|vdd| profile.temperatures().into_iter().map(move |t| (*vdd, t + ZERO_CELSIUS))).collect();
     let cells: Vec<CellFit> = plan.cells.par_iter().map(|cell| fit_alpha(profile, &cell.name, &indices(cell), &all[&cell.name], &serve)).collect();
     let power = Fit { method: Method::A, profile: profile.name.clone(), run, temperatures: fitted.clone(), cells };
-    crate::files::write_json(&Method::A.path(root), &power)?;
+    crate::files::write_json(&Method::A.path(&plan.folder(root)), &power)?;
     summary(&power);
     Ok(())
 }

@@ -158,6 +158,7 @@ pub fn histogram(percents: &[f64]) -> BTreeMap<i64, usize> {
 }
 
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
+    plan.profile.must_be_studied("judge")?;
     Status::read_complete(root, plan)?;
     let profile = &plan.profile;
     let run = crate::files::run_name(root, &plan.profile.name)?;
@@ -167,7 +168,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         if method == Method::A && supplies_for_a(profile).is_err() {
             continue;
         }
-        fits.push(Fit::read(root, method, &run)?);
+        fits.push(Fit::read(&plan.folder(root), method, &run)?);
     }
 
     let held_out: Vec<usize> = (0..plan.corners.len()).filter(|index| profile.temperatures.held_out.contains(&plan.corners[*index].temp)).collect();
@@ -181,8 +182,8 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         for corner_index in &held_out {
             let corner = &plan.corners[*corner_index];
             for cell in &plan.cells {
-                let direct = crate::characterise::tables::read(root, &corner.name, &cell.name)?;
-                let centres = crate::characterise::tables::read_centres(root, &corner.name, &cell.name)?;
+                let direct = crate::characterise::tables::read(&plan.folder(root), &corner.name, &cell.name)?;
+                let centres = crate::characterise::tables::read_centres(&plan.folder(root), &corner.name, &cell.name)?;
                 let cell_fit = fit.cell(&cell.name).with_context(|| format!("{} holds no fit of {}", fit.method.name(), cell.name))?;
                 for arc in &cell.arcs {
                     let names = (cell.name.as_str(), cell.full_name.as_str());
@@ -215,7 +216,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     }
 
     // files
-    let folder = root.join("build/judge");
+    let folder = plan.folder(root).join("judge");
     crate::files::write(&folder.join("errors.csv"), &errors)?;
     for (method, found) in &percents {
         let bins = histogram(found);
@@ -228,7 +229,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         let title = format!("method {}: prediction minus ngspice, {} points at the held-out corners (run {run})", method.title(), found.len());
         crate::files::write(&folder.join(format!("histogram_{}.svg", method.name())), &crate::plot::bars(&title, "relative error (%)", &bars, &[-5.0, 5.0]))?;
     }
-    crate::files::write_json(&admission_path(root), &Admission { run: run.clone(), verdicts: verdicts.clone() })?;
+    crate::files::write_json(&admission_path(&plan.folder(root)), &Admission { run: run.clone(), verdicts: verdicts.clone() })?;
 
     // summary
     for fit in &fits {

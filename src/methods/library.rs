@@ -15,9 +15,10 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Vec<PathBuf>> {
     let direct = library::direct(root, plan)?;
     let mut written = direct.libraries;
 
-    // method libraries at the held-out corners
-    let methods = method_libraries(root, plan, &direct.status, &direct.rows, &direct.run)?;
-    written.extend(methods);
+    // method libraries at the held-out corners, where the profile fits the methods
+    if plan.profile.studied() {
+        written.extend(method_libraries(root, plan, &direct.status, &direct.rows, &direct.run)?);
+    }
     library::write_libraries(root, plan, written)
 }
 
@@ -26,8 +27,8 @@ pub fn method_configuration(profile: &str, method: Method) -> String {
     format!("{profile}-{}", method.name().replace('_', "-"))
 }
 
-pub fn method_path(root: &Path, method: Method, corner: &str) -> PathBuf {
-    root.join("build/lib").join(method.name()).join(corner).join(format!("{}.lib", method.library_name(corner)))
+pub fn method_path(out: &Path, method: Method, corner: &str) -> PathBuf {
+    out.join("lib").join(method.name()).join(corner).join(format!("{}.lib", method.library_name(corner)))
 }
 
 // The arcs of a cell that a method library writes: the admitted ones, less every arc of a related pin, output and
@@ -45,7 +46,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
     if held_out.is_empty() {
         return Ok(Vec::new());
     }
-    let admission = Admission::read(root, run)?;
+    let admission = Admission::read(&plan.folder(root), run)?;
     let names: Vec<(String, String)> = plan.cells.iter().map(|cell| (cell.name.clone(), cell.full_name.clone())).collect();
     let corner_names: Vec<String> = held_out.iter().map(|corner| corner.name.clone()).collect();
     let mut written = Vec::new();
@@ -54,7 +55,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
         if method == Method::A && supplies_for_a(profile).is_err() {
             continue;
         }
-        let fit = Fit::read(root, method, run)?;
+        let fit = Fit::read(&plan.folder(root), method, run)?;
         let configuration = method_configuration(&profile.name, method);
         faults.extend(library::stray_rows(&configuration, &names, &corner_names, rows));
         for corner in &held_out {
@@ -62,7 +63,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
             faults.extend(found);
             let mut tables_of = Vec::new();
             for (cell, _) in plan.cells.iter().zip(&kept).filter(|(_, kept)| **kept) {
-                tables_of.push((cell, tables::read(root, &corner.name, &cell.name)?));
+                tables_of.push((cell, tables::read(&plan.folder(root), &corner.name, &cell.name)?));
             }
             let mut cells = Vec::new();
             for (cell, direct) in &tables_of {
@@ -87,7 +88,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
             let name = method.library_name(&corner.name);
             let comment = format!("{name}: written by valley-temp {} (liberty stage), run {run}, from the fit of {}", env!("CARGO_PKG_VERSION"), method.title());
             let text = write::library(&name, &comment, &plan.header, corner, &cells)?;
-            written.push((method_path(root, method, &corner.name), text, cells.len()));
+            written.push((method_path(&plan.folder(root), method, &corner.name), text, cells.len()));
         }
     }
     if !faults.is_empty() {

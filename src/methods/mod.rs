@@ -100,8 +100,8 @@ pub struct Fit {
 }
 
 impl Fit {
-    pub fn read(root: &Path, method: Method, run: &str) -> Result<Fit> {
-        let path = method.path(root);
+    pub fn read(out: &Path, method: Method, run: &str) -> Result<Fit> {
+        let path = method.path(out);
         let fit: Fit = crate::files::read_json(&path).with_context(|| format!("run the fit stage first ({} is missing or garbled)", path.display()))?;
         if fit.method != method {
             bail!("{} holds the parameters of {}", path.display(), fit.method.name());

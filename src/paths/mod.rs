@@ -14,8 +14,8 @@ pub const TEMPLATE: &str = "templates/yosys/map.ys";
 // words with which ABC refuses a library or stops on a failed assertion, printed on lines of their own
 const ABC_COMPLAINTS: [&str; 2] = ["cannot be used", "Assertion"];
 
-pub fn folder(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/paths").join(corner)
+pub fn folder(out: &Path, corner: &str) -> PathBuf {
+    out.join("paths").join(corner)
 }
 
 // one cell instance of a mapped netlist
@@ -48,7 +48,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let missing: Vec<String> = plan
         .corners
         .iter()
-        .map(|corner| library::path(root, &corner.name))
+        .map(|corner| library::path(&plan.folder(root), &corner.name))
         .filter(|path| !path.is_file())
         .map(|path| relative(root, &path))
         .collect();
@@ -59,7 +59,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     // map onto each library
     let mut failures = Vec::new();
     for corner in &plan.corners {
-        match map(root, &template, design, &top, &corner.name) {
+        match map(root, &plan.folder(root), &template, design, &top, &corner.name) {
             Ok(counts) => {
                 let total: usize = counts.values().sum();
                 let each: Vec<String> = counts.iter().map(|(cell, count)| format!("{count} {cell}")).collect();
@@ -77,11 +77,11 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Ok(())
 }
 
-// Map the design onto one corner's library, keep the script, log and netlist under build/paths/CORNER, and count
+// Map the design onto one corner's library, keep the script, log and netlist under the profile's paths/CORNER, and count
 // the cells of the netlist.
-pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) -> Result<BTreeMap<String, usize>> {
+pub fn map(root: &Path, out_folder: &Path, template: &str, design: &Path, top: &str, corner: &str) -> Result<BTreeMap<String, usize>> {
     // clear the last run's files
-    let out = folder(root, corner);
+    let out = folder(out_folder, corner);
     let netlist = out.join(format!("{top}.v"));
     let log = out.join("yosys.log");
     let script = out.join("map.ys");
@@ -92,7 +92,7 @@ pub fn map(root: &Path, template: &str, design: &Path, top: &str, corner: &str) 
     }
 
     // read the library
-    let liberty_path = library::path(root, corner);
+    let liberty_path = library::path(out_folder, corner);
     let name = format!("{} ({})", library::library_name(corner), relative(root, &liberty_path));
     let library = liberty::parse::parse_file(&liberty_path).with_context(|| format!("{name} cannot be read"))?;
     let cells: BTreeSet<String> = liberty::read::cell_names(&library).into_iter().collect();

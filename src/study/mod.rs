@@ -223,9 +223,10 @@ pub fn classify(values: &[Option<f64>]) -> Option<curve::Shape> {
 }
 
 pub fn run(root: &Path, plan: &Plan) -> Result<()> {
+    plan.profile.must_be_studied("study")?;
     let status = Status::read_complete(root, plan)?;
     let profile = &plan.profile;
-    let folder = root.join("build/study");
+    let folder = plan.folder(root).join("study");
     let temperatures = profile.temperatures();
     let fine = fine_temperatures(profile);
 
@@ -233,7 +234,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let mut tables: BTreeMap<(String, String), BTreeMap<String, BTreeMap<Form, Table>>> = BTreeMap::new();
     for corner in &plan.corners {
         for cell in &plan.cells {
-            tables.insert((cell.name.clone(), corner.name.clone()), crate::characterise::tables::read(root, &corner.name, &cell.name)?);
+            tables.insert((cell.name.clone(), corner.name.clone()), crate::characterise::tables::read(&plan.folder(root), &corner.name, &cell.name)?);
         }
     }
     let table_at = |cell: &str, arc: &str, form: Form, vdd: f64, temp: f64| -> Option<&Table> {
@@ -351,10 +352,10 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     }
 
     let run = crate::files::run_name(root, &plan.profile.name)?;
-    let methods = crate::admission::Admission::read(root, &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
+    let methods = crate::admission::Admission::read(&plan.folder(root), &run).map(|admission| by_class(&admission, &findings, &profile.temperatures.held_out)).map_err(|error| format!("{error:#}"));
 
     let devices = threshold::of_cells(root, plan)?;
-    let fitted = crate::methods::Fit::read(root, crate::admission::Method::A, &run).map(|fit| fitted_rows(&fit, &devices, &profile.supplies)).map_err(|error| format!("{error:#}"));
+    let fitted = crate::methods::Fit::read(&plan.folder(root), crate::admission::Method::A, &run).map(|fit| fitted_rows(&fit, &devices, &profile.supplies)).map_err(|error| format!("{error:#}"));
 
     // enable histories and left-out corners, as the tables stage found them
     let mut enable_tables = Vec::new();

@@ -111,7 +111,7 @@ pub fn thresholds(root: &Path, profile: &Profile, sizes: &[Size]) -> Result<BTre
     let mut raws: Vec<Option<Figures>> = keys.iter().map(|key| cache.get(key)).collect::<Result<_>>()?;
     if raws.iter().any(Option::is_none) {
         let deck = spice::session_deck(&head, "thresholds", &blocks);
-        let outcome = spice::session::run(&root.join("build/runs/thresholds"), &deck, blocks.len(), &|| {})?;
+        let outcome = spice::session::run(&crate::files::build(root, &profile.name).join("runs/thresholds"), &deck, blocks.len(), &|| {})?;
         for line in &outcome.lines {
             let figures: Figures = line.values.iter().cloned().collect();
             cache.put(&keys[line.job], &figures)?;

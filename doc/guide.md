@@ -8,19 +8,19 @@ Build the program and run the sample profile from the project's root:
 
     cargo build --release --locked && ./target/release/valley-temp run profiles/sample.toml
 
-`run` chains the stages below and prints the transients done and to go. Each stage reads the files of the stage before it from `build/`, and every file is written under a temporary name and renamed, so a stopped stage leaves no half-written result. You can also run one stage at a time, for example `valley-temp tables` after a change to the refinement.
+`run` chains the stages below and prints the transients done and to go. Each profile builds into its own folder, `build/PROFILE/`, and each stage reads the files of the stage before it from there, so the two sample profiles of CI never read each other's plan, tables or libraries. The extracted netlists (`build/extracted/`) and the result cache (`build/cache/`) are shared, since a cache key holds the whole deck. Every file is written under a temporary name and renamed, so a stopped stage leaves no half-written result. You can also run one stage at a time, for example `valley-temp tables profiles/sample.toml` after a change to the refinement. In the table below, a file without a folder lies under `build/PROFILE/`.
 
 | Stage | Reads | Writes |
 |---|---|---|
-| extract | the kit's `.mag` layouts, its FET models | `build/extracted/CELL.spice`, `build/extracted/access.csv` |
-| plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `build/plan.json` |
-| simulate | the plan, the grids, `templates/spice/` | `build/runs/SESSION/`, `build/cache/HASH.csv` |
-| tables | the cached results | `build/tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
-| study | the tables, the plan | `build/study/study.md`, `grid.csv`, `points.csv`, `fine.csv`, `arcs.csv`, `crossover.csv`, `requests.csv`, `plots/CELL__ARC.svg` |
-| liberty | the tables, `signoff/pending` | `build/lib/direct/CORNER/valley_direct__CORNER.lib` |
-| paths | the profile's design, the direct libraries, `templates/yosys/map.ys` | `build/paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` |
+| extract | the kit's `.mag` layouts, its FET models | `build/extracted/CELL.spice`, `access.csv` |
+| plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `plan.json` |
+| simulate | the plan, the grids, `templates/spice/` | `runs/SESSION/`, `build/cache/HASH.csv` |
+| tables | the cached results | `tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
+| study | the tables, the plan | `study/study.md`, `grid.csv`, `points.csv`, `fine.csv`, `arcs.csv`, `crossover.csv`, `requests.csv`, `plots/CELL__ARC.svg` |
+| liberty | the tables, `signoff/pending` | `lib/direct/CORNER/valley_direct__CORNER.lib` |
+| paths | the profile's design, the direct libraries, `templates/yosys/map.ys` | `paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` |
 
-`simulate` and `tables` alternate while the tables stage asks for refinement. The plan records the SHA-256 of every netlist it probed, and every later stage refuses a plan whose netlists have changed since. The tables stage records the SHA-256 of `build/plan.json` and of every netlist in `status.json`, and the liberty stage refuses tables built from another plan or netlist. After a new extraction or plan you must run `simulate` and `tables` again. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
+`simulate` and `tables` alternate while the tables stage asks for refinement. The plan records the SHA-256 of every netlist it probed, and every later stage refuses a plan whose netlists have changed since. The tables stage records the SHA-256 of the profile's `plan.json` and of every netlist in `status.json`, and the liberty stage refuses tables built from another plan or netlist. After a new extraction or plan you must run `simulate` and `tables` again. `-j N` sets the number of ngspice sessions that run side by side; each ngspice runs one thread.
 
 ## Profiles
 
@@ -29,7 +29,10 @@ A profile under `profiles/` names the kit, the cell library, the process, the ce
 | Profile | Cells | Supplies (V) | Temperatures (C) | Kit corners |
 |---|---|---|---|---|
 | `sample.toml` | a2bb2oi_1, ebufn_2, clkinv_8, nand2_1, buf_1, and2_1 | 1.80, 1.20 | fit -40, 25, 125; outside the fit 45 | tt_025C_1v80 |
+| `sample-wide.toml` | mux4_1, fa_2, with clkinv_8, buf_1 and and2_1 for mapping | 1.80, 1.20 | the corners tt_025C_1v80 and tt_n40C_1v20 only | tt_025C_1v80 |
 | `low_supply.toml` | a2bb2oi_1, clkinv_8 | 1.80, 1.00 | fit -40, 25, 125 | none |
+
+A profile that lists `corners` (the wide sample's tt_025C_1v80 and tt_n40C_1v20) runs those corners only, takes no `[temperatures]` and no `[study]`, and builds direct libraries only: `run` skips the fit, the judge and the study, and those stages refuse it when you start them alone. Each corner must be of the profile's process and at one of its supplies, and every supply needs a corner. The side states are probed at the coldest and the hottest corner of the highest and the lowest supply, and the centres are checked at the coldest corner of each supply, so in the wide sample both corners are probed and checked.
 
 `fine_step` under `[temperatures]` sets the study's fine sweep (15 C in the sample). Under `[study]`, `requests` lists temperatures and supplies at which the study report interpolates every table (see Temperature study); a request may lie outside -40 to 125 C or outside the profile's supplies, and its figures are then marked extrapolated.
 
@@ -142,13 +145,13 @@ In run sample-f7eb8b010e51, before ebufn_2 and and2_1 joined the sample, the cap
 
 Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.5`, and the largest time step of a transient is its length over 100 (`spice::SETTINGS`). The start-up file holds `set num_threads=1` (one thread a run) and the two lines of the kit's own ngspice `spinit`, `set ngbehavior=hsa` and `set ng_nomodcheck`. The result lines carry six significant digits, a resolution of 1e-5 of each figure.
 
-The settings come from the convergence study, `valley-temp convergence --report`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The report gives every candidate's worst move and its cost a transient. In run convergence-cedc31c2a238 (six workers) the decks' setting, candidate 5, holds at 0.68 of the limit (trtol or reltol halved, an a2bb2oi_1 fall slew at 1.20 V and 125 C) for 36.1 ms a transient. Candidate 3 (reltol 1e-3) costs about the same and holds at 0.96, candidate 4 (trapezoidal) holds at 0.82 for 33.1 ms, and candidate 6 costs 46% more.
+The settings come from the convergence study, `valley-temp convergence --report PROFILE`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The report gives every candidate's worst move and its cost a transient. In run convergence-cedc31c2a238 (six workers) the decks' setting, candidate 5, holds at 0.68 of the limit (trtol or reltol halved, an a2bb2oi_1 fall slew at 1.20 V and 125 C) for 36.1 ms a transient. Candidate 3 (reltol 1e-3) costs about the same and holds at 0.96, candidate 4 (trapezoidal) holds at 0.82 for 33.1 ms, and candidate 6 costs 46% more.
 
 The run stage runs `valley-temp convergence` after the plan: it studies the decks' own settings at the same points and fails when any move passes the limit. The test `sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound` does the same at one nand2_1 point.
 
 ## Sessions
 
-A session is one `ngspice -b` process in its own folder under `build/runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points.
+A session is one `ngspice -b` process in its own folder under the profile's `runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points.
 
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
 
@@ -156,7 +159,7 @@ Every result is cached under the SHA-256 of its deck text (the session's circuit
 
 ## Grids
 
-Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. Each supply then has one slew axis for all its cells. At the supply's coldest temperature, the plan simulates every arc, edge and side state of every cell at the last slew of the axis and the cell's fourth load (roughly a fan-out of four). While the slowest output slew of them all passes the last slew, the supply's axis gains one more value at the index's own ratio (about 2.3), at most four times. Every cell of that supply takes the added slews, even one whose own slews fit, because any output may drive any input, and `max_transition` and `max_capacitance` of the supply's libraries rest on the axis. A supply whose slews fit gains nothing, so 1.80 V does not carry the slews that 1.00 V needs. The plan stage prints each supply's axis, and `build/plan.json` keeps it under `axes` with the probe that set each step. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so no supply of the sample adds a slew.
+Each cell has one index, the kit's tt_025C_1v80 index of its arcs, and every supply of the profile starts from it, so that the same physical points are compared across supplies. Each supply then has one slew axis for all its cells. At the supply's coldest temperature, the plan simulates every arc, edge and side state of every cell at the last slew of the axis and the cell's fourth load (roughly a fan-out of four). While the slowest output slew of them all passes the last slew, the supply's axis gains one more value at the index's own ratio (about 2.3), at most four times. Every cell of that supply takes the added slews, even one whose own slews fit, because any output may drive any input, and `max_transition` and `max_capacitance` of the supply's libraries rest on the axis. A supply whose slews fit gains nothing, so 1.80 V does not carry the slews that 1.00 V needs. The plan stage prints each supply's axis, and `plan.json` keeps it under `axes` with the probe that set each step. At the sample's 1.20 V every cell fits within the kit's 1.5 ns, so no supply of the sample adds a slew.
 
 `profiles/low_supply.toml` (a2bb2oi_1 and clkinv_8 at 1.80 and 1.00 V and the fit temperatures) measures the axis where a supply needs one, and is run outside CI with `valley-temp --root DIR` stage by stage up to the tables, since it names no design and no kit corner. In run low_supply-99ff0b714a6d (three workers, 249 s, 8,816 points of two transients each) a2bb2oi_1's A1_N output slew at its fourth load and -40 C is 14.38 ns at 1.00 V, so that axis adds 3.458, 7.970 and 18.371 ns, while at 1.80 V the slowest is 0.337 ns and nothing is added. clkinv_8 takes the same 1.00 V axis. After two refinement rounds every centre passes at tt_n40C_1v80 (2,136 centres, worst 0.98 of the limit) and at tt_n40C_1v00 (2,980 centres, worst 0.91), and `max_transition` is 1.5 ns at 1.80 V and 18.371 ns at 1.00 V.
 
@@ -172,7 +175,7 @@ An own table that the kit has no table for is not compared, and the stage names 
 
 ## Kit gap
 
-`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap.md`, every figure to `build/kit-gap/gap.csv` (one line a figure, with its tree and the timing type of the tables it covers, or `all`) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap`.
+`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap-PROFILE.md`, every figure to the profile's `kit-gap/gap.csv` (one line a figure, with its tree and the timing type of the tables it covers, or `all`) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap profiles/sample.toml`.
 
 | Variant | Netlist | Access resistance |
 |---|---|---|
@@ -320,13 +323,13 @@ A cell that is left out of a corner is left out whole, so that OpenSTA never tak
 
 ## Mapping
 
-The paths stage maps the profile's behavioural design onto every direct library that the liberty stage wrote. You run it alone with `valley-temp paths`, and `run` ends with it. For each corner it fills `templates/yosys/map.ys` and runs Yosys, which reads the design, synthesises it flat with the file's name as the top module, maps it with `abc -liberty` onto that corner's library, removes what is left unused, reports the cells and their area with `stat -liberty` and writes the netlist with `write_verilog -noattr -noexpr`. Without `-noexpr` a cell that Yosys left unmapped would be written as an expression rather than as an instance. The script, the log of Yosys and ABC and the netlist are kept:
+The paths stage maps the profile's behavioural design onto every direct library that the liberty stage wrote. You run it alone with `valley-temp paths PROFILE`, and `run` ends with it. For each corner it fills `templates/yosys/map.ys` and runs Yosys, which reads the design, synthesises it flat with the file's name as the top module, maps it with `abc -liberty` onto that corner's library, removes what is left unused, reports the cells and their area with `stat -liberty` and writes the netlist with `write_verilog -noattr -noexpr`. Without `-noexpr` a cell that Yosys left unmapped would be written as an expression rather than as an instance. The script, the log of Yosys and ABC and the netlist are kept:
 
 | File | Contents |
 |---|---|
-| `build/paths/CORNER/map.ys` | the filled script |
-| `build/paths/CORNER/yosys.log` | everything Yosys and ABC printed, in order |
-| `build/paths/CORNER/DESIGN.v` | the mapped netlist, named as the design |
+| `paths/CORNER/map.ys` | the filled script |
+| `paths/CORNER/yosys.log` | everything Yosys and ABC printed, in order |
+| `paths/CORNER/DESIGN.v` | the mapped netlist, named as the design |
 
 Yosys runs with `TMPDIR=/tmp` and `TERM=xterm` set on its command alone, because its ABC hangs on this machine where TERM is unset or `dumb` and TMPDIR is a long path.
 
