@@ -272,8 +272,11 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Every cell's cost a transient is measured at the project's settings, and the new cells run in CI at the
        corners that keep it under 60 minutes, in a configuration of their own.
-     - Not built yet: the issue "mux4_1 and fa_2, characterised and signed off" measures the costs and builds
-       ``profiles/sample-wide.toml``.
+     - ``valley-temp cost`` and the guide's table Cost of a transient (runs cost-aef3c9799973 and
+       cost-7cd9abd360eb: mux4_1 119 and 134 ms, fa_2 217 and 314 ms at 1.80 and 1.20 V, against 11 to 58 ms
+       for the sample's cells); ``profiles/sample-wide.toml`` at tt_025C_1v80 and tt_n40C_1v20 only, signed off
+       whole by ``signoff/sample-wide.toml``; the stage times of ``.ci/run`` in the guide's section Running CI
+       (clean run of commit 8881cce on two cores: 3,436 s, of which the wide sample run 1,953 s).
    * - 25
      - Timed chains run through cells that a gate leaves out (a2bb2oi_1 and ebufn_2 at tt_025C_1v80), so OpenSTA
        would link the chain with a black box.

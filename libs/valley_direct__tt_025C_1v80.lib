@@ -1,4 +1,4 @@
-/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-18de9a34b056, from ngspice tables */
+/* valley_direct__tt_025C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-f92e9266c46c, from ngspice tables */
 library ("valley_direct__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* valley_method_b__tt_045C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-18de9a34b056, from the fit of B (linear in T) */
+/* valley_method_b__tt_045C_1v80: written by valley-temp 0.1.0 (liberty stage), run sample-f92e9266c46c, from the fit of B (linear in T) */
 library ("valley_method_b__tt_045C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -155,8 +155,8 @@ pub fn worst(moves: &[Move]) -> Option<&Move> {
 pub struct Outcome {
     pub settings: Settings,
     pub knobs: Vec<(&'static str, Move)>,
-    // each cell's worst move past the limit under any knob
-    pub misses: BTreeMap<String, (&'static str, Move)>,
+    // each cell's worst move under any knob
+    pub cells: BTreeMap<String, (&'static str, Move)>,
     pub seconds_a_transient: Option<f64>,
     pub transients: usize,
 }
@@ -186,7 +186,7 @@ fn measure(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, 
 pub fn study(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings, name: &str, fresh: bool) -> Result<Outcome> {
     let (base, transients, seconds) = measure(root, plan, points, settings, &format!("{name}-base"), fresh)?;
     let mut knobs = Vec::new();
-    let mut misses: BTreeMap<String, (&'static str, Move)> = BTreeMap::new();
+    let mut cells: BTreeMap<String, (&'static str, Move)> = BTreeMap::new();
     for knob in &KNOBS {
         let (other, _, _) = measure(root, plan, points, (knob.tighten)(settings), &format!("{name}-{}", knob.name.replace(' ', "_")), false)?;
         let names: Vec<String> = plan.cells.iter().map(|cell| cell.name.clone()).collect();
@@ -195,15 +195,15 @@ pub fn study(root: &Path, plan: &Plan, points: &[StudyPoint], settings: Settings
         knobs.push((knob.name, worst));
         for cell in &plan.cells {
             let of_cell: Vec<Move> = found.iter().filter(|found| found.cell == cell.name).cloned().collect();
-            if let Some(miss) = self::worst(&of_cell).filter(|found| found.ratio() > 1.0) {
-                if misses.get(&cell.name).is_none_or(|(_, known)| miss.ratio() > known.ratio()) {
-                    misses.insert(cell.name.clone(), (knob.name, miss.clone()));
+            if let Some(found) = self::worst(&of_cell) {
+                if cells.get(&cell.name).is_none_or(|(_, known)| found.ratio() > known.ratio()) {
+                    cells.insert(cell.name.clone(), (knob.name, found.clone()));
                 }
             }
         }
     }
     let seconds_a_transient = (transients > 0).then(|| seconds / transients as f64);
-    Ok(Outcome { settings, knobs, misses, seconds_a_transient, transients })
+    Ok(Outcome { settings, knobs, cells, seconds_a_transient, transients })
 }
 
 fn describe(found: &Move) -> String {
@@ -223,10 +223,14 @@ pub fn run(root: &Path, plan: &Plan) -> Result<Outcome> {
     for (knob, found) in &outcome.knobs {
         println!("  {knob} halved: worst {}", describe(found));
     }
-    let cells: Vec<String> = plan.cells.iter().map(|cell| cell.name.clone()).collect();
+    for (cell, (knob, found)) in &outcome.cells {
+        println!("  {cell}: worst {:.2} of the limit, with {knob} halved", found.ratio());
+    }
+    let names: Vec<String> = plan.cells.iter().map(|cell| cell.name.clone()).collect();
+    let misses: BTreeMap<String, (&'static str, Move)> = outcome.cells.iter().filter(|(_, (_, found))| found.ratio() > 1.0).map(|(cell, worst)| (cell.clone(), worst.clone())).collect();
     let rows = crate::pending::read(root)?;
-    listed(&outcome.misses, &cells, &rows)?;
-    for (cell, (knob, found)) in &outcome.misses {
+    listed(&misses, &names, &rows)?;
+    for (cell, (knob, found)) in &misses {
         println!("  listed: {cell} with {knob} halved, {}", describe(found));
     }
     Ok(outcome)

@@ -2,7 +2,7 @@
 // decks' settings, measured in a cache of its own so that every point runs.
 
 use super::bench::{self, CellBench, Mode, Point, PROGRESS};
-use super::planned::{Plan, ProbeWindow};
+use super::planned::Plan;
 use crate::profile::{Corner, Profile};
 use anyhow::{Context, Result, bail};
 use std::path::Path;
@@ -65,8 +65,7 @@ pub fn run(root: &Path, profile: &Profile) -> Result<()> {
         }
     }
     let csv = csv(&rows)?;
-    let plan_text = crate::files::read(&plan.folder(root).join("plan.json")).unwrap_or_default();
-    let run = format!("cost-{}", crate::files::digest(&[&profile.name, &csv, &plan_text.len().to_string()]));
+    let run = format!("cost-{}", crate::files::digest(&[&profile.name, &csv]));
     crate::files::write(&out.join("cost.csv"), &csv)?;
     crate::files::write(&out.join("cost.md"), &report(&run, profile, &rows, workers)?)?;
     println!("cost: wrote {} and cost.md, run {run}", out.join("cost.csv").display());
@@ -90,17 +89,8 @@ fn windows(root: &Path, plan: &mut Plan, cell_index: usize, corner: &Corner, cac
     for arc in &mut cell.arcs {
         arc.probe.windows.retain(|window| !(window.vdd == corner.vdd && window.temp == corner.temp));
         let key = arc.key();
-        for ((_, point), measured) in requests.iter().zip(&results).filter(|((_, point), _)| point.arc_key() == key) {
-            arc.probe.windows.push(ProbeWindow {
-                state: point.levels.clone(),
-                vdd: point.vdd,
-                temp: point.temp,
-                slew: point.slew,
-                load: point.load,
-                settle: point.settle(measured),
-                output_slew: point.output_slew(measured),
-            });
-        }
+        let probes = requests.iter().zip(&results).filter(|((_, point), _)| point.arc_key() == key);
+        arc.probe.windows.extend(probes.map(|((_, point), measured)| super::plan::probe_window(point, measured)));
     }
     Ok(())
 }
@@ -149,14 +139,13 @@ pub fn report(run: &str, profile: &Profile, rows: &[Row], workers: usize) -> Res
     text += &"---:|".repeat(supplies.len() + 1);
     text += "\n";
     for cell in &profile.cells {
-        text += &format!("| {cell} |");
-        let mut points = None;
+        let mut found = Vec::new();
         for vdd in &supplies {
-            let row = rows.iter().find(|row| row.cell == *cell && row.vdd == *vdd).with_context(|| format!("no cost of {cell} at {vdd:.2} V"))?;
-            text += &format!(" {:.1} |", row.milliseconds()?);
-            points = Some(row.points);
+            found.push(rows.iter().find(|row| row.cell == *cell && row.vdd == *vdd).with_context(|| format!("no cost of {cell} at {vdd:.2} V"))?);
         }
-        text += &format!(" {} |\n", points.unwrap_or(0));
+        let costs: Vec<String> = found.iter().map(|row| row.milliseconds().map(|ms| format!(" {ms:.1} |"))).collect::<Result<_>>()?;
+        let points = found.first().map(|row| row.points).with_context(|| format!("profile {} has no supply", profile.name))?;
+        text += &format!("| {cell} |{} {points} |\n", costs.concat());
     }
     Ok(text)
 }
@@ -171,7 +160,7 @@ mod tests {
 
     #[test]
     fn the_cost_a_transient_is_the_time_over_the_count() {
-        // 36 transients in 0.81 s: 22.5 ms each, by hand
+        // 36 transients in 0.81 s give 22.5 ms each
         assert!((row(36, 0.81).milliseconds().unwrap() - 22.5).abs() < 1e-9);
     }
 

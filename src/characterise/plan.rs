@@ -244,11 +244,15 @@ pub fn outline(root: &Path, profile: &Profile) -> Result<Plan> {
         let ports = super::extract::ports(&text, &full_name).with_context(|| format!("{} has no subcircuit {full_name}", netlist.display()))?;
         let mut arcs = arcs_of(&structure)?;
         let (slews, loads) = one_index(name, &arcs)?;
+
         // every arc takes the cell's slew index and its output's first load index, to the digit
-        for at in 0..arcs.len() {
-            let output = arcs.iter().find(|other| other.pin == arcs[at].pin).map(|other| other.loads.clone()).unwrap_or_default();
-            arcs[at].slews = slews.clone();
-            arcs[at].loads = output;
+        let mut output_loads: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+        for arc in &arcs {
+            output_loads.entry(arc.pin.clone()).or_insert_with(|| arc.loads.clone());
+        }
+        for arc in &mut arcs {
+            arc.slews = slews.clone();
+            arc.loads = output_loads[&arc.pin].clone();
         }
         let netlist_sha256 = crate::files::sha256(&text);
         cells.push(CellPlan { name: name.clone(), full_name, structure, ports, netlist, netlist_sha256, slews, loads, arcs });
@@ -490,6 +494,19 @@ pub fn probe_points(plan: &Plan, arc: &Arc, state: &Levels, corners: &[Corner]) 
     points
 }
 
+// the settling time and output slew that one corner probe gives its state
+pub fn probe_window(point: &Point, measured: &Measured) -> ProbeWindow {
+    ProbeWindow {
+        state: point.levels.clone(),
+        vdd: point.vdd,
+        temp: point.temp,
+        slew: point.slew,
+        load: point.load,
+        settle: point.settle(measured),
+        output_slew: point.output_slew(measured),
+    }
+}
+
 // the corners at the coldest and the hottest temperature that the profile runs at the highest and the lowest supply
 pub fn extreme_corners(profile: &Profile) -> Vec<Corner> {
     let lowest = profile.supplies.iter().copied().fold(f64::INFINITY, f64::min);
@@ -526,17 +543,7 @@ fn probe(root: &Path, plan: &mut Plan) -> Result<()> {
             let mut windows = Vec::new();
             for state in &arc.states {
                 let rows = corner_probes.get(&(cell_index, arc.key(), state.clone())).with_context(|| format!("{}: no probe of {}", cell.name, arc.id))?;
-                for (point, measured) in rows {
-                    windows.push(ProbeWindow {
-                        state: state.clone(),
-                        vdd: point.vdd,
-                        temp: point.temp,
-                        slew: point.slew,
-                        load: point.load,
-                        settle: point.settle(measured),
-                        output_slew: point.output_slew(measured),
-                    });
-                }
+                windows.extend(rows.iter().map(|(point, measured)| probe_window(point, measured)));
             }
             arc.probe.windows = windows;
         }

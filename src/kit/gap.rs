@@ -333,9 +333,16 @@ pub fn check_units(cell: &str, plain: &[Fet], layout: &[Fet], bins: &BTreeMap<St
 }
 
 // the kit's tables of a cell's arcs must lie on the index that the variants are simulated at
-fn check_index(cell: &str, kit: &[KitTable], slews: &[f64], loads: &[f64]) -> Result<()> {
-    let same = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-9 * y.abs());
+// each arc as (related pin, output, slews, loads)
+type ArcIndex<'a> = (&'a str, &'a str, &'a [f64], &'a [f64]);
+
+fn check_index(cell: &str, kit: &[KitTable], arcs: &[ArcIndex]) -> Result<()> {
+    let same = |a: &[f64], b: &[f64]| crate::characterise::plan::same_index(a, b);
     for table in kit {
+        let (_, _, slews, loads) = arcs
+            .iter()
+            .find(|(related, pin, _, _)| *related == table.related_pin && *pin == table.pin)
+            .with_context(|| format!("{cell}: the plan has no arc of {} to {}", table.related_pin, table.pin))?;
         if !same(&table.table.slews, slews) || !same(&table.table.loads, loads) {
             bail!(
                 "{cell}: the kit's {} table of {} to {} lies on {} slews and {} loads, not on the plan's index of the kit",
@@ -546,24 +553,23 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     for cell in &plan.cells {
         let kit = liberty::read::kit_tables(&library, &header, &cell.full_name).with_context(|| format!("{}: the kit's tables at {KIT_CORNER}", cell.name))?;
         let kit: Vec<KitTable> = kit.into_iter().filter(|table| cell.arcs.iter().any(|arc| arc.related == table.related_pin && arc.pin == table.pin)).collect();
-        // the plan's cell index is the kit's; each supply's added slews live apart from it
-        let slews = cell.slews.clone();
-        check_index(&cell.name, &kit, &slews, &cell.loads)?;
-        indexes.push((slews, cell.loads.clone()));
+        // each arc's index is the kit's, one load index an output; each supply's added slews live apart from it
+        let arcs: Vec<ArcIndex> = cell.arcs.iter().map(|arc| (arc.related.as_str(), arc.pin.as_str(), arc.slews.as_slice(), arc.loads.as_slice())).collect();
+        check_index(&cell.name, &kit, &arcs)?;
+        indexes.extend(cell.arcs.iter().map(|arc| (arc.slews.clone(), arc.loads.clone())));
         kits.push(kit);
     }
 
     // write, check and simulate the variants
     println!("kit-gap: writing the plain, c and rc netlists of {} cells under build/kit-gap", plan.cells.len());
     let units = write_netlists(root, plan)?;
-    let values = simulate(root, plan, &corner, &indexes)?;
+    let values = simulate(root, plan, &corner)?;
 
     // compare every variant with the kit
     let mut variant_rows = Vec::new();
     let mut step_rows = Vec::new();
     let mut state_rows = Vec::new();
     for (cell_index, cell) in plan.cells.iter().enumerate() {
-        let (slews, loads) = &indexes[cell_index];
         let kit = &kits[cell_index];
         let mut gaps = BTreeMap::new();
         for tree in Tree::ALL {
@@ -574,7 +580,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
                     for form in arc.forms() {
                         let form = *form;
                         let key = (tree, variant, cell_index, arc_index, table_state(arc, form).clone());
-                        own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, slews, loads)?));
+                        own.push(own_table(arc, form, table_of(&values, &key, form, &cell.name, &arc.slews, &arc.loads)?));
                     }
                 }
                 let gap = compare(&cell.name, &own, kit)?;
@@ -593,7 +599,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
             resistance: step(&combined(Variant::C).1.comparison, &combined(Variant::Rc).1.comparison)?,
             rc: combined(Variant::Rc).1.signed.clone(),
         });
-        state_rows.extend(side_states(cell_index, cell, &values, &combined(Variant::Rc).0, kit, (slews, loads))?);
+        state_rows.extend(side_states(cell_index, cell, &values, &combined(Variant::Rc).0, kit)?);
         for (key, (_, gap)) in gaps {
             variant_rows.push(VariantRow { cell: cell.name.clone(), tree: key.0, variant: key.1, gap });
         }
@@ -687,7 +693,7 @@ fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
 
 // Every variant of each tree at the kit's own index points of each cell, in the states that the plan's tables take,
 // and on the rc netlist under the combined tree also in every free side state of an arc that keeps one table.
-fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec<f64>)]) -> Result<Values> {
+fn simulate(root: &Path, plan: &Plan, corner: &Corner) -> Result<Values> {
     let mut values: Values = BTreeMap::new();
     let runs = Tree::ALL.iter().flat_map(|tree| tree_variants(*tree).iter().map(move |variant| (*tree, *variant)));
     for (tree, variant) in runs {
@@ -700,8 +706,8 @@ fn simulate(root: &Path, plan: &Plan, corner: &Corner, indexes: &[(Vec<f64>, Vec
         let mut requests = Vec::new();
         let mut labels = Vec::new();
         for (cell_index, cell) in plan.cells.iter().enumerate() {
-            let (slews, loads) = &indexes[cell_index];
             for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                let (slews, loads) = (&arc.slews, &arc.loads);
                 let mut states: Vec<Levels> = arc.simulated().into_iter().map(|(state, _, _)| state).collect();
                 if tree == Tree::Combined && variant == Variant::Rc && kept(arc) {
                     let free: Vec<Levels> = arc.states.iter().filter(|state| !states.contains(state)).cloned().collect();
@@ -743,10 +749,10 @@ fn side_states(
     values: &Values,
     rc_own: &[OwnTable],
     kit: &[KitTable],
-    (slews, loads): (&[f64], &[f64]),
 ) -> Result<Vec<StateRow>> {
     let mut rows = Vec::new();
     for (arc_index, arc) in cell.arcs.iter().enumerate().filter(|(_, arc)| kept(arc)) {
+        let (slews, loads) = (&arc.slews, &arc.loads);
         for state in &arc.states {
             let key = (Tree::Combined, Variant::Rc, cell_index, arc_index, state.clone());
             let mut arc_own = Vec::new();
@@ -1289,14 +1295,20 @@ mod tests {
     #[test]
     fn a_kit_table_off_the_plan_index_fails() {
         let table = base();
-        check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &table.slews, &table.loads).unwrap();
+        fn arc<'a>(slews: &'a [f64], loads: &'a [f64]) -> Vec<ArcIndex<'a>> {
+            vec![("A", "Y", slews, loads)]
+        }
+        let (slews, loads) = (table.slews.as_slice(), table.loads.as_slice());
+        check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &arc(slews, loads)).unwrap();
         let mut longer = table.slews.clone();
         longer.push(640e-12);
-        assert!(check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &longer, &table.loads).is_err());
+        assert!(check_index("nand2_1", &[kit_table(Form::CellRise, table.clone())], &arc(&longer, loads)).is_err());
         let mut moved = table.loads.clone();
         moved[1] *= 1.001;
-        let error = check_index("nand2_1", &[kit_table(Form::CellFall, table.clone())], &table.slews, &moved).unwrap_err().to_string();
+        let error = check_index("nand2_1", &[kit_table(Form::CellFall, table.clone())], &arc(slews, &moved)).unwrap_err().to_string();
         assert!(error.contains("cell_fall table of A to Y"), "{error}");
+        let error = check_index("nand2_1", &[kit_table(Form::CellFall, table.clone())], &[("B", "Y", slews, loads)]).unwrap_err().to_string();
+        assert!(error.contains("no arc of A to Y"), "{error}");
     }
 
     #[test]

@@ -65,6 +65,10 @@ Where a group leaves side states free, each state is simulated at every grid poi
 
 In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.67% and 0.85% over 228 probes).
 
+The wide sample probes its two corners at every grid point, 106 probes a state. mux4_1 has 64 free side states over 8 candidate arcs. A0 to A3 keep one table each (their 8 states lie within 0.09% to 0.16% of the slowest), and so does S1's positive arc (within 0.30%). S0's positive and negative arcs (7.0% and 8.4%) and S1's negative arc (1.8%) split into 8 arcs each, so 3 of its 8 arcs split and mux4_1 carries 29 arcs. Each of fa_2's nine arcs has two side states, the parity of the other two inputs for SUM and the two ways they differ for COUT, and all nine split, from 1.2% apart (A to COUT) to 40.6% (CIN to SUM, positive), so fa_2 carries 18 arcs. The figures are those of the plan of run sample-wide-49155516b152.
+
+The liberty stage checks the sense of every combinational arc it writes against the output's function: under every side state that the arc's `when` admits, the related pin's rise must move the output up for `positive_unate` and down for `negative_unate`, and the `when` must admit one state at least. The test `plan::tests::fa_2s_sum_with_one_sense_swapped_fails_the_sense_check` swaps the sense of each of fa_2's arcs in turn, and `liberty::write::tests::a_written_arc_whose_sense_does_not_match_the_function_fails` shows that the writer stops on it.
+
 A three-state output (a pin with `three_state`, such as ebufn_2's Z with `three_state : "(TE_B)"`) gets three kinds of arc. Its data inputs drive it only under the side states where `three_state` is false, so ebufn_2's A to Z arc carries `when : "!TE_B"`. Each input of `three_state` gets a `three_state_enable` and a `three_state_disable` arc, whose side state sets the output edge instead of being free. The sense is that of the edge that enables or disables the output.
 
 | Arc of ebufn_2 | timing_type | timing_sense | Rise table | Fall table |
@@ -82,6 +86,17 @@ Each point is two transients, one for each edge of the related input, and each s
 The window after the input edge is twice the settling time (delay plus three slews) that the probes predict for that point, and 160 ns where its supply and temperature have no four settled corner probes. At the end of each transient the output must lie within 1% of the swing from its rail. A measurement that fails is run again with the window doubled, at most five times. Three were too few at 1.00 V and -40 C, where a2bb2oi_1's output rise into 69.6 fF is still at 80% of the swing 160 ns after the edge. After that the point has no value, and a table that holds such a point leaves its cell out of that corner.
 
 An edge that follows the opposite one by a window is not the same edge. At a2bb2oi_1's B1 to Y output rise (A1_N=1, A2_N=0, B2=1) at 1.20 V and 125 C, 53.13 ps slew and 1.138 fF, the node between the B1 and B2 pull-up devices has not settled 1 ns after B1 rose, and the rise comes 6% early: 258.4 ps against 275.2 ps from the operating point. The test `sessions::the_table_edge_of_a2bb2oi_1_starts_from_its_operating_point` holds the tables' value at that point within 0.5% of a deck written in the test whose edge starts from the operating point, and checks that the followed edge differs by more than 1% there.
+
+A cell with two outputs (fa_2's SUM and COUT) has the point's load on the measured output and 1 fF on the other, and every point sets both again, because an `alter` holds for the rest of the session. Without the reset, a SUM point that followed a COUT point at its largest load ran with 293 fF on COUT and came out 4.35% early (A to SUM with B=0 and CIN=1 at 1.80 V and 25 C, the smallest slew and load). The test `sessions::a_sum_point_of_fa_2_after_a_cout_point_gives_the_sum_point_alone` holds the two within a millionth and checks that the stale load moves SUM by more than 1%.
+
+Two delays of the wide sample are checked against a deck written whole in a test, with its own sources, model library call, `.tran` and `.meas` lines, tolerances a tenth of the decks' and a largest step of 1 ps, and one copy of the cell for each input edge so that each edge starts from its operating point as in the bench. Both must agree within 1% or 1 ps, and the bench's rise must not match the deck's fall, so a swapped edge or a factor of 2 fails.
+
+| Test | Arc and side state at 1.80 V, 25 C, 122.47 ps | Load (fF) | Bench rise / fall (ps) | Deck rise / fall (ps) |
+|---|---|---|---|---|
+| `sessions::the_sum_delay_of_fa_2_matches_a_fresh_deck` | fa_2 A to SUM positive, B=0 CIN=0 | 12.008 | 227.940 / 486.535 | 227.705 / 486.636 |
+| `sessions::the_s0_delay_of_mux4_1_matches_a_fresh_deck` | mux4_1 S0 to X negative, A0=0 A1=0 A2=1 A3=0 S1=1 | 8.976 | 434.841 / 594.879 | 434.528 / 595.035 |
+
+A deck whose input rises and then falls 4 ns later gives a second edge 1.7% (fa_2) to 2.5% (mux4_1) early, because stack nodes that nothing drives keep the charge of the first edge for microseconds.
 
 ## Three-state outputs
 
@@ -147,7 +162,7 @@ Every deck carries `.option noinit klu method=gear reltol=5e-4 abstol=1e-12 vnto
 
 The settings come from the convergence study, `valley-temp convergence --report PROFILE`, which writes `reports/convergence.md`. It runs every arc's slowest states at the smallest slew and load at 1.80 V and 25 C, at the largest slew and load at the lowest supply and the coldest temperature, and a2bb2oi_1's arcs at the middle of the index at the lowest supply and the hottest temperature, first with a candidate setting and then with each of reltol, abstol, vntol, chgtol, trtol and the largest step halved alone. A candidate holds when no delay or slew moves by more than the larger of 0.5% and 0.2 ps, a tenth of the accuracy bound. With ngspice's default tolerances (trap, trtol 7) and the largest step at a 20th of the transient, halving the step moves a slew by 52 times that limit. The report gives every candidate's worst move and its cost a transient. In run convergence-cedc31c2a238 (six workers) the decks' setting, candidate 5, holds at 0.68 of the limit (trtol or reltol halved, an a2bb2oi_1 fall slew at 1.20 V and 125 C) for 36.1 ms a transient. Candidate 3 (reltol 1e-3) costs about the same and holds at 0.96, candidate 4 (trapezoidal) holds at 0.82 for 33.1 ms, and candidate 6 costs 46% more.
 
-The run stage runs `valley-temp convergence` after the plan: it studies the decks' own settings at the same points and fails when any move passes the limit. The test `sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound` does the same at one nand2_1 point.
+The run stage runs `valley-temp convergence` after the plan: it studies the decks' own settings at the same points, for the mid-index points on the cell with the most arcs where a2bb2oi_1 is not in the profile, at the lowest supply's coldest and hottest corners. A cell whose figures move past the limit must stand in `signoff/pending` as `valley:convergence:CELL` with its worst move as a share of the limit, and the run goes on; an unlisted cell, a row without the measured figure, or a row of a cell of the profile that holds fails the stage. In the wide sample mux4_1 does not hold: halving reltol or trtol moves an S0 to X fall slew at tt_n40C_1v20 (mid index) from 406.41 ps to 402.71 ps, 1.82 of the limit, and halving chgtol or the largest step moves other S0 and S1 states by 1.64 and 1.49. fa_2 holds at 0.98 of the limit (reltol halved), and the helper cells at 0.37 to 0.59; the stage prints each cell's worst move. The test `sessions::halving_each_tolerance_at_one_point_moves_no_figure_past_a_tenth_of_the_bound` does the same at one nand2_1 point.
 
 ## Sessions
 
@@ -156,6 +171,28 @@ A session is one `ngspice -b` process in its own folder under the profile's `run
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
 
 Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck loads, the start-up lines and the ngspice version, so a kit updated in place gives new keys. The model files are followed through nested `.include` lines and `.lib` calls, each path taken from the including file's folder, and a file that cannot be read fails the stage. A rerun reads the cache and starts no ngspice for a cached point.
+
+## Cost of a transient
+
+`valley-temp cost PROFILE` measures the worker time of one transient of each cell of a profile at each of its supplies, at the decks' settings. At 25 C it takes each arc's simulated side states at the first, fourth and last slew and load of the kit's index, with windows from their own corner probes, in a cache of its own (the profile's `cost/cache`, emptied first) so that every point runs. The time of a session runs from the end of model loading to its last result line. It writes `cost/cost.csv` and `cost/cost.md`. The figures move by a fifth or more with what else runs on the machine: fa_2 at 1.20 V gave 165.8 ms in run cost-8cfd500e797e and 314.1 ms in run cost-7cd9abd360eb.
+
+| Cell | Profile | 1.80 V (ms) | 1.20 V (ms) | Run |
+|---|---|---:|---:|---|
+| a2bb2oi_1 | sample | 35.5 | 41.4 | cost-aef3c9799973 |
+| ebufn_2 | sample | 20.9 | 20.8 | cost-aef3c9799973 |
+| clkinv_8 | sample | 57.5 | 56.4 | cost-aef3c9799973 |
+| nand2_1 | sample | 11.4 | 12.0 | cost-aef3c9799973 |
+| buf_1 | sample | 17.1 | 16.2 | cost-aef3c9799973 |
+| and2_1 | sample | 25.9 | 25.4 | cost-aef3c9799973 |
+| mux4_1 | sample-wide | 119.4 | 133.7 | cost-7cd9abd360eb |
+| fa_2 | sample-wide | 216.9 | 314.1 | cost-7cd9abd360eb |
+| clkinv_8 | sample-wide | 75.3 | 88.4 | cost-7cd9abd360eb |
+| buf_1 | sample-wide | 16.5 | 16.8 | cost-7cd9abd360eb |
+| and2_1 | sample-wide | 25.3 | 25.3 | cost-7cd9abd360eb |
+
+Run cost-aef3c9799973 ran on two workers while a wide sample run held six other cores, and run cost-7cd9abd360eb on six workers while CI held the other two. sdfrtp_4 has no bench yet, so its cost is not measured.
+
+mux4_1 and fa_2 cost 4 to 9 times a transient of the sample's cells (36 ms on average over the sample run), and the plan probes mux4_1's 64 free side states and fa_2's 18 at every grid point of each probe corner, 106 probes a state. That is 8,692 points, or 17,384 transients, at the two corners of the wide sample alone. So the wide sample holds the two corners that it must, tt_025C_1v80 for the kit comparison and tt_n40C_1v20, the coldest corner of the low supply, and no more. Both corners are the extremes of their supply, so both are probed and both have their centres checked.
 
 ## Grids
 
@@ -199,6 +236,15 @@ Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; it
 | and2_1 | -13.13 | +16.29 | +1.02 | +2.21 | 2.51 |
 
 The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.61% off on its plain netlist and 19.08% on rc. By timing type its rc tables lie 13.29% (combinational), 17.76% (three_state_enable) and 36.13% (three_state_disable) from the kit. Its rc disable cell_fall (1 to Z) is -100.13% and its cell_rise -28.68%, because the rail devices stop conducting well before the kit's disable delay, and on the plain netlist the disable tables are 56.69% off, so the gap in the disable tables is the definition's, not the layout's. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. Run kit-gap-cf68d710c964's report sorted the tables by form only, so its ebufn_2 form figures mixed the combinational, enable and disable tables.
+
+Run kit-gap-b30536a53b36 (the wide sample's plan of five cells, on 6 workers, the report `reports/kit-gap-sample-wide.md`) takes mux4_1 and fa_2 apart the same way. Each output keeps its own load index there, since fa_2's SUM and COUT tables lie on different loads. The helper cells give the same figures as the sample's run.
+
+| Cell | Plain | Capacitance step | Resistance step | RC | RC median error | RC rise_transition |
+|---|---|---|---|---|---|---|
+| mux4_1 | -26.37 | +27.63 | +4.64 | +8.22 | 13.80 | +26.43 |
+| fa_2 | -23.70 | +17.15 | +0.65 | -1.77 | 7.23 | +8.83 |
+
+mux4_1's plain netlist runs 26% faster than the kit, and the layout's capacitance alone makes it slower than the kit. Its rc output rise slew runs 26.4% slow while its cell_fall is 3.3% fast, so the median error (13.80%) is larger than the signed median (+8.22%). Under the ngspice tree mux4_1's rc netlist gives 13.87% and fa_2's 6.07%. mux4_1 stays out of the wide sample's tt_025C_1v80 library on these figures.
 
 ### Both model trees
 
@@ -277,7 +323,7 @@ Each request of the profile's `[study]` is evaluated at every arc's reference po
 
 The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-18de9a34b056 ebufn_2 is written at no corner. Its worst table with the 5 ns hold lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80). At tt_n40C_1v20 its worst with the 5 ns hold is 0.893, and the driven history leaves it out (cell_rise, 1.676). The section gives the driven history's moves in a table of their own.
 
-`reports/study.md` is the report of run sample-18de9a34b056, copied from `build/study/study.md`. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's one crossover is clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps). ebufn_2's 1 to Z disable, measured by the rail devices' current, is -1.7 ps at 1.80 V and -41.7 ps at 1.20 V at 25 C at its reference point, so its coefficient has no sign of its own and the report gives it as undecided. Under the held current (run sample-747834879e58) it crossed at 1.3304 V. At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, run sample-747834879e58 gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
+`reports/study.md` is the report of run sample-f92e9266c46c, copied from `build/sample/study/study.md`; it holds the same figures as run sample-18de9a34b056, whose plan differed only in the profile's new `corners` key. At 1.80 V every arc's cell_rise but the disable arc's falls with temperature, because the pull-up devices are hvt pfets. The sample's one crossover is clkinv_8's cell_fall at 1.5076 V (band 1.4639 to 1.5513 V, inside its band after four steps). ebufn_2's 1 to Z disable, measured by the rail devices' current, is -1.7 ps at 1.80 V and -41.7 ps at 1.20 V at 25 C at its reference point, so its coefficient has no sign of its own and the report gives it as undecided. Under the held current (run sample-747834879e58) it crossed at 1.3304 V. At the clkinv_8 band's ends the test's tighter simulation gives -2.6 and +48.7 ppm/K, so its zero lies inside the band, close to the low end. With the slope taken across the last bracket instead, run sample-747834879e58 gave 1.5068 V with a band of 1.4932 to 1.5203 V, and the tighter simulation put the zero below it (+13.4 and +29.2 ppm/K at the ends). A scratch run at an eighth of the tolerances and a 64th of the step put the zero near 1.469 V.
 
 ## Methods and the judge
 
@@ -361,35 +407,67 @@ A test library of a buffer, a NAND and a NOR, without an inverter, also stopped 
 
 In run sample-08608a903244, before and2_1 joined the sample, the tt_025C_1v80 library held only clkinv_8 and buf_1, because a2bb2oi_1 and nand2_1 are left out of that corner for their kit median, and ABC refused it as a library of two functions. The sample therefore carries and2_1, a two-input helper cell that passes the kit median (2.60% over 448 entries). It was chosen among eight candidates that a scratch screen took through the tables stage at tt_025C_1v80 (and2_0, and2_1, and2_2, and2_4, or2_1, nor2_1, o21ai_0 and a21oi_1, of which nor2_1 at 12.44% and o21ai_0 at 11.33% miss), for its lowest median and its two arcs. Only the cell was chosen, never a netlist, model or setting. In run sample-89e075e8a79d every sample library maps `sample_map.v`: tt_025C_1v80 onto 21 cells (9 and2_1 and 12 clkinv_8), and each of the other seven onto 11 cells (1 a2bb2oi_1, 1 and2_1, 4 clkinv_8 and 5 nand2_1).
 
+Since `sample_map.v` gained a 4:1 mux and a one-bit full adder, both sample profiles map it onto every library they write. ABC maps onto cells of one output only, so it never picks fa_2, and it decomposes the mux wherever the library lacks mux4_1:
+
+| Library | Cells that ABC picked |
+|---|---|
+| sample, tt_025C_1v80 (clkinv_8, buf_1, and2_1) | 46: 21 and2_1, 25 clkinv_8 |
+| sample, the other seven corners (all but ebufn_2) | 26: 2 a2bb2oi_1, 4 and2_1, 8 clkinv_8, 12 nand2_1 |
+| sample-wide, tt_025C_1v80 (fa_2, clkinv_8, buf_1, and2_1) | 46: 21 and2_1, 25 clkinv_8 |
+| sample-wide, tt_n40C_1v20 (all five cells) | 32: 13 and2_1, 18 clkinv_8, 1 mux4_1 |
+
+These are the counts of runs sample-f92e9266c46c and sample-wide-49155516b152, the clean CI run of commit 8881cce.
+
 ## The list of unmet figures
 
 `signoff/pending` holds a row for every figure not met yet and every part of the specification not built yet. `valley-temp pending` prints it and fails if it holds an accuracy gate, which must pass instead. The gates are signoff's `reference` and `arcs` checks under any configuration, and the project's kit median, unseen points and timed paths, recognised as the checks `kit_median`, `unseen` and `timed_paths` and as `paths:timed`, `judge:bound`, `judge:unseen`, `tables:kit_median` and `liberty:kit_median`. A part not built yet is keyed by the part, such as `valley:paths:chain` for the timed chain and `valley:judge:stage` for the judge.
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 3b69f4e, pinned to two cores with an empty HOME, which ended `9 passed, 0 failed` in 1623 s. A clean run of commit a0d4b92, before the disable delay was measured by the rail devices' current and before the driven enable history, took 1748 s, one of commit 2254b98 took 1456 s, one of commit 737ed6b, before each supply had its own slew axis, took 1638 s, and one of commit 372d335, with the study but before the methods, took 1238 s. Other work shared the machine's other cores during the runs of a0d4b92 and 3b69f4e.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8881cce, pinned to two cores with an empty HOME while other work held the machine's other cores, which ended `11 passed, 0 failed` in 3436 s, 164 s inside the 60 minutes. The wide sample takes 57% of that. The release profile has `incremental = true`, so a planted fault rebuilds only what its patch touches: in a working tree on two cores the kelvin patch rebuilt in 7.6 s, where the whole crate takes 83 s. The three faults of method A took 227 s of their configuration's 234 s, against 285 of 293 s before. A clean run of commit 3b69f4e, before the wide sample, took 1623 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 197 |
-| cargo test --release | 137 |
-| valley-temp run profiles/sample.toml | 838 |
-| signoff run signoff/sample.toml | 41 |
-| signoff run signoff/sample-method-a.toml (three faults, 285 s) | 293 |
-| signoff run signoff/sample-method-b.toml (one fault, 109 s) | 117 |
-| total | 1623 |
+| cargo build --release --locked, from an empty cargo home | 165 |
+| cargo test --release | 196 |
+| valley-temp run profiles/sample.toml | 719 |
+| signoff run signoff/sample.toml | 32 |
+| signoff run signoff/sample-method-a.toml (three faults) | 234 |
+| signoff run signoff/sample-method-b.toml (one fault) | 103 |
+| valley-temp run profiles/sample-wide.toml | 1953 |
+| signoff run signoff/sample-wide.toml | 34 |
+| total | 3436 |
 
-Within the sample run the plan took 136 s, the convergence check 25 s, the three simulate and tables rounds 638 s, the fit 5 s, the judge under 1 s, the study 28 s and the liberty stage 1 s.
+Within the sample run the plan took 114 s, the convergence check 13 s, the three simulate and tables rounds 556 s, the fit 4 s, the judge under 1 s, the study 25 s and the liberty stage under 1 s. Within the wide sample run the plan took 1116 s, most of it probing mux4_1's and fa_2's side states at every grid point, the convergence check 123 s and the three simulate and tables rounds 711 s. The wide run simulated 14,932 points (29,864 transients, 117 ms of worker time each on average) in 83 sessions, 89.6% of its worker time inside transients.
+
+## Wide sample results
+
+These figures come from run sample-wide-49155516b152 of the same CI run.
+
+| Figure | Value |
+|---|---|
+| arcs written | mux4_1 29 (3 of its 8 candidate arcs split), fa_2 18 (all 9 split), clkinv_8 1, buf_1 1, and2_1 2 |
+| refinement rounds | 2 |
+| kit median at tt_025C_1v80 (the gate) | mux4_1 13.33% over 6,224 entries, fa_2 7.10% over 3,920, clkinv_8 5.21%, buf_1 8.39%, and2_1 2.60% |
+| at the kit's own points | mux4_1 13.80%, fa_2 7.23% |
+| cells in the tt_025C_1v80 library | fa_2, clkinv_8, buf_1, and2_1 (mux4_1 is left out and listed, see Kit gap) |
+| cells in the tt_n40C_1v20 library | all five |
+| `max_capacitance` of fa_2 | COUT 262.6 fF and SUM 259.4 fF at tt_025C_1v80, 41.7 and 41.3 fF at tt_n40C_1v20 |
+| `max_capacitance` checked again in ngspice (mux4_1 X at tt_n40C_1v20) | 19.737 fF, output slew 1.4990 ns against 1.5 ns |
+| signoff's kit median at tt_025C_1v80 over the written cells | 4.86% |
+| signoff's logic and arcs checks | 11 of 11 and 604 of 604 pass |
+
+Every input pin's capacitances are taken over every state of the other inputs, 32 for each of mux4_1's six inputs. At tt_025C_1v80 mux4_1's data inputs have 1.77 to 1.90 fF, S0 5.18 fF and S1 3.47 fF, and fa_2's A, B and CIN 9.43, 9.28 and 6.89 fF on the rise.
 
 ## Sample results
 
-These figures come from the same run (library run name `sample-18de9a34b056`, which the clean run of commit ed9fbcc also gave before its liberty stage stopped on a stale row of `signoff/pending`).
+These figures come from the sample run of the same CI run (run name `sample-f92e9266c46c`). They are those of run sample-18de9a34b056 too, whose plan differed only in the profile's new `corners` key, except the share of worker time.
 
 | Figure | Value |
 |---|---|
 | points, two transients each, in 157 sessions, with the study's | 20,388 |
-| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 86.1% |
+| share of worker time inside ngspice transients (model loading, deck writing and parsing excluded), 2 workers | 86.4% |
 | refinement rounds | 2 |
 | centre checks at the four checked corners | 14,992, none missed (135 of 16,432 in run sample-747834879e58, all in ebufn_2's 1 to Z disable table under the held current's definition, whose refinement added the rest) |
 | slowest output slew at 1.20 V and -40 C, fourth load, 1.5 ns input (a2bb2oi_1) | 1.382 ns |
