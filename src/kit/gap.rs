@@ -27,16 +27,18 @@ const SUFFIXES: [(&str, f64); 11] =
 pub enum Variant {
     Plain,
     C,
+    R,
     Rc,
 }
 
 impl Variant {
-    pub const ALL: [Variant; 3] = [Variant::Plain, Variant::C, Variant::Rc];
+    pub const ALL: [Variant; 4] = [Variant::Plain, Variant::C, Variant::R, Variant::Rc];
 
     pub fn name(self) -> &'static str {
         match self {
             Variant::Plain => "plain",
             Variant::C => "c",
+            Variant::R => "r",
             Variant::Rc => "rc",
         }
     }
@@ -45,6 +47,7 @@ impl Variant {
         match self {
             Variant::Plain => "the kit's own subcircuit from its SPICE library, as it is",
             Variant::C => "Magic with capacitance only (`templates/magic/extract_c.tcl`)",
+            Variant::R => "the extracted netlist with every capacitor removed",
             Variant::Rc => "the extracted netlist that the flow characterises",
         }
     }
@@ -52,7 +55,7 @@ impl Variant {
     fn access(self) -> &'static str {
         match self {
             Variant::Plain | Variant::C => "the card's default nrd and nrs",
-            Variant::Rc => "nrd=0 nrs=0, the layout's resistors",
+            Variant::R | Variant::Rc => "nrd=0 nrs=0, the layout's resistors",
         }
     }
 }
@@ -118,6 +121,29 @@ fn check_variant(text: &str, full_name: &str, ports: &[String], variant: Variant
         bail!("the {} netlist of {full_name} has no .ends", variant.name());
     }
     Ok(())
+}
+
+// The extracted netlist without its capacitors: the layout's resistors alone. A capacitor written over more than one
+// line, or a netlist without a resistor, fails.
+pub fn resistors_only(rc: &str, full_name: &str) -> Result<String> {
+    let mut kept = Vec::new();
+    let mut dropped = 0;
+    let mut after_capacitor = false;
+    for line in rc.lines() {
+        if line.starts_with('+') && after_capacitor {
+            bail!("the rc netlist of {full_name} continues a capacitor on another line: {line:?}");
+        }
+        after_capacitor = line.starts_with(['C', 'c']);
+        if after_capacitor {
+            dropped += 1;
+        } else {
+            kept.push(line);
+        }
+    }
+    if !kept.iter().any(|line| line.starts_with(['R', 'r'])) {
+        bail!("the rc netlist of {full_name} holds no resistor, so it has no r variant");
+    }
+    Ok(format!("* {full_name}: the extracted netlist without its {dropped} capacitors, written by valley-temp kit-gap\n{}\n", kept.join("\n")))
 }
 
 // the C extraction with its checks, each run of capacitor lines in one order
@@ -537,6 +563,8 @@ pub struct StepRow {
     pub plain: Figure,
     pub capacitance: Figure,
     pub resistance: Figure,
+    // the r netlist against the plain one
+    pub resistance_alone: Figure,
     pub rc: Figure,
 }
 
@@ -561,7 +589,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     }
 
     // write, check and simulate the variants
-    println!("kit-gap: writing the plain, c and rc netlists of {} cells under build/kit-gap", plan.cells.len());
+    println!("kit-gap: writing the plain, c, r and rc netlists of {} cells under build/kit-gap", plan.cells.len());
     let units = write_netlists(root, plan)?;
     let values = simulate(root, plan, &corner)?;
 
@@ -597,6 +625,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
             plain: combined(Variant::Plain).1.signed.clone(),
             capacitance: step(&combined(Variant::Plain).1.comparison, &combined(Variant::C).1.comparison)?,
             resistance: step(&combined(Variant::C).1.comparison, &combined(Variant::Rc).1.comparison)?,
+            resistance_alone: step(&combined(Variant::Plain).1.comparison, &combined(Variant::R).1.comparison)?,
             rc: combined(Variant::Rc).1.signed.clone(),
         });
         state_rows.extend(side_states(cell_index, cell, &values, &combined(Variant::Rc).0, kit)?);
@@ -617,7 +646,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     Ok(())
 }
 
-// The three netlists of every cell under build/kit-gap, each checked, and the units of the plain ones checked
+// The four netlists of every cell under build/kit-gap, each checked, and the units of the plain ones checked
 // against the model files of each tree.
 fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
     let profile = &plan.profile;
@@ -673,8 +702,9 @@ fn write_netlists(root: &Path, plan: &Plan) -> Result<Vec<Units>> {
             }
         }
 
-        // copy the extracted netlist
+        // copy the extracted netlist, and write it again without its capacitors
         crate::files::write(&root.join(netlist_path(Variant::Rc, &cell.full_name)), &rc)?;
+        crate::files::write(&root.join(netlist_path(Variant::R, &cell.full_name)), &resistors_only(&rc, &cell.full_name)?)?;
     }
 
     // extract capacitance only
@@ -847,7 +877,7 @@ fn report(
     text += &format!("# Kit gap at {KIT_CORNER}\n\n");
     let sizes: BTreeSet<String> = indexes.iter().map(|(slews, loads)| format!("{} slews by {} loads", slews.len(), loads.len())).collect();
     text += &format!(
-        "This report takes every arc of the plan through three netlists of each cell and compares the tables with the kit's \
+        "This report takes every arc of the plan through four netlists of each cell and compares the tables with the kit's \
          shipped tables at {KIT_CORNER}, at the kit's own index points only ({} a table), so the kit's values \
          are read as shipped. The kit median is the median of |own - kit| / kit over those entries. The tables stage gates \
          the same median at 10%, over every entry inside the kit's range with the kit interpolated between its points. A \
@@ -940,10 +970,14 @@ fn report(
     text += "\n## Steps between variants\n\nEach step is the median, over the same entries, of the change from one netlist to the next over the kit's value, \
              in percent. Capacitance is the c netlist against the plain one. Layout resistance is the rc netlist against the c one, so it \
              holds the layout's resistors in place of the card's default access. At each entry the plain error and the two steps add up \
-             to the rc error, while their medians need not.\n\n";
-    text += "| Cell | Plain against the kit | Capacitance | Layout resistance | RC against the kit |\n|---|---|---|---|---|\n";
+             to the rc error, while their medians need not. Resistance alone is the r netlist against the plain one, the layout's \
+             resistors without any capacitance.\n\n";
+    text += "| Cell | Plain against the kit | Capacitance | Layout resistance | RC against the kit | Resistance alone |\n|---|---|---|---|---|---|\n";
     for row in steps {
-        text += &format!("| {} | {} | {} | {} | {} |\n", row.cell, signed(&row.plain), signed(&row.capacitance), signed(&row.resistance), signed(&row.rc));
+        text += &format!(
+            "| {} | {} | {} | {} | {} | {} |\n",
+            row.cell, signed(&row.plain), signed(&row.capacitance), signed(&row.resistance), signed(&row.rc), signed(&row.resistance_alone)
+        );
     }
 
     // tabulate the side states
@@ -1290,6 +1324,18 @@ mod tests {
         unknown.remove("sky130_fd_pr__pfet_01v8_hvt");
         assert!(check_units("inv_1", &plain, &fets(LAYOUT, 1e-6).unwrap(), &unknown).unwrap_err().to_string().contains("no bins"));
         assert!(check_units("inv_1", &[], &plain, &bins()).is_err());
+    }
+
+    #[test]
+    fn the_r_netlist_keeps_every_line_but_the_capacitors() {
+        let rc = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nrd=0 nrs=0\n\
+                  R0 a_1# A 12.5\nC0 Y VGND 0.25f\nc1 A VGND 0.1f\n.ends\n";
+        let r = resistors_only(rc, "sky130_fd_sc_hd__inv_1").unwrap();
+        assert!(r.starts_with("* sky130_fd_sc_hd__inv_1: the extracted netlist without its 2 capacitors"), "{r}");
+        assert!(r.contains("R0 a_1# A 12.5") && r.contains("nrd=0 nrs=0") && r.contains(".ends"), "{r}");
+        assert!(!r.lines().any(|line| line.starts_with(['C', 'c'])), "{r}");
+        assert!(resistors_only(&rc.replace("R0 a_1# A 12.5\n", ""), "sky130_fd_sc_hd__inv_1").is_err());
+        assert!(resistors_only(&rc.replace("C0 Y VGND 0.25f\n", "C0 Y VGND\n+ 0.25f\n"), "sky130_fd_sc_hd__inv_1").is_err());
     }
 
     #[test]

@@ -31,7 +31,7 @@ CI runs two profiles. `profiles/sample.toml` runs six cells at 1.80 and 1.20 V a
 | Judge | `valley-temp judge PROFILE` | `judge/errors.csv`, `admission.json`, `histogram_METHOD.csv` and `.svg`: every method against ngspice at every grid point and checked centre of the held-out corners; fails where `signoff/pending` does not list exactly the arcs outside 0.8 of the bound |
 | Study | `valley-temp study PROFILE` | `study/study.md` with CSV files and SVG charts: each arc's sign of dD/dT, class, worst temperature and temperature coefficient at each supply, and the supply where the coefficient crosses zero, with the band that the coefficient's own convergence check gives; method A's fitted devices beside ngspice's thresholds of the cells' output devices |
 | Liberty | `valley-temp liberty PROFILE` | `lib/direct/CORNER/*.lib`, and `lib/method_a/CORNER/*.lib` and `lib/method_b/CORNER/*.lib` at each held-out corner |
-| Kit gap | `valley-temp kit-gap PROFILE` | `reports/kit-gap-PROFILE.md`, `kit-gap/gap.csv`, with the variant netlists under `build/kit-gap/` (every cell on the kit's plain, C-only and R and C netlists against the kit's tables at tt_025C_1v80, and the plain and R and C netlists again under the kit's older ngspice model tree); not part of `run`, you start it after the plan stage |
+| Kit gap | `valley-temp kit-gap PROFILE` | `reports/kit-gap-PROFILE.md`, `kit-gap/gap.csv`, with the variant netlists under `build/kit-gap/` (every cell on the kit's plain, C-only, R-only and R and C netlists against the kit's tables at tt_025C_1v80, and the plain and R and C netlists again under the kit's older ngspice model tree); not part of `run`, you start it after the plan stage |
 | Disable study | `valley-temp disable-study PROFILE` | `reports/disable-definition.md`, `disable-study/points.csv` (every candidate definition of the disable delay on the plan's three-state disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature); not part of `run`, you start it after the plan stage |
 | Paths | `valley-temp paths PROFILE` | `paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
 | Cost | `valley-temp cost PROFILE` | `cost/cost.csv`, `cost/cost.md` (the worker time of one transient of each cell at each supply, in a cache of its own); not part of `run` |

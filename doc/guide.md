@@ -212,15 +212,16 @@ An own table that the kit has no table for is not compared, and the stage names 
 
 ## Kit gap
 
-`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on three netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap-PROFILE.md`, every figure to the profile's `kit-gap/gap.csv` (one line a figure, with its tree and the timing type of the tables it covers, or `all`) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap profiles/sample.toml`.
+`valley-temp kit-gap` measures why a cell misses the kit median. It reads the plan and, at tt_025C_1v80 only, simulates every arc of every cell at the kit's own index points (the plan's slews and loads before any extension or refinement) on four netlists of each cell, and the plain and rc netlists once more under the kit's older model tree. It compares each set of tables with the kit's as the tables stage does, and writes `reports/kit-gap-PROFILE.md`, every figure to the profile's `kit-gap/gap.csv` (one line a figure, with its tree and the timing type of the tables it covers, or `all`) and the netlists to `build/kit-gap/VARIANT/`. Run it after the plan stage, for example with `valley-temp -j 2 kit-gap profiles/sample.toml`.
 
 | Variant | Netlist | Access resistance |
 |---|---|---|
 | plain | the kit's own subcircuit from its SPICE library, as it is | the card's default nrd and nrs |
 | c | Magic with capacitance only (`templates/magic/extract_c.tcl`, without `extract do resistance` and `extresist`) | the card's default, since no resistor is extracted |
+| r | the extracted netlist with every capacitor removed | nrd=0 nrs=0, the layout's resistors |
 | rc | the extracted netlist that the flow characterises | nrd=0 nrs=0, the layout's resistors |
 
-For each cell and variant the report gives the median absolute error at the kit's points and the signed median of each table form, where a positive figure is slower than the kit. These figures are given for each timing type of the cell's arcs. A cell of more than one timing type, such as ebufn_2 with its combinational, three_state_enable and three_state_disable arcs, first gets a row over all its tables without the form columns, so no form's median mixes its data, enable and disable tables. The report also gives the steps that the layout's capacitance and then its resistance add at each entry, and it simulates every full side state of an arc that keeps one table on the rc netlist. The libraries keep the rc netlists whatever the report finds, and no netlist, model or setting is chosen per cell to reach the kit.
+For each cell and variant the report gives the median absolute error at the kit's points and the signed median of each table form, where a positive figure is slower than the kit. These figures are given for each timing type of the cell's arcs. A cell of more than one timing type, such as ebufn_2 with its combinational, three_state_enable and three_state_disable arcs, first gets a row over all its tables without the form columns, so no form's median mixes its data, enable and disable tables. The report also gives the steps that the layout's capacitance and then its resistance add at each entry, and the step of the resistors alone (r against plain), and it simulates every full side state of an arc that keeps one table on the rc netlist. The libraries keep the rc netlists whatever the report finds, and no netlist, model or setting is chosen per cell to reach the kit.
 
 The kit writes its FET sizes as `w=420000u`. The model files that the decks load set `.option scale=1.0u`, so that is 0.42 um, the value that Magic writes as `w=0.42`, and ngspice's log of every session of that run says that the scale is set to 1e-06. The command fails unless every FET of a plain netlist falls in a bin of its model at that scale and its widths, added up by model and length, equal the extracted netlist's within 0.1%. A scratch run of nand2_1's 98 plain points with the sizes rewritten as `w=1 l=0.15` gave the same result lines, digit for digit; its deck is not kept in the project. The plain netlists give no ad, as, pd or ps, and the card's default for each is zero, so their FETs have no diffusion area or perimeter to take junction capacitance from.
 
@@ -237,14 +238,14 @@ Run kit-gap-cf68d710c964 (the sample's plan of six cells, on 7 workers, 36 s; it
 
 The plain netlists run faster than the kit in five of the six cells, and the layout's parasitics make them slower. nand2_1 is already slow on its plain netlist where the output rises (cell_rise +9.28%, rise_transition +4.05%), and its rise stays slow on every variant (cell_rise +17.85% on c and +20.96% on rc), so it stays out of tt_025C_1v80. Its median error is 7.82% on the plain netlist and 9.31% on the c netlist at the kit's points. ebufn_2 is 7.61% off on its plain netlist and 19.08% on rc. By timing type its rc tables lie 13.29% (combinational), 17.76% (three_state_enable) and 36.13% (three_state_disable) from the kit. Its rc disable cell_fall (1 to Z) is -100.13% and its cell_rise -28.68%, because the rail devices stop conducting well before the kit's disable delay, and on the plain netlist the disable tables are 56.69% off, so the gap in the disable tables is the definition's, not the layout's. a2bb2oi_1's cell_fall is +9.97% on rc, and the full side states of its B1 and B2 arcs move the cell's rc median by at most 0.01 points (10.38% to 10.39%), so the side state that those tables take is not why it misses. Run kit-gap-cf68d710c964's report sorted the tables by form only, so its ebufn_2 form figures mixed the combinational, enable and disable tables.
 
-Run kit-gap-b30536a53b36 (the wide sample's plan of five cells, on 6 workers, the report `reports/kit-gap-sample-wide.md`) takes mux4_1 and fa_2 apart the same way. Each output keeps its own load index there, since fa_2's SUM and COUT tables lie on different loads. The helper cells give the same figures as the sample's run.
+Run kit-gap-da2d75fdaa61 (the wide sample's plan of five cells, the report `reports/kit-gap-sample-wide.md`) takes mux4_1 and fa_2 apart the same way. Each output keeps its own load index there, since fa_2's SUM and COUT tables lie on different loads. The helper cells give the same figures as the sample's run.
 
-| Cell | Plain | Capacitance step | Resistance step | RC | RC median error | RC rise_transition |
-|---|---|---|---|---|---|---|
-| mux4_1 | -26.37 | +27.63 | +4.64 | +8.22 | 13.80 | +26.43 |
-| fa_2 | -23.70 | +17.15 | +0.65 | -1.77 | 7.23 | +8.83 |
+| Cell | Plain | Capacitance step | Resistance step | RC | RC median error | RC rise_transition | Resistance alone |
+|---|---|---|---|---|---|---|---|
+| mux4_1 | -26.37 | +27.63 | +4.64 | +8.22 | 13.80 | +26.43 | +13.74 |
+| fa_2 | -23.70 | +17.15 | +0.65 | -1.77 | 7.23 | +8.83 | +6.10 |
 
-mux4_1's plain netlist runs 26% faster than the kit, and the layout's capacitance alone makes it slower than the kit. Its rc output rise slew runs 26.4% slow while its cell_fall is 3.3% fast, so the median error (13.80%) is larger than the signed median (+8.22%). Under the ngspice tree mux4_1's rc netlist gives 13.87% and fa_2's 6.07%. mux4_1 stays out of the wide sample's tt_025C_1v80 library on these figures.
+mux4_1's plain netlist runs 26% faster than the kit, and the layout's capacitance alone makes it slower than the kit. The r netlist, the layout's resistors without its capacitors, moves mux4_1 by +13.74 points from the plain netlist and fa_2 by +6.10, and in run kit-gap-6692ba32a5d5 of the sample's plan a2bb2oi_1 by +8.42, ebufn_2 by +12.06 and nand2_1 by +2.56 (the r variant was added after the sample's runs above, whose other figures that run gives again). Its rc output rise slew runs 26.4% slow while its cell_fall is 3.3% fast, so the median error (13.80%) is larger than the signed median (+8.22%). Under the ngspice tree mux4_1's rc netlist gives 13.87% and fa_2's 6.07%. mux4_1 stays out of the wide sample's tt_025C_1v80 library on these figures.
 
 ### Both model trees
 
