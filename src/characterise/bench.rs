@@ -295,7 +295,7 @@ impl CellBench {
     }
 
     // The point's load on its output, and every other output back at the circuit's load. A session's alter stays
-    // until the next one, so without the reset fa_2's SUM ran 4.5% fast after a COUT point at a smaller load.
+    // until the next one, so without the reset fa_2's SUM came 4.35% early after a COUT point at its largest load.
     pub fn loads(&self, point: &Point) -> String {
         let mut lines = vec![format!("alter cload_{} = {:e}", spice::node(&point.pin), point.load)];
         for other in self.outputs.iter().filter(|output| **output != point.pin) {
