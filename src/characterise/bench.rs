@@ -29,6 +29,16 @@ pub const FIRST_EDGE_AT: f64 = 50e-12;
 const RAW: [&str; 6] = ["delay_first", "slew_first", "settle_first", "delay_second", "slew_second", "settle_second"];
 const RAW_ENABLE: [&str; 4] = ["start", "delay", "slew", "settle"];
 const RAW_DISABLE: [&str; 3] = ["current", "delay", "rest"];
+const RAW_CLOCK: [&str; 12] = [
+    "delay_rise", "slew_rise", "low_before", "high_before", "delay_fall", "slew_fall", "low_after", "early_rise", "early_low_before",
+    "early_high_before", "early_fall", "early_low_after",
+];
+// A clock-to-output point is accepted only where the data placed twice as early moves each delay by less than this
+// share, so that the data lies outside the setup window.
+pub const EARLY_SHARE: f64 = 0.001;
+// The data and clear edges switch at the kit index's fastest slew. A data input that settled before the clock does
+// not move clock-to-output, which the early transient checks.
+pub const SIDE_SLEW: f64 = 10e-12;
 // the second disable deck leaves the output on this capacitor from the edge on, so that no source holds it
 pub const SECOND_HOLD_FARADS: f64 = 1e-9;
 // A disabled output is held this far from its rail, so that its driver carries a current before the edge. The
@@ -54,6 +64,8 @@ pub enum Kind {
     // an enable point whose cell drove the other rail until it was disabled a while before the edge, with the side
     // inputs at their other levels until the disable ended
     Driven { rising: bool },
+    // a flip-flop's rising clock edge, which makes a rising and then a falling output
+    ClockToQ,
 }
 
 impl Kind {
@@ -62,6 +74,7 @@ impl Kind {
             Kind::Combinational => "combinational",
             Kind::Enable { .. } | Kind::Recent { .. } | Kind::Driven { .. } => "three_state_enable",
             Kind::Disable { .. } => "three_state_disable",
+            Kind::ClockToQ => "rising_edge",
         }
     }
 }
@@ -87,6 +100,7 @@ impl Point {
         let kind = match arc.timing_type.as_str() {
             "three_state_enable" => Kind::Enable { rising },
             "three_state_disable" => Kind::Disable { rising },
+            "rising_edge" => Kind::ClockToQ,
             _ => Kind::Combinational,
         };
         Point {
@@ -111,7 +125,7 @@ impl Point {
     // the tables that the point serves
     pub fn forms(&self) -> &'static [Form] {
         match self.kind {
-            Kind::Combinational => &Form::ALL,
+            Kind::Combinational | Kind::ClockToQ => &Form::ALL,
             Kind::Enable { rising: true } | Kind::Recent { rising: true } | Kind::Driven { rising: true } => &[Form::CellRise, Form::RiseTransition],
             Kind::Enable { rising: false } | Kind::Recent { rising: false } | Kind::Driven { rising: false } => &[Form::CellFall, Form::FallTransition],
             Kind::Disable { rising: true } => &[Form::CellRise],
@@ -241,6 +255,9 @@ pub struct CellBench {
     enable_template: String,
     disable_template: String,
     second_template: String,
+    clock_template: String,
+    // a flip-flop's pins by role
+    storage: Option<super::plan::Storage>,
     // the channel currents of each three-state output's devices on the rail, by pin and driven level
     rails: BTreeMap<(String, bool), Vec<String>>,
     thresholds: crate::liberty::Thresholds,
@@ -287,6 +304,8 @@ impl CellBench {
             enable_template: spice::template(root, "enable_point.sp")?,
             disable_template: spice::template(root, "disable.sp")?,
             second_template: spice::template(root, "disable_second.sp")?,
+            clock_template: spice::template(root, "clk_to_q.sp")?,
+            storage: if cell.structure.ff.is_some() { Some(super::plan::storage(&cell.structure)?) } else { None },
             rails,
             thresholds: plan.header.thresholds.clone(),
             derate: plan.header.slew_derate_from_library,
@@ -379,7 +398,99 @@ impl CellBench {
             Kind::Combinational => self.combinational(point),
             Kind::Enable { rising } | Kind::Recent { rising } | Kind::Driven { rising } => self.three_state(point, rising, &self.enable_template),
             Kind::Disable { rising } => self.three_state(point, rising, &self.disable_template),
+            Kind::ClockToQ => self.clock_to_q(point, point.window),
         }
+    }
+
+    // The times of a clock-to-output transient: the clear lets go first, the data moves the lead before each rising
+    // clock edge, and the clock falls a window after the first. Both transients of a point share every time but the
+    // data's, so the largest step is the same in both.
+    pub fn clock_times(&self, point: &Point, lead: f64) -> ClockTimes {
+        let side = self.ramp(SIDE_SLEW, true).max(self.ramp(SIDE_SLEW, false));
+        let (rise, fall) = (self.ramp(point.slew, true), self.ramp(point.slew, false));
+        let release = FIRST_EDGE_AT;
+        let first = release + 2.0 * side + 2.0 * lead;
+        let clock_fall = first + rise + point.window;
+        let second = clock_fall + fall + side + 2.0 * lead;
+        let stop = second + rise + point.window;
+        let max_step = (rise + point.window) / self.settings.steps;
+        ClockTimes { side, release, first, clock_fall, second, stop, max_step }
+    }
+
+    // The sources of a clock-to-output transient laid out for the lead, with the data the given time ahead of each
+    // clock edge
+    fn clock_levels(&self, point: &Point, lead: f64, ahead: f64) -> Result<String> {
+        let storage = self.storage.as_ref().with_context(|| format!("{}: a clock-to-output point needs a flip-flop", self.name))?;
+        if point.related != storage.clock {
+            bail!("{}: a clock-to-output point of {} is not clocked by {}", self.name, point.related, storage.clock);
+        }
+        let vdd = point.vdd;
+        let times = self.clock_times(point, lead);
+        let end = times.stop + times.max_step;
+        let (rise, fall) = (self.ramp(point.slew, true), self.ramp(point.slew, false));
+        let mut lines = Vec::new();
+        for port in &self.power {
+            lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
+        }
+        for input in &self.inputs {
+            let shape = if *input == storage.clock {
+                let (first, second, down) = (times.first, times.second, times.clock_fall);
+                format!("0 0 {first:e} 0 {:e} {vdd} {down:e} {vdd} {:e} 0 {second:e} 0 {:e} {vdd} {end:e} {vdd}", first + rise, down + fall, second + rise)
+            } else if *input == storage.data {
+                let (up, down) = (times.first - ahead, times.second - ahead);
+                format!("0 0 {:e} 0 {up:e} {vdd} {:e} {vdd} {down:e} 0 {end:e} 0", up - times.side, down - times.side)
+            } else {
+                let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
+                let volts = if level { vdd } else { 0.0 };
+                match &storage.clear {
+                    Some((pin, clears)) if pin == input => {
+                        if level == *clears {
+                            bail!("{}: the point holds {input} at the level that clears", self.name);
+                        }
+                        let from = vdd - volts;
+                        format!("0 {from} {:e} {from} {:e} {volts} {end:e} {volts}", times.release, times.release + times.side)
+                    }
+                    _ => format!("0 {volts} {end:e} {volts}"),
+                }
+            };
+            lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(input)));
+        }
+        Ok(lines.join("\n"))
+    }
+
+    // One clock-to-output point with the data the lead ahead of each clock edge, and again twice as far ahead
+    pub fn clock_to_q(&self, point: &Point, lead: f64) -> Result<String> {
+        let t = &self.thresholds;
+        let vdd = point.vdd;
+        let times = self.clock_times(point, lead);
+        let (_, output_rise, rise_from, rise_to) = self.output_levels(vdd, true);
+        let (_, output_fall, fall_from, fall_to) = self.output_levels(vdd, false);
+        let values: BTreeMap<&str, String> = [
+            ("job", "{job}".to_string()),
+            ("title", format!("rising_edge {}", self.title(point))),
+            ("temp", point.temp.to_string()),
+            ("loads", self.loads(point)),
+            ("lead", format!("{lead:e}")),
+            ("levels_near", self.clock_levels(point, lead, lead)?),
+            ("levels_early", self.clock_levels(point, lead, 2.0 * lead)?),
+            ("step", format!("{:e}", times.max_step / 10.0)),
+            ("end", format!("{:e}", times.stop + times.max_step)),
+            ("max_step", format!("{:e}", times.max_step)),
+            ("clock", spice::node(&point.related)),
+            ("pin", spice::node(&point.pin)),
+            ("clock_level", format!("{}", vdd * t.input_rise / 100.0)),
+            ("output_rise", format!("{output_rise}")),
+            ("rise_from", format!("{rise_from}")),
+            ("rise_to", format!("{rise_to}")),
+            ("output_fall", format!("{output_fall}")),
+            ("fall_from", format!("{fall_from}")),
+            ("fall_to", format!("{fall_to}")),
+            ("first_edge", format!("{:e}", times.first)),
+            ("second_edge", format!("{:e}", times.second)),
+            ("stop", format!("{:e}", times.stop)),
+        ]
+        .into();
+        spice::render(&self.clock_template, &values)
     }
 
     // the second disable deck: the output is left on a large capacitor from the edge on instead of a source
@@ -527,6 +638,19 @@ impl CellBench {
     }
 }
 
+// the times of one clock-to-output transient, in seconds
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ClockTimes {
+    // the data and clear edges' ramp
+    pub side: f64,
+    pub release: f64,
+    pub first: f64,
+    pub clock_fall: f64,
+    pub second: f64,
+    pub stop: f64,
+    pub max_step: f64,
+}
+
 // circuit lines: a source on every supply, ground and input, a load on every output, and the switches of a
 // three-state output
 fn circuit(cell: &CellPlan, pins: &Pins, vdd: f64) -> Vec<String> {
@@ -598,6 +722,7 @@ pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
         Kind::Combinational => &RAW,
         Kind::Enable { .. } | Kind::Recent { .. } | Kind::Driven { .. } => &RAW_ENABLE,
         Kind::Disable { .. } => &RAW_DISABLE,
+        Kind::ClockToQ => &RAW_CLOCK,
     };
     for name in names {
         if !raw.contains_key(*name) {
@@ -608,7 +733,28 @@ pub fn edges(point: &Point, raw: &Figures, derate: f64) -> Result<Measured> {
         Kind::Combinational => Ok(combinational_edges(point, raw, derate)),
         Kind::Enable { rising } | Kind::Recent { rising } | Kind::Driven { rising } => Ok(enable_edge(point, rising, raw, derate)),
         Kind::Disable { rising } => Ok(disable_edge(point, rising, raw)),
+        Kind::ClockToQ => Ok(clock_edges(point, raw, derate)),
     }
+}
+
+// Each output edge of a clock-to-output point counts where the output sat at its rail before the clock edge and after
+// it in both transients, and the data placed twice as early moved the delay by less than the early share.
+pub fn clock_edges(point: &Point, raw: &Figures, derate: f64) -> Measured {
+    let at_rail = |name: &str, high: bool| raw[name].is_some_and(|volts| settled(volts, high, point.vdd));
+    let rise_ready = at_rail("low_before", false) && at_rail("early_low_before", false) && at_rail("high_before", true) && at_rail("early_high_before", true);
+    let fall_ready = rise_ready && at_rail("low_after", false) && at_rail("early_low_after", false);
+    let edge = |ready: bool, near: &str, early: &str, slew: &str| match (ready, raw[near], raw[early]) {
+        (true, Some(near), Some(early)) if accepted(near, early) => (Some(near), raw[slew].map(|slew| slew / derate)),
+        _ => (None, None),
+    };
+    let (delay_rise, slew_rise) = edge(rise_ready, "delay_rise", "early_rise", "slew_rise");
+    let (delay_fall, slew_fall) = edge(fall_ready, "delay_fall", "early_fall", "slew_fall");
+    Measured { delay_rise, slew_rise, delay_fall, slew_fall, window: point.window }
+}
+
+// whether the data placed twice as early moved clock-to-output by less than the early share
+pub fn accepted(near: f64, early: f64) -> bool {
+    (early - near).abs() < EARLY_SHARE * near.abs()
 }
 
 // An enable edge counts where the output sat at the other rail when the edge came and reached its own by the end.
@@ -1021,6 +1167,71 @@ mod tests {
 
     fn figures(pairs: &[(&str, Option<f64>)]) -> Figures {
         pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    fn clock_raw(changes: &[(&str, Option<f64>)]) -> Figures {
+        let mut raw = figures(&[
+            ("delay_rise", Some(4.0e-10)),
+            ("slew_rise", Some(6e-11)),
+            ("low_before", Some(0.0)),
+            ("high_before", Some(1.8)),
+            ("delay_fall", Some(5.0e-10)),
+            ("slew_fall", Some(5e-11)),
+            ("low_after", Some(0.0)),
+            ("early_rise", Some(4.0e-10)),
+            ("early_low_before", Some(0.0)),
+            ("early_high_before", Some(1.8)),
+            ("early_fall", Some(5.0e-10)),
+            ("early_low_after", Some(0.0)),
+        ]);
+        raw.extend(changes.iter().map(|(name, value)| (name.to_string(), *value)));
+        raw
+    }
+
+    fn clock_point() -> Point {
+        Point { related: "CLK".into(), pin: "Q".into(), positive: false, kind: Kind::ClockToQ, ..inverting() }
+    }
+
+    #[test]
+    fn an_early_data_edge_just_under_the_share_is_accepted_in_either_order() {
+        let near = 4.0e-10;
+        for early in [near * (1.0 + 0.00099), near * (1.0 - 0.00099)] {
+            assert!(accepted(near, early), "{early}");
+        }
+        for early in [near * (1.0 + 0.00101), near * (1.0 - 0.00101)] {
+            assert!(!accepted(near, early), "{early}");
+        }
+    }
+
+    #[test]
+    fn a_clock_point_counts_each_edge_where_the_early_data_agrees() {
+        let point = clock_point();
+        let found = edges(&point, &clock_raw(&[]), 0.5).unwrap();
+        assert_eq!((found.delay_rise, found.slew_rise, found.delay_fall, found.slew_fall), (Some(4.0e-10), Some(1.2e-10), Some(5.0e-10), Some(1e-10)));
+        assert!(point.complete(&found));
+
+        // data inside the setup window moves one edge, which is refused alone
+        let late = edges(&point, &clock_raw(&[("early_fall", Some(5.0e-10 * 0.998))]), 0.5).unwrap();
+        assert_eq!((late.delay_rise.is_some(), late.delay_fall, late.slew_fall), (true, None, None));
+        assert!(!point.complete(&late));
+        let slow = edges(&point, &clock_raw(&[("early_rise", Some(4.0e-10 * 1.002))]), 0.5).unwrap();
+        assert_eq!((slow.delay_rise, slow.delay_fall.is_some()), (None, true));
+    }
+
+    #[test]
+    fn a_clock_point_whose_output_was_off_its_rail_or_never_moved_fails() {
+        let point = clock_point();
+        for (name, value) in [("low_before", Some(0.0181)), ("early_high_before", Some(1.78)), ("high_before", None)] {
+            let found = edges(&point, &clock_raw(&[(name, value)]), 0.5).unwrap();
+            assert!(found.delay_rise.is_none() && found.delay_fall.is_none(), "{name}");
+        }
+        let found = edges(&point, &clock_raw(&[("early_rise", None)]), 0.5).unwrap();
+        assert_eq!((found.delay_rise, found.delay_fall.is_some()), (None, true));
+        let found = edges(&point, &clock_raw(&[("low_after", Some(0.5))]), 0.5).unwrap();
+        assert_eq!((found.delay_rise.is_some(), found.delay_fall), (true, None));
+        let mut garbled = clock_raw(&[]);
+        garbled.remove("early_fall");
+        assert!(edges(&point, &garbled, 0.5).is_err());
     }
 
     #[test]

@@ -64,18 +64,33 @@ struct Output {
     name: String,
     function: Option<Expr>,
     three_state: Option<Expr>,
+    // a flip-flop's output: the clear and the level that clears, where the cell has one
+    stored: Option<Option<(String, bool)>>,
+}
+
+// where an output must sit at the end of a capacitance transient
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Rail {
+    Off,
+    Level(bool),
+    // a stored value that the inputs alone do not set, which may be either rail
+    Either,
 }
 
 impl Output {
-    // the rail an output must reach under the final levels, None where its driver is off
-    fn rail(&self, levels: &Levels) -> Result<Option<bool>> {
+    // the rail an output must reach under the final levels
+    fn rail(&self, levels: &Levels) -> Result<Rail> {
         if let Some(three_state) = &self.three_state {
             if three_state.eval(levels)? {
-                return Ok(None);
+                return Ok(Rail::Off);
             }
         }
+        if let Some(clear) = &self.stored {
+            let cleared = clear.as_ref().is_some_and(|(pin, level)| levels.get(pin) == Some(level));
+            return Ok(if cleared { Rail::Level(false) } else { Rail::Either });
+        }
         let function = self.function.as_ref().with_context(|| format!("output {} has no function", self.name))?;
-        Ok(Some(function.eval(levels).with_context(|| format!("the rail of output {}", self.name))?))
+        Ok(Rail::Level(function.eval(levels).with_context(|| format!("the rail of output {}", self.name))?))
     }
 }
 
@@ -108,10 +123,17 @@ impl CapBench {
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
         let super::bench::Pins { power, ground, inputs, outputs: names } = super::bench::Pins::of(cell)?;
+        let storage = if structure.ff.is_some() { Some(super::plan::storage(structure)?) } else { None };
         let mut outputs = Vec::new();
         for pin in structure.pins.iter().filter(|pin| names.contains(&pin.name)) {
             let parse = |text: &Option<String>| text.as_deref().map(function::parse).transpose();
+            let stored = storage.as_ref().filter(|storage| pin.function.as_deref().is_some_and(|text| storage.names.iter().any(|name| name == text.trim())));
+            if stored.is_some() {
+                outputs.push(Output { name: pin.name.clone(), function: None, three_state: None, stored: stored.map(|storage| storage.clear.clone()) });
+                continue;
+            }
             outputs.push(Output {
+                stored: None,
                 name: pin.name.clone(),
                 function: parse(&pin.function).with_context(|| format!("{}: the function of {}", cell.name, pin.name))?,
                 three_state: parse(&pin.three_state).with_context(|| format!("{}: the three_state of {}", cell.name, pin.name))?,
@@ -304,9 +326,17 @@ impl CapBench {
         let mut unsettled = Vec::new();
         for output in self.watched() {
             let volts = figure(format!("end_{edge}_{}", spice::node(&output.name)))?;
-            let Some(high) = output.rail(&levels).with_context(|| format!("{}: {}", self.name, output.name))? else { continue };
+            let rail = output.rail(&levels).with_context(|| format!("{}: {}", self.name, output.name))?;
+            let at_rail = |volts: f64| match rail {
+                Rail::Off => true,
+                Rail::Level(high) => bench::settled(volts, high, point.corner.vdd),
+                Rail::Either => bench::settled(volts, true, point.corner.vdd) || bench::settled(volts, false, point.corner.vdd),
+            };
+            if rail == Rail::Off {
+                continue;
+            }
             match volts {
-                Some(volts) if bench::settled(volts, high, point.corner.vdd) => {}
+                Some(volts) if at_rail(volts) => {}
                 Some(volts) => unsettled.push(format!("{} at {volts:.4} V", output.name)),
                 None => unsettled.push(format!("{} not measured", output.name)),
             }

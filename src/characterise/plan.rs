@@ -167,6 +167,82 @@ pub fn three_state_arcs(function_text: &str, three_state_text: &str, inputs: &[S
     Ok(found)
 }
 
+// the pins of a flip-flop by role, from its ff group and the inputs' nextstate_type
+#[derive(Clone, Debug, PartialEq)]
+pub struct Storage {
+    pub clock: String,
+    pub data: String,
+    // the asynchronous clear and the level that clears
+    pub clear: Option<(String, bool)>,
+    pub names: Vec<String>,
+    pub next_state: String,
+}
+
+// a single pin or its inverse, as clocked_on and clear name them
+fn literal(text: &str) -> Result<(String, bool)> {
+    match function::parse(text)? {
+        function::Expr::Name(name) => Ok((name, true)),
+        function::Expr::Not(inner) => match *inner {
+            function::Expr::Name(name) => Ok((name, false)),
+            _ => bail!("\"{text}\" is not one pin or its inverse"),
+        },
+        _ => bail!("\"{text}\" is not one pin or its inverse"),
+    }
+}
+
+pub fn storage(structure: &Cell) -> Result<Storage> {
+    let Some(ff) = &structure.ff else { bail!("{} has no ff group", structure.name) };
+    if ff.kind != "ff" {
+        bail!("{} holds a {} group, and only an ff is characterised", structure.name, ff.kind);
+    }
+    let attribute = |key: &str| ff.attributes.iter().find(|(name, _)| name == key).map(|(_, value)| value.clone());
+    let clocked_on = attribute("clocked_on").with_context(|| format!("{}: its ff group has no clocked_on", structure.name))?;
+    let next_state = attribute("next_state").with_context(|| format!("{}: its ff group has no next_state", structure.name))?;
+    for key in ["preset", "clocked_on_also"] {
+        if attribute(key).is_some() {
+            bail!("{}: its ff group has a {key}, which the bench does not drive", structure.name);
+        }
+    }
+    let (clock, rising) = literal(&clocked_on).with_context(|| format!("{}: clocked_on", structure.name))?;
+    if !rising {
+        bail!("{}: clocked_on \"{clocked_on}\" is a falling clock, and only rising_edge arcs are characterised", structure.name);
+    }
+    let clear = attribute("clear").map(|text| literal(&text)).transpose().with_context(|| format!("{}: clear", structure.name))?;
+    let data: Vec<&str> = structure.pins.iter().filter(|pin| pin.nextstate_type.as_deref() == Some("data")).map(|pin| pin.name.as_str()).collect();
+    let [data] = data.as_slice() else { bail!("{}: {} inputs have nextstate_type data, and one is needed", structure.name, data.len()) };
+    let names = ff.names.clone();
+    Ok(Storage { clock, data: data.to_string(), clear, names, next_state })
+}
+
+// The clock-to-output arc of a flip-flop output: the side states are every level of the inputs other than the clock
+// and the data under which the clear is off and the next state is the data.
+pub fn clock_arc_states(storage: &Storage, inputs: &[String]) -> Result<(Vec<String>, Vec<Levels>)> {
+    let next_state = function::parse(&storage.next_state)?;
+    if let Some(stranger) = next_state.names().iter().find(|name| !inputs.contains(name)) {
+        bail!("next_state names {stranger}, which is not an input of the cell");
+    }
+    let others: Vec<String> = inputs.iter().filter(|input| **input != storage.clock && **input != storage.data).cloned().collect();
+    let mut states = Vec::new();
+    for state in every_state(&others) {
+        if storage.clear.as_ref().is_some_and(|(pin, level)| state.get(pin) == Some(level)) {
+            continue;
+        }
+        let mut follows = true;
+        for data in [false, true] {
+            let mut levels = state.clone();
+            levels.insert(storage.data.clone(), data);
+            follows &= next_state.eval(&levels)? == data;
+        }
+        if follows {
+            states.push(state);
+        }
+    }
+    if states.is_empty() {
+        bail!("no side state lets the output follow {}", storage.data);
+    }
+    Ok((others, states))
+}
+
 pub fn when_of(states: &[Levels], others: &[String]) -> Result<(String, String)> {
     let when = function::sop(states, others)?;
     let sdf = function::sdf_cond(&when)?;
@@ -344,6 +420,37 @@ fn arcs_of(structure: &Cell) -> Result<Vec<Arc>> {
                     probe: Probe::default(),
                 });
             }
+            continue;
+        }
+        if let Some(ff) = &structure.ff
+            && ff.names.iter().any(|name| name == function_text.trim())
+        {
+            let storage = storage(structure)?;
+            if function_text.trim() != storage.names[0] {
+                bail!("{}: output {} is {function_text}, and only the stored value itself is characterised", structure.name, pin.name);
+            }
+            let (others, states) = clock_arc_states(&storage, &inputs).with_context(|| format!("{}: output {}", structure.name, pin.name))?;
+            let kit = pin
+                .timing
+                .iter()
+                .find(|timing| timing.related_pin == storage.clock && timing.timing_type == "rising_edge")
+                .with_context(|| format!("{}: the kit has no rising_edge timing of {} to {} for its index", structure.name, storage.clock, pin.name))?;
+            let (when, sdf_cond) = when_of(&states, &others)?;
+            arcs.push(Arc {
+                id: format!("{}_{}_rising", storage.clock, pin.name),
+                related: storage.clock.clone(),
+                pin: pin.name.clone(),
+                timing_type: "rising_edge".into(),
+                sense: "non_unate".into(),
+                when,
+                sdf_cond,
+                rise_state: states[0].clone(),
+                fall_state: states[0].clone(),
+                states,
+                slews: kit.slews.clone(),
+                loads: kit.loads.clone(),
+                probe: Probe::default(),
+            });
             continue;
         }
         for group in sensitized(function_text, &inputs)? {
@@ -949,6 +1056,70 @@ mod tests {
 
     fn state(pairs: &[(&str, bool)]) -> Levels {
         pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
+    }
+
+    fn scan_flop() -> Cell {
+        let text = include_str!("../../tests/cases/liberty/scan_flop.lib");
+        let library = liberty::parse::parse(text).unwrap();
+        let header = liberty::read::header(&library).unwrap();
+        liberty::read::cell(&library, &header, "small_sdfrtp").unwrap()
+    }
+
+    #[test]
+    fn a_scan_flop_has_one_clock_arc_with_the_clear_off_and_the_scan_off() {
+        let cell = scan_flop();
+        let arcs = arcs_of(&cell).unwrap();
+        println!("arcs of small_sdfrtp: {:?}", arcs.iter().map(|arc| &arc.id).collect::<Vec<_>>());
+        let [arc] = arcs.as_slice() else { panic!("one arc expected, found {}", arcs.len()) };
+        assert_eq!((arc.related.as_str(), arc.pin.as_str(), arc.timing_type.as_str(), arc.sense.as_str()), ("CLK", "Q", "rising_edge", "non_unate"));
+        assert_eq!(arc.when, "RESET_B&!SCE");
+        assert_eq!(arc.states, [state(&[("RESET_B", true), ("SCD", false), ("SCE", false)]), state(&[("RESET_B", true), ("SCD", true), ("SCE", false)])]);
+        assert_eq!((arc.slews.len(), arc.loads.len()), (3, 2));
+        assert!(!arc.positive() && !arc.three_state());
+    }
+
+    #[test]
+    fn the_storage_roles_come_from_the_ff_group_and_nextstate_type() {
+        let found = storage(&scan_flop()).unwrap();
+        assert_eq!((found.clock.as_str(), found.data.as_str()), ("CLK", "D"));
+        assert_eq!(found.clear, Some(("RESET_B".to_string(), false)));
+    }
+
+    #[test]
+    fn a_clear_active_high_leaves_out_the_high_states() {
+        let found = Storage { clock: "CLK".into(), data: "D".into(), clear: Some(("R".into(), true)), names: vec![], next_state: "D".into() };
+        let (others, states) = clock_arc_states(&found, &names(&["CLK", "D", "R"])).unwrap();
+        assert_eq!(others, ["R"]);
+        assert_eq!(states, [state(&[("R", false)])]);
+    }
+
+    #[test]
+    fn a_flop_that_cannot_follow_its_data_or_names_a_stranger_fails() {
+        let held = Storage { clock: "CLK".into(), data: "D".into(), clear: None, names: vec![], next_state: "D&!D".into() };
+        assert!(clock_arc_states(&held, &names(&["CLK", "D"])).is_err());
+        let stranger = Storage { next_state: "D&EN".into(), ..held };
+        assert!(clock_arc_states(&stranger, &names(&["CLK", "D"])).is_err());
+    }
+
+    #[test]
+    fn a_falling_clock_a_preset_or_no_data_pin_fails() {
+        let cell = scan_flop();
+        let with = |key: &str, value: &str| {
+            let mut changed = cell.clone();
+            let ff = changed.ff.as_mut().unwrap();
+            ff.attributes.retain(|(name, _)| name != key);
+            ff.attributes.push((key.to_string(), value.to_string()));
+            changed
+        };
+        assert!(storage(&with("clocked_on", "!CLK")).is_err());
+        assert!(storage(&with("preset", "!SET_B")).is_err());
+        assert!(storage(&with("clear", "RESET_B&SCE")).is_err());
+        let mut no_data = cell.clone();
+        no_data.pins.iter_mut().for_each(|pin| pin.nextstate_type = None);
+        assert!(storage(&no_data).is_err());
+        let mut no_ff = cell.clone();
+        no_ff.ff = None;
+        assert!(storage(&no_ff).is_err());
     }
 
     #[test]

@@ -393,7 +393,7 @@ impl Figure {
 }
 
 // the timing types of the plan's arcs, in the order the report gives them
-pub const TIMING_TYPES: [&str; 3] = ["combinational", "three_state_enable", "three_state_disable"];
+pub const TIMING_TYPES: [&str; 4] = ["combinational", "rising_edge", "three_state_enable", "three_state_disable"];
 
 // the figures of one timing type's tables
 #[derive(Clone, Debug, PartialEq)]

@@ -98,6 +98,11 @@ pub struct Pin {
     pub function: Option<String>,
     pub three_state: Option<String>,
     pub power_down_function: Option<String>,
+    // a clock pin of a storage group, and the role of an input in its next_state
+    #[serde(default)]
+    pub clock: bool,
+    #[serde(default)]
+    pub nextstate_type: Option<String>,
     pub related_power_pin: String,
     pub related_ground_pin: String,
     pub timing: Vec<KitTiming>,

@@ -247,6 +247,12 @@ fn signal_pin(library: &Group, pin: &Group, pg_pins: &[PgPin], scales: (f64, f64
         supplies.push(supply.to_string());
     }
 
+    let clock = match pin.simple("clock") {
+        None | Some("false") => false,
+        Some("true") => true,
+        Some(other) => bail!("clock {other} of {} is neither true nor false", pin.place()),
+    };
+
     // read the timing groups
     let mut timing = Vec::new();
     for arc in pin.all("timing") {
@@ -269,6 +275,8 @@ fn signal_pin(library: &Group, pin: &Group, pg_pins: &[PgPin], scales: (f64, f64
             function: pin.simple("function").map(str::to_string),
             three_state: pin.simple("three_state").map(str::to_string),
             power_down_function: pin.simple("power_down_function").map(str::to_string),
+            clock,
+            nextstate_type: pin.simple("nextstate_type").map(str::to_string),
             related_power_pin: supplies[0].clone(),
             related_ground_pin: supplies[1].clone(),
             timing: timing.clone(),

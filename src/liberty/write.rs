@@ -184,6 +184,16 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
         writeln!(text, "        }}")?;
     }
 
+    // storage group, as read
+    if let Some(storage) = &structure.ff {
+        let names: Vec<String> = storage.names.iter().map(|name| quoted(name)).collect();
+        writeln!(text, "        {} ({}) {{", storage.kind, names.join(","))?;
+        for (key, value) in &storage.attributes {
+            writeln!(text, "            {key} : {};", quoted(value))?;
+        }
+        writeln!(text, "        }}")?;
+    }
+
     // the last slew index of the tables that each pin takes part in
     let mut last_slew: BTreeMap<&str, f64> = BTreeMap::new();
     for (arc, tables) in &cell.arcs {
@@ -202,6 +212,12 @@ fn write_cell(text: &mut String, cell: &CellOut, time: f64, capacitance: f64) ->
     for pin in &structure.pins {
         writeln!(text, "        pin ({}) {{", quoted(&pin.name))?;
         writeln!(text, "            direction : {};", quoted(&pin.direction))?;
+        if pin.clock {
+            writeln!(text, "            clock : true;")?;
+        }
+        if let Some(role) = &pin.nextstate_type {
+            writeln!(text, "            nextstate_type : {};", quoted(role))?;
+        }
         if let Some(function) = &pin.function {
             writeln!(text, "            function : {};", quoted(function))?;
         }
@@ -377,6 +393,26 @@ mod tests {
         let text = library("valley_direct__tt_045C_1v20", "written by a test", header, &Corner::new("tt", 1.2, 45.0), &[out])?;
         let group = parse::parse(&text).unwrap();
         Ok(group.all("cell").next().unwrap().all("pin").cloned().collect())
+    }
+
+    #[test]
+    fn a_flip_flop_keeps_its_ff_group_clock_and_pin_roles() {
+        let shipped = parse::parse(include_str!("../../tests/cases/liberty/scan_flop.lib")).unwrap();
+        let header = read::header(&shipped).unwrap();
+        let cell = read::cell(&shipped, &header, "small_sdfrtp").unwrap();
+        let arc = Timing { id: "CLK_Q_rising", related: "CLK", pin: "Q", timing_type: "rising_edge", sense: "non_unate", when: "RESET_B&!SCE", sdf_cond: "RESET_B == 1'b1 && SCE == 1'b0" };
+        let load = PinLoad { rise: 2e-15, fall: 2e-15 };
+        let capacitance = ["CLK", "D", "RESET_B", "SCD", "SCE"].into_iter().map(|pin| (pin.to_string(), load)).collect();
+        let out = CellOut { structure: &cell, arcs: vec![(arc, tables([1.6e-10; 4]))], max_capacitance: [("Q".to_string(), 4e-15)].into(), capacitance };
+        let text = library("valley_direct__tt_025C_1v80", "written by a test", &header, &Corner::new("tt", 1.8, 25.0), &[out]).unwrap();
+        println!("{text}");
+        let written = parse::parse(&text).unwrap();
+        let again = read::cell(&written, &read::header(&written).unwrap(), "small_sdfrtp").unwrap();
+        assert_eq!(again.ff, cell.ff);
+        let roles = |found: &crate::liberty::Cell| found.pins.iter().map(|pin| (pin.name.clone(), pin.clock, pin.nextstate_type.clone())).collect::<Vec<_>>();
+        assert_eq!(roles(&again), roles(&cell));
+        assert!(again.pins.iter().any(|pin| pin.clock));
+        assert!(text.contains("timing_type : \"rising_edge\";"));
     }
 
     #[test]
