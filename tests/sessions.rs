@@ -224,6 +224,124 @@ fn the_fet_models_alone_give_the_whole_section_result() {
 }
 
 #[test]
+fn the_kit_cards_of_plain_fets_are_the_fet_files_of_the_section() {
+    println!("model cards of a netlist of nfet_01v8 and pfet_01v8_hvt under the kit's tt section");
+    let profile = Profile::read(&project().join("profiles/sample.toml")).unwrap();
+    let library = profile.model_library().unwrap();
+    let netlist = "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 a b c d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n";
+    let cards = spice::model_cards(&library, "tt", netlist).unwrap();
+    let folder = library.parent().unwrap().join("continuous");
+    let mut expected: Vec<String> = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"].iter().map(|value| format!(".param {value}")).collect();
+    for file in ["parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice", "models_global.spice", "models_fet.spice"] {
+        expected.push(format!(".include \"{}\"", folder.join(file).display()));
+    }
+    assert_eq!(cards, expected);
+    println!("  {} cards, the last {}", cards.len(), cards[cards.len() - 1]);
+}
+
+// the cards' result on the extracted sdfrtp_4, or an error that names what the cards lack
+fn run_sdfrtp_4(root: &Path, name: &str, deck: &str, device: &str) -> Result<session::Outcome, String> {
+    let folder = root.join("build/runs").join(name);
+    let outcome = session::run(&folder, deck, 1, &|| {});
+    let log = ["ngspice.log", "ngspice.err"].map(|file| std::fs::read_to_string(folder.join(file)).unwrap_or_default()).join("\n");
+    let unknown: Vec<&str> = log.lines().filter(|line| line.contains("unknown subckt")).collect();
+    if unknown.iter().any(|line| line.contains(device)) {
+        return Err(format!("the {name} cards do not define {device}; ngspice reports {:?}", unknown[0]));
+    }
+    outcome.map_err(|error| format!("the {name} session failed: {error:#}\n{log}"))
+}
+
+#[test]
+fn the_fet_subset_of_sdfrtp_4_loads_its_special_nfet_and_gives_the_whole_section_result() {
+    println!("sdfrtp_4 under the FET subset with the corner file's special nfet against the whole tt section");
+    let device = "sky130_fd_pr__special_nfet_01v8";
+    let (folder, profile) = extracted_cell("sdfrtp_4", 1.8, &[25.0]);
+    let root = folder.path();
+    let full_name = profile.full_name("sdfrtp_4");
+    let netlist = valley_temp::characterise::extract::netlist_path(root, &full_name);
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    assert!(spice::devices(&text).contains(device), "the extracted sdfrtp_4 no longer uses {device}");
+
+    // the subset defines the device
+    let library = profile.model_library().unwrap();
+    let subset = spice::model_cards(&library, &profile.process, &text).unwrap();
+    let whole = spice::section(&library, &profile.process).unwrap();
+    let files = spice::model_files(&subset).unwrap();
+    let defines = files.iter().any(|file| {
+        file.text.lines().any(|line| {
+            let words: Vec<String> = line.split_whitespace().take(2).map(str::to_lowercase).collect();
+            words.len() == 2 && words[0] == ".subckt" && words[1] == device
+        })
+    });
+    assert!(defines, "the subset's cards define no {device}: {subset:#?}");
+
+    // check that only the device's mismatch and pm3 files are added to the FET files
+    let plain = spice::model_cards(&library, &profile.process, "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n").unwrap();
+    let added: Vec<&String> = subset.iter().filter(|card| !plain.contains(card)).collect();
+    println!("  the subset adds {added:#?}");
+    let expected = [format!("{device}__mismatch.corner.spice\""), format!("{device}__tt.pm3.spice\"")];
+    let in_order = added.len() == 2 && added.iter().zip(&expected).all(|(card, end)| card.ends_with(end.as_str()));
+    assert!(subset.starts_with(&plain) && in_order, "the subset does not load {device} by its own two files after the FET files: {subset:#?}");
+    assert!(!subset.iter().any(|card| card.contains("all.spice") || card.contains("models_diodes")), "the subset for {device} loads the rest of the section: {subset:#?}");
+    let size = |files: &[spice::ModelFile]| files.iter().map(|file| file.text.len()).sum::<usize>() as f64 / 1e6;
+    let whole_files = spice::model_files(&whole).unwrap();
+    println!("  subset {} files ({:.1} MB), whole section {} files ({:.1} MB)", files.len(), size(&files), whole_files.len(), size(&whole_files));
+
+    // read the ports in the subcircuit's order
+    let mut header = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {full_name} ")));
+    let mut ports: Vec<String> = header.next().unwrap().split_whitespace().skip(2).map(str::to_string).collect();
+    ports.extend(header.map_while(|line| line.strip_prefix('+')).flat_map(|rest| rest.split_whitespace().map(str::to_string)));
+
+    // Supplies at 1.8 V with scan off, RESET_B released at 1 ns and CLK rising at 2 ns with D high. The operating
+    // point's VPWR current is taken with RESET_B asserted.
+    let levels = BTreeMap::from([("VPWR", "1.8"), ("VPB", "1.8"), ("VGND", "0"), ("VNB", "0"), ("SCE", "0"), ("SCD", "0"), ("D", "1.8"), ("RESET_B", "pwl(0 0 1n 0 1.05n 1.8)"), ("CLK", "pwl(0 0 2n 0 2.05n 1.8)")]);
+    let mut sources = Vec::new();
+    for port in &ports {
+        let node = spice::node(port);
+        match levels.get(port.as_str()) {
+            Some(level) => sources.push(format!("v{node} {node} 0 {level}")),
+            None => sources.push(format!("c{node} {node} 0 5f")),
+        }
+    }
+    assert_eq!(sources.len(), 10, "{ports:?}");
+    let nodes: Vec<String> = ports.iter().map(|port| spice::node(port)).collect();
+    let deck = |cards: &[String]| {
+        format!(
+            "* sdfrtp_4 reset and one clock edge with D high\n{}\n.include \"{}\"\nxdut {} {full_name}\n{}\n.option {}\n.temp 25\n.control\n\
+             echo \"{}\"\nop\nlet supply = -i(vvpwr)\nset supply = \"$&supply\"\ntran 1e-12 4e-9 0 4e-11\nmeas tran q_reset find v(q) at=1.9e-9\nmeas tran q_clocked find v(q) at=4e-9\n\
+             meas tran delay trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1\necho \"RESULT job=0 supply=$supply q_reset=$&q_reset q_clocked=$&q_clocked delay=$&delay\"\nquit\n.endc\n.end\n",
+            cards.join("\n"), netlist.display(), nodes.join(" "), sources.join("\n"), spice::SETTINGS.options(), session::LOADED
+        )
+    };
+
+    // without the corner file's includes the check names the device
+    let bare: Vec<String> = subset.iter().filter(|card| !added.contains(card)).cloned().collect();
+    let error = run_sdfrtp_4(root, "bare", &deck(&bare), device).unwrap_err();
+    println!("  FET files alone: {error}");
+    assert!(error.contains(device), "{error}");
+
+    // one session under each set of cards
+    let a = run_sdfrtp_4(root, "subset", &deck(&subset), device).unwrap_or_else(|error| panic!("{error}"));
+    let b = run_sdfrtp_4(root, "whole", &deck(&whole), device).unwrap_or_else(|error| panic!("{error}"));
+    for (name, outcome) in [("subset", &a), ("whole section", &b)] {
+        println!("  {name}: {:.2} s to the control script, {:.2} s simulating, {:.2} s in all", outcome.loaded_seconds, outcome.transient_seconds, outcome.wall_seconds);
+    }
+    let (x, y) = (figures(&a.lines, 0), figures(&b.lines, 0));
+    let value = |found: &BTreeMap<String, Option<f64>>, name: &str| found[name].unwrap_or_else(|| panic!("no {name} in {found:?}"));
+    assert!(value(&x, "q_reset").abs() < 0.09 && (value(&x, "q_clocked") - 1.8).abs() < 0.09, "Q does not reset and then take D: {x:?}");
+
+    // Both sets of cards give every device of the cell the same model text, so the supply current and the delay
+    // must agree within a part in a million and Q within 1 uV. The difference measured is 0 at the five digits that
+    // ngspice prints.
+    for name in ["supply", "q_reset", "q_clocked", "delay"] {
+        let (subset, whole) = (value(&x, name), value(&y, name));
+        let allowed = if name.starts_with("q_") { 1e-6 } else { 1e-6 * whole.abs() };
+        println!("  {name}: {subset:e} under the subset, {whole:e} under the whole section");
+        assert!((subset - whole).abs() <= allowed, "{name}: {subset} under the subset against {whole} under the whole section");
+    }
+}
+
+#[test]
 fn the_cache_answers_without_ngspice_and_misses_a_changed_deck() {
     println!("cache hit and miss");
     let (folder, plan) = prepare(&[25.0]);

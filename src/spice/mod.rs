@@ -104,8 +104,9 @@ pub fn devices(netlist: &str) -> BTreeSet<String> {
 }
 
 // The model section is loaded without its BJT, diode, resistor, capacitor and legacy files when every device of the
-// netlist is defined in the FET model file, because those files take nine tenths of the loading time. The cards that
-// are loaded are the kit's own, so the circuit is the one that the whole section gives.
+// netlist is defined in the FET model file or in a device file that the corner file includes, because those files
+// take most of the time to load the models. The cards that are loaded are the kit's own, so the circuit is the one
+// that the whole section gives.
 pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<String>> {
     let cards = section(library, corner)?;
     let fets = library.parent().context("the model library has no folder")?.join("continuous/models_fet.spice");
@@ -114,13 +115,103 @@ pub fn model_cards(library: &Path, corner: &str, netlist: &str) -> Result<Vec<St
         .filter_map(|line| line.strip_prefix(".subckt ").and_then(|rest| rest.split_whitespace().next()).map(str::to_lowercase))
         .collect();
     let used = devices(netlist);
-    if used.is_empty() || used.iter().any(|device| !defined.contains(&device.to_lowercase())) {
+    if used.is_empty() {
         return Ok(cards);
     }
-    Ok(cards
-        .into_iter()
-        .filter(|card| !card.starts_with(".include") || FET_FILES.iter().any(|file| card.contains(&format!("/{file}"))))
-        .collect())
+    let others: BTreeSet<String> = used.iter().map(|device| device.to_lowercase()).filter(|device| !defined.contains(device)).collect();
+
+    // find the devices that the corner file loads one by one
+    let mut added = Vec::new();
+    let mut place = None;
+    if !others.is_empty() {
+        let Some((at, path)) = cards.iter().enumerate().find_map(|(at, card)| corner_file(card).map(|path| (at, path))) else { return Ok(cards) };
+        let own = corner_devices(&path).with_context(|| format!("the corner file of section {corner} of {}", library.display()))?;
+        if others.iter().any(|device| !own.iter().any(|found| found.name == *device)) {
+            return Ok(cards);
+        }
+
+        // put each mismatch file ahead of its pm3 file, whose model cards read the mismatch slope parameters
+        for found in own.iter().filter(|found| others.contains(&found.name)) {
+            added.extend([include(&found.mismatch), include(&found.model)]);
+        }
+        place = Some(at);
+    }
+
+    // keep the FET files, with the corner file's device files where the corner file stood
+    let mut kept = Vec::new();
+    for (at, card) in cards.into_iter().enumerate() {
+        if place == Some(at) {
+            kept.append(&mut added);
+        }
+        if !card.starts_with(".include") || FET_FILES.iter().any(|file| card.contains(&format!("/{file}"))) {
+            kept.push(card);
+        }
+    }
+    Ok(kept)
+}
+
+fn include(path: &Path) -> String {
+    format!(".include \"{}\"", path.display())
+}
+
+// the file of an .include card when it lies in a folder named corners
+fn corner_file(card: &str) -> Option<std::path::PathBuf> {
+    let path = Path::new(card.strip_prefix(".include ")?.trim_matches('"'));
+    (path.parent()?.file_name()? == "corners").then(|| path.to_path_buf())
+}
+
+// one device that a corner file loads by itself, with its model file and its mismatch parameters
+#[derive(Clone, Debug, PartialEq)]
+struct CornerDevice {
+    name: String,
+    model: std::path::PathBuf,
+    mismatch: std::path::PathBuf,
+}
+
+// The devices of a corner file (corners/tt.spice) that it includes as sky130_fd_pr__DEVICE__tt.pm3.spice, each with
+// its sky130_fd_pr__DEVICE__mismatch.corner.spice. Paths are taken from the corner file's folder.
+fn corner_devices(path: &Path) -> Result<Vec<CornerDevice>> {
+    let text = crate::files::read(path)?;
+    let folder = path.parent().with_context(|| format!("{} has no folder", path.display()))?;
+    let corner = path.file_stem().and_then(|stem| stem.to_str()).with_context(|| format!("{} has no corner name", path.display()))?;
+
+    // list the includes and refuse any other line, which the subset would leave out
+    let mut included = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match loads(line, Some(folder)) {
+            Ok(Some((file, None))) => included.push(file),
+            _ => bail!("{} line {}: {line:?} is not an .include of one file", path.display(), number + 1),
+        }
+    }
+
+    // pair each model file with its mismatch file
+    let name_of = |file: &Path| file.file_name().and_then(|name| name.to_str()).map(str::to_string);
+    let mut found = Vec::new();
+    for model in &included {
+        let Some(device) = name_of(model).and_then(|name| name.strip_suffix(&format!("__{corner}.pm3.spice")).map(str::to_string)) else { continue };
+        if !device.starts_with("sky130_fd_pr__") {
+            continue;
+        }
+        let wanted = format!("{device}__mismatch.corner.spice");
+        let Some(mismatch) = included.iter().find(|file| name_of(file).as_deref() == Some(wanted.as_str())) else {
+            bail!("{} includes {} without {wanted}", path.display(), model.display());
+        };
+        let model_text = crate::files::read(model).with_context(|| format!("{} includes it", path.display()))?;
+        crate::files::read(mismatch).with_context(|| format!("{} includes it", path.display()))?;
+        let defines = model_text.lines().any(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(&device)
+        });
+        if !defines {
+            bail!("{}, included by {}, defines no subcircuit {device}", model.display(), path.display());
+        }
+        found.push(CornerDevice { name: device.to_lowercase(), model: model.clone(), mismatch: mismatch.clone() });
+    }
+    Ok(found)
 }
 
 // The model trees of the kit. The combined tree makes every library. The ngspice tree is the kit's older one, which
@@ -375,8 +466,8 @@ mod tests {
         assert!(error.contains("fet.spice"), "{error}");
     }
 
-    // the nested tree of tests/cases, copied where a test may change it
-    fn nested() -> (tempfile::TempDir, Vec<String>) {
+    // a tree of tests/cases/models, copied where a test may change it
+    fn copied(name: &str) -> tempfile::TempDir {
         fn copy(from: &Path, to: &Path) {
             std::fs::create_dir_all(to).unwrap();
             for entry in std::fs::read_dir(from).unwrap() {
@@ -389,7 +480,12 @@ mod tests {
             }
         }
         let folder = tempfile::tempdir().unwrap();
-        copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models/nested"), folder.path());
+        copy(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/models").join(name), folder.path());
+        folder
+    }
+
+    fn nested() -> (tempfile::TempDir, Vec<String>) {
+        let folder = copied("nested");
         let cards = section(&folder.path().join("models.lib.spice"), "tt").unwrap();
         (folder, cards)
     }
@@ -454,5 +550,109 @@ mod tests {
         let netlist = "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 a b c d sky130_fd_pr__pfet_01v8_hvt ad=0.2 w=1\nR0 a b 10\n";
         let found: Vec<String> = devices(netlist).into_iter().collect();
         assert_eq!(found, ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]);
+    }
+
+    const PLAIN: &str = "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX1 a b c d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n";
+    const SPECIAL: &str = "X2 a b c d sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n";
+
+    // the combined tree of tests/cases and the path of its library
+    fn combined() -> (tempfile::TempDir, std::path::PathBuf) {
+        let folder = copied("combined");
+        let library = folder.path().join("lib/models.lib.spice");
+        (folder, library)
+    }
+
+    // the cards with each include given by its file name
+    fn names(cards: &[String]) -> Vec<String> {
+        cards
+            .iter()
+            .map(|card| match card.strip_prefix(".include ") {
+                Some(path) => Path::new(path.trim_matches('"')).file_name().unwrap().to_string_lossy().into_owned(),
+                None => card.clone(),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn plain_fets_load_the_fet_files_of_the_section_alone() {
+        let (_folder, library) = combined();
+        let cards = model_cards(&library, "tt", PLAIN).unwrap();
+        assert_eq!(names(&cards), [".param mc_mm_switch=0", "parameters_fet_tt.spice", "models_global.spice", "models_fet.spice"]);
+
+        // the cards are the section's own, in its order
+        let whole = section(&library, "tt").unwrap();
+        let kept: Vec<String> = whole.into_iter().filter(|card| !card.contains("diodes") && !card.contains("corners/")).collect();
+        assert_eq!(cards, kept);
+    }
+
+    #[test]
+    fn a_special_nfet_loads_its_corner_files_and_not_the_rest() {
+        let (folder, library) = combined();
+        for corner in ["tt", "ss"] {
+            let cards = model_cards(&library, corner, &format!("{PLAIN}{SPECIAL}")).unwrap();
+            let pm3 = format!("sky130_fd_pr__special_nfet_01v8__{corner}.pm3.spice");
+            assert_eq!(
+                names(&cards),
+                [".param mc_mm_switch=0", &format!("parameters_fet_{corner}.spice"), "models_global.spice", "models_fet.spice", "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice", &pm3]
+            );
+            assert!(cards[5].ends_with(&format!("lib/corners/../../ref/{pm3}\"")), "{}", cards[5]);
+            assert!(!cards.iter().any(|card| card.contains("all.spice") || card.contains("nonfet") || card.contains("diodes")), "{cards:?}");
+
+            // every file is found from the corner file's folder
+            let files = model_files(&cards).unwrap();
+            assert_eq!(files.len(), 5);
+            assert!(files.iter().all(|file| file.path.starts_with(folder.path())));
+        }
+    }
+
+    #[test]
+    fn a_device_found_nowhere_loads_the_whole_section() {
+        let (folder, library) = combined();
+        let resistor = "X3 a b sky130_fd_pr__res_xhigh_po_0p35 l=1\n";
+        for netlist in [format!("{PLAIN}{resistor}"), format!("{SPECIAL}{resistor}"), "X4 a b c d sky130_fd_pr__special_pfet_01v8_hvt w=1 l=1\n".to_string()] {
+            assert_eq!(model_cards(&library, "tt", &netlist).unwrap(), section(&library, "tt").unwrap(), "{netlist}");
+        }
+
+        // a section without a corner file
+        assert_eq!(model_cards(&library, "mc", SPECIAL).unwrap(), section(&library, "mc").unwrap());
+
+        // the corner file is not read for plain FETs
+        std::fs::remove_file(folder.path().join("lib/corners/tt.spice")).unwrap();
+        assert_eq!(model_cards(&library, "tt", PLAIN).unwrap().len(), 4);
+    }
+
+    #[test]
+    fn a_garbled_or_missing_corner_file_fails() {
+        let failure = |change: &dyn Fn(&Path)| {
+            let (folder, library) = combined();
+            change(folder.path());
+            format!("{:#}", model_cards(&library, "tt", SPECIAL).unwrap_err())
+        };
+        let corner = |root: &Path| root.join("lib/corners/tt.spice");
+
+        let error = failure(&|root| std::fs::remove_file(corner(root)).unwrap());
+        assert!(error.contains("section tt") && error.contains("corners/tt.spice"), "{error}");
+
+        let error = failure(&|root| std::fs::write(corner(root), "* tt corner\n.include\n").unwrap());
+        assert!(error.contains("tt.spice line 2"), "{error}");
+
+        let error = failure(&|root| std::fs::write(corner(root), "* tt corner\n+ vth0=0.45\n").unwrap());
+        assert!(error.contains("tt.spice line 2") && error.contains("vth0"), "{error}");
+
+        let error = failure(&|root| std::fs::write(corner(root), ".lib \"all.spice\" tt\n").unwrap());
+        assert!(error.contains("tt.spice line 1"), "{error}");
+
+        let error = failure(&|root| std::fs::write(corner(root), b"* tt corner\n\xff\xfe\n").unwrap());
+        assert!(error.contains("corners/tt.spice"), "{error}");
+
+        // a model file without its mismatch file, missing, or defining another device
+        let error = failure(&|root| std::fs::write(corner(root), ".include \"../../ref/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice\"\n").unwrap());
+        assert!(error.contains("without sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice"), "{error}");
+
+        let error = failure(&|root| std::fs::remove_file(root.join("ref/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice")).unwrap());
+        assert!(error.contains("special_nfet_01v8__tt.pm3.spice"), "{error}");
+
+        let error = failure(&|root| std::fs::write(root.join("ref/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"), ".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n").unwrap());
+        assert!(error.contains("defines no subcircuit sky130_fd_pr__special_nfet_01v8"), "{error}");
     }
 }

@@ -12,6 +12,8 @@ pub const LOADED: &str = "VALLEY loaded";
 #[derive(Debug)]
 pub struct Outcome {
     pub lines: Vec<Line>,
+    // from the start to the control script, which is the time to load the deck and its models
+    pub loaded_seconds: f64,
     pub transient_seconds: f64,
     pub wall_seconds: f64,
 }
@@ -84,5 +86,5 @@ pub fn run(folder: &Path, deck: &str, jobs: usize, done: &(dyn Fn() + Sync)) -> 
         bail!("{} of {jobs} jobs printed no result (first {}); see {}", missing.len(), missing[0], place.display());
     }
     let last = last.context("no result was read")?;
-    Ok(Outcome { lines: lines.into_iter().flatten().collect(), transient_seconds: last - loaded, wall_seconds })
+    Ok(Outcome { lines: lines.into_iter().flatten().collect(), loaded_seconds: loaded, transient_seconds: last - loaded, wall_seconds })
 }

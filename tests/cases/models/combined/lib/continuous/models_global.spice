@@ -1,0 +1,1 @@
+.param global_factor=1

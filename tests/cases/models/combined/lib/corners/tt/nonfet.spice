@@ -1,0 +1,1 @@
+* devices other than FETs at tt

@@ -1,0 +1,1 @@
+* specialized cells at tt

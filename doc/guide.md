@@ -168,7 +168,7 @@ The run stage runs `valley-temp convergence` after the plan: it studies the deck
 
 A session is one `ngspice -b` process in its own folder under the profile's `runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points.
 
-The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes nine tenths of the loading time. The test `the_fet_models_alone_give_the_whole_section_result` compares one point with the whole section.
+The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes most of the time to load the models. A device that the section's corner file (`corners/tt.spice` for tt) includes from a file of its own, such as sky130_fd_pr__special_nfet_01v8 in the flip-flops and latches, adds that file and its mismatch file to the FET files, and any other device loads the whole section. The tests `the_fet_models_alone_give_the_whole_section_result` (nand2_1) and `the_fet_subset_of_sdfrtp_4_loads_its_special_nfet_and_gives_the_whole_section_result` compare the subset with the whole section.
 
 Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck loads, the start-up lines and the ngspice version, so a kit updated in place gives new keys. The model files are followed through nested `.include` lines and `.lib` calls, each path taken from the including file's folder, and a file that cannot be read fails the stage. A rerun reads the cache and starts no ngspice for a cached point.
 
