@@ -56,6 +56,9 @@ pub struct Temperatures {
 pub struct Designs {
     #[serde(default)]
     pub map: Option<PathBuf>,
+    // left out of the plan when absent, so that the plan and run name of a profile without it stay as they were
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub register: Option<PathBuf>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -407,6 +410,19 @@ mod tests {
         assert!(toml::from_str::<Profile>(&without).unwrap().designs.map.is_none());
         let unknown = text.replace("map = ", "chain = \"designs/chain.v\"\nmap = ");
         assert!(toml::from_str::<Profile>(&unknown).is_err());
+    }
+
+    #[test]
+    fn the_register_design_is_optional_and_checked() {
+        let text = include_str!("../profiles/sample-wide.toml");
+        let wide: Profile = toml::from_str(text).unwrap();
+        assert_eq!(wide.designs.register.as_deref(), Some(Path::new("designs/sample_register.v")));
+        assert!(sample().designs.register.is_none());
+        let without = text.replace("register = \"designs/sample_register.v\"\n", "");
+        assert!(toml::from_str::<Profile>(&without).unwrap().designs.register.is_none());
+        let misspelt = text.replace("register = ", "registers = ");
+        assert!(toml::from_str::<Profile>(&misspelt).is_err());
+        assert!(!serde_json::to_string(&sample()).unwrap().contains("register"));
     }
 
     #[test]
