@@ -33,7 +33,7 @@ CI runs two profiles. `profiles/sample.toml` runs six cells at 1.80 and 1.20 V a
 | Liberty | `valley-temp liberty PROFILE` | `lib/direct/CORNER/*.lib`, and `lib/method_a/CORNER/*.lib` and `lib/method_b/CORNER/*.lib` at each held-out corner |
 | Kit gap | `valley-temp kit-gap PROFILE` | `reports/kit-gap-PROFILE.md`, `kit-gap/gap.csv`, with the variant netlists under `build/kit-gap/` (every cell on the kit's plain, C-only, R-only and R and C netlists against the kit's tables at tt_025C_1v80, and the plain and R and C netlists again under the kit's older ngspice model tree); not part of `run`, you start it after the plan stage |
 | Disable study | `valley-temp disable-study PROFILE` | `reports/disable-definition.md`, `disable-study/points.csv` (every candidate definition of the disable delay on the plan's three-state disable arc, both edges, at the highest and lowest supply and the coldest and hottest temperature); not part of `run`, you start it after the plan stage |
-| Paths | `valley-temp paths PROFILE` | `paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library); fails when a library does not map it |
+| Paths | `valley-temp paths PROFILE` | `paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` (the profile's design mapped with Yosys onto each direct library), and `register.ys`, `register.log` and the netlist of the profile's register design on each library that holds a flip-flop; fails when a library does not map a design |
 | Cost | `valley-temp cost PROFILE` | `cost/cost.csv`, `cost/cost.md` (the worker time of one transient of each cell at each supply, in a cache of its own); not part of `run` |
 
 `-j N` sets the number of ngspice sessions that run side by side (one thread each). A killed run resumes where it stopped, because every result is cached under the SHA-256 of its deck, netlist, model files, start-up lines and ngspice version. Every stage after the plan refuses a plan whose netlists changed since it was made, and the liberty stage refuses tables built from another plan or netlist.

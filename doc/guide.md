@@ -38,6 +38,8 @@ A profile that lists `corners` (the wide sample's tt_025C_1v80 and tt_n40C_1v20)
 
 A profile may also name, under `[designs]`, the behavioural design `map` that the paths stage maps onto every library. The sample names `designs/sample_map.v`. A plan made from a profile without the key reads as naming no design, and the paths stage then fails.
 
+Under `[designs]` a profile can also name a `register` design, which holds a flip-flop (the wide sample names `designs/sample_register.v`). The key is optional, and a profile without it maps no register design.
+
 A profile whose kit is not installed under `$PDK_ROOT` fails at its first stage with the kit's name.
 
 ## Extraction
@@ -418,6 +420,26 @@ Since `sample_map.v` gained a 4:1 mux and a one-bit full adder, both sample prof
 | sample-wide, tt_n40C_1v20 (all five cells) | 32: 13 and2_1, 18 clkinv_8, 1 mux4_1 |
 
 These are the counts of runs sample-f92e9266c46c and sample-wide-49155516b152, the clean CI run of commit 8881cce.
+
+### Register design
+
+Where the profile names a `register` design, the stage maps it onto each library after the design `map`. It first reads every cell of the library with the project's Liberty reader. A library that holds no cell with an `ff` group is named on a line of its own (`paths: valley_direct__tt_025C_1v80 holds no flip-flop, so sample_register is not mapped onto it`), and this is not a failure. Onto every other library it fills `templates/yosys/register.ys`, which reads the library with `read_liberty -lib` so that the flip-flop placed in the design is a known cell, synthesises the design, maps its registers with `dfflibmap -liberty` and its logic with `abc -liberty`, and then reports and writes the netlist as the map script does. Its files are kept beside those of the design `map`:
+
+| File | Contents |
+|---|---|
+| `paths/CORNER/register.ys` | the filled script |
+| `paths/CORNER/register.log` | everything Yosys and ABC printed, in order |
+| `paths/CORNER/DESIGN.v` | the mapped netlist, named as the register design |
+
+The register design must place its flip-flops by name, with any scan pins tied in the design (see `designs/README.md` for the reason). Every cause in the table above also fails the register design, and so do these:
+
+| Cause | The message gives |
+|---|---|
+| the register design file is missing, or its comments, strings or brackets do not close | the file, or the line |
+| the design places a cell that the library does not hold | each such cell, its instance and line |
+| the design places none of the library's flip-flops, or names one where it does not place it | the flip-flops |
+| the netlist lacks a flip-flop instance that the design places, or holds another cell under its name | each such instance |
+| both designs have one file name, so their netlists would collide | both designs |
 
 ## The list of unmet figures
 
