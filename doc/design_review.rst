@@ -119,7 +119,9 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - D and reset are placed from delays measured at the same corner, with a point accepted only if D twice as
        early moves clock-to-Q by less than 0.1%.
-     - Not built yet (sdfrtp_4 is listed in ``signoff/pending``).
+     - ``characterise::bench::tests::an_early_data_edge_just_under_the_share_is_accepted_in_either_order``,
+       ``characterise::bench::tests::a_clock_point_counts_each_edge_where_the_early_data_agrees`` and the session test
+       that moves D inside the setup window of sdfrtp_4.
    * - 10
      - Refinement cannot converge at 2.5% where the time step alone moves a delay by 0.4 ps.
      - medium

@@ -566,6 +566,7 @@ mod tests {
                 name: "Y".into(),
                 function: Some(function::parse("!(A&B)").unwrap()),
                 three_state: three_state.map(|text| function::parse(text).unwrap()),
+                stored: None,
             }],
             head: String::new(),
             point_template: String::new(),
@@ -623,6 +624,25 @@ mod tests {
         let found = raw(&[("charge_rise", Some(-3.6e-15)), ("end_rise_y", Some(0.9)), ("charge_fall", Some(2.7e-15)), ("end_fall_y", Some(0.9))]);
         assert!(matches!(bench.edge(&point(&[("B", true), ("C", true)]), &found, true).unwrap(), Edge::Farads(_)));
         assert!(matches!(bench.edge(&point(&[("B", true), ("C", false)]), &found, true).unwrap(), Edge::Unsettled(_)));
+    }
+
+    #[test]
+    fn a_stored_output_settles_at_either_rail_unless_the_clear_sets_it() {
+        let mut bench = bench(None);
+        bench.outputs[0] = Output { name: "Y".into(), function: None, three_state: None, stored: Some(Some(("B".into(), false))) };
+        let ends = |volts: f64| raw(&[("charge_rise", Some(-3.6e-15)), ("end_rise_y", Some(volts))]);
+        let held = point(&[("B", true)]);
+        for volts in [0.0179, 1.7821] {
+            assert!(matches!(bench.edge(&held, &ends(volts), true).unwrap(), Edge::Farads(_)), "{volts}");
+        }
+        for volts in [0.0181, 0.9, 1.7819] {
+            assert!(matches!(bench.edge(&held, &ends(volts), true).unwrap(), Edge::Unsettled(_)), "{volts}");
+        }
+
+        // with the clear asserted the output must sit low
+        let cleared = point(&[("B", false)]);
+        assert!(matches!(bench.edge(&cleared, &ends(0.0), true).unwrap(), Edge::Farads(_)));
+        assert!(matches!(bench.edge(&cleared, &ends(1.8), true).unwrap(), Edge::Unsettled(_)));
     }
 
     #[test]

@@ -81,6 +81,8 @@ A three-state output (a pin with `three_state`, such as ebufn_2's Z with `three_
 
 A disable arc has `cell_rise` and `cell_fall` tables only, because its output is no longer driven and has no slew.
 
+A flip-flop output (sdfrtp_4's Q, whose function names the `ff` group's `IQ`) gets one arc, from the clock of `clocked_on` to the output, `rising_edge` and `non_unate`. The data input is the one whose `nextstate_type` is `data` (D). The side states are every level of the other inputs under which the clear is off and `next_state` equals the data, so sdfrtp_4's arc carries `when : "RESET_B&!SCE"`, and SCD is left free and probed like any free side state. The `ff` group, each pin's `clock` and `nextstate_type`, and Q's function are written back as read. The planner refuses a falling clock, a preset, a `clocked_on_also`, an output of the inverted stored value and a cell without exactly one data input, since the bench drives none of them. The clear arc, setup, hold, recovery, removal and pulse widths are not characterised in this release, and each that signoff's liberty check notes stands in `signoff/pending` as a `valley:release:` row.
+
 ## Measurements
 
 Each point is two transients, one for each edge of the related input, and each starts from the operating point of its side state: in the first the input rises from 0, in the second it falls from the supply. No edge follows another, so a node between stacked devices holds its DC value when the edge comes. The input is a straight ramp whose time between the slew thresholds of the shipped header is the index slew. Delay runs from the input's threshold to the output's threshold (50% of the swing in sky130_fd_sc_hd), and slew is the time between the slew thresholds (20% and 80%) divided by `slew_derate_from_library`. A delay may be negative and is kept as measured.
@@ -173,6 +175,14 @@ A session is one `ngspice -b` process in its own folder under the profile's `run
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes most of the time to load the models. A device that the section's corner file (`corners/tt.spice` for tt) includes from a file of its own, such as sky130_fd_pr__special_nfet_01v8 in the flip-flops and latches, adds that file and its mismatch file to the FET files, and any other device loads the whole section. The tests `the_fet_models_alone_give_the_whole_section_result` (nand2_1) and `the_fet_subset_of_sdfrtp_4_loads_its_special_nfet_and_gives_the_whole_section_result` compare the subset with the whole section.
 
 Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck loads, the start-up lines and the ngspice version, so a kit updated in place gives new keys. The model files are followed through nested `.include` lines and `.lib` calls, each path taken from the including file's folder, and a file that cannot be read fails the stage. A rerun reads the cache and starts no ngspice for a cached point.
+
+### Clock to Q
+
+A clock-to-Q point (`templates/spice/clk_to_q.sp`) is two transients that share every time except the data's. Each starts from the operating point with the clear asserted and D low. The clear is released first, D rises a lead ahead of the first rising clock edge (Q rises), the clock falls a window after that edge, and D falls the same lead ahead of the second rising clock edge (Q falls). The second transient places D twice as far ahead. The clock is the straight ramp of the index slew, and D and the clear switch at 10 ps, the fastest slew of the kit's index. Delay runs from the clock's 50% to Q's 50%.
+
+The lead is the point's window, which is twice the settling time that the corner probes of the same supply and temperature measured, so D is placed from the cell's own delays and never from the kit's setup tables. An edge is accepted only where Q sat within 1% of its rail before and after it in both transients and the early delay lies within 0.1% of the near one. A point that is refused runs again with its window, and so its lead, doubled, like any failed measurement. The test `bench::tests::an_early_data_edge_just_under_the_share_is_accepted_in_either_order` holds the limit from both sides.
+
+The largest time step is the clock edge's ramp and window over the decks' step count, the same as a combinational point with that window, so the long lead adds quiet steps and not coarser ones.
 
 ## Cost of a transient
 
