@@ -426,6 +426,9 @@ fn arcs_of(structure: &Cell) -> Result<Vec<Arc>> {
             && ff.names.iter().any(|name| name == function_text.trim())
         {
             let storage = storage(structure)?;
+            if storage.clear.is_none() {
+                bail!("{}: its ff group has no clear, and the bench sets the stored value through the clear", structure.name);
+            }
             if function_text.trim() != storage.names[0] {
                 bail!("{}: output {} is {function_text}, and only the stored value itself is characterised", structure.name, pin.name);
             }
@@ -1120,6 +1123,12 @@ mod tests {
         let mut no_ff = cell.clone();
         no_ff.ff = None;
         assert!(storage(&no_ff).is_err());
+
+        // the bench starts from the clear, so a flop without one has no arc
+        let mut no_clear = cell.clone();
+        no_clear.ff.as_mut().unwrap().attributes.retain(|(name, _)| name != "clear");
+        assert!(storage(&no_clear).is_ok());
+        assert!(arcs_of(&no_clear).is_err());
     }
 
     #[test]

@@ -361,6 +361,18 @@ mod tests {
         assert!(found.points.iter().all(|point| point.arc == "A_Y") && !found.points.is_empty());
     }
 
+    #[test]
+    fn a_clock_to_q_arc_is_fitted_like_a_combinational_one() {
+        let (profile, arcs, tables) = case(false);
+        let before = fit_alpha(&profile, "cell", &arcs, &tables, &serve(&profile));
+        let (_, mut clocked, _) = case(false);
+        clocked[1].timing_type = "rising_edge".into();
+        let found = fit_alpha(&profile, "cell", &clocked, &tables, &serve(&profile));
+        assert!(found.unfitted.is_empty(), "{:?}", found.unfitted);
+        assert!(found.points.iter().any(|point| point.arc == "B_Y"));
+        assert_eq!(found.points.len(), before.points.len());
+    }
+
     // an hvt-like pull-up whose delay falls with temperature, and the sky130-like pull-down of TRUTH, whose delay rises
     const PULL_UP: Device = Device { alpha: 1.3, k: 2.5e-3, m: 0.8, vt0: 0.7 };
 
