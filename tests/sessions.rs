@@ -288,9 +288,7 @@ fn the_fet_subset_of_sdfrtp_4_loads_its_special_nfet_and_gives_the_whole_section
     println!("  subset {} files ({:.1} MB), whole section {} files ({:.1} MB)", files.len(), size(&files), whole_files.len(), size(&whole_files));
 
     // read the ports in the subcircuit's order
-    let mut header = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {full_name} ")));
-    let mut ports: Vec<String> = header.next().unwrap().split_whitespace().skip(2).map(str::to_string).collect();
-    ports.extend(header.map_while(|line| line.strip_prefix('+')).flat_map(|rest| rest.split_whitespace().map(str::to_string)));
+    let ports = subcircuit_ports(&text, &full_name);
 
     // Supplies at 1.8 V with scan off, RESET_B released at 1 ns and CLK rising at 2 ns with D high. The operating
     // point's VPWR current is taken with RESET_B asserted.
@@ -818,6 +816,38 @@ fn meas_results(stdout: &str, names: &[&str]) -> BTreeMap<String, Option<f64>> {
     found
 }
 
+// the ports of a netlist's subcircuit in their order
+fn subcircuit_ports(text: &str, full_name: &str) -> Vec<String> {
+    let mut header = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {full_name} ")));
+    let mut ports: Vec<String> = header.next().unwrap().split_whitespace().skip(2).map(str::to_string).collect();
+    ports.extend(header.map_while(|line| line.strip_prefix('+')).flat_map(|rest| rest.split_whitespace().map(str::to_string)));
+    ports
+}
+
+// The 0 to 100% ramps of an input rise and fall at the slew, from the shipped header's slew thresholds. Every delay
+// threshold must lie at half the supply, where the decks written here measure.
+fn header_ramps(plan: &Plan, bench: &CellBench, slew: f64) -> (f64, f64) {
+    let thresholds = &plan.header.thresholds;
+    assert!([thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall].iter().all(|percent| *percent == 50.0), "{thresholds:?}");
+    let derate = plan.header.slew_derate_from_library;
+    let up = slew * derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
+    let down = slew * derate / ((thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100.0);
+    assert!((up - bench.ramp(slew, true)).abs() <= 1e-9 * up && (down - bench.ramp(slew, false)).abs() <= 1e-9 * down, "{up:e} {down:e}");
+    (up, down)
+}
+
+// a deck written in a test, run in batch mode in its own folder; the standard output
+fn run_fresh(run: &Path, profile: &Profile, lines: &[String]) -> String {
+    std::fs::create_dir_all(run).unwrap();
+    let kit_spinit = std::fs::read_to_string(profile.model_library().unwrap().with_file_name("spinit")).unwrap();
+    std::fs::write(run.join(".spiceinit"), format!("{kit_spinit}set num_threads=1\n")).unwrap();
+    std::fs::write(run.join("deck.sp"), lines.join("\n") + "\n").unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(run).env("SPICE_USERINIT_DIR", run).output().unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(output.status.success(), "ngspice failed: {stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    stdout
+}
+
 // One combinational arc at the index's fourth slew and load, by the bench and by a whole deck written here, as
 // [rise, fall] each.
 fn bench_and_fresh(cell: &str, related: &str, pin: &str, sense: &str) -> ([f64; 2], [f64; 2]) {
@@ -840,20 +870,13 @@ fn bench_and_fresh(cell: &str, related: &str, pin: &str, sense: &str) -> ([f64; 
     let found = [measured.delay_rise.unwrap(), measured.delay_fall.unwrap()];
 
     // ramps from the shipped header's slew thresholds, and delays at half the supply
-    let thresholds = &plan.header.thresholds;
-    assert!([thresholds.input_rise, thresholds.input_fall, thresholds.output_rise, thresholds.output_fall].iter().all(|percent| *percent == 50.0), "{thresholds:?}");
-    let derate = plan.header.slew_derate_from_library;
-    let up = slew * derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
-    let down = slew * derate / ((thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100.0);
-    assert!((up - bench.ramp(slew, true)).abs() <= 1e-9 * up && (down - bench.ramp(slew, false)).abs() <= 1e-9 * down, "{up:e} {down:e}");
+    let (up, down) = header_ramps(&plan, &bench, slew);
 
     // read the ports in the subcircuit's order
     let full_name = profile.full_name(cell);
     let netlist = valley_temp::characterise::extract::netlist_path(root, &full_name);
     let text = std::fs::read_to_string(&netlist).unwrap();
-    let mut header = text.lines().skip_while(|line| !line.starts_with(&format!(".subckt {full_name} ")));
-    let mut ports: Vec<String> = header.next().unwrap().split_whitespace().skip(2).map(str::to_string).collect();
-    ports.extend(header.map_while(|line| line.strip_prefix('+')).flat_map(|rest| rest.split_whitespace().map(str::to_string)));
+    let ports = subcircuit_ports(&text, &full_name);
 
     // Each input edge drives a copy of the cell of its own from that copy's operating point, as the bench runs it.
     // A fall that follows the rise in one transient finds floating stack nodes still charged by the rise, which
@@ -907,14 +930,7 @@ fn bench_and_fresh(cell: &str, related: &str, pin: &str, sense: &str) -> ([f64; 
     lines.push(".end".to_string());
 
     // run it with the kit's own start-up lines on one thread
-    let run = root.join(format!("build/runs/fresh-{cell}"));
-    std::fs::create_dir_all(&run).unwrap();
-    let kit_spinit = std::fs::read_to_string(profile.model_library().unwrap().with_file_name("spinit")).unwrap();
-    std::fs::write(run.join(".spiceinit"), format!("{kit_spinit}set num_threads=1\n")).unwrap();
-    std::fs::write(run.join("deck.sp"), lines.join("\n") + "\n").unwrap();
-    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&run).env("SPICE_USERINIT_DIR", &run).output().unwrap();
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "ngspice failed: {stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = run_fresh(&root.join(format!("build/runs/fresh-{cell}")), &profile, &lines);
     let results = meas_results(&stdout, &["delay_rise", "delay_fall"]);
     let fresh = ["delay_rise", "delay_fall"].map(|name| results[name].unwrap_or_else(|| panic!("the fresh deck gave no {name}: {stdout}")));
     (found, fresh)
@@ -984,4 +1000,142 @@ fn a_sum_point_of_fa_2_after_a_cout_point_gives_the_sum_point_alone() {
     let shift = [(single.delay_rise, moved.delay_rise), (single.delay_fall, moved.delay_fall)].iter().map(|(a, b)| (a.unwrap() - b.unwrap()).abs() / a.unwrap()).fold(0.0, f64::max);
     println!("  with COUT left at {:.1} fF the SUM delays move by up to {:.2}%", cout_point.load * 1e15, 100.0 * shift);
     assert!(shift > 0.01, "a stale COUT load moves SUM by only {:.3}%", 100.0 * shift);
+}
+
+// sdfrtp_4 extracted and outlined at 1.8 V and 25 C, with its CLK_Q_rising point at the index's fourth slew and load
+fn sdfrtp_4_point(window: f64) -> (tempfile::TempDir, Profile, Plan, CellBench, Point) {
+    let (folder, profile) = extracted_cell("sdfrtp_4", 1.8, &[25.0]);
+    let root = folder.path();
+    let plan = plan::outline(root, &profile).unwrap();
+    let bench = CellBench::new(root, &plan, &plan.cells[0]).unwrap();
+    let arc = plan.cells[0].arcs.iter().find(|arc| arc.id == "CLK_Q_rising").unwrap();
+    let state = BTreeMap::from([("RESET_B".to_string(), true), ("SCD".to_string(), false), ("SCE".to_string(), false)]);
+    assert_eq!(arc.rise_state, state, "{arc:?}");
+    let corner = &plan.corners[0];
+    let point = Point::of(arc, &arc.rise_state, corner, arc.slews[3], arc.loads[3], window);
+    assert_eq!(point.kind, Kind::ClockToQ);
+    println!("  {} at {} V, {} C, RESET_B=1 SCD=0 SCE=0, slew {:.2} ps, load {:.3} fF", arc.id, corner.vdd, corner.temp, point.slew * 1e12, point.load * 1e15);
+    (folder, profile, plan, bench, point)
+}
+
+#[test]
+fn a_clock_point_of_sdfrtp_4_with_d_inside_the_setup_window_is_refused() {
+    println!("sdfrtp_4 CLK to Q with D a 2 ns window ahead of each clock edge, and 150 ps ahead");
+    let (folder, _, _, bench, point) = sdfrtp_4_point(2e-9);
+    let root = folder.path();
+
+    // One session runs the product's block, whose lead is the window, and a block whose lead is 150 ps. At this
+    // point D falling 150 ps ahead moves the Q fall by 1.4% against D 300 ps ahead, and D rising moves the Q rise
+    // by 0.06%.
+    let short = 150e-12;
+    let blocks = [bench.block(&point).unwrap(), bench.clock_to_q(&point, short).unwrap()];
+    let outcome = session::run(&root.join("build/runs/setup"), &bench.deck("setup", &blocks), 2, &|| {}).unwrap();
+    let mut found = Vec::new();
+    for (job, lead) in [point.window, short].into_iter().enumerate() {
+        let raw = figures(&outcome.lines, job);
+        let value = |name: &str| raw[name].unwrap_or_else(|| panic!("lead {lead:e} s gave no {name}: {raw:?}"));
+        let measured = bench.figures(&point, &raw.clone().into_iter().collect()).unwrap();
+        println!(
+            "  lead {:.0} ps: Q rise {:.3} ps near, {:.3} ps early; Q fall {:.3} ps near, {:.3} ps early; figures {:?}",
+            lead * 1e12, value("delay_rise") * 1e12, value("early_rise") * 1e12, value("delay_fall") * 1e12, value("early_fall") * 1e12, measured
+        );
+        found.push((value("delay_fall"), value("early_fall"), measured));
+    }
+
+    // the window's lead is accepted on both edges
+    let (_, _, accepted) = &found[0];
+    assert!(point.complete(accepted), "{accepted:?}");
+
+    // the short lead moves the fall by ten times the share, and the fall is refused
+    let (near, early, refused) = &found[1];
+    let moved = (near - early).abs() / early;
+    println!("  the short lead moves the Q fall by {:.3}%, against a share of {:.1}%", 100.0 * moved, 100.0 * bench::EARLY_SHARE);
+    assert!(moved > 10.0 * bench::EARLY_SHARE, "D {short:e} s ahead moves the Q fall by only {:.4}%", 100.0 * moved);
+    assert!(refused.delay_fall.is_none() && refused.slew_fall.is_none(), "{refused:?}");
+    assert!(!point.complete(refused));
+}
+
+#[test]
+fn the_clock_to_q_delays_of_sdfrtp_4_match_a_fresh_deck() {
+    println!("sdfrtp_4 CLK to Q by the bench and by a deck written here");
+    let (folder, profile, plan, bench, point) = sdfrtp_4_point(2e-9);
+    let root = folder.path();
+
+    // measure with the bench
+    let block = bench.block(&point).unwrap();
+    let outcome = session::run(&root.join("build/runs/clock-bench"), &bench.deck("clock-bench", &[block]), 1, &|| {}).unwrap();
+    let measured = bench.figures(&point, &figures(&outcome.lines, 0).into_iter().collect()).unwrap();
+    assert!(point.complete(&measured), "{measured:?}");
+    let found = [measured.delay_rise.unwrap(), measured.delay_fall.unwrap()];
+
+    // clock ramps as the bench drives them
+    let (vdd, slew, load) = (point.vdd, point.slew, point.load);
+    let (up, down) = header_ramps(&plan, &bench, slew);
+
+    // read the ports in the subcircuit's order
+    let full_name = profile.full_name("sdfrtp_4");
+    let netlist = valley_temp::characterise::extract::netlist_path(root, &full_name);
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let ports = subcircuit_ports(&text, &full_name);
+
+    // RESET_B released at 0.3 ns and D up at 0.6 ns, CLK up at 2 ns and down at 3.5 ns, D down at 4 ns and CLK up at 5.5 ns
+    let (first, clock_fall, second, end) = (2e-9, 3.5e-9, 5.5e-9, 7e-9);
+    let side = 20e-12;
+    let shapes = BTreeMap::from([
+        ("VPWR", format!("{vdd}")),
+        ("VPB", format!("{vdd}")),
+        ("VGND", "0".to_string()),
+        ("VNB", "0".to_string()),
+        ("SCD", "0".to_string()),
+        ("SCE", "0".to_string()),
+        ("RESET_B", format!("pwl(0 0 0.3n 0 {:e} {vdd})", 0.3e-9 + side)),
+        ("D", format!("pwl(0 0 0.6n 0 {:e} {vdd} 4n {vdd} {:e} 0)", 0.6e-9 + side, 4e-9 + side)),
+        ("CLK", format!("pwl(0 0 {first:e} 0 {:e} {vdd} {clock_fall:e} {vdd} {:e} 0 {second:e} 0 {:e} {vdd})", first + up, clock_fall + down, second + up)),
+    ]);
+    let mut lines = vec![
+        format!("* {full_name} CLK to Q, RESET_B=1 SCD=0 SCE=0, {vdd} V, slew {slew:e} s, load {load:e} F, written in the test"),
+        spice::model_cards(&profile.model_library().unwrap(), &profile.process, &text).unwrap().join("\n"),
+        format!(".include \"{}\"", netlist.display()),
+    ];
+    for port in &ports {
+        let node = spice::node(port);
+        match shapes.get(port.as_str()) {
+            Some(shape) => lines.push(format!("v{node} {node} 0 {shape}")),
+            None => {
+                assert_eq!(port, "Q", "{ports:?}");
+                lines.push(format!("c{node} {node} 0 {load:e}"));
+            }
+        }
+    }
+    assert_eq!(ports.len(), shapes.len() + 1, "{ports:?}");
+    lines.push(format!("xdut {} {full_name}", ports.iter().map(|port| spice::node(port)).collect::<Vec<_>>().join(" ")));
+
+    // Gear at a tenth of the project's tolerances and half its trtol, with a largest step of 1 ps
+    let half = vdd / 2.0;
+    lines.extend([
+        ".temp 25".to_string(),
+        ".option method=gear reltol=5e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17 trtol=0.25".to_string(),
+        format!(".tran 0.1p {end:e} 0 1p"),
+        format!(".meas tran q_cleared find v(q) at={first:e}"),
+        format!(".meas tran q_held find v(q) at={second:e}"),
+        format!(".meas tran q_end find v(q) at={end:e}"),
+        format!(".meas tran delay_rise trig v(clk) val={half} rise=1 targ v(q) val={half} rise=1"),
+        format!(".meas tran delay_fall trig v(clk) val={half} rise=2 targ v(q) val={half} fall=1"),
+        ".end".to_string(),
+    ]);
+    let stdout = run_fresh(&root.join("build/runs/fresh-sdfrtp_4"), &profile, &lines);
+    let names = ["q_cleared", "q_held", "q_end", "delay_rise", "delay_fall"];
+    let results = meas_results(&stdout, &names);
+    let value = |name: &str| results[name].unwrap_or_else(|| panic!("the fresh deck gave no {name}: {stdout}"));
+
+    // Q must sit at its rail before each clock edge and at the end
+    println!("  fresh deck Q: {:.4} V before the first edge, {:.4} V before the second, {:.4} V at the end", value("q_cleared"), value("q_held"), value("q_end"));
+    assert!(bench::settled(value("q_cleared"), false, vdd) && bench::settled(value("q_held"), true, vdd) && bench::settled(value("q_end"), false, vdd), "{results:?}");
+    let fresh = [value("delay_rise"), value("delay_fall")];
+    check_against_a_fresh_deck(found, fresh);
+
+    // a factor of two either way fails
+    for (by_bench, here) in found.into_iter().zip(fresh) {
+        assert!(!delays_agree(2.0 * by_bench, here) && !delays_agree(by_bench, 2.0 * here), "{by_bench} against {here}");
+    }
 }
