@@ -257,7 +257,7 @@ pub struct CellBench {
     second_template: String,
     clock_template: String,
     // a flip-flop's pins by role
-    storage: Option<super::plan::Storage>,
+    storage: Option<super::planned::Storage>,
     // the channel currents of each three-state output's devices on the rail, by pin and driven level
     rails: BTreeMap<(String, bool), Vec<String>>,
     thresholds: crate::liberty::Thresholds,
@@ -305,7 +305,7 @@ impl CellBench {
             disable_template: spice::template(root, "disable.sp")?,
             second_template: spice::template(root, "disable_second.sp")?,
             clock_template: spice::template(root, "clk_to_q.sp")?,
-            storage: if cell.structure.ff.is_some() { Some(super::plan::storage(&cell.structure)?) } else { None },
+            storage: if cell.structure.ff.is_some() { Some(super::planned::storage(&cell.structure)?) } else { None },
             rails,
             thresholds: plan.header.thresholds.clone(),
             derate: plan.header.slew_derate_from_library,

@@ -114,6 +114,8 @@ pub struct CapBench {
     slew: f64,
     load: f64,
     settings: spice::Settings,
+    // a flip-flop's clear and the level that clears
+    clear: Option<(String, bool)>,
 }
 
 impl CapBench {
@@ -123,7 +125,7 @@ impl CapBench {
         let netlist = root.join(&cell.netlist);
         let netlist_text = crate::files::read(&netlist)?;
         let super::bench::Pins { power, ground, inputs, outputs: names } = super::bench::Pins::of(cell)?;
-        let storage = if structure.ff.is_some() { Some(super::plan::storage(structure)?) } else { None };
+        let storage = if structure.ff.is_some() { Some(super::planned::storage(structure)?) } else { None };
         let mut outputs = Vec::new();
         for pin in structure.pins.iter().filter(|pin| names.contains(&pin.name)) {
             let parse = |text: &Option<String>| text.as_deref().map(function::parse).transpose();
@@ -194,6 +196,7 @@ impl CapBench {
             slew,
             load,
             settings: spice::SETTINGS,
+            clear: storage.as_ref().and_then(|storage| storage.clear.clone()),
         })
     }
 
@@ -243,11 +246,17 @@ impl CapBench {
 
     // The control lines of one point; {job} is left for the session to fill. Each edge is a transient of its own
     // from the operating point of its state.
+    //
+    // A flip-flop's operating point with its clear off can be the latches' balance point (sdfrtp_4's Q at 0.41 to
+    // 0.61 V at 1.20 V and 25 C), so its transients start with the clear asserted and release it a window before the
+    // measured edge. The charge is taken from that edge on.
     pub fn block(&self, point: &Point) -> Result<String> {
         let vdd = point.corner.vdd;
-        let start = EDGE_AT;
+        let released = self.clear.is_some().then(|| EDGE_AT + self.ramp(true).max(self.ramp(false)));
+        let start = released.map_or(EDGE_AT, |released| released + point.window);
         let stop = start + self.ramp(true).max(self.ramp(false)) + point.window;
         let max_step = stop / self.settings.steps;
+        let from_time = if released.is_some() { format!("{start:e}") } else { "0".to_string() };
 
         // sources: the pin rises in the first transient and falls in the second
         let sources = |rising: bool| -> Result<String> {
@@ -255,16 +264,29 @@ impl CapBench {
             for port in &self.power {
                 lines.push(format!("alter v{} dc={vdd}", spice::node(port)));
             }
+            let volts_of = |level: bool| if level { vdd } else { 0.0 };
+            let clearing = |input: &str| self.clear.as_ref().filter(|(pin, _)| pin == input).map(|(_, level)| volts_of(*level));
             for input in &self.inputs {
                 if *input != point.pin {
                     let level = *point.levels.get(input).with_context(|| format!("{}: the point gives no level to {input}", self.name))?;
-                    let volts = if level { vdd } else { 0.0 };
-                    lines.push(format!("alter @v{}[pwl] = [ 0 {volts} {:e} {volts} ]", spice::node(input), stop + max_step));
+                    let volts = volts_of(level);
+                    match (clearing(input), released) {
+                        (Some(cleared), Some(released)) if cleared != volts => {
+                            lines.push(format!("alter @v{}[pwl] = [ 0 {cleared} {EDGE_AT:e} {cleared} {released:e} {volts} {:e} {volts} ]", spice::node(input), stop + max_step))
+                        }
+                        _ => lines.push(format!("alter @v{}[pwl] = [ 0 {volts} {:e} {volts} ]", spice::node(input), stop + max_step)),
+                    }
                 }
             }
             let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
             let edge = start + self.ramp(rising);
-            lines.push(format!("alter @v{}[pwl] = [ 0 {from} {start:e} {from} {edge:e} {to} {:e} {to} ]", spice::node(&point.pin), stop + max_step));
+            let shape = match (clearing(&point.pin), released) {
+                (Some(cleared), Some(released)) if cleared != from => {
+                    format!("0 {cleared} {EDGE_AT:e} {cleared} {released:e} {from} {start:e} {from} {edge:e} {to} {:e} {to}", stop + max_step)
+                }
+                _ => format!("0 {from} {start:e} {from} {edge:e} {to} {:e} {to}", stop + max_step),
+            };
+            lines.push(format!("alter @v{}[pwl] = [ {shape} ]", spice::node(&point.pin)));
             Ok(lines.join("\n"))
         };
 
@@ -293,6 +315,8 @@ impl CapBench {
             ("sources_fall", sources(false)?),
             ("step", format!("{:e}", max_step / 10.0)),
             ("stop", format!("{stop:e}")),
+            ("from", from_time),
+            ("beginning", if released.is_some() { "after the clear's release" } else { "from the operating point of its state" }.to_string()),
             ("end", format!("{:e}", stop + max_step)),
             ("max_step", format!("{max_step:e}")),
             ("ends_rise", ends("rise")),
@@ -575,6 +599,7 @@ mod tests {
             slew: 10e-12,
             load: 1e-15,
             settings: spice::SETTINGS,
+            clear: None,
         }
     }
 
@@ -643,6 +668,26 @@ mod tests {
         let cleared = point(&[("B", false)]);
         assert!(matches!(bench.edge(&cleared, &ends(0.0), true).unwrap(), Edge::Farads(_)));
         assert!(matches!(bench.edge(&cleared, &ends(1.8), true).unwrap(), Edge::Unsettled(_)));
+    }
+
+    #[test]
+    fn a_flip_flop_releases_its_clear_a_window_before_the_edge_and_counts_the_charge_from_it() {
+        let mut bench = bench(None);
+        bench.point_template = include_str!("../../templates/spice/cap_point.sp").to_string();
+        let plain = bench.block(&point(&[("B", true)])).unwrap();
+        assert!(plain.contains("from=0 to=") && plain.contains("from the operating point"), "{plain}");
+
+        // B clears while low: it starts low, rises at the release, and the charge counts from A's edge
+        bench.clear = Some(("B".into(), false));
+        let block = bench.block(&point(&[("B", true)])).unwrap();
+        println!("{block}");
+        let start = EDGE_AT + bench.ramp(true).max(bench.ramp(false)) + FIRST_WINDOW;
+        assert!(block.contains(&format!("alter @vb[pwl] = [ 0 0 {EDGE_AT:e} 0 ")), "{block}");
+        assert!(block.contains(&format!("from={start:e} to=")) && block.contains(&format!("alter @va[pwl] = [ 0 0 {start:e} 0 ")), "{block}");
+
+        // with the clear asserted in the state, nothing is released
+        let cleared = bench.block(&point(&[("B", false)])).unwrap();
+        assert!(cleared.contains("alter @vb[pwl] = [ 0 0 ") && !cleared.contains(&format!("0 0 {EDGE_AT:e} 0 ")), "{cleared}");
     }
 
     #[test]

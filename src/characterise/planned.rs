@@ -1,6 +1,6 @@
 // Planned cells, arcs and side states
 
-use crate::liberty::{Cell, Header};
+use crate::liberty::{Cell, Header, function};
 use crate::profile::{Corner, Profile};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
@@ -160,4 +160,51 @@ impl Plan {
     pub fn cell(&self, name: &str) -> Result<&CellPlan> {
         self.cells.iter().find(|cell| cell.name == name).with_context(|| format!("the plan has no cell {name}"))
     }
+}
+
+// the pins of a flip-flop by role, from its ff group and the inputs' nextstate_type
+#[derive(Clone, Debug, PartialEq)]
+pub struct Storage {
+    pub clock: String,
+    pub data: String,
+    // the asynchronous clear and the level that clears
+    pub clear: Option<(String, bool)>,
+    pub names: Vec<String>,
+    pub next_state: String,
+}
+
+// a single pin or its inverse, as clocked_on and clear name them
+fn literal(text: &str) -> Result<(String, bool)> {
+    match function::parse(text)? {
+        function::Expr::Name(name) => Ok((name, true)),
+        function::Expr::Not(inner) => match *inner {
+            function::Expr::Name(name) => Ok((name, false)),
+            _ => bail!("\"{text}\" is not one pin or its inverse"),
+        },
+        _ => bail!("\"{text}\" is not one pin or its inverse"),
+    }
+}
+
+pub fn storage(structure: &Cell) -> Result<Storage> {
+    let Some(ff) = &structure.ff else { bail!("{} has no ff group", structure.name) };
+    if ff.kind != "ff" {
+        bail!("{} holds a {} group, and only an ff is characterised", structure.name, ff.kind);
+    }
+    let attribute = |key: &str| ff.attributes.iter().find(|(name, _)| name == key).map(|(_, value)| value.clone());
+    let clocked_on = attribute("clocked_on").with_context(|| format!("{}: its ff group has no clocked_on", structure.name))?;
+    let next_state = attribute("next_state").with_context(|| format!("{}: its ff group has no next_state", structure.name))?;
+    for key in ["preset", "clocked_on_also"] {
+        if attribute(key).is_some() {
+            bail!("{}: its ff group has a {key}, which the bench does not drive", structure.name);
+        }
+    }
+    let (clock, rising) = literal(&clocked_on).with_context(|| format!("{}: clocked_on", structure.name))?;
+    if !rising {
+        bail!("{}: clocked_on \"{clocked_on}\" is a falling clock, and only rising_edge arcs are characterised", structure.name);
+    }
+    let clear = attribute("clear").map(|text| literal(&text)).transpose().with_context(|| format!("{}: clear", structure.name))?;
+    let data: Vec<&str> = structure.pins.iter().filter(|pin| pin.nextstate_type.as_deref() == Some("data")).map(|pin| pin.name.as_str()).collect();
+    let [data] = data.as_slice() else { bail!("{}: {} inputs have nextstate_type data, and one is needed", structure.name, data.len()) };
+    let names = ff.names.clone();
+    Ok(Storage { clock, data: data.to_string(), clear, names, next_state })
 }

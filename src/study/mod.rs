@@ -386,7 +386,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         histories,
     };
     report::write(&folder, &study)?;
-    report::print(&study);
+    report::print(&study, &folder);
     let after = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?.clone();
     println!(
         "study: {} of the {} transients asked for were simulated, in {} sessions, {:.0} s inside transients",

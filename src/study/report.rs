@@ -611,7 +611,7 @@ fn markdown(study: &Study) -> String {
     text
 }
 
-pub fn print(study: &Study) {
+pub fn print(study: &Study, folder: &Path) {
     let counts = class_counts(study.sweeps.iter().map(|(sweep, finding)| (sweep.vdd, sweep.form, finding.class)), &study.supplies);
     for (vdd, form, found) in counts {
         println!(
@@ -637,7 +637,7 @@ pub fn print(study: &Study) {
         }
     }
     let failed: usize = study.sweeps.iter().map(|(_, finding)| finding.missing.len()).sum();
-    println!("study: {} sweeps, {failed} points without a value, {} transients asked for; report in build/study/study.md", study.sweeps.len(), study.asked.total());
+    println!("study: {} sweeps, {failed} points without a value, {} transients asked for; report in {}", study.sweeps.len(), study.asked.total(), folder.join("study.md").display());
 }
 
 #[cfg(test)]

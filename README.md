@@ -14,7 +14,7 @@ Run the tests:
 
 Each profile builds into a folder of its own, `build/PROFILE/` (for example `build/sample/` and `build/sample-wide/`), so two profiles run in one checkout never read each other's plan, tables or libraries. The extracted netlists (`build/extracted/`) and the result cache (`build/cache/`) are shared, because a cache key holds the whole deck. The run's last lines give the number of transients and the share of time spent in ngspice transients. The direct libraries are in `build/PROFILE/lib/direct/CORNER/valley_direct__CORNER.lib`.
 
-CI runs two profiles. `profiles/sample.toml` runs six cells at 1.80 and 1.20 V and -40, 25, 45 and 125 C, and fits and judges the methods and runs the study. `profiles/sample-wide.toml` runs mux4_1 and fa_2, with clkinv_8, buf_1 and and2_1 for mapping, at tt_025C_1v80 and tt_n40C_1v20 only. A profile that names its corners (`corners = [...]`) builds direct libraries only, with no fit, judge or study.
+CI runs two profiles. `profiles/sample.toml` runs six cells at 1.80 and 1.20 V and -40, 25, 45 and 125 C, and fits and judges the methods and runs the study. `profiles/sample-wide.toml` runs mux4_1, fa_2 and sdfrtp_4 (its clock-to-Q arc, with the `ff` group kept), with clkinv_8, buf_1 and and2_1 for mapping, at tt_025C_1v80 and tt_n40C_1v20 only. A profile that names its corners (`corners = [...]`) builds direct libraries only, with no fit, judge or study.
 
 ## Stages
 

@@ -196,13 +196,14 @@ The largest time step is the clock edge's ramp and window over the decks' step c
 | nand2_1 | sample | 11.4 | 12.0 | cost-aef3c9799973 |
 | buf_1 | sample | 17.1 | 16.2 | cost-aef3c9799973 |
 | and2_1 | sample | 25.9 | 25.4 | cost-aef3c9799973 |
-| mux4_1 | sample-wide | 119.4 | 133.7 | cost-7cd9abd360eb |
-| fa_2 | sample-wide | 216.9 | 314.1 | cost-7cd9abd360eb |
-| clkinv_8 | sample-wide | 75.3 | 88.4 | cost-7cd9abd360eb |
-| buf_1 | sample-wide | 16.5 | 16.8 | cost-7cd9abd360eb |
-| and2_1 | sample-wide | 25.3 | 25.3 | cost-7cd9abd360eb |
+| mux4_1 | sample-wide | 102.6 | 134.9 | cost-e987cc6e545e |
+| fa_2 | sample-wide | 183.0 | 161.9 | cost-e987cc6e545e |
+| sdfrtp_4 | sample-wide | 937.0 | 921.3 | cost-e987cc6e545e |
+| clkinv_8 | sample-wide | 59.6 | 51.3 | cost-e987cc6e545e |
+| buf_1 | sample-wide | 12.4 | 11.6 | cost-e987cc6e545e |
+| and2_1 | sample-wide | 19.3 | 17.0 | cost-e987cc6e545e |
 
-Run cost-aef3c9799973 ran on two workers while a wide sample run held six other cores, and run cost-7cd9abd360eb on six workers while CI held the other two. sdfrtp_4 has no bench yet, so its cost is not measured.
+Run cost-aef3c9799973 ran on two workers while a wide sample run held six other cores, and run cost-e987cc6e545e on four workers while CI held two other cores. An earlier run of the wide sample's cells on six workers beside CI, cost-7cd9abd360eb, gave mux4_1 119.4 and 133.7 ms and fa_2 216.9 and 314.1 ms. A transient of sdfrtp_4 is one of the two of a clock-to-Q point: the clear's release, two data edges and three clock edges, so it costs about five of mux4_1's.
 
 mux4_1 and fa_2 cost 4 to 9 times a transient of the sample's cells (36 ms on average over the sample run), and the plan probes mux4_1's 64 free side states and fa_2's 18 at every grid point of each probe corner, 106 probes a state. That is 8,692 points, or 17,384 transients, at the two corners of the wide sample alone. So the wide sample holds the two corners that it must, tt_025C_1v80 for the kit comparison and tt_n40C_1v20, the coldest corner of the low supply, and no more. Both corners are the extremes of their supply, so both are probed and both have their centres checked.
 
@@ -492,6 +493,21 @@ These figures come from run sample-wide-49155516b152 of the same CI run.
 | signoff's logic and arcs checks | 11 of 11 and 604 of 604 pass |
 
 Every input pin's capacitances are taken over every state of the other inputs, 32 for each of mux4_1's six inputs. At tt_025C_1v80 mux4_1's data inputs have 1.77 to 1.90 fF, S0 5.18 fF and S1 3.47 fF, and fa_2's A, B and CIN 9.43, 9.28 and 6.89 fF on the rise.
+
+## Clock to Q across temperature
+
+The wide sample runs named corners and so has no study and no method. `profiles/flop_study.toml` runs sdfrtp_4 alone at the sample's supplies and temperatures, outside CI, stage by stage:
+
+    for stage in extract plan convergence simulate tables fit judge study; do valley-temp $stage profiles/flop_study.toml; done
+
+The judge stage ends in a failure there, because `signoff/pending` lists no row for the profile's two missed arcs, and the study stage runs after it. In run flop_study-0c1336612e8d (four workers) the convergence check gives sdfrtp_4 0.52 of the limit, all eight corners are written after no refinement round, and the kit median is 2.48% over 196 entries.
+
+| Table | 1.80 V class, worst at | 1.20 V class, worst at | Coefficient at 25 C (ppm/K), 1.80 / 1.20 V |
+|---|---|---|---|
+| cell_rise | normal, 125 C (425.26 ps) | inverted, -40 C (1777.08 ps) | +121 / -3540 |
+| cell_fall | inverted, -40 C (497.85 ps) | inverted, -40 C (2267.01 ps) | -259 / -4261 |
+
+The Q rise crosses over at 1.7365 V (band 1.7342 to 1.7439 V, bisection ran out after six steps), and the Q fall has no crossover between the two supplies. Method A fits the pull-up with alpha 2.953 and the pull-down with alpha 0.506. At tt_045C_1v80 the judge admits the arc for method A (0.58 of the bound) and method B (0.44). At tt_045C_1v20 it misses for both, method A by 2.61 of the bound (fall_transition at 122.47 ps and 581.37 fF, 1334.69 ps against 1535.00 ps) and method B by 4.63 (rise_transition at 1.0754 ns and 117.29 fF, 1244.46 ps against 1010.52 ps).
 
 ## Sample results
 
