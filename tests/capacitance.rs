@@ -114,10 +114,12 @@ fn a_transient_that_does_not_settle_fails_after_the_last_doubling() {
     println!("  {error}");
     assert!(error.contains("2 capacitance points failed"), "{error}");
     assert!(error.contains("nand2_1 A (B=1) at tt_025C_1v80") && error.contains("nand2_1 B (A=1) at tt_025C_1v80"), "{error}");
-    let mut sessions: Vec<String> =
-        std::fs::read_dir(root.join("build/capacitance/runs")).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
-    sessions.sort();
-    let expected: Vec<String> = (0..=valley_temp::characterise::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}-p0")).collect();
+    let sessions: std::collections::BTreeSet<String> = std::fs::read_dir(root.join("build/capacitance/runs"))
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .map(|name| name.rsplit_once("-p").map_or(name.clone(), |(attempt, _)| attempt.to_string()))
+        .collect();
+    let expected: std::collections::BTreeSet<String> = (0..=valley_temp::characterise::bench::DOUBLINGS).map(|attempt| format!("capacitance-nand2_1-a{attempt}")).collect();
     assert_eq!(sessions, expected);
 }
 

@@ -22,6 +22,8 @@ pub const DOUBLINGS: u32 = 5;
 // the window of a point without four settled corner probes at its supply and temperature
 pub const UNPROBED_WINDOW: f64 = 160e-9;
 pub const MOST_PER_SESSION: usize = 2000;
+// sessions a worker runs in a stage, so that the last ones end close together
+pub const SESSIONS_A_WORKER: usize = 8;
 pub const LEAST_WINDOW: f64 = 100e-12;
 // the output must lie this near its rail before the next input edge, and at the end
 pub const SETTLED_SHARE: f64 = 0.01;
@@ -817,14 +819,46 @@ pub fn settled(volts: f64, high: bool, vdd: f64) -> bool {
 }
 
 // The sizes of the sessions that a batch of one cell is cut into, none above the most a session. Batches are cut
-// finer where there are few, so that every worker has two sessions to run.
+// so that every worker has several sessions to run.
 pub fn parts(count: usize, total: usize, workers: usize) -> Vec<usize> {
+    weighted_parts(count, 1.0, total as f64, workers)
+}
+
+// The same, with each point of the batch costing the given seconds and the whole run the given total. A batch is cut
+// into sessions of an eighth of a worker's share of the total, so that a costly cell with few points (sdfrtp_4's 212
+// state probes take as long as 1,500 of mux4_1's) does not run last in one long session while the other workers
+// wait. A session loads the models in a fraction of a second, against minutes for an eighth of a share.
+pub fn weighted_parts(count: usize, each: f64, total: f64, workers: usize) -> Vec<usize> {
     if count == 0 {
         return Vec::new();
     }
-    let size = (total / (2 * workers.max(1))).clamp(1, MOST_PER_SESSION);
-    let parts = count.div_ceil(size);
+    let share = total / (SESSIONS_A_WORKER * workers.max(1)) as f64;
+    let by_cost = if share > 0.0 && each > 0.0 { ((count as f64 * each / share).ceil() as usize).clamp(1, count) } else { 1 };
+    let parts = by_cost.max(count.div_ceil(MOST_PER_SESSION));
     (0..parts).map(|part| count / parts + usize::from(part < count % parts)).collect()
+}
+
+// the seconds in transients and the points of each cell's finished sessions in this run, by cell and kind of deck
+static POINT_SECONDS: Mutex<BTreeMap<String, (usize, f64)>> = Mutex::new(BTreeMap::new());
+
+pub fn record_cost(key: &str, points: usize, seconds: f64) -> Result<()> {
+    let mut known = POINT_SECONDS.lock().map_err(|_| anyhow::anyhow!("the cost lock is poisoned"))?;
+    let entry = known.entry(key.to_string()).or_insert((0, 0.0));
+    entry.0 += points;
+    entry.1 += seconds;
+    Ok(())
+}
+
+// The seconds a point of the key has taken so far, else the mean over the keys known, else one. Only the order and
+// the cut of sessions rest on it, never a result.
+pub fn point_cost(key: &str) -> Result<f64> {
+    let known = POINT_SECONDS.lock().map_err(|_| anyhow::anyhow!("the cost lock is poisoned"))?;
+    let each = |(points, seconds): &(usize, f64)| if *points > 0 && *seconds > 0.0 { Some(seconds / *points as f64) } else { None };
+    if let Some(cost) = known.get(key).and_then(each) {
+        return Ok(cost);
+    }
+    let all: Vec<f64> = known.values().filter_map(each).collect();
+    Ok(if all.is_empty() { 1.0 } else { all.iter().sum::<f64>() / all.len() as f64 })
 }
 
 // points done and to go, and the time spent in their transients
@@ -906,17 +940,22 @@ pub fn measure_in(cache: &Path, benches: &[CellBench], requests: &[(usize, Point
             bail!("{count} points of the {stage} stage have no cached result; run the simulate stage first");
         }
 
-        // run the sessions, largest first
+        // run the sessions, costliest first
+        let mut costs = BTreeMap::new();
+        for cell in to_run.keys() {
+            costs.insert(*cell, point_cost(&benches[*cell].name)?);
+        }
+        let total: f64 = to_run.iter().map(|(cell, list)| list.len() as f64 * costs[cell]).sum();
         let mut sessions = Vec::new();
         for (cell, list) in to_run {
             let mut rest = list.as_slice();
-            for (part, size) in parts(list.len(), count, rayon::current_num_threads()).into_iter().enumerate() {
+            for (part, size) in weighted_parts(list.len(), costs[&cell], total, rayon::current_num_threads()).into_iter().enumerate() {
                 let (chunk, after) = rest.split_at(size);
                 sessions.push((cell, format!("{stage}-{}-a{attempt}-p{part}", benches[cell].name), chunk.to_vec()));
                 rest = after;
             }
         }
-        sessions.sort_by_key(|(_, _, chunk)| std::cmp::Reverse(chunk.len()));
+        sessions.sort_by(|a, b| (b.2.len() as f64 * costs[&b.0]).total_cmp(&(a.2.len() as f64 * costs[&a.0])));
         PROGRESS.add(count);
         sessions.par_iter().try_for_each(|(cell, name, chunk)| -> Result<()> {
             let bench = &benches[*cell];
@@ -927,6 +966,7 @@ pub fn measure_in(cache: &Path, benches: &[CellBench], requests: &[(usize, Point
                 let figures: Figures = line.values.iter().cloned().collect();
                 cache.put(&chunk[line.job].0, &figures)?;
             }
+            record_cost(&bench.name, chunk.len(), outcome.transient_seconds)?;
             let mut stats = PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?;
             stats.points += chunk.len();
             stats.sessions += 1;
@@ -1085,9 +1125,35 @@ mod tests {
     }
 
     #[test]
-    fn a_lone_batch_gives_every_worker_two_sessions() {
-        assert_eq!(parts(1000, 1000, 2), [250, 250, 250, 250]);
+    fn a_lone_batch_gives_every_worker_eight_sessions() {
+        assert_eq!(parts(1000, 1000, 2), [63, 63, 63, 63, 63, 63, 63, 63, 62, 62, 62, 62, 62, 62, 62, 62]);
         assert_eq!(parts(3, 3, 8), [1, 1, 1]);
+    }
+
+    #[test]
+    fn a_batch_is_cut_by_its_cost_and_not_its_count() {
+        // 212 points at 1.85 s beside 6,784 at 0.25 s on two workers: sessions near a sixteenth of 2,088 s
+        let total = 212.0 * 1.85 + 6784.0 * 0.25;
+        let costly = weighted_parts(212, 1.85, total, 2);
+        let cheap = weighted_parts(6784, 0.25, total, 2);
+        assert_eq!((costly.len(), cheap.len()), (4, 13));
+        assert_eq!(costly, [53, 53, 53, 53]);
+        let fits = |sizes: &[usize], each: f64| sizes.iter().all(|size| *size as f64 * each <= total / 16.0 + each);
+        assert!(fits(&costly, 1.85) && fits(&cheap, 0.25), "{costly:?} {cheap:?}");
+
+        // the most a session still holds, and nothing is cut finer than a point
+        assert_eq!(weighted_parts(MOST_PER_SESSION + 1, 1e-9, 1.0, 2), [1001, 1000]);
+        assert_eq!(weighted_parts(2, 100.0, 200.0, 8), [1, 1]);
+        assert_eq!(weighted_parts(5, 0.0, 0.0, 2), [5]);
+    }
+
+    #[test]
+    fn an_unknown_cell_costs_the_mean_of_the_known_ones() {
+        record_cost("cost-test-cheap", 10, 1.0).unwrap();
+        record_cost("cost-test-dear", 10, 3.0).unwrap();
+        assert!((point_cost("cost-test-dear").unwrap() - 0.3).abs() < 1e-12);
+        let unknown = point_cost("cost-test-unknown").unwrap();
+        assert!(unknown > 0.0 && unknown.is_finite(), "{unknown}");
     }
 
     // an arc whose four corner probes settle at different times, with probes of another state and corner beside them

@@ -1,6 +1,6 @@
 // Pin capacitance
 
-use super::bench::{self, DOUBLINGS, MOST_PER_SESSION};
+use super::bench::{self, DOUBLINGS};
 use super::planned::{CellPlan, Levels, Plan};
 use crate::liberty::function::{self, Expr};
 use crate::profile::Corner;
@@ -468,19 +468,26 @@ pub fn measure_points(root: &Path, benches: &[CapBench], requests: &[(usize, Poi
         let count: usize = to_run.values().map(Vec::len).sum();
         println!("capacitance: window {:.0} ps, {} points, {count} to simulate", FIRST_WINDOW * scale * 1e12, points.len());
 
-        // run one session a bench, largest first
+        // run the sessions, costliest first
+        let label = |bench: &CapBench| match &bench.driven {
+            Some(pin) => format!("tristate-{}-{pin}", bench.name),
+            None => format!("capacitance-{}", bench.name),
+        };
+        let mut costs = BTreeMap::new();
+        for index in to_run.keys() {
+            costs.insert(*index, bench::point_cost(&label(&benches[*index]))?);
+        }
+        let total: f64 = to_run.iter().map(|(index, list)| list.len() as f64 * costs[index]).sum();
         let mut sessions = Vec::new();
         for (index, list) in &to_run {
-            let bench = &benches[*index];
-            let label = match &bench.driven {
-                Some(pin) => format!("tristate-{}-{pin}", bench.name),
-                None => format!("capacitance-{}", bench.name),
-            };
-            for (part, chunk) in list.chunks(MOST_PER_SESSION).enumerate() {
-                sessions.push((*index, format!("{label}-a{attempt}-p{part}"), chunk.to_vec()));
+            let mut rest = list.as_slice();
+            for (part, size) in bench::weighted_parts(list.len(), costs[index], total, rayon::current_num_threads()).into_iter().enumerate() {
+                let (chunk, after) = rest.split_at(size);
+                sessions.push((*index, format!("{}-a{attempt}-p{part}", label(&benches[*index])), chunk.to_vec()));
+                rest = after;
             }
         }
-        sessions.sort_by_key(|(_, _, chunk)| std::cmp::Reverse(chunk.len()));
+        sessions.sort_by(|a, b| (b.2.len() as f64 * costs[&b.0]).total_cmp(&(a.2.len() as f64 * costs[&a.0])));
         sessions.par_iter().try_for_each(|(index, name, chunk)| -> Result<()> {
             let bench = &benches[*index];
             let blocks: Vec<String> = chunk.iter().map(|(_, block)| block.clone()).collect();
@@ -490,6 +497,7 @@ pub fn measure_points(root: &Path, benches: &[CapBench], requests: &[(usize, Poi
                 cache.put(&chunk[line.job].0, &figures)?;
             }
             println!("  {name}: {} points in {:.1} s", chunk.len(), outcome.wall_seconds);
+            bench::record_cost(&label(bench), chunk.len(), outcome.transient_seconds)?;
             let mut stats = bench::PROGRESS.stats.lock().map_err(|_| anyhow::anyhow!("the statistics lock is poisoned"))?;
             stats.points += chunk.len();
             stats.sessions += 1;
