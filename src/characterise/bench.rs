@@ -22,8 +22,8 @@ pub const DOUBLINGS: u32 = 5;
 // the window of a point without four settled corner probes at its supply and temperature
 pub const UNPROBED_WINDOW: f64 = 160e-9;
 pub const MOST_PER_SESSION: usize = 2000;
-// sessions a worker runs in a stage, so that the last ones end close together
-pub const SESSIONS_A_WORKER: usize = 8;
+// sessions a worker runs in a stage
+pub const SESSIONS_A_WORKER: usize = 2;
 pub const LEAST_WINDOW: f64 = 100e-12;
 // the output must lie this near its rail before the next input edge, and at the end
 pub const SETTLED_SHARE: f64 = 0.01;
@@ -825,9 +825,9 @@ pub fn parts(count: usize, total: usize, workers: usize) -> Vec<usize> {
 }
 
 // The same, with each point of the batch costing the given seconds and the whole run the given total. A batch is cut
-// into sessions of an eighth of a worker's share of the total, so that a costly cell with few points (sdfrtp_4's 212
-// state probes take as long as 1,500 of mux4_1's) does not run last in one long session while the other workers
-// wait. A session loads the models in a fraction of a second, against minutes for an eighth of a share.
+// into sessions of half a worker's share of the total by cost, not by count, and the costliest sessions start first,
+// so that a costly cell with few points (sdfrtp_4's 212 state probes take as long as 1,500 of mux4_1's) does not run
+// last in one long session while the other workers wait.
 pub fn weighted_parts(count: usize, each: f64, total: f64, workers: usize) -> Vec<usize> {
     if count == 0 {
         return Vec::new();
@@ -1125,20 +1125,20 @@ mod tests {
     }
 
     #[test]
-    fn a_lone_batch_gives_every_worker_eight_sessions() {
-        assert_eq!(parts(1000, 1000, 2), [63, 63, 63, 63, 63, 63, 63, 63, 62, 62, 62, 62, 62, 62, 62, 62]);
+    fn a_lone_batch_gives_every_worker_two_sessions() {
+        assert_eq!(parts(1000, 1000, 2), [250, 250, 250, 250]);
         assert_eq!(parts(3, 3, 8), [1, 1, 1]);
     }
 
     #[test]
     fn a_batch_is_cut_by_its_cost_and_not_its_count() {
-        // 212 points at 1.85 s beside 6,784 at 0.25 s on two workers: sessions near a sixteenth of 2,088 s
+        // 212 points at 1.85 s beside 6,784 at 0.25 s on four workers: sessions near an eighth of 2,088 s
         let total = 212.0 * 1.85 + 6784.0 * 0.25;
-        let costly = weighted_parts(212, 1.85, total, 2);
-        let cheap = weighted_parts(6784, 0.25, total, 2);
-        assert_eq!((costly.len(), cheap.len()), (4, 13));
-        assert_eq!(costly, [53, 53, 53, 53]);
-        let fits = |sizes: &[usize], each: f64| sizes.iter().all(|size| *size as f64 * each <= total / 16.0 + each);
+        let costly = weighted_parts(212, 1.85, total, 4);
+        let cheap = weighted_parts(6784, 0.25, total, 4);
+        assert_eq!((costly.len(), cheap.len()), (2, 7));
+        assert_eq!(costly, [106, 106]);
+        let fits = |sizes: &[usize], each: f64| sizes.iter().all(|size| *size as f64 * each <= total / 8.0 + each);
         assert!(fits(&costly, 1.85) && fits(&cheap, 0.25), "{costly:?} {cheap:?}");
 
         // the most a session still holds, and nothing is cut finer than a point

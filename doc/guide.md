@@ -67,7 +67,7 @@ Where a group leaves side states free, each state is simulated at every grid poi
 
 In the sample, a2bb2oi_1's A1_N and A2_N arcs are split (their states differ by up to 43%) and its B1 and B2 arcs keep one table each (within 0.67% and 0.85% over 228 probes).
 
-The wide sample probes its two corners at every grid point, 106 probes a state. mux4_1 has 64 free side states over 8 candidate arcs. A0 to A3 keep one table each (their 8 states lie within 0.09% to 0.16% of the slowest), and so does S1's positive arc (within 0.30%). S0's positive and negative arcs (7.0% and 8.4%) and S1's negative arc (1.8%) split into 8 arcs each, so 3 of its 8 arcs split and mux4_1 carries 29 arcs. Each of fa_2's nine arcs has two side states, the parity of the other two inputs for SUM and the two ways they differ for COUT, and all nine split, from 1.2% apart (A to COUT) to 40.6% (CIN to SUM, positive), so fa_2 carries 18 arcs. The figures are those of the plan of run sample-wide-49155516b152.
+The wide sample probes its two corners at every grid point, 106 probes a state. mux4_1 has 64 free side states over 8 candidate arcs. A0 to A3 keep one table each (their 8 states lie within 0.09% to 0.16% of the slowest), and so does S1's positive arc (within 0.30%). S0's positive and negative arcs (7.0% and 8.4%) and S1's negative arc (1.8%) split into 8 arcs each, so 3 of its 8 arcs split and mux4_1 carries 29 arcs. Each of fa_2's nine arcs has two side states, the parity of the other two inputs for SUM and the two ways they differ for COUT, and all nine split, from 1.2% apart (A to COUT) to 40.6% (CIN to SUM, positive), so fa_2 carries 18 arcs. sdfrtp_4's clock arc leaves SCD free, and its two states lie within 0.04% of each other over 106 probes, so it keeps one table. The figures of mux4_1 and fa_2 are those of the plan of run sample-wide-49155516b152, and sdfrtp_4's of the clean CI run of commit ad6b2e0.
 
 The liberty stage checks the sense of every combinational arc it writes against the output's function: under every side state that the arc's `when` admits, the related pin's rise must move the output up for `positive_unate` and down for `negative_unate`, and the `when` must admit one state at least. The test `plan::tests::fa_2s_sum_with_one_sense_swapped_fails_the_sense_check` swaps the sense of each of fa_2's arcs in turn, and `liberty::write::tests::a_written_arc_whose_sense_does_not_match_the_function_fails` shows that the writer stops on it.
 
@@ -102,6 +102,16 @@ Two delays of the wide sample are checked against a deck written whole in a test
 
 A deck whose input rises and then falls 4 ns later gives a second edge 1.7% (fa_2) to 2.5% (mux4_1) early, because stack nodes that nothing drives keep the charge of the first edge for microseconds.
 
+### Clock to Q
+
+A clock-to-Q point (`templates/spice/clk_to_q.sp`) is two transients that share every time except the data's. Each starts from the operating point with the clear asserted and D low. The clear is released first, D rises a lead ahead of the first rising clock edge (Q rises), the clock falls a window after that edge, and D falls the same lead ahead of the second rising clock edge (Q falls). The second transient places D twice as far ahead. The clock is the straight ramp of the index slew, and D and the clear switch at 10 ps, the fastest slew of the kit's index. Delay runs from the clock's 50% to Q's 50%.
+
+The lead is the point's window, which is twice the settling time that the corner probes of the same supply and temperature measured, so D is placed from the cell's own delays and never from the kit's setup tables. An edge is accepted only where Q sat within 1% of its rail before and after it in both transients and the early delay lies within 0.1% of the near one. A point that is refused runs again with its window, and so its lead, doubled, like any failed measurement. The test `bench::tests::an_early_data_edge_just_under_the_share_is_accepted_in_either_order` holds the limit from both sides, and `sessions::a_clock_point_of_sdfrtp_4_with_d_inside_the_setup_window_is_refused` places D 150 ps ahead at 1.80 V, 25 C, 122.47 ps and 17.049 fF, where the Q fall moves by 1.368% (496.862 ps against 490.155 ps twice as early) and the point is refused, while the 2 ns lead of a 2 ns window is accepted (490.083 against 490.024 ps). At that point the Q fall needs between 200 ps (0.20%, refused) and 300 ps of lead, and the rise between 120 and 150 ps.
+
+The largest time step is the clock edge's ramp and window over the decks' step count, the same as a combinational point with that window, so the long lead adds quiet steps and not coarser ones.
+
+`sessions::the_clock_to_q_delays_of_sdfrtp_4_match_a_fresh_deck` checks the same point against a deck written in the test with `.temp`, its own sources and D placed about 1.5 ns ahead by hand: the bench gives 421.183 ps (Q rise) and 490.083 ps (Q fall) against 420.988 and 489.956 ps. The tolerance is 1% or 1 ps, and the bench's rise against the deck's fall, or a factor of 2, must fail it.
+
 ## Three-state outputs
 
 Enable and disable points are one transient each, with the related input making the edge of the arc's sense. The session of a cell with a three-state output carries, on that output, a hold source and a pull, each behind a switch that is open unless a point closes it, so the other points of the session see only the load.
@@ -132,7 +142,9 @@ Every input pin carries a rise and a fall capacitance, and every three-state out
 | input | `templates/spice/pin_cap.sp` | every state of the other inputs | the input, by its own source | `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance` |
 | three-state output | `templates/spice/tristate_cap.sp` | every state of the inputs under which `three_state` is true (for ebufn_2, TE_B high and A either way) | the output, by a source in place of its load | `capacitance` (mean of rise and fall) |
 
-Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and one session holds every point of one cell and template at every corner.
+Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and the sessions of one cell and template are cut as the arc sessions are (see Sessions).
+
+A flip-flop's operating point with its clear off can be the latches' balance point: in a scratch run of the flop_study corners before the rule below, sdfrtp_4's Q sat at 0.41 to 0.61 V at 1.20 V and 25 C in five states with CLK low, still there after a 64 ns window. So each transient of a cell with a clear starts with the clear asserted, releases it at the side inputs' ramp, and ramps the pin a window later, and the charge is integrated from the pin's edge on. A stored output must end within 1% of either rail, and of ground where the clear is asserted, since the inputs alone do not set it. The tests `capacitance::a_flip_flop_releases_its_clear_a_window_before_the_edge_and_counts_the_charge_from_it` and `capacitance::a_stored_output_settles_at_either_rail_unless_the_clear_sets_it` hold both rules.
 
 The window after the edge is 2 ns. At its end every output that is driven must lie within 1% of the swing from the rail that its function gives. An output whose `three_state` is true at the end is not driven and only holds its charge, so it has no rail to reach and is not checked. A point that has not settled runs again with its window doubled, at most five times, and then the tables stage fails with the cell, pin, state and corner named. No capacitance is written from such a point.
 
@@ -170,19 +182,11 @@ The run stage runs `valley-temp convergence` after the plan: it studies the deck
 
 ## Sessions
 
-A session is one `ngspice -b` process in its own folder under the profile's `runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points.
+A session is one `ngspice -b` process in its own folder under the profile's `runs/`. It loads the device models once and then, in its control script, sets the temperature with `option temp`, the supply with `alter`, the input ramps with `alter @v...[pwl]` and the load with `alter`, and runs two transients a point, one an edge. It prints one `RESULT job=N name=value` line a point; a line that does not parse fails the session. A session holds one cell and at most 2,000 points. Each cell's batch of a stage is cut into sessions of about half a worker's share of the stage, weighed by the time a point of that cell has taken in the run's finished sessions (the mean of the known cells before any has finished), and the costliest sessions start first. Cut and ordered by their count of points alone, sdfrtp_4's 212 state probes, which take as long as some 1,500 of mux4_1's, would start last in one session while the other worker waited. Only the order and the cut rest on these times, never a result.
 
 The decks carry separate sources on VPWR, VPB, VGND and VNB. Where every device of the netlist is defined in the kit's FET model file, the session loads only the FET parameter and model files of the corner's section, because the rest of the section takes most of the time to load the models. A device that the section's corner file (`corners/tt.spice` for tt) includes from a file of its own, such as sky130_fd_pr__special_nfet_01v8 in the flip-flops and latches, adds that file and its mismatch file to the FET files, and any other device loads the whole section. The tests `the_fet_models_alone_give_the_whole_section_result` (nand2_1) and `the_fet_subset_of_sdfrtp_4_loads_its_special_nfet_and_gives_the_whole_section_result` compare the subset with the whole section.
 
 Every result is cached under the SHA-256 of its deck text (the session's circuit and the point's control lines), the netlist text, the text of every model file that the deck loads, the start-up lines and the ngspice version, so a kit updated in place gives new keys. The model files are followed through nested `.include` lines and `.lib` calls, each path taken from the including file's folder, and a file that cannot be read fails the stage. A rerun reads the cache and starts no ngspice for a cached point.
-
-### Clock to Q
-
-A clock-to-Q point (`templates/spice/clk_to_q.sp`) is two transients that share every time except the data's. Each starts from the operating point with the clear asserted and D low. The clear is released first, D rises a lead ahead of the first rising clock edge (Q rises), the clock falls a window after that edge, and D falls the same lead ahead of the second rising clock edge (Q falls). The second transient places D twice as far ahead. The clock is the straight ramp of the index slew, and D and the clear switch at 10 ps, the fastest slew of the kit's index. Delay runs from the clock's 50% to Q's 50%.
-
-The lead is the point's window, which is twice the settling time that the corner probes of the same supply and temperature measured, so D is placed from the cell's own delays and never from the kit's setup tables. An edge is accepted only where Q sat within 1% of its rail before and after it in both transients and the early delay lies within 0.1% of the near one. A point that is refused runs again with its window, and so its lead, doubled, like any failed measurement. The test `bench::tests::an_early_data_edge_just_under_the_share_is_accepted_in_either_order` holds the limit from both sides.
-
-The largest time step is the clock edge's ramp and window over the decks' step count, the same as a combinational point with that window, so the long lead adds quiet steps and not coarser ones.
 
 ## Cost of a transient
 
@@ -427,10 +431,10 @@ Since `sample_map.v` gained a 4:1 mux and a one-bit full adder, both sample prof
 |---|---|
 | sample, tt_025C_1v80 (clkinv_8, buf_1, and2_1) | 46: 21 and2_1, 25 clkinv_8 |
 | sample, the other seven corners (all but ebufn_2) | 26: 2 a2bb2oi_1, 4 and2_1, 8 clkinv_8, 12 nand2_1 |
-| sample-wide, tt_025C_1v80 (fa_2, clkinv_8, buf_1, and2_1) | 46: 21 and2_1, 25 clkinv_8 |
-| sample-wide, tt_n40C_1v20 (all five cells) | 32: 13 and2_1, 18 clkinv_8, 1 mux4_1 |
+| sample-wide, tt_025C_1v80 (fa_2, sdfrtp_4, clkinv_8, buf_1, and2_1) | 46: 21 and2_1, 25 clkinv_8 |
+| sample-wide, tt_n40C_1v20 (all six cells) | 32: 13 and2_1, 18 clkinv_8, 1 mux4_1 |
 
-These are the counts of runs sample-f92e9266c46c and sample-wide-49155516b152, the clean CI run of commit 8881cce.
+These are the counts of runs sample-f92e9266c46c and sample-wide-49155516b152, the clean CI run of commit 8881cce, and the wide sample's are the same in run sample-wide-40e0af32707a (commit 835e9ef), where sdfrtp_4 joined it. ABC maps no sequential cell, so the register design below places sdfrtp_4 itself.
 
 ### Register design
 
@@ -458,41 +462,46 @@ The register design must place its flip-flops by name, with any scan pins tied i
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The times below are those of `.ci/run` on a clean clone of commit 8881cce, pinned to two cores with an empty HOME while other work held the machine's other cores, which ended `11 passed, 0 failed` in 3436 s, 164 s inside the 60 minutes. The wide sample takes 57% of that. The release profile has `incremental = true`, so a planted fault rebuilds only what its patch touches: in a working tree on two cores the kelvin patch rebuilt in 7.6 s, where the whole crate takes 83 s. The three faults of method A took 227 s of their configuration's 234 s, against 285 of 293 s before. A clean run of commit 3b69f4e, before the wide sample, took 1623 s.
+`.ci/run` builds, runs the tests beside the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The tests run in folders of their own and their output is printed after the sample run, so the time of each of the two is its own and they overlap. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
+
+The times below are those of `.ci/run` on a clean clone of commit 835e9ef, before the tests ran beside the sample, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
 
 | Part of CI | Time (s) |
 |---|---|
 | install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 165 |
-| cargo test --release | 196 |
-| valley-temp run profiles/sample.toml | 719 |
-| signoff run signoff/sample.toml | 32 |
-| signoff run signoff/sample-method-a.toml (three faults) | 234 |
-| signoff run signoff/sample-method-b.toml (one fault) | 103 |
-| valley-temp run profiles/sample-wide.toml | 1953 |
-| signoff run signoff/sample-wide.toml | 34 |
-| total | 3436 |
+| cargo build --release --locked, from an empty cargo home | 154 |
+| cargo test --release | 205 |
+| valley-temp run profiles/sample.toml | 666 |
+| signoff run signoff/sample.toml | 29 |
+| signoff run signoff/sample-method-a.toml (three faults) | 251 |
+| signoff run signoff/sample-method-b.toml (one fault) | 107 |
+| valley-temp run profiles/sample-wide.toml | 2249 |
+| signoff run signoff/sample-wide.toml | 56 |
+| total | 3717 |
 
-Within the sample run the plan took 114 s, the convergence check 13 s, the three simulate and tables rounds 556 s, the fit 4 s, the judge under 1 s, the study 25 s and the liberty stage under 1 s. Within the wide sample run the plan took 1116 s, most of it probing mux4_1's and fa_2's side states at every grid point, the convergence check 123 s and the three simulate and tables rounds 711 s. The wide run simulated 14,932 points (29,864 transients, 117 ms of worker time each on average) in 83 sessions, 89.6% of its worker time inside transients.
+Within the wide sample run the plan took 1370 s, most of it probing the free side states of mux4_1 (64), fa_2 (18) and sdfrtp_4 (2) at every grid point, the convergence check 139 s, the first simulate and tables round 528 s, and the two refinement rounds, the pin capacitances and the libraries 209 s. It simulated 15,392 points (30,784 transients) in 294 sessions, 92.4% of its 4497 worker seconds inside transients. By points, mux4_1 took 10,747 of them, fa_2 3,773, sdfrtp_4 458 (about 0.9 s a transient) and the three helper cells 354.
 
 ## Wide sample results
 
-These figures come from run sample-wide-49155516b152 of the same CI run.
+These figures come from run sample-wide-40e0af32707a of the clean CI run of commit 835e9ef.
 
 | Figure | Value |
 |---|---|
-| arcs written | mux4_1 29 (3 of its 8 candidate arcs split), fa_2 18 (all 9 split), clkinv_8 1, buf_1 1, and2_1 2 |
+| arcs written | mux4_1 29 (3 of its 8 candidate arcs split), fa_2 18 (all 9 split), sdfrtp_4 1, clkinv_8 1, buf_1 1, and2_1 2 |
 | refinement rounds | 2 |
-| kit median at tt_025C_1v80 (the gate) | mux4_1 13.33% over 6,224 entries, fa_2 7.10% over 3,920, clkinv_8 5.21%, buf_1 8.39%, and2_1 2.60% |
-| at the kit's own points | mux4_1 13.80%, fa_2 7.23% |
-| cells in the tt_025C_1v80 library | fa_2, clkinv_8, buf_1, and2_1 (mux4_1 is left out and listed, see Kit gap) |
-| cells in the tt_n40C_1v20 library | all five |
+| kit median at tt_025C_1v80 (the gate) | mux4_1 13.33% over 6,224 entries, fa_2 7.10% over 3,920, sdfrtp_4 2.48% over 196, clkinv_8 5.21%, buf_1 8.39%, and2_1 2.60% |
+| at the kit's own points | mux4_1 13.80%, fa_2 7.23%, sdfrtp_4 2.48% |
+| cells in the tt_025C_1v80 library | fa_2, sdfrtp_4, clkinv_8, buf_1, and2_1 (mux4_1 is left out and listed, see Kit gap) |
+| cells in the tt_n40C_1v20 library | all six |
 | `max_capacitance` of fa_2 | COUT 262.6 fF and SUM 259.4 fF at tt_025C_1v80, 41.7 and 41.3 fF at tt_n40C_1v20 |
-| `max_capacitance` checked again in ngspice (mux4_1 X at tt_n40C_1v20) | 19.737 fF, output slew 1.4990 ns against 1.5 ns |
-| signoff's kit median at tt_025C_1v80 over the written cells | 4.86% |
-| signoff's logic and arcs checks | 11 of 11 and 604 of 604 pass |
+| `max_capacitance` of sdfrtp_4 Q | 534.8 fF at tt_025C_1v80, 83.5 fF at tt_n40C_1v20 (both set by its rise_transition) |
+| convergence check, sdfrtp_4 | worst 0.41 of the limit, with trtol halved |
+| signoff's logic and arcs checks | 13 of 13 and 630 of 630 pass; the arcs check judges sdfrtp_4's delay and slew tables at both corners, at grid points and between them |
+| the register design | sample_register maps onto 13 cells at both corners (1 sdfrtp_4, 6 and2_1, 6 clkinv_8) |
 
-Every input pin's capacitances are taken over every state of the other inputs, 32 for each of mux4_1's six inputs. At tt_025C_1v80 mux4_1's data inputs have 1.77 to 1.90 fF, S0 5.18 fF and S1 3.47 fF, and fa_2's A, B and CIN 9.43, 9.28 and 6.89 fF on the rise.
+Every input pin's capacitances are taken over every state of the other inputs, 32 for each of mux4_1's six inputs and 16 for each of sdfrtp_4's five. At tt_025C_1v80 mux4_1's data inputs have 1.77 to 1.90 fF, S0 5.18 fF and S1 3.47 fF, fa_2's A, B and CIN 9.43, 9.28 and 6.89 fF on the rise, and sdfrtp_4's CLK 2.547, D 1.953, SCD 2.152, SCE 5.114 and RESET_B 4.257 fF on the rise.
+
+signoff's liberty check notes that the libraries leave out sdfrtp_4's RESET_B fall to Q fall, the setup of D "and 5 more". The specification asks for clock-to-Q only, so nothing is added to quiet the note, and `signoff/pending` holds the clear arc, the setup and the five further constraints as `valley:release:` rows.
 
 ## Clock to Q across temperature
 
