@@ -8,7 +8,7 @@ Never build with `-march=native`: gcc 12.2 miscompiles under it on some hosts.
 
 ## CI
 
-`.ci/run` installs the system packages it needs, builds with `--locked`, runs the tests beside the sample profile (with one ngspice session a core, the tests in folders of their own, their output printed after the sample run), runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml` (the last two run the planted faults of `tests/faults/`, each in a copy of the project that builds again), then runs the wide sample profile and `signoff run signoff/sample-wide.toml`, and prints `signoff/pending`. It prints the time of each part and ends with `N passed, N failed`. It must end within 60 minutes on two cores.
+`.ci/run` installs the system packages it needs, builds with `--locked`, runs the tests, runs the sample profile with one ngspice session a core, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml` (the last two run the planted faults of `tests/faults/`, each in a copy of the project that builds again), then runs the wide sample profile and `signoff run signoff/sample-wide.toml`, and prints `signoff/pending`. It prints the time of each part and ends with `N passed, N failed`. It must end within 60 minutes on two cores.
 
 ## Source layout
 

@@ -462,9 +462,9 @@ The register design must place its flip-flops by name, with any scan pins tied i
 
 ## Running CI
 
-`.ci/run` builds, runs the tests beside the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. The tests run in folders of their own and their output is printed after the sample run, so the time of each of the two is its own and they overlap. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. Running the tests beside the sample profile was tried on commit 2c130dd and lost time: the two took 912 s together against 871 s one after the other, so they run in turn. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
 
-The times below are those of `.ci/run` on a clean clone of commit 835e9ef, before the tests ran beside the sample, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
+The times below are those of `.ci/run` on a clean clone of commit 835e9ef, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
 
 | Part of CI | Time (s) |
 |---|---|
