@@ -110,7 +110,7 @@ The lead is the point's window, which is twice the settling time that the corner
 
 The largest time step is the clock edge's ramp and window over the decks' step count, the same as a combinational point with that window, so the long lead adds quiet steps and not coarser ones.
 
-`sessions::the_clock_to_q_delays_of_sdfrtp_4_match_a_fresh_deck` checks the same point against a deck written in the test with `.temp`, its own sources and D placed about 1.5 ns ahead by hand: the bench gives 421.183 ps (Q rise) and 490.083 ps (Q fall) against 420.988 and 489.956 ps. The tolerance is 1% or 1 ps, and the bench's rise against the deck's fall, or a factor of 2, must fail it.
+`sessions::the_clock_to_q_delays_of_sdfrtp_4_match_a_fresh_deck` checks the same point against a deck written in the test with `.temp`, its own sources, and D about 1.5 ns ahead of each clock edge in those sources: the bench gives 421.183 ps (Q rise) and 490.083 ps (Q fall) against 420.988 and 489.956 ps. The tolerance is 1% or 1 ps, and the bench's rise against the deck's fall, or a factor of 2, must fail it.
 
 ## Three-state outputs
 
@@ -464,7 +464,7 @@ The register design must place its flip-flops by name, with any scan pins tied i
 
 `.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. Running the tests beside the sample profile was tried on commit 2c130dd and lost time: the two took 912 s together against 871 s one after the other, so they run in turn. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
 
-The times below are those of `.ci/run` on a clean clone of commit 835e9ef, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
+The times below are those of `.ci/run` on a clean clone of commit 835e9ef, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. A clean run of commit 6daea0e, with the same work, took 3988 s, its wide sample's transients 4537 s of worker time against 4154 s, so the machine alone moves CI's time by several minutes. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
 
 | Part of CI | Time (s) |
 |---|---|
