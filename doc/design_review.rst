@@ -33,7 +33,11 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
        ``signoff run signoff/sample-method-a.toml`` plants all three patches the same way, and the judge fails on
        the two arcs that method A admits (in scratch runs of each patch on the tables of run
        sample-747834879e58 they moved to 3.3 to 15.2 times the bound). The synthetic fit test
-       ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points`` stays a unit test.
+       ``methods::alpha::tests::the_synthetic_fit_predicts_the_held_out_points`` stays a unit test. Method C
+       admits no arc of the sample, so ``signoff run signoff/sample-method-c.toml`` plants KT1's and UTE's signs
+       flipped in C's reading of the card and the kelvin patch in the prediction, and each makes
+       ``methods::card_fit::tests::method_c_predicts_a_synthetic_cell_on_the_kit_card_at_45_c`` fail (18.6%,
+       43.4% and 93.6% at 45 C in scratch runs, against the 0.5% it must hold).
    * - 2
      - Planted faults are listed away: a rerun judge drops every arc that a patch damages, so signoff's arcs check
        has nothing left to fail.
@@ -49,7 +53,14 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Card parameters are evaluated with their binning terms at the card's TNOM, and the card threshold must
        equal ngspice's own instance ``vth`` within 1 mV before C is fitted.
-     - Not built yet.
+     - ``spice::card::tests::the_hvt_pfet_bin_of_a2bb2oi_1_is_told_apart_with_and_without_its_binning_terms``
+       (bin phighvt_model.32: base KT1 -0.1193 V, -0.6311 V with its terms; the review's "about -0.73" is not
+       what the card gives, and ngspice's own vth moves by -0.6309 V a unit of T/TNOM - 1 for the same instance),
+       ``spice::card::tests::the_kit_card_read_with_its_binning_terms_gives_ngspices_threshold_slope``,
+       ``spice::card::tests::binning_terms_are_taken_at_the_effective_length_and_width`` (a hand calculation), and
+       the card stage's gate in CI, ``methods::card_check::tests::the_gate_holds_one_millivolt_and_fails_just_past_it_at_either_supply``:
+       in run sample-24e8ad3bbb10 the card's threshold of every output size lies within 0.001 mV of ngspice's
+       ``vth`` at -40, 25, 45 and 125 C and both supplies.
    * - 4
      - The CI chain named cells that the sample does not characterise, so OpenSTA made black boxes and CI failed.
      - high
@@ -240,7 +251,8 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - At one supply the three fit temperatures give two ratios for three shape parameters, so method A's fit
        has no unique solution.
      - low
-     - Method A refuses a profile with one supply with an error that names the profile; method C is not built.
+     - Methods A and C refuse a profile with one supply with an error that names the profile; the fit stage
+       writes method B first, and the judge and liberty stages skip A and C on such a profile.
      - ``methods::fit::tests::one_supply_refuses_method_a_naming_the_profile``.
    * - 22
      - Method A fitted one alpha, k, m and Vt0 a cell for both output edges, while one cell's rising outputs are
@@ -292,10 +304,14 @@ are in ``tests/mapping.rs`` and run Yosys. All of them run under
      - high
      - Methods A and C use the smooth overdrive in the fit and the prediction; a non-finite value fails its arc,
        listed with the point, and never the stage.
-     - The method A part: ``methods::fit::tests::a_k_that_is_not_finite_fails_its_arc_with_the_point``,
+     - Method A: ``methods::fit::tests::a_k_that_is_not_finite_fails_its_arc_with_the_point``,
        ``methods::fit::tests::a_failed_network_fit_fails_its_arcs_and_returns`` and
-       ``methods::judge::tests::a_prediction_that_is_not_finite_fails_its_arc_with_the_point``. Method C and its
-       card reader are built by the issue "Method C and the model-card check".
+       ``methods::judge::tests::a_prediction_that_is_not_finite_fails_its_arc_with_the_point``. Method C:
+       ``methods::card_fit::tests::the_hvt_pfet_at_one_volt_and_minus_40_c_is_fitted_and_predicted`` (the card
+       puts the W 1 um hvt pfet at 0.9816 V at -40 C from ngspice's 0.8359 V at TNOM and 1.00 V, against
+       ngspice's own 0.9817 V, and a synthetic rising edge at 1.80 and 1.00 V is fitted and predicted at 45 C),
+       ``methods::fit::tests::method_c_fails_the_arc_whose_k_is_not_finite_with_the_point`` and
+       ``methods::fit::tests::method_c_lists_every_arc_of_a_network_without_a_law_with_the_reason``.
    * - 27
      - Method libraries escaped the direct library's gates: tt_100C_1v80 is a held-out and a kit corner in the
        release, so signoff's reference check judges the method libraries there.
@@ -347,9 +363,10 @@ done about it.
      - Methods A and C have no real value where the supply meets the PMOS threshold: ngspice gives
        pfet_01v8_hvt (W 1 um, L 0.15 um, 1.0 V) a ``vth`` of 0.98 V at -40 C and 0.85 V at 25 C, so at 1.00 V and
        -40 C the overdrive is about 20 mV.
-     - Not built yet. The rows of methods A and C in ``signoff/pending`` require a smooth overdrive
-       n vT ln(1 + exp((Vdd - Vt)/(n vT))) in place of Vdd - Vt.
-     - Not built yet.
+     - Both methods use the smooth overdrive n vT ln(1 + exp((Vdd - Vt)/(n vT))), n = 1.5, in the fit and the
+       prediction.
+     - ``methods::tests::the_overdrive_is_the_excess_above_threshold_and_positive_below`` and
+       ``methods::card_fit::tests::the_hvt_pfet_at_one_volt_and_minus_40_c_is_fitted_and_predicted``.
    * - 3
      - Low-supply tables end below the slews that the same cells give. In the sample's probes, a2bb2oi_1 drives
        its largest load at 1.2 V and -40 C with a 12.0 ns output slew, eight times the kit's last slew index.

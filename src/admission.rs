@@ -10,15 +10,17 @@ use std::path::{Path, PathBuf};
 pub enum Method {
     A,
     B,
+    C,
 }
 
 impl Method {
-    pub const ALL: [Method; 2] = [Method::A, Method::B];
+    pub const ALL: [Method; 3] = [Method::A, Method::B, Method::C];
 
     pub fn name(self) -> &'static str {
         match self {
             Method::A => "method_a",
             Method::B => "method_b",
+            Method::C => "method_c",
         }
     }
 
@@ -26,6 +28,7 @@ impl Method {
         match self {
             Method::A => "A (alpha-power)",
             Method::B => "B (linear in T)",
+            Method::C => "C (model card)",
         }
     }
 

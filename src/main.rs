@@ -38,7 +38,9 @@ enum Stage {
     Simulate { profile: PathBuf },
     /// Build tables, check centres, refine grids and take the kit median
     Tables { profile: PathBuf },
-    /// Fit methods A and B on the fit temperatures
+    /// Check method C's reading of the model card against ngspice's vth and the output devices' Id-Vgs sweeps
+    Card { profile: PathBuf },
+    /// Fit methods A, B and C on the fit temperatures
     Fit { profile: PathBuf },
     /// Judge every method at the held-out temperatures against ngspice, and check signoff/pending's arc rows
     Judge { profile: PathBuf },
@@ -85,6 +87,7 @@ fn start(arguments: &Arguments) -> Result<()> {
         Stage::Convergence { profile, report: true } => convergence::report(root, &planned(profile)?),
         Stage::Simulate { profile } => simulate::run(root, &planned(profile)?),
         Stage::Tables { profile } => tables::run(root, &planned(profile)?).map(|_| ()),
+        Stage::Card { profile } => methods::card_check::run(root, &planned(profile)?),
         Stage::Fit { profile } => methods::fit::run(root, &planned(profile)?),
         Stage::Judge { profile } => judge::run(root, &planned(profile)?),
         Stage::Study { profile } => study::run(root, &planned(profile)?),
@@ -118,6 +121,8 @@ fn run(root: &Path, path: &Path) -> Result<()> {
     }
     // a profile of named corners builds direct libraries only
     if profile.studied() {
+        stage("card");
+        methods::card_check::run(root, &plan)?;
         stage("fit");
         methods::fit::run(root, &plan)?;
         stage("judge");

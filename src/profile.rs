@@ -302,11 +302,12 @@ impl Profile {
     }
 }
 
-// A needs two supplies: at one, three temperatures give two ratios for alpha, m and k over Vdd - Vt0
+// Methods A and C need two supplies (the plan's Methods section): at one, three temperatures give method A two ratios for
+// alpha, m and k over Vdd - Vt0
 pub fn supplies_for_a(profile: &Profile) -> Result<()> {
     if profile.supplies.len() < 2 {
         bail!(
-            "profile {}: method A cannot separate alpha, m and k at one supply ({:.2} V); give the profile two supplies or more",
+            "profile {}: methods A and C are fitted over two supplies or more, and method A cannot separate alpha, m and k at one supply ({:.2} V); give the profile two supplies or more",
             profile.name,
             profile.supplies.first().copied().unwrap_or(f64::NAN)
         );

@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use valley_temp::characterise::bench::{self, CellBench, Kind, Mode, Point};
+use valley_temp::characterise::devices;
 use valley_temp::characterise::plan;
 use valley_temp::characterise::planned::Plan;
 use valley_temp::profile::{Profile, Temperatures};
@@ -28,21 +29,26 @@ fn extracted_cell(cell: &str, vdd: f64, temperatures: &[f64]) -> (tempfile::Temp
     let folder = tempfile::tempdir().unwrap();
     let root = folder.path();
     copy_templates(root);
-    let profile = Profile {
-        name: "sessions".into(),
+    let profile = profile_of("sessions", &[cell], vdd, temperatures);
+    valley_temp::characterise::extract::run(root, &profile).unwrap();
+    (folder, profile)
+}
+
+// a studied profile of the tt section at one supply
+fn profile_of(name: &str, cells: &[&str], vdd: f64, temperatures: &[f64]) -> Profile {
+    Profile {
+        name: name.into(),
         kit: "sky130A".into(),
         library: "sky130_fd_sc_hd".into(),
         process: "tt".into(),
-        cells: vec![cell.into()],
+        cells: cells.iter().map(|cell| cell.to_string()).collect(),
         supplies: vec![vdd],
         kit_corners: vec![],
         temperatures: Temperatures { fit: temperatures.to_vec(), held_out: vec![], fine_step: 15.0 },
         corners: vec![],
         designs: Default::default(),
         study: Default::default(),
-    };
-    valley_temp::characterise::extract::run(root, &profile).unwrap();
-    (folder, profile)
+    }
 }
 
 fn copy_templates(root: &Path) {
@@ -710,14 +716,14 @@ fn the_thresholds_of_clkinv_8_s_output_devices_match_a_fresh_deck_of_each() {
     let root = folder.path();
     profile.supplies = vec![1.8, 1.2];
     let netlist = std::fs::read_to_string(root.join("build/extracted/sky130_fd_sc_hd__clkinv_8.spice")).unwrap();
-    let sizes = threshold::output_sizes(&netlist, "Y", &[threshold::NFET, threshold::PFET]).unwrap();
+    let sizes = devices::output_sizes(&netlist, "Y", &[devices::NFET, devices::PFET]).unwrap();
     assert_eq!(sizes.iter().map(|size| (size.w, size.l, size.on_output)).collect::<Vec<_>>(), [(0.42, 0.15, 8), (1.0, 0.15, 12)]);
     let shared = threshold::thresholds(root, &profile, &sizes).unwrap();
 
-    let cards = spice::model_cards(&profile.model_library().unwrap(), "tt", &format!("x1 d g s b {}\n", threshold::NFET)).unwrap();
+    let cards = spice::model_cards(&profile.model_library().unwrap(), "tt", &format!("x1 d g s b {}\n", devices::NFET)).unwrap();
     for size in &sizes {
         for vdd in [1.8, 1.2] {
-            let nodes = if size.model == threshold::PFET { "0 0 top top" } else { "top top 0 0" };
+            let nodes = if size.model == devices::PFET { "0 0 top top" } else { "top top 0 0" };
             let deck = format!(
                 "* fresh threshold deck\n{}\nvtop top 0 {vdd}\nx1 {nodes} {} w={} l={} nrd=0 nrs=0\n.temp 25\n.control\necho \"{}\"\nop\nlet vth = @m.x1.m{}[vth]\necho \"RESULT job=0 vth=$&vth\"\nquit\n.endc\n.end\n",
                 cards.join("\n"), size.model, size.w, size.l, session::LOADED, size.model
@@ -732,7 +738,7 @@ fn the_thresholds_of_clkinv_8_s_output_devices_match_a_fresh_deck_of_each() {
     }
 
     // the pfet's threshold moves with its drain bias by more than the check, so a swapped supply shows
-    let pfet = |vdd: f64| shared[&(threshold::PFET.to_string(), 1f64.to_bits(), 0.15f64.to_bits(), f64::to_bits(vdd))];
+    let pfet = |vdd: f64| shared[&(devices::PFET.to_string(), 1f64.to_bits(), 0.15f64.to_bits(), f64::to_bits(vdd))];
     assert!((pfet(1.8) - pfet(1.2)).abs() > 2e-3, "{} and {}", pfet(1.8), pfet(1.2));
 }
 
@@ -1137,5 +1143,50 @@ fn the_clock_to_q_delays_of_sdfrtp_4_match_a_fresh_deck() {
     // a factor of two either way fails
     for (by_bench, here) in found.into_iter().zip(fresh) {
         assert!(!delays_agree(2.0 * by_bench, here) && !delays_agree(by_bench, 2.0 * here), "{by_bench} against {here}");
+    }
+}
+
+// The card check's sweeps of nfet_01v8 w=0.65 l=0.15 and pfet_01v8_hvt w=1 l=0.15 at 25 C against operating points
+// written here, 5 mV apart at |Vds| = 50 mV: at the reported threshold the drain current is 100 nA times W/L within
+// 2%, and the largest difference quotient of the current equals the reported transconductance within 2%.
+#[test]
+fn the_card_checks_sweeps_agree_with_operating_points_written_here() {
+    use devices::{NFET, PFET};
+    use valley_temp::methods::card_check::{self, Device};
+    let folder = tempfile::tempdir().unwrap();
+    let root = folder.path();
+    copy_templates(root);
+    let profile = profile_of("card", &[], 1.8, &[25.0]);
+    for (model, w, sign) in [(NFET, 0.65, 1.0), (PFET, 1.0, -1.0)] {
+        let device = Device { model: model.into(), w, l: 0.15 };
+        let found = card_check::simulate(root, &profile, model, &[&device], &[25.0]).unwrap();
+        let measured = &found[&(0, 25f64.to_bits())];
+        println!("{model}: threshold {:.4} V at 100 nA W/L, largest gm {:.3} uS, vth {:?}", measured.constant_current, measured.transconductance * 1e6, measured.thresholds);
+
+        // operating points from 0 to 1.8 V, then one at the reported threshold
+        let line = format!("x1 d g 0 0 {model} w={w} l=0.15 nrd=0 nrs=0");
+        let cards = spice::model_cards(&profile.model_library().unwrap(), "tt", &line).unwrap();
+        let gates: Vec<f64> = (0..=360).map(|step| step as f64 * 0.005).chain([measured.constant_current]).collect();
+        let points: Vec<String> = gates
+            .iter()
+            .enumerate()
+            .map(|(job, vgs)| format!("alter vg dc={}\nop\nlet drain = abs(i(vd))\necho \"RESULT job={job} id=$&drain\"\ndestroy all", sign * vgs))
+            .collect();
+        let deck = format!(
+            "* operating points of {model}\n{}\nvg g 0 0\nvd d 0 {}\n{line}\n.option {}\n.control\necho \"VALLEY loaded\"\noption temp=25\n{}\nquit\n.endc\n.end\n",
+            cards.join("\n"),
+            sign * 0.05,
+            spice::SETTINGS.options(),
+            points.join("\n")
+        );
+        let outcome = session::run(&root.join("build/runs").join(model), &deck, gates.len(), &|| {}).unwrap();
+        let current = |job: usize| figures(&outcome.lines, job)["id"].unwrap();
+        let target = 100e-9 * w / 0.15;
+        let at_threshold = current(gates.len() - 1);
+        println!("  {at_threshold:e} A at the reported threshold against {target:e} A");
+        assert!((at_threshold / target - 1.0).abs() < 0.02, "{model}: {at_threshold:e} A at the reported threshold, not {target:e} A");
+        let quotient = (1..gates.len() - 2).map(|job| (current(job + 1) - current(job - 1)) / 0.01).fold(0.0, f64::max);
+        println!("  largest difference quotient {:.3} uS", quotient * 1e6);
+        assert!((quotient / measured.transconductance - 1.0).abs() < 0.02, "{model}: {quotient:e} S against {:e} S", measured.transconductance);
     }
 }

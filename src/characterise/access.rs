@@ -1,15 +1,8 @@
 // Access resistance of the card and of the layout
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
-use nom::branch::alt;
-use nom::bytes::complete::take_while1;
-use nom::character::complete::{char, multispace0};
-use nom::combinator::{all_consuming, map, map_res};
-use nom::multi::many0;
-use nom::number::complete::recognize_float;
-use nom::sequence::{delimited, pair, preceded};
-use nom::{IResult, Parser};
+use crate::spice::card::{Scope, assignments, statements, subcircuit};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 
 // The card and the extracted network may differ by this factor at most and still be the same access counted twice.
@@ -48,138 +41,6 @@ pub fn agrees(card: f64, layout: f64) -> bool {
     ratio(card, layout) <= MOST_RATIO
 }
 
-// arithmetic of the card's parameter expressions
-#[derive(Clone, Debug, PartialEq)]
-enum Expr {
-    Number(f64),
-    Name(String),
-    Negate(Box<Expr>),
-    Binary(char, Box<Expr>, Box<Expr>),
-}
-
-fn name(input: &str) -> IResult<&str, &str> {
-    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_').parse(input)
-}
-
-fn factor(input: &str) -> IResult<&str, Expr> {
-    delimited(
-        multispace0,
-        alt((
-            // a plain number, so that a name such as inf_w is never read as infinity
-            map_res(recognize_float, |text: &str| text.parse::<f64>().map(Expr::Number)),
-            map(preceded(char('-'), factor), |inner| Expr::Negate(Box::new(inner))),
-            preceded(char('+'), factor),
-            delimited(char('('), sum, preceded(multispace0, char(')'))),
-            map(name, |text: &str| Expr::Name(text.to_lowercase())),
-        )),
-        multispace0,
-    )
-    .parse(input)
-}
-
-fn product(input: &str) -> IResult<&str, Expr> {
-    let (rest, first) = factor(input)?;
-    let (rest, others) = many0(pair(alt((char('*'), char('/'))), factor)).parse(rest)?;
-    Ok((rest, others.into_iter().fold(first, |left, (op, right)| Expr::Binary(op, Box::new(left), Box::new(right)))))
-}
-
-fn sum(input: &str) -> IResult<&str, Expr> {
-    let (rest, first) = product(input)?;
-    let (rest, others) = many0(pair(alt((char('+'), char('-'))), product)).parse(rest)?;
-    Ok((rest, others.into_iter().fold(first, |left, (op, right)| Expr::Binary(op, Box::new(left), Box::new(right)))))
-}
-
-fn parse_expression(text: &str) -> Result<Expr> {
-    let inner = text.trim().trim_start_matches(['{', '\'']).trim_end_matches(['}', '\'']);
-    all_consuming(sum).parse(inner).map(|(_, expr)| expr).map_err(|_| anyhow!("cannot read the expression {text:?}"))
-}
-
-// parameters by name, each evaluated when first asked for
-struct Scope<'a> {
-    texts: &'a BTreeMap<String, String>,
-    values: BTreeMap<String, f64>,
-    open: BTreeSet<String>,
-}
-
-impl Scope<'_> {
-    fn value(&mut self, key: &str) -> Result<f64> {
-        if let Some(value) = self.values.get(key) {
-            return Ok(*value);
-        }
-        let text = self.texts.get(key).with_context(|| format!("the card defines no parameter {key}"))?;
-        if !self.open.insert(key.to_string()) {
-            bail!("the parameter {key} is defined through itself");
-        }
-        let expr = parse_expression(text).with_context(|| format!("parameter {key}"))?;
-        let value = self.eval(&expr)?;
-        self.open.remove(key);
-        self.values.insert(key.to_string(), value);
-        Ok(value)
-    }
-
-    fn eval(&mut self, expr: &Expr) -> Result<f64> {
-        let value = match expr {
-            Expr::Number(value) => *value,
-            Expr::Name(key) => self.value(key)?,
-            Expr::Negate(inner) => -self.eval(inner)?,
-            Expr::Binary(op, left, right) => {
-                let (a, b) = (self.eval(left)?, self.eval(right)?);
-                match op {
-                    '+' => a + b,
-                    '-' => a - b,
-                    '*' => a * b,
-                    _ => a / b,
-                }
-            }
-        };
-        if !value.is_finite() {
-            bail!("an expression of the card gives {value}");
-        }
-        Ok(value)
-    }
-}
-
-// name = value pairs of parameter lines, where a value is a number, {expression} or 'expression'
-fn assignments(text: &str) -> Result<Vec<(String, String)>> {
-    let mut found = Vec::new();
-    let mut rest = text.trim_start();
-    while !rest.is_empty() {
-        let (after, key) = name(rest).map_err(|_| anyhow!("cannot read a parameter at {:?}", &rest[..rest.len().min(40)]))?;
-        let after = after.trim_start();
-        let Some(after) = after.strip_prefix('=') else { bail!("the parameter {key} has no '='") };
-        let after = after.trim_start();
-        let length = match after.chars().next() {
-            Some('{') => after.find('}').map(|at| at + 1),
-            Some('\'') => after[1..].find('\'').map(|at| at + 2),
-            Some(_) => Some(after.find(char::is_whitespace).unwrap_or(after.len())),
-            None => None,
-        }
-        .with_context(|| format!("the parameter {key} has no value, or an unclosed one"))?;
-        found.push((key.to_lowercase(), after[..length].to_string()));
-        rest = after[length..].trim_start();
-    }
-    Ok(found)
-}
-
-// the statements of a SPICE text with continuation lines joined, comments dropped
-fn statements(text: &str) -> Vec<String> {
-    let mut joined: Vec<String> = Vec::new();
-    for line in text.lines() {
-        let line = line.trim_end();
-        if line.trim_start().starts_with('*') || line.trim().is_empty() {
-            continue;
-        }
-        match (line.strip_prefix('+'), joined.last_mut()) {
-            (Some(rest), Some(last)) => {
-                last.push(' ');
-                last.push_str(rest);
-            }
-            _ => joined.push(line.to_string()),
-        }
-    }
-    joined
-}
-
 // The card's access resistance on one side of a FET instance of the given width (um) and fingers: the sheet
 // resistance rsh of the device's model bins times the default squares nrs of its subcircuit.
 pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -> Result<f64> {
@@ -210,7 +71,7 @@ pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -
         texts.insert("nf".into(), format!("{fingers}"));
     }
     texts.insert("valley_rsh".into(), sheet);
-    let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
+    let mut scope = Scope::new(&texts);
     let squares = scope.value("nrs")?;
     let ohms = scope.value("valley_rsh")?;
     if !(squares > 0.0 && ohms > 0.0) {
@@ -219,36 +80,11 @@ pub fn card_ohms(models: &str, device: &str, width: f64, fingers: Option<f64>) -
     Ok(squares * ohms)
 }
 
-// the parameters of one of the card's FET subcircuits and the model that its device calls
-fn subcircuit(lines: &[String], device: &str) -> Result<(BTreeMap<String, String>, String)> {
-    let start = lines
-        .iter()
-        .position(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(device)
-        })
-        .with_context(|| format!("the FET models define no subcircuit {device}"))?;
-    let mut texts = BTreeMap::new();
-    let mut model = None;
-    for line in &lines[start + 1..] {
-        let lower = line.trim_start().to_lowercase();
-        if lower.starts_with(".ends") {
-            break;
-        }
-        if let Some(rest) = lower.strip_prefix(".param") {
-            texts.extend(assignments(rest).with_context(|| format!("in the parameters of {device}"))?);
-        } else if lower.starts_with('m') && model.is_none() {
-            model = lower.split_whitespace().nth(5).map(str::to_string);
-        }
-    }
-    let model = model.with_context(|| format!("the subcircuit {device} holds no device line"))?;
-    Ok((texts, model))
-}
 
 // the value that one of the card's FET subcircuits gives a parameter when the instance leaves it out
 pub fn card_default(models: &str, device: &str, key: &str) -> Result<f64> {
     let (texts, _) = subcircuit(&statements(models), device)?;
-    let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
+    let mut scope = Scope::new(&texts);
     scope.value(&key.to_lowercase()).with_context(|| format!("the default {key} of {device}"))
 }
 
@@ -299,43 +135,6 @@ pub fn default_written(files: &[crate::spice::ModelFile], device: &str, key: &st
     bail!("no model file defines the subcircuit {device}")
 }
 
-// the length and width range of one model bin, in metres
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Bin {
-    pub lmin: f64,
-    pub lmax: f64,
-    pub wmin: f64,
-    pub wmax: f64,
-}
-
-impl Bin {
-    // whether a device of this length and width (a finger's, in metres) falls in the bin, ends included
-    pub fn holds(&self, length: f64, width: f64) -> bool {
-        let within = |value: f64, low: f64, high: f64| low * (1.0 - 1e-9) <= value && value <= high * (1.0 + 1e-9);
-        within(length, self.lmin, self.lmax) && within(width, self.wmin, self.wmax)
-    }
-}
-
-// the bins of the model that one of the card's FET subcircuits calls
-pub fn bins(models: &str, device: &str) -> Result<Vec<Bin>> {
-    let lines = statements(models);
-    let (_, model) = subcircuit(&lines, device)?;
-    let prefix = format!(".model {model}.");
-    let mut found = Vec::new();
-    for line in lines.iter().filter(|line| line.to_lowercase().starts_with(&prefix)) {
-        let body = line.to_lowercase().split_whitespace().skip(3).collect::<Vec<_>>().join(" ");
-        let values: BTreeMap<String, String> = assignments(&body).with_context(|| format!("in a bin of {model}"))?.into_iter().collect();
-        let value = |key: &str| -> Result<f64> {
-            let text = values.get(key).with_context(|| format!("a bin of {model} gives no {key}"))?;
-            text.parse::<f64>().with_context(|| format!("cannot read {key} = {text} in a bin of {model}"))
-        };
-        found.push(Bin { lmin: value("lmin")?, lmax: value("lmax")?, wmin: value("wmin")?, wmax: value("wmax")? });
-    }
-    if found.is_empty() {
-        bail!("the card defines no bin of {model}, the model of {device}");
-    }
-    Ok(found)
-}
 
 // resistors of a netlist, by lower-case node names
 fn resistors(netlist: &str) -> Result<Vec<(String, String, f64)>> {
@@ -444,13 +243,7 @@ pub fn first_on_rail(netlist: &str, models: &str, kind: &str, rail: &str) -> Res
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    const CARD: &str = "* test card\n.subckt  testlib__pfet_01v8_hvt  d g s b  mult=1\n+ \n\
-                        .param  l = 1 w = 1 nf = 1 ad = 0 nrd = {0.14/w} nrs = {0.14/w} sa = 0\n\
-                        + swx_nrds = {361*nf/w+1489}\n\
-                        Mtestlib__pfet_01v8_hvt  d g s b ptest_model l = {l} w = {w} nrs = {nrs}\n\
-                        .model ptest_model.1 pmos\n+ level = 54 lmin = 1.5E-7\n+ rsh = {swx_nrds} rshg = 0.1\n\
-                        .model ptest_model.2 pmos\n+ level = 54 lmin = 1.8E-7\n+ rsh = {swx_nrds} rshg = 0.1\n.ends\n";
+    use crate::spice::card::tests::CARD;
 
     fn card_files(text: &str) -> Vec<crate::spice::ModelFile> {
         vec![
@@ -496,48 +289,11 @@ mod tests {
         assert!(card_ohms(&unknown, "testlib__pfet_01v8_hvt", 1.0, None).unwrap_err().to_string().contains("width"));
     }
 
-    // the test card with a length and width range in each of its two bins
-    fn binned() -> String {
-        CARD.replace("lmin = 1.5E-7\n", "lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7 wmax = 1E-6\n")
-            .replace("lmin = 1.8E-7\n", "lmin = 1.8E-7 lmax = 2.5E-7 wmin = 4.2E-7 wmax = 1E-6\n")
-    }
-
-    #[test]
-    fn a_device_just_past_a_bin_end_is_not_in_it() {
-        let found = bins(&binned(), "testlib__pfet_01v8_hvt").unwrap();
-        assert_eq!(found.len(), 2);
-        assert!(found[0].holds(0.15e-6, 0.42e-6) && found[0].holds(0.18e-6, 1e-6));
-        assert!(!found[0].holds(0.15e-6, 1.001e-6));
-        assert!(!found[0].holds(0.1499e-6, 0.5e-6));
-        assert!(!found[1].holds(0.2501e-6, 0.5e-6));
-        assert!(!found.iter().any(|bin| bin.holds(0.15, 0.42)));
-    }
-
     #[test]
     fn a_default_comes_from_the_subcircuit_parameters() {
         assert_eq!(card_default(CARD, "testlib__pfet_01v8_hvt", "ad").unwrap(), 0.0);
         assert!((card_default(CARD, "testlib__pfet_01v8_hvt", "NRS").unwrap() - 0.14).abs() < 1e-12);
         assert!(card_default(CARD, "testlib__pfet_01v8_hvt", "pd").unwrap_err().to_string().contains("pd"));
-    }
-
-    #[test]
-    fn a_bin_without_a_range_or_with_a_garbled_one_fails() {
-        assert!(bins(CARD, "testlib__pfet_01v8_hvt").unwrap_err().to_string().contains("gives no lmax"));
-        let garbled = binned().replacen("lmax = 1.8E-7", "lmax = 1.8E-7x", 1);
-        assert!(format!("{:#}", bins(&garbled, "testlib__pfet_01v8_hvt").unwrap_err()).contains("lmax"));
-        assert!(bins(&binned(), "testlib__nfet_01v8").is_err());
-    }
-
-    #[test]
-    fn expressions_keep_precedence() {
-        let texts: BTreeMap<String, String> =
-            [("a", "{2+3*4}"), ("b", "{(2+3)*4}"), ("c", "{-a/2-1}"), ("d", "'1e-6*b'"), ("e", "{e+1}")].map(|(k, v)| (k.to_string(), v.to_string())).into();
-        let mut scope = Scope { texts: &texts, values: BTreeMap::new(), open: BTreeSet::new() };
-        assert_eq!(scope.value("a").unwrap(), 14.0);
-        assert_eq!(scope.value("b").unwrap(), 20.0);
-        assert_eq!(scope.value("c").unwrap(), -8.0);
-        assert!((scope.value("d").unwrap() - 2e-5).abs() < 1e-18);
-        assert!(scope.value("e").is_err());
     }
 
     const NETWORK: &str = "X0 VPWR.t1 A.t1 Y.t1 VPB.t0 testlib__pfet_01v8_hvt ad=0.26 w=1 l=0.15\n\

@@ -5,6 +5,7 @@ pub mod bench;
 pub mod capacitance;
 pub mod convergence;
 pub mod cost;
+pub mod devices;
 pub mod disable_study;
 pub mod extract;
 pub mod grid;

@@ -1,16 +1,15 @@
 // Kit gap of the netlist variants
 
-use crate::characterise::access::{self, Bin};
+use crate::characterise::access;
 use crate::characterise::bench::{self, CellBench, Mode, Point};
 use crate::characterise::kit_median::{self, KitComparison, OwnTable};
 use crate::characterise::planned::{Arc, CellPlan, Levels, Plan};
 use crate::liberty::{self, KitTable};
 use crate::profile::Corner;
+use crate::spice::card::{Bin, model_scale, scales_set, spice_number};
 use crate::spice::{ModelFile, Tree};
 use crate::table::{Form, Table};
 use anyhow::{Context, Result, bail};
-use nom::Parser;
-use nom::number::complete::recognize_float;
 use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -19,9 +18,6 @@ use std::path::{Path, PathBuf};
 pub const KIT_CORNER: &str = "tt_025C_1v80";
 // the plain netlist's widths, added up by model and length, must equal the layout's within this share
 pub const WIDTH_SHARE: f64 = 1e-3;
-// SPICE scale suffixes
-const SUFFIXES: [(&str, f64); 11] =
-    [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Variant {
@@ -153,18 +149,6 @@ pub fn finish_c(text: &str, full_name: &str, ports: &[String]) -> Result<String>
     Ok(crate::characterise::extract::in_order(&lines).join("\n") + "\n")
 }
 
-// a SPICE number with its scale suffix, such as 420000u, 1e+06u or 0.15
-pub fn spice_number(text: &str) -> Result<f64> {
-    let parsed: nom::IResult<&str, &str> = recognize_float.parse(text);
-    let (rest, digits) = parsed.map_err(|_| anyhow::anyhow!("cannot read the number {text:?}"))?;
-    let value: f64 = digits.parse().with_context(|| format!("cannot read the number {text:?}"))?;
-    let scale = if rest.is_empty() {
-        1.0
-    } else {
-        SUFFIXES.iter().find(|(suffix, _)| rest.eq_ignore_ascii_case(suffix)).map(|(_, scale)| *scale).with_context(|| format!("cannot read the number {text:?}"))?
-    };
-    Ok(value * scale)
-}
 
 // one FET instance, its length and width in metres
 #[derive(Clone, Debug, PartialEq)]
@@ -205,35 +189,6 @@ pub fn fets(netlist: &str, scale: f64) -> Result<Vec<Fet>> {
     Ok(found)
 }
 
-// The scale that the loaded model files set on instance dimensions, which must be one value; 1 where none is set.
-// Each text is a card or the text of a file that a card includes.
-pub fn model_scale(texts: &[&str]) -> Result<f64> {
-    let mut scales = BTreeSet::new();
-    for text in texts {
-        scales.extend(scales_set(text)?.into_iter().map(f64::to_bits));
-    }
-    match scales.len() {
-        0 => Ok(1.0),
-        1 => Ok(f64::from_bits(*scales.first().context("no scale")?)),
-        _ => bail!("the model files set {} different scales", scales.len()),
-    }
-}
-
-// the scales that the .option lines of one text set
-fn scales_set(text: &str) -> Result<Vec<f64>> {
-    let mut found = Vec::new();
-    for line in text.lines() {
-        let lower = line.trim().to_lowercase();
-        if !lower.starts_with(".option") {
-            continue;
-        }
-        let joined = lower.replace(" = ", "=").replace("= ", "=").replace(" =", "=");
-        for word in joined.split_whitespace().filter_map(|word| word.strip_prefix("scale=")) {
-            found.push(spice_number(word).with_context(|| format!("in the model line {line:?}"))?);
-        }
-    }
-    Ok(found)
-}
 
 // what the units check of the plain netlists found under one model tree
 #[derive(Clone, Debug, PartialEq)]
@@ -313,7 +268,7 @@ impl Loaded {
                 areas_zero &= access::card_default(&self.text, name, key)? == 0.0;
             }
             let model = Model {
-                bins: access::bins(&self.text, name)?,
+                bins: crate::spice::card::bins(&self.text, name)?,
                 areas_zero,
                 access: (access::default_written(&self.files, name, "nrd")?, access::default_written(&self.files, name, "nrs")?),
             };
@@ -1265,25 +1220,6 @@ mod tests {
         assert!(loaded.model("testlib__pfet_01v8_hvt").is_err());
     }
 
-    #[test]
-    fn spice_numbers_take_their_suffix() {
-        for (text, value) in [("420000u", 0.42), ("1e+06u", 1.0), ("0.15", 0.15), ("1.5meg", 1.5e6), ("2MIL", 50.8e-6), ("10f", 1e-14), ("3", 3.0)] {
-            let found = spice_number(text).unwrap();
-            assert!((found - value).abs() <= 1e-12 * value.abs(), "{text}: {found}");
-        }
-        for garbled in ["", "u", "12x", "1.5 u", "0.42um", "w=1"] {
-            assert!(spice_number(garbled).is_err(), "{garbled}");
-        }
-    }
-
-    #[test]
-    fn the_scale_is_one_value_of_the_model_files() {
-        assert_eq!(model_scale(&[".param a=1", "* scale=5\n.option scale=1.0u\n.options parser scale=1.0u\n"]).unwrap(), 1e-6);
-        assert_eq!(model_scale(&[".option scale = 1e-6"]).unwrap(), 1e-6);
-        assert_eq!(model_scale(&[".param scale=2"]).unwrap(), 1.0);
-        assert!(model_scale(&[".option scale=1.0u", ".option scale=1.0n"]).is_err());
-        assert!(model_scale(&[".option scale=1.0q"]).is_err());
-    }
 
     // bins of 0.15 to 0.18 um long and 0.42 to 1 um wide for both models
     fn bins() -> BTreeMap<String, Vec<Bin>> {

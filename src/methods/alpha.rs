@@ -23,11 +23,15 @@ pub type Group = Vec<Observation>;
 // the prediction cannot be absorbed by a refit.
 fn shape(device: &Device, vdd: f64, kelvin: f64) -> f64 {
     let mobility = (kelvin / REFERENCE_KELVIN).powf(-device.m);
-    let excess = vdd - (device.vt0 - device.k * (kelvin - REFERENCE_KELVIN));
+    let over = smooth_overdrive(vdd - (device.vt0 - device.k * (kelvin - REFERENCE_KELVIN)), kelvin);
+    vdd / (mobility * over.powf(device.alpha))
+}
+
+// the fits' own n vT ln(1 + exp(x / (n vT)))
+pub fn smooth_overdrive(excess: f64, kelvin: f64) -> f64 {
     let thermal = SLOPE_FACTOR * THERMAL_VOLTS_A_KELVIN * kelvin;
     let ratio = excess / thermal;
-    let over = if ratio > 30.0 { excess + thermal * (-ratio).exp().ln_1p() } else { thermal * ratio.exp().ln_1p() };
-    vdd / (mobility * over.powf(device.alpha))
+    if ratio > 30.0 { excess + thermal * (-ratio).exp().ln_1p() } else { thermal * ratio.exp().ln_1p() }
 }
 
 // residuals are scaled by the larger of 5% of the value and 2 ps, as the judge's bound
@@ -35,16 +39,37 @@ fn weight(value: f64) -> f64 {
     1.0 / super::bound(value)
 }
 
-// K that minimises the weighted squares of one group, in closed form
-pub fn scale(device: &Device, group: &[Observation]) -> f64 {
+// K that minimises the weighted squares of one group, in closed form, for a shape of supply and kelvin
+pub fn closed_form(group: &[Observation], shape: impl Fn(f64, f64) -> f64) -> f64 {
     let (mut above, mut below) = (0.0, 0.0);
     for observation in group {
-        let g = shape(device, observation.vdd, observation.kelvin);
+        let g = shape(observation.vdd, observation.kelvin);
         let w = weight(observation.value).powi(2);
         above += w * g * observation.value;
         below += w * g * g;
     }
     above / below
+}
+
+// method A's K of one group
+pub fn scale(device: &Device, group: &[Observation]) -> f64 {
+    closed_form(group, |vdd, kelvin| shape(device, vdd, kelvin))
+}
+
+// the weighted sum of squares of every group, each with its own K in closed form; None where a residual is not finite
+pub fn weighted_cost(groups: &[Group], shape: impl Fn(f64, f64) -> f64) -> Option<f64> {
+    let mut total = 0.0;
+    for group in groups {
+        let k = closed_form(group, &shape);
+        for observation in group {
+            let r = (k * shape(observation.vdd, observation.kelvin) - observation.value) * weight(observation.value);
+            if !r.is_finite() {
+                return None;
+            }
+            total += r * r;
+        }
+    }
+    Some(total)
 }
 
 fn residuals(device: &Device, groups: &[Group]) -> Option<Vec<f64>> {

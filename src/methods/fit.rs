@@ -1,7 +1,9 @@
 // The fit stage: methods A and B on the fit temperatures
 
 use super::alpha::{self, Group, Observation};
-use super::{CellFit, Coefficients, Fit, Network, NetworkFit, PointFit, ZERO_CELSIUS};
+use super::card_check::CardCheck;
+use super::card_fit;
+use super::{CardNetwork, CellFit, Coefficients, Fit, Network, NetworkFit, PointFit, ZERO_CELSIUS};
 use crate::admission::Method;
 use crate::characterise::planned::{CellPlan, Plan};
 use crate::characterise::tables::Status;
@@ -48,10 +50,41 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     supplies_for_a(profile)?;
     let serve: Vec<(f64, f64)> = profile.supplies.iter().flat_map(|vdd| profile.temperatures().into_iter().map(move |t| (*vdd, t + ZERO_CELSIUS))).collect();
     let cells: Vec<CellFit> = plan.cells.par_iter().map(|cell| fit_alpha(profile, &cell.name, &indices(cell), &all[&cell.name], &serve)).collect();
-    let power = Fit { method: Method::A, profile: profile.name.clone(), run, temperatures: fitted.clone(), cells };
+    let power = Fit { method: Method::A, profile: profile.name.clone(), run: run.clone(), temperatures: fitted.clone(), cells };
     crate::files::write_json(&Method::A.path(&plan.folder(root)), &power)?;
     summary(&power);
+
+    // method C on the card, once the card check has passed
+    let check = CardCheck::read(&plan.folder(root), &run)?;
+    let card = crate::spice::card::Card::read(&profile.model_library()?, &profile.process)?;
+    let mut laws = Vec::new();
+    for cell in &plan.cells {
+        laws.push(card_laws(&check, &card, &cell.name));
+    }
+    let cells: Vec<CellFit> = plan.cells.par_iter().zip(&laws).map(|(cell, laws)| fit_card(profile, &cell.name, &indices(cell), &all[&cell.name], laws)).collect();
+    let model = Fit { method: Method::C, profile: profile.name.clone(), run, temperatures: fitted.clone(), cells };
+    crate::files::write_json(&Method::C.path(&plan.folder(root)), &model)?;
+    summary(&model);
     Ok(())
+}
+
+// Each network's law of one cell: the card's terms, read here, and ngspice's vth at TNOM from the card check.
+fn card_laws(check: &CardCheck, card: &crate::spice::card::Card, cell: &str) -> Vec<(Network, Result<CardNetwork, String>)> {
+    let Some(devices) = check.cell(cell) else {
+        return Network::ALL.iter().map(|network| (*network, Err(format!("the card check holds no entry for {cell}")))).collect();
+    };
+    if let Some(reason) = &devices.refused {
+        return Network::ALL.iter().map(|network| (*network, Err(format!("the card check refused the cell: {reason}")))).collect();
+    }
+    let mut laws = Vec::new();
+    for (network, device) in &devices.devices {
+        let law = card.temperature(&device.model, device.w, device.l, true).map_err(|error| format!("{error:#}")).and_then(|terms| {
+            let checked = check.checked(device).ok_or_else(|| format!("the card check did not simulate {}", device.name()))?;
+            Ok(CardNetwork { network: *network, alpha: f64::NAN, card: terms, at_tnom: checked.at_tnom.thresholds.clone(), cost: f64::NAN, observations: 0 })
+        });
+        laws.push((*network, law));
+    }
+    laws
 }
 
 fn summary(fit: &Fit) {
@@ -60,6 +93,10 @@ fn summary(fit: &Fit) {
         for found in &cell.networks {
             let d = found.device;
             println!("  {} {}: alpha {:.3}, k {:.3} mV/K, m {:.3}, Vt0 {:.3} V", cell.cell, found.network.name(), d.alpha, d.k * 1e3, d.m, d.vt0);
+        }
+        for found in &cell.cards {
+            let card = &found.card;
+            println!("  {} {}: alpha {:.3} on {} bin {}, Vth slope {:.4} V, UTE {:.4}", cell.cell, found.network.name(), found.alpha, card.device, card.bin, card.threshold_slope(), card.ute);
         }
         for (arc, reason) in &cell.unfitted {
             println!("  {} {arc}: {reason}", cell.cell);
@@ -83,7 +120,7 @@ fn fit_lines(plan: &Plan, all: &BTreeMap<String, BTreeMap<String, FitTables>>) -
     let fitted = &profile.temperatures.fit;
     let mut cells = Vec::new();
     for cell in &plan.cells {
-        let mut found = CellFit { cell: cell.name.clone(), networks: vec![], unfitted: vec![], points: vec![] };
+        let mut found = CellFit { cell: cell.name.clone(), networks: vec![], cards: vec![], unfitted: vec![], points: vec![] };
         for arc in &cell.arcs {
             let tables = all[&cell.name].get(&arc.id);
             for form in arc.forms() {
@@ -184,17 +221,62 @@ fn observations(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTree
     (groups, unfitted)
 }
 
-// Fit one device a network of the cell on the base index of every arc it can model, over every supply, then K at
-// every point of each supply's index from that supply's fit temperatures alone. A network whose fit fails, and a
-// point whose K is not finite, fail their arcs and never the cell's other arcs.
+// one network's fitted law: method A's device or method C's card network
+pub enum Law {
+    Device(NetworkFit),
+    Card(CardNetwork),
+}
+
+impl Law {
+    fn network(&self) -> Network {
+        match self {
+            Law::Device(found) => found.network,
+            Law::Card(found) => found.network,
+        }
+    }
+
+    // K of one group in closed form
+    fn scale(&self, group: &[Observation]) -> f64 {
+        match self {
+            Law::Device(found) => alpha::scale(&found.device, group),
+            Law::Card(found) => card_fit::scale(found, group),
+        }
+    }
+}
+
+// Method A: fit one device a network of the cell on the base index of every arc it can model, over every supply.
 pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>, serve: &[(f64, f64)]) -> CellFit {
+    fit_power(profile, cell, arcs, tables, &|network, base| {
+        let (device, cost) = alpha::fit(base, serve)?;
+        Ok(Law::Device(NetworkFit { network, device, cost, observations: base.iter().map(Vec::len).sum() }))
+    })
+}
+
+// Method C: each network's law holds the card's terms and ngspice's vth at TNOM, and alpha is fitted on the base
+// index; a network that the card check gives no law fails its arcs with the reason.
+pub fn fit_card(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>, laws: &[(Network, Result<CardNetwork, String>)]) -> CellFit {
+    fit_power(profile, cell, arcs, tables, &|network, base| {
+        let law = match laws.iter().find(|(known, _)| *known == network) {
+            Some((_, Ok(law))) => law,
+            Some((_, Err(reason))) => anyhow::bail!("{reason}"),
+            None => anyhow::bail!("the card check gives the {} network no output device", network.name()),
+        };
+        let (alpha, cost) = card_fit::fit(law, base)?;
+        Ok(Law::Card(CardNetwork { alpha, cost, observations: base.iter().map(Vec::len).sum(), ..law.clone() }))
+    })
+}
+
+// Fit one law a network of the cell on the base index of every arc it can model, over every supply, then K at every
+// point of each supply's index from that supply's fit temperatures alone. A network whose fit fails, and a point
+// whose K is not finite, fail their arcs and never the cell's other arcs.
+fn fit_power(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTreeMap<String, FitTables>, fit_network: &dyn Fn(Network, &[Group]) -> Result<Law>) -> CellFit {
     let (groups, mut unfitted) = observations(profile, cell, arcs, tables);
     let on_base = |arc: &str, slew: u64, load: u64| {
         arcs.iter().find(|known| known.id == arc).is_some_and(|arc| arc.slews.iter().any(|s| s.to_bits() == slew) && arc.loads.iter().any(|l| l.to_bits() == load))
     };
 
-    // one device a network, on the base index
-    let mut networks = Vec::new();
+    // one law a network, on the base index
+    let mut laws = Vec::new();
     let mut failed: Vec<(Network, String)> = Vec::new();
     for network in Network::ALL {
         let base: Vec<Group> = groups
@@ -205,8 +287,8 @@ pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTre
         if base.is_empty() {
             continue;
         }
-        match alpha::fit(&base, serve) {
-            Ok((device, cost)) => networks.push(NetworkFit { network, device, cost, observations: base.iter().map(Vec::len).sum() }),
+        match fit_network(network, &base) {
+            Ok(law) => laws.push(law),
             Err(error) => failed.push((network, format!("the {} network's fit failed: {error:#}", network.name()))),
         }
     }
@@ -220,8 +302,8 @@ pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTre
             bad.entry(arc.clone()).or_insert_with(|| reason.clone());
             continue;
         }
-        let Some(found) = networks.iter().find(|found| found.network == network) else { continue };
-        let k = alpha::scale(&found.device, group);
+        let Some(law) = laws.iter().find(|law| law.network() == network) else { continue };
+        let k = law.scale(group);
         let (slew, load, vdd) = (f64::from_bits(*slew), f64::from_bits(*load), f64::from_bits(*vdd));
         if !k.is_finite() {
             bad.entry(arc.clone()).or_insert_with(|| {
@@ -233,7 +315,14 @@ pub fn fit_alpha(profile: &Profile, cell: &str, arcs: &[ArcIndex], tables: &BTre
     }
     points.retain(|point| !bad.contains_key(&point.arc));
     unfitted.extend(bad);
-    CellFit { cell: cell.to_string(), networks, unfitted, points }
+    let (mut networks, mut cards) = (Vec::new(), Vec::new());
+    for law in laws {
+        match law {
+            Law::Device(found) => networks.push(found),
+            Law::Card(found) => cards.push(found),
+        }
+    }
+    CellFit { cell: cell.to_string(), networks, cards, unfitted, points }
 }
 
 #[cfg(test)]
@@ -427,5 +516,37 @@ mod tests {
         let error = supplies_for_a(&one).unwrap_err().to_string();
         assert!(error.contains("profile single") && error.contains("1.80 V"), "{error}");
         assert!(supplies_for_a(&profile(&[1.8, 1.2])).is_ok());
+    }
+
+    // a law of method C for the case's pull-up, with round card terms and a threshold of 0.45 V at TNOM
+    fn card_law() -> CardNetwork {
+        let card = crate::spice::card::tests::round_terms("sky130_fd_pr__pfet_01v8_hvt");
+        CardNetwork { network: Network::PullUp, alpha: f64::NAN, card, at_tnom: vec![(1.8, 0.45), (1.2, 0.45)], cost: f64::NAN, observations: 0 }
+    }
+
+    #[test]
+    fn method_c_fails_the_arc_whose_k_is_not_finite_with_the_point() {
+        let (profile, arcs, mut tables) = case(false);
+        for table in tables.get_mut("B_Y").unwrap().get_mut(&(Form::CellRise, 1.8f64.to_bits())).unwrap() {
+            table.values[2][1] = 1e300;
+        }
+        let found = fit_card(&profile, "cell", &arcs, &tables, &[(Network::PullUp, Ok(card_law()))]);
+        assert_eq!(found.unfitted.len(), 1, "{:?}", found.unfitted);
+        assert!(found.unfitted[0].0 == "B_Y" && found.unfitted[0].1.contains("slew 0.5000 ns, load 4.0000 fF, 1.80 V is not finite"), "{:?}", found.unfitted);
+        assert!(found.points.iter().all(|point| point.arc == "A_Y") && !found.points.is_empty());
+        assert_eq!(found.cards.len(), 1);
+        assert!(found.cards[0].alpha.is_finite() && found.networks.is_empty());
+        assert!(found.stored("A_Y", Form::CellRise, 1.2, 0.2e-9, 4e-15).is_some_and(|stored| matches!(stored, Stored::Card(..))));
+    }
+
+    #[test]
+    fn method_c_lists_every_arc_of_a_network_without_a_law_with_the_reason() {
+        let (profile, arcs, tables) = case(false);
+        let found = fit_card(&profile, "cell", &arcs, &tables, &[(Network::PullUp, Err("the card check refused the cell: two sizes".into()))]);
+        assert!(found.points.is_empty() && found.cards.is_empty());
+        assert_eq!(found.unfitted.len(), 2);
+        assert!(found.unfitted.iter().all(|(_, reason)| reason.contains("pull-up network's fit failed: the card check refused the cell: two sizes")), "{:?}", found.unfitted);
+        let none = fit_card(&profile, "cell", &arcs, &tables, &[]);
+        assert!(none.unfitted.iter().all(|(_, reason)| reason.contains("gives the pull-up network no output device")), "{:?}", none.unfitted);
     }
 }

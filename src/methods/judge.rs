@@ -165,7 +165,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     let rows = pending::read(root)?;
     let mut fits = Vec::new();
     for method in Method::ALL {
-        if method == Method::A && supplies_for_a(profile).is_err() {
+        if matches!(method, Method::A | Method::C) && supplies_for_a(profile).is_err() {
             continue;
         }
         fits.push(Fit::read(&plan.folder(root), method, &run)?);
@@ -335,6 +335,7 @@ mod tests {
         CellFit {
             cell: "nand2_1".into(),
             networks: vec![methods::NetworkFit { network: methods::Network::PullUp, device, cost: 0.0, observations: 3 }],
+            cards: vec![],
             unfitted: vec![],
             points: vec![point],
         }

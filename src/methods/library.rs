@@ -52,7 +52,7 @@ fn method_libraries(root: &Path, plan: &Plan, status: &Status, rows: &[pending::
     let mut written = Vec::new();
     let mut faults = Vec::new();
     for method in Method::ALL {
-        if method == Method::A && supplies_for_a(profile).is_err() {
+        if matches!(method, Method::A | Method::C) && supplies_for_a(profile).is_err() {
             continue;
         }
         let fit = Fit::read(&plan.folder(root), method, run)?;

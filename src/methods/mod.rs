@@ -1,6 +1,8 @@
 // Delay-scaling methods: stored parameters and their prediction
 
 pub mod alpha;
+pub mod card_check;
+pub mod card_fit;
 pub mod fit;
 pub mod judge;
 pub mod library;
@@ -12,7 +14,7 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-pub const ZERO_CELSIUS: f64 = 273.15;
+pub use crate::spice::card::ZERO_CELSIUS;
 pub const REFERENCE_KELVIN: f64 = 298.15;
 // k/q in volts a kelvin, and the slope factor n of the smooth overdrive n vT ln(1 + exp((Vdd - Vt) / (n vT)))
 pub const THERMAL_VOLTS_A_KELVIN: f64 = 8.617_333_262e-5;
@@ -79,11 +81,32 @@ pub enum Coefficients {
     Line { a: f64, b: f64 },
 }
 
+// Method C's law of one network: alpha fitted, the threshold and mobility the card's, with ngspice's vth at the
+// card's TNOM at each supply
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CardNetwork {
+    pub network: Network,
+    pub alpha: f64,
+    pub card: crate::spice::card::Temperature,
+    pub at_tnom: Vec<(f64, f64)>,
+    pub cost: f64,
+    pub observations: usize,
+}
+
+impl CardNetwork {
+    pub fn at_tnom(&self, vdd: f64) -> Option<f64> {
+        self.at_tnom.iter().find(|(supply, _)| *supply == vdd).map(|(_, value)| *value)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CellFit {
     pub cell: String,
     // method A's devices, one a network at most
     pub networks: Vec<NetworkFit>,
+    // method C's laws, one a network at most
+    #[serde(default)]
+    pub cards: Vec<CardNetwork>,
     // arcs that the method cannot model, with the reason
     pub unfitted: Vec<(String, String)>,
     pub points: Vec<PointFit>,
@@ -113,6 +136,10 @@ impl Fit {
             let finite = cell.networks.iter().all(|found| {
                 let device = found.device;
                 [device.alpha, device.k, device.m, device.vt0, found.cost].iter().all(|value| value.is_finite())
+            }) && cell.cards.iter().all(|found| {
+                let card = &found.card;
+                [found.alpha, found.cost, card.tnom, card.kt1, card.kt1l, card.ute, card.ua, card.ua1, card.ub, card.ub1, card.toxe].iter().all(|value| value.is_finite())
+                    && found.at_tnom.iter().all(|(vdd, value)| vdd.is_finite() && value.is_finite())
             });
             let points = cell.points.iter().all(|point| match point.coefficients {
                 Coefficients::Scale(k) => k.is_finite(),
@@ -135,11 +162,20 @@ impl CellFit {
         self.networks.iter().find(|found| found.network == network).map(|found| &found.device)
     }
 
+    pub fn card(&self, network: Network) -> Option<&CardNetwork> {
+        self.cards.iter().find(|found| found.network == network)
+    }
+
     // the stored parameters of one table point at one supply
     pub fn stored(&self, arc: &str, form: Form, vdd: f64, slew: f64, load: f64) -> Option<Stored<'_>> {
         let point = self.points.iter().find(|point| point.arc == arc && point.form == form && point.slew == slew && point.load == load && point.vdd == vdd)?;
+        let network = Network::of(form);
         match point.coefficients {
-            Coefficients::Scale(k) => self.device(Network::of(form)).map(|device| Stored::Alpha(device, k)),
+            Coefficients::Scale(k) => match (self.device(network), self.card(network)) {
+                (Some(device), _) => Some(Stored::Alpha(device, k)),
+                (None, Some(card)) => Some(Stored::Card(card, k)),
+                (None, None) => None,
+            },
             Coefficients::Line { a, b } => Some(Stored::Line(a, b)),
         }
     }
@@ -148,6 +184,7 @@ impl CellFit {
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Stored<'a> {
     Alpha(&'a Device, f64),
+    Card(&'a CardNetwork, f64),
     Line(f64, f64),
 }
 
@@ -160,6 +197,12 @@ pub fn predict(stored: Stored, celsius: f64, vdd: f64) -> f64 {
             let mobility = (kelvin / REFERENCE_KELVIN).powf(-device.m);
             let threshold = device.vt0 - device.k * (kelvin - REFERENCE_KELVIN);
             scale * vdd / (mobility * overdrive(vdd - threshold, kelvin).powf(device.alpha))
+        }
+        Stored::Card(law, scale) => {
+            let Some(anchor) = law.at_tnom(vdd) else { return f64::NAN };
+            let threshold = law.card.threshold(anchor, kelvin);
+            let over = overdrive(vdd - threshold, kelvin);
+            scale * vdd / (law.card.mobility(kelvin, over, threshold) * over.powf(law.alpha))
         }
     }
 }
@@ -238,7 +281,7 @@ mod tests {
 
     fn fit_file() -> Fit {
         let point = PointFit { arc: "A_Y_neg".into(), form: Form::CellRise, slew: 1e-10, load: 1e-15, vdd: 1.8, coefficients: Coefficients::Line { a: 1e-10, b: 1e-13 } };
-        let cell = CellFit { cell: "nand2_1".into(), networks: vec![], unfitted: vec![], points: vec![point] };
+        let cell = CellFit { cell: "nand2_1".into(), networks: vec![], cards: vec![], unfitted: vec![], points: vec![point] };
         Fit { method: Method::B, profile: "sample".into(), run: "sample-1".into(), temperatures: vec![-40.0, 25.0, 125.0], cells: vec![cell] }
     }
 

@@ -1,6 +1,7 @@
 // ngspice decks and sessions
 
 pub mod cache;
+pub mod card;
 pub mod result;
 pub mod session;
 
@@ -50,7 +51,7 @@ impl Settings {
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
 // the files of a model section that hold only FET parameters and models
-const FET_FILES: [&str; 5] = ["parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice"];
+pub const FET_FILES: [&str; 5] = ["parameters_fet_", "parameters_res_", "parameters_cap_", "models_global.spice", "models_fet.spice"];
 
 pub fn version() -> Result<String> {
     static FOUND: OnceLock<Result<String, String>> = OnceLock::new();

@@ -112,7 +112,7 @@ pub struct FittedRow {
     pub cell: String,
     pub network: crate::methods::Network,
     pub device: Option<crate::methods::Device>,
-    pub size: threshold::Size,
+    pub size: crate::characterise::devices::Size,
     // volts by supply, at 25 C
     pub thresholds: Vec<(f64, f64)>,
 }
@@ -193,6 +193,8 @@ pub struct Study {
     pub methods: Result<Vec<MethodRow>, String>,
     // method A's devices beside the output devices' thresholds, or why the fit is missing
     pub fitted: Result<Vec<FittedRow>, String>,
+    // method C's law of each cell and network
+    pub cards: Result<Vec<(String, crate::methods::CardNetwork)>, String>,
     // every cell with an enable arc at every corner, from the tables stage's status
     pub histories: Vec<EnableCorner>,
 }
@@ -356,6 +358,9 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
 
     let devices = threshold::of_cells(root, plan)?;
     let fitted = crate::methods::Fit::read(&plan.folder(root), crate::admission::Method::A, &run).map(|fit| fitted_rows(&fit, &devices, &profile.supplies)).map_err(|error| format!("{error:#}"));
+    let cards = crate::methods::Fit::read(&plan.folder(root), crate::admission::Method::C, &run)
+        .map(|fit| fit.cells.iter().flat_map(|cell| cell.cards.iter().map(|law| (cell.cell.clone(), law.clone()))).collect())
+        .map_err(|error| format!("{error:#}"));
 
     // enable histories and left-out corners, as the tables stage found them
     let mut enable_tables = Vec::new();
@@ -383,6 +388,7 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
         middle_windows,
         methods,
         fitted,
+        cards,
         histories,
     };
     report::write(&folder, &study)?;
@@ -473,8 +479,8 @@ pub fn fitted_rows(fit: &crate::methods::Fit, devices: &[threshold::CellDevices]
     for cell in devices {
         for network in crate::methods::Network::ALL {
             let model = match network {
-                crate::methods::Network::PullUp => threshold::PFET,
-                crate::methods::Network::PullDown => threshold::NFET,
+                crate::methods::Network::PullUp => crate::characterise::devices::PFET,
+                crate::methods::Network::PullDown => crate::characterise::devices::NFET,
             };
             let Some(size) = cell.sizes.iter().find(|size| size.model == model) else { continue };
             let thresholds = supplies.iter().filter_map(|vdd| cell.thresholds.get(&(model.to_string(), vdd.to_bits())).map(|value| (*vdd, *value))).collect();

@@ -560,6 +560,7 @@ fn markdown(study: &Study) -> String {
                 let _ = writeln!(text, "| {} | {:.2} V | {} | {} | {} | {share:.0}% | {within} | {worst} |", row.method.title(), row.vdd, class_name(row.class), row.delays, row.admitted);
             }
             text.push('\n');
+            text.push_str("Methods A and C model a delay as the time the output devices take to charge the load, so neither models a three-state disable arc, which is the driver letting go: both leave it unfitted, and neither of their libraries can hold a three-state cell. Method B fits it.\n\n");
         }
     }
 
@@ -583,6 +584,30 @@ fn markdown(study: &Study) -> String {
                 let _ = write!(text, "| {} | {} | {fitted} | {} {}/{} ({} of {}) |", row.cell, row.network.name(), size.model, size.w, size.l, size.count, size.on_output);
                 for vdd in &study.supplies {
                     let value = row.thresholds.iter().find(|(known, _)| known == vdd).map_or(UNDECIDED.to_string(), |(_, value)| format!("{value:.3}"));
+                    let _ = write!(text, " {value} |");
+                }
+                text.push('\n');
+            }
+            text.push('\n');
+        }
+    }
+
+    // method C's laws
+    text.push_str("## Method C's card networks\n\n");
+    match &study.cards {
+        Err(reason) => {
+            let _ = writeln!(text, "Method C's fit is not there for this run: {reason}.\n");
+        }
+        Ok(rows) => {
+            text.push_str("Each network takes its threshold and mobility against temperature from the model card's bin of its output device (the card check gives the terms and their agreement with ngspice), and alpha alone is fitted, shared by both supplies. The threshold slope is KT1 + KT1L/Leff, in volts a unit of T/TNOM - 1; the threshold at 25 C is the card's move from ngspice's vth at TNOM at each supply.\n\n");
+            let supplies: Vec<String> = study.supplies.iter().map(|vdd| format!(" threshold at 25 C, {vdd:.2} V (V) |")).collect();
+            let _ = writeln!(text, "| Cell | Network | Device (W/L in um) | Bin | alpha | Threshold slope (V) | UTE |{}", supplies.concat());
+            let _ = writeln!(text, "|---|---|---|---|---|---|---|{}", "---|".repeat(study.supplies.len()));
+            for (cell, law) in rows {
+                let card = &law.card;
+                let _ = write!(text, "| {cell} | {} | {} {}/{} | {} | {:.3} | {:.4} | {:.4} |", law.network.name(), card.device, card.w, card.l, card.bin, law.alpha, card.threshold_slope(), card.ute);
+                for vdd in &study.supplies {
+                    let value = law.at_tnom(*vdd).map_or(UNDECIDED.to_string(), |anchor| format!("{:.3}", card.threshold(anchor, crate::methods::REFERENCE_KELVIN)));
                     let _ = write!(text, " {value} |");
                 }
                 text.push('\n');
@@ -692,6 +717,7 @@ mod tests {
             middle_windows: Default::default(),
             methods: Err("no judge".into()),
             fitted: Err("no fit".into()),
+            cards: Err("no fit".into()),
             histories: vec![],
         };
         let folder = tempfile::tempdir().unwrap();

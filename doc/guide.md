@@ -16,6 +16,8 @@ Build the program and run the sample profile from the project's root:
 | plan | the profile, the shipped tt_025C_1v80 Liberty file, the netlists | `plan.json` |
 | simulate | the plan, the grids, `templates/spice/` | `runs/SESSION/`, `build/cache/HASH.csv` |
 | tables | the cached results | `tables/CORNER/CELL.csv`, `grids.json`, `status.json` |
+| card | the plan, the netlists, the kit's model card, `templates/spice/device_iv*.sp` | `card/card.json`, `card/card-check.md` |
+| fit | the tables at the fit temperatures, `card/card.json`, the kit's model card | `fit/method_a.json`, `method_b.json`, `method_c.json` |
 | study | the tables, the plan | `study/study.md`, `grid.csv`, `points.csv`, `fine.csv`, `arcs.csv`, `crossover.csv`, `requests.csv`, `plots/CELL__ARC.svg` |
 | liberty | the tables, `signoff/pending` | `lib/direct/CORNER/valley_direct__CORNER.lib` |
 | paths | the profile's design, the direct libraries, `templates/yosys/map.ys` | `paths/CORNER/DESIGN.v`, `map.ys`, `yosys.log` |
@@ -345,14 +347,26 @@ The report's Enable history section shows how far each enable table would move f
 
 ## Methods and the judge
 
-`valley-temp fit` fits two delay-scaling methods on the tables of the fit temperatures (-40, 25 and 125 C in the sample) and writes only their parameters, to `build/fit/method_a.json` and `method_b.json`. Delays and slews are fitted alike.
+`valley-temp fit` fits three delay-scaling methods on the tables of the fit temperatures (-40, 25 and 125 C in the sample) and writes only their parameters, to `build/PROFILE/fit/method_a.json`, `method_b.json` and `method_c.json`. Delays and slews are fitted alike.
 
 | Method | Model of a value D at one table point | Fitted |
 |---|---|---|
 | A, alpha-power | D = K Vdd / (mu(T) Vov(T)^alpha), mu(T) = (T/T0)^-m, Vt(T) = Vt0 - k (T - T0), T0 = 298.15 K | alpha, k, m and Vt0 per cell and output network, the pull-up for rising outputs and the pull-down for falling ones, shared by the supplies and fitted on the base index of every arc the network drives; K at every point of each supply's index, from that supply's fit temperatures alone |
 | B, linear | D = a + b t, t in Celsius | a and b by least squares at every point of every supply |
+| C, model card | D = K Vdd / (mu(T) Vov(T)^alpha), with Vt(T) = Vth(TNOM) + (KT1 + KT1L/Leff)(T/TNOM - 1) and mu(T) = (T/TNOM)^UTE / (1 + UA(T) E + UB(T) E^2), E = (Vov + 2 Vt) / TOXE, UA(T) = UA + UA1 (T/TNOM - 1), all from the card | alpha per cell and output network, shared by the supplies; K as in A |
 
 Vov(T) is the smooth overdrive 1.5 vT ln(1 + exp((Vdd - Vt(T)) / (1.5 vT))), in the fit and the prediction alike, which equals Vdd - Vt(T) well above threshold and stays positive below it, because pfet_01v8_hvt's threshold comes near the lowest release supply when cold. Each network has a device of its own because one cell's rising and falling outputs can move in opposite directions with temperature (clkinv_8's rise falls with temperature at 1.80 V while its fall rises). K is solved at each supply from that supply's three fit temperatures, so the law carries only the temperature dependence, while the shared shape parameters still decide how it changes with supply. Method A is fitted by Levenberg-Marquardt from eight fixed starting points, at most 200 iterations each, on residuals divided by the larger of 5% of the value and 2 ps, with K found in closed form for each parameter set. A step is refused where Vdd - Vt(T) would fall below 10 mV at any supply and temperature of the profile. A three-state disable arc is the driver letting go of the output, not a charge C Vdd delivered by a drain current, so method A lists it as not modelled and method B fits it. An arc with a delay at or below zero in its fit tables cannot be modelled by A and stands as not fitted. A network whose fit fails, a K that is not finite and a prediction that is not finite each fail the arcs concerned, which stand with the point, and never stop the stage or the cell's other arcs. A profile with one supply cannot separate alpha, m and k, so the fit stage writes method B and then fails with an error that names the profile.
+
+Method C takes everything but alpha and K from the kit's model card. Each network's device is the most common size of its model on the cell's output (pfet_01v8_hvt for the pull-up, nfet_01v8 for the pull-down; a cell whose outputs need two sizes of one model is refused with the reason). The fit stage reads the card itself: the bin that holds the device's W and L (lmin up to lmax, wmin up to wmax, as ngspice takes it), and KT1, KT1L, KT2, UTE, UA, UA1, UB, UB1, UC, UC1, VSAT and AT each with its binning terms P + LP/Leff + WP/Weff + PP/(Leff Weff) (binunit 2, so Leff and Weff in metres, from LINT, WINT and their length and width terms), at the card's TNOM of 30 C. Vth(TNOM) is ngspice's own `vth` of the same instance in an operating point at |Vgs| = |Vds| = Vdd with no body bias, one a supply, from the card check below. KT2 and UC1 act through the source-body bias, which is zero there, and AT moves the saturation velocity, which the relation does not hold, so C reads them and does not use them. Alpha is searched from 0.5 to 4 in steps of 0.01 on the same weighted residuals as A, with K in closed form, then refined by golden section to 1e-6. The fit stage refuses C until the card check of the same run has passed. Methods A and C both need two supplies; a profile with one supply writes method B and then fails naming the profile.
+
+### The model card check
+
+`valley-temp card` checks C's reading of the card before C is fitted, and `run` calls it after the tables. It reads each output device's terms as the fit does, then runs one ngspice session a model (`templates/spice/device_iv.sp`, with `device_iv_op.sp` and `device_iv_sweep.sp` as the point blocks) over every size, at the card's TNOM and at every temperature of the profile: an operating point at each supply for `vth`, and Id against Vgs at |Vds| = 50 mV in 5 mV steps. It writes `build/PROFILE/card/card.json` and `card-check.md`, and `reports/card-check.md` is the sample run's copy.
+
+- Gate: at every fit and held-out temperature and every supply, the card's threshold, Vth(TNOM) moved by (KT1 + KT1L/Leff)(T/TNOM - 1), must equal ngspice's `vth` within 1 mV. The stage fails otherwise.
+- Sweeps: the threshold at a constant current of 100 nA times W/L and the largest transconductance are taken at each temperature, and their moves from 25 C are set beside the card's threshold move and its low-field mobility ratio (T/298.15 K)^UTE. A threshold shift more than 10 mV apart or a mobility ratio more than 5% apart is a finding of the study, listed in the report, and never fails the stage.
+
+In run sample-24e8ad3bbb10 the card gives five sizes in four bins, and the gate passes with a worst gap of 0.001 mV over the four temperatures and both supplies. The binning terms matter: pfet_01v8_hvt at W 1 um and L 0.15 um lies in bin phighvt_model.32, whose base KT1 is -0.1193 V and whose KT1 with its terms is -0.6311 V, and whose UTE is 1.6948 without its terms and -0.0550 with them. The sweeps give five findings: the hvt pfet's transconductance moves far more than its low-field mobility by the card (1.18 and 0.82 of its 25 C value at -40 and 125 C against 1.01 and 0.98 for W 1 um, and alike for W 0.79 um), and the W 0.79 um pfet's constant-current threshold moves 10.4 mV less than the card's by 125 C. The nfets lie within 10 mV and 5% everywhere (their transconductance ratio 1.36 and 0.71 against the card's 1.37 and 0.69 at W 0.65 um).
 
 Every prediction goes through one function, `methods::predict`, which takes stored parameters and a temperature in Celsius and converts to kelvin itself. The fit never calls it, so a fault planted in it cannot be refitted away.
 
@@ -368,6 +382,7 @@ Run sample-18de9a34b056 gives these admissions at 45 C, out of 17 arcs each:
 |---|---|---|
 | A | 2 (a2bb2oi_1's A1_N_Y_pos_001 at 0.79 and ebufn_2's A to Z at 0.75 of the bound) | 0 |
 | B | 2 (ebufn_2's A to Z and enable arcs) | 1 (ebufn_2's disable arc at 0.35) |
+| C | 0 (run sample-24e8ad3bbb10) | 0 |
 
 Method A's figures are those of run sample-747834879e58 too, because A does not model the disable arc, the only arc whose tables changed between the two runs.
 
@@ -375,7 +390,11 @@ Method A's arcs that are not admitted lie 0.88 to 6.08 times the bound off at 1.
 
 Method B misses every arc at 1.20 V but ebufn_2's disable by 4.1 to 6.4 times the bound, mostly on the rise slews (+20% to +32%), where a line through -40, 25 and 125 C does not follow the bend of the delay in temperature, and 37.7% of its judged points there lie within the bound. The disable arc, measured by the rail devices' current since run sample-18de9a34b056, is admitted at 0.35; under the held current (run sample-747834879e58) it missed by 15.7 times. At 1.80 V it comes within 0.87 to 2.05 of the bound on a2bb2oi_1, buf_1 and and2_1, and misses clkinv_8 and nand2_1 by 5.2 to 6.8 times on cell_fall, each worst at the largest slew and smallest load; 98.1% of its points there lie within the bound. ebufn_2 is in no direct library, and only a2bb2oi_1's 001 side state of A1_N is admitted, so no admitted arc is written and the sample's method libraries hold cells without arcs. The study report's table Methods by class gives the same figures by class, with the share of judged points within the bound.
 
+Method C admits no arc in run sample-24e8ad3bbb10. Its arcs lie 1.00 (and2_1's B to X rise slew) to 6.02 times the bound off at 1.80 V and 2.89 to 8.04 at 1.20 V, and 96.5% of its 8,980 judged points at 1.80 V and 67.2% of its 7,668 at 1.20 V lie within the bound, against method A's 97.4% and 72.9% in the same run. Like A's, most of its worst points lie at the smallest load with one of the two largest input slews. Its pull-ups take alpha 1.36 to 1.58, while four of its six pull-downs take 3.6 to 4.0, the top of the search, on the card's nfet mobility falling as (T/TNOM)^-1.28: with the card's threshold and mobility fixed, alpha is the only freedom left to follow the falling delays' temperature dependence. The study report gives each network's alpha, bin, threshold slope and UTE, and the by-class table gives C beside A and B.
+
 The three planted faults are patches under `tests/faults/`, each beginning with the words deliberate test bug, in the prediction function only: the Vt slope's sign flipped (`vt_slope_sign.patch`), temperature in kelvin where Celsius is expected (`kelvin_for_celsius.patch`) and the mobility exponent inverted (`mobility_exponent.patch`). In `signoff/sample-method-a.toml` each patch's build reruns the fit on the cached tables and its command is the judge, which then fails on the two arcs that A admits; `signoff/sample-method-b.toml` does the same with the kelvin patch on the two arcs that B admits. In scratch runs of each patch on the same tables, method A's two admitted arcs moved to 3.3 and 4.7 (kelvin), 7.8 and 7.1 (mobility) and 15.2 and 10.2 (Vt slope) times the bound. The fit's own test on synthetic alpha-power data (alpha 1.3, k 0.8 mV/K, m 1.5, Vt0 0.45 V, at 1.80 and 1.20 V), whose clean fit predicts 45 C within 0.5%, stays a unit test.
+
+Method C admits no arc in the sample, so the judge has nothing for a fault to move. `signoff/sample-method-c.toml` plants its three faults and catches each with the unit test `methods::card_fit::tests::method_c_predicts_a_synthetic_cell_on_the_kit_card_at_45_c` instead: a synthetic falling edge with alpha 1.3 on the nfet's card terms written out in the test, at 1.80 and 1.20 V, which C, reading the kit's card, must predict at 45 C within 0.5% (the clean run gives 0.0000%). Two faults sit in C's reading of the card, where a refit cannot absorb them: KT1's sign flipped (`card_vt_slope_sign.patch`) and UTE's sign flipped (`card_mobility_exponent.patch`). The third is the kelvin patch in the prediction. In scratch runs of each patch the test's worst error at 45 C was 18.6%, 43.4% and 93.6%.
 
 ## Libraries
 
@@ -462,7 +481,7 @@ The register design must place its flip-flops by name, with any scan pins tied i
 
 ## Running CI
 
-`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml` and `signoff/sample-method-b.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. Running the tests beside the sample profile was tried on commit 2c130dd and lost time: the two took 912 s together against 871 s one after the other, so they run in turn. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
+`.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml`, `signoff/sample-method-b.toml` and `signoff/sample-method-c.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. Running the tests beside the sample profile was tried on commit 2c130dd and lost time: the two took 912 s together against 871 s one after the other, so they run in turn. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
 
 The times below are those of `.ci/run` on a clean clone of commit 835e9ef, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. A clean run of commit 6daea0e, with the same work, took 3988 s, its wide sample's transients 4537 s of worker time against 4154 s, so the machine alone moves CI's time by several minutes. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
 
