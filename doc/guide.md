@@ -483,22 +483,23 @@ The register design must place its flip-flops by name, with any scan pins tied i
 
 `.ci/run` builds, tests, runs the sample profile, runs `signoff run` whole on `signoff/sample.toml`, `signoff/sample-method-a.toml`, `signoff/sample-method-b.toml` and `signoff/sample-method-c.toml`, runs the wide sample profile and `signoff run` whole on `signoff/sample-wide.toml`, and prints the pending list, with the time of each part and a closing line `N passed, N failed`. Running the tests beside the sample profile was tried on commit 2c130dd and lost time: the two took 912 s together against 871 s one after the other, so they run in turn. The release profile has `incremental = true`, so a planted fault patched in a checkout rebuilds only what its patch touches (7.6 s for the kelvin patch in a working tree on two cores), but signoff plants each fault in a copy of the project at another path, where the crate builds whole again, about 85 s on two cores.
 
-The times below are those of `.ci/run` on a clean clone of commit 835e9ef, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `11 passed, 0 failed` in 3717 s, 117 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. A clean run of commit 6daea0e, with the same work, took 3988 s, its wide sample's transients 4537 s of worker time against 4154 s, so the machine alone moves CI's time by several minutes. A clean run of commit ad6b2e0 with other work on the other cores took 3634 s, and one of commit 8881cce, before sdfrtp_4 joined the wide sample, 3436 s.
+The times below are those of `.ci/run` on a clean clone of commit 7db8bf6, pinned to two cores with an empty HOME while the machine's other cores were idle. It ended `12 passed, 0 failed` in 4433 s, 833 s past the hour, which `signoff/pending` lists as `valley:ci:hour`. Method C added its signoff configuration (292 s, nearly all of it the three faults, each building the crate's tests again in a copy) and its card check (about 2 s of the sample run). The rest moved with the machine: the wide sample's transients took 4520 s of worker time against 4154 s for the same 15,392 points in the clean run of commit 835e9ef, which ended `11 passed, 0 failed` in 3717 s. A clean run of commit 6daea0e, with the same work as 835e9ef, took 3988 s.
 
-| Part of CI | Time (s) |
-|---|---|
-| install packages, check tools | 0 |
-| cargo build --release --locked, from an empty cargo home | 154 |
-| cargo test --release | 205 |
-| valley-temp run profiles/sample.toml | 666 |
-| signoff run signoff/sample.toml | 29 |
-| signoff run signoff/sample-method-a.toml (three faults) | 251 |
-| signoff run signoff/sample-method-b.toml (one fault) | 107 |
-| valley-temp run profiles/sample-wide.toml | 2249 |
-| signoff run signoff/sample-wide.toml | 56 |
-| total | 3717 |
+| Part of CI | 835e9ef (s) | 7db8bf6 (s) |
+|---|---|---|
+| install packages, check tools | 0 | 0 |
+| cargo build --release --locked, from an empty cargo home | 154 | 184 |
+| cargo test --release | 205 | 207 |
+| valley-temp run profiles/sample.toml | 666 | 738 |
+| signoff run signoff/sample.toml | 29 | 29 |
+| signoff run signoff/sample-method-a.toml (three faults) | 251 | 331 |
+| signoff run signoff/sample-method-b.toml (one fault) | 107 | 133 |
+| signoff run signoff/sample-method-c.toml (three faults) | | 292 |
+| valley-temp run profiles/sample-wide.toml | 2249 | 2457 |
+| signoff run signoff/sample-wide.toml | 56 | 62 |
+| total | 3717 | 4433 |
 
-Within the wide sample run the plan took 1370 s, most of it probing the free side states of mux4_1 (64), fa_2 (18) and sdfrtp_4 (2) at every grid point, the convergence check 139 s, the first simulate and tables round 528 s, and the two refinement rounds, the pin capacitances and the libraries 209 s. It simulated 15,392 points (30,784 transients) in 294 sessions, 92.4% of its 4497 worker seconds inside transients. By points, mux4_1 took 10,747 of them, fa_2 3,773, sdfrtp_4 458 (about 0.9 s a transient) and the three helper cells 354.
+Within the wide sample run of commit 835e9ef the plan took 1370 s (1512 s in that of 7db8bf6), most of it probing the free side states of mux4_1 (64), fa_2 (18) and sdfrtp_4 (2) at every grid point, the convergence check 139 s, the first simulate and tables round 528 s, and the two refinement rounds, the pin capacitances and the libraries 209 s. It simulated 15,392 points (30,784 transients) in 294 sessions, 92.4% of its 4497 worker seconds inside transients. By points, mux4_1 took 10,747 of them, fa_2 3,773, sdfrtp_4 458 (about 0.9 s a transient) and the three helper cells 354.
 
 ## Wide sample results
 
