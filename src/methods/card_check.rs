@@ -422,8 +422,10 @@ pub fn run(root: &Path, plan: &Plan) -> Result<()> {
     for one in &check.checked {
         println!("card {}: bin {}, threshold within {:.3} mV of ngspice's vth (worst {})", one.device.name(), one.card.bin, one.worst_gate * 1e3, one.worst_at);
     }
-    for cell in check.cells.iter().filter(|cell| cell.refused.is_some()) {
-        println!("card {}: method C cannot take it: {}", cell.cell, cell.refused.as_deref().unwrap_or_default());
+    for cell in &check.cells {
+        if let Some(reason) = &cell.refused {
+            println!("card {}: method C cannot take it: {reason}", cell.cell);
+        }
     }
     println!("card: {} findings of the sweeps, in {}", check.findings.len(), folder.join("card-check.md").display());
     if !failures.is_empty() {

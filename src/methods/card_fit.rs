@@ -116,9 +116,10 @@ pub mod tests {
     };
 
     const TNOM: f64 = 303.15;
-        const ALPHA: f64 = 1.3;
+    const ALPHA: f64 = 1.3;
 
-    // the truth's delay, by hand: Vt = Vt(TNOM) + KT1 (T/TNOM - 1), the smooth overdrive, and the degraded mobility
+    // the truth's delay, written out here apart from the product's code: Vt = Vt(TNOM) + KT1 (T/TNOM - 1), the smooth
+    // overdrive, and the degraded mobility
     fn truth_value(truth: &Truth, k: f64, vdd: f64, celsius: f64) -> f64 {
         let kelvin = celsius + ZERO_CELSIUS;
         let ratio = kelvin / TNOM - 1.0;

@@ -715,7 +715,7 @@ pub mod tests {
         assert!(!bin.selects(0.18e-6, 0.5e-6));
     }
 
-    // one FET with two bins, of which the first holds w=1 l=0.15, with hand-picked binning terms
+    // one FET with two bins, of which the first holds w=1 l=0.15, with binning terms chosen for the test
     const BINNED: &str = ".option scale=1.0u\n.param polycd = 0.0\n\
         .subckt testlib__pfet d g s b mult=1\n.param l = 1 w = 1 nf = 1\n\
         Mtestlib__pfet d g s b ptest l = {l} w = {w}\n\
