@@ -505,7 +505,7 @@ fn markdown(study: &Study) -> String {
 
     // requested points
     if !study.requests.is_empty() {
-        text.push_str("## Requested points\n\nDelays at each arc's reference point, interpolated linearly in temperature and then in supply. A figure taken outside -40 to 125 C, outside the simulated temperatures or outside the profile's supplies is marked extrapolated.\n\n");
+        text.push_str("## Requested points\n\nDelays at each arc's reference point, interpolated linearly in temperature and then in supply. A figure between two supplies lies on the straight line across the whole supply interval and is not held to the accuracy bound. Delay is convex in supply, so the line lies above the delay between the two supplies, and in the sample (1.20 and 1.80 V) every combinational arc's figure at 1.50 V fails the bound against a direct run at 1.50 V. A figure taken outside -40 to 125 C, outside the simulated temperatures or outside the profile's supplies is marked extrapolated.\n\n");
         let mut columns: Vec<(f64, f64, Form)> = Vec::new();
         for row in study.requests.iter().filter(|row| row.form.is_delay()) {
             if !columns.contains(&(row.temperature, row.vdd, row.form)) {

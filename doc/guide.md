@@ -144,7 +144,7 @@ Every input pin carries a rise and a fall capacitance, and every three-state out
 | input | `templates/spice/pin_cap.sp` | every state of the other inputs | the input, by its own source | `capacitance` (mean of rise and fall), `rise_capacitance`, `fall_capacitance` |
 | three-state output | `templates/spice/tristate_cap.sp` | every state of the inputs under which `three_state` is true (for ebufn_2, TE_B high and A either way) | the output, by a source in place of its load | `capacitance` (mean of rise and fall) |
 
-Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and the sessions of one cell and template are cut as the arc sessions are (see Sessions).
+Each edge is a transient of its own from the operating point of its state, with the ramp at the cell's first index slew and every other output at the first index load. The capacitance is the charge drawn from the ramped pin's source, integrated over the whole transient, divided by the supply. It therefore holds the charge that the output's own switching pulls through the gate as well as the gate charge. A fast driver sees much of the Miller charge of the output's whole swing only after its own 50% point, so STA times the stage that drives such a pin slow (optimistic for hold), and on a short path at 1.80 V, buf_1 driving clkinv_8's A with the input falling, the written libraries already fail the 10% path bound. For each edge the largest charge over the states is kept. The point blocks of both templates are `templates/spice/cap_point.sp`, and the sessions of one cell and template are cut as the arc sessions are (see Sessions).
 
 A flip-flop's operating point with its clear off can be the latches' balance point: in a scratch run of the flop_study corners before the rule below, sdfrtp_4's Q sat at 0.41 to 0.61 V at 1.20 V and 25 C in five states with CLK low, still there after a 64 ns window. So each transient of a cell with a clear starts with the clear asserted, releases it at the side inputs' ramp, and ramps the pin a window later, and the charge is integrated from the pin's edge on. A stored output must end within 1% of either rail, and of ground where the clear is asserted, since the inputs alone do not set it. The tests `capacitance::a_flip_flop_releases_its_clear_a_window_before_the_edge_and_counts_the_charge_from_it` and `capacitance::a_stored_output_settles_at_either_rail_unless_the_clear_sets_it` hold both rules.
 
@@ -339,7 +339,7 @@ A test in `tests/sessions.rs` reads clkinv_8's A to Y cell_fall crossing from `r
 
 The class applies the band to the whole change since the last extreme, not to each interval. A slow rise whose every step lies within the band is still `normal`, so the class does not depend on the sweep step, and a single point that stands out by more than the band makes the curve `non-monotonic`. A sweep with a failed point has no class, worst temperature or coefficient, and the report lists it under Failed points. The crossover needs two supplies at least, and on a profile with one the stage writes everything else and then fails with an error that names the profile.
 
-Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
+Each request of the profile's `[study]` is evaluated at every arc's reference point in `requests.csv` and in the report. Each supply's tables are interpolated entry by entry along temperature, linearly and along the end interval beyond the last temperature, and then the supplies linearly at the point. A figure between two supplies lies on a straight line across the whole supply interval, which runs above the delay because delay is convex in supply, so it is not held to the accuracy bound, and in the sample (1.20 and 1.80 V) every combinational arc's figure at 1.50 V fails the bound against a direct run at 1.50 V. Supply is interpolated only where both neighbouring tables carry the slew and load. A figure is marked extrapolated where the temperature lies outside -40 to 125 C or outside the simulated temperatures, where the supply lies outside the profile's, or where the point lies past either table's index. A fine sweep temperature outside -40 to 125 C is marked the same way.
 
 The report's Enable history section shows how far each enable table would move for an output held only briefly (see Three-state outputs). It reads the tables stage's `status.json` and gives, at every corner, the widest move of each enable table in ps and as a share of the bound (the larger of 5% of the value after the 5 ns hold and 2 ps), with the slew and load where it lies. A table that the status gives no history reads `no history`, and a recent point without a value reads `failed`, which counts as past the bound. The shares are drawn against temperature in `history__CELL__ARC.svg` beside the report, with one panel a table, one line a supply and the bound dashed at 1.0. The section ends with every corner of the profile and whether its library holds the cell, or the tables stage's reasons where it does not, so you can tell a corner lost to the history from one lost to another check. In run sample-18de9a34b056 ebufn_2 is written at no corner. Its worst table with the 5 ns hold lies past the bound at seven corners, from 1.114 (rise_transition at tt_n40C_1v80) to 1.919 (cell_rise at tt_125C_1v80). At tt_n40C_1v20 its worst with the 5 ns hold is 0.893, and the driven history leaves it out (cell_rise, 1.676). The section gives the driven history's moves in a table of their own.
 

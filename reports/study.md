@@ -152,7 +152,7 @@ The supply at which the coefficient changes sign, first on the line between the 
 
 ## Requested points
 
-Delays at each arc's reference point, interpolated linearly in temperature and then in supply. A figure taken outside -40 to 125 C, outside the simulated temperatures or outside the profile's supplies is marked extrapolated.
+Delays at each arc's reference point, interpolated linearly in temperature and then in supply. A figure between two supplies lies on the straight line across the whole supply interval and is not held to the accuracy bound. Delay is convex in supply, so the line lies above the delay between the two supplies, and in the sample (1.20 and 1.80 V) every combinational arc's figure at 1.50 V fails the bound against a direct run at 1.50 V. A figure taken outside -40 to 125 C, outside the simulated temperatures or outside the profile's supplies is marked extrapolated.
 
 | Cell | Arc | cell_rise at 85 C, 1.50 V (ps) | cell_fall at 85 C, 1.50 V (ps) | cell_rise at 150 C, 1.80 V (ps) | cell_fall at 150 C, 1.80 V (ps) | cell_rise at 25 C, 1.00 V (ps) | cell_fall at 25 C, 1.00 V (ps) |
 |---|---|---|---|---|---|---|---|
